@@ -1,0 +1,179 @@
+# edgecount.tcl - ring5 frequency by ngspice meas and by an XSPICE/Icarus edge counter,
+# in the same transient run, on the same rising edges of p0.
+#
+#   package: source lib/edgecount.tcl
+#   edgecount::run <netlist> <corner> <vdd> <temp> <rundir> ?skip? ?nwin? ?tstop?
+#     returns dict: f_meas f_digital err_pct edges skip t_first t_last t_a t_b
+#                   analog_edges (rising crossings of p0 found in the digital window from
+#                   the saved waveform) first_index (analog index of the first window edge)
+#                   runtime_s rundir deck
+#   Errors are raised as one-line messages (error -code error, no -errorinfo detail needed).
+#
+# Files written: <rundir>/edgecount.vvp, deck.spice, ngspice.log, p0.data.  Nothing in the repo.
+
+namespace eval edgecount {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable template [file join $root cells ring5 bench edgecount.spice.in]
+    variable hdl [file join $root hdl edgecount.v]
+}
+
+proc edgecount::fail {msg} {
+    return -code error -errorcode EDGECOUNT "edgecount: $msg"
+}
+
+proc edgecount::isnum {x} {
+    return [expr {[string is double -strict $x]}]
+}
+
+# compile hdl/edgecount.v with the window parameters into $rundir
+proc edgecount::compile {rundir skip nwin} {
+    variable hdl
+    set vvp [file join $rundir edgecount.vvp]
+    if {[auto_execok iverilog] eq ""} { fail "iverilog not found in PATH" }
+    if {[catch {exec iverilog -g2005 -Wall -o $vvp -P edgecount.SKIP=$skip \
+                    -P edgecount.NWIN=$nwin $hdl 2>@1} out]} {
+        set line [lindex [split [string trim $out] \n] 0]
+        fail "iverilog failed on $hdl: $line"
+    }
+    if {![file exists $vvp]} { fail "iverilog produced no $vvp" }
+    return $vvp
+}
+
+# count rising crossings of $vmid in a two-column (time value) wrdata file;
+# returns the list of interpolated crossing times
+proc edgecount::crossings {datafile vmid} {
+    if {[catch {open $datafile r} fh]} { fail "cannot read waveform $datafile" }
+    set times {}
+    set pt ""; set pv ""
+    while {[gets $fh line] >= 0} {
+        set f [regexp -inline -all {\S+} $line]
+        if {[llength $f] < 2} continue
+        lassign $f t v
+        if {![isnum $t] || ![isnum $v]} continue
+        if {$pv ne "" && $pv < $vmid && $v >= $vmid} {
+            lappend times [expr {$pt + ($vmid - $pv) * ($t - $pt) / ($v - $pv)}]
+        }
+        set pt $t; set pv $v
+    }
+    close $fh
+    return $times
+}
+
+proc edgecount::run {netlist corner vdd temp rundir {skip 4} {nwin 40} {tstop 30n}} {
+    variable template
+    variable root
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130A]} {
+        fail "PDK_ROOT/sky130A not found"
+    }
+    foreach {n v} [list vdd $vdd temp $temp skip $skip nwin $nwin] {
+        if {![isnum $v]} { fail "$n '$v' is not a number" }
+    }
+    if {$nwin < 2 || $skip < 0} { fail "window needs skip >= 0 and nwin >= 2 (got $skip, $nwin)" }
+    set netlist [file normalize $netlist]
+    if {![file readable $netlist]} { fail "netlist $netlist not readable" }
+    if {![file readable $template]} { fail "bench template $template not readable" }
+    if {[auto_execok ngspice] eq ""} { fail "ngspice not found in PATH" }
+    file mkdir $rundir
+    set rundir [file normalize $rundir]
+
+    set vvp [compile $rundir $skip $nwin]
+
+    set vmid [expr {$vdd / 2.0}]
+    set wave [file join $rundir p0.data]
+    file delete -force $wave
+    set fh [open $template r]; set tpl [read $fh]; close $fh
+    set deck [string map [list \
+        @NETLIST@ $netlist @CORNER@ $corner @VDD@ $vdd @TEMP@ $temp \
+        @PDK_ROOT@ $::env(PDK_ROOT) @VVP@ $vvp @TSTOP@ $tstop @TSTEP@ 2p \
+        @SKIP@ $skip @NWIN@ $nwin @EA@ [expr {$skip + 1}] @EB@ [expr {$skip + $nwin}] \
+        @VMID@ $vmid @VLO@ [expr {$vmid - 0.0001}] @VHI@ [expr {$vmid + 0.0001}] \
+        @WAVE@ $wave] $tpl]
+    if {[regexp {@[A-Z_]+@} $deck ph]} { fail "template placeholder $ph not substituted" }
+    set deckfile [file join $rundir deck.spice]
+    set fh [open $deckfile w]; puts -nonewline $fh $deck; close $fh
+
+    set log [file join $rundir ngspice.log]
+    set t0 [clock milliseconds]
+    set rc [catch {exec sh -c {cd "$1" && exec ngspice deck.spice </dev/null >ngspice.log 2>&1} \
+                       sh $rundir} msg]
+    set runtime [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set fh [open $log r]; set out [read $fh]; close $fh
+    if {$rc} {
+        set e [lsearch -inline -regexp [split $out \n] {(?i)error|fatal|abort}]
+        if {$e eq ""} { set e [lindex [split [string trim $msg] \n] 0] }
+        fail "ngspice failed (see $log): [string trim $e]"
+    }
+
+    # parse the .control results and the counter line
+    set res [dict create]
+    foreach line [split $out "\r\n"] {
+        if {[regexp {^RESULT\s+(\S+)\s+(?:=\s*)?(\S+)\s*$} $line -> k v]} { dict set res $k $v }
+    }
+    foreach k {t_a t_b f_meas} {
+        if {![dict exists $res $k] || ![isnum [dict get $res $k]]} {
+            fail "meas result $k missing: fewer than [expr {$skip + $nwin}] p0 edges before $tstop? (see $log)"
+        }
+    }
+    if {[regexp -line {EDGECOUNT_ERROR (.*)$} $out -> e]} { fail "counter: $e" }
+    set hits [regexp -all -line -inline {EDGECOUNT first=(\S+) last=(\S+) count=(\d+) skip=(\d+)\s*$} $out]
+    if {[llength $hits] != 5} {
+        fail "counter printed [expr {[llength $hits] / 5}] EDGECOUNT lines, expected 1 (window not completed before $tstop? see $log)"
+    }
+    if {![dict exists $res done]} { fail "ngspice did not finish the control block (see $log)" }
+    lassign $hits -> tf tl cnt sk
+    if {!($tl > $tf)} { fail "counter times not increasing: first=$tf last=$tl" }
+    set f_dig [expr {($cnt - 1) / ($tl - $tf)}]
+    set f_meas [dict get $res f_meas]
+    set err [expr {100.0 * ($f_dig - $f_meas) / $f_meas}]
+
+    # independent count: rising crossings of p0 in the saved waveform inside the digital
+    # window (guard: a quarter period before t_first; the digital stamp lags the crossing
+    # by the bridge delay + one step, a few ps)
+    set xs [crossings $wave $vmid]
+    set per [expr {($tl - $tf) / ($cnt - 1)}]
+    set lo [expr {$tf - 0.25 * $per}]
+    set inwin 0; set firstidx -1; set i 0
+    foreach x $xs {
+        incr i
+        if {$x >= $lo && $x <= $tl} {
+            incr inwin
+            if {$firstidx < 0} { set firstidx $i }
+        }
+    }
+    return [dict create f_meas $f_meas f_digital $f_dig err_pct $err edges $cnt skip $sk \
+                t_first $tf t_last $tl t_a [dict get $res t_a] t_b [dict get $res t_b] \
+                analog_edges $inwin first_index $firstidx analog_total [llength $xs] \
+                runtime_s $runtime rundir $rundir deck $deckfile]
+}
+
+# Compare the two measurements in a result dict from edgecount::run (or a doctored copy).
+# Returns a list of failure messages; empty means the counter agrees with meas:
+#   - |f_digital - f_meas| / f_meas <= tol_pct (f_digital recomputed from the dict)
+#   - edges >= min_edges
+#   - the counter's count equals the rising p0 crossings in its window (analog_edges)
+#   - its first edge is analog edge skip+1, the one meas starts on (first_index)
+#   - its first/last time stamps lie within 10 % of a period of meas t_a / t_b
+proc edgecount::check {r {tol_pct 0.5} {min_edges 20}} {
+    set bad {}
+    set cnt [dict get $r edges]
+    set tf [dict get $r t_first]; set tl [dict get $r t_last]
+    set fm [dict get $r f_meas]
+    set fd [expr {($cnt - 1) / ($tl - $tf)}]
+    set err [expr {100.0 * abs($fd - $fm) / $fm}]
+    if {$err > $tol_pct} {
+        lappend bad [format "f_digital %.6g vs f_meas %.6g: error %.4f %% > %.3g %%" $fd $fm $err $tol_pct]
+    }
+    if {$cnt < $min_edges} { lappend bad "only $cnt edges counted (< $min_edges)" }
+    if {[dict get $r analog_edges] != $cnt} {
+        lappend bad "counter counted $cnt edges, p0 has [dict get $r analog_edges] rising crossings in its window"
+    }
+    if {[dict get $r first_index] != [dict get $r skip] + 1} {
+        lappend bad "counter window starts on p0 edge [dict get $r first_index], meas on edge [expr {[dict get $r skip] + 1}]"
+    }
+    set per [expr {1.0 / $fm}]
+    foreach {a b} {t_first t_a t_last t_b} {
+        set d [expr {abs([dict get $r $a] - [dict get $r $b])}]
+        if {$d > 0.1 * $per} { lappend bad [format "%s %.6g and %s %.6g differ by %.3g s (> 0.1 period)" $a [dict get $r $a] $b [dict get $r $b] $d] }
+    }
+    return $bad
+}
