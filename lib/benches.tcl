@@ -1,0 +1,108 @@
+# lib/benches.tcl - the ring5 benches: corners, Monte Carlo, and what each deck measures.
+source [file join [file dirname [info script]] sim.tcl]
+
+namespace eval bench {
+    variable root $::sim::root
+    # name -> {model-section VDD TEMP}
+    variable corners {
+        tt {tt 1.80 27}
+        ss {ss 1.62 100}
+        ff {ff 1.98 -40}
+        sf {sf 1.80 27}
+        fs {fs 1.80 27}
+    }
+    # nominal bias current of the bench mirror: ring B runs at 433 MHz at tt (swept 18-20 uA)
+    variable ibias 18.7u
+    variable mc_seeds {1 2 3 4 5}
+}
+
+# Deck substitutions for one condition.
+proc bench::subst_for {netlist section vdd temp seedline} {
+    variable ibias
+    return [dict create PDK_ROOT $::env(PDK_ROOT) NETLIST [file normalize $netlist] \
+        CORNER $section VDD $vdd TEMP $temp SEED $seedline IBIAS $ibias \
+        MODE "ring5 max tuning and nominal bias" \
+        VMID [format %.4g [expr {$vdd/2.0}]] \
+        TSTEP 5p TSTOP 100n \
+        SKIP 5 SKIPN 25 NCYC 20]
+}
+
+# Build the decks for a netlist: every corner, and tt_mm Monte Carlo seeds when mc is true.
+# Returns a list {condition deckpath ...}.
+proc bench::ring5_decks {netlist rundir {which {tt ss ff sf fs}} {mc 1}} {
+    variable corners; variable mc_seeds; variable root
+    set tpl [file join $root cells ring5 bench ring5_tran.spice.in]
+    set decks {}
+    foreach c $which {
+        lassign [dict get $corners $c] sec vdd temp
+        set d [file join $rundir $c deck.spice]
+        sim::render $tpl $d [subst_for $netlist $sec $vdd $temp "* no mismatch"]
+        lappend decks $c $d
+    }
+    if {$mc} {
+        lassign [dict get $corners tt] sec vdd temp
+        foreach s $mc_seeds {
+            set d [file join $rundir mc$s deck.spice]
+            sim::render $tpl $d [subst_for $netlist tt_mm $vdd $temp ".option seed=$s"]
+            lappend decks mc$s $d
+        }
+    }
+    return $decks
+}
+
+# Figures of one condition from a deck's RESULT lines. Missing figures come back as
+# the text "failed" so the row shows a miss with the reason, never a silent pass.
+proc bench::figures {res} {
+    set need {f_max i_max f_nom i_nom td_max_r td_max_f td_nom_r td_nom_f}
+    foreach k $need {
+        if {![dict exists $res $k]} { return [dict create error "no $k in ngspice output"] }
+    }
+    dict with res {
+        set eq1max [expr {abs(1.0/$f_max - 5*($td_max_r+$td_max_f))*$f_max*100}]
+        set eq1nom [expr {abs(1.0/$f_nom - 5*($td_nom_r+$td_nom_f))*$f_nom*100}]
+        return [dict create \
+            fmax_MHz [expr {$f_max/1e6}] fnom_MHz [expr {$f_nom/1e6}] \
+            imax_uA [expr {abs($i_max)*1e6}] inom_uA [expr {abs($i_nom)*1e6}] \
+            i433_uA [expr {abs($i_nom)*1e6*433e6/$f_nom}] \
+            td_max_ps [expr {($td_max_r+$td_max_f)/2*1e12}] td_nom_ps [expr {($td_nom_r+$td_nom_f)/2*1e12}] \
+            eq1_max_pct $eq1max eq1_nom_pct $eq1nom]
+    }
+}
+
+# Spec rows G1-G4 from a sim::run result (conditions named as the decks).
+# Returns dict {rows {id {cond value}} figs {cond figures} errors {cond msg}}.
+proc bench::ring5_rows {runres} {
+    set rows {}; set figs {}; set errs {}
+    set fmc {}; set fnmc {}
+    dict for {c r} $runres {
+        set fg [figures [dict get $r results]]
+        if {[dict exists $fg error]} {
+            set why "[dict get $fg error][expr {[llength [dict get $r errors]] ? ": [lindex [dict get $r errors] 0]" : ""}]"
+            dict set errs $c $why
+            foreach id {G1 G2 G3} { dict set rows $id $c failed }
+            continue
+        }
+        dict set figs $c $fg
+        dict set rows G1 $c [dict get $fg fmax_MHz]
+        dict set rows G2 $c/max [dict get $fg eq1_max_pct]
+        dict set rows G2 $c/nom [dict get $fg eq1_nom_pct]
+        dict set rows G3 $c [dict get $fg i433_uA]
+        if {[string match mc* $c]} {
+            lappend fmc [dict get $fg fmax_MHz]; lappend fnmc [dict get $fg fnom_MHz]
+        }
+    }
+    if {[llength $fmc] >= 2} {
+        dict set rows G4 mc/max [spread $fmc]
+        dict set rows G4 mc/nom [spread $fnmc]
+    }
+    return [dict create rows $rows figs $figs errors $errs]
+}
+
+# sigma/mean in percent (sample sigma).
+proc bench::spread {xs} {
+    set n [llength $xs]
+    set m [expr {[tcl::mathop::+ {*}$xs]/double($n)}]
+    set s 0.0
+    foreach x $xs { set s [expr {$s + ($x-$m)**2}] }
+    return [expr {sqrt($s/($n-1))/$m*100}]
+}

@@ -1,0 +1,112 @@
+# lib/sim.tcl - run ngspice benches: render templates, run decks in parallel, parse results.
+# Every deck prints its figures as lines "RESULT <name> <value>" from its .control block.
+namespace eval sim {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable pending 0
+    variable queue {}
+    variable out
+}
+
+# Fail with "nokit" when the process kit is absent: a test never passes without it.
+proc sim::need_kit {} {
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130A]} {
+        puts "nokit: no \$PDK_ROOT/sky130A (PDK_ROOT=[expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : {unset}}])"
+        exit 1
+    }
+    foreach tool {ngspice} {
+        if {[auto_execok $tool] eq ""} { puts "nokit: $tool not on PATH"; exit 1 }
+    }
+}
+
+# Number of parallel workers: UDON_JOBS, else nproc.
+proc sim::jobs {} {
+    if {[info exists ::env(UDON_JOBS)] && [string is integer -strict $::env(UDON_JOBS)]} {
+        return $::env(UDON_JOBS)
+    }
+    if {[catch {exec nproc} n]} { return 2 }
+    return $n
+}
+
+# Substitute @KEY@ placeholders; an unsubstituted placeholder is an error.
+proc sim::render {template outfile subst} {
+    set f [open $template]; set text [read $f]; close $f
+    set map {}
+    dict for {k v} $subst { lappend map @$k@ $v }
+    set text [string map $map $text]
+    if {[regexp {@[A-Z_0-9]+@} $text left]} {
+        error "template [file tail $template]: no value for $left"
+    }
+    file mkdir [file dirname $outfile]
+    set f [open $outfile w]; puts -nonewline $f $text; close $f
+    return $outfile
+}
+
+# Parse "RESULT name value" lines; non-numeric values are left out (a failed meas).
+proc sim::parse {text} {
+    set res {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*RESULT\s+(\S+)\s+(\S+)} $line -> k v] && [string is double -strict $v]} {
+            dict set res $k $v
+        }
+    }
+    return $res
+}
+
+# Errors ngspice prints that mean the deck did not simulate what was meant.
+proc sim::deck_errors {text} {
+    set errs {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|unknown subckt|could not find|.*no such file|.*unable to find definition|.*timestep too small|.*doAnalyses: .*)} $line]} {
+            lappend errs [string trim $line]
+        }
+    }
+    return [lsort -unique $errs]
+}
+
+# Run a list of decks {name deckpath ...}, each in its own folder (the deck's),
+# up to [sim::jobs] at once. Returns dict name -> {rc .. results {..} errors {..} out path}.
+proc sim::run {decks} {
+    variable queue; variable pending; variable out
+    set queue $decks
+    set out {}
+    set pending 0
+    set n [jobs]
+    while {([llength $queue] || $pending)} {
+        while {$pending < $n && [llength $queue]} {
+            set queue [lassign $queue name deck]
+            _start $name $deck
+        }
+        vwait ::sim::pending
+    }
+    # hand back in the order asked, not the order finished
+    set ordered {}
+    foreach {name deck} $decks { dict set ordered $name [dict get $out $name] }
+    return $ordered
+}
+
+proc sim::_start {name deck} {
+    variable pending
+    set dir [file dirname $deck]
+    set log [file join $dir ngspice.out]
+    set cmd [list sh -c "cd '$dir' && exec ngspice '[file tail $deck]' </dev/null >'$log' 2>&1"]
+    set chan [open |$cmd r]
+    fconfigure $chan -blocking 0
+    fileevent $chan readable [list sim::_done $chan $name $log]
+    incr pending
+}
+
+proc sim::_done {chan name log} {
+    variable pending; variable out
+    read $chan
+    if {![eof $chan]} return
+    fconfigure $chan -blocking 1
+    set rc 0
+    if {[catch {close $chan} err opts]} {
+        set rc [lindex [dict get $opts -errorcode] end]
+        if {![string is integer -strict $rc]} { set rc 1 }
+    }
+    set text ""
+    if {[file exists $log]} { set f [open $log]; set text [read $f]; close $f }
+    dict set out $name [dict create rc $rc results [parse $text] errors [deck_errors $text] out $log]
+    incr pending -1
+}

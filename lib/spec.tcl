@@ -1,0 +1,99 @@
+# lib/spec.tcl - read the specification table and the unmet list, judge measurements, print.
+namespace eval spec {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable rows {}
+}
+source [file join $spec::root spec spec.tcl]
+
+# The unmet list: dict id -> reason.
+proc spec::unmet {{file {}}} {
+    variable root
+    if {$file eq ""} { set file [file join $root spec unmet.txt] }
+    set d {}
+    set f [open $file]
+    foreach line [split [read $f] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        regexp {^(\S+)\s*(.*)$} $line -> id why
+        dict set d $id $why
+    }
+    close $f
+    return $d
+}
+
+proc spec::field {id key} { variable rows; return [dict get $rows $id $key] }
+
+# Is value within the row's limit?
+proc spec::ok {id value} {
+    set lim [field $id limit]
+    switch -- [field $id cmp] {
+        <=    { return [expr {$value <= $lim}] }
+        >=    { return [expr {$value >= $lim}] }
+        range { return [expr {$value >= [lindex $lim 0] && $value <= [lindex $lim 1]}] }
+        default { error "spec row $id: unknown cmp [field $id cmp]" }
+    }
+}
+
+# Has a release been cut (git tag v*)? From then on any miss fails.
+proc spec::released {} {
+    variable root
+    if {[catch {exec git -C $root tag -l v*} tags]} { return 0 }
+    return [expr {[string trim $tags] ne ""}]
+}
+
+# Print the datasheet and judge it.
+#   measured: dict id -> dict condition -> value   (missing id = not measured)
+# Returns the list of failure messages (empty = CI green for the table).
+proc spec::report {measured {unmetfile {}}} {
+    variable rows
+    set unmet [unmet $unmetfile]
+    set released [released]
+    set fails {}
+    puts [format "%-4s %-6s %-8s %-44s %-10s %-9s %s" id block kind brief "ours" unit "measured (condition: value) -> verdict"]
+    puts [string repeat - 120]
+    dict for {id r} $rows {
+        set lim [dict get $r limit]
+        set ours "[dict get $r cmp] $lim"
+        set meas {}
+        set allok 1
+        set n 0
+        if {[dict exists $measured $id]} {
+            dict for {c v} [dict get $measured $id] {
+                incr n
+                if {![string is double -strict $v]} {
+                    set allok 0; lappend meas "$c: $v"
+                    continue
+                }
+                set good [ok $id $v]
+                if {!$good} { set allok 0 }
+                lappend meas "$c: [format %.4g $v][expr {$good ? {} : { MISS}}]"
+            }
+        }
+        if {$n == 0} { set allok 0; set meas {not measured} }
+        set kind [dict get $r kind]
+        set listed [dict exists $unmet $id]
+        if {$kind eq "stretch"} {
+            set verdict stretch
+        } elseif {$allok} {
+            set verdict MET
+            if {$listed} { lappend fails "$id meets its limit but is still on the unmet list: remove it" }
+        } else {
+            set verdict [expr {$listed ? "UNMET (listed)" : "MISS"}]
+            if {!$listed} { lappend fails "$id misses ([join $meas {; }]) and is not on the unmet list" }
+            if {$listed && $released} { lappend fails "$id misses after a release (git tag v*): no row may be unmet" }
+        }
+        puts [format "%-4s %-6s %-8s %-44s %-10s %-9s %s -> %s" $id [dict get $r block] $kind \
+                  [dict get $r brief] $ours [dict get $r unit] [join $meas {; }] $verdict]
+    }
+    dict for {id why} $unmet {
+        if {![dict exists $rows $id]} { lappend fails "unmet list names $id, which is not a row of spec/spec.tcl" }
+        if {[dict exists $rows $id] && [dict get $rows $id kind] ne "binding"} {
+            lappend fails "unmet list names $id, a stretch row (stretch rows gate nothing)"
+        }
+    }
+    puts ""
+    puts "UNMET LIST (spec/unmet.txt), [dict size $unmet] row(s):"
+    dict for {id why} $unmet { puts "  $id  $why" }
+    if {$released && [dict size $unmet]} { lappend fails "a release tag v* exists while the unmet list holds rows" }
+    return $fails
+}
