@@ -53,9 +53,18 @@ proc bench::ring5_decks {netlist rundir {which {tt ss ff sf fs}} {mc 1}} {
 # Figures of one condition from a deck's RESULT lines. Missing figures come back as
 # the text "failed" so the row shows a miss with the reason, never a silent pass.
 proc bench::figures {res} {
-    set need {f_max i_max f_nom i_nom td_max_r td_max_f td_nom_r td_nom_f}
-    foreach k $need {
-        if {![dict exists $res $k]} { return [dict create error "no $k in ngspice output"] }
+    set need {
+        f_max    "ring at maximum tuning did not oscillate (no rising edges on p0)"
+        f_nom    "ring at nominal bias did not oscillate (no rising edges on p0)"
+        i_max    "no supply current at maximum tuning"
+        i_nom    "no supply current at nominal bias"
+        td_max_r "delay chain at maximum tuning gave no edge through the stage"
+        td_max_f "delay chain at maximum tuning gave no edge through the stage"
+        td_nom_r "delay chain at nominal bias gave no edge through the stage"
+        td_nom_f "delay chain at nominal bias gave no edge through the stage"
+    }
+    foreach {k why} $need {
+        if {![dict exists $res $k]} { return [dict create error $why] }
     }
     dict with res {
         set eq1max [expr {abs(1.0/$f_max - 5*($td_max_r+$td_max_f))*$f_max*100}]
@@ -77,7 +86,10 @@ proc bench::ring5_rows {runres} {
     dict for {c r} $runres {
         set fg [figures [dict get $r results]]
         if {[dict exists $fg error]} {
-            set why "[dict get $fg error][expr {[llength [dict get $r errors]] ? ": [lindex [dict get $r errors] 0]" : ""}]"
+            set why [dict get $fg error]
+            if {![dict size [dict get $r results]] && [llength [dict get $r errors]]} {
+                set why "ngspice: [lindex [dict get $r errors] 0]"
+            }
             dict set errs $c $why
             foreach id {G1 G2 G3} { dict set rows $id $c failed }
             continue

@@ -56,6 +56,8 @@ proc sim::parse {text} {
 proc sim::deck_errors {text} {
     set errs {}
     foreach line [split $text \n] {
+        # a failed meas leaves its vector undefined: reported by the figures, not here
+        if {[regexp {no such variable|RHS ".*" invalid} $line]} continue
         if {[regexp -nocase {^\s*(error|unknown subckt|could not find|.*no such file|.*unable to find definition|.*timestep too small|.*doAnalyses: .*)} $line]} {
             lappend errs [string trim $line]
         }
