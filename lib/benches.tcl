@@ -50,32 +50,44 @@ proc bench::ring5_decks {netlist rundir {which {tt ss ff sf fs}} {mc 1}} {
     return $decks
 }
 
-# Figures of one condition from a deck's RESULT lines. Missing figures come back as
-# the text "failed" so the row shows a miss with the reason, never a silent pass.
+# Figures of one condition from a deck's RESULT lines. A figure whose inputs are missing
+# is left out and its reason kept in key "why" (a list), so rows show a miss with the reason.
 proc bench::figures {res} {
-    set need {
+    set why {}
+    foreach {k msg} {
         f_max    "ring at maximum tuning did not oscillate (no rising edges on p0)"
-        f_nom    "ring at nominal bias did not oscillate (no rising edges on p0)"
-        i_max    "no supply current at maximum tuning"
-        i_nom    "no supply current at nominal bias"
+        f_nom    "ring at nominal bias did not oscillate or ran too slow for the window"
         td_max_r "delay chain at maximum tuning gave no edge through the stage"
-        td_max_f "delay chain at maximum tuning gave no edge through the stage"
         td_nom_r "delay chain at nominal bias gave no edge through the stage"
-        td_nom_f "delay chain at nominal bias gave no edge through the stage"
+    } {
+        if {![dict exists $res $k]} { lappend why $msg }
     }
-    foreach {k why} $need {
-        if {![dict exists $res $k]} { return [dict create error $why] }
+    set fg [dict create why $why]
+    set has {}
+    foreach k {f_max i_max f_nom i_nom td_max_r td_max_f td_nom_r td_nom_f} {
+        set $k [expr {[dict exists $res $k] ? [dict get $res $k] : ""}]
+        dict set has $k [expr {[set $k] ne ""}]
     }
-    dict with res {
-        set eq1max [expr {abs(1.0/$f_max - 5*($td_max_r+$td_max_f))*$f_max*100}]
-        set eq1nom [expr {abs(1.0/$f_nom - 5*($td_nom_r+$td_nom_f))*$f_nom*100}]
-        return [dict create \
-            fmax_MHz [expr {$f_max/1e6}] fnom_MHz [expr {$f_nom/1e6}] \
-            imax_uA [expr {abs($i_max)*1e6}] inom_uA [expr {abs($i_nom)*1e6}] \
-            i433_uA [expr {abs($i_nom)*1e6*433e6/$f_nom}] \
-            td_max_ps [expr {($td_max_r+$td_max_f)/2*1e12}] td_nom_ps [expr {($td_nom_r+$td_nom_f)/2*1e12}] \
-            eq1_max_pct $eq1max eq1_nom_pct $eq1nom]
+    if {[dict get $has f_max]} { dict set fg fmax_MHz [expr {$f_max/1e6}] }
+    if {[dict get $has f_nom]} { dict set fg fnom_MHz [expr {$f_nom/1e6}] }
+    if {[dict get $has i_max]} { dict set fg imax_uA [expr {abs($i_max)*1e6}] }
+    if {[dict get $has i_nom]} { dict set fg inom_uA [expr {abs($i_nom)*1e6}] }
+    if {[dict get $has i_nom] && [dict get $has f_nom]} {
+        dict set fg i433_uA [expr {abs($i_nom)*1e6*433e6/$f_nom}]
     }
+    if {[dict get $has td_max_r] && [dict get $has td_max_f]} {
+        dict set fg td_max_ps [expr {($td_max_r+$td_max_f)/2*1e12}]
+        if {[dict get $has f_max]} {
+            dict set fg eq1_max_pct [expr {abs(1.0/$f_max - 5*($td_max_r+$td_max_f))*$f_max*100}]
+        }
+    }
+    if {[dict get $has td_nom_r] && [dict get $has td_nom_f]} {
+        dict set fg td_nom_ps [expr {($td_nom_r+$td_nom_f)/2*1e12}]
+        if {[dict get $has f_nom]} {
+            dict set fg eq1_nom_pct [expr {abs(1.0/$f_nom - 5*($td_nom_r+$td_nom_f))*$f_nom*100}]
+        }
+    }
+    return $fg
 }
 
 # Spec rows G1-G4 from a sim::run result (conditions named as the decks).
@@ -85,27 +97,25 @@ proc bench::ring5_rows {runres} {
     set fmc {}; set fnmc {}
     dict for {c r} $runres {
         set fg [figures [dict get $r results]]
-        if {[dict exists $fg error]} {
-            set why [dict get $fg error]
-            if {![dict size [dict get $r results]] && [llength [dict get $r errors]]} {
-                set why "ngspice: [lindex [dict get $r errors] 0]"
-            }
-            dict set errs $c $why
-            foreach id {G1 G2 G3} { dict set rows $id $c failed }
-            continue
+        set why [dict get $fg why]
+        if {![dict size [dict get $r results]] && [llength [dict get $r errors]]} {
+            set why [list "ngspice: [lindex [dict get $r errors] 0]"]
         }
+        if {[llength $why]} { dict set errs $c [join $why "; "] }
         dict set figs $c $fg
-        dict set rows G1 $c [dict get $fg fmax_MHz]
-        dict set rows G2 $c/max [dict get $fg eq1_max_pct]
-        dict set rows G2 $c/nom [dict get $fg eq1_nom_pct]
-        dict set rows G3 $c [dict get $fg i433_uA]
+        foreach {id key cc} [list G1 fmax_MHz $c G2 eq1_max_pct $c/max G2 eq1_nom_pct $c/nom G3 i433_uA $c] {
+            dict set rows $id $cc [expr {[dict exists $fg $key] ? [dict get $fg $key] : "failed"}]
+        }
         if {[string match mc* $c]} {
-            lappend fmc [dict get $fg fmax_MHz]; lappend fnmc [dict get $fg fnom_MHz]
+            foreach {key var} {fmax_MHz fmc fnom_MHz fnmc} {
+                lappend $var [expr {[dict exists $fg $key] ? [dict get $fg $key] : "failed"}]
+            }
         }
     }
-    if {[llength $fmc] >= 2} {
-        dict set rows G4 mc/max [spread $fmc]
-        dict set rows G4 mc/nom [spread $fnmc]
+    foreach {var cc} {fmc mc/max fnmc mc/nom} {
+        set xs [set $var]
+        if {[llength $xs] < 2} continue
+        dict set rows G4 $cc [expr {"failed" in $xs ? "failed" : [spread $xs]}]
     }
     return [dict create rows $rows figs $figs errors $errs]
 }

@@ -71,7 +71,8 @@ puts "\n== ring5 figures (schematic; pex = extracted R+C, tt)"
 set cols {fmax_MHz fnom_MHz imax_uA inom_uA i433_uA td_max_ps td_nom_ps eq1_max_pct eq1_nom_pct}
 puts [format "%-6s %s" cond [join [lmap c $cols {format %11s $c}] ""]]
 dict for {c fg} [dict get $x figs] {
-    puts [format "%-6s %s" $c [join [lmap k $cols {format %11.4g [dict get $fg $k]}] ""]]
+    puts [format "%-6s %s" $c [join [lmap k $cols {
+        expr {[dict exists $fg $k] ? [format %11.4g [dict get $fg $k]] : [format %11s -]}}] ""]]
 }
 puts ""
 set fails [spec::report $measured]
