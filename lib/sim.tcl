@@ -59,10 +59,14 @@ proc sim::deck_errors {text} {
         # a failed meas leaves its vector undefined: reported by the figures, not here
         if {[regexp {no such variable|RHS ".*" invalid} $line]} continue
         if {[regexp -nocase {^\s*(error|unknown subckt|could not find|.*no such file|.*unable to find definition|.*timestep too small|.*doAnalyses: .*)} $line]} {
-            lappend errs [string trim $line]
+            set line [string trim $line]
+            if {$line ni $errs} { lappend errs $line }
         }
     }
-    return [lsort -unique $errs]
+    # the first error is the cause; ngspice's closing "fatal error" line goes last
+    set fatal [lsearch -all -inline -regexp $errs {fatal error in ngspice}]
+    set errs [lsearch -all -inline -not -regexp $errs {fatal error in ngspice}]
+    return [concat $errs $fatal]
 }
 
 # Run a list of decks {name deckpath ...}, each in its own folder (the deck's),

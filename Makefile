@@ -1,0 +1,36 @@
+# udon-rings: steps of the flow. Generated output goes to build/ (never committed).
+TCL ?= tclsh
+
+.PHONY: all refs sim drc lvs pex signoff faults grade datasheet test clean
+
+all: grade
+
+# reference documents, copied unchanged from ../shared/references
+refs:
+	mkdir -p docs/references
+	cp ../shared/references/* docs/references/
+
+# ring5 benches on the schematic: 5 corners + 5 mismatch seeds (part of the datasheet)
+sim datasheet:
+	$(TCL) lib/datasheet.tcl build/datasheet
+
+# ring5 layout sign-off: build, full DRC, LVS (Netgen, report + JSON parsed), extraction
+drc lvs pex signoff:
+	$(TCL) lib/signoff.tcl build/signoff
+
+# planted faults: layout (a-d) caught by LVS/DRC, netlist (e) caught by the spec check
+faults:
+	$(TCL) tests/test_layout_faults.tcl
+	$(TCL) tests/run.tcl --only grader
+
+# main job: grade every reference lab, then print the datasheet and the spec table
+grade:
+	$(TCL) labs/lab1-ring/grade.tcl cells/ring5/ring5.spice build/grade/lab1
+	$(TCL) lib/datasheet.tcl build/datasheet
+
+# the test command (.ci/run calls exactly this)
+test:
+	$(TCL) tests/run.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+#!/usr/bin/env tclsh
+# The test command (README, .ci/run): every test in order; the last line counts them.
+#   tclsh tests/run.tcl ?--only name,name?
+# Tests: nokit, datasheet (spec table + unmet list over all blocks), edgecount, layout
+# faults, grader. Each prints its own PASS/FAIL lines; a test passes when it exits 0.
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib sim.tcl]
+sim::need_kit
+set tests [list \
+    nokit      [list tclsh [file join $root tests test_nokit.tcl]] \
+    datasheet  [list tclsh [file join $root lib datasheet.tcl]] \
+    edgecount  [list tclsh [file join $root tests test_edgecount.tcl]] \
+    layout     [list tclsh [file join $root tests test_layout_faults.tcl]] \
+    grader     [list tclsh [file join $root tests test_grader.tcl]]]
+set only {}
+if {[lindex $argv 0] eq "--only"} { set only [split [lindex $argv 1] ,] }
+set pass 0; set fail 0; set failed {}
+set t0 [clock milliseconds]
+foreach {name cmd} $tests {
+    if {[llength $only] && $name ni $only} continue
+    puts "\n######## $name: [join [lrange $cmd 1 end]]"
+    set t [clock milliseconds]
+    set chan [open |[concat $cmd [list 2>@1]] r]
+    while {[gets $chan line] >= 0} { puts $line; flush stdout }
+    set ok [expr {![catch {close $chan}]}]
+    set dt [expr {([clock milliseconds]-$t)/1000.0}]
+    if {$ok} { incr pass; puts "######## $name: PASS ([format %.0f $dt] s)" } \
+    else     { incr fail; lappend failed $name; puts "######## $name: FAIL ([format %.0f $dt] s)" }
+}
+puts "\ntests: [format %.1f [expr {([clock milliseconds]-$t0)/60000.0}]] min[expr {[llength $failed] ? ", failed: [join $failed {, }]" : ""}]"
+puts "$pass passed, $fail failed"
+exit [expr {$fail ? 1 : 0}]
