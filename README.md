@@ -1,0 +1,44 @@
+# udon-rings
+
+A graded lab set for a mixed-signal class on SKY130 (1.8 V, `sky130_fd_pr__nfet_01v8` /
+`pfet_01v8` only), built around one circuit: the multi-phase ring oscillator with nMOS
+transfer-gate phase couplers (TGPC) of `docs/references/000_*.txt` — m = 4 coupled chains of
+n = 5 current-starved inverters, 20 phases 18 degrees apart including I/Q.
+
+Each lab ships a reference design, a student skeleton and an automatic grader (Tcl driving
+ngspice control scripts, Magic and Netgen). Every block carries a datasheet and is checked
+against ONE specification table (`spec/spec.tcl`) over corners and mismatch, in DRC and LVS,
+and again after extraction. Rows not yet met are in ONE list, `spec/unmet.txt`, printed on
+every run.
+
+## On a fresh machine
+
+Needs the tools of the `chip` machine on PATH (ngspice 45 with XSPICE and `ivlng`, Magic 8.3,
+Netgen 1.5, Icarus Verilog, tclsh 8.6) and `$PDK_ROOT/sky130A`. Nothing else is installed.
+
+    make grade     # main job: grade the reference labs, print the datasheet and spec table
+    make test      # the tests (what CI runs)
+
+Other steps: `make sim` (ring5 benches), `make drc lvs pex` (ring5 layout sign-off),
+`make faults` (planted faults), `make refs` (copy the reference documents again),
+`make clean`. All output goes to `build/`; set `UDON_JOBS=N` to cap parallel ngspice runs
+(default: `nproc`). Without the kit every command prints `nokit` and fails.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `cells/ring5/` | block ring5: netlist `ring5.spice`, Magic layout generator `layout.tcl`, benches `bench/`, datasheet `README.md` |
+| `labs/lab1-ring/` | lab 1: handout `README.md`, `skeleton/`, `REFERENCE` pointer, `bench` (the ring5 benches), `grade.tcl` |
+| `lib/` | shared Tcl: `sim.tcl` (run ngspice in parallel, parse), `benches.tcl` (corners, MC, figures), `spec.tcl` (spec check), `layout.tcl`/`signoff.tcl` (Magic, Netgen), `edgecount.tcl` (XSPICE counter), `datasheet.tcl` |
+| `hdl/` | Verilog for XSPICE `d_cosim` (edge counter) |
+| `spec/` | `spec.tcl` the one specification table, `unmet.txt` the one unmet list |
+| `tests/` | `run.tcl` (the test command), tests, `cases/` (inputs we wrote: planted faults) |
+| `docs/references/` | reference documents, copied by `make refs` |
+
+## Labs
+
+1. Single ring and equation (1) — `labs/lab1-ring/` (first form).
+2. Coupler and even-m start-up; 3. bias and tuning; 4. jitter; 5. layout of the core: to come.
+
+Models: `libs.tech/combined/sky130.lib.spice` (continuous models) throughout.
