@@ -3,8 +3,11 @@
 #   tclsh lib/signoff.tcl <rundir> [-nosim] [-klayout]
 #
 # Prints a short report and writes <rundir>/signoff.txt as a Tcl dict
-# (drc_count drc_why lvs_pass lvs_reason pex_netlist pex_nR pex_nC ...).
-# -nosim    skip the ngspice transient of the extracted ring
+# (drc_count drc_why lvs_pass lvs_reason pex_netlist pex_nR pex_nC pex_stage_nR
+# pex_node_C_fF freq_pex_rc_tt_hz freq_pex_rc_ss_hz ...).  ring5_pex.spice holds the
+# extracted subckts ring5 and stage (the benches use both).
+# The ring is simulated at max tuning at tt (1.8 V, 27 C) and ss (1.62 V, 100 C).
+# -nosim    skip the ngspice transients (schematic, extracted C, extracted RC)
 # -klayout  also run KLayout sky130A_mr.drc as a second opinion (report only)
 # Exit status: 0 only if DRC count is 0 and LVS passes.
 
@@ -62,17 +65,32 @@ proc main {argv} {
 
     set p [layout::pex $rundir]
     dict set res pex_netlist [dict get $p netlist]
-    dict set res pex_nR [dict get $p nR]
-    dict set res pex_nC [dict get $p nC]
-    dict set res pex_nFET [dict get $p nX]
     dict set res pex_netlist_conly [dict get $p netlist_c]
+    foreach {cell pre} {ring5 pex_ stage pex_stage_} {
+        set pc [dict get $p cells $cell]
+        dict set res ${pre}ports [dict get $pc ports]
+        dict set res ${pre}nR [dict get $pc nR]
+        dict set res ${pre}nC [dict get $pc nC]
+        dict set res ${pre}nFET [dict get $pc nX]
+        dict set res ${pre}node_C_fF [dict get $pc node_C_fF]
+    }
 
     if {$sim} {
-        variable ::layout::schematic
-        dict set res freq_pex_rc_hz [layout::ring_freq $rundir [dict get $p netlist] pex_rc]
-        dict set res freq_pex_c_hz  [layout::ring_freq $rundir [dict get $p netlist_c] pex_c]
-        dict set res freq_sch_hz    [layout::ring_freq $rundir $::layout::schematic sch]
+        # max tuning at tt (1.8 V, 27 C) and ss (1.62 V, 100 C), as spec row G1;
+        # six decks, at most three ngspice at once
+        set jobs {}
+        foreach {net f} [list pex_rc [dict get $p netlist] pex_c [dict get $p netlist_c] sch $::layout::schematic] {
+            foreach {cond corner vdd temp} {tt tt 1.8 27 ss ss 1.62 100} {
+                lappend jobs ${net}_$cond [list $f $corner $vdd $temp]
+            }
+        }
+        set rf [layout::ring_freqs $rundir $jobs 3]
+        dict for {tag r} $rf {
+            dict set res freq_${tag}_hz [dict get $r freq_hz]
+            dict set res td_stage_${tag}_s [dict get $r td_stage_s]
+        }
     }
+
     if {$kl} {
         dict set res klayout_drc_items [klayout_drc $rundir]
     }
@@ -85,11 +103,18 @@ proc main {argv} {
     puts "  DRC full   [dict get $res drc_count] errors"
     foreach w [dict get $res drc_why] { puts "             [lindex $w 1] x [lindex $w 0]" }
     puts "  LVS        [expr {[dict get $res lvs_pass] ? "PASS" : "FAIL"}]: [dict get $res lvs_reason]"
-    puts "  PEX        [dict get $res pex_netlist] ([dict get $res pex_nFET] FETs, [dict get $res pex_nR] R, [dict get $res pex_nC] C)"
+    puts "  PEX        [dict get $res pex_netlist]: subckt ring5 ([dict get $res pex_nFET] FETs, [dict get $res pex_nR] R, [dict get $res pex_nC] C),"
+    puts "             subckt stage ([dict get $res pex_stage_nFET] FETs, [dict get $res pex_stage_nR] R, [dict get $res pex_stage_nC] C)"
+    puts "  node C fF  ring5: [dict get $res pex_node_C_fF]; stage: [dict get $res pex_stage_node_C_fF]"
     if {$sim} {
-        foreach {k lab} {freq_sch_hz schematic freq_pex_c_hz "extracted C" freq_pex_rc_hz "extracted RC"} {
-            set f [dict get $res $k]
-            puts [format "  f(tt,max)  %-13s %s" $lab [expr {$f eq "" ? "no oscillation" : [format "%.3f GHz" [expr {$f/1e9}]]}]]
+        foreach cond {tt ss} {
+            foreach {net lab} {sch schematic pex_c "extracted C" pex_rc "extracted RC"} {
+                set f [dict get $res freq_${net}_${cond}_hz]
+                set d [dict get $res td_stage_${net}_${cond}_s]
+                puts [format "  f(%s,max)  %-13s %-16s stage delay %s" $cond $lab \
+                    [expr {$f eq "" ? "no oscillation" : [format "%.3f GHz" [expr {$f/1e9}]]}] \
+                    [expr {$d eq "" ? "not measured" : [format "%.1f ps" [expr {$d*1e12}]]}]]
+            }
         }
     }
     if {$kl} { puts "  KLayout    [dict get $res klayout_drc_items] items (second opinion, report only)" }
