@@ -28,8 +28,8 @@ proc bench::subst_for {netlist section vdd temp seedline} {
 }
 
 # Build the decks for a netlist: every corner, and tt_mm Monte Carlo seeds when mc is true.
-# Returns a list {condition deckpath ...}.
-proc bench::ring5_decks {netlist rundir {which {tt ss ff sf fs}} {mc 1}} {
+# Returns a list {condition deckpath ...}; conditions are named prefix+corner.
+proc bench::ring5_decks {netlist rundir {which {tt ss ff sf fs}} {mc 1} {prefix ""}} {
     variable corners; variable mc_seeds; variable root
     set tpl [file join $root cells ring5 bench ring5_tran.spice.in]
     set decks {}
@@ -37,14 +37,14 @@ proc bench::ring5_decks {netlist rundir {which {tt ss ff sf fs}} {mc 1}} {
         lassign [dict get $corners $c] sec vdd temp
         set d [file join $rundir $c deck.spice]
         sim::render $tpl $d [subst_for $netlist $sec $vdd $temp "* no mismatch"]
-        lappend decks $c $d
+        lappend decks $prefix$c $d
     }
     if {$mc} {
         lassign [dict get $corners tt] sec vdd temp
         foreach s $mc_seeds {
             set d [file join $rundir mc$s deck.spice]
             sim::render $tpl $d [subst_for $netlist tt_mm $vdd $temp ".option seed=$s"]
-            lappend decks mc$s $d
+            lappend decks ${prefix}mc$s $d
         }
     }
     return $decks

@@ -2,7 +2,7 @@
 # lib/datasheet.tcl - measure every block that exists, print the datasheet and the spec
 # table with the unmet list, and judge it.   Usage: tclsh lib/datasheet.tcl ?rundir?
 # Steps: ring5 layout sign-off (DRC, LVS, extraction), ring5 benches on the schematic
-# (5 corners + 5 mismatch seeds) and on the extracted netlist (tt), the XSPICE edge counter.
+# (5 corners + 5 mismatch seeds) and on the extracted netlist (tt, ss, ff), the XSPICE edge counter.
 # Exit 1 when the spec table fails (a miss not on the unmet list, or a listed row that passes).
 set here [file dirname [file normalize [info script]]]
 source [file join $here benches.tcl]
@@ -42,7 +42,7 @@ if {[dict exists $signoff pex_netlist] && [file exists [dict get $signoff pex_ne
 puts "== ring5 benches ([sim::jobs] workers)"
 set decks [bench::ring5_decks $sch [file join $run sch]]
 if {$pex ne ""} {
-    lappend decks pex [lindex [bench::ring5_decks $pex [file join $run pex] {tt} 0] 1]
+    lappend decks {*}[bench::ring5_decks $pex [file join $run pex] {tt ss ff} 0 pex-]
 }
 set res [sim::run $decks]
 set x [bench::ring5_rows $res]
@@ -50,7 +50,7 @@ dict for {id conds} [dict get $x rows] {
     dict for {c v} $conds { dict set measured $id $c $v }
 }
 if {$pex eq ""} {
-    foreach id {G1 G2 G3} { dict set measured $id pex "no extracted netlist" }
+    foreach id {G1 G2 G3} { dict set measured $id pex-tt "no extracted netlist" }
 }
 dict for {c why} [dict get $x errors] { puts "  $c: ERROR $why" }
 
@@ -67,12 +67,24 @@ if {[catch {edgecount::run $sch $sec $vdd $temp [file join $run edgecount]} ec]}
 }
 
 # ---- 4. datasheet: figures per condition, schematic beside extracted
-puts "\n== ring5 figures (schematic; pex = extracted R+C, tt)"
+puts "\n== ring5 figures (schematic; pex-* = extracted R+C)"
 set cols {fmax_MHz fnom_MHz imax_uA inom_uA i433_uA td_max_ps td_nom_ps eq1_max_pct eq1_nom_pct}
 puts [format "%-6s %s" cond [join [lmap c $cols {format %11s $c}] ""]]
 dict for {c fg} [dict get $x figs] {
     puts [format "%-6s %s" $c [join [lmap k $cols {
         expr {[dict exists $fg $k] ? [format %11.4g [dict get $fg $k]] : [format %11s -]}}] ""]]
+}
+puts "\n== ring5 schematic beside extracted"
+puts [format "%-6s %-12s %10s %10s %8s" corner figure schematic extracted change]
+set figs [dict get $x figs]
+foreach c {tt ss ff} {
+    foreach k {fmax_MHz fnom_MHz i433_uA eq1_max_pct eq1_nom_pct} {
+        set a [expr {[dict exists $figs $c $k] ? [dict get $figs $c $k] : ""}]
+        set b [expr {[dict exists $figs pex-$c $k] ? [dict get $figs pex-$c $k] : ""}]
+        set ch [expr {$a ne "" && $b ne "" && $a != 0 ? [format %+.1f%% [expr {($b-$a)/$a*100}]] : "-"}]
+        puts [format "%-6s %-12s %10s %10s %8s" $c $k [expr {$a eq "" ? "-" : [format %.4g $a]}] \
+            [expr {$b eq "" ? "-" : [format %.4g $b]}] $ch]
+    }
 }
 puts ""
 set fails [spec::report $measured]

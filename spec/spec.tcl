@@ -11,7 +11,8 @@
 #   what    what is measured
 #   reason  why our limit differs from the brief's (only when it does; once, by 2x at most)
 # Measurement conditions for ring5 corners: tt 1.80 V 27 C; ss 1.62 V 100 C; ff 1.98 V -40 C;
-# sf, fs 1.80 V 27 C; mc1..mc5 = tt_mm local mismatch, seeds 1..5; pex = extracted, tt.
+# sf, fs 1.80 V 27 C; mc1..mc5 = tt_mm local mismatch, seeds 1..5;
+# pex-<corner> = the R+C extracted netlist at that corner.
 
 namespace eval spec { variable rows {} }
 proc spec::row {id args} { variable rows; dict set rows $id $args }
@@ -36,16 +37,16 @@ spec::row S1 brief "rms period jitter (stretch)" cmp <= limit 2 unit ps kind str
 # G1: the core's couplers load each node and slow it; ring5 alone must reach twice the
 #     433 MHz operating point at every corner so the core keeps tuning headroom.
 spec::row G1 brief "(derived from R1/R4: 2 x 433 MHz headroom)" cmp >= limit 866 unit MHz kind binding \
-    cond "tt ss ff sf fs mc1-5 pex" block ring5 what "frequency at maximum tuning (vbn=VDD, vbp=0)"
+    cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff" block ring5 what "frequency at maximum tuning (vbn=VDD, vbp=0)"
 # G2: equation (1) of the reference, 2n x delay = T, with the delay of one stage measured
 #     alone (driven by a ring of the same cell, loaded by one stage).
 spec::row G2 brief "equation (1): 2n x delay = T" cmp <= limit 10 unit % kind binding \
-    cond "tt ss ff sf fs mc1-5 pex; max tuning and nominal bias" block ring5 \
+    cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff; max tuning and nominal bias" block ring5 \
     what "|T - 2n x stage delay| / T"
 # G3: R4's 200 uA shared by four rings; measured at the nominal bias and scaled to 433 MHz
 #     (a starved ring's current is proportional to its frequency).
 spec::row G3 brief "(derived from R4: 200 uA / 4 rings)" cmp <= limit 50 unit uA kind binding \
-    cond "tt ss ff sf fs mc1-5 pex; nominal bias (bench mirror set for 433 MHz at tt)" block ring5 \
+    cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff; nominal bias (bench mirror set for 433 MHz at tt)" block ring5 \
     what "supply current scaled to 433 MHz"
 # G4: mismatch between rings of the core becomes phase error; ring5's frequency spread over
 #     local mismatch must be small next to the couplers' pull-in range.

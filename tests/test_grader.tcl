@@ -16,11 +16,13 @@ proc grade {netlist dir} {
     if {[catch {exec tclsh $::grader $netlist $dir 2>@1} out opts]} {
         set rc [lindex [dict get $opts -errorcode] end]
         if {![string is integer -strict $rc]} { set rc 99 }
+        # Tcl's exec appends this line of its own on a non-zero exit
+        regsub {\n?child process exited abnormally$} $out "" out
     }
     return [list $rc $out]
 }
 proc check {name cond detail} {
-    if {$cond} { puts "PASS $name"; incr ::pass } else { puts "FAIL $name: $detail"; incr ::fail }
+    if {[uplevel 1 [list expr $cond]]} { puts "PASS $name"; incr ::pass } else { puts "FAIL $name: $detail"; incr ::fail }
 }
 proc score {out} {
     if {[regexp {SCORE (\d+) / 100} $out -> s]} { return $s }

@@ -104,7 +104,7 @@ proc main {argv} {
 
     set table {G1 25 G2 25 G3 25 G4 25}
     set total 0
-    puts [format "\n%-4s %-48s %-20s %-10s %-5s %s" row what "worst (condition)" limit "" points]
+    puts [format "\n%-4s %-48s %-20s %-12s %-5s %s" row what "worst (condition)" limit "" points]
     puts [string repeat - 100]
     set reasons {}
     foreach {id pts} $table {
@@ -115,7 +115,11 @@ proc main {argv} {
             set ok 0; set worst "not measured"
         } else {
             dict for {c v} [dict get $rows $id] {
-                if {![string is double -strict $v]} { set ok 0; set worst $v; set wc $c; break }
+                if {![string is double -strict $v]} {
+                    set ok 0; set worst $v; set wc $c
+                    lappend reasons "$id $what: $c not measured (see the bench line above)"
+                    break
+                }
                 set bad [expr {![spec::ok $id $v]}]
                 set worse [expr {$worst eq "" || ([spec::field $id cmp] eq ">=" ? $v < $worst : $v > $worst)}]
                 if {$worse} { set worst $v; set wc $c }
@@ -125,7 +129,7 @@ proc main {argv} {
         set got [expr {$ok ? $pts : 0}]
         incr total $got
         set ws [expr {[string is double -strict $worst] ? [format "%.4g (%s)" $worst $wc] : "$worst $wc"}]
-        puts [format "%-4s %-48s %-20s %-10s %-5s %d/%d" $id $what $ws $lim [expr {$ok ? "pass" : "FAIL"}] $got $pts]
+        puts [format "%-4s %-48s %-20s %-12s %-5s %d/%d" $id $what $ws $lim [expr {$ok ? "pass" : "FAIL"}] $got $pts]
     }
     puts ""
     foreach r $reasons { puts "  failed: $r" }
