@@ -23,7 +23,7 @@ proc bench::subst_for {netlist section vdd temp seedline} {
         CORNER $section VDD $vdd TEMP $temp SEED $seedline IBIAS $ibias \
         MODE "ring5 max tuning and nominal bias" \
         VMID [format %.4g [expr {$vdd/2.0}]] \
-        TSTEP 5p TSTOP 100n \
+        TSTEP 5p TSTOP 100n PLOT0 94n PLOT1 98n \
         SKIP 5 SKIPN 25 NCYC 20]
 }
 

@@ -133,6 +133,7 @@ proc main {argv} {
     }
     puts ""
     foreach r $reasons { puts "  failed: $r" }
+    puts "plots (ring nodes, SVG): [file join $run tt ring_nominal.svg], [file join $run tt ring_max.svg]"
     puts "SCORE $total / 100"
     exit [expr {$total == 100 ? 0 : 1}]
 }
