@@ -23,8 +23,8 @@ proc bench::subst_for {netlist section vdd temp seedline} {
         CORNER $section VDD $vdd TEMP $temp SEED $seedline IBIAS $ibias \
         MODE "ring5 max tuning and nominal bias" \
         VMID [format %.4g [expr {$vdd/2.0}]] \
-        TSTEP 5p TSTOP 100n PLOT0 94n PLOT1 98n \
-        SKIP 5 SKIPN 25 NCYC 20]
+        TSTEP 5p TSTOP 120n PLOT0 114n PLOT1 118n \
+        SKIP 4 SKIPN 20 NCYC 16]
 }
 
 # Build the decks for a netlist: every corner, and tt_mm Monte Carlo seeds when mc is true.

@@ -71,8 +71,11 @@ puts "\n== ring5 figures (schematic; pex-* = extracted R+C)"
 set cols {fmax_MHz fnom_MHz imax_uA inom_uA i433_uA td_max_ps td_nom_ps eq1_max_pct eq1_nom_pct}
 puts [format "%-6s %s" cond [join [lmap c $cols {format %11s $c}] ""]]
 dict for {c fg} [dict get $x figs] {
-    puts [format "%-6s %s" $c [join [lmap k $cols {
-        expr {[dict exists $fg $k] ? [format %11.4g [dict get $fg $k]] : [format %11s -]}}] ""]]
+    set line [format %-6s $c]
+    foreach k $cols {
+        append line [format %11s [expr {[dict exists $fg $k] ? [format %.4g [dict get $fg $k]] : "-"}]]
+    }
+    puts $line
 }
 puts "\n== ring5 schematic beside extracted"
 puts [format "%-6s %-12s %10s %10s %8s" corner figure schematic extracted change]
