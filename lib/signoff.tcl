@@ -53,6 +53,8 @@ proc main {argv} {
     dict set res cell_width_um  [format %.3f [dict get $b width_um]]
     dict set res cell_height_um [format %.3f [dict get $b height_um]]
     dict set res cell_area_um2  [format %.2f [dict get $b area_um2]]
+    dict set res stage_width_um  [format %.3f [dict get $b stage_width_um]]
+    dict set res stage_height_um [format %.3f [dict get $b stage_height_um]]
 
     set d [layout::drc $rundir]
     dict set res drc_count [dict get $d count]
@@ -99,7 +101,7 @@ proc main {argv} {
     layout::writefile [file join $rundir signoff.txt] "$res\n"
 
     puts "ring5 sign-off  ($rundir)"
-    puts [format "  cell       %s x %s um = %s um^2" [dict get $res cell_width_um] [dict get $res cell_height_um] [dict get $res cell_area_um2]]
+    puts [format "  cell       %s x %s um = %s um^2 (stage %s x %s um)" [dict get $res cell_width_um] [dict get $res cell_height_um] [dict get $res cell_area_um2] [dict get $res stage_width_um] [dict get $res stage_height_um]]
     puts "  DRC full   [dict get $res drc_count] errors"
     foreach w [dict get $res drc_why] { puts "             [lindex $w 1] x [lindex $w 0]" }
     puts "  LVS        [expr {[dict get $res lvs_pass] ? "PASS" : "FAIL"}]: [dict get $res lvs_reason]"

@@ -21,19 +21,27 @@ foreach {var val} {
 
 # ---------------------------------------------------------------------------
 # Floor plan of one stage (x to the right, y up), all in internal units
-# (1 unit = 5 nm, magscale 1 2):
+# (1 unit = 5 nm, magscale 1 2).  The stage is one column, 1.85 um wide, so
+# that the ring nodes are short: a ring node is poly and local interconnect
+# (li) only; only p0 has metal (its m2 return over the channel, ring5 only).
 #
-#   vdd rail m1 + ntap strip           (top, inside nwell)
-#   column A: MPS (vbp)   column B: MPI (in)      pfet row, gates at bottom
-#   m1 pads of the p gates; vbp m3 bus through the MPS pad via stack
-#   mid track: m3 ring return (ring5 only), m2 jumper out(k)->in(k+1)
-#   vbn m3 bus through the MNS pad via stack; m1 pads of the n gates
-#   column A: MNS (vbn)   column B: MNI (in)      nfet row, gates at top
-#   vss rail m1 + ptap strip           (bottom)
+#   vdd rail m1 over the ntap strip                          (top, in the nwell)
+#   vbp bus m2; MPS gate contact (licon+mcon+via1) onto it
+#   MPS (4/1, gate vbp)   left stripe sp, right stripe vdd (m1 strap to the rail)
+#   MPI (2/0.15)          left stripe sp (li+m1 line up to MPS), right stripe out
+#   channel: gate poly MNI -> MPI (node `in`), in poly contact left of it,
+#            out li line right of it (drain to drain), li hop track
+#            out(k) -> in(k+1), m2 track of the p0 return above it
+#   MNI (1/0.15)          left stripe sn (li+m1 line down to MNS), right stripe out
+#   MNS (2/1, gate vbn)   left stripe sn, right stripe vss (m1 strap to the rail)
+#   vbn bus m2; MNS gate contact onto it
+#   vss rail m1 over the ptap strip                          (bottom)
 #
-# in  = m1 line joining the MPI and MNI gate pads (column B)
-# out = m2 line joining the MPI and MNI drain tabs (right of column B)
-# sp  = m1 bridge MPS drain - MPI source; sn = m1 bridge MNS drain - MNI source
+# Device cells come from the kit generators with no gate contacts.  The out
+# (right) stripes of MPI/MNI are li only: the drain-to-source coupling of a
+# bare li stripe is about 40 % of an li+m1 stripe.  The sp/sn stripes carry
+# m1 (less series resistance in the starved path; the extracted R+C ring ran
+# 3.6 % faster at tt with it, despite the extra coupling).
 # ---------------------------------------------------------------------------
 
 namespace eval ring5lay {
@@ -64,19 +72,20 @@ proc ring5lay::portlabel {name layer x1 y1 x2 y2 idx} {
     port make $idx
 }
 
-# Make (or reuse) a device cell through the kit generator; return cell name and
-# the bbox of its channel (nmos/pmos layer) in the device cell's coordinates.
-proc ring5lay::device {type w l} {
+# Make (or reuse) a device cell through the kit generator: no gate contact,
+# li S/D stripes, with m1 on the right (vs 100) and/or left (vd 100) one.
+# Return cell name and the bbox of its channel (nmos/pmos layer) in the
+# device cell's coordinates.
+proc ring5lay::device {type w l {vs 0} {vd 0}} {
     if {$type eq "n"} {
         set gen sky130::sky130_fd_pr__nfet_01v8
-        set args {topc 1 botc 0}
         set chl nmos
     } else {
         set gen sky130::sky130_fd_pr__pfet_01v8
-        set args {topc 0 botc 1}
         set chl pmos
     }
-    set cell [magic::gencell_makecell $gen w $w l $l nf 1 m 1 guard 0 {*}$args]
+    set cell [magic::gencell_makecell $gen w $w l $l nf 1 m 1 guard 0 \
+                  topc 0 botc 0 viasrc $vs viadrn $vd]
     load $cell
     select clear
     box values -100000 -100000 100000 100000
@@ -104,50 +113,55 @@ proc ring5lay::build_stage {} {
     variable G
     foreach v {W_PS L_PS W_PI L_PI W_NI L_NI W_NS L_NS} { set $v [u [set ::$v]] }
 
-    # device cells
-    set dPS [device p $::W_PS $::L_PS]
-    set dPI [device p $::W_PI $::L_PI]
-    set dNI [device n $::W_NI $::L_NI]
-    set dNS [device n $::W_NS $::L_NS]
+    # device cells: A (starving) FETs with li+m1 on both S/D stripes; B (switch)
+    # FETs with m1 on the left (sp/sn) stripe only, the out stripe is bare li
+    set dPS [device p $::W_PS $::L_PS 100 100]
+    set dPI [device p $::W_PI $::L_PI 0 100]
+    set dNI [device n $::W_NI $::L_NI 0 100]
+    set dNS [device n $::W_NS $::L_NS 100 100]
     set G(devcells) [list MPS [lindex $dPS 0] MPI [lindex $dPI 0] \
                           MNI [lindex $dNI 0] MNS [lindex $dNS 0]]
 
-    # ---- x plan
-    set DX 58                               ;# diffusion beyond the gate (0.29)
+    # ---- x plan: one column.  Diffusion 0.29 um beyond the gate; S/D li
+    # stripes 12..46 units outside the gate edge.  The left stripes of A and
+    # B line up, so sp / sn are straight vertical lines.
+    set DX 58
     set LA [expr {max($L_PS, $L_NS)}]
     set LB [expr {max($L_PI, $L_NI)}]
     set hA [expr {$LA/2 + $DX}]
-    set hB [expr {$LB/2 + $DX}]
-    set xa [expr {60 + $hA}]
-    set xb [expr {$xa + $hA + 70 + $hB}]
-    set xo [expr {$xb + $hB + 50}]          ;# out line centre
-    set SW [expr {$xo + 60}]
-    # ---- y plan
-    set ynt [expr {170 + max($W_NS, $W_NI)}]    ;# top of both n channels
-    set yvn [expr {$ynt + 81}]                  ;# vbn gate pad via1 centre
-    set ymid [expr {$yvn + 100}]                ;# m2 jumper track out(k)->in(k+1)
-    set yvp [expr {$ymid + 100}]                ;# vbp gate pad via1 centre; m3 ring return track
-    set ypb [expr {$yvp + 81}]                  ;# bottom of both p channels
-    set ypt [expr {$ypb + max($W_PS, $W_PI)}]
-    set SH [expr {$ypt + 200}]
-    set ybn 50                                  ;# vbn m3 bus, over the vss rail
-    set ybp [expr {$ypt + 122}]                 ;# vbp m3 bus, over the vdd rail
+    set xa [expr {27 + $hA}]
+    set SW [expr {$xa + $hA + 27}]
+    set xb [expr {$xa - $LA/2 + $LB/2}]
+    if {$xb + $LB/2 + $DX + 27 > $SW} { error "ring5 layout: column B does not fit under column A" }
+    set sB [expr {$LB/2 + 12}]              ;# B stripe inner edge offset
+    # ---- y plan (bottom up)
+    set ybn 143                                 ;# vbn contact (bottom of licon)
+    set yns [expr {225 + $W_NS}]                ;# MNS channel top
+    set ynt [expr {$yns + 95 + $W_NI}]          ;# MNI channel top
+    set ypb [expr {$ynt + 190}]                 ;# MPI channel bottom
+    set yps [expr {$ypb + $W_PI + 95}]          ;# MPS channel bottom
+    set ypt [expr {$yps + $W_PS}]               ;# MPS channel top
+    set yin [expr {$ynt + 62}]                  ;# in poly contact / li hop track (bottom)
+    set yret [expr {$ynt + 146}]                ;# m2 p0 return track (centre)
+    set ybp [expr {$ypt + 48}]                  ;# vbp contact (bottom of licon)
+    set yt [expr {$ypt + 134}]                  ;# ntap strip bottom
+    set SH [expr {$yt + 120}]
 
-    array set G [list SW $SW SH $SH xa $xa xb $xb xo $xo ynt $ynt yvn $yvn \
-                     ymid $ymid yvp $yvp ypb $ypb ybn $ybn ybp $ybp]
+    set xinl [expr {$xb - $sB - 30}]            ;# in licon left edge
+    set xo [expr {$xb + $sB}]                   ;# out li line left edge
+    array set G [list SW $SW SH $SH xa $xa xb $xb ynt $ynt ypb $ypb ypt $ypt \
+                     yin $yin yret $yret ybn $ybn ybp $ybp yt $yt xo $xo xinl $xinl]
 
     load stage
-    # stage is rebuilt from scratch
     select top cell
-    # devices
-    place stage $dPS $xa $ypb MPS
+    place stage $dPS $xa $yps MPS
     place stage $dPI $xb $ypb MPI
-    place stage $dNS $xa $ynt MNS
+    place stage $dNS $xa $yns MNS
     place stage $dNI $xb $ynt MNI
     load stage
 
     # ---- wells and taps
-    rect nwell 0 [expr {$ypb - 120}] $SW $SH
+    rect nwell 0 [expr {$ynt + 90}] $SW $SH
     # ptap strip under the vss rail
     rect psd 40 8 [expr {$SW-40}] 92
     rect psc 70 33 [expr {$SW-70}] 67
@@ -155,60 +169,56 @@ proc ring5lay::build_stage {} {
     rect viali 80 33 [expr {$SW-80}] 67
     rect m1 0 0 $SW 100
     # ntap strip under the vdd rail
-    set yt [expr {$ypt + 80}]
     rect nsd 40 $yt [expr {$SW-40}] [expr {$yt + 84}]
     rect nsc 70 [expr {$yt+25}] [expr {$SW-70}] [expr {$yt+59}]
     rect li 54 [expr {$yt+25}] [expr {$SW-54}] [expr {$yt+59}]
     rect viali 80 [expr {$yt+25}] [expr {$SW-80}] [expr {$yt+59}]
     rect m1 0 [expr {$yt-8}] $SW [expr {$yt+92}]
 
-    # ---- sources to rails
-    # MPS source (left stripe) up to vdd
-    rect m1 [expr {$xa-$L_PS/2-52}] [expr {$ypb+$W_PS-10}] [expr {$xa-$L_PS/2-6}] [expr {$yt}]
-    # MNS source (left stripe) down to vss
-    rect m1 [expr {$xa-$L_NS/2-52}] 90 [expr {$xa-$L_NS/2-6}] [expr {$ynt-$W_NS+10}]
+    # ---- sources of MPS / MNS (right stripes): m1 strap to the rail, li on
+    # to the tap strip
+    rect li [expr {$xa+$L_PS/2+12}] $ypt [expr {$xa+$L_PS/2+46}] [expr {$yt+59}]
+    rect m1 [expr {$xa+$L_PS/2+6}] [expr {$ypt-10}] [expr {$xa+$L_PS/2+52}] $yt
+    rect li [expr {$xa+$L_NS/2+12}] 33 [expr {$xa+$L_NS/2+46}] [expr {$yns-$W_NS}]
+    rect m1 [expr {$xa+$L_NS/2+6}] 90 [expr {$xa+$L_NS/2+52}] [expr {$yns-$W_NS+10}]
 
-    # ---- series nodes
-    rect m1 [expr {$xa+$L_PS/2+6}] $ypb [expr {$xb-$L_PI/2-6}] [expr {$ypb+60}]   ;# sp
-    rect m1 [expr {$xa+$L_NS/2+6}] [expr {$ynt-60}] [expr {$xb-$L_NI/2-6}] $ynt   ;# sn
+    # ---- series nodes: li + m1 lines from the B source stripe (left) to the
+    # A drain stripe (left), straight up / down
+    rect li [expr {$xb-$sB-34}] [expr {$ypb+$W_PI}] [expr {$xb-$sB}] $yps    ;# sp
+    rect li [expr {$xb-$sB-34}] $yns [expr {$xb-$sB}] [expr {$ynt-$W_NI}]    ;# sn
+    rect m1 [expr {$xb-$sB-40}] [expr {$ypb+$W_PI-10}] [expr {$xb-$sB+6}] [expr {$yps+10}]
+    rect m1 [expr {$xb-$sB-40}] [expr {$yns-10}] [expr {$xb-$sB+6}] [expr {$ynt-$W_NI+10}]
 
-    # ---- gate pads (m1 extensions towards the channel middle)
-    set hpA [expr {max(30, $LA/2 - 4)}]
-    set hpB [expr {max(30, $LB/2 - 4)}]
-    set hpPS [expr {max(30, $L_PS/2 - 4)}]
-    set hpNS [expr {max(30, $L_NS/2 - 4)}]
-    set hpPI [expr {max(30, $L_PI/2 - 4)}]
-    set hpNI [expr {max(30, $L_NI/2 - 4)}]
-    rect m1 [expr {$xa-$hpPS}] [expr {$ypb-121}] [expr {$xa+$hpPS}] [expr {$ypb-41}]
-    rect m1 [expr {$xa-$hpNS}] [expr {$ynt+32}] [expr {$xa+$hpNS}] [expr {$ynt+121}]
-    # in line: MNI gate pad to MPI gate pad
-    set hin [expr {min($hpPI, $hpNI)}]
-    rect m1 [expr {$xb-$hpNI}] [expr {$ynt+32}] [expr {$xb+$hpNI}] [expr {$ynt+121}]
-    rect m1 [expr {$xb-$hpPI}] [expr {$ypb-121}] [expr {$xb+$hpPI}] [expr {$ypb-41}]
-    rect m1 [expr {$xb-$hin}] [expr {$ynt+32}] [expr {$xb+$hin}] [expr {$ypb-41}]
-
-    # ---- bias: via1 on the MNS/MPS gate pad, m2 strip over column A out to
-    # the m3 bus that runs over the rail (keeps the buses away from the ring
-    # return track in the channel)
-    foreach {yv yb} [list $yvn $ybn $yvp $ybp] {
-        cut via1 $xa $yv 26
-        rect m2 [expr {$xa-40}] [expr {min($yv,$yb)-40}] [expr {$xa+40}] [expr {max($yv,$yb)+40}]
-        cut via2 $xa $yb 28
-        rect m3 0 [expr {$yb-40}] $SW [expr {$yb+40}]
+    # ---- bias gates: poly from the channel out to a licon+mcon+via1 stack
+    # onto an m2 bus over the rail side
+    rect poly [expr {$xa-$L_NS/2}] [expr {$ybn-10}] [expr {$xa+$L_NS/2}] [expr {$yns-$W_NS+10}]
+    rect poly [expr {$xa-$L_PS/2}] [expr {$ypt-10}] [expr {$xa+$L_PS/2}] [expr {$ybp+44}]
+    foreach yc [list $ybn $ybp] {
+        rect polycont [expr {$xa-17}] $yc [expr {$xa+17}] [expr {$yc+34}]
+        rect li [expr {$xa-33}] $yc [expr {$xa+33}] [expr {$yc+34}]
+        rect viali [expr {$xa-17}] $yc [expr {$xa+17}] [expr {$yc+34}]
+        rect m1 [expr {$xa-60}] [expr {$yc-15}] [expr {$xa+60}] [expr {$yc+49}]
+        cut via1 [expr {$xa+20}] [expr {$yc+17}] 26
+        rect m2 0 [expr {$yc-23}] $SW [expr {$yc+57}]
     }
 
-    # ---- out: drain tabs + m2 line
-    rect m1 [expr {$xb+$L_PI/2+6}] $ypb [expr {$xo+32}] [expr {$ypb+70}]
-    rect m1 [expr {$xb+$L_NI/2+6}] [expr {$ynt-70}] [expr {$xo+32}] $ynt
-    cut via1 $xo [expr {$ypb+35}] 26
-    cut via1 $xo [expr {$ynt-35}] 26
-    rect m2 [expr {$xo-30}] [expr {$ynt-75}] [expr {$xo+30}] [expr {$ypb+75}]
+    # ---- in: one poly line MNI gate -> MPI gate, poly contact left of it
+    set hg [expr {min($L_PI, $L_NI)/2}]
+    rect poly [expr {$xb-$hg}] $ynt [expr {$xb+$hg}] $ypb
+    set xc1 $xinl
+    set xc2 [expr {$xinl + 34}]
+    rect poly [expr {$xc1-10}] [expr {$yin-16}] [expr {$xb+$hg}] [expr {$yin+50}]
+    rect polycont $xc1 $yin $xc2 [expr {$yin+34}]
+    rect li $xc1 [expr {$yin-18}] $xc2 [expr {$yin+52}]
+
+    # ---- out: li line from the MNI drain stripe to the MPI drain stripe
+    rect li $xo [expr {$ynt-4}] [expr {$xo+34}] [expr {$ypb+4}]
 
     # ---- ports (order: in out vbn vbp vdd vss)
-    portlabel in  metal1 [expr {$xb-$hin}] [expr {$ymid-20}] [expr {$xb+$hin}] [expr {$ymid+20}] 1
-    portlabel out metal2 [expr {$xo-30}] [expr {$ymid-20}] [expr {$xo+30}] [expr {$ymid+20}] 2
-    portlabel vbn metal3 0 [expr {$ybn-40}] 60 [expr {$ybn+40}] 3
-    portlabel vbp metal3 0 [expr {$ybp-40}] 60 [expr {$ybp+40}] 4
+    portlabel in  locali $xc1 $yin $xc2 [expr {$yin+34}] 1
+    portlabel out locali $xo $yin [expr {$xo+34}] [expr {$yin+34}] 2
+    portlabel vbn metal2 0 [expr {$ybn-23}] 60 [expr {$ybn+57}] 3
+    portlabel vbp metal2 0 [expr {$ybp-23}] 60 [expr {$ybp+57}] 4
     portlabel vdd metal1 0 [expr {$yt-8}] 60 [expr {$yt+92}] 5
     portlabel vss metal1 0 0 60 100 6
     # fixed bbox so that stages abut exactly
@@ -227,43 +237,44 @@ proc ring5lay::build_ring5 {} {
         select clear
     }
     load ring5
-    set ym $G(ymid)
-    # jumpers out(k) -> in(k+1), net p(k+1)
+    set yh $G(yin)
+    # li hops out(k) -> in(k+1), net p(k+1), on the track through the channel
     for {set k 0} {$k < 4} {incr k} {
-        set x1 [expr {$k*$SW + $G(xo) - 30}]
-        set xi [expr {($k+1)*$SW + $G(xb)}]
-        ring5lay::rect m2 $x1 [expr {$ym-30}] [expr {$xi+40}] [expr {$ym+30}]
-        ring5lay::cut via1 $xi $ym 26
+        set x1 [expr {$k*$SW + $G(xo)}]
+        set x2 [expr {($k+1)*$SW + $G(xinl) + 34}]
+        ring5lay::rect li $x1 $yh $x2 [expr {$yh+34}]
     }
-    # return out(4) -> in(0), net p0, on m3 (track at the p gate pad height,
-    # clear of the m2 jumpers below it)
-    set yr $G(yvp)
+    # return out(4) -> in(0), net p0, on m2 above the hop track:
+    # mcon+via1 stacks on the out(4) li line and on the in(0) contact pad
+    set yr $G(yret)
     set xo4 [expr {4*$SW + $G(xo)}]
-    set xi0 $G(xb)
-    ring5lay::cut via2 $xo4 $yr 28
-    ring5lay::cut via1 $xi0 $yr 26
-    ring5lay::cut m2 $xi0 $yr 40
-    ring5lay::cut via2 $xi0 $yr 28
-    ring5lay::rect m3 [expr {$xi0-40}] [expr {$yr-40}] [expr {$xo4+40}] [expr {$yr+40}]
+    ring5lay::rect viali $xo4 [expr {$yr-17}] [expr {$xo4+34}] [expr {$yr+17}]
+    ring5lay::rect m1 [expr {$xo4-15}] [expr {$yr-32}] [expr {$xo4+49}] [expr {$yr+32}]
+    ring5lay::cut via1 [expr {$xo4+17}] $yr 26
+    set xs $G(xinl)
+    ring5lay::rect viali $xs $yh [expr {$xs+34}] [expr {$yh+34}]
+    # m1 from the pad across to a riser right of the gate (clear of the MPI
+    # source m1 stripe above the pad)
+    set xr [expr {$xs + 70}]
+    ring5lay::rect m1 [expr {$xs-15}] [expr {$yh-15}] [expr {$xr+64}] [expr {$yh+49}]
+    ring5lay::rect m1 $xr [expr {$yh-15}] [expr {$xr+64}] [expr {$yr+32}]
+    ring5lay::cut via1 [expr {$xr+32}] $yr 26
+    ring5lay::rect m2 $xr [expr {$yr-33}] [expr {$xo4+49}] [expr {$yr+33}]
 
     # ports, order p0 p1 p2 p3 p4 vbn vbp vdd vss
-    ring5lay::portlabel p0 metal3 [expr {$xi0+100}] [expr {$yr-40}] [expr {$xi0+160}] [expr {$yr+40}] 1
+    ring5lay::portlabel p0 metal2 [expr {$xr+100}] [expr {$yr-33}] [expr {$xr+160}] [expr {$yr+33}] 1
     for {set k 0} {$k < 4} {incr k} {
         set x1 [expr {$k*$SW + $G(xo) + 60}]
-        ring5lay::portlabel p[expr {$k+1}] metal2 $x1 [expr {$ym-30}] [expr {$x1+60}] [expr {$ym+30}] [expr {$k+2}]
+        ring5lay::portlabel p[expr {$k+1}] locali $x1 $yh [expr {$x1+60}] [expr {$yh+34}] [expr {$k+2}]
     }
     # parent-level pieces of the shared buses/rails carry the top-level labels
-    set ybn $G(ybn); set ybp $G(ybp)
-    ring5lay::rect m3 0 [expr {$ybn-40}] 60 [expr {$ybn+40}]
-    ring5lay::portlabel vbn metal3 0 [expr {$ybn-40}] 60 [expr {$ybn+40}] 6
-    ring5lay::rect m3 0 [expr {$ybp-40}] 60 [expr {$ybp+40}]
-    ring5lay::portlabel vbp metal3 0 [expr {$ybp-40}] 60 [expr {$ybp+40}] 7
-    set ypt [expr {$G(ypb) + max([ring5lay::u $::W_PS], [ring5lay::u $::W_PI])}]
-    set yt [expr {$ypt + 80}]
-    ring5lay::rect m1 0 [expr {$yt-8}] 60 [expr {$yt+92}]
-    ring5lay::portlabel vdd metal1 0 [expr {$yt-8}] 60 [expr {$yt+92}] 8
-    ring5lay::rect m1 0 0 60 100
-    ring5lay::portlabel vss metal1 0 0 60 100 9
+    foreach {nm lay y1 y2 idx} [list vbn m2 [expr {$G(ybn)-23}] [expr {$G(ybn)+57}] 6 \
+                                    vbp m2 [expr {$G(ybp)-23}] [expr {$G(ybp)+57}] 7 \
+                                    vdd m1 [expr {$G(yt)-8}] [expr {$G(yt)+92}] 8 \
+                                    vss m1 0 100 9] {
+        ring5lay::rect $lay 0 $y1 60 $y2
+        ring5lay::portlabel $nm [dict get {m1 metal1 m2 metal2} $lay] 0 $y1 60 $y2 $idx
+    }
     select top cell
 }
 
