@@ -4,64 +4,96 @@
 
 Source: `cells/ring5/layout.tcl` (Magic Tcl, sky130A). It draws cell `stage`
 (4 FETs from the kit generators `sky130_fd_pr__pfet_01v8` / `nfet_01v8`,
-nf=1, no guard ring) and cell `ring5` (5 stages side by side, abutted).
-Device W/L are variables at the top of the script (`W_PS L_PS W_PI L_PI
-W_NI L_NI W_NS L_NS`). Their defaults match `ring5.spice`.
+nf=1, no guard ring, no generator gate contacts) and cell `ring5` (5 stages
+side by side, abutted, pitch 1.850 um). Device W/L are variables at the top
+of the script (`W_PS L_PS W_PI L_PI W_NI L_NI W_NS L_NS`). Their defaults
+match `ring5.spice`.
 
-Floor plan of one stage (bottom to top):
+The stage is one column. Bottom to top:
 
-- vss rail (metal1), p-tap strip below it, vbn bus (metal3) over the rail;
-- nfet row: MNS (2/1, gate vbn) in column A, MNI (1/0.15, gate in) in column B;
-- channel: gate pads, the `in` line (metal1, column B), m2 jumpers
-  out(k)->in(k+1), the m3 ring return p4->p0 (in ring5 only);
-- pfet row: MPS (4/1, gate vbp) in column A, MPI (2/0.15, gate in) in column B;
-- n-tap strip in the n-well, vdd rail (metal1), vbp bus (metal3) over the rail.
+- vss rail (metal1) over a p-tap strip; vbn bus (metal2) above it;
+- MNS (2/1, gate vbn), its gate contact (licon, mcon, via1) down on the vbn bus;
+- MNI (1/0.15), then the channel, then MPI (2/0.15);
+- MPS (4/1, gate vbp), its gate contact up on the vbp bus (metal2);
+- n-tap strip in the n-well, vdd rail (metal1).
 
-`out` is a metal2 line joining the MPI and MNI drain tabs. The vbn/vbp gate
-pads reach their buses through a metal2 strip over column A. The buses sit
-over the rails, not next to the ring return. That keeps the return's coupling
-low (see below).
+The left S/D stripes of all four FETs line up, so `sn` (MNS-MNI) and `sp`
+(MPI-MPS) are straight li+m1 lines. The right stripes of MNS/MPS are the
+sources, strapped in m1 to the rails. The channel holds the ring node wiring,
+in poly and li only:
+
+- `in` is one poly line from the MNI gate to the MPI gate, with a poly
+  contact (li pad) to the left of the line;
+- `out` is an li line from the MNI drain stripe to the MPI drain stripe. The
+  drain stripes of MNI/MPI are bare li (no m1), which lowers their
+  drain-to-source coupling;
+- in `ring5`, an li hop on one track joins out(k) to in(k+1) (1.6 um per
+  hop). The p0 return, out(4) to in(0), runs in metal2 above the hop track,
+  with mcon+via1 stacks at both ends.
 
 Ports: stage `in out vbn vbp vdd vss`; ring5 `p0 p1 p2 p3 p4 vbn vbp vdd vss`
 (set with `port make <index>`). The extracted subckts use these same orders.
 
 Measured with `tclsh lib/signoff.tcl build/layout/signoff -klayout`
-(Magic 8.3.629, Netgen 1.5.321, ngspice, combined sky130 lib, tt, 27 C):
+(Magic 8.3.629, Netgen 1.5.321, ngspice, combined sky130 lib, max tuning
+vbn=vdd, vbp=0; tt = 1.8 V 27 C, ss = 1.62 V 100 C). Run time 91 s (six
+transients, three at a time):
 
 | item | value |
 |---|---|
-| stage cell | 3.510 x 9.660 um |
-| ring5 cell | 17.550 x 9.660 um = 169.53 um^2 |
+| stage cell | pitch 1.850 um (drawn bbox 1.940 with well overhang) x 13.295 um |
+| ring5 cell | 9.340 x 13.295 um = 124.18 um^2 |
 | DRC, Magic `drc(full)` | 0 errors (ring5, whole hierarchy; stage alone also 0) |
 | DRC, KLayout sky130A_mr.drc (second opinion) | 0 items |
 | LVS, netgen vs `ring5.spice` | pass: unique match, no property errors, 9 pins equal |
-| PEX netlist `ring5_pex.spice` (run folder) | 20 FETs, 150 R, 98 C |
-| ring frequency, vbn=1.8 V, vbp=0, vdd=1.8 V | schematic 1.983 GHz; extracted C-only 1.177 GHz; extracted R+C 1.122 GHz |
+| PEX netlist `ring5_pex.spice` (run folder) | subckt ring5: 20 FETs, 161 R, 107 C; subckt stage: 4 FETs, 17 R, 28 C |
+| extracted C per ring node (C-only extraction, all caps on the node) | p0 1.851, p1 1.086, p2 1.041, p3 1.040, p4 1.033 fF; stage alone: in 0.379, out 0.528 fF |
+| ring frequency, tt | schematic 1.983 GHz; extracted C-only 1.562 GHz; extracted R+C 1.466 GHz |
+| ring frequency, ss | schematic 1.252 GHz; extracted C-only 0.989 GHz; extracted R+C 0.949 GHz |
+| stage delay in a chain, R+C (mean of both edges) | tt 66.2 ps, ss 101.7 ps (schematic 52.4 / 82.7 ps) |
 
-How the PEX netlist is built: the flattened ring5 is extracted twice in Magic.
-The devices and the 150 resistors come from `extresist`. The 98 capacitors
-come from the plain C extraction (`cthresh 0`) and are attached to the root
-node of each net's resistor network. The netlist is put together this way
-because Magic's extresist output counts coupling capacitance twice (Magic
-issue #550). It adds each coupling capacitor to the substrate capacitance of
-both nodes and still writes the coupling capacitor. Used directly, that
-netlist ran at 0.815 GHz (first layout version, where the C-only netlist ran
-at 1.10 GHz). Device lines keep the kit model names, so
-`.lib .../combined/sky130.lib.spice tt` simulates the netlist directly.
+The benches' own deck (`bench/ring5_tran.spice.in`, which also instantiates
+`stage` in its delay chains) loads this `ring5_pex.spice` and gave f_max =
+1465.6 MHz (tt), 948.9 MHz (ss), 2199.8 MHz (ff), 1481.7 MHz (sf),
+1423.5 MHz (fs).
 
-The extracted ring is 43 % slower than the schematic, and capacitance causes
-most of the drop (C-only already loses 41 %). Magic extracts about 2.4 fF of
-extra wiring/coupling per ring node: m2 out line and jumper, m1 tabs, in line,
-and the S/D stripe coupling inside each FET. The p0 node also carries the
-15 um m3 return and has about 4.3 fF. In a first version the vbn/vbp buses ran
-in m3 next to the return, at minimum spacing. Moving them over the rails
-raised the extracted frequency from 1.10 to 1.18 GHz (C-only).
+Before this layout (first version: two-column stage 3.510 x 9.660 um,
+ring5 169.53 um^2, m2 out lines, m1 on every S/D stripe, a 15 um m3 p0
+return), the same sign-off measured: per-node C p0 4.331, p1 2.446,
+p2 2.448, p3 2.448, p4 2.437 fF (stage alone: in 0.598, out 1.190 fF);
+extracted R+C 1.122 GHz (tt) and 0.726 GHz (ss; the bench deck gave
+725.8 MHz), below the 866 MHz of spec row G1. Most of the extra capacitance
+was the p0 return (about 1.9 fF on p0, part of it over the vbn/vbp gate
+straps), the m1 over the S/D stripes (MPI drain to source 0.34 fF), the m2
+out line and the 3.5 um stage pitch of every hop.
+
+How the PEX netlist is built: each of the two cells (ring5 and stage) is
+flattened and extracted twice in Magic. The devices and the resistors come
+from `extresist`. The capacitors come from the plain C extraction
+(`cthresh 0`) and are attached to the root node of each net's resistor
+network. The netlist is put together this way because Magic's extresist
+output counts coupling capacitance twice (Magic issue #550). It adds each
+coupling capacitor to the substrate capacitance of both nodes and still
+writes the coupling capacitor. Used directly, that netlist runs at
+1.318 GHz at tt instead of 1.466 GHz (previous layout: 0.898 instead of
+1.122 GHz). Device lines keep the kit model names, so
+`.lib .../combined/sky130.lib.spice tt` simulates the netlist directly. The sign-off checks that both subckts have
+the port order of `ring5.spice`; its transients instantiate `ring5` and a
+chain of three `stage` cells from the same file.
+
+The extracted ring is still 26 % slower than the schematic at tt (24 % at
+ss). C-only loses 21 %; the resistors lose another 6 %, mostly in the
+starved series path (sp/sn lines). Setting the sp/sn resistors to zero in
+the R+C netlist of an earlier version of this layout (no m1 on the sp/sn
+lines) raised tt from 1.418 to 1.542 GHz; adding the m1 lines brought the
+R+C ring from 1.418 to 1.469 GHz.
 
 Fault tests: `tclsh tests/test_layout_faults.tcl` checks that the clean
 layout passes. It then builds each `tests/cases/fault_*_layout*.tcl` fault in
-a scratch run folder and checks that the named check catches it:
+a scratch run folder and checks that the named check catches it (5 passed,
+0 failed, 11 s):
 
 - W_NS 2->1: LVS property error, even though netgen's last line says "match uniquely";
-- MNI gate poly cut: LVS fail;
-- p1-p2 metal2 short: LVS fail;
+- poly cut between the MNI gate and the in poly contact: LVS fail;
+- li short between ring nodes p1 and p2 (in pad to out line of XS1): LVS fail;
 - metal1 0.10 um from the rail: DRC met1.2.
