@@ -92,6 +92,7 @@ proc sim::run {decks} {
 
 proc sim::_start {name deck} {
     variable pending
+    set deck [file normalize $deck]
     set dir [file dirname $deck]
     set log [file join $dir ngspice.out]
     set cmd [list sh -c "cd '$dir' && exec ngspice '[file tail $deck]' </dev/null >'$log' 2>&1"]
