@@ -21,7 +21,8 @@ set notes {}
 # ---- 1. layout sign-off: DRC, LVS, extraction
 puts "== ring5 layout: build, DRC, LVS, extraction ([file join $run layout])"
 set so [file join $run layout]
-if {[catch {exec tclsh [file join $here signoff.tcl] $so 2>@1} out]} { }
+# -nosim: the extracted netlist is simulated below by the same benches as the schematic
+if {[catch {exec tclsh [file join $here signoff.tcl] $so -nosim -klayout 2>@1} out]} { }
 puts $out
 set signoff {}
 if {[file exists $so/signoff.txt]} {
@@ -30,6 +31,10 @@ if {[file exists $so/signoff.txt]} {
 if {[dict exists $signoff drc_count]} {
     dict set measured G6 drc(full) [dict get $signoff drc_count]
 } else { dict set measured G6 drc(full) "no result" }
+# KLayout's sky130A_mr.drc as a second opinion, judged by the same row
+if {[dict exists $signoff klayout_drc_items]} {
+    dict set measured G6 klayout [dict get $signoff klayout_drc_items]
+} else { dict set measured G6 klayout "no result" }
 if {[dict exists $signoff lvs_pass]} {
     dict set measured G7 netgen [expr {[dict get $signoff lvs_pass] ? 0 : 1}]
 } else { dict set measured G7 netgen "no result" }
@@ -69,11 +74,11 @@ if {[catch {edgecount::run $sch $sec $vdd $temp [file join $run edgecount]} ec]}
 # ---- 4. datasheet: figures per condition, schematic beside extracted
 puts "\n== ring5 figures (schematic; pex-* = extracted R+C)"
 set cols {fmax_MHz fnom_MHz imax_uA inom_uA i433_uA td_max_ps td_nom_ps eq1_max_pct eq1_nom_pct}
-puts [format "%-6s %s" cond [join [lmap c $cols {format %11s $c}] ""]]
+puts [format "%-6s %s" cond [join [lmap c $cols {format %13s $c}] ""]]
 dict for {c fg} [dict get $x figs] {
     set line [format %-6s $c]
     foreach k $cols {
-        append line [format %11s [expr {[dict exists $fg $k] ? [format %.4g [dict get $fg $k]] : "-"}]]
+        append line [format %13s [expr {[dict exists $fg $k] ? [format %.4g [dict get $fg $k]] : "-"}]]
     }
     puts $line
 }

@@ -57,6 +57,6 @@ spec::row G5 brief "(lab tooling)" cmp <= limit 0.5 unit % kind binding \
     cond "tt" block ring5 what "|f(edge counter) - f(meas)| / f(meas)"
 # G6/G7: physical sign-off of ring5.
 spec::row G6 brief "(sign-off)" cmp <= limit 0 unit errors kind binding \
-    cond "drc(full)" block ring5 what "Magic full DRC error count"
+    cond "drc(full); klayout sky130A_mr.drc" block ring5 what "DRC error count (Magic full; KLayout second opinion)"
 spec::row G7 brief "(sign-off)" cmp <= limit 0 unit errors kind binding \
     cond "Netgen vs schematic" block ring5 what "LVS: 0 = unique match, no property errors, pins equal"

@@ -1,4 +1,67 @@
-# ring5
+# ring5 — five current-starved inverters in a ring
+
+The stage cell the 4 x 5 TGPC core will tile, closed into one ring of n = 5. Schematic
+`ring5.spice`, layout generator `layout.tcl` (Magic Tcl), benches `bench/`.
+Models: `libs.tech/combined/sky130.lib.spice` (continuous models).
+
+## Pins
+
+| cell | pins (in this order) |
+|---|---|
+| `stage` | `in out vbn vbp vdd vss` |
+| `ring5` | `p0 p1 p2 p3 p4 vbn vbp vdd vss` — stage k drives p(k+1 mod 5) |
+
+`vbn`/`vbp` gate the starving FETs: `vbn = vdd`, `vbp = 0` is maximum tuning; a mirror
+(bench: `Ib` into a 20/10 nfet diode, copied to a 40/10 pfet diode) sets the nominal point.
+
+## Devices (per stage, all nf = 1, ad/as/pd/ps given)
+
+| name | device | W/L (um) | role |
+|---|---|---|---|
+| MPS | pfet_01v8 | 4 / 1 | starving, gate vbp (sigma Vt ~3-4 mV) |
+| MPI | pfet_01v8 | 2 / 0.15 | switch |
+| MNI | nfet_01v8 | 1 / 0.15 | switch |
+| MNS | nfet_01v8 | 2 / 1 | starving, gate vbn (sigma Vt ~3.7 mV) |
+
+## Specification rows (spec/spec.tcl) and measured figures
+
+Conditions: tt 1.80 V 27 C; ss 1.62 V 100 C; ff 1.98 V -40 C; sf, fs 1.80 V 27 C;
+mc1-5 = tt_mm local mismatch seeds 1-5; pex-* = R+C extracted netlist. Nominal bias:
+18.7 uA mirror (433 MHz at tt on the schematic). Measured by `make datasheet`
+(CI run of 2026-12-16).
+
+| row | what | limit | worst measured (condition) |
+|---|---|---|---|
+| G1 | frequency at maximum tuning | >= 866 MHz | 949 MHz (pex-ss); schematic 1251 MHz (ss) |
+| G2 | equation (1): \|T - 2n x delay\| / T | <= 10 % | 8.9 % (pex-ff, nominal); schematic 7.5 % (mc5, max) |
+| G3 | supply current scaled to 433 MHz | <= 50 uA | 38.2 uA (pex-ff); schematic 31.5 uA (ff) |
+| G4 | frequency sigma/mean over mismatch | <= 2 % | 0.85 % (nominal), 0.70 % (max) |
+| G5 | edge counter vs meas | <= 0.5 % | 0.0053 % (tt) |
+| G6 | DRC errors (Magic full; KLayout) | 0 | 0; 0 |
+| G7 | LVS | unique match | unique match, no property errors, 9 pins |
+
+| cond | f max (MHz) | f nom (MHz) | I max (uA) | I nom (uA) | I @433 MHz (uA) | stage delay max / nom (ps) | eq. (1) error max / nom (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 1982 | 434.4 | 101.1 | 25.58 | 25.49 | 52.2 / 234 | 3.4 / 1.8 |
+| ss | 1251 | 454.0 | 59.6 | 22.88 | 21.82 | 82.4 / 227 | 3.1 / 3.0 |
+| ff | 3056 | 385.2 | 166.7 | 28.06 | 31.53 | 33.8 / 263 | 3.4 / 1.2 |
+| sf | 2013 | 400.9 | 99.4 | 23.73 | 25.63 | 51.4 / 247 | 3.5 / 0.8 |
+| fs | 1912 | 477.6 | 100.7 | 27.31 | 24.76 | 53.9 / 222 | 3.1 / 5.8 |
+| mc1-5 | 1955-1994 | 432-440 | 99.8-101.7 | 25.5-26.0 | 25.4-25.6 | 51-54 / 231-237 | 0.4-7.5 / 0.3-2.8 |
+| pex-tt | 1466 | 346.0 | 93.5 | 25.05 | 31.35 | 65.9 / 265 | 3.4 / 8.4 |
+| pex-ss | 949 | 351.9 | 56.2 | 22.04 | 27.11 | 101 / 265 | 3.9 / 6.8 |
+| pex-ff | 2200 | 318.5 | 151.0 | 28.11 | 38.23 | 44.0 / 286 | 3.2 / 8.9 |
+
+Notes:
+- Equation (1) holds within 3.5 % at max tuning when the stage delay is measured with the
+  stage driven by a ring of the same cell (ring-like edges at the ring's rate). Measured
+  with a slow full-swing pulse input instead (4 ns half period), the nominal-bias delay
+  over-predicted T by 32 %: in a starved ring the nodes never settle between edges.
+- Extraction costs 24-28 % of f max and 17-23 % of f nom; wiring between stages (li hops,
+  p0 return) is not in the stage-alone extraction used by the delay chains, which is why
+  the extracted nominal eq. (1) error rises to 6.8-8.9 %.
+- The nominal frequency moves with corner at a fixed bias current (385-478 MHz): bias and
+  tuning are lab 3.
 
 ## Layout
 
