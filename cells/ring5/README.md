@@ -55,8 +55,9 @@ mc1-5 = tt_mm local mismatch seeds 1-5; pex-* = R+C extracted netlist. Nominal b
 Notes:
 - Equation (1) holds within 3.5 % at max tuning when the stage delay is measured with the
   stage driven by a ring of the same cell (ring-like edges at the ring's rate). Measured
-  with a slow full-swing pulse input instead (4 ns half period), the nominal-bias delay
-  over-predicted T by 32 %: in a starved ring the nodes never settle between edges.
+  with a slow full-swing pulse input instead (4 ns half period; a first bench version,
+  20 uA bias from a 2/1 mirror), the nominal-bias delay over-predicted T by 32 % (2037 ps
+  against 1546 ps): in a starved ring the nodes never settle between edges.
 - Extraction costs 24-28 % of f max and 17-23 % of f nom; wiring between stages (li hops,
   p0 return) is not in the stage-alone extraction used by the delay chains, which is why
   the extracted nominal eq. (1) error rises to 6.8-8.9 %.
