@@ -13,6 +13,8 @@
 # Magic and netgen run in batch inside RUNDIR; everything they write stays there.
 # Every proc raises a one-line error message when a tool cannot be run.
 
+source [file join [file dirname [file normalize [info script]]] sim.tcl]
+
 namespace eval layout {
     variable libdir [file dirname [file normalize [info script]]]
     variable repo   [file dirname $libdir]
@@ -75,7 +77,7 @@ quit -noprompt
 proc layout::clean {rundir} {
     file mkdir $rundir
     foreach pat {*.mag *.ext *.res.ext *.sim *.nodes ring5_*.spice stage_*.spice lvs_report.* tb_*} {
-        foreach f [glob -nocomplain -directory $rundir $pat] { file delete $f }
+        foreach f [glob -nocomplain -directory $rundir $pat] { file delete -force $f }
     }
 }
 
@@ -407,12 +409,13 @@ proc layout::parse_spice {text} {
 #   ring X2 (own supply) drives a chain of three `stage` instances; the delay
 #   of the middle one (c1 -> c2, mean of both edges) shows that the stage
 #   subckt loads and switches.
-# ring_deck writes the deck tb_TAG.spice and returns its path; ring_freqs runs
+# ring_deck writes the deck tb_TAG/deck.spice and returns its path; ring_freqs runs
 # decks (a value is "" when its measurement failed).
 proc layout::ring_deck {rundir netlist tag {corner tt} {vdd 1.8} {temp 27}} {
     set pdk [pdk]
     set lib [file join $pdk libs.tech combined sky130.lib.spice]
-    set deck [file join $rundir tb_$tag.spice]
+    set deck [file join $rundir tb_$tag deck.spice]
+    file mkdir [file dirname $deck]
     set vm [expr {$vdd / 2.0}]
     writefile $deck [string map [list @LIB@ $lib @NET@ $netlist @TAG@ $tag @C@ $corner @V@ $vdd @T@ $temp @VM@ $vm] {* ring5 @TAG@ transient, @C@, @T@ C, vdd=@V@, max tuning (vbn=vdd vbp=0)
 .lib @LIB@ @C@
@@ -448,44 +451,21 @@ echo "RESULT td $&td"
 }
 
 # Run ring_deck jobs {tag {netlist corner vdd temp} ...} in rundir, at most
-# maxjobs ngspice processes at once.  Returns dict tag -> {freq_hz td_stage_s}.
+# maxjobs ngspice processes at once (lib/sim.tcl).  Returns dict tag -> {freq_hz td_stage_s}.
 proc layout::ring_freqs {rundir jobs {maxjobs 3}} {
-    variable rf_pending 0
-    set queue {}
+    set decks {}
     foreach {tag spec} $jobs {
-        lappend queue $tag [ring_deck $rundir [lindex $spec 0] $tag {*}[lrange $spec 1 end]]
+        lappend decks $tag [ring_deck $rundir [lindex $spec 0] $tag {*}[lrange $spec 1 end]]
     }
-    while {[llength $queue] || $rf_pending} {
-        while {$rf_pending < $maxjobs && [llength $queue]} {
-            set queue [lassign $queue tag deck]
-            set log [file join $rundir tb_$tag.log]
-            set chan [open |[list sh -c {cd "$1" && exec ngspice "$2" </dev/null >"$3" 2>&1} sh $rundir $deck $log] r]
-            fconfigure $chan -blocking 0
-            fileevent $chan readable [list layout::rf_done $chan]
-            incr rf_pending
-        }
-        vwait ::layout::rf_pending
-    }
+    set out [sim::run $decks $maxjobs]
     set res [dict create]
-    foreach {tag spec} $jobs {
-        set log [file join $rundir tb_$tag.log]
-        if {![file exists $log]} { return -code error "ngspice did not run for $tag" }
-        set t [readfile $log]
-        set r [dict create freq_hz "" td_stage_s ""]
-        if {[regexp {RESULT freq ([0-9.eE+-]+)} $t -> f]} { dict set r freq_hz $f }
-        if {[regexp {RESULT td ([0-9.eE+-]+)} $t -> d]} { dict set r td_stage_s $d }
-        dict set res $tag $r
+    dict for {tag r} $out {
+        set got [dict get $r results]
+        dict set res $tag [dict create \
+            freq_hz    [expr {[dict exists $got freq] ? [dict get $got freq] : ""}] \
+            td_stage_s [expr {[dict exists $got td] ? [dict get $got td] : ""}]]
     }
     return $res
-}
-
-proc layout::rf_done {chan} {
-    variable rf_pending
-    read $chan
-    if {![eof $chan]} return
-    fconfigure $chan -blocking 1
-    catch {close $chan}
-    incr rf_pending -1
 }
 
 # One deck, run now.  Returns dict freq_hz td_stage_s.

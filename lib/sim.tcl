@@ -70,13 +70,14 @@ proc sim::deck_errors {text} {
 }
 
 # Run a list of decks {name deckpath ...}, each in its own folder (the deck's),
-# up to [sim::jobs] at once. Returns dict name -> {rc .. results {..} errors {..} out path}.
-proc sim::run {decks} {
+# up to maxjobs (default [sim::jobs]) at once.
+# Returns dict name -> {rc .. results {..} errors {..} out path}.
+proc sim::run {decks {maxjobs ""}} {
     variable queue; variable pending; variable out
     set queue $decks
     set out {}
     set pending 0
-    set n [jobs]
+    set n [expr {$maxjobs eq "" ? [jobs] : min($maxjobs, [jobs])}]
     while {([llength $queue] || $pending)} {
         while {$pending < $n && [llength $queue]} {
             set queue [lassign $queue name deck]
