@@ -43,14 +43,17 @@ proc spec::released {} {
 
 # Print the datasheet and judge it.
 #   measured: dict id -> dict condition -> value   (missing id = not measured)
+#   unmetfile: the unmet list to judge against (default spec/unmet.txt)
+#   released:  1/0 to state whether a release exists (default: ask git for a v* tag)
 # Returns the list of failure messages (empty = CI green for the table).
-proc spec::report {measured {unmetfile {}}} {
+proc spec::report {measured {unmetfile {}} {released {}}} {
     variable rows
     set unmet [unmet $unmetfile]
-    set released [released]
+    if {$released eq ""} { set released [released] }
     set fails {}
-    puts [format "%-4s %-6s %-8s %-44s %-10s %-9s %s" id block kind brief "ours" unit "measured (condition: value) -> verdict"]
-    puts [string repeat - 120]
+    puts [format "%-4s %-6s %-8s %-46s %-10s %-7s %s" id block kind "brief's figure" "ours" unit verdict]
+    puts "     measured (condition: value)"
+    puts [string repeat - 100]
     dict for {id r} $rows {
         set lim [dict get $r limit]
         set ours "[dict get $r cmp] $lim"
@@ -69,7 +72,7 @@ proc spec::report {measured {unmetfile {}}} {
                 lappend meas "$c: [format %.4g $v][expr {$good ? {} : { MISS}}]"
             }
         }
-        if {$n == 0} { set allok 0; set meas {not measured} }
+        if {$n == 0} { set allok 0; set meas [list "not measured"] }
         set kind [dict get $r kind]
         set listed [dict exists $unmet $id]
         if {$kind eq "stretch"} {
@@ -82,8 +85,17 @@ proc spec::report {measured {unmetfile {}}} {
             if {!$listed} { lappend fails "$id misses ([join $meas {; }]) and is not on the unmet list" }
             if {$listed && $released} { lappend fails "$id misses after a release (git tag v*): no row may be unmet" }
         }
-        puts [format "%-4s %-6s %-8s %-44s %-10s %-9s %s -> %s" $id [dict get $r block] $kind \
-                  [dict get $r brief] $ours [dict get $r unit] [join $meas {; }] $verdict]
+        puts [format "%-4s %-6s %-8s %-46s %-10s %-7s %s" $id [dict get $r block] $kind \
+                  [dict get $r brief] $ours [dict get $r unit] $verdict]
+        # measured figures wrapped under the row, 95 columns at most a line
+        set line "    "
+        foreach m $meas {
+            if {[string length $line] + [string length $m] > 95 && [string trim $line] ne ""} {
+                puts [string trimright $line " ;"]; set line "    "
+            }
+            append line " $m;"
+        }
+        puts [string trimright $line " ;"]
     }
     dict for {id why} $unmet {
         if {![dict exists $rows $id]} { lappend fails "unmet list names $id, which is not a row of spec/spec.tcl" }

@@ -8,6 +8,7 @@ foreach {name cmd} [list \
         datasheet   [list tclsh [file join $root lib datasheet.tcl] [file join $root build tests nokit-run]] \
         lab1-grader [list tclsh [file join $root labs lab1-ring grade.tcl] [file join $root cells ring5 ring5.spice] [file join $root build tests nokit-grade]] \
         test-runner [list tclsh [file join $root tests run.tcl] --only none] \
+        spec        [list tclsh [file join $root tests test_spec.tcl]] \
         edgecount   [list tclsh [file join $root tests test_edgecount.tcl]] \
         layout      [list tclsh [file join $root tests test_layout_faults.tcl]]] {
     set rc 0
