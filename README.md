@@ -19,6 +19,9 @@ Netgen 1.5, Icarus Verilog, tclsh 8.6) and `$PDK_ROOT/sky130A`. Nothing else is 
     make grade     # main job: grade the reference labs, print the datasheet and spec table
     make test      # the tests (what CI runs)
 
+`make test` took 14.5 min on 2 cores (`taskset -c 0,1 bash .ci/run`, 2026-12-16) and 7.9 min
+on 8; `make grade` 5.7 min on 6 cores.
+
 Other steps: `make sim` (ring5 benches), `make drc lvs pex` (ring5 layout sign-off),
 `make faults` (planted faults), `make refs` (copy the reference documents again),
 `make clean`. All output goes to `build/`; set `UDON_JOBS=N` to cap parallel ngspice runs
@@ -33,7 +36,7 @@ Other steps: `make sim` (ring5 benches), `make drc lvs pex` (ring5 layout sign-o
 | `lib/` | shared Tcl: `sim.tcl` (run ngspice in parallel, parse), `benches.tcl` (corners, MC, figures), `spec.tcl` (spec check), `layout.tcl`/`signoff.tcl` (Magic, Netgen), `edgecount.tcl` (XSPICE counter), `datasheet.tcl` |
 | `hdl/` | Verilog for XSPICE `d_cosim` (edge counter) |
 | `spec/` | `spec.tcl` the one specification table, `unmet.txt` the one unmet list |
-| `tests/` | `run.tcl` (the test command), tests, `cases/` (inputs we wrote: planted faults) |
+| `tests/` | `run.tcl` (the test command): nokit, spec checker, datasheet (sign-off + benches + spec table), edge counter, layout faults, lab 1 grader; `cases/` (inputs we wrote: planted faults, unmet lists for the checker test) |
 | `docs/references/` | reference documents, copied by `make refs` |
 
 ## Labs
