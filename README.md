@@ -19,7 +19,7 @@ Netgen 1.5, Icarus Verilog, tclsh 8.6) and `$PDK_ROOT/sky130A`. Nothing else is 
     make grade     # main job: grade the reference labs, print the datasheet and spec table
     make test      # the tests (what CI runs)
 
-`make test` took 14.5 min on 2 cores (`taskset -c 0,1 bash .ci/run`, 2026-12-16) and 7.9 min
+`make test` took 14.5 min on 2 cores (`taskset -c 0,1 bash .ci/run`, 2026-12-16) and 6.2-7.9 min
 on 8; `make grade` 5.7 min on 6 cores.
 
 Other steps: `make sim` (ring5 benches), `make drc lvs pex` (ring5 layout sign-off),
