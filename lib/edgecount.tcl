@@ -11,6 +11,8 @@
 #
 # Files written: <rundir>/edgecount.vvp, deck.spice, ngspice.log, p0.data.  Nothing in the repo.
 
+source [file join [file dirname [file normalize [info script]]] sim.tcl]
+
 namespace eval edgecount {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable template [file join $root cells ring5 bench edgecount.spice.in]
@@ -62,9 +64,7 @@ proc edgecount::crossings {datafile vmid} {
 proc edgecount::run {netlist corner vdd temp rundir {skip 4} {nwin 40} {tstop 30n}} {
     variable template
     variable root
-    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130A]} {
-        fail "PDK_ROOT/sky130A not found"
-    }
+    if {[catch {sim::kit} msg]} { fail $msg }
     foreach {n v} [list vdd $vdd temp $temp skip $skip nwin $nwin] {
         if {![isnum $v]} { fail "$n '$v' is not a number" }
     }

@@ -23,12 +23,7 @@ namespace eval layout {
     variable top ring5
 }
 
-proc layout::pdk {} {
-    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) sky130A]]} {
-        return -code error "nokit: \$PDK_ROOT/sky130A not found"
-    }
-    return [file join $::env(PDK_ROOT) sky130A]
-}
+proc layout::pdk {} { return [sim::kit] }
 
 proc layout::readfile {f} {
     set fh [open $f r]

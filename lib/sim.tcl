@@ -7,12 +7,17 @@ namespace eval sim {
     variable out
 }
 
+# The kit folder $PDK_ROOT/sky130A; a one-line "nokit: ..." error when it is absent.
+proc sim::kit {} {
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130A]} {
+        return -code error "nokit: no \$PDK_ROOT/sky130A (PDK_ROOT=[expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : {unset}}])"
+    }
+    return [file join $::env(PDK_ROOT) sky130A]
+}
+
 # Fail with "nokit" when the process kit is absent: a test never passes without it.
 proc sim::need_kit {} {
-    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130A]} {
-        puts "nokit: no \$PDK_ROOT/sky130A (PDK_ROOT=[expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : {unset}}])"
-        exit 1
-    }
+    if {[catch {kit} msg]} { puts $msg; exit 1 }
     foreach tool {ngspice} {
         if {[auto_execok $tool] eq ""} { puts "nokit: $tool not on PATH"; exit 1 }
     }

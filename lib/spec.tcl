@@ -2,6 +2,7 @@
 namespace eval spec {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable rows {}
+    variable out stdout  ;# channel the report is printed on
 }
 source [file join $spec::root spec spec.tcl]
 
@@ -47,13 +48,13 @@ proc spec::released {} {
 #   released:  1/0 to state whether a release exists (default: ask git for a v* tag)
 # Returns the list of failure messages (empty = CI green for the table).
 proc spec::report {measured {unmetfile {}} {released {}}} {
-    variable rows
+    variable rows; variable out
     set unmet [unmet $unmetfile]
     if {$released eq ""} { set released [released] }
     set fails {}
-    puts [format "%-4s %-6s %-8s %-46s %-10s %-7s %s" id block kind "brief's figure" "ours" unit verdict]
-    puts "     measured (condition: value)"
-    puts [string repeat - 100]
+    puts $out [format "%-4s %-6s %-8s %-46s %-10s %-7s %s" id block kind "brief's figure" "ours" unit verdict]
+    puts $out "     measured (condition: value)"
+    puts $out [string repeat - 100]
     dict for {id r} $rows {
         set lim [dict get $r limit]
         set ours "[dict get $r cmp] $lim"
@@ -85,17 +86,17 @@ proc spec::report {measured {unmetfile {}} {released {}}} {
             if {!$listed} { lappend fails "$id misses ([join $meas {; }]) and is not on the unmet list" }
             if {$listed && $released} { lappend fails "$id misses after a release (git tag v*): no row may be unmet" }
         }
-        puts [format "%-4s %-6s %-8s %-46s %-10s %-7s %s" $id [dict get $r block] $kind \
+        puts $out [format "%-4s %-6s %-8s %-46s %-10s %-7s %s" $id [dict get $r block] $kind \
                   [dict get $r brief] $ours [dict get $r unit] $verdict]
         # measured figures wrapped under the row, 95 columns at most a line
         set line "    "
         foreach m $meas {
             if {[string length $line] + [string length $m] > 95 && [string trim $line] ne ""} {
-                puts [string trimright $line " ;"]; set line "    "
+                puts $out [string trimright $line " ;"]; set line "    "
             }
             append line " $m;"
         }
-        puts [string trimright $line " ;"]
+        puts $out [string trimright $line " ;"]
     }
     dict for {id why} $unmet {
         if {![dict exists $rows $id]} { lappend fails "unmet list names $id, which is not a row of spec/spec.tcl" }
@@ -103,9 +104,9 @@ proc spec::report {measured {unmetfile {}} {released {}}} {
             lappend fails "unmet list names $id, a stretch row (stretch rows gate nothing)"
         }
     }
-    puts ""
-    puts "UNMET LIST (spec/unmet.txt), [dict size $unmet] row(s):"
-    dict for {id why} $unmet { puts "  $id  $why" }
+    puts $out ""
+    puts $out "UNMET LIST (spec/unmet.txt), [dict size $unmet] row(s):"
+    dict for {id why} $unmet { puts $out "  $id  $why" }
     if {$released && [dict size $unmet]} { lappend fails "a release tag v* exists while the unmet list holds rows" }
     return $fails
 }

@@ -4,11 +4,8 @@
 # Output under build/edgecount/test/.  Last line: "N passed, M failed"; exit 1 on failure.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/sky130A]} {
-    puts nokit
-    exit 1
-}
 source [file join $root lib edgecount.tcl]
+sim::need_kit
 
 set npass 0; set nfail 0
 proc ok {cond name {detail ""}} {

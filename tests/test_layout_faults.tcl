@@ -12,10 +12,7 @@ set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
 source [file join $repo lib layout.tcl]
 
-if {[catch {layout::pdk}]} {
-    puts "nokit"
-    exit 1
-}
+sim::need_kit
 
 set root [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $repo build layout faults]}]]
 file mkdir $root

@@ -23,15 +23,10 @@ set good {
     G6 {drc(full) 0 klayout 0}
     G7 {netgen 0}
 }
-# judge quietly: the report's table goes to a scratch channel
+# judge quietly: the report's table goes to the null device
+set spec::out [open /dev/null w]
 proc judge {measured {unmetfile {}} {released 0}} {
-    set fails {}
-    rename puts _puts
-    proc puts {args} {}
-    catch {set fails [spec::report $measured $unmetfile $released]} err
-    rename puts {}
-    rename _puts puts
-    return $fails
+    return [spec::report $measured $unmetfile $released]
 }
 proc expect {name fails pattern} {
     if {$pattern eq ""} {
