@@ -7,12 +7,20 @@ namespace eval sim {
     variable out
 }
 
-# The kit folder $PDK_ROOT/sky130A; a one-line "nokit: ..." error when it is absent.
+# The kit: $PDK_ROOT/$PDK, PDK defaulting to sky130A. A one-line "nokit: ..." error when
+# the folder is absent (PDK=nokit, an empty or unset PDK_ROOT), and when it holds no sky130
+# combined models (the only models the benches are written for).
 proc sim::kit {} {
-    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130A]} {
-        return -code error "nokit: no \$PDK_ROOT/sky130A (PDK_ROOT=[expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : {unset}}])"
+    set name [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "sky130A"}]
+    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    set dir [file join $root $name]
+    if {$root eq "" || ![file isdirectory $dir]} {
+        return -code error "nokit: no kit $name under PDK_ROOT=[expr {$root eq {} ? {(unset)} : $root}] (PDK=$name)"
     }
-    return [file join $::env(PDK_ROOT) sky130A]
+    if {![file isfile [file join $dir libs.tech combined sky130.lib.spice]]} {
+        return -code error "kit: $name under $root has no libs.tech/combined/sky130.lib.spice (udon-rings runs on sky130A)"
+    }
+    return [file normalize $dir]
 }
 
 # Fail with "nokit" when the process kit is absent: a test never passes without it.
