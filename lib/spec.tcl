@@ -1,7 +1,17 @@
 # lib/spec.tcl - read the specification table and the unmet list, judge measurements, print.
+#   spec::conditions ?netlist?     condition names (table order), optionally of one netlist kind
+#   spec::condition_of name        the condition's dict (section vdd temp netlist ?seed? | group | tool)
+#   spec::keys id ?netlist?        the row's keys (field conds), optionally those whose base
+#                                  condition (the part before "/") has that netlist kind
+#   spec::judge id key value       "" when the value at key meets the row, else a one-line reason
+#   spec::ok id value ?key?        1/0 over judge (without key: the value alone)
+#   spec::field id field           one field of a row
+#   spec::unmet ?file?             the unmet list, dict id -> reason
+#   spec::report measured ?unmetfile? ?released?   print the table on spec::out, return the failures
 namespace eval spec {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable rows {}
+    variable conditions {}
     variable out stdout  ;# channel the report is printed on
 }
 source [file join $spec::root spec spec.tcl]
@@ -24,15 +34,111 @@ proc spec::unmet {{file {}}} {
 
 proc spec::field {id key} { variable rows; return [dict get $rows $id $key] }
 
-# Is value within the row's limit?
-proc spec::ok {id value} {
-    set lim [field $id limit]
-    switch -- [field $id cmp] {
-        <=    { return [expr {$value <= $lim}] }
-        >=    { return [expr {$value >= $lim}] }
-        range { return [expr {$value >= [lindex $lim 0] && $value <= [lindex $lim 1]}] }
-        default { error "spec row $id: unknown cmp [field $id cmp]" }
+# Condition names in table order; with netlist, only those of that netlist kind.
+proc spec::conditions {{netlist {}}} {
+    variable conditions
+    set names {}
+    dict for {name c} $conditions {
+        if {$netlist eq "" || [dict get $c netlist] eq $netlist} { lappend names $name }
     }
+    return $names
+}
+
+proc spec::condition_of {name} {
+    variable conditions
+    if {![dict exists $conditions $name]} { error "spec: no condition '$name' in spec/spec.tcl" }
+    return [dict get $conditions $name]
+}
+
+# The base condition of a key: the part before "/" ("tt/max" -> tt).
+proc spec::base {key} { return [lindex [split $key /] 0] }
+
+# A row's keys; with netlist, only those whose base condition has that netlist kind.
+proc spec::keys {id {netlist {}}} {
+    variable rows; variable conditions
+    if {![dict exists $rows $id]} { error "spec: no row '$id' in spec/spec.tcl" }
+    set keys {}
+    foreach k [dict get $rows $id conds] {
+        set b [base $k]
+        if {$netlist eq "" || ([dict exists $conditions $b netlist] && [dict get $conditions $b netlist] eq $netlist)} {
+            lappend keys $k
+        }
+    }
+    return $keys
+}
+
+# A value shown on one line: control characters escaped, long strings cut.
+proc spec::show {v} {
+    set s [string map {\n \\n \r \\r \t \\t} $v]
+    regsub -all {[\x00-\x1f\x7f]} $s ? s
+    if {[string length $s] > 40} { set s "[string range $s 0 36]..." }
+    # empty, or blanks at either end: quoted so they show
+    if {$v eq "" || [string trim $v] ne $v} { set s "\"$s\"" }
+    return $s
+}
+
+# A number as the report prints it; more digits when 4 would hide the difference to the limit.
+proc spec::num {x lim} {
+    set s [format %.4g $x]
+    if {[string is double -strict $lim] && $s == $lim && $x != $lim} { set s [format %.10g $x] }
+    return $s
+}
+
+# The value alone against the row: "" or a one-line reason. Never a Tcl error: the value is
+# only matched against a decimal pattern and scanned, never evaluated.
+proc spec::judge_value {id value} {
+    variable rows
+    if {![dict exists $rows $id]} { return "no row [show $id] in spec/spec.tcl" }
+    set r [dict get $rows $id]
+    set v [show $value]
+    if {[regexp -nocase {^[-+]?(inf|infinity)$} $value]} { return "not finite: $v" }
+    if {![regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        return "not a number: $v"
+    }
+    if {[scan $value %g x] != 1} { return "not a number: $v" }
+    if {$x != $x || abs($x) > 1.7976931348623157e308} { return "not finite: $v" }
+    if {$x < 0} { return "negative: $v" }
+    switch -- [dict get $r valid] {
+        nonneg   { }
+        positive { if {$x <= 0} { return "not positive: $v" } }
+        count    { if {$x != floor($x)} { return "not a count: $v" } }
+        default  { return "row $id: unknown valid '[show [dict get $r valid]]'" }
+    }
+    set lim [dict get $r limit]
+    set unit [dict get $r unit]
+    switch -- [dict get $r cmp] {
+        <= {
+            if {![string is double -strict $lim]} { return "row $id: limit is not a number" }
+            if {!($x <= $lim)} { return "[num $x $lim] > $lim $unit" }
+        }
+        >= {
+            if {![string is double -strict $lim]} { return "row $id: limit is not a number" }
+            if {!($x >= $lim)} { return "[num $x $lim] < $lim $unit" }
+        }
+        range {
+            lassign $lim lo hi
+            if {![string is double -strict $lo] || ![string is double -strict $hi]} {
+                return "row $id: limit is not a range {lo hi}"
+            }
+            if {!($x >= $lo && $x <= $hi)} { return "[format %.4g $x] outside $lo..$hi $unit" }
+        }
+        default { return "row $id: unknown cmp '[show [dict get $r cmp]]'" }
+    }
+    return ""
+}
+
+# The value at key against the row: "" when it meets the row, else a one-line reason.
+proc spec::judge {id key value} {
+    variable rows
+    if {![dict exists $rows $id]} { return "no row [show $id] in spec/spec.tcl" }
+    if {$key ni [dict get $rows $id conds]} { return "[show $key] is not a condition of row $id" }
+    return [judge_value $id $value]
+}
+
+# 1 when the value meets the row (at key, when given), else 0.
+proc spec::ok {id value {key {}}} {
+    if {$key eq ""} { return [expr {[judge_value $id $value] eq ""}] }
+    return [expr {[judge $id $key $value] eq ""}]
 }
 
 # Has a release been cut (git tag v*)? From then on any miss fails.
@@ -42,38 +148,70 @@ proc spec::released {} {
     return [expr {[string trim $tags] ne ""}]
 }
 
+# Judge one row's figures. Returns {allok problems lines}: problems are one-line messages
+# (a value that fails, keys not measured, keys that are no condition of the row), lines the
+# figures as printed under the row.
+proc spec::judge_row {id figs} {
+    variable rows
+    set conds [dict get $rows $id conds]
+    set problems {}; set lines {}
+    if {[catch {dict size $figs}]} {
+        lappend problems "measured figures are not a key -> value list: [show $figs]"
+        lappend lines "not a key -> value list: [show $figs]"
+        set figs {}
+    }
+    dict for {k v} $figs {
+        if {$k ni $conds} {
+            lappend problems "measured at [show $k], not a condition of the row"
+            lappend lines "[show $k]: [show $v] NOT A CONDITION OF THE ROW"
+            continue
+        }
+        set why [judge $id $k $v]
+        if {$why eq ""} {
+            scan $v %g x
+            lappend lines "$k: [num $x {}]"
+        } else {
+            lappend problems "misses at $k: $why"
+            lappend lines "$k: [show $v] MISS ($why)"
+        }
+    }
+    set missing {}
+    foreach k $conds { if {![dict exists $figs $k]} { lappend missing $k } }
+    if {[llength $missing]} {
+        lappend problems "not measured at [join $missing {, }]"
+        if {[llength $missing] == [llength $conds]} {
+            lappend lines "not measured"
+        } else {
+            lappend lines "not measured at: [join $missing { }]"
+        }
+    }
+    return [list [expr {![llength $problems]}] $problems $lines]
+}
+
 # Print the datasheet and judge it.
-#   measured: dict id -> dict condition -> value   (missing id = not measured)
+#   measured: dict id -> dict key -> value, keys those of the row's conds (missing id = not measured)
 #   unmetfile: the unmet list to judge against (default spec/unmet.txt)
 #   released:  1/0 to state whether a release exists (default: ask git for a v* tag)
-# Returns the list of failure messages (empty = CI green for the table).
+# A binding row not on the unmet list fails on any value that fails spec::judge, any key of
+# its conds not measured, any measured key not of its conds. A stretch row gates nothing.
+# Returns the list of failure messages (empty = CI green for the table), each starting with
+# the row id when it is about one row.
 proc spec::report {measured {unmetfile {}} {released {}}} {
     variable rows; variable out
     set unmet [unmet $unmetfile]
     if {$released eq ""} { set released [released] }
     set fails {}
+    if {[catch {dict size $measured}]} {
+        lappend fails "measured figures are not an id -> {key value} list"
+        set measured {}
+    }
     puts $out [format "%-4s %-6s %-8s %-46s %-10s %-7s %s" id block kind "brief's figure" "ours" unit verdict]
-    puts $out "     measured (condition: value)"
+    puts $out "     at: conditions;  measured (key: value)"
     puts $out [string repeat - 100]
     dict for {id r} $rows {
-        set lim [dict get $r limit]
-        set ours "[dict get $r cmp] $lim"
-        set meas {}
-        set allok 1
-        set n 0
-        if {[dict exists $measured $id]} {
-            dict for {c v} [dict get $measured $id] {
-                incr n
-                if {![string is double -strict $v]} {
-                    set allok 0; lappend meas "$c: $v"
-                    continue
-                }
-                set good [ok $id $v]
-                if {!$good} { set allok 0 }
-                lappend meas "$c: [format %.4g $v][expr {$good ? {} : { MISS}}]"
-            }
-        }
-        if {$n == 0} { set allok 0; set meas [list "not measured"] }
+        set ours "[dict get $r cmp] [dict get $r limit]"
+        set figs [expr {[dict exists $measured $id] ? [dict get $measured $id] : {}}]
+        lassign [judge_row $id $figs] allok problems meas
         set kind [dict get $r kind]
         set listed [dict exists $unmet $id]
         if {$kind eq "stretch"} {
@@ -83,11 +221,14 @@ proc spec::report {measured {unmetfile {}} {released {}}} {
             if {$listed} { lappend fails "$id meets its limit but is still on the unmet list: remove it" }
         } else {
             set verdict [expr {$listed ? "UNMET (listed)" : "MISS"}]
-            if {!$listed} { lappend fails "$id misses ([join $meas {; }]) and is not on the unmet list" }
+            if {!$listed} {
+                foreach p $problems { lappend fails "$id $p (not on the unmet list)" }
+            }
             if {$listed && $released} { lappend fails "$id misses after a release (git tag v*): no row may be unmet" }
         }
         puts $out [format "%-4s %-6s %-8s %-46s %-10s %-7s %s" $id [dict get $r block] $kind \
                   [dict get $r brief] $ours [dict get $r unit] $verdict]
+        puts $out "     at: [dict get $r cond]"
         # measured figures wrapped under the row, 95 columns at most a line
         set line "    "
         foreach m $meas {
@@ -97,6 +238,11 @@ proc spec::report {measured {unmetfile {}} {released {}}} {
             append line " $m;"
         }
         puts $out [string trimright $line " ;"]
+    }
+    dict for {id fg} $measured {
+        if {![dict exists $rows $id]} {
+            lappend fails "measured figures for [show $id], which is not a row of spec/spec.tcl"
+        }
     }
     dict for {id why} $unmet {
         if {![dict exists $rows $id]} { lappend fails "unmet list names $id, which is not a row of spec/spec.tcl" }

@@ -1,62 +1,137 @@
-# spec/spec.tcl - THE specification table of udon-rings (one file; Tcl-readable).
-# Every row of the brief is kept, the brief's figure printed beside ours.
-# Fields:
+# spec/spec.tcl - THE specification table of udon-rings (one file; Tcl-readable): the
+# conditions every bench and grader measures at, and the rows judged at them.
+#
+# Conditions (spec::condition name field value ...), one of three kinds:
+#   simulation  section <model section of sky130.lib.spice>  vdd <V>  temp <C>
+#               netlist schematic|extracted  ?seed <mismatch seed>?
+#   group       group {members}  netlist <kind>      a figure over its members (e.g. spread over seeds)
+#   tool        tool "<what is run>"  netlist layout  a sign-off tool's count on the layout
+# Modes (the part after "/" in a key): the bias a figure is taken at, see spec::modes.
+# A row's key is a condition ("tt", "mc", "netgen") or a condition/mode ("tt/max", "mc/nom").
+#
+# Row fields:
 #   brief   the brief's figure, as written in the brief
 #   cmp     how a measured value is judged against limit: <= >= or "range" (limit {lo hi})
 #   limit   our limit (the brief's until the hand-analysis milestone)
 #   unit    unit of limit and measurement
+#   valid   what a figure must be before it is compared: nonneg (finite number >= 0),
+#           positive (finite number > 0), count (whole number >= 0)
 #   kind    binding (gates CI) or stretch (measured and printed, gates nothing)
-#   cond    conditions the row is checked over
+#   cond    the conditions in words (printed by the report)
+#   conds   the keys the row must be measured at, every one of them, and no other
 #   block   the block the row belongs to
 #   what    what is measured
 #   reason  why our limit differs from the brief's (only when it does; once, by 2x at most)
-# Measurement conditions for ring5 corners: tt 1.80 V 27 C; ss 1.62 V 100 C; ff 1.98 V -40 C;
-# sf, fs 1.80 V 27 C; mc1..mc5 = tt_mm local mismatch, seeds 1..5;
-# pex-<corner> = the R+C extracted netlist at that corner.
 
-namespace eval spec { variable rows {} }
+namespace eval spec {
+    variable rows {}
+    variable conditions {}
+    variable modes {
+        max "maximum tuning (vbn=VDD, vbp=0)"
+        nom "nominal bias (bench mirror set for 433 MHz at tt)"
+    }
+}
 proc spec::row {id args} { variable rows; dict set rows $id $args }
+proc spec::condition {name args} { variable conditions; dict set conditions $name $args }
+
+# ---- conditions --------------------------------------------------------------------
+# ring5 corners on the schematic
+spec::condition tt     section tt    vdd 1.80 temp 27  netlist schematic
+spec::condition ss     section ss    vdd 1.62 temp 100 netlist schematic
+spec::condition ff     section ff    vdd 1.98 temp -40 netlist schematic
+spec::condition sf     section sf    vdd 1.80 temp 27  netlist schematic
+spec::condition fs     section fs    vdd 1.80 temp 27  netlist schematic
+# local mismatch (tt_mm), one seed each
+spec::condition mc1    section tt_mm vdd 1.80 temp 27  netlist schematic seed 1
+spec::condition mc2    section tt_mm vdd 1.80 temp 27  netlist schematic seed 2
+spec::condition mc3    section tt_mm vdd 1.80 temp 27  netlist schematic seed 3
+spec::condition mc4    section tt_mm vdd 1.80 temp 27  netlist schematic seed 4
+spec::condition mc5    section tt_mm vdd 1.80 temp 27  netlist schematic seed 5
+# the R+C extracted netlist at tt, ss, ff (same section/vdd/temp as the schematic corner)
+spec::condition pex-tt section tt    vdd 1.80 temp 27  netlist extracted
+spec::condition pex-ss section ss    vdd 1.62 temp 100 netlist extracted
+spec::condition pex-ff section ff    vdd 1.98 temp -40 netlist extracted
+# a figure over the mismatch seeds (G4: sigma/mean of the frequency)
+spec::condition mc     group {mc1 mc2 mc3 mc4 mc5} netlist schematic
+# physical sign-off
+spec::condition drc(full) tool "Magic drc(full) on the generated layout" netlist layout
+spec::condition klayout   tool "KLayout sky130A_mr.drc (second opinion)" netlist layout
+spec::condition netgen    tool "Netgen LVS, layout vs schematic"        netlist layout
+spec::condition layout    tool "Magic cell bounding box"                netlist layout
+
+# The keys of a row: each condition, or each condition x each mode ("tt/max" "tt/nom" ...).
+proc spec::at {conds {modes {}}} {
+    if {![llength $modes]} { return $conds }
+    set keys {}
+    foreach c $conds { foreach m $modes { lappend keys $c/$m } }
+    return $keys
+}
+# Every simulation condition (not a group, not a tool), in table order: tt ... pex-ff.
+proc spec::sims {} {
+    variable conditions
+    set names {}
+    dict for {name c} $conditions { if {[dict exists $c section]} { lappend names $name } }
+    return $names
+}
 
 # ---- the brief's rows (core: m=4 x n=5 TGPC oscillator) -------------------------
-spec::row R1 brief ">= 400 MHz at typical" cmp >= limit 400 unit MHz kind binding \
-    cond "tt" block core what "oscillation frequency at typical"
-spec::row R2 brief "20-phase DNL <= 1.8 deg over Monte Carlo" cmp <= limit 1.8 unit deg kind binding \
-    cond "tt_mm Monte Carlo" block core what "worst 20-phase DNL (falling edges)"
-spec::row R3 brief "quadrature error <= 2 deg" cmp <= limit 2 unit deg kind binding \
-    cond "tt_mm Monte Carlo" block core what "worst I/Q phase error"
-spec::row R4 brief "<= 200 uA at 433 MHz" cmp <= limit 200 unit uA kind binding \
-    cond "tt, 433 MHz" block core what "supply current of the core at 433 MHz"
-spec::row R5 brief "start within 20 cycles from any power-up state" cmp <= limit 20 unit cycles kind binding \
-    cond "random .ic, bias valid" block core what "cycles to phase lock"
-spec::row R6 brief "<= 3000 um^2" cmp <= limit 3000 unit um^2 kind binding \
-    cond "layout" block core what "core layout area"
-spec::row S1 brief "rms period jitter (stretch)" cmp <= limit 2 unit ps kind stretch \
-    cond "tt, trnoise from .noise" block core what "rms period jitter"
+spec::row R1 brief ">= 400 MHz at typical" cmp >= limit 400 unit MHz valid positive kind binding \
+    cond "tt" conds [spec::at tt] block core what "oscillation frequency at typical"
+spec::row R2 brief "20-phase DNL <= 1.8 deg over Monte Carlo" cmp <= limit 1.8 unit deg valid nonneg kind binding \
+    cond "tt_mm Monte Carlo" conds [spec::at mc] block core what "worst 20-phase DNL (falling edges)"
+spec::row R3 brief "quadrature error <= 2 deg" cmp <= limit 2 unit deg valid nonneg kind binding \
+    cond "tt_mm Monte Carlo" conds [spec::at mc] block core what "worst I/Q phase error"
+spec::row R4 brief "<= 200 uA at 433 MHz" cmp <= limit 200 unit uA valid nonneg kind binding \
+    cond "tt, 433 MHz" conds [spec::at tt] block core what "supply current of the core at 433 MHz"
+spec::row R5 brief "start within 20 cycles from any power-up state" cmp <= limit 20 unit cycles valid nonneg kind binding \
+    cond "random .ic, bias valid" conds [spec::at tt] block core what "cycles to phase lock"
+spec::row R6 brief "<= 3000 um^2" cmp <= limit 3000 unit um^2 valid nonneg kind binding \
+    cond "layout" conds [spec::at layout] block core what "core layout area"
+spec::row S1 brief "rms period jitter (stretch)" cmp <= limit 2 unit ps valid nonneg kind stretch \
+    cond "tt, trnoise from .noise" conds [spec::at tt] block core what "rms period jitter"
 
 # ---- ring5: one chain of n=5 starved stages (the stage cell the core tiles) ------
 # G1: the core's couplers load each node and slow it; ring5 alone must reach twice the
 #     433 MHz operating point at every corner so the core keeps tuning headroom.
-spec::row G1 brief "(derived from R1/R4: 2 x 433 MHz headroom)" cmp >= limit 866 unit MHz kind binding \
-    cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff" block ring5 what "frequency at maximum tuning (vbn=VDD, vbp=0)"
+spec::row G1 brief "(derived from R1/R4: 2 x 433 MHz headroom)" cmp >= limit 866 unit MHz valid positive kind binding \
+    cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff" conds [spec::at [spec::sims]] \
+    block ring5 what "frequency at maximum tuning (vbn=VDD, vbp=0)"
 # G2: equation (1) of the reference, 2n x delay = T, with the delay of one stage measured
 #     alone (driven by a ring of the same cell, loaded by one stage).
-spec::row G2 brief "equation (1): 2n x delay = T" cmp <= limit 10 unit % kind binding \
-    cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff; max tuning and nominal bias" block ring5 \
-    what "|T - 2n x stage delay| / T"
+spec::row G2 brief "equation (1): 2n x delay = T" cmp <= limit 10 unit % valid nonneg kind binding \
+    cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff; max tuning and nominal bias" \
+    conds [spec::at [spec::sims] {max nom}] block ring5 what "|T - 2n x stage delay| / T"
 # G3: R4's 200 uA shared by four rings; measured at the nominal bias and scaled to 433 MHz
 #     (a starved ring's current is proportional to its frequency).
-spec::row G3 brief "(derived from R4: 200 uA / 4 rings)" cmp <= limit 50 unit uA kind binding \
-    cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff; nominal bias (bench mirror set for 433 MHz at tt)" block ring5 \
-    what "supply current scaled to 433 MHz"
+spec::row G3 brief "(derived from R4: 200 uA / 4 rings)" cmp <= limit 50 unit uA valid nonneg kind binding \
+    cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff; nominal bias (bench mirror set for 433 MHz at tt)" \
+    conds [spec::at [spec::sims]] block ring5 what "supply current scaled to 433 MHz"
 # G4: mismatch between rings of the core becomes phase error; ring5's frequency spread over
 #     local mismatch must be small next to the couplers' pull-in range.
-spec::row G4 brief "(derived from R2)" cmp <= limit 2 unit % kind binding \
-    cond "mc1-5 (tt_mm), max tuning and nominal bias" block ring5 what "frequency sigma / mean over mismatch"
-# G5: the XSPICE digital edge counter must agree with the analog measurement.
-spec::row G5 brief "(lab tooling)" cmp <= limit 0.5 unit % kind binding \
-    cond "tt" block ring5 what "|f(edge counter) - f(meas)| / f(meas)"
+spec::row G4 brief "(derived from R2)" cmp <= limit 2 unit % valid nonneg kind binding \
+    cond "mc1-5 (tt_mm), max tuning and nominal bias" conds [spec::at mc {max nom}] \
+    block ring5 what "frequency sigma / mean over mismatch"
+# G5: the XSPICE digital edge counter must agree with the analog measurement, at every
+#     condition, on both rings.
+spec::row G5 brief "(lab tooling)" cmp <= limit 0.5 unit % valid nonneg kind binding \
+    cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff; max tuning and nominal bias" \
+    conds [spec::at [spec::sims] {max nom}] block ring5 what "|f(edge counter) - f(meas)| / f(meas)"
 # G6/G7: physical sign-off of ring5.
-spec::row G6 brief "(sign-off)" cmp <= limit 0 unit errors kind binding \
-    cond "drc(full); klayout sky130A_mr.drc" block ring5 what "DRC error count (Magic full; KLayout second opinion)"
-spec::row G7 brief "(sign-off)" cmp <= limit 0 unit errors kind binding \
-    cond "Netgen vs schematic" block ring5 what "LVS: 0 = unique match, no property errors, pins equal"
+spec::row G6 brief "(sign-off)" cmp <= limit 0 unit errors valid count kind binding \
+    cond "drc(full); klayout sky130A_mr.drc" conds [spec::at {drc(full) klayout}] \
+    block ring5 what "DRC error count (Magic full; KLayout second opinion)"
+spec::row G7 brief "(sign-off)" cmp <= limit 0 unit errors valid count kind binding \
+    cond "Netgen vs schematic" conds [spec::at netgen] \
+    block ring5 what "LVS: 0 = unique match, no property errors, pins equal"
+# G8/G9: the lab's Tcl waveform readers must agree with ngspice's own measurements (the
+#     students' figures come from the readers).
+# G8: supply charge integrated over whole periods of the supply current waveform, / time.
+spec::row G8 brief "(lab tooling)" cmp <= limit 1 unit % valid nonneg kind binding \
+    cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff; max tuning and nominal bias" \
+    conds [spec::at [spec::sims] {max nom}] \
+    block ring5 what "|I_q - I_meas| / I_meas: supply charge over whole periods (Tcl) vs meas avg"
+# G9: stage delay read from the chain waveforms in Tcl, worst of rise and fall.
+spec::row G9 brief "(lab tooling)" cmp <= limit 2 unit % valid nonneg kind binding \
+    cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff; max tuning and nominal bias" \
+    conds [spec::at [spec::sims] {max nom}] \
+    block ring5 what "|td_wave - td_meas| / td_meas, worst of rise and fall (Tcl vs meas)"

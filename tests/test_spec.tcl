@@ -1,10 +1,12 @@
 #!/usr/bin/env tclsh
-# The spec checker itself (lib/spec.tcl), on figures the test writes (no simulation):
-# it must pass a table whose binding rows are met or listed, and FAIL on each of
-#   a binding row that misses and is not listed; a figure that is not a number;
-#   a listed row that now passes; a listed id that is no row; a listed stretch row;
-#   any listed row once a release (git tag v*) exists.
-# A stretch row that misses gates nothing.
+# The specification table (spec/spec.tcl) and its checker (lib/spec.tcl), on figures the test
+# writes from the table itself (no simulation, no second copy of the limits):
+#   every binding ring5 row fails 0.1 % past its limit at each of its keys and passes just
+#   inside and at the limit; Inf, -Inf, NaN, "failed", "" and Tcl-looking strings fail every row
+#   with a reason and no Tcl error (and are never run); negative, non-positive and fractional
+#   counts fail; a key of the row's conds not measured fails; a key that is no condition of the
+#   row fails; the unmet-list rules (listed row that passes, unknown or stretch id, release);
+#   the keys of the rows and the condition table hold together.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib spec.tcl]
 source [file join $root lib sim.tcl]
@@ -13,55 +15,270 @@ sim::need_kit
 set cases [file join $root tests cases]
 set pass 0; set fail 0
 
-# figures that meet every ring5 row (G1-G7); the core rows R1-R6 are not measured
-set good {
-    G1 {tt 1982 ss 1251 pex-ss 948.9}
-    G2 {tt/max 3.4 tt/nom 1.8}
-    G3 {tt 25.5 pex-ff 38.2}
-    G4 {mc/max 0.70 mc/nom 0.85}
-    G5 {tt 0.005}
-    G6 {drc(full) 0 klayout 0}
-    G7 {netgen 0}
-}
 # judge quietly: the report's table goes to the null device
 set spec::out [open /dev/null w]
+# The report's failures; a Tcl error inside the checker comes back as a failure "TCL ERROR ..."
+# which no case expects, so it fails the case that met it.
 proc judge {measured {unmetfile {}} {released 0}} {
-    return [spec::report $measured $unmetfile $released]
+    if {[catch {spec::report $measured $unmetfile $released} fails]} { return [list "TCL ERROR $fails"] }
+    return $fails
 }
+proc result {name ok detail} {
+    if {$ok} { puts "PASS $name"; incr ::pass } else { puts "FAIL $name: $detail"; incr ::fail }
+}
+# fails must be empty (pattern "") or hold a message matching the pattern
 proc expect {name fails pattern} {
     if {$pattern eq ""} {
         set ok [expr {[llength $fails] == 0}]
     } else {
         set ok [expr {[llength [lsearch -all -regexp $fails $pattern]] > 0}]
     }
-    if {$ok} { puts "PASS $name"; incr ::pass } else { puts "FAIL $name: got [list $fails]"; incr ::fail }
+    result $name $ok "got [list $fails]"
+}
+# a copy of the figures with one entry set (the figures themselves stay as they are)
+proc with {m args} { dict set m {*}$args; return $m }
+proc safe_judge {id key value} {
+    if {[catch {spec::judge $id $key $value} why]} { return "TCL ERROR $why" }
+    return $why
 }
 
+# ---- the rows under test: every binding ring5 row, found in the table ---------------------
+set gates {}
+dict for {id r} $spec::rows {
+    if {[dict get $r block] eq "ring5" && [dict get $r kind] eq "binding"} { lappend gates $id }
+}
+result "the binding ring5 rows are G1..G9" [expr {$gates eq {G1 G2 G3 G4 G5 G6 G7 G8 G9}}] "got $gates"
+
+# A value 0.1 % past the row's limit, on its failing side ("" when the row has no such case).
+proc past {id} {
+    set lim [spec::field $id limit]
+    switch -- [spec::field $id cmp] {
+        >= { return [expr {$lim*0.999}] }
+        <= {
+            if {$lim != 0} { return [expr {$lim*1.001}] }
+            if {[spec::field $id valid] eq "count"} { return 1 }
+        }
+    }
+    return ""
+}
+# Values that meet the row: 0.1 % inside, and the limit itself.
+proc inside {id} {
+    set lim [spec::field $id limit]
+    switch -- [spec::field $id cmp] {
+        >= { return [list [expr {$lim*1.001}] $lim] }
+        <= {
+            if {$lim != 0} { return [list [expr {$lim*0.999}] $lim] }
+            if {[spec::field $id valid] eq "count"} { return [list 0] }
+        }
+    }
+    return ""
+}
+foreach id $gates {
+    result "$id has a just-past and a just-inside case" [expr {[past $id] ne "" && [inside $id] ne ""}] \
+        "cmp [spec::field $id cmp] limit [spec::field $id limit] valid [spec::field $id valid]: no case written"
+}
+
+# figures that meet every binding ring5 row at every key; the core rows R1-R6 are not measured
+# (they are on the real unmet list)
+set good {}
+foreach id $gates {
+    foreach k [spec::keys $id] { dict set good $id $k [lindex [inside $id] 0] }
+}
 expect "met or listed rows pass" [judge $good] ""
-expect "G1 below its limit, not listed -> fails" \
-    [judge [dict replace $good G1 {tt 1982 ss 700}]] {^G1 misses .*ss: 700 MISS}
-expect "G6 DRC count 1 -> fails" \
-    [judge [dict replace $good G6 {drc(full) 1 klayout 0}]] {^G6 misses}
-expect "a figure that is not a number (failed run) -> fails" \
-    [judge [dict replace $good G5 {tt failed}]] {^G5 misses .*tt: failed}
-expect "a ring5 row not measured at all -> fails" \
-    [judge [dict remove $good G7]] {^G7 misses \(not measured\)}
-expect "a listed row that now passes -> fails" \
+
+# ---- every gate fails just past its limit, at each of its keys, naming the row and key -----
+foreach id $gates {
+    set v [past $id]
+    if {$v eq ""} continue
+    set lim [spec::field $id limit]
+    set side [expr {[spec::field $id cmp] eq ">=" ? "<" : ">"}]
+    set bad {}
+    foreach k [spec::keys $id] {
+        set fails [judge [with $good $id $k $v]]
+        set mine [lsearch -all -inline -regexp $fails "^$id misses at [string map {( \\( ) \\)} $k]: .*$side $lim "]
+        # the row fails, and nothing else does
+        if {[llength $fails] != 1 || [llength $mine] != 1} { lappend bad "$k: [list $fails]" }
+        set why [safe_judge $id $k $v]
+        if {![string match "* $side $lim *" $why]} { lappend bad "judge $k: '$why'" }
+        if {[spec::ok $id $v] || [spec::ok $id $v $k]} { lappend bad "spec::ok $k says 1" }
+    }
+    result "$id [spec::field $id cmp] $lim: [format %.6g $v] at each of its [llength [spec::keys $id]] keys fails, naming row and key" \
+        [expr {![llength $bad]}] [join $bad "; "]
+}
+
+# ---- and passes just inside and at the limit, at every key at once ----------------------
+foreach id $gates {
+    foreach v [inside $id] {
+        set m $good
+        foreach k [spec::keys $id] { dict set m $id $k $v }
+        set fails [judge $m]
+        set bad [expr {[llength $fails] ? "report: [list $fails]" : ""}]
+        foreach k [spec::keys $id] {
+            set why [safe_judge $id $k $v]
+            if {$why ne ""} { set bad "judge $k: $why"; break }
+        }
+        if {$bad eq "" && ![spec::ok $id $v]} { set bad "spec::ok says 0" }
+        result "$id [spec::field $id cmp] [spec::field $id limit]: [format %.6g $v] at every key passes" \
+            [expr {$bad eq ""}] $bad
+    }
+}
+
+# ---- figures that are no finite number fail every row with a reason, never a Tcl error ----
+# the Tcl-looking strings would exit 3 or set ::pwned if anything ran them
+foreach v [list Inf -Inf NaN failed "" {[exit 3]} {[set ::pwned 1]} {$::pass} "1 2" "{" "1e400" "0x10"] {
+    set bad {}
+    foreach id $gates {
+        set k [lindex [spec::keys $id] end]
+        set fails [judge [with $good $id $k $v]]
+        if {[llength $fails] != 1 || ![regexp "^$id misses at \\S+: (not a number|not finite): " [lindex $fails 0]]} {
+            lappend bad "$id: [list $fails]"
+        }
+        set why [safe_judge $id $k $v]
+        if {![regexp {^(not a number|not finite): } $why]} { lappend bad "judge $id: '$why'" }
+    }
+    result "[spec::show $v] fails each of $gates with a reason, no Tcl error" [expr {![llength $bad]}] [join $bad "; "]
+}
+result "no figure was run as a command" [expr {![info exists ::pwned]}] "::pwned was set"
+expect "Inf reads: not finite: Inf" [list [safe_judge G1 tt Inf]] {^not finite: Inf$}
+expect "NaN reads: not a number: NaN" [list [safe_judge G2 tt/max NaN]] {^not a number: NaN$}
+expect "a failed run reads: not a number: failed" [list [safe_judge G3 ss failed]] {^not a number: failed$}
+
+# ---- signs and counts ----------------------------------------------------------------
+expect "-60 uA fails G3 (negative)" [judge [with $good G3 tt -60]] {^G3 misses at tt: negative: -60 }
+expect "a DRC count of -1 fails G6 (negative)" [judge [with $good G6 drc(full) -1]] {^G6 misses at drc\(full\): negative: -1 }
+expect "an LVS figure of 0.5 fails G7 (not a count)" [judge [with $good G7 netgen 0.5]] {^G7 misses at netgen: not a count: 0.5 }
+expect "a KLayout count of 0.5 fails G6 (not a count)" [judge [with $good G6 klayout 0.5]] {^G6 misses at klayout: not a count: 0.5 }
+expect "a frequency of 0 fails G1 (not positive)" [judge [with $good G1 pex-ff 0]] {^G1 misses at pex-ff: not positive: 0 }
+expect "-0.1 % fails G5 (negative)" [judge [with $good G5 ff/nom -0.1]] {^G5 misses at ff/nom: negative: -0.1 }
+
+# ---- every key measured, and no other -------------------------------------------------
+set fails [judge [dict replace $good G1 [list tt [lindex [inside G1] 0]]]]
+set miss [lsearch -inline -regexp $fails {^G1 not measured at }]
+set named [lmap k [lrange [spec::keys G1] 1 end] { expr {[string first " $k" $miss] >= 0 ? $k : [continue]} }]
+result "G1 measured only at tt fails, naming the 12 keys not measured" \
+    [expr {[llength $fails] == 1 && [llength $named] == 12}] "got [list $fails]"
+expect "G1 measured at an extra key (tt/max) fails" \
+    [judge [with $good G1 tt/max [lindex [inside G1] 0]]] {^G1 measured at tt/max, not a condition of the row}
+expect "G2 measured at a misspelt key (pex_ss/max) fails" \
+    [judge [with $good G2 pex_ss/max 1]] {^G2 measured at pex_ss/max, not a condition of the row}
+expect "G4 without mc/nom fails" [judge [with $good G4 [list mc/max 0]]] {^G4 not measured at mc/nom }
+expect "G5 at tt alone (the old bench) fails" [judge [with $good G5 {tt 0.1}]] {^G5 measured at tt, not a condition of the row}
+expect "a ring5 row not measured at all fails" [judge [dict remove $good G7]] {^G7 not measured at netgen }
+expect "figures that are no key -> value list fail the row" [judge [with $good G1 {1000}]] {^G1 measured figures are not a key}
+expect "figures for an id that is no row fail" [judge [with $good G01 {tt 1000}]] {^measured figures for G01, which is not a row}
+expect "a measured table that is no dict fails" [judge "G1 {tt 1000} G2"] {^measured figures are not an id}
+expect "judge: an unknown row is a reason, not an error" [list [safe_judge X9 tt 1]] {^no row X9 }
+expect "judge: a key with brackets is a reason, not an error" [list [safe_judge G1 {[exit 3]} 1000]] {^\[exit 3\] is not a condition of row G1$}
+
+# ---- the unmet list ------------------------------------------------------------------
+expect "a listed row that now passes fails" \
     [judge $good [file join $cases unmet_lists_met_row.txt]] {^G1 meets its limit but is still on the unmet list}
+expect "a listed row that misses passes (it is listed)" \
+    [judge [with $good G1 ss 700] [file join $cases unmet_lists_met_row.txt]] ""
+expect "a listed row that misses fails after a release" \
+    [judge [with $good G1 ss 700] [file join $cases unmet_lists_met_row.txt] 1] {^G1 misses after a release}
 expect "the list names no row of the table -> fails" \
     [judge $good [file join $cases unmet_unknown_row.txt]] {names X9, which is not a row}
 expect "the list names a stretch row -> fails" \
     [judge $good [file join $cases unmet_stretch_row.txt]] {names S1, a stretch row}
 expect "after a release, a listed row -> fails" \
     [judge $good {} 1] {release tag v\* exists while the unmet list holds rows}
-expect "a stretch row that misses gates nothing" \
-    [judge [dict set good S1 {tt 9.9}]] ""
-# the real list: every binding row it names is a binding row of the table
+expect "a stretch row that misses gates nothing" [judge [with $good S1 {tt 9.9}]] ""
+expect "a stretch row with a bad figure and a wrong key gates nothing" [judge [with $good S1 {tt/x NaN}]] ""
 set bad {}
 dict for {id why} [spec::unmet] {
     if {![dict exists $spec::rows $id] || [spec::field $id kind] ne "binding" || [string trim $why] eq ""} { lappend bad $id }
 }
 expect "spec/unmet.txt names binding rows only, each with a reason" [lmap b $bad {list "bad entry $b"}] ""
+
+# ---- spec::keys ----------------------------------------------------------------------
+proc keys_are {name got want} { result $name [expr {$got eq $want}] "got [list $got], want [list $want]" }
+keys_are "G1 keys: 13" [llength [spec::keys G1]] 13
+keys_are "G1 schematic keys: 10" [llength [spec::keys G1 schematic]] 10
+keys_are "G1 extracted keys: pex-tt pex-ss pex-ff" [spec::keys G1 extracted] {pex-tt pex-ss pex-ff}
+keys_are "G2 keys: 26" [llength [spec::keys G2]] 26
+keys_are "G2 extracted keys: 6" [llength [spec::keys G2 extracted]] 6
+keys_are "G3 keys: those of G1" [spec::keys G3] [spec::keys G1]
+keys_are "G4 keys: mc/max mc/nom" [spec::keys G4] {mc/max mc/nom}
+keys_are "G4 schematic keys: mc/max mc/nom (the group's netlist)" [spec::keys G4 schematic] {mc/max mc/nom}
+set both [concat {*}[lmap c [spec::keys G1] {list $c/max $c/nom}]]
+foreach id {G2 G5 G8 G9} { keys_are "$id keys: G1's conditions x {max nom}" [spec::keys $id] $both }
+keys_are "G6 keys: drc(full) klayout" [spec::keys G6] {drc(full) klayout}
+keys_are "G6 schematic keys: none" [spec::keys G6 schematic] {}
+keys_are "G7 keys: netgen" [spec::keys G7] {netgen}
+keys_are "condition mc3 has seed 3" [dict get [spec::condition_of mc3] seed] 3
+keys_are "extracted conditions: pex-tt pex-ss pex-ff" [spec::conditions extracted] {pex-tt pex-ss pex-ff}
+
+# ---- the table holds together -----------------------------------------------------------
+set bad {}
+set fields {brief cmp limit unit valid kind cond conds block what}
+dict for {id r} $spec::rows {
+    set lacks [lmap f $fields { expr {[dict exists $r $f] ? [continue] : $f} }]
+    if {[llength $lacks]} { lappend bad "$id has no $lacks"; continue }
+    if {[dict get $r cmp] ni {<= >= range}} { lappend bad "$id cmp [dict get $r cmp]" }
+    if {[dict get $r valid] ni {nonneg positive count}} { lappend bad "$id valid [dict get $r valid]" }
+    if {[dict get $r kind] ni {binding stretch}} { lappend bad "$id kind [dict get $r kind]" }
+    foreach l [dict get $r limit] { if {![string is double -strict $l]} { lappend bad "$id limit [dict get $r limit]" } }
+    if {[dict get $r kind] eq "binding" && ![llength [dict get $r conds]]} { lappend bad "$id has no conds" }
+    if {[llength [lsort -unique [dict get $r conds]]] != [llength [dict get $r conds]]} { lappend bad "$id repeats a key" }
+    foreach k [dict get $r conds] {
+        set parts [split $k /]
+        if {[llength $parts] > 2} { lappend bad "$id key $k has two modes" }
+        if {![dict exists $spec::conditions [lindex $parts 0]]} { lappend bad "$id key $k: no condition [lindex $parts 0]" }
+        if {[llength $parts] == 2 && ![dict exists $spec::modes [lindex $parts 1]]} { lappend bad "$id key $k: no mode [lindex $parts 1]" }
+    }
+}
+expect "every row has its fields, and its keys name defined conditions and modes" $bad ""
+
+# the model sections of the kit's combined library
+set lib [file join [sim::kit] libs.tech combined sky130.lib.spice]
+set f [open $lib]; set sections [regexp -all -inline -line {^\.lib\s+(\S+)} [read $f]]; close $f
+set sections [lmap {- s} $sections {set s}]
+set bad {}; set seeds {}
+dict for {name c} $spec::conditions {
+    if {[dict exists $c section]} {
+        set lacks [lmap f {section vdd temp netlist} { expr {[dict exists $c $f] ? [continue] : $f} }]
+        if {[llength $lacks]} { lappend bad "$name has no $lacks"; continue }
+        if {[dict get $c section] ni $sections} { lappend bad "$name: section [dict get $c section] not in [file tail $lib]" }
+        if {![string is double -strict [dict get $c vdd]] || [dict get $c vdd] <= 0} { lappend bad "$name vdd [dict get $c vdd]" }
+        if {![string is double -strict [dict get $c temp]]} { lappend bad "$name temp [dict get $c temp]" }
+        if {[dict get $c netlist] ni {schematic extracted}} { lappend bad "$name netlist [dict get $c netlist]" }
+        if {[dict get $c section] eq "tt_mm"} {
+            if {![dict exists $c seed] || ![string is integer -strict [dict get $c seed]]} {
+                lappend bad "$name (mismatch) has no integer seed"
+            } elseif {[dict get $c seed] in $seeds} {
+                lappend bad "$name repeats seed [dict get $c seed]"
+            } else { lappend seeds [dict get $c seed] }
+        } elseif {[dict exists $c seed]} { lappend bad "$name has a seed but no mismatch section" }
+        if {[dict get $c netlist] eq "extracted"} {
+            if {![regexp {^pex-(.+)$} $name -> x] || ![dict exists $spec::conditions $x]} {
+                lappend bad "$name: extracted, but not pex-<a schematic condition>"
+            } else {
+                set s [dict get $spec::conditions $x]
+                foreach f {section vdd temp} {
+                    if {![dict exists $s $f] || [dict get $s $f] ne [dict get $c $f]} { lappend bad "$name $f differs from $x" }
+                }
+                if {[dict get $s netlist] ne "schematic"} { lappend bad "$x, the corner of $name, is not a schematic condition" }
+            }
+        }
+    } elseif {[dict exists $c group]} {
+        if {![dict exists $c netlist]} { lappend bad "group $name has no netlist"; continue }
+        foreach m [dict get $c group] {
+            if {![dict exists $spec::conditions $m section]} { lappend bad "group $name: $m is no simulation condition"; continue }
+            if {[dict get $spec::conditions $m netlist] ne [dict get $c netlist]} { lappend bad "group $name: $m has another netlist" }
+        }
+        if {[llength [dict get $c group]] < 2} { lappend bad "group $name has fewer than 2 members" }
+    } elseif {[dict exists $c tool]} {
+        if {![dict exists $c netlist] || [dict get $c netlist] ne "layout"} { lappend bad "tool $name: netlist must be layout" }
+    } else {
+        lappend bad "$name has neither section/vdd/temp, group nor tool"
+    }
+}
+expect "every condition has section/vdd/temp (a kit section), a group or a tool" $bad ""
+result "mismatch conditions: 5 distinct seeds" [expr {[llength $seeds] == 5}] "seeds $seeds"
+result "condition mc groups the 5 mismatch seeds" \
+    [expr {[lsort [dict get [spec::condition_of mc] group]] eq [lsort [lmap {n c} $spec::conditions {
+        expr {[dict exists $c seed] ? $n : [continue]}}]]}] "mc = [dict get [spec::condition_of mc] group]"
 
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]
