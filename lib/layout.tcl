@@ -11,6 +11,10 @@
 #                                         (ngspice, max tuning; ring5 frequency and a stage delay)
 #
 # Magic and netgen run in batch inside RUNDIR; everything they write stays there.
+# Every tool is started with an argument list (layout::tool: env -C RUNDIR, no shell), so
+# a run folder's name is data whatever it holds; the files of a run are named to the tools
+# relative to RUNDIR.  The kit is sim::kit ($PDK_ROOT/$PDK); its set-up files are named
+# after the kit's folder (<kit>.magicrc, <kit>_setup.tcl).
 # Every proc raises a one-line error message when a tool cannot be run.
 
 source [file join [file dirname [file normalize [info script]]] sim.tcl]
@@ -24,6 +28,30 @@ namespace eval layout {
 }
 
 proc layout::pdk {} { return [sim::kit] }
+
+# A set-up file of the kit, named after the kit's folder: kitfile {libs.tech magic} .magicrc
+# -> $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc.  An error when the kit lacks it.
+proc layout::kitfile {sub suffix} {
+    set pdk [pdk]
+    set f [file join $pdk {*}$sub [file tail $pdk]$suffix]
+    if {![file isfile $f]} { return -code error "kit [file tail $pdk] has no [file join {*}$sub [file tail $f]]" }
+    return $f
+}
+
+# Start a tool in dir with the argument list args, no shell: stdin /dev/null, stdout and
+# stderr to log, HOME an empty folder of the run (no dot-file of the user's is read or
+# written).  Returns the tool's output as exec does; raises exec's error on a non-zero exit.
+proc layout::tool {dir log args} {
+    set dir [file normalize $dir]
+    set log [file normalize $log]
+    # exec would take a word starting with < > | 2> or a last "&" as a redirection
+    foreach a $args {
+        if {[regexp {^([<>|]|2>)} $a] || $a eq "&"} { return -code error "tool: unsafe argument '$a'" }
+    }
+    set home [file join $dir .home]
+    file mkdir $home
+    return [exec env -C $dir HOME=$home {*}$args < /dev/null >& $log]
+}
 
 proc layout::readfile {f} {
     set fh [open $f r]
@@ -42,8 +70,7 @@ proc layout::writefile {f text} {
 # lines "RESULT key value".  Returns a dict of those results (repeated keys are
 # collected into a list under that key).
 proc layout::magic {rundir tag body} {
-    set pdk [pdk]
-    set rc [file join $pdk libs.tech magic sky130A.magicrc]
+    set rc [kitfile {libs.tech magic} .magicrc]
     writefile [file join $rundir $tag.body.tcl] $body
     writefile [file join $rundir $tag.tcl] [string map [list @BODY@ $tag.body.tcl] {
 if {[catch {source @BODY@} ring5_err]} {
@@ -52,8 +79,7 @@ if {[catch {source @BODY@} ring5_err]} {
 quit -noprompt
 }]
     set log [file join $rundir $tag.log]
-    if {[catch {exec sh -c {cd "$1" && exec magic -dnull -noconsole -rcfile "$2" "$3" </dev/null >"$4" 2>&1} \
-                    sh $rundir $rc $tag.tcl $log} err]} {
+    if {[catch {tool $rundir $log magic -dnull -noconsole -rcfile $rc $tag.tcl} err]} {
         # magic may exit non-zero after quit; only a missing log is fatal
         if {![file exists $log]} { return -code error "magic ($tag) did not run: [lindex [split $err \n] 0]" }
     }
@@ -146,7 +172,7 @@ proc layout::json2dict {text} {
 proc layout::lvs {rundir} {
     variable schematic
     variable top
-    set pdk [pdk]
+    set setup [kitfile {libs.tech netgen} _setup.tcl]
     magic $rundir lvs_extract {
 load ring5
 select top cell
@@ -157,11 +183,12 @@ puts "RESULT done 1"
 }
     set lay [file join $rundir ring5_lvs.spice]
     if {![file exists $lay]} { return -code error "lvs: extraction wrote no ring5_lvs.spice" }
-    set setup [file join $pdk libs.tech netgen sky130A_setup.tcl]
     set rep [file join $rundir lvs_report.txt]
     set js  [file join $rundir lvs_report.json]
-    catch {exec sh -c {cd "$1" && exec netgen -batch lvs "$2 $4" "$3 $4" "$5" lvs_report.txt -json </dev/null >netgen.log 2>&1} \
-               sh $rundir $lay $schematic $top $setup} nerr
+    # netgen evaluates its arguments as one Tcl command: each {file cell} pair is a list;
+    # the run's files are named relative to the run folder
+    catch {tool $rundir [file join $rundir netgen.log] netgen -batch lvs \
+               [list ring5_lvs.spice $top] [list $schematic $top] $setup lvs_report.txt -json} nerr
     if {![file exists $rep]} { return -code error "lvs: netgen wrote no report ($rundir/netgen.log)" }
     if {![file exists $js]}  { return -code error "lvs: netgen wrote no JSON report" }
     return [lvs_verdict [readfile $rep] [readfile $js] $rep $js]

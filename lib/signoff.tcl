@@ -8,8 +8,10 @@
 # extracted subckts ring5 and stage (the benches use both).
 # The ring is simulated at max tuning at tt (1.8 V, 27 C) and ss (1.62 V, 100 C).
 # -nosim    skip the ngspice transients (schematic, extracted C, extracted RC)
-# -klayout  also run KLayout sky130A_mr.drc as a second opinion (report only)
-# Exit status: 0 only if DRC count is 0 and LVS passes.
+# -klayout  also run KLayout's <kit>_mr.drc of the kit ($PDK_ROOT/$PDK) as a second
+#           opinion (report only)
+# Exit status: 0 only if DRC count is 0 and LVS passes; 1 with a one-line "nokit: ..."
+# when the kit is absent.  Sourced (not run), it only defines klayout_drc and main.
 
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 
@@ -18,10 +20,11 @@ proc usage {} {
     exit 2
 }
 
+# KLayout's DRC deck of the kit on ring5.gds: number of items in its report, or
+# "no deck" / "no report".  Started as an argument list in rundir (layout::tool).
 proc klayout_drc {rundir} {
-    set pdk [layout::pdk]
-    set deck [file join $pdk libs.tech klayout drc sky130A_mr.drc]
-    if {![file exists $deck]} { return "no deck" }
+    set rundir [file normalize $rundir]
+    if {[catch {layout::kitfile {libs.tech klayout drc} _mr.drc} deck]} { return "no deck" }
     layout::magic $rundir gds {
 load ring5
 select top cell
@@ -30,8 +33,10 @@ puts "RESULT done 1"
 }
     set gds [file join $rundir ring5.gds]
     set rep [file join $rundir klayout_drc.xml]
-    catch {exec klayout -b -r $deck -rd input=$gds -rd top_cell=ring5 -rd report=$rep \
-               -rd feol=1 -rd beol=1 -rd offgrid=1 >& [file join $rundir klayout.log]}
+    # report= must be an absolute path (else KLayout silently writes none)
+    catch {layout::tool $rundir [file join $rundir klayout.log] klayout -b -r $deck \
+               -rd input=$gds -rd top_cell=ring5 -rd report=$rep \
+               -rd feol=1 -rd beol=1 -rd offgrid=1}
     if {![file exists $rep]} { return "no report" }
     set n [regexp -all {<item>} [layout::readfile $rep]]
     return $n
@@ -44,7 +49,7 @@ proc main {argv} {
     set rundir [file normalize [lindex $pos 0]]
     set sim [expr {[lsearch $argv -nosim] < 0}]
     set kl  [expr {[lsearch $argv -klayout] >= 0}]
-    if {[catch {layout::pdk} e]} { puts "nokit"; exit 1 }
+    if {[catch {layout::pdk} e]} { puts "signoff: $e"; exit 1 }
     file mkdir $rundir
     set t0 [clock milliseconds]
     set res [dict create rundir $rundir]
@@ -125,7 +130,9 @@ proc main {argv} {
     exit 0
 }
 
-if {[catch {main $argv} err]} {
-    puts stderr "signoff: [lindex [split $err \n] 0]"
-    exit 1
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {main $argv} err]} {
+        puts stderr "signoff: [lindex [split $err \n] 0]"
+        exit 1
+    }
 }
