@@ -13,8 +13,22 @@ every run.
 
 ## On a fresh machine
 
-Needs the tools of the `chip` machine on PATH (ngspice 45 with XSPICE and `ivlng`, Magic 8.3,
-Netgen 1.5, Icarus Verilog, tclsh 8.6) and `$PDK_ROOT/sky130A`. Nothing else is installed.
+The machine must carry (the `chip` machine does; these are not Debian's versions and nothing
+installs them): on PATH ngspice 45 or newer with XSPICE whose `d_cosim` runs Icarus models
+through `ivlng`, Magic 8.3, Netgen 1.5, KLayout and Icarus Verilog (`iverilog`); and the kit
+`$PDK_ROOT/$PDK` (`PDK` defaults to `sky130A`) with `libs.tech/combined/sky130.lib.spice`,
+`libs.tech/magic/$PDK.magicrc`, `libs.tech/netgen/${PDK}_setup.tcl` and
+`libs.tech/klayout/drc/${PDK}_mr.drc`.
+
+`bash .ci/run` (what CI runs) installs from Debian, with `apt-get update` and
+`apt-get install --no-install-recommends` (as root, else through `sudo`; without either it
+only checks they are there), `tcl` (tclsh 8.6), `tcllib` (json), `make`, `git` and
+`coreutils` (`env -C`); then checks each carried tool and prints its version line (a missing
+one is a one-line error, exit 1), checks that ngspice runs a one-gate Icarus model through
+`d_cosim`/`ivlng`, checks the kit's files, and runs `make test` with `HOME` an empty folder.
+Magic (given the kit's rc file), Netgen and KLayout run with `HOME` an empty folder of their
+run folder, so they read no dot-file of yours; ngspice still reads a `~/.spiceinit` if you
+have one, which is why `.ci/run` gives `make test` an empty `HOME`.
 
     make grade     # main job: grade the reference labs, print the datasheet and spec table
     make test      # the tests (what CI runs)
@@ -25,7 +39,8 @@ on 8; `make grade` 5.7 min on 6 cores.
 Other steps: `make sim` (ring5 benches), `make drc lvs pex` (ring5 layout sign-off),
 `make faults` (planted faults), `make refs` (copy the reference documents again),
 `make clean`. All output goes to `build/`; set `UDON_JOBS=N` to cap parallel ngspice runs
-(default: `nproc`). Without the kit every command prints `nokit` and fails.
+(default: `nproc`). Without the kit (`PDK=nokit`, an empty or unset `PDK_ROOT`) every command
+prints one line with `nokit` and fails before it simulates or writes anything.
 
 ## Layout of the repository
 
