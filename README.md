@@ -26,9 +26,10 @@ only checks they are there), `tcl` (tclsh 8.6), `tcllib` (json), `make`, `git` a
 `coreutils` (`env -C`); then checks each carried tool and prints its version line (a missing
 one is a one-line error, exit 1), checks that ngspice runs a one-gate Icarus model through
 `d_cosim`/`ivlng`, checks the kit's files, and runs `make test` with `HOME` an empty folder.
-Magic (given the kit's rc file), Netgen and KLayout run with `HOME` an empty folder of their
-run folder, so they read no dot-file of yours; ngspice still reads a `~/.spiceinit` if you
-have one, which is why `.ci/run` gives `make test` an empty `HOME`.
+No run depends on `HOME`: Magic (given the kit's rc file), Netgen and KLayout run with `HOME`
+an empty folder of their run folder, ngspice with `-n` (no `.spiceinit`; it only looks for
+`~/.terminfo` and its readline `~/.ngspice_history`), and `.ci/run` gives `make test` an empty
+`HOME` besides.
 
     make grade     # main job: grade the reference labs, print the datasheet and spec table
     make test      # the tests (what CI runs)
