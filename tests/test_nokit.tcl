@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # With no kit, every entry point must fail at once: exit non-zero with one line that says
-# "nokit", before it simulates or writes anything - never pass silently.
+# "nokit" (a grader may close with its score line "SCORE 0 / 100"), before it simulates or
+# writes anything - never pass silently.
 # Entry points: lib/datasheet.tcl, lib/signoff.tcl, labs/lab1-ring/grade.tcl, tests/run.tcl,
 # every tests/test_*.tcl (found by glob, so a new test is covered: each calls sim::need_kit
 # first) and the make targets sim, signoff, grade, test.
@@ -80,6 +81,8 @@ proc judge {rc out ismake changed} {
     set lines [split [string trim $out] \n]
     # make's own lines ("make: *** [Makefile:..] Error 1") are not the entry point's
     if {$ismake} { set lines [lsearch -all -inline -not -regexp $lines {^make(\[\d+\])?: }] }
+    # a grader closes with its score line: allowed after the nokit line when it is 0
+    if {[llength $lines] == 2 && [lindex $lines 1] eq "SCORE 0 / 100"} { set lines [lrange $lines 0 0] }
     set problems {}
     if {$rc == 0} { lappend problems "exit 0" }
     if {![string match *nokit* [lindex $lines 0]]} { lappend problems "first line does not say nokit" }
@@ -95,6 +98,8 @@ check "control: nokit on a later line is refused" {[llength [judge 1 "Traceback\
 check "control: a second line is refused" {[llength [judge 1 "nokit: x\n    while executing" 0 {}]] > 0} ""
 check "control: a write is refused" {[llength [judge 1 "nokit: x" 0 {{new repo/build}}]] > 0} ""
 check "control: one nokit line, exit 1, no write is accepted" {[llength [judge 1 "nokit: x" 0 {}]] == 0} ""
+check "control: a grader's score 0 line after nokit is accepted" {[llength [judge 1 "nokit: x\nSCORE 0 / 100" 0 {}]] == 0} ""
+check "control: a grader's score above 0 is refused" {[llength [judge 1 "nokit: x\nSCORE 100 / 100" 0 {}]] > 0} ""
 check "control: make's own error line is not counted" \
     {[llength [judge 2 "nokit: x\nmake: *** \[Makefile:15: sim\] Error 1" 1 {}]] == 0} ""
 set s0 [snapshot]
