@@ -1,14 +1,14 @@
 #!/usr/bin/env tclsh
 # lib/datasheet.tcl - measure every block that exists, print the datasheet and the spec
 # table with the unmet list, and judge it.   Usage: tclsh lib/datasheet.tcl ?rundir?
-# Steps: ring5 layout sign-off (DRC, LVS, extraction), ring5 benches on the schematic
-# (5 corners + 5 mismatch seeds) and on the extracted netlist (tt, ss, ff), the XSPICE edge counter.
+# Steps: ring5 layout sign-off (DRC, LVS, extraction); the ring5 benches at every simulation
+# condition of spec/spec.tcl (schematic: 5 corners + 5 mismatch seeds; extracted: tt, ss, ff),
+# each figure measured twice (ngspice meas; XSPICE edge counter or Tcl waveform reading).
 # Exit 1 when the spec table fails (a miss not on the unmet list, or a listed row that passes).
 set here [file dirname [file normalize [info script]]]
-source [file join $here benches.tcl]
-source [file join $here spec.tcl]
-source [file join $here edgecount.tcl]
+source [file join $here sim.tcl]
 sim::need_kit
+source [file join [file dirname $here] cells ring5 bench ring5.tcl]
 
 set root $sim::root
 set run [file normalize [expr {$argc ? [lindex $argv 0] : [file join $root build datasheet]}]]
@@ -43,50 +43,41 @@ if {[dict exists $signoff pex_netlist] && [file exists [dict get $signoff pex_ne
     set pex [dict get $signoff pex_netlist]
 }
 
-# ---- 2. benches: schematic at every corner and seed, extracted at tt
-puts "== ring5 benches ([sim::jobs] workers)"
-set decks [bench::ring5_decks $sch [file join $run sch]]
-if {$pex ne ""} {
-    lappend decks {*}[bench::ring5_decks $pex [file join $run pex] {tt ss ff} 0 pex-]
-}
-set res [sim::run $decks]
+# ---- 2. benches: every simulation condition of the spec (extracted ones when there is a netlist)
+set dut [dict create schematic $sch]
+if {$pex ne ""} { dict set dut extracted $pex }
+set conds [lmap c [spec::sims] {expr {[dict exists $dut [dict get [spec::condition_of $c] netlist]] ? $c : [continue]}}]
+puts "== ring5 benches: [llength $conds] conditions, [sim::jobs] workers"
+set res [sim::run [bench::ring5_decks $dut [file join $run bench] $conds]]
 set x [bench::ring5_rows $res]
 dict for {id conds} [dict get $x rows] {
     dict for {c v} $conds { dict set measured $id $c $v }
 }
-if {$pex eq ""} {
-    foreach id {G1 G2 G3} { dict set measured $id pex-tt "no extracted netlist" }
-}
 dict for {c why} [dict get $x errors] { puts "  $c: ERROR $why" }
+set figs [dict get $x figs]
 
-# ---- 3. edge counter (XSPICE d_cosim + Icarus) against meas, tt
-puts "== ring5 edge counter at tt"
-lassign [dict get $bench::corners tt] sec vdd temp
-if {[catch {edgecount::run $sch $sec $vdd $temp [file join $run edgecount]} ec]} {
-    puts "  ERROR $ec"
-    dict set measured G5 tt "failed"
-} else {
-    dict set measured G5 tt [expr {abs([dict get $ec err_pct])}]
-    puts [format "  f(meas) %.6g Hz  f(counter) %.6g Hz  error %.4f %%  edges %d" \
-        [dict get $ec f_meas] [dict get $ec f_digital] [dict get $ec err_pct] [dict get $ec edges]]
-}
-
-# ---- 4. datasheet: figures per condition, schematic beside extracted
-puts "\n== ring5 figures (schematic; pex-* = extracted R+C)"
-set cols {fmax_MHz fnom_MHz imax_uA inom_uA i433_uA td_max_ps td_nom_ps eq1_max_pct eq1_nom_pct}
-puts [format "%-6s %s" cond [join [lmap c $cols {format %13s $c}] ""]]
-dict for {c fg} [dict get $x figs] {
-    set line [format %-6s $c]
+# ---- 3. datasheet: figures per condition, schematic beside extracted
+puts "\n== ring5 figures (meas; pex-* = extracted R+C; td = one stage's delay, rise = output rising)"
+set cols {fmax_MHz fnom_MHz imax_uA inom_uA i433_uA td_max_r_ps td_max_f_ps td_nom_r_ps td_nom_f_ps eq1_max_pct eq1_nom_pct drift_nom_pct}
+puts [format "%-7s%s" cond [join [lmap c $cols {format %14s $c}] ""]]
+dict for {c fg} $figs {
+    set line [format %-7s $c]
     foreach k $cols {
-        append line [format %13s [expr {[dict exists $fg $k] ? [format %.4g [dict get $fg $k]] : "-"}]]
+        append line [format %14s [expr {[dict exists $fg $k] ? [format %.4g [dict get $fg $k]] : "-"}]]
     }
     puts $line
 }
+puts "\n== cross-checks: every figure by a second, independent method (ratio = method 2 / method 1)"
+puts [format "%-4s %-11s %-20s %-15s %-13s %-22s %-13s %-9s %s" row key figure "method 1" value "method 2" value ratio "error %"]
+foreach r [dict get $x xcheck] {
+    lassign $r id key what m1 v1 m2 v2 e
+    set ratio [expr {[string is double -strict $v1] && [string is double -strict $v2] && $v1 != 0 ? [format %.6f [expr {$v2 / $v1}]] : "-"}]
+    puts [format "%-4s %-11s %-20s %-15s %-13s %-22s %-13s %-9s %s" $id $key $what $m1 [bench::fmt $v1] $m2 [bench::fmt $v2] $ratio [bench::fmt $e]]
+}
 puts "\n== ring5 schematic beside extracted"
 puts [format "%-6s %-12s %10s %10s %8s" corner figure schematic extracted change]
-set figs [dict get $x figs]
 foreach c {tt ss ff} {
-    foreach k {fmax_MHz fnom_MHz i433_uA eq1_max_pct eq1_nom_pct} {
+    foreach k {fmax_MHz fnom_MHz i433_uA td_nom_r_ps td_nom_f_ps eq1_max_pct eq1_nom_pct} {
         set a [expr {[dict exists $figs $c $k] ? [dict get $figs $c $k] : ""}]
         set b [expr {[dict exists $figs pex-$c $k] ? [dict get $figs pex-$c $k] : ""}]
         set ch [expr {$a ne "" && $b ne "" && $a != 0 ? [format %+.1f%% [expr {($b-$a)/$a*100}]] : "-"}]
@@ -94,6 +85,8 @@ foreach c {tt ss ff} {
             [expr {$b eq "" ? "-" : [format %.4g $b]}] $ch]
     }
 }
+set f [open [file join $run figures.tcl] w]; puts $f $figs; close $f
+set f [open [file join $run xcheck.tcl] w]; puts $f [dict get $x xcheck]; close $f
 puts ""
 set fails [spec::report $measured]
 set f [open [file join $run measured.tcl] w]; puts $f $measured; close $f

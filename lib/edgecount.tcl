@@ -27,18 +27,29 @@ proc edgecount::isnum {x} {
     return [expr {[string is double -strict $x]}]
 }
 
-# compile hdl/edgecount.v with the window parameters into $rundir
-proc edgecount::compile {rundir skip nwin} {
+# compile hdl/edgecount.v with the window parameters into $rundir (edgecount.vvp there)
+proc edgecount::compile {rundir skip nwin {nch 1} {t0_ps 0}} {
     variable hdl
     set vvp [file join $rundir edgecount.vvp]
     if {[auto_execok iverilog] eq ""} { fail "iverilog not found in PATH" }
-    if {[catch {exec iverilog -g2005 -Wall -o $vvp -P edgecount.SKIP=$skip \
-                    -P edgecount.NWIN=$nwin $hdl 2>@1} out]} {
+    if {[catch {exec iverilog -g2005 -Wall -o $vvp -P edgecount.NCH=$nch -P edgecount.T0_PS=$t0_ps \
+                    -P edgecount.SKIP=$skip -P edgecount.NWIN=$nwin $hdl 2>@1} out]} {
         set line [lindex [split [string trim $out] \n] 0]
         fail "iverilog failed on $hdl: $line"
     }
     if {![file exists $vvp]} { fail "iverilog produced no $vvp" }
     return $vvp
+}
+
+# The counter's lines in an ngspice log: dict channel -> {first t last t count n skip k t0 t}.
+# A channel whose window did not complete is absent.
+proc edgecount::parse {text} {
+    set d [dict create]
+    foreach {- ch tf tl cnt sk t0} [regexp -all -line -inline \
+            {^EDGECOUNT ch=(\d+) first=(\S+) last=(\S+) count=(\d+) skip=(\d+) t0=(\S+)\s*$} $text] {
+        dict set d $ch [dict create first $tf last $tl count $cnt skip $sk t0 $t0]
+    }
+    return $d
 }
 
 # count rising crossings of $vmid in a two-column (time value) wrdata file;
@@ -81,21 +92,22 @@ proc edgecount::run {netlist corner vdd temp rundir {skip 4} {nwin 40} {tstop 30
     set vmid [expr {$vdd / 2.0}]
     set wave [file join $rundir p0.data]
     file delete -force $wave
+    # the deck reads its netlist and writes its waveform by relative names: any folder name works
+    file copy -force $netlist [file join $rundir dut.spice]
     set fh [open $template r]; set tpl [read $fh]; close $fh
     set deck [string map [list \
-        @NETLIST@ $netlist @CORNER@ $corner @VDD@ $vdd @TEMP@ $temp \
-        @PDK_ROOT@ $::env(PDK_ROOT) @VVP@ $vvp @TSTOP@ $tstop @TSTEP@ 2p \
+        @NETLIST@ dut.spice @CORNER@ $corner @VDD@ $vdd @TEMP@ $temp \
+        @KIT@ [sim::kit] @VVP@ [file tail $vvp] @TSTOP@ $tstop @TSTEP@ 2p \
         @SKIP@ $skip @NWIN@ $nwin @EA@ [expr {$skip + 1}] @EB@ [expr {$skip + $nwin}] \
         @VMID@ $vmid @VLO@ [expr {$vmid - 0.0001}] @VHI@ [expr {$vmid + 0.0001}] \
-        @WAVE@ $wave] $tpl]
+        @WAVE@ p0.data] $tpl]
     if {[regexp {@[A-Z_]+@} $deck ph]} { fail "template placeholder $ph not substituted" }
     set deckfile [file join $rundir deck.spice]
     set fh [open $deckfile w]; puts -nonewline $fh $deck; close $fh
 
     set log [file join $rundir ngspice.log]
     set t0 [clock milliseconds]
-    set rc [catch {exec sh -c {cd "$1" && exec ngspice deck.spice </dev/null >ngspice.log 2>&1} \
-                       sh $rundir} msg]
+    set rc [catch {exec env -C $rundir ngspice -n deck.spice </dev/null >$log 2>@1} msg]
     set runtime [expr {([clock milliseconds] - $t0) / 1000.0}]
     set fh [open $log r]; set out [read $fh]; close $fh
     if {$rc} {
@@ -115,12 +127,12 @@ proc edgecount::run {netlist corner vdd temp rundir {skip 4} {nwin 40} {tstop 30
         }
     }
     if {[regexp -line {EDGECOUNT_ERROR (.*)$} $out -> e]} { fail "counter: $e" }
-    set hits [regexp -all -line -inline {EDGECOUNT first=(\S+) last=(\S+) count=(\d+) skip=(\d+)\s*$} $out]
-    if {[llength $hits] != 5} {
-        fail "counter printed [expr {[llength $hits] / 5}] EDGECOUNT lines, expected 1 (window not completed before $tstop? see $log)"
+    set hits [edgecount::parse $out]
+    if {[dict size $hits] != 1 || ![dict exists $hits 0]} {
+        fail "counter printed [dict size $hits] EDGECOUNT lines, expected 1 (window not completed before $tstop? see $log)"
     }
     if {![dict exists $res done]} { fail "ngspice did not finish the control block (see $log)" }
-    lassign $hits -> tf tl cnt sk
+    dict with hits 0 { set tf $first; set tl $last; set cnt $count; set sk $skip }
     if {!($tl > $tf)} { fail "counter times not increasing: first=$tf last=$tl" }
     set f_dig [expr {($cnt - 1) / ($tl - $tf)}]
     set f_meas [dict get $res f_meas]

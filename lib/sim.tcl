@@ -104,22 +104,25 @@ proc sim::run {decks {maxjobs ""}} {
     return $ordered
 }
 
+# ngspice starts in the deck's folder (env -C) from an argument list: no shell, so any folder
+# name is data. -n: no ~/.spiceinit or ./.spiceinit, so a run does not depend on HOME.
 proc sim::_start {name deck} {
     variable pending
     set deck [file normalize $deck]
     set dir [file dirname $deck]
     set log [file join $dir ngspice.out]
-    set cmd [list sh -c "cd '$dir' && exec ngspice '[file tail $deck]' </dev/null >'$log' 2>&1"]
-    set chan [open |$cmd r]
+    set chan [open |[list env -C $dir ngspice -n [file tail $deck] </dev/null 2>@1] r]
     fconfigure $chan -blocking 0
-    fileevent $chan readable [list sim::_done $chan $name $log]
+    set logf [open $log w]
+    fileevent $chan readable [list sim::_done $chan $name $log $logf]
     incr pending
 }
 
-proc sim::_done {chan name log} {
+proc sim::_done {chan name log logf} {
     variable pending; variable out
-    read $chan
+    puts -nonewline $logf [read $chan]
     if {![eof $chan]} return
+    close $logf
     fconfigure $chan -blocking 1
     set rc 0
     if {[catch {close $chan} err opts]} {
@@ -128,6 +131,30 @@ proc sim::_done {chan name log} {
     }
     set text ""
     if {[file exists $log]} { set f [open $log]; set text [read $f]; close $f }
-    dict set out $name [dict create rc $rc results [parse $text] errors [deck_errors $text] out $log]
+    # a deck that hit its "stop after N" bound: ngspice pauses the analysis and goes on with the
+    # control block, so the figures it prints cover a cut-off run
+    set stopped [regexp {condition met: stop\s+after\s+(\d+)} $text -> npts]
+    set errs [deck_errors $text]
+    if {$stopped} {
+        set errs [linsert $errs 0 "did not converge / too slow: stopped after $npts time points"]
+    }
+    dict set out $name [dict create rc $rc results [parse $text] errors $errs stopped $stopped out $log]
     incr pending -1
+}
+
+# A SPICE time or value with a scale suffix ("170n", "5p", "1.5u") as a number.
+proc sim::seconds {x} {
+    if {[regexp -nocase {^([-+0-9.eE]+)(meg|[tgkmunpfa])?$} $x -> v s]} {
+        set m [dict get {{} 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18} [string tolower $s]]
+        return [expr {$v * $m}]
+    }
+    error "not a SPICE number: $x"
+}
+
+# A file's whole text.
+proc sim::slurp {file} {
+    set f [open $file r]
+    set t [read $f]
+    close $f
+    return $t
 }
