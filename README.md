@@ -50,6 +50,7 @@ prints one line with `nokit` and fails before it simulates or writes anything.
 | `cells/ring5/` | block ring5: netlist `ring5.spice`, Magic layout generator `layout.tcl`, benches `bench/`, datasheet `README.md` |
 | `labs/lab1-ring/` | lab 1: handout `README.md`, `skeleton/`, `REFERENCE` pointer, `bench` (the ring5 benches), `grade.tcl` |
 | `lib/` | shared Tcl: `sim.tcl` (run ngspice in parallel, parse), `benches.tcl` (corners, MC, figures), `spec.tcl` (spec check), `layout.tcl`/`signoff.tcl` (Magic, Netgen), `edgecount.tcl` (XSPICE counter), `datasheet.tcl` |
+| `lib/netlist.tcl` | the hardened reader of student netlists: whitelist check and a regenerated copy the benches include instead of the student's file; tests `tests/test_reader.tcl`, hand-ins `tests/cases/hostile/` |
 | `hdl/` | Verilog for XSPICE `d_cosim` (edge counter) |
 | `spec/` | `spec.tcl` the one specification table, `unmet.txt` the one unmet list |
 | `tests/` | `run.tcl` (the test command): nokit, spec checker, datasheet (sign-off + benches + spec table), edge counter, layout faults, lab 1 grader; `cases/` (inputs we wrote: planted faults, unmet lists for the checker test) |
