@@ -6,10 +6,15 @@
 #
 # The student's file is never handed to ngspice. It is parsed, checked against a whitelist and
 # regenerated from validated tokens only: node and cell names that passed the name grammar (lower
-# case), the two kit FETs, whitelisted FET parameters, numbers re-printed from their value and
-# student .param names renamed stu_<name> everywhere. Nothing is run, sourced or evaluated by Tcl;
-# nothing is opened but the given file and, read-only, the kit's sky130.lib.spice and
-# continuous/models_fet.spice (parsed once per process). check never raises and never prints.
+# case), the two kit FETs, whitelisted FET parameters, numbers re-printed from their value,
+# student .param names renamed stu_<name> everywhere, and so are the student's helper subckts
+# (all but the required ones and ring cells), so that no student name can meet a kit or bench
+# name (a helper called chain4 cannot replace the bench's chain4). Nothing is run, sourced or
+# evaluated by Tcl; nothing is opened but the given file and, read-only, the kit's
+# sky130.lib.spice and continuous/models_fet.spice (parsed once per process). check never
+# raises and never prints. Non-ASCII is accepted in comments (comment lines and the stripped
+# inline comments), never in what is kept. The flattened FET count is sum(mult * m) through
+# nested subckts, bounded for every subckt of the file (nf not counted).
 #
 # require: subckts {name {pin ..} ..}   required subckts with their exact pin order
 #          ring    {{ringcell stagecell} ..}  (a single pair {ring5 stage} is accepted as well)
@@ -52,7 +57,7 @@ proc netlist::check {path require} {
         return [Check $path $require]
     } trap {NETLIST REFUSE} {msg} {
         lassign $msg line why
-        return [dict create ok 0 reason "$tail:$line: [Oneline $why]"]
+        return [dict create ok 0 reason "$tail:$line: [q $why 400]"]
     } on error {msg} {
         return [dict create ok 0 reason "$tail:0: cannot read: [Oneline [lindex [split $msg \n] 0]]"]
     }
@@ -258,7 +263,7 @@ proc netlist::Check {path require} {
     set st(out) {}
     foreach s $stmts { Statement $s }
     if {$st(cur) ne ""} {
-        Refuse [dict get $st(subs) $st(cur) line] "subckt '[dict get $st(subs) $st(cur) name]' has no .ends"
+        Refuse [dict get $st(subs) $st(cur) line] "subckt '[q [dict get $st(subs) $st(cur) name] 30]' has no .ends"
     }
 
     # 6. whole-file rules
@@ -267,7 +272,7 @@ proc netlist::Check {path require} {
     foreach s $st(order) { dict set fets $s [Flat $s] }
     dict for {s nf} $fets {
         if {$nf > [dict get $B fets_flat]} {
-            Refuse [dict get $st(subs) $s line] "subckt '[dict get $st(subs) $s name]' holds $nf FETs flattened (mult and m counted), over the bound of [dict get $B fets_flat]"
+            Refuse [dict get $st(subs) $s line] "subckt '[q [dict get $st(subs) $s name] 30]' holds $nf FETs flattened (mult and m counted), over the bound of [dict get $B fets_flat]"
         }
     }
     dict for {name pins} $req {
@@ -281,14 +286,14 @@ proc netlist::Check {path require} {
     }
     dict for {s nf} $fets {
         if {$nf == 0} {
-            Refuse [dict get $st(subs) $s line] "subckt '[dict get $st(subs) $s name]' holds no devices: a block needs at least one FET"
+            Refuse [dict get $st(subs) $s line] "subckt '[q [dict get $st(subs) $s name] 30]' holds no devices: a block needs at least one FET"
         }
     }
     foreach pair $rings { Ring {*}$pair }
 
     set head [list \
         "* checked copy of '[q [file tail $path] 80]' made by udon-rings lib/netlist.tcl: rebuilt from validated tokens only" \
-        "* (the student's file itself is never simulated; params renamed stu_<name>, numbers re-printed, comments dropped)"]
+        "* (the student's file itself is never simulated; params and helper subckts renamed stu_<name>, numbers re-printed, comments dropped)"]
     set text "[join [concat $head $st(out)] \n]\n"
     return [dict create ok 1 text $text fets $fets params $st(params) lines $st(nlines)]
 }
@@ -424,24 +429,26 @@ proc netlist::Estimate {s fets kids memoVar path} {
 # {..} and '..' groups are kept whole; "a = b" becomes one token a=b.
 proc netlist::Tokens {s} {
     set text [dict get $s text]
+    set segs [dict get $s segs]
+    set k 0; set nseg [llength $segs]
     set raw {}; set pos 0
-    foreach m [regexp -all -inline -indices {(?:\{[^{}]*\}|'[^']*'|[^\s={}'])+|=} $text] {
+    foreach m [concat [regexp -all -inline -indices {(?:\{[^{}]*\}|'[^']*'|[^\s={}'])+|=} $text] [list [list [string length $text] -1]]] {
         lassign $m a b
+        # the line of offset a: segs are in increasing offset order
+        while {$k + 1 < $nseg && [lindex $segs $k+1 0] <= $a} { incr k }
         if {[string trim [string range $text $pos [expr {$a - 1}]]] ne ""} {
             Refuse [LineAt $s $pos] "unbalanced { } or ' ' in '[q [string range $text $pos end]]'"
         }
-        lappend raw [list [string range $text $a $b] [LineAt $s $a]]
+        if {$b < 0} break
+        lappend raw [list [string range $text $a $b] [lindex $segs $k 1]]
         set pos [expr {$b + 1}]
-    }
-    if {[string trim [string range $text $pos end]] ne ""} {
-        Refuse [LineAt $s $pos] "unbalanced { } or ' ' in '[q [string range $text $pos end]]'"
     }
     set toks {}; set i 0; set n [llength $raw]
     while {$i < $n} {
         lassign [lindex $raw $i] t ln
         if {$t eq "="} { Refuse $ln "'=' with no name before it in '[q $text]'" }
         if {$i + 1 < $n && [lindex $raw $i+1 0] eq "="} {
-            if {$i + 2 >= $n || [lindex $raw $i+2 0] eq "="} { Refuse $ln "'$t=' has no value" }
+            if {$i + 2 >= $n || [lindex $raw $i+2 0] eq "="} { Refuse $ln "'[q $t 30]=' has no value" }
             set v [lindex $raw $i+2 0]
             lappend toks [list "$t=$v" $ln $t $v]
             incr i 3
@@ -525,7 +532,7 @@ proc netlist::Node {tok} {
     if {$name ne ""} { Refuse $ln "'[q $text]' is not a node name" }
     set lc [string tolower $text]
     if {[regexp {^0+$} $lc] || $lc eq "gnd"} {
-        Refuse $ln "node $lc is the global ground: connect through the vss pin"
+        Refuse $ln "node [q $lc 10] is the global ground: connect through the vss pin"
     }
     if {![NameOk $text] && ![regexp {^[0-9]+$} $text]} {
         Refuse $ln "node name '[q $text 30]' is not allowed: letters, digits and _ only"
@@ -536,7 +543,7 @@ proc netlist::Node {tok} {
 proc netlist::Subckt {L toks} {
     variable st
     if {$st(cur) ne ""} {
-        Refuse $L "nested .subckt: subckt '[dict get $st(subs) $st(cur) name]' (line [dict get $st(subs) $st(cur) line]) is still open: close it with .ends first"
+        Refuse $L "nested .subckt: subckt '[q [dict get $st(subs) $st(cur) name] 30]' (line [dict get $st(subs) $st(cur) line]) is still open: close it with .ends first"
     }
     if {[llength $toks] < 2} { Refuse $L "'.subckt' needs a name and its pins" }
     lassign [lindex $toks 1] name ln pname
@@ -549,7 +556,7 @@ proc netlist::Subckt {L toks} {
         Refuse $ln "subckt name '[q $name 40]' starts with sky130: kit device and cell names are reserved, name your own cell otherwise"
     }
     if {[dict exists $st(subs) $lc]} {
-        Refuse $L "subckt '$name' is defined twice (first at line [dict get $st(subs) $lc line])"
+        Refuse $L "subckt '[q $name 30]' is defined twice (first at line [dict get $st(subs) $lc line])"
     }
     set pins {}
     foreach t [lrange $toks 2 end] {
@@ -558,10 +565,11 @@ proc netlist::Subckt {L toks} {
             Refuse $ln "header parameters are not allowed on .subckt ('[q $text 30]'): use .param inside the subckt"
         }
         set p [Node $t]
-        if {$p in $pins} { Refuse $ln "pin '$p' appears twice on .subckt $name" }
+        if {[info exists seen($p)]} { Refuse $ln "pin '[q $p 30]' appears twice on .subckt [q $name 30]" }
+        set seen($p) 1
         lappend pins $p
     }
-    if {![llength $pins]} { Refuse $L "subckt '$name' has no pins: a block connects through its pins" }
+    if {![llength $pins]} { Refuse $L "subckt '[q $name 30]' has no pins: a block connects through its pins" }
     dict set st(subs) $lc [dict create name $name line $L pins $pins insts {} local [dict create]]
     lappend st(order) $lc
     set st(cur) $lc
@@ -575,7 +583,7 @@ proc netlist::Ends {L toks} {
     if {[llength $toks] == 2} {
         set n [lindex $toks 1 0]
         if {[string tolower $n] ne $st(cur)} {
-            Refuse $L "'.ends [q $n 30]' closes subckt '[dict get $st(subs) $st(cur) name]' (opened at line [dict get $st(subs) $st(cur) line])"
+            Refuse $L "'.ends [q $n 30]' closes subckt '[q [dict get $st(subs) $st(cur) name] 30]' (opened at line [dict get $st(subs) $st(cur) line])"
         }
     }
     lappend st(out) ".ends [Sname $st(cur)]"
@@ -586,7 +594,7 @@ proc netlist::End {L toks} {
     variable st
     if {[llength $toks] > 1} { Refuse $L "'.end' takes nothing" }
     if {$st(cur) ne ""} {
-        Refuse $L "'.end' inside subckt '[dict get $st(subs) $st(cur) name]': close it with .ends first"
+        Refuse $L "'.end' inside subckt '[q [dict get $st(subs) $st(cur) name] 30]': close it with .ends first"
     }
 }
 
@@ -612,12 +620,12 @@ proc netlist::Param {L toks} {
         if {$st(cur) eq ""} {
             set key $lc
             if {[dict exists $st(top) $lc]} {
-                Refuse $ln "param '$name' is defined twice (first at line [lindex [dict get $st(top) $lc] 1])"
+                Refuse $ln "param '[q $name 30]' is defined twice (first at line [lindex [dict get $st(top) $lc] 1])"
             }
         } else {
             set key "$st(cur).$lc"
             if {[dict exists $st(subs) $st(cur) local $lc]} {
-                Refuse $ln "param '$name' is defined twice in subckt '$st(cur)' (first at line [lindex [dict get $st(subs) $st(cur) local $lc] 1])"
+                Refuse $ln "param '[q $name 30]' is defined twice in subckt '[q $st(cur) 30]' (first at line [lindex [dict get $st(subs) $st(cur) local $lc] 1])"
             }
         }
         lassign [Value $value $ln] v out
@@ -634,6 +642,7 @@ proc netlist::Param {L toks} {
 proc netlist::Instance {L toks} {
     variable st; variable fetmodels
     lassign [lindex $toks 0] name
+    set qn [q $name 30]
     if {$st(cur) eq ""} {
         Refuse $L "X instance '[q $name 30]' outside a subckt: outside .subckt .. .ends only comments, .param and .end (the bench places your cells)"
     }
@@ -643,7 +652,7 @@ proc netlist::Instance {L toks} {
     set iname [string tolower $name]
     foreach i [dict get $st(subs) $st(cur) insts] {
         if {[dict get $i iname] eq $iname} {
-            Refuse $L "instance '$name' appears twice in subckt '$st(cur)' (first at line [dict get $i line])"
+            Refuse $L "instance '$qn' appears twice in subckt '[q $st(cur) 30]' (first at line [dict get $i line])"
         }
     }
     set pos {}; set prm {}
@@ -651,19 +660,19 @@ proc netlist::Instance {L toks} {
         if {[lindex $t 2] ne ""} {
             lappend prm $t
         } elseif {[llength $prm]} {
-            Refuse [lindex $t 1] "'[q [lindex $t 0] 30]' after the parameters of '$name': nodes, then the FET or subckt, then name=value"
+            Refuse [lindex $t 1] "'[q [lindex $t 0] 30]' after the parameters of '$qn': nodes, then the FET or subckt, then name=value"
         } else {
             lappend pos $t
         }
     }
-    if {![llength $pos]} { Refuse $L "'$name' has no FET or subckt name" }
+    if {![llength $pos]} { Refuse $L "'$qn' has no FET or subckt name" }
     lassign [lindex $pos end] model mln
     set nodes [lrange $pos 0 end-1]
     set m [string tolower $model]
     if {[dict exists $fetmodels $m]} {
         Fet $L $name $m $nodes $prm
     } elseif {[string match sky130* $m]} {
-        Refuse $mln "'$name' uses '[q $model 40]': only nfet_01v8 / pfet_01v8 allowed (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8)"
+        Refuse $mln "'$qn' uses '[q $model 40]': only nfet_01v8 / pfet_01v8 allowed (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8)"
     } else {
         Sub $L $name $model $mln $nodes $prm
     }
@@ -672,8 +681,9 @@ proc netlist::Instance {L toks} {
 proc netlist::Fet {L name m nodes prm} {
     variable st; variable fetparams; variable fetneeded; variable fetmodels
     set B $st(B)
+    set qn [q $name 30]
     if {[llength $nodes] != 4} {
-        Refuse $L "'$name': a $m has 4 nodes (d g s b), you gave [llength $nodes]"
+        Refuse $L "'$qn': a $m has 4 nodes (d g s b), you gave [llength $nodes]"
     }
     set ns [lmap t $nodes {Node $t}]
     set have [dict create]
@@ -681,14 +691,14 @@ proc netlist::Fet {L name m nodes prm} {
         lassign $t text ln key value
         set key [string tolower $key]
         if {$key ni $fetparams} {
-            Refuse $ln "'$name': parameter '[q $key 30]' is not allowed (allowed: [join $fetparams])"
+            Refuse $ln "'$qn': parameter '[q $key 30]' is not allowed (allowed: [join $fetparams])"
         }
-        if {[dict exists $have $key]} { Refuse $ln "'$name': '$key' is given twice" }
+        if {[dict exists $have $key]} { Refuse $ln "'$qn': '$key' is given twice" }
         dict set have $key [list $value $ln]
     }
     foreach key $fetneeded {
         if {![dict exists $have $key]} {
-            Refuse $L "'$name' has no $key= (give W, L, nf, ad, as, pd, ps on every FET)"
+            Refuse $L "'$qn' has no $key= (give W, L, nf, ad, as, pd, ps on every FET)"
         }
     }
     set val [dict create mult 1 m 1]
@@ -700,17 +710,17 @@ proc netlist::Fet {L name m nodes prm} {
         set shown "$key=[Fmt $v]"
         switch -- $key {
             w - l - ad - as - pd - ps {
-                if {!($v > 0)} { Refuse $ln "'$name' $shown: $key must be > 0" }
+                if {!($v > 0)} { Refuse $ln "'$qn' $shown: $key must be > 0" }
             }
             nrd - nrs - sa - sb - sd {
-                if {!($v >= 0)} { Refuse $ln "'$name' $shown: $key must be >= 0" }
+                if {!($v >= 0)} { Refuse $ln "'$qn' $shown: $key must be >= 0" }
             }
             nf - mult - m {
                 set lim [dict get $B [expr {$key eq "nf" ? "nf" : "mult"}]]
                 if {!($v > 0) || $v != floor($v)} {
-                    Refuse $ln "'$name' $shown: $key must be a positive integer"
+                    Refuse $ln "'$qn' $shown: $key must be a positive integer"
                 }
-                if {$v > $lim} { Refuse $ln "'$name' $shown: $key over the bound of $lim" }
+                if {$v > $lim} { Refuse $ln "'$qn' $shown: $key over the bound of $lim" }
             }
         }
         dict set val $key $v
@@ -722,13 +732,13 @@ proc netlist::Fet {L name m nodes prm} {
     set lo [dict get $k $kind,lmin]; set hi [dict get $k $kind,lmax]
     set l [dict get $val l]
     set lline [lindex [dict get $have l] 1]
-    if {$l < $lo * (1 - 1e-9)} { Refuse $lline "'$name' L=[Fmt $l] um is below the kit range (L [Fmt $lo]..[Fmt $hi] um)" }
-    if {$l > $hi * (1 + 1e-9)} { Refuse $lline "'$name' L=[Fmt $l] um is above the kit range (L [Fmt $lo]..[Fmt $hi] um)" }
+    if {$l < $lo * (1 - 1e-9)} { Refuse $lline "'$qn' L=[Fmt $l] um is below the kit range (L [Fmt $lo]..[Fmt $hi] um)" }
+    if {$l > $hi * (1 + 1e-9)} { Refuse $lline "'$qn' L=[Fmt $l] um is above the kit range (L [Fmt $lo]..[Fmt $hi] um)" }
     set lo [dict get $k $kind,wmin]; set hi [dict get $k $kind,wmax]
     set wf [expr {[dict get $val w] / [dict get $val nf]}]
     set wline [lindex [dict get $have w] 1]
-    if {$wf < $lo * (1 - 1e-9)} { Refuse $wline "'$name' W/nf=[Fmt $wf] um is below the kit range (W per finger [Fmt $lo]..[Fmt $hi] um)" }
-    if {$wf > $hi * (1 + 1e-9)} { Refuse $wline "'$name' W/nf=[Fmt $wf] um is above the kit range (W per finger [Fmt $lo]..[Fmt $hi] um)" }
+    if {$wf < $lo * (1 - 1e-9)} { Refuse $wline "'$qn' W/nf=[Fmt $wf] um is below the kit range (W per finger [Fmt $lo]..[Fmt $hi] um)" }
+    if {$wf > $hi * (1 + 1e-9)} { Refuse $wline "'$qn' W/nf=[Fmt $wf] um is above the kit range (W per finger [Fmt $lo]..[Fmt $hi] um)" }
     set count [expr {wide([dict get $val mult]) * wide([dict get $val m])}]
     AddInst [dict create iname [string tolower $name] name $name line $L kind fet model $m nodes $ns count $count]
     lappend st(out) $out
@@ -736,18 +746,19 @@ proc netlist::Fet {L name m nodes prm} {
 
 proc netlist::Sub {L name model mln nodes prm} {
     variable st
+    set qn [q $name 30]
     if {[llength $prm]} {
-        Refuse [lindex $prm 0 1] "'$name': parameters on an instance of your own subckt are not allowed ('[q [lindex $prm 0 0] 30]')"
+        Refuse [lindex $prm 0 1] "'$qn': parameters on an instance of your own subckt are not allowed ('[q [lindex $prm 0 0] 30]')"
     }
-    if {![NameOk $model]} { Refuse $mln "'$name': '[q $model 30]' is not a subckt name" }
+    if {![NameOk $model]} { Refuse $mln "'$qn': '[q $model 30]' is not a subckt name" }
     set c [string tolower $model]
-    if {$c eq $st(cur)} { Refuse $L "subckt '$st(cur)' instantiates itself ('$name'): recursion is not allowed" }
+    if {$c eq $st(cur)} { Refuse $L "subckt '[q $st(cur) 30]' instantiates itself ('$qn'): recursion is not allowed" }
     if {![dict exists $st(pre,pins) $c]} {
-        Refuse $mln "'$name' uses subckt '[q $model 40]', which is not defined in this file"
+        Refuse $mln "'$qn' uses subckt '[q $model 40]', which is not defined in this file"
     }
     set np [dict get $st(pre,pins) $c]
     if {[llength $nodes] != $np} {
-        Refuse $L "'$name' connects [llength $nodes] nodes, subckt '$c' has $np pins"
+        Refuse $L "'$qn' connects [llength $nodes] nodes, subckt '[q $c 30]' has $np pins"
     }
     set ns [lmap t $nodes {Node $t}]
     AddInst [dict create iname [string tolower $name] name $name line $L kind sub model $c nodes $ns count 0]
@@ -781,7 +792,7 @@ proc netlist::Visit {s path colorVar} {
         set c [dict get $i model]
         if {[dict get $color $c] == 1} {
             set loop [lrange $path [lsearch $path $c] end]
-            Refuse [dict get $i line] "recursive subckts: [join $loop { -> }] -> $c ('[dict get $i name]' in $s)"
+            Refuse [dict get $i line] "recursive subckts: [q "[join $loop { -> }] -> $c" 120] ('[q [dict get $i name] 30]' in [q $s 30])"
         }
         if {[dict get $color $c] == 0} { Visit $c $path color }
     }
@@ -826,29 +837,29 @@ proc netlist::Ring {rc sc} {
     set insts [dict get $st(subs) $rc insts]
     foreach i $insts {
         if {[dict get $i kind] ne "sub" || [dict get $i model] ne $sc} {
-            Refuse [dict get $i line] "$rc: '[dict get $i name]' is a [dict get $i model]: a ring cell holds only $sc instances"
+            Refuse [dict get $i line] "$rc: '[q [dict get $i name] 30]' is a [dict get $i model]: a ring cell holds only $sc instances"
         }
     }
     if {[llength $insts] != $N} { Refuse $rline "$rc holds [llength $insts] $sc instances, needs $N" }
     set drivers [dict create]
     foreach i $insts {
-        set name [dict get $i name]
+        set name [q [dict get $i name] 30]
         set nodes [dict get $i nodes]
         lassign $nodes a b
-        if {$a ni $ring} { Refuse [dict get $i line] "$rc: $name input '$a' is not a ring node ([join $ring])" }
-        if {$b ni $ring} { Refuse [dict get $i line] "$rc: $name output '$b' is not a ring node ([join $ring]): the ring is not closed" }
+        if {$a ni $ring} { Refuse [dict get $i line] "$rc: $name input '[q $a 30]' is not a ring node ([join $ring])" }
+        if {$b ni $ring} { Refuse [dict get $i line] "$rc: $name output '[q $b 30]' is not a ring node ([join $ring]): the ring is not closed" }
         for {set j 2} {$j < $s} {incr j} {
             set got [lindex $nodes $j]
             set exp [lindex $rpins [expr {$N + $j - 2}]]
             if {$got ne $exp} {
-                Refuse [dict get $i line] "$rc: $name connects $got to the stage's [lindex $spins $j] pin (must be $exp)"
+                Refuse [dict get $i line] "$rc: $name connects [q $got 30] to the stage's [lindex $spins $j] pin (must be $exp)"
             }
         }
         dict lappend drivers $b $i
     }
     dict for {b is} $drivers {
         if {[llength $is] > 1} {
-            Refuse [dict get [lindex $is 1] line] "$rc: $b is driven by [llength $is] stages ([join [lmap i $is {dict get $i name}] {, }])"
+            Refuse [dict get [lindex $is 1] line] "$rc: [q $b 30] is driven by [llength $is] stages ([q [join [lmap i $is {dict get $i name}] {, }] 80])"
         }
     }
     foreach i $insts {
@@ -856,7 +867,7 @@ proc netlist::Ring {rc sc} {
         set k [lsearch $ring $a]
         set next [lindex $ring [expr {($k + 1) % $N}]]
         if {$b ne $next} {
-            Refuse [dict get $i line] "$rc: [dict get $i name] connects $a to $b: the stage on $a must drive $next"
+            Refuse [dict get $i line] "$rc: [q [dict get $i name] 30] connects [q $a 30] to [q $b 30]: the stage on [q $a 30] must drive [q $next 30]"
         }
     }
 }
@@ -886,11 +897,21 @@ proc netlist::Value {text ln} {
 
 proc netlist::ExprLex {body text ln} {
     set toks {}
-    set i 0; set n [string length $body]
-    while {$i < $n} {
-        set rest [string range $body $i end]
-        if {[regexp {^[ \t]+} $rest sp]} { incr i [string length $sp]; continue }
-        if {[regexp {^((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)([A-Za-z]*)} $rest all mant units]} {
+    set pos 0
+    set re {[ \t]+|(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?[A-Za-z]*|[A-Za-z_][A-Za-z0-9_]*|[-+*/(),]}
+    foreach m [concat [regexp -all -inline -indices $re $body] [list [list [string length $body] -1]]] {
+        lassign $m a b
+        if {$a > $pos} {
+            set c [string index $body $pos]
+            Refuse $ln "[expr {$c eq {'} ? {a quote (')} : "'[q $c 5]'"}] is not allowed in the value '[q $text 40]' (numbers, your .param names, + - * / ( ) sqrt min max abs)"
+        }
+        if {$b < 0} break
+        set pos [expr {$b + 1}]
+        set tok [string range $body $a $b]
+        set c [string index $tok 0]
+        if {$c eq " " || $c eq "\t"} continue
+        if {[string is digit $c] || $c eq "."} {
+            regexp {^((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)([A-Za-z]*)$} $tok -> mant units
             scan $mant %g v
             set u [string tolower $units]
             set f 1.0
@@ -904,23 +925,12 @@ proc netlist::ExprLex {body text ln} {
                     n {set f 1e-9} p {set f 1e-12} f {set f 1e-15} a {set f 1e-18}
                 }
             }
-            set v [Arith {$a * $b} $v $f]
-            lappend toks [list num $v]
-            incr i [string length $all]
-            continue
+            lappend toks [list num [Arith {$a * $b} $v $f]]
+        } elseif {[string is alpha $c] || $c eq "_"} {
+            lappend toks [list id [string tolower $tok] $tok]
+        } else {
+            lappend toks [list op $tok]
         }
-        if {[regexp {^[A-Za-z_][A-Za-z0-9_]*} $rest id]} {
-            lappend toks [list id [string tolower $id] $id]
-            incr i [string length $id]
-            continue
-        }
-        set c [string index $rest 0]
-        if {$c in {+ - * / ( ) ,}} {
-            lappend toks [list op $c]
-            incr i
-            continue
-        }
-        Refuse $ln "[expr {$c eq {'} ? {a quote (')} : "'[q $c 5]'"}] is not allowed in the value '[q $text 40]' (numbers, your .param names, + - * / ( ) sqrt min max abs)"
     }
     return $toks
 }
@@ -959,7 +969,7 @@ proc netlist::ExprSum {} {
         set op [lindex [Want ""] 1]
         lassign [ExprProd] v2 out2
         set v [Arith [expr {$op eq "+" ? "\$a + \$b" : "\$a - \$b"}] $v $v2]
-        set out "$out$op$out2"; set isnum 0; set wrapped 0
+        append out $op $out2; set isnum 0; set wrapped 0
     }
     return [list $v $out $isnum $wrapped]
 }
@@ -971,7 +981,7 @@ proc netlist::ExprProd {} {
         set op [lindex [Want ""] 1]
         lassign [ExprUnary] v2 out2
         set v [Arith [expr {$op eq "*" ? "\$a * \$b" : "double(\$a) / \$b"}] $v $v2]
-        set out "$out$op$out2"; set isnum 0; set wrapped 0
+        append out $op $out2; set isnum 0; set wrapped 0
     }
     return [list $v $out $isnum $wrapped]
 }

@@ -257,6 +257,11 @@ expect_refuse "expression nested 150 deep refused" [spit [file join $work deep15
     ".param x={[string repeat ( 150]1[string repeat ) 150]}\n$reftext"] {:1: the value .* is nested too deep}
 expect_pass "expression nested 90 deep passes" [spit [file join $work deep90.spice] \
     ".param x={[string repeat ( 45][string repeat -( 22]1[string repeat ) 67]}\n$reftext"]
+# a long name is quoted short: the reason stays a short line
+set d [expect_refuse "a 900-character instance name is quoted short" [spit [file join $work longname.spice] \
+    "$reftext.subckt one a b\nX[string repeat a 900] a b a b sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 delvto=0.1\n.ends\n"] \
+    {'Xaaaa.*\.\.\.': parameter 'delvto' is not allowed}]
+check "the reason of a 900-character name is under 200 characters" {[string length [dict get $d reason]] < 200} [string length [dict get $d reason]]
 # bounds given by the caller
 expect_pass "bounds override: lines 22 passes the reference" $ref {lines 22}
 expect_refuse "bounds override: lines 21 refuses it" $ref {:0: 22 lines, over the bound of 21 lines} {lines 21}
