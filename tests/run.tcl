@@ -1,14 +1,18 @@
 #!/usr/bin/env tclsh
 # The test command (README, .ci/run): every test in order; the last line counts them.
 #   tclsh tests/run.tcl ?--only name,name?
-# Tests: nokit, spec (the checker on written figures), datasheet (spec table + unmet list over all blocks), edgecount, layout
-# faults, grader. Each prints its own PASS/FAIL lines; a test passes when it exits 0.
+# Tests: nokit, spec (the checker on written figures), reader (student netlists, hostile cases),
+# crosscheck (second methods on known waveforms), paths (tool runs in an odd folder), datasheet (spec
+# table + unmet list over all blocks), edgecount, layout faults, grader (lab 1 end to end). Each prints its own PASS/FAIL lines; a test passes when it exits 0.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib sim.tcl]
 sim::need_kit
 set tests [list \
     nokit      [list tclsh [file join $root tests test_nokit.tcl]] \
     spec       [list tclsh [file join $root tests test_spec.tcl]] \
+    reader     [list tclsh [file join $root tests test_reader.tcl]] \
+    crosscheck [list tclsh [file join $root tests test_crosscheck.tcl]] \
+    paths      [list tclsh [file join $root tests test_paths.tcl]] \
     datasheet  [list tclsh [file join $root lib datasheet.tcl]] \
     edgecount  [list tclsh [file join $root tests test_edgecount.tcl]] \
     layout     [list tclsh [file join $root tests test_layout_faults.tcl]] \

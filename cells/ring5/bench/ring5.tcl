@@ -137,13 +137,21 @@ proc bench::figures {run vdd} {
             }
             # the analog rising crossings inside the counter's window (a quarter period of
             # guard each side: the digital stamp lags the crossing by the bridge's 1 ps)
+            # The counter ignores stamps before T0; its stamp lags the crossing by ~1 ps, so an
+            # edge that crosses just before T0 (meas skips it) may open the counter's window:
+            # that window is then compared with its own analog edges, and accepted only when
+            # its first edge is that one crossing just before T0.
             if {[dict exists $fg cnt_$mode]} {
                 lassign [dict get $fg cnt_$mode] cf cl cc
                 set per [expr {($xn - $x0) / $ncyc}]
+                set all [wave::crossings $t [dict get $w $node] $vmid rise [expr {$T0 - $per}]]
                 set n 0
-                foreach x $xs { if {$x >= $cf - $per / 4 && $x <= $cl + $per / 4} { incr n } }
+                foreach x $all { if {$x >= $cf - $per / 4 && $x <= $cl + $per / 4} { incr n } }
                 dict set fg n_${mode}_wave $n
-                dict set fg first_${mode}_wave $x0
+                set first $x0
+                set prev [expr {[llength $all] && [lindex $all 0] < $T0 ? [lindex [lmap x $all {expr {$x < $T0 ? $x : [break]}}] end] : ""}]
+                if {$prev ne "" && $T0 - $prev < 0.1 * $per && abs($cf - $prev) < 0.1 * $per} { set first $prev }
+                dict set fg first_${mode}_wave $first
             }
         }
         # stage delays: the first input edge after T0 and the first output edge after it
