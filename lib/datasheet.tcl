@@ -89,6 +89,7 @@ set f [open [file join $run figures.tcl] w]; puts $f $figs; close $f
 set f [open [file join $run xcheck.tcl] w]; puts $f [dict get $x xcheck]; close $f
 puts ""
 set fails [spec::report $measured]
+lappend fails {*}[bench::xcheck_misses [dict get $x xcheck]]
 set f [open [file join $run measured.tcl] w]; puts $f $measured; close $f
 if {[llength $fails]} {
     puts "\nSPEC CHECK FAILED:"

@@ -12,6 +12,7 @@
 # Files written: <rundir>/edgecount.vvp, deck.spice, ngspice.log, p0.data.  Nothing in the repo.
 
 source [file join [file dirname [file normalize [info script]]] sim.tcl]
+source [file join [file dirname [file normalize [info script]]] spec.tcl]
 
 namespace eval edgecount {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -160,12 +161,14 @@ proc edgecount::run {netlist corner vdd temp rundir {skip 4} {nwin 40} {tstop 30
 
 # Compare the two measurements in a result dict from edgecount::run (or a doctored copy).
 # Returns a list of failure messages; empty means the counter agrees with meas:
-#   - |f_digital - f_meas| / f_meas <= tol_pct (f_digital recomputed from the dict)
+#   - |f_digital - f_meas| / f_meas <= tol_pct (default: spec row G5's limit; f_digital recomputed)
 #   - edges >= min_edges
 #   - the counter's count equals the rising p0 crossings in its window (analog_edges)
 #   - its first edge is analog edge skip+1, the one meas starts on (first_index)
 #   - its first/last time stamps lie within 10 % of a period of meas t_a / t_b
-proc edgecount::check {r {tol_pct 0.5} {min_edges 20}} {
+proc edgecount::check {r {tol_pct ""} {min_edges 20}} {
+    # the tolerance is spec row G5's limit unless given
+    if {$tol_pct eq ""} { set tol_pct [spec::field G5 limit] }
     set bad {}
     set cnt [dict get $r edges]
     set tf [dict get $r t_first]; set tl [dict get $r t_last]

@@ -142,7 +142,7 @@ proc grade::unconfirmed {rows key guards} {
 }
 
 # A number for people: 4 significant digits; text as it is.
-proc grade::fmt {v} { return [expr {[string is double -strict $v] ? [format %.4g $v] : $v}] }
+proc grade::fmt {v} { if {[string is double -strict $v]} { return [format %.4g $v] }; return $v }
 # Text for a markdown table cell.
 proc grade::md {s} { return [string map {| \\| \n " "} $s] }
 # Points: whole numbers without decimals, else two.

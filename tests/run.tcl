@@ -2,7 +2,7 @@
 # The test command (README, .ci/run): every test in order; the last line counts them.
 #   tclsh tests/run.tcl ?--only name,name?
 # Tests: nokit, spec (the checker on written figures), reader (student netlists, hostile cases),
-# crosscheck (second methods on known waveforms), paths (tool runs in an odd folder), datasheet (spec
+# crosscheck (second methods on known waveforms), conditions (decks and documents against spec/), paths (tool runs in an odd folder), datasheet (spec
 # table + unmet list over all blocks), edgecount, layout faults, grader (lab 1 end to end). Each prints its own PASS/FAIL lines; a test passes when it exits 0.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib sim.tcl]
@@ -12,6 +12,7 @@ set tests [list \
     spec       [list tclsh [file join $root tests test_spec.tcl]] \
     reader     [list tclsh [file join $root tests test_reader.tcl]] \
     crosscheck [list tclsh [file join $root tests test_crosscheck.tcl]] \
+    conditions [list tclsh [file join $root tests test_conditions.tcl]] \
     paths      [list tclsh [file join $root tests test_paths.tcl]] \
     datasheet  [list tclsh [file join $root lib datasheet.tcl]] \
     edgecount  [list tclsh [file join $root tests test_edgecount.tcl]] \

@@ -27,7 +27,7 @@ puts [format "f_meas %.6e Hz  f_digital %.6e Hz  err %+.4f %%  edges %d  (analog
           [dict get $r f_meas] [dict get $r f_digital] [dict get $r err_pct] [dict get $r edges] \
           [dict get $r analog_edges] [dict get $r first_index] [dict get $r runtime_s]]
 ok 1 "run tt"
-ok {abs([dict get $r err_pct]) <= 0.5} "f_digital within 0.5 % of f_meas" "err [dict get $r err_pct] %"
+ok {abs([dict get $r err_pct]) <= [spec::field G5 limit]} "f_digital within G5's [spec::field G5 limit] % of f_meas" "err [dict get $r err_pct] %"
 ok {[dict get $r edges] >= 20} "counter counted >= 20 edges" "edges [dict get $r edges]"
 ok {[dict get $r analog_edges] == [dict get $r edges]} "count equals p0 rising crossings in window" \
     "counter [dict get $r edges], waveform [dict get $r analog_edges]"
@@ -43,9 +43,14 @@ set chk [edgecount::check $w]
 ok {[llength $chk] > 0} "check rejects a window one edge late"
 set w [dict replace $r analog_edges [expr {[dict get $r analog_edges] - 1}]]
 ok {[llength [edgecount::check $w]] > 0} "check rejects a count/crossing mismatch"
-# frequency pair 1 % apart (twice the tolerance)
-set w [dict replace $r f_meas [expr {[dict get $r f_meas] * 1.01}]]
-ok {[llength [edgecount::check $w]] > 0} "check rejects a 1 % frequency disagreement"
+# a frequency pair just past G5's limit apart is rejected, one just inside it accepted
+set lim [spec::field G5 limit]
+set fd [dict get $r f_digital]
+set w [dict replace $r f_meas [expr {$fd / (1 + $lim * 1.001 / 100)}]]
+ok {[llength [edgecount::check $w]] > 0} "check rejects f_meas [expr {$lim * 1.001}] % off the counter (G5 limit $lim %)"
+set w [dict replace $r f_meas [expr {$fd / (1 + $lim * 0.999 / 100)}]]
+set c2 [edgecount::check $w]
+ok {![llength [lsearch -all -inline -glob $c2 f_digital*]]} "check accepts f_meas [expr {$lim * 0.999}] % off the counter" $c2
 
 # 3. error paths: one-line messages, no traceback
 set rc [catch {edgecount::run $netlist tt 1.8 27 [file join $bdir short] 4 40 5n} msg]

@@ -196,6 +196,27 @@ set sc [grade::score {G1 25 G2 25 G3 25 G4 25} $r4 schematic {G5 G8 G9}]
 check "score: a cross-check failing at mc3 withholds mc3's shares and G4 (the group)" \
     {[dict get $sc rows G4 got] == 0 && [dict get $sc rows G1 got] == 22.5 && [dict get $sc rows G2 got] == 22.5} \
     "G1 [dict get $sc rows G1 got] G2 [dict get $sc rows G2 got] G4 [dict get $sc rows G4 got]"
+# every graded row and every guard, at its first condition: 0.1 % past the limit loses that
+# condition's share, 0.1 % inside (and the limit itself) keeps it
+proc past {id} { return [expr {[spec::field $id cmp] eq ">=" ? [spec::field $id limit] * 0.999 : [spec::field $id limit] * 1.001}] }
+proc inside {id} { return [expr {[spec::field $id cmp] eq ">=" ? [spec::field $id limit] * 1.001 : [spec::field $id limit] * 0.999}] }
+foreach id {G1 G2 G3 G4} {
+    set k [lindex [spec::keys $id schematic] 0]
+    set share [expr {25.0 / [llength [spec::keys $id schematic]]}]
+    foreach {side v want} [list past [past $id] [expr {25 - $share}] inside [inside $id] 25 "at the limit" [spec::field $id limit] 25] {
+        set r $rows; dict set r $id $k $v
+        set got [dict get [grade::score {G1 25 G2 25 G3 25 G4 25} $r schematic {G5 G8 G9}] rows $id got]
+        check "grader row $id at $k, $side ([grade::fmt $v]): $got of 25" {abs($got - $want) < 0.01} "want $want"
+    }
+}
+foreach g {G5 G8 G9} {
+    set k tt/nom
+    foreach {side v want} [list past [past $g] 22.5 inside [inside $g] 25] {
+        set r $rows; dict set r $g $k $v
+        set got [dict get [grade::score {G1 25 G2 25 G3 25 G4 25} $r schematic {G5 G8 G9}] rows G3 got]
+        check "guard $g at $k, $side ([grade::fmt $v]): G3 gets $got of 25" {abs($got - $want) < 0.01} "want $want"
+    }
+}
 set r5 $rows; dict set r5 G1 tt failed
 set sc [grade::score {G1 25 G2 25 G3 25 G4 25} $r5 schematic {G5 G8 G9}]
 check "score: a condition that did not run (too slow) scores 0, the others still count" \

@@ -29,6 +29,9 @@ namespace eval bench {
     variable tstop 170n
     # bounded work: time points a deck may take (the reference needs ~34,000 at 5 ps)
     variable maxpts 100000
+    # G4's sigma/mean from the counter's frequencies must be within this many percent of the
+    # one from meas (measured: 1.7 % at max tuning, 0.16 % nominal); G5/G8/G9 judge the rest
+    variable g4_xcheck_pct 10
 }
 unset _here _lib
 
@@ -228,6 +231,7 @@ proc bench::pair {fg a b} {
         if {![dict exists $fg $k]} { return "failed: $k not measured" }
     }
     set x [dict get $fg $a]; set y [dict get $fg $b]
+    foreach v [list $x $y] { if {![string is double -strict $v]} { return "failed: $v" } }
     if {$x == 0} { return "failed: $a is 0" }
     return [expr {abs($y - $x) / abs($x) * 100}]
 }
@@ -274,6 +278,20 @@ proc bench::ring5_rows {runres} {
     return [dict create rows $rows figs $figs xcheck $xc errors $errs]
 }
 
+# The cross-checks no spec row judges (G4's sigma by the counter): a list of failures.
+proc bench::xcheck_misses {xc} {
+    variable g4_xcheck_pct
+    set bad {}
+    foreach x $xc {
+        lassign $x id key what m1 v1 m2 v2 e
+        if {$id ne "G4"} continue
+        if {![string is double -strict $e] || [catch {expr {$e > $g4_xcheck_pct}} over] || $over} {
+            lappend bad "$id $key $what: $m2 [fmt $v2] vs $m1 [fmt $v1], [fmt $e] % apart (limit $g4_xcheck_pct %)"
+        }
+    }
+    return $bad
+}
+
 # sigma/mean in percent (sample sigma).
 proc bench::spread {xs} {
     set n [llength $xs]
@@ -284,4 +302,4 @@ proc bench::spread {xs} {
 }
 
 # A figure for a table: 4 significant digits, or the text as it is.
-proc bench::fmt {v} { return [expr {[string is double -strict $v] ? [format %.4g $v] : $v}] }
+proc bench::fmt {v} { if {[string is double -strict $v]} { return [format %.4g $v] }; return $v }

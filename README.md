@@ -47,13 +47,12 @@ prints one line with `nokit` and fails before it simulates or writes anything.
 
 | path | what |
 |---|---|
-| `cells/ring5/` | block ring5: netlist `ring5.spice`, Magic layout generator `layout.tcl`, benches `bench/`, datasheet `README.md` |
-| `labs/lab1-ring/` | lab 1: handout `README.md`, `skeleton/`, `REFERENCE` pointer, `bench` (the ring5 benches), `grade.tcl` |
-| `lib/` | shared Tcl: `sim.tcl` (run ngspice in parallel, parse), `benches.tcl` (corners, MC, figures), `spec.tcl` (spec check), `layout.tcl`/`signoff.tcl` (Magic, Netgen), `edgecount.tcl` (XSPICE counter), `datasheet.tcl` |
-| `lib/netlist.tcl` | the hardened reader of student netlists: whitelist check and a regenerated copy the benches include instead of the student's file; tests `tests/test_reader.tcl`, hand-ins `tests/cases/hostile/` |
-| `hdl/` | Verilog for XSPICE `d_cosim` (edge counter) |
-| `spec/` | `spec.tcl` the one specification table, `unmet.txt` the one unmet list |
-| `tests/` | `run.tcl` (the test command): nokit, spec checker, datasheet (sign-off + benches + spec table), edge counter, layout faults, lab 1 grader; `cases/` (inputs we wrote: planted faults, unmet lists for the checker test) |
+| `cells/ring5/` | block ring5: netlist `ring5.spice`, Magic layout generator `layout.tcl`, benches `bench/` (deck template `ring5_tran.spice.in`, `ring5.tcl`: decks per spec condition, figures by two methods each, cross-checks, spec rows), datasheet `README.md` |
+| `labs/lab1-ring/` | lab 1: handout `README.md`, `skeleton/`, `REFERENCE` pointer, `bench` (the ring5 benches), `config.tcl` (rows, points, reader rules), `grade.tcl` |
+| `lib/` | block-generic Tcl: `sim.tcl` (run ngspice in parallel from argument lists, bounded runs, parse), `spec.tcl` (conditions, keys, judge, spec check), `netlist.tcl` (the hardened reader of student netlists: whitelist check and a regenerated copy, the only thing ngspice sees), `grade.tcl` (the grader: run folder, reader, benches, partial credit, results.json / report.md), `wave.tcl` (waveforms read in Tcl: crossings, charge), `edgecount.tcl` (XSPICE counter), `layout.tcl`/`signoff.tcl` (Magic, Netgen, KLayout), `datasheet.tcl` |
+| `hdl/` | Verilog for XSPICE `d_cosim` (edge counter, several channels, window after T0) |
+| `spec/` | `spec.tcl` the one specification table (conditions and rows), `unmet.txt` the one unmet list |
+| `tests/` | `run.tcl` (the test command): nokit, spec (every row just past/inside its limit), reader (hostile hand-ins), crosscheck (second methods on known waveforms; doctored figures fail), conditions (rendered decks read back against spec/; documents' limits), paths (tools in a run folder named like shell code), datasheet (sign-off + benches + spec table), edgecount, layout faults, grader (lab 1 end to end); `cases/` (inputs we wrote: `hostile/` hand-ins, planted faults, unmet lists) |
 | `docs/references/` | reference documents, copied by `make refs` |
 
 ## Labs

@@ -25,32 +25,67 @@ Models: `libs.tech/combined/sky130.lib.spice` (continuous models).
 
 ## Specification rows (spec/spec.tcl) and measured figures
 
-Conditions: tt 1.80 V 27 C; ss 1.62 V 100 C; ff 1.98 V -40 C; sf, fs 1.80 V 27 C;
-mc1-5 = tt_mm local mismatch seeds 1-5; pex-* = R+C extracted netlist. Nominal bias:
-18.7 uA mirror (433 MHz at tt on the schematic). Measured by `make datasheet`
-(CI run of 2026-12-16).
+Conditions (from `spec/spec.tcl`): tt 1.80 V 27 C; ss 1.62 V 100 C; ff 1.98 V -40 C; sf, fs
+1.80 V 27 C; mc1-5 = tt_mm local mismatch seeds 1-5; pex-* = R+C extracted netlist at tt, ss,
+ff. Nominal bias: 18.77 uA into the bench mirror (433.2 MHz at tt on the schematic). Every
+figure is read after T0 = 100 ns, when the mirror has settled: the nominal frequency of the
+window's second half differs from its first half by 0.012 % at most (`drift_nom_pct`; a
+window starting at 9 ns, as before, read 0.7 % high). Measured by `make datasheet`
+(`tclsh lib/datasheet.tcl`, 2026-12-16).
 
 | row | what | limit | worst measured (condition) |
 |---|---|---|---|
-| G1 | frequency at maximum tuning | >= 866 MHz | 949 MHz (pex-ss); schematic 1251 MHz (ss) |
-| G2 | equation (1): \|T - 2n x delay\| / T | <= 10 % | 8.9 % (pex-ff, nominal); schematic 7.5 % (mc5, max) |
-| G3 | supply current scaled to 433 MHz | <= 50 uA | 38.2 uA (pex-ff); schematic 31.5 uA (ff) |
-| G4 | frequency sigma/mean over mismatch | <= 2 % | 0.85 % (nominal), 0.70 % (max) |
-| G5 | edge counter vs meas | <= 0.5 % | 0.0053 % (tt) |
-| G6 | DRC errors (Magic full; KLayout) | 0 | 0; 0 |
-| G7 | LVS | unique match | unique match, no property errors, 9 pins |
+| G1 | frequency at maximum tuning | >= 866 MHz | 948.9 MHz (pex-ss); schematic 1251 MHz (ss) |
+| G2 | equation (1) error: abs(T - 2n x delay) / T | <= 10 % | 8.0 % (pex-ff/nom); schematic 7.5 % (mc3/max) |
+| G3 | supply current scaled to 433 MHz | <= 50 uA | 38.2 uA (pex-ff); schematic 31.6 uA (ff) |
+| G4 | frequency sigma/mean over mismatch | <= 2 % | 0.855 % (mc/nom); 0.699 % (mc/max) |
+| G5 | edge counter vs meas (frequency) | <= 0.5 % | 0.037 % (tt/max) |
+| G6 | DRC errors (Magic full; KLayout) | <= 0 errors | 0; 0 |
+| G7 | LVS (0 = unique match, no property errors, pins equal) | <= 0 errors | 0 (9 pins) |
+| G8 | supply current: charge integral (Tcl) vs meas avg | <= 1 % | 0.011 % (fs/max) |
+| G9 | stage delay: waveform (Tcl) vs meas, worse of rise/fall | <= 2 % | 0.0003 % (mc4/nom) |
 
-| cond | f max (MHz) | f nom (MHz) | I max (uA) | I nom (uA) | I @433 MHz (uA) | stage delay max / nom (ps) | eq. (1) error max / nom (%) |
-|---|---|---|---|---|---|---|---|
-| tt | 1982 | 434.4 | 101.1 | 25.58 | 25.49 | 52.2 / 234 | 3.4 / 1.8 |
-| ss | 1251 | 454.0 | 59.6 | 22.88 | 21.82 | 82.4 / 227 | 3.1 / 3.0 |
-| ff | 3056 | 385.2 | 166.7 | 28.06 | 31.53 | 33.8 / 263 | 3.4 / 1.2 |
-| sf | 2013 | 400.9 | 99.4 | 23.73 | 25.63 | 51.4 / 247 | 3.5 / 0.8 |
-| fs | 1912 | 477.6 | 100.7 | 27.31 | 24.76 | 53.9 / 222 | 3.1 / 5.8 |
-| mc1-5 | 1955-1994 | 432-440 | 99.8-101.7 | 25.5-26.0 | 25.4-25.6 | 51-54 / 231-237 | 0.4-7.5 / 0.3-2.8 |
-| pex-tt | 1466 | 346.0 | 93.5 | 25.05 | 31.35 | 65.9 / 265 | 3.4 / 8.4 |
-| pex-ss | 949 | 351.9 | 56.2 | 22.04 | 27.11 | 101 / 265 | 3.9 / 6.8 |
-| pex-ff | 2200 | 318.5 | 151.0 | 28.11 | 38.23 | 44.0 / 286 | 3.2 / 8.9 |
+Figures per condition (ngspice meas; td = one stage's delay in the chain, rise = output rising,
+fall = output falling; eq. (1) uses their mean):
+
+| cond | f max (MHz) | f nom (MHz) | I max (uA) | I nom (uA) | I @433 MHz (uA) | td max rise / fall (ps) | td nom rise / fall (ps) | eq. (1) error max / nom (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1982 | 433.2 | 101.1 | 25.51 | 25.50 | 54.5 / 49.8 | 180.5 / 293.1 | 3.4 / 2.6 |
+| ss | 1251 | 453.0 | 59.6 | 22.84 | 21.82 | 79.1 / 85.7 | 178.4 / 278.4 | 3.1 / 3.5 |
+| ff | 3056 | 384.2 | 166.6 | 28.00 | 31.55 | 38.1 / 29.5 | 191.0 / 340.8 | 3.4 / 2.2 |
+| sf | 2013 | 400.2 | 99.4 | 23.70 | 25.64 | 60.2 / 42.7 | 229.4 / 269.6 | 3.5 / 0.2 |
+| fs | 1912 | 475.7 | 100.7 | 27.21 | 24.77 | 49.7 / 58.1 | 132.4 / 315.5 | 3.1 / 6.5 |
+| mc1-5 | 1955-1994 | 430.8-439.1 | 99.8-101.7 | 25.42-25.98 | 25.37-25.62 | 53.5-54.5 / 47.8-55.0 | 172.2-180.2 / 285.8-302.3 | 0.4-7.5 / 0.4-3.5 |
+| pex-tt | 1466 | 345.4 | 93.5 | 25.01 | 31.35 | 69.9 / 61.9 | 212.2 / 321.9 | 3.4 / 7.7 |
+| pex-ss | 948.9 | 351.5 | 56.2 | 22.01 | 27.12 | 98.8 / 103.8 | 213.4 / 319.2 | 3.9 / 6.4 |
+| pex-ff | 2200 | 318.0 | 151.0 | 28.08 | 38.23 | 50.2 / 37.9 | 220.1 / 358.5 | 3.1 / 8.0 |
+
+At nominal bias the stage's output falls ~60 % slower than it rises at tt (293 vs 181 ps): the
+nfet starving device (2/1) at vbn ~0.80 V sinks less than the pfet (4/1) sources at vbp. At
+maximum tuning the two are within 10 %.
+
+### Every figure by two methods
+
+Each bench deck measures each figure twice, and three spec rows judge the pairs at every
+condition and both biases (26 keys each):
+
+| figure | method 1 | method 2 | worst disagreement (spec row, limit) |
+|---|---|---|---|
+| frequency, max and nominal | ngspice `meas` (trig/targ over 16 periods after T0) | XSPICE `adc_bridge` + `d_cosim`/Icarus edge counter (`hdl/edgecount.v`, the same 16 periods), its window checked against the waveform's crossings | 0.037 % (G5, 0.5 %) |
+| supply current | `meas avg` over the window | charge: `lib/wave.tcl` integrates the saved supply current over the same whole periods, / time | 0.011 % (G8, 1 %) |
+| stage delay, rise and fall apart | `meas` trig/targ | `lib/wave.tcl`: the first input edge after T0 and the first output edge after it, from the saved waveforms | 0.0003 % (G9, 2 %) |
+| G4 sigma/mean | from the meas frequencies | from the counter frequencies | 1.7 % (max), 0.16 % (nom) of sigma |
+
+`tests/test_crosscheck.tcl` feeds the same readers waveforms whose answers are known and
+checks that each pair FAILS when a figure is off by 2x, off by just over the row's limit, rise
+and fall are swapped, the counter's window is one edge late or counts one edge more, or a
+falling edge is read as the rising one.
+
+Plots (tt, from the bench; every condition's run folder has its own):
+`plots/ring_nominal_tt.svg` (the five ring nodes at nominal bias) and `plots/ring_max_tt.svg`
+(maximum tuning).
+
+![ring5 at tt, nominal bias](plots/ring_nominal_tt.svg)
 
 Notes:
 - Equation (1) holds within 3.5 % at max tuning when the stage delay is measured with the
@@ -58,10 +93,10 @@ Notes:
   with a slow full-swing pulse input instead (4 ns half period; a first bench version,
   20 uA bias from a 2/1 mirror), the nominal-bias delay over-predicted T by 32 % (2037 ps
   against 1546 ps): in a starved ring the nodes never settle between edges.
-- Extraction costs 24-28 % of f max and 17-23 % of f nom; wiring between stages (li hops,
+- Extraction costs 24-28 % of f max and 17-22 % of f nom; wiring between stages (li hops,
   p0 return) is not in the stage-alone extraction used by the delay chains, which is why
-  the extracted nominal eq. (1) error rises to 6.8-8.9 %.
-- The nominal frequency moves with corner at a fixed bias current (385-478 MHz): bias and
+  the extracted nominal eq. (1) error rises to 6.4-8.0 %.
+- The nominal frequency moves with corner at a fixed bias current (384-476 MHz): bias and
   tuning are lab 3.
 
 ## Layout
