@@ -75,7 +75,7 @@ proc bench::ring5_decks {dut rundir conds} {
 # the saved waveforms). Keys (each present only when measured):
 #   meas:    f_max f_nom (Hz) i_max i_nom (A, magnitude) td_max_r td_max_f td_nom_r td_nom_f (s)
 #   counter: f_max_cnt f_nom_cnt, n_max_cnt n_nom_cnt (analog crossings inside the counter's window)
-#   wave:    f_max_wave f_nom_wave i_max_q i_nom_q td_*_wave, drift_nom_pct (f of the window's
+#   wave:    i_max_q i_nom_q td_*_wave, drift_nom_pct (f of the window's
 #            second half against its first half)
 #   derived: fmax_MHz fnom_MHz imax_uA inom_uA i433_uA td_*_ps eq1_max_pct eq1_nom_pct
 # and "why": the reasons for the figures that are missing.
@@ -129,7 +129,6 @@ proc bench::figures {run vdd} {
         set xs [wave::crossings $t [dict get $w $node] $vmid rise $T0]
         if {[llength $xs] > $ncyc} {
             set x0 [lindex $xs 0]; set xn [lindex $xs $ncyc]
-            dict set fg f_${mode}_wave [expr {$ncyc / ($xn - $x0)}]
             dict set fg i_${mode}_q [expr {abs([wave::integral $t [dict get $w $sup] $x0 $xn]) / ($xn - $x0)}]
             if {$mode eq "nom"} {
                 set h [expr {$ncyc / 2}]
@@ -138,21 +137,22 @@ proc bench::figures {run vdd} {
                 set fb [expr {($ncyc - $h) / ($xn - $xh)}]
                 dict set fg drift_nom_pct [expr {($fb - $fa) / $fa * 100}]
             }
-            # the analog rising crossings inside the counter's window (a quarter period of
-            # guard each side: the digital stamp lags the crossing by the bridge's 1 ps)
-            # The counter ignores stamps before T0; its stamp lags the crossing by ~1 ps, so an
-            # edge that crosses just before T0 (meas skips it) may open the counter's window:
-            # that window is then compared with its own analog edges, and accepted only when
-            # its first edge is that one crossing just before T0.
+            # The analog rising crossings inside the counter's window (a quarter period of
+            # guard each side: the digital stamp lags the crossing by ~1 ps). The counter
+            # ignores stamps before T0, so an edge crossing just before T0 (which meas skips)
+            # may open its window: accepted only when its first edge is that crossing.
             if {[dict exists $fg cnt_$mode]} {
                 lassign [dict get $fg cnt_$mode] cf cl cc
                 set per [expr {($xn - $x0) / $ncyc}]
                 set all [wave::crossings $t [dict get $w $node] $vmid rise [expr {$T0 - $per}]]
                 set n 0
-                foreach x $all { if {$x >= $cf - $per / 4 && $x <= $cl + $per / 4} { incr n } }
+                set prev ""
+                foreach x $all {
+                    if {$x >= $cf - $per / 4 && $x <= $cl + $per / 4} { incr n }
+                    if {$x < $T0} { set prev $x }
+                }
                 dict set fg n_${mode}_wave $n
                 set first $x0
-                set prev [expr {[llength $all] && [lindex $all 0] < $T0 ? [lindex [lmap x $all {expr {$x < $T0 ? $x : [break]}}] end] : ""}]
                 if {$prev ne "" && $T0 - $prev < 0.1 * $per && abs($cf - $prev) < 0.1 * $per} { set first $prev }
                 dict set fg first_${mode}_wave $first
             }

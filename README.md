@@ -34,8 +34,10 @@ an empty folder of their run folder, ngspice with `-n` (no `.spiceinit`; it only
     make grade     # main job: grade the reference labs, print the datasheet and spec table
     make test      # the tests (what CI runs)
 
-`make test` took 14.5 min on 2 cores (`taskset -c 0,1 bash .ci/run`, 2026-12-16) and 6.2-7.9 min
-on 8; `make grade` 5.7 min on 6 cores.
+`make test` took 12.7 min on 2 cores (`taskset -c 0,1 bash .ci/run` on a fresh clone with an
+empty HOME, 12.8 min with the apt step, 2026-12-16); the datasheet step 4.6 min of it, the lab 1
+grader test (three full grades, 77 refused hand-ins) 7.1 min. One lab 1 grade of the reference:
+2.8 min on 2 cores (`taskset -c 2,3`, 10 conditions), 1.1 min on 6.
 
 Other steps: `make sim` (ring5 benches), `make drc lvs pex` (ring5 layout sign-off),
 `make faults` (planted faults), `make refs` (copy the reference documents again),
