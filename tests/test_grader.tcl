@@ -7,7 +7,8 @@
 #     unparsable case, the skeleton) gives exit 2, exactly two lines (the reason, SCORE 0), no
 #     Tcl traceback, no marker file anywhere, the student's folder unchanged;
 #  4. run folders that would touch the student's work are refused, the student's folder unchanged;
-#  5. planted fault (e) (a device mis-sized) loses the G1 points at every condition, keeps the rest;
+#  5. planted fault (e) (a device mis-sized) loses the G1 points at every condition, each with
+#     its reason (its nominal ring is also too slow for the bench window, so G2-G4 go too);
 #  6. scoring: partial credit per condition, a condition whose cross-check fails earns nothing,
 #     every limit the grader prints is spec/'s.
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -162,7 +163,7 @@ foreach {name dir} [list "the student's own folder" $sdir "a folder inside it" [
         {[refused_ok $rc $out] && [state $sdir] eq $before && [state $other] eq $bo && [file exists $hand]} "rc=$rc $out"
 }
 
-# ---- 5. planted fault (e): G1 lost at every condition, the other rows kept
+# ---- 5. planted fault (e): G1 lost at every condition, each condition named
 source [file join $root tests cases fault_e_netlist.tcl]
 set text [slurp [file join $root cells ring5 ring5.spice]]
 set bad [string map [list $fault(from) $fault(to)] $text]

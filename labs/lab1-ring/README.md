@@ -46,7 +46,9 @@ characters a line, 64 instances a subckt or 200 FETs in `ring5`.
    `bench/ring5_tran.spice.in` — read it: ring A at maximum tuning (vbn = VDD, vbp = 0),
    ring B biased from a current mirror, and two delay chains in which one stage is driven by a
    ring of the same cell and loaded by one stage. Every figure is read after 100 ns, when the
-   bench mirror has settled.
+   bench mirror has settled, over 16 periods: a ring must complete them by 170 ns, i.e. run at
+   about 243 MHz or faster, at nominal bias too (the reference runs at 433 MHz there); a
+   slower ring's condition scores 0 with the reason "ran too slow for the window".
 4. Equation (1): compare T with 2n x (tpLH + tpHL)/2. The grader reports the rise (output
    rising) and fall delays apart: at nominal bias they differ by ~60 % in the reference. Explain
    in your report why a stage's delay measured with a slow, full-swing input does NOT satisfy
