@@ -110,7 +110,7 @@ proc edgecount::run {netlist corner vdd temp rundir {skip 4} {nwin 40} {tstop 30
     set t0 [clock milliseconds]
     set rc [catch {exec env -C $rundir ngspice -n deck.spice </dev/null >$log 2>@1} msg]
     set runtime [expr {([clock milliseconds] - $t0) / 1000.0}]
-    set fh [open $log r]; set out [read $fh]; close $fh
+    set out [sim::slurp $log]
     if {$rc} {
         set e [lsearch -inline -regexp [split $out \n] {(?i)error|fatal|abort}]
         if {$e eq ""} { set e [lindex [split [string trim $msg] \n] 0] }

@@ -38,7 +38,7 @@ puts "RESULT done 1"
                -rd input=$gds -rd top_cell=ring5 -rd report=$rep \
                -rd feol=1 -rd beol=1 -rd offgrid=1}
     if {![file exists $rep]} { return "no report" }
-    set n [regexp -all {<item>} [layout::readfile $rep]]
+    set n [regexp -all {<item>} [sim::slurp $rep]]
     return $n
 }
 

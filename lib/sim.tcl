@@ -130,7 +130,7 @@ proc sim::_done {chan name log logf} {
         if {![string is integer -strict $rc]} { set rc 1 }
     }
     set text ""
-    if {[file exists $log]} { set f [open $log]; set text [read $f]; close $f }
+    if {[file exists $log]} { set text [slurp $log] }
     # a deck that hit its "stop after N" bound: ngspice pauses the analysis and goes on with the
     # control block, so the figures it prints cover a cut-off run
     set stopped [regexp {condition met: stop\s+after\s+(\d+)} $text -> npts]

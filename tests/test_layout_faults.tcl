@@ -61,7 +61,7 @@ foreach case $cases {
             set caught [expr {![dict get $l pass]}]
             # note whether netgen's last line still claimed a unique match
             set fr ""
-            if {[regexp {Final result:\s*Circuits match uniquely\.} [layout::readfile [dict get $l report]]]} {
+            if {[regexp {Final result:\s*Circuits match uniquely\.} [sim::slurp [dict get $l report]]]} {
                 set fr " (netgen final line still says 'match uniquely')"
             }
             set detail "$reason$fr"

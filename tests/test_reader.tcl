@@ -92,7 +92,6 @@ proc expect_refuse {name path re {bounds {}}} {
     return $d
 }
 
-proc slurp {path} { set f [open $path]; set t [read $f]; close $f; return $t }
 proc spit {path text {translation lf}} {
     set f [open $path w]; fconfigure $f -translation $translation; puts -nonewline $f $text; close $f
     return $path
@@ -105,7 +104,7 @@ set listing {}
 foreach path $cases {
     set name [file rootname [file tail $path]]
     set expect ""
-    foreach line [lrange [split [slurp $path] \n] 0 5] {
+    foreach line [lrange [split [sim::slurp $path] \n] 0 5] {
         regexp {^\* expect: (.*?)\r?$} $line -> expect
     }
     if {$expect eq "pass"} {
@@ -134,7 +133,7 @@ set ref [file join $root cells ring5 ring5.spice]
 set d [expect_pass "reference cells/ring5/ring5.spice passes" $ref]
 check "reference: fets ring5 20, stage 4" {[dict get $d ok] && [dict get $d fets] eq {stage 4 ring5 20}} \
     "fets [expr {[dict get $d ok] ? [dict get $d fets] : {-}}]"
-check "reference: lines counted" {[dict get $d ok] && [dict get $d lines] == [llength [split [string trimright [slurp $ref] \n] \n]]} \
+check "reference: lines counted" {[dict get $d ok] && [dict get $d lines] == [llength [split [string trimright [sim::slurp $ref] \n] \n]]} \
     "lines [expr {[dict get $d ok] ? [dict get $d lines] : {-}}]"
 set myring [file join $work "my ring.spice"]
 file copy -force $ref $myring
@@ -146,7 +145,7 @@ expect_refuse "skeleton labs/lab1-ring/skeleton/ring5.spice is refused" \
     [file join $root labs lab1-ring skeleton ring5.spice] {holds no devices|holds 1 stage instances}
 
 # ---- 3. generated files: binary data, bad UTF-8, over the bounds; each bound at and past its limit
-set reftext [slurp $ref]
+set reftext [sim::slurp $ref]
 proc padded {text bytes} {
     # comment lines of up to 99 characters + LF until the file is exactly $bytes bytes
     set need [expr {$bytes - [string length $text]}]
@@ -283,7 +282,7 @@ set out [exec [info nameofexecutable] $script 2>@1]
 check "check prints nothing" {$out eq ""} "printed: [string range $out 0 200]"
 set d [netlist::check $ref $req]
 set written [netlist::write $d [file join $work written.spice]]
-check "netlist::write writes the checked copy" {[slurp $written] eq [dict get $d text]} "differs"
+check "netlist::write writes the checked copy" {[sim::slurp $written] eq [dict get $d text]} "differs"
 check "netlist::write refuses a refused dict" {[catch {netlist::write {ok 0 reason x} [file join $work no.spice]}]} "no error"
 
 set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
