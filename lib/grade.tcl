@@ -27,10 +27,8 @@ package require json::write
 
 namespace eval grade {
     variable marker .udon-grade
-    variable lines {}      ;# the terminal output, kept for results.json
 }
 
-proc grade::say {text} { variable lines; lappend lines $text; puts $text }
 
 # A refused hand-in or a bad call: one line, score 0, results.json/report.md when a run folder
 # is known, exit 2.
@@ -218,7 +216,7 @@ proc grade::main {argv cfg} {
     if {![dict get $chk ok]} { refuse [dict get $chk reason] $run $cfg }
     set copy [file join $run student.spice]
     netlist::write $chk $copy
-    say "[dict get $cfg lab] grader: [file tail $given] accepted by the reader ([dict get $chk lines] lines; checked copy student.spice)"
+    puts "[dict get $cfg lab] grader: [file tail $given] accepted by the reader ([dict get $chk lines] lines; checked copy student.spice)"
 
     # 2. ngspice must read the checked copy (a quick op), else one line and score 0
     set pdir [file join $run parse]
@@ -248,28 +246,28 @@ proc grade::main {argv cfg} {
     set dut [dict create [dict get $cfg netlist] $copy]
     set res [sim::run [{*}[dict get $cfg decks] $dut [file join $run bench] $conds]]
     set x [{*}[dict get $cfg rows] $res]
-    dict for {c why} [dict get $x errors] { say "  bench $c: $why" }
+    dict for {c why} [dict get $x errors] { puts "  bench $c: $why" }
 
     # 4. score, table, reasons
     set sc [score [dict get $cfg points] [dict get $x rows] [dict get $cfg netlist] [dict get $cfg guards]]
-    say [format "\n%-4s %-46s %-24s %-14s %s" row what "worst (condition)" limit points]
-    say [string repeat - 100]
+    puts [format "\n%-4s %-46s %-24s %-14s %s" row what "worst (condition)" limit points]
+    puts [string repeat - 100]
     set reasons {}
     dict for {id r} [dict get $sc rows] {
         set lim "[spec::field $id cmp] [spec::field $id limit] [spec::field $id unit]"
         lassign [dict get $r worst] wk wv
-        say [format "%-4s %-46s %-24s %-14s %s / %s" $id [spec::field $id what] "[fmt $wv] ($wk)" $lim \
+        puts [format "%-4s %-46s %-24s %-14s %s / %s" $id [spec::field $id what] "[fmt $wv] ($wk)" $lim \
             [pts [dict get $r got]] [dict get $r points]]
         dict for {k kd} [dict get $r keys] {
             if {![dict get $kd ok]} { lappend reasons "$id at $k: [dict get $kd why]" }
         }
     }
-    say ""
-    foreach m $reasons { say "  failed: $m" }
+    puts ""
+    foreach m $reasons { puts "  failed: $m" }
     set total [dict get $sc total]
     set summary "[llength $reasons] condition(s) failed; points are split evenly over each row's conditions"
     write_results $run $cfg $sc $total $summary [dict get $x figs] [dict get $x xcheck]
-    say "report: [file join $run report.md]; results.json beside it; plots: [join [dict get $cfg plots] {, }] (in the run folder)"
+    puts "report: [file join $run report.md]; results.json beside it; plots: [join [dict get $cfg plots] {, }] (in the run folder)"
     puts "SCORE [pts $total] / 100"
     exit [expr {$total >= 100 ? 0 : 1}]
 }
