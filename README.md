@@ -34,9 +34,10 @@ an empty folder of their run folder, ngspice with `-n` (no `.spiceinit`; it only
     make grade     # main job: grade the reference labs, print the datasheet and spec table
     make test      # the tests (what CI runs)
 
-`make test` took 12.7 min on 2 cores (`taskset -c 0,1 bash .ci/run` on a fresh clone with an
-empty HOME, 12.8 min with the apt step, 2026-12-16); the datasheet step 4.6 min of it, the lab 1
-grader test (three full grades, 72 refused hand-ins) 7.1 min. One lab 1 grade of the reference:
+`make test` took 12.7 and 13.4 min on 2 cores in two runs (`taskset -c 0,1 bash .ci/run` on a
+fresh clone with an empty HOME, 12.8 and 13.4 min with the apt step, 2026-12-16); the datasheet
+step 4.6-4.8 min of it, the lab 1 grader test (three full grades, 72 refused hand-ins)
+7.1-7.9 min. One lab 1 grade of the reference:
 2.8 min on 2 cores (`taskset -c 2,3`, 10 conditions), 1.1 min on 6.
 
 Other steps: `make sim` (ring5 benches), `make drc lvs pex` (ring5 layout sign-off),
