@@ -13,6 +13,7 @@
 
 source [file join [file dirname [file normalize [info script]]] sim.tcl]
 source [file join [file dirname [file normalize [info script]]] spec.tcl]
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval edgecount {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -51,26 +52,6 @@ proc edgecount::parse {text} {
         dict set d $ch [dict create first $tf last $tl count $cnt skip $sk t0 $t0]
     }
     return $d
-}
-
-# count rising crossings of $vmid in a two-column (time value) wrdata file;
-# returns the list of interpolated crossing times
-proc edgecount::crossings {datafile vmid} {
-    if {[catch {open $datafile r} fh]} { fail "cannot read waveform $datafile" }
-    set times {}
-    set pt ""; set pv ""
-    while {[gets $fh line] >= 0} {
-        set f [regexp -inline -all {\S+} $line]
-        if {[llength $f] < 2} continue
-        lassign $f t v
-        if {![isnum $t] || ![isnum $v]} continue
-        if {$pv ne "" && $pv < $vmid && $v >= $vmid} {
-            lappend times [expr {$pt + ($vmid - $pv) * ($t - $pt) / ($v - $pv)}]
-        }
-        set pt $t; set pv $v
-    }
-    close $fh
-    return $times
 }
 
 proc edgecount::run {netlist corner vdd temp rundir {skip 4} {nwin 40} {tstop 30n}} {
@@ -142,7 +123,8 @@ proc edgecount::run {netlist corner vdd temp rundir {skip 4} {nwin 40} {tstop 30
     # independent count: rising crossings of p0 in the saved waveform inside the digital
     # window (guard: a quarter period before t_first; the digital stamp lags the crossing
     # by the bridge delay + one step, a few ps)
-    set xs [crossings $wave $vmid]
+    if {[catch {wave::read $wave} w]} { fail "cannot read waveform $wave: $w" }
+    set xs [wave::crossings [dict get $w time] [dict get $w v(p0)] $vmid rise]
     set per [expr {($tl - $tf) / ($cnt - 1)}]
     set lo [expr {$tf - 0.25 * $per}]
     set inwin 0; set firstidx -1; set i 0
