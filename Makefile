@@ -1,7 +1,11 @@
 # udon-rings: steps of the flow. Generated output goes to build/ (never committed).
 TCL ?= tclsh
 
-.PHONY: all refs sim core mc drc lvs pex signoff faults grade datasheet test clean
+# blocks with a layout generator cells/<block>/layout.tcl (lib/layout.tcl: the contract)
+LAYOUT_BLOCKS := $(patsubst cells/%/layout.tcl,%,$(wildcard cells/*/layout.tcl))
+SIGNOFFS := $(addprefix signoff-,$(LAYOUT_BLOCKS))
+
+.PHONY: all refs sim core mc drc lvs pex signoff faults grade datasheet test clean $(SIGNOFFS)
 
 all: grade
 
@@ -22,9 +26,12 @@ core:
 mc:
 	$(TCL) cells/core/bench/mc.tcl 50 build/mc
 
-# ring5 layout sign-off: build, full DRC, LVS (Netgen, report + JSON parsed), extraction
-drc lvs pex signoff:
-	$(TCL) lib/signoff.tcl build/signoff
+# layout sign-off of every block in LAYOUT_BLOCKS: build, full DRC, LVS (Netgen, report +
+# JSON parsed), extraction, KLayout's DRC deck, a picture (build/signoff/<block>/<block>.png);
+# one block alone: make signoff-<block>
+drc lvs pex signoff: $(SIGNOFFS)
+$(SIGNOFFS): signoff-%:
+	$(TCL) lib/signoff.tcl $* build/signoff/$* -klayout -png build/signoff/$*/$*.png
 
 # planted faults: layout (a-d) caught by LVS/DRC, netlist (e) caught by the spec check
 faults:

@@ -1,30 +1,77 @@
-# lib/layout.tcl -- physical sign-off procs for block ring5 (tclsh).
+# lib/layout.tcl -- physical sign-off of any block (tclsh): build, DRC, LVS, extraction,
+# KLayout's DRC deck, a picture.  The block is the first argument of every proc; what is
+# particular to a block lives in its folder cells/<block>/ (a new block needs a folder, not
+# an edit here).
 #
 #   source lib/layout.tcl
-#   layout::build  RUNDIR ?CASEFILE?   -> dict width_um height_um area_um2
-#   layout::drc    RUNDIR              -> dict count N why {{rule n} ...}
-#   layout::lvs    RUNDIR              -> dict pass 0|1 reason TEXT report F json F
-#   layout::pex    RUNDIR              -> dict netlist F netlist_c F cells {ring5 {nR nC nX ports node_C_fF} stage {...}}
-#                                         (ring5_pex.spice holds subckts ring5 and stage)
-#   layout::ring_freq RUNDIR NETLIST TAG ?CORNER VDD TEMP? -> dict freq_hz td_stage_s
-#   layout::ring_freqs RUNDIR {TAG {NETLIST CORNER VDD TEMP} ...} ?MAXJOBS? -> dict TAG -> same (parallel)
-#                                         (ngspice, max tuning; ring5 frequency and a stage delay)
+#   layout::blocks                           -> blocks that have a cells/<b>/layout.tcl (sorted)
+#   layout::build  BLOCK RUNDIR ?CASEFILE?   -> dict width_um height_um area_um2 (top cell)
+#                                               cells {CELL {width_um W height_um H} ...} (pex cells)
+#   layout::drc    BLOCK RUNDIR              -> dict count N why {{rule n} ...}
+#   layout::lvs    BLOCK RUNDIR              -> dict pass 0|1 reason TEXT report F json F
+#   layout::pex    BLOCK RUNDIR              -> dict netlist F netlist_c F cells {CELL {nR nC nX
+#                                               nC_conly ports node_C_fF labels} ...}
+#                                               (BLOCK_pex.spice holds every pex cell's subckt)
+#   layout::klayout_drc BLOCK RUNDIR         -> items in the report of KLayout's <kit>_mr.drc
+#                                               (second opinion), or "no deck" / "no report"
+#   layout::gds    BLOCK RUNDIR              -> RUNDIR/BLOCK.gds (Magic's GDS of the top cell)
+#   layout::png    BLOCK RUNDIR PNGFILE ?W H? -> dict png F width W height H pixels N
+#                                               (KLayout picture of the top cell, kit layer colours)
+# build comes first: the others read the cells it saved in RUNDIR (and RUNDIR/layout_block.txt,
+# what build learnt of the block: pex_cells, quiet_ports, whether it labels nodes).
 #
-# Magic and netgen run in batch inside RUNDIR; everything they write stays there.
-# Every tool is started with an argument list (layout::tool: env -C RUNDIR, no shell), so
-# a run folder's name is data whatever it holds; the files of a run are named to the tools
-# relative to RUNDIR.  The kit is sim::kit ($PDK_ROOT/$PDK); its set-up files are named
-# after the kit's folder (<kit>.magicrc, <kit>_setup.tcl).
-# Every proc raises a one-line error message when a tool cannot be run.
+# ---- The contract a block's layout generator follows: cells/<block>/layout.tcl ----
+# Magic Tcl, sourced inside magic (batch, the kit's magicrc, working folder = the run folder).
+# Sourcing it only defines things: it draws nothing (layout::build checks that no cell appears).
+# It defines namespace <block>lay with
+#   proc <block>lay::build       draws every cell of the block; the top cell is named <block>;
+#                                saves nothing.
+#   proc <block>lay::save_all    saves every cell build drew, then `writeall force` (the kit
+#                                generator's device cells are only written that way).
+#   variable <block>lay::pex_cells  the subcircuits the extracted netlist holds, in order (ring5:
+#                                {ring5 stage}; core: {core}).  Each is a .subckt of the schematic
+#                                with the same ports in the same order, and is extracted FLATTENED
+#                                (hierarchical C extraction writes spurious FLOATING caps).
+#   variable <block>lay::quiet_ports  (optional) the ports that are not signals (supplies, biases):
+#                                no node_C_fF figure.  Default {vdd vss vbn vbp}.
+#   proc <block>lay::pex_labels {cell flatcell}  (optional) called by layout::pex inside magic
+#                                right after `flatten`, with flatcell loaded, BEFORE extraction,
+#                                so a block can label internal nodes (`label NAME c LAYER` at a
+#                                point on the net).  It runs in a fresh magic session of its own
+#                                (layout.tcl sourced, build NOT run there, `snap internal` set): it
+#                                finds its places from the saved cell `cell` (e.g. its instances)
+#                                or from geometry procs of its own.  Each label it adds must name a
+#                                node of both extracted netlists, in the R+C one the root of its
+#                                net's resistor network (checked: else layout::pex fails).  Label
+#                                only nets that nothing names yet: a port keeps its port name, and
+#                                a net that carries a subcell's port label (flatten copies it as
+#                                <instance>.<port>) keeps that name.
+# Variables a fault case may override are set at the top of the generator only
+# `if {![info exists ::VAR]}`.  A fault case file (tests/cases/fault_*layout*.tcl) may set
+# fault_params {VAR value ...} (each set as ::VAR before the generator is sourced) and define
+# proc fault_post {} (Magic Tcl, run after <block>lay::build, before <block>lay::save_all).
+# The schematic is cells/<block>/<block>.spice with a .subckt <block>; its .include lines are
+# expanded (sim::expand) into RUNDIR/<block>_sch.spice, the only schematic Netgen reads.
+#
+# Magic, Netgen, KLayout and Python run in batch inside RUNDIR; everything they write stays
+# there (the PNG also at the path given).  Every tool is started with an argument list
+# (layout::tool: env -C RUNDIR, no shell), so a run folder's name is data whatever it holds;
+# the files of a run are named to the tools relative to RUNDIR.  The kit is sim::kit
+# ($PDK_ROOT/$PDK); its set-up files are named after the kit's folder (<kit>.magicrc,
+# <kit>_setup.tcl, <kit>_mr.drc, <kit>.lyp).  Every proc raises a one-line error message when
+# a tool cannot be run or a block breaks the contract.
 
 source [file join [file dirname [file normalize [info script]]] sim.tcl]
 
 namespace eval layout {
     variable libdir [file dirname [file normalize [info script]]]
     variable repo   [file dirname $libdir]
-    variable layout_script [file join $repo cells ring5 layout.tcl]
-    variable schematic     [file join $repo cells ring5 ring5.spice]
-    variable top ring5
+    # where blocks live: cells/<block>/ (a test may point it at blocks of its own)
+    variable cells  [file join $repo cells]
+    # ports that are not signals unless the block says otherwise (<block>lay::quiet_ports)
+    variable quiet_default {vdd vss vbn vbp}
+    # the Python that runs lib/layout_png.py: a command prefix; empty = $PYTHON_EXE, else python3
+    variable python {}
 }
 
 proc layout::pdk {} { return [sim::kit] }
@@ -37,6 +84,73 @@ proc layout::kitfile {sub suffix} {
     if {![file isfile $f]} { return -code error "kit [file tail $pdk] has no [file join {*}$sub [file tail $f]]" }
     return $f
 }
+
+# ---- blocks
+
+# The blocks that have a layout generator, cells/<b>/layout.tcl, sorted.
+proc layout::blocks {} {
+    variable cells
+    set bs {}
+    foreach d [glob -nocomplain -type d -directory $cells *] {
+        set b [file tail $d]
+        if {[regexp {^[A-Za-z][A-Za-z0-9_]*$} $b] && [file isfile [file join $d layout.tcl]]} { lappend bs $b }
+    }
+    return [lsort $bs]
+}
+
+# A block's file as the user knows it: cells/<block>/<name> (the full path when the blocks
+# are not the repository's).
+proc layout::shown {block name} {
+    variable cells
+    variable repo
+    if {[file normalize $cells] eq [file join $repo cells]} { return [file join cells $block $name] }
+    return [file join $cells $block $name]
+}
+
+# The layout generator of block: a one-line error naming the blocks that have one when it
+# has none.  A block name is a word (it names a namespace and the run's files).
+proc layout::block_file {block} {
+    variable cells
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $block]} {
+        return -code error "no block '$block' (a block name is a letter, then letters, digits, _)"
+    }
+    set f [file join $cells $block layout.tcl]
+    if {![file isfile $f]} {
+        set bs [blocks]
+        return -code error "no block '$block': no [shown $block layout.tcl] (blocks with a layout.tcl: [expr {[llength $bs] ? [join $bs {, }] : {none}}])"
+    }
+    return $f
+}
+
+# The block's schematic with its .include lines expanded, written to RUNDIR/<block>_sch.spice
+# (the only copy a tool reads).  Returns dict file F ports {subckt -> ports}.
+proc layout::schematic_copy {block rundir} {
+    variable cells
+    set src [file join $cells $block $block.spice]
+    if {![file isfile $src]} { return -code error "block $block has no schematic [shown $block $block.spice]" }
+    set text [sim::expand $src]
+    set ports [schematic_ports $text]
+    if {![dict exists $ports $block]} { return -code error "[shown $block $block.spice] has no .subckt $block" }
+    set f [file join $rundir ${block}_sch.spice]
+    writefile $f $text
+    return [dict create file $f ports $ports]
+}
+
+# What build learnt of the block (RUNDIR/layout_block.txt); an error when RUNDIR holds no
+# build of this block.
+proc layout::built {block rundir what} {
+    set f [file join $rundir layout_block.txt]
+    if {![file isfile $f] || ![file isfile [file join $rundir $block.mag]]} {
+        return -code error "$what: no layout of $block built in $rundir (layout::build first)"
+    }
+    set info [string trim [sim::slurp $f]]
+    if {[catch {dict get $info block} b] || $b ne $block} {
+        return -code error "$what: $rundir holds a build of '[expr {[catch {dict get $info block} x] ? {?} : $x}]', not of $block"
+    }
+    return $info
+}
+
+# ---- tools
 
 # Start a tool in dir with the argument list args, no shell: stdin /dev/null, stdout and
 # stderr to log, HOME an empty folder of the run (no dot-file of the user's is read or
@@ -61,13 +175,13 @@ proc layout::writefile {f text} {
 
 # Run a magic batch job in rundir.  body is Magic Tcl; it reports results with
 # lines "RESULT key value".  Returns a dict of those results (repeated keys are
-# collected into a list under that key).
+# collected into a list under that key).  An error in body is one line.
 proc layout::magic {rundir tag body} {
     set rc [kitfile {libs.tech magic} .magicrc]
     writefile [file join $rundir $tag.body.tcl] $body
     writefile [file join $rundir $tag.tcl] [string map [list @BODY@ $tag.body.tcl] {
-if {[catch {source @BODY@} ring5_err]} {
-    puts "RESULT error [list [lindex [split $ring5_err \n] 0]]"
+if {[catch {source @BODY@} udon_err]} {
+    puts "RESULT error [list [lindex [split $udon_err \n] 0]]"
 }
 quit -noprompt
 }]
@@ -83,58 +197,117 @@ quit -noprompt
         }
     }
     if {[dict exists $res error]} {
-        return -code error "magic ($tag): [lindex [dict get $res error] 0] (see $log)"
+        # the body printed [list message]
+        set e [lindex [dict get $res error] 0]
+        if {[string is list $e] && [llength $e] == 1} { set e [lindex $e 0] }
+        return -code error "magic ($tag): $e (see $log)"
     }
     return $res
 }
 
+# A run folder is ours: never the repository's top folder or one of its source folders
+# (clean deletes the layout files it finds there).
 proc layout::clean {rundir} {
+    variable repo
+    set rundir [file normalize $rundir]
+    foreach d [list {} cells lib tests labs spec docs hdl .git .ci] {
+        set src [file normalize [file join $repo $d]]
+        if {$rundir eq $src || ($d ne "" && [string first $src/ $rundir/] == 0)} {
+            return -code error "run folder $rundir is a source folder of the repository (use build/...)"
+        }
+    }
     file mkdir $rundir
-    foreach pat {*.mag *.ext *.res.ext *.sim *.nodes ring5_*.spice stage_*.spice lvs_report.* tb_*} {
+    foreach pat {*.mag *.ext *.sim *.nodes *.gds *_lvs.spice *_sch.spice *_pex.spice *_pex_c.spice
+                 *_flat_c.spice *_flat_rc.spice lvs_report.* klayout_drc.xml layout_block.txt} {
         foreach f [glob -nocomplain -directory $rundir $pat] { file delete -force $f }
     }
 }
 
-# (a) build the layout in rundir, optionally with a fault case file applied to
-# this scratch copy.  A case file may set fault_params {VAR value ...}
-# (overrides of the variables at the top of layout.tcl) and define proc
-# fault_post (Magic Tcl run after the clean layout is drawn).
-proc layout::build {rundir {casefile ""}} {
-    variable layout_script
+# ---- (a) build
+
+# Build block in rundir (cleaned first), optionally with a fault case file applied to this
+# scratch copy: it may set fault_params {VAR value ...} (overrides of the variables at the top
+# of the generator) and define proc fault_post (Magic Tcl run after build, before save_all).
+# Checks the contract: namespace, build, save_all, pex_cells; nothing drawn at source time;
+# the top cell and every pex cell drawn and not empty.
+proc layout::build {block rundir {casefile ""}} {
+    set script [block_file $block]
+    set rundir [file normalize $rundir]
+    set ns ${block}lay
     clean $rundir
-    set body "set ::RING5_SAVE 0\n"
+    set body ""
     if {$casefile ne ""} {
         if {![file readable $casefile]} { return -code error "build: cannot read case $casefile" }
         append body "source [list [file normalize $casefile]]\n"
         append body "if {\[info exists ::fault_params\]} { foreach {k v} \$::fault_params { set ::\$k \$v } }\n"
     }
-    append body "source [list $layout_script]\n"
-    append body {
-ring5lay::build
-if {[info procs ::fault_post] ne ""} { ::fault_post }
-ring5lay::save_all
-load ring5
-select top cell
-puts "RESULT bbox [box values]"
-load stage
-select top cell
-puts "RESULT stagebbox [box values]"
+    append body [string map [list @B@ $block @NS@ $ns @SCRIPT@ [list $script] \
+                                 @NAME@ [list [shown $block layout.tcl]] @QUIET@ [list $::layout::quiet_default]] {
+set udon_name @NAME@
+set udon_cells0 [lsort [cellname list allcells]]
+source @SCRIPT@
+if {![namespace exists ::@NS@]} { error "$udon_name defines no namespace @NS@" }
+foreach udon_p {build save_all} {
+    if {[info procs ::@NS@::$udon_p] eq ""} { error "$udon_name defines no proc @NS@::$udon_p" }
 }
+if {![info exists ::@NS@::pex_cells] || [llength $::@NS@::pex_cells] == 0} {
+    error "$udon_name defines no variable @NS@::pex_cells (the subcircuits to extract)"
+}
+if {[lsort [cellname list allcells]] ne $udon_cells0} {
+    error "$udon_name drew when sourced (cells [lsort [cellname list allcells]]); it may only define things"
+}
+@NS@::build
+if {[info procs ::fault_post] ne ""} { ::fault_post }
+set udon_want [lsort -unique [concat @B@ $::@NS@::pex_cells]]
+foreach udon_c $udon_want {
+    if {[lsearch -exact [cellname list allcells] $udon_c] < 0} { error "@NS@::build drew no cell $udon_c" }
+}
+@NS@::save_all
+foreach udon_c $udon_want {
+    load $udon_c
+    select top cell
+    set udon_bb [box values]
+    box values -10000000 -10000000 10000000 10000000
+    select clear
+    select area
+    set udon_what [what -list]
+    select clear
+    if {[llength [lindex $udon_what 0]] + [llength [lindex $udon_what 1]] + [llength [lindex $udon_what 2]] == 0} {
+        error "@NS@::build left cell $udon_c empty"
+    }
+    puts "RESULT bbox $udon_c $udon_bb"
+}
+puts "RESULT pex_cells $::@NS@::pex_cells"
+puts "RESULT quiet [expr {[info exists ::@NS@::quiet_ports] ? $::@NS@::quiet_ports : @QUIET@}]"
+puts "RESULT labels [expr {[info procs ::@NS@::pex_labels] ne {}}]"
+}]
     set r [magic $rundir build $body]
-    if {![file exists [file join $rundir ring5.mag]]} { return -code error "build: ring5.mag not written in $rundir" }
-    lassign [lindex [dict get $r bbox] 0] x1 y1 x2 y2
-    lassign [lindex [dict get $r stagebbox] 0] s1 t1 s2 t2
+    foreach c [concat $block [lindex [dict get $r pex_cells] 0]] {
+        if {![file exists [file join $rundir $c.mag]]} { return -code error "build: ${ns}::save_all wrote no $c.mag in $rundir" }
+    }
     # internal units are 5 nm (magscale 1 2)
-    set w [expr {($x2 - $x1) * 0.005}]
-    set h [expr {($y2 - $y1) * 0.005}]
-    return [dict create width_um $w height_um $h area_um2 [expr {$w * $h}] \
-                stage_width_um [expr {($s2-$s1)*0.005}] stage_height_um [expr {($t2-$t1)*0.005}]]
+    set bb [dict create]
+    foreach b [dict get $r bbox] {
+        lassign $b c x1 y1 x2 y2
+        dict set bb $c [dict create width_um [expr {($x2 - $x1) * 0.005}] height_um [expr {($y2 - $y1) * 0.005}]]
+    }
+    set pexc [lindex [dict get $r pex_cells] 0]
+    writefile [file join $rundir layout_block.txt] \
+        "[list block $block pex_cells $pexc quiet_ports [lindex [dict get $r quiet] 0] pex_labels [lindex [dict get $r labels] 0]]\n"
+    set w [dict get $bb $block width_um]
+    set h [dict get $bb $block height_um]
+    set cells [dict create]
+    foreach c $pexc { dict set cells $c [dict get $bb $c] }
+    return [dict create width_um $w height_um $h area_um2 [expr {$w * $h}] cells $cells]
 }
 
-# (b) full DRC of ring5 (whole hierarchy).  count must be 0.
-proc layout::drc {rundir} {
-    set r [magic $rundir drc {
-load ring5
+# ---- (b) DRC
+
+# Full DRC of the block's top cell (whole hierarchy).  count must be 0.
+proc layout::drc {block rundir} {
+    built $block $rundir drc
+    set r [magic $rundir drc [string map [list @B@ $block] {
+load @B@
 select top cell
 drc style drc(full)
 drc check
@@ -143,7 +316,7 @@ puts "RESULT count [drc list count total]"
 foreach {why boxes} [drc listall why] {
     puts "RESULT why [list [list $why [llength $boxes]]]"
 }
-}]
+}]]
     set n [lindex [dict get $r count] 0]
     if {![string is integer -strict $n]} { return -code error "drc: unreadable count '$n'" }
     set why {}
@@ -153,43 +326,47 @@ foreach {why boxes} [drc listall why] {
     return [dict create count $n why $why]
 }
 
+# ---- (c) LVS
+
 # json reader (tcllib)
 proc layout::json2dict {text} {
     if {[catch {package require json}]} { return -code error "lvs: tcllib json package not available" }
     return [::json::json2dict $text]
 }
 
-# (c) LVS ring5 layout vs cells/ring5/ring5.spice.  PASS only on a unique
-# match, no property errors, no bad nets/elements, equal pins; both the report
-# and the JSON are read because netgen exits 0 on a failed comparison.
-proc layout::lvs {rundir} {
-    variable schematic
-    variable top
+# LVS of the block's layout vs cells/<block>/<block>.spice (subckt <block>, .include lines
+# expanded into the run folder).  PASS only on a unique match, no property errors, no bad
+# nets/elements, equal pins; both the report and the JSON are read because netgen exits 0 on
+# a failed comparison.
+proc layout::lvs {block rundir} {
+    set rundir [file normalize $rundir]
+    built $block $rundir lvs
+    set sch [schematic_copy $block $rundir]
     set setup [kitfile {libs.tech netgen} _setup.tcl]
-    magic $rundir lvs_extract {
-load ring5
+    magic $rundir lvs_extract [string map [list @B@ $block] {
+load @B@
 select top cell
 extract all
 ext2spice lvs
-ext2spice -o ring5_lvs.spice
+ext2spice -o @B@_lvs.spice
 puts "RESULT done 1"
-}
-    set lay [file join $rundir ring5_lvs.spice]
-    if {![file exists $lay]} { return -code error "lvs: extraction wrote no ring5_lvs.spice" }
+}]
+    set lay [file join $rundir ${block}_lvs.spice]
+    if {![file exists $lay]} { return -code error "lvs: extraction wrote no ${block}_lvs.spice" }
     set rep [file join $rundir lvs_report.txt]
     set js  [file join $rundir lvs_report.json]
     # netgen evaluates its arguments as one Tcl command: each {file cell} pair is a list;
     # the run's files are named relative to the run folder
     catch {tool $rundir [file join $rundir netgen.log] netgen -batch lvs \
-               [list ring5_lvs.spice $top] [list $schematic $top] $setup lvs_report.txt -json} nerr
+               [list ${block}_lvs.spice $block] [list [file tail [dict get $sch file]] $block] \
+               $setup lvs_report.txt -json} nerr
     if {![file exists $rep]} { return -code error "lvs: netgen wrote no report ($rundir/netgen.log)" }
     if {![file exists $js]}  { return -code error "lvs: netgen wrote no JSON report" }
-    return [lvs_verdict [sim::slurp $rep] [sim::slurp $js] $rep $js]
+    return [lvs_verdict $block [sim::slurp $rep] [sim::slurp $js] $rep $js]
 }
 
-# Verdict from report text and JSON text (separate so it can be unit-tested).
-proc layout::lvs_verdict {rtext jtext {rep ""} {js ""}} {
-    variable top
+# Verdict on top cell top from report text and JSON text (separate so it can be unit-tested).
+proc layout::lvs_verdict {top rtext jtext {rep ""} {js ""}} {
     set problems {}
     # --- report text
     if {![regexp {Final result:\s*Circuits match uniquely\.} $rtext]} {
@@ -253,27 +430,32 @@ proc layout::lvs_verdict {rtext jtext {rep ""} {js ""}} {
     return [dict create pass 0 reason [join $problems {; }] report $rep json $js]
 }
 
-# (d) parasitic extraction.  Magic's extresist folds every coupling capacitor
+# ---- (d) extraction
+
+# Parasitic extraction.  Magic's extresist folds every coupling capacitor
 # into the substrate capacitance of both nodes while ext2spice still writes
 # the coupling capacitor (magic issue #550), i.e. capacitance is counted
 # twice.  So each R+C subckt is assembled from two extractions of the same
 # flattened cell: devices and resistors from extresist, capacitors (ground and
 # coupling, each once) from the plain C extraction, attached to the root node
 # of each net's resistor network.
-# ring5_pex.spice holds two subckts, ring5 and stage (the benches instantiate
-# both), each with the port order of cells/ring5/ring5.spice.
-# Returns dict netlist F netlist_c F and per cell (ring5, stage) a dict
-# {nR nC nX ports node_C_fF {node fF ...}} under key cells.
-proc layout::pex {rundir} {
-    variable schematic
-    set sports [schematic_ports [sim::slurp $schematic]]
-    set out "* ring5 parasitic netlist (R from magic extresist, C from magic C extraction)\n"
-    append out "* generated by lib/layout.tcl layout::pex from the flattened layouts of ring5 and stage\n"
-    set cout "* ring5 C-only extracted netlist (magic, cthresh 0), for comparison\n"
+# <block>_pex.spice holds one subckt per cell of <block>lay::pex_cells, in that order (ring5:
+# ring5 and stage, the benches instantiate both), each with the port order of the schematic.
+# Returns dict netlist F netlist_c F and per cell a dict
+# {nR nC nX nC_conly ports node_C_fF {node fF ...} labels {...}} under key cells.
+proc layout::pex {block rundir} {
+    set rundir [file normalize $rundir]
+    set info [built $block $rundir pex]
+    set pexcells [dict get $info pex_cells]
+    set sports [dict get [schematic_copy $block $rundir] ports]
+    set names [expr {[llength $pexcells] > 1 ? "[join [lrange $pexcells 0 end-1] {, }] and [lindex $pexcells end]" : $pexcells}]
+    set out "* $block parasitic netlist (R from magic extresist, C from magic C extraction)\n"
+    append out "* generated by lib/layout.tcl layout::pex from the flattened layouts of $names\n"
+    set cout "* $block C-only extracted netlist (magic, cthresh 0), for comparison\n"
     set cells [dict create]
-    foreach cell {ring5 stage} {
-        if {![dict exists $sports $cell]} { return -code error "pex: no .subckt $cell in [file tail $schematic]" }
-        set p [pex_cell $rundir $cell [dict get $sports $cell]]
+    foreach cell $pexcells {
+        if {![dict exists $sports $cell]} { return -code error "pex: no .subckt $cell in [shown $block $block.spice]" }
+        set p [pex_cell $block $rundir $cell [dict get $sports $cell] $info]
         append out "\n" [dict get $p text]
         append cout "\n" [dict get $p ctext]
         dict unset p text
@@ -282,9 +464,9 @@ proc layout::pex {rundir} {
     }
     append out ".end\n"
     append cout ".end\n"
-    set f [file join $rundir ring5_pex.spice]
+    set f [file join $rundir ${block}_pex.spice]
     writefile $f $out
-    set fco [file join $rundir ring5_pex_c.spice]
+    set fco [file join $rundir ${block}_pex_c.spice]
     writefile $fco $cout
     return [dict create netlist $f netlist_c $fco cells $cells]
 }
@@ -302,13 +484,39 @@ proc layout::schematic_ports {text} {
 
 # Extract one cell (flattened) twice and assemble its R+C subckt text.
 # The subckt is named after the cell; its ports must equal eports (in order).
-proc layout::pex_cell {rundir cell eports} {
+# info: what build learnt of the block (pex_labels 1: the block's pex_labels runs first,
+# and every label it adds must be a node of both netlists).
+proc layout::pex_cell {block rundir cell eports info} {
     set flat ${cell}_flat
-    magic $rundir pex_$cell [string map [list @CELL@ $cell @FLAT@ $flat] {
+    set ns ${block}lay
+    set labelling ""
+    if {[dict get $info pex_labels]} {
+        set labelling [string map [list @NS@ $ns @SCRIPT@ [list [block_file $block]] @CELL@ $cell @FLAT@ $flat] {
+source @SCRIPT@
+snap internal
+proc udon_labels {} {
+    box values -10000000 -10000000 10000000 10000000
+    select clear
+    select area
+    set l [lindex [what -list] 1]
+    select clear
+    return [lsort -unique [lmap x $l {lindex $x 0}]]
+}
+set udon_l0 [udon_labels]
+@NS@::pex_labels @CELL@ @FLAT@
+load @FLAT@
+set udon_new {}
+foreach udon_x [udon_labels] { if {$udon_x ni $udon_l0} { lappend udon_new $udon_x } }
+puts "RESULT labels $udon_new"
+select top cell
+}]
+    }
+    set r [magic $rundir pex_$cell [string map [list @CELL@ $cell @FLAT@ $flat @LABELS@ $labelling] {
 load @CELL@
 flatten @FLAT@
 load @FLAT@
 select top cell
+@LABELS@
 # C only (all capacitors, no threshold)
 extract all
 ext2spice lvs
@@ -325,7 +533,8 @@ ext2spice rthresh 0
 ext2spice extresist on
 ext2spice -o @FLAT@_rc.spice
 puts "RESULT done 1"
-}]
+}]]
+    set labels [expr {[dict exists $r labels] ? [lindex [dict get $r labels] 0] : {}}]
     set fc  [file join $rundir ${flat}_c.spice]
     set frc [file join $rundir ${flat}_rc.spice]
     foreach f [list $fc $frc] {
@@ -350,12 +559,14 @@ puts "RESULT done 1"
     foreach l [dict get $rc R] { append out "$l\n"; incr nR }
     set nC 0
     set unmapped {}
+    set cnodes [dict create]
     foreach l [dict get $c C] {
         lassign $l name a b val
         set ra [rootnode $a $rnodes]
         set rb [rootnode $b $rnodes]
         foreach {o r} [list $a $ra $b $rb] {
             if {![dict exists $rnodes $r] && [lsearch $ports $r] < 0} { lappend unmapped $o }
+            dict set cnodes $o 1
         }
         append out "C$nC $ra $rb $val\n"
         incr nC
@@ -364,16 +575,25 @@ puts "RESULT done 1"
     if {[llength $unmapped]} {
         return -code error "pex: $cell capacitor nodes not found in R network: [lsort -unique $unmapped]"
     }
+    # every label the block placed names a node of both netlists: in the R+C one, the root of
+    # its net's resistor network (the node its capacitors are attached to)
+    foreach l [dict get $c X] { foreach t [lrange $l 1 4] { dict set cnodes $t 1 } }
+    foreach lab $labels {
+        if {![dict exists $rnodes $lab] || ![dict exists $cnodes $lab]} {
+            return -code error "pex: label '$lab' placed by ${ns}::pex_labels names no node of the extracted $cell (its net is a port or carries another label, e.g. a subcell port label flatten copied as <instance>.<port>, or it lies on no net)"
+        }
+    }
     set cout ".subckt $cell [join $ports { }]\n"
     foreach l [concat [dict get $c X] [dict get $c C]] { append cout "$l\n" }
     append cout ".ends $cell\n"
     # total extracted (wiring + coupling) capacitance of each signal port
+    set quiet [dict get $info quiet_ports]
     set nodec {}
     dict for {n v} [node_caps [dict get $c C]] {
-        if {$n in $ports && $n ni {vdd vss vbn vbp}} { lappend nodec $n [format %.3f $v] }
+        if {$n in $ports && $n ni $quiet} { lappend nodec $n [format %.3f $v] }
     }
     return [dict create text $out ctext $cout nR $nR nC $nC nX [llength [dict get $rc X]] \
-                nC_conly [llength [dict get $c C]] ports $ports node_C_fF $nodec]
+                nC_conly [llength [dict get $c C]] ports $ports node_C_fF $nodec labels $labels]
 }
 
 # Sum of every capacitor on each node (fF), from C lines "Cn a b value".
@@ -418,76 +638,6 @@ proc layout::parse_spice {text} {
     return $d
 }
 
-# Transient of a netlist holding subckts ring5 and stage, at max tuning
-# (vbn=vdd, vbp=0) for a model section, supply and temperature:
-#   ring X1 alone: frequency from 10 periods of p0 after 5 settling periods;
-#   ring X2 (own supply) drives a chain of three `stage` instances; the delay
-#   of the middle one (c1 -> c2, mean of both edges) shows that the stage
-#   subckt loads and switches.
-# ring_deck writes the deck tb_TAG/deck.spice and returns its path; ring_freqs runs
-# decks (a value is "" when its measurement failed).
-proc layout::ring_deck {rundir netlist tag {corner tt} {vdd 1.8} {temp 27}} {
-    set pdk [pdk]
-    set lib [file join $pdk libs.tech combined sky130.lib.spice]
-    set deck [file join $rundir tb_$tag deck.spice]
-    file mkdir [file dirname $deck]
-    set vm [expr {$vdd / 2.0}]
-    writefile $deck [string map [list @LIB@ $lib @NET@ $netlist @TAG@ $tag @C@ $corner @V@ $vdd @T@ $temp @VM@ $vm] {* ring5 @TAG@ transient, @C@, @T@ C, vdd=@V@, max tuning (vbn=vdd vbp=0)
-.lib @LIB@ @C@
-.include @NET@
-.temp @T@
-Vdd vdd 0 @V@
-Vddc vddc 0 @V@
-Vss vss 0 0
-Vbn vbn 0 @V@
-Vbp vbp 0 0
-X1 p0 p1 p2 p3 p4 vbn vbp vdd vss ring5
-X2 q0 q1 q2 q3 q4 vbn vbp vddc vss ring5
-XC0 q0 c1 vbn vbp vddc vss stage
-XC1 c1 c2 vbn vbp vddc vss stage
-XC2 c2 c3 vbn vbp vddc vss stage
-.ic v(p0)=0 v(p1)=@V@ v(p2)=0 v(p3)=@V@ v(p4)=0
-.ic v(q0)=0 v(q1)=@V@ v(q2)=0 v(q3)=@V@ v(q4)=0
-.control
-set num_threads=1
-tran 2p 40n
-meas tran t1 when v(p0)=@VM@ rise=5
-meas tran t2 when v(p0)=@VM@ rise=15
-let f = 10/(t2-t1)
-echo "RESULT freq $&f"
-meas tran dr trig v(c1) val=@VM@ fall=5 targ v(c2) val=@VM@ rise=5
-meas tran df trig v(c1) val=@VM@ rise=5 targ v(c2) val=@VM@ fall=5
-let td = (dr+df)/2
-echo "RESULT td $&td"
-.endc
-.end
-}]
-    return $deck
-}
-
-# Run ring_deck jobs {tag {netlist corner vdd temp} ...} in rundir, at most
-# maxjobs ngspice processes at once (lib/sim.tcl).  Returns dict tag -> {freq_hz td_stage_s}.
-proc layout::ring_freqs {rundir jobs {maxjobs 3}} {
-    set decks {}
-    foreach {tag spec} $jobs {
-        lappend decks $tag [ring_deck $rundir [lindex $spec 0] $tag {*}[lrange $spec 1 end]]
-    }
-    set out [sim::run $decks $maxjobs]
-    set res [dict create]
-    dict for {tag r} $out {
-        set got [dict get $r results]
-        dict set res $tag [dict create \
-            freq_hz    [expr {[dict exists $got freq] ? [dict get $got freq] : ""}] \
-            td_stage_s [expr {[dict exists $got td] ? [dict get $got td] : ""}]]
-    }
-    return $res
-}
-
-# One deck, run now.  Returns dict freq_hz td_stage_s.
-proc layout::ring_freq {rundir netlist tag {corner tt} {vdd 1.8} {temp 27}} {
-    return [dict get [ring_freqs $rundir [list $tag [list $netlist $corner $vdd $temp]] 1] $tag]
-}
-
 # map an original (C extraction) node name to the root node of its resistor
 # network: the same name if extresist kept it, else its first sub-node
 proc layout::rootnode {n rnodes} {
@@ -497,4 +647,78 @@ proc layout::rootnode {n rnodes} {
     set cands [lsort -dictionary [lsearch -all -inline -glob [dict keys $rnodes] "$base.*"]]
     if {[llength $cands]} { return [lindex $cands 0] }
     return $n
+}
+
+# ---- (e) GDS, KLayout's DRC deck, picture
+
+# Magic's GDS of the block's top cell (whole hierarchy): RUNDIR/<block>.gds.
+proc layout::gds {block rundir} {
+    set rundir [file normalize $rundir]
+    built $block $rundir gds
+    magic $rundir gds [string map [list @B@ $block] {
+load @B@
+select top cell
+gds write @B@.gds
+puts "RESULT done 1"
+}]
+    set gds [file join $rundir $block.gds]
+    if {![file isfile $gds]} { return -code error "gds: magic wrote no $block.gds" }
+    return $gds
+}
+
+# KLayout's DRC deck of the kit (<kit>_mr.drc) on the block's GDS: number of items in its
+# report, or "no deck" / "no report".  A second opinion beside Magic's drc(full).
+proc layout::klayout_drc {block rundir} {
+    set rundir [file normalize $rundir]
+    if {[catch {kitfile {libs.tech klayout drc} _mr.drc} deck]} { return "no deck" }
+    set gds [gds $block $rundir]
+    set rep [file join $rundir klayout_drc.xml]
+    file delete -force $rep
+    # report= must be an absolute path (else KLayout silently writes none)
+    catch {tool $rundir [file join $rundir klayout.log] klayout -b -r $deck \
+               -rd input=$gds -rd top_cell=$block -rd report=$rep \
+               -rd feol=1 -rd beol=1 -rd offgrid=1}
+    if {![file exists $rep]} { return "no report" }
+    set n [regexp -all {<item>} [sim::slurp $rep]]
+    return $n
+}
+
+# The Python that runs lib/layout_png.py (command prefix): layout::python, else $PYTHON_EXE,
+# else python3.
+proc layout::python {} {
+    variable python
+    if {[llength $python]} { return $python }
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { return [list $::env(PYTHON_EXE)] }
+    return [list python3]
+}
+
+# A PNG picture of the block's top cell (w x h pixels, every hierarchy level, zoomed to fit,
+# the kit's layer colours <kit>.lyp, white background): Magic writes the GDS, KLayout's Python
+# module renders it (lib/layout_png.py, no GUI).  Writes into rundir and pngfile only.
+# Returns dict png F width W height H pixels N (N: pixels not background; an empty picture
+# is an error).
+proc layout::png {block rundir pngfile {w 800} {h 600}} {
+    variable libdir
+    set rundir [file normalize $rundir]
+    foreach v [list $w $h] {
+        if {![string is integer -strict $v] || $v < 16 || $v > 8000} { return -code error "png: size $w x $h (16..8000 pixels a side)" }
+    }
+    set lyp [kitfile {libs.tech klayout tech} .lyp]
+    set gds [gds $block $rundir]
+    set pngfile [file normalize $pngfile]
+    file mkdir [file dirname $pngfile]
+    file delete -force $pngfile
+    set log [file join $rundir png.log]
+    set rc [catch {tool $rundir $log {*}[python] [file join $libdir layout_png.py] \
+                       [file tail $gds] $block $lyp $pngfile $w $h} err]
+    set text [expr {[file exists $log] ? [sim::slurp $log] : ""}]
+    set res [sim::parse $text]
+    if {$rc} {
+        set lines [lsearch -all -inline -regexp [split $text \n] {^png: }]
+        if {[llength $lines]} { return -code error [lindex $lines end] }
+        set last [lindex [lsearch -all -inline -regexp [split [string trim $text] \n] {\S}] end]
+        return -code error "png: [file tail [lindex [python] 0]] failed: [expr {$last ne "" ? $last : [lindex [split $err \n] 0]}]"
+    }
+    if {![file isfile $pngfile] || ![dict exists $res pixels]} { return -code error "png: no picture written (see $log)" }
+    return [dict create png $pngfile width $w height $h pixels [dict get $res pixels]]
 }

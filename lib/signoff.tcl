@@ -1,130 +1,141 @@
-# lib/signoff.tcl -- physical sign-off of ring5:  build + DRC + LVS + PEX.
+# lib/signoff.tcl -- physical sign-off of a block:  build + DRC + LVS + PEX (lib/layout.tcl).
 #
-#   tclsh lib/signoff.tcl <rundir> [-nosim] [-klayout]
+#   tclsh lib/signoff.tcl <block> <rundir> [-nosim] [-klayout] [-png FILE]
 #
-# Prints a short report and writes <rundir>/signoff.txt as a Tcl dict
-# (drc_count drc_why lvs_pass lvs_reason pex_netlist pex_nR pex_nC pex_stage_nR
-# pex_node_C_fF freq_pex_rc_tt_hz freq_pex_rc_ss_hz ...).  ring5_pex.spice holds the
-# extracted subckts ring5 and stage (the benches use both).
-# The ring is simulated at max tuning at tt (1.8 V, 27 C) and ss (1.62 V, 100 C).
-# -nosim    skip the ngspice transients (schematic, extracted C, extracted RC)
-# -klayout  also run KLayout's <kit>_mr.drc of the kit ($PDK_ROOT/$PDK) as a second
-#           opinion (report only)
-# Exit status: 0 only if DRC count is 0 and LVS passes; 1 with a one-line "nokit: ..."
-# when the kit is absent.  Sourced (not run), it only defines klayout_drc and main.
+# <block> is any block with a layout generator cells/<block>/layout.tcl (lib/layout.tcl
+# states the contract it follows).  Prints a short report and writes <rundir>/signoff.txt as
+# a Tcl dict: block pex_cells cell_width_um cell_height_um cell_area_um2 (top cell)
+# <cell>_width_um <cell>_height_um (each other pex cell) drc_count drc_why lvs_pass lvs_reason
+# lvs_report pex_netlist pex_netlist_conly, for the top cell pex_ports pex_nR pex_nC pex_nFET
+# pex_node_C_fF and for each other pex cell the same as pex_<cell>_*; with -klayout
+# klayout_drc_items, with -png png png_pixels; runtime_s.  <block>_pex.spice holds the
+# extracted subckts of <block>lay::pex_cells (ring5: ring5 and stage).
+# -nosim    no post-layout transients.  Without it, a block whose folder has
+#           bench/signoff_sim.tcl gets them (ring5: the ring at max tuning at tt and ss from
+#           the schematic, the extracted C and the extracted R+C netlists); the report says
+#           when a block has none.
+# -klayout  also run KLayout's <kit>_mr.drc of the kit ($PDK_ROOT/$PDK) as a second opinion
+#           (report only; the datasheet judges it by spec row G6)
+# -png F    also write a picture of the top cell to F (layout::png, 800 x 600)
+# Exit status: 0 only if DRC count is 0 and LVS passes; 1 with a one-line "nokit: ..." when
+# the kit is absent (checked first), with one line naming the blocks that have a layout.tcl
+# for an unknown block, with one line for any other error.  Sourced (not run), it only
+# defines main and usage.
 
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh lib/signoff.tcl <rundir> \[-nosim\] \[-klayout\]"
+    puts stderr "usage: tclsh lib/signoff.tcl <block> <rundir> \[-nosim\] \[-klayout\] \[-png FILE\]"
     exit 2
 }
 
-# KLayout's DRC deck of the kit on ring5.gds: number of items in its report, or
-# "no deck" / "no report".  Started as an argument list in rundir (layout::tool).
-proc klayout_drc {rundir} {
-    set rundir [file normalize $rundir]
-    if {[catch {layout::kitfile {libs.tech klayout drc} _mr.drc} deck]} { return "no deck" }
-    layout::magic $rundir gds {
-load ring5
-select top cell
-gds write ring5.gds
-puts "RESULT done 1"
-}
-    set gds [file join $rundir ring5.gds]
-    set rep [file join $rundir klayout_drc.xml]
-    # report= must be an absolute path (else KLayout silently writes none)
-    catch {layout::tool $rundir [file join $rundir klayout.log] klayout -b -r $deck \
-               -rd input=$gds -rd top_cell=ring5 -rd report=$rep \
-               -rd feol=1 -rd beol=1 -rd offgrid=1}
-    if {![file exists $rep]} { return "no report" }
-    set n [regexp -all {<item>} [sim::slurp $rep]]
-    return $n
-}
-
 proc main {argv} {
-    if {[llength $argv] < 1} { usage }
-    set pos [lsearch -all -inline -not -glob $argv -*]
-    if {[llength $pos] != 1} { usage }
-    set rundir [file normalize [lindex $pos 0]]
-    set sim [expr {[lsearch $argv -nosim] < 0}]
-    set kl  [expr {[lsearch $argv -klayout] >= 0}]
+    # the kit first: without it nothing is read, run or written
     if {[catch {layout::pdk} e]} { puts "signoff: $e"; exit 1 }
+    set pos {}
+    set sim 1
+    set kl 0
+    set png ""
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        set a [lindex $argv $i]
+        switch -- $a {
+            -nosim   { set sim 0 }
+            -klayout { set kl 1 }
+            -png     { if {[incr i] >= [llength $argv]} usage; set png [file normalize [lindex $argv $i]] }
+            default  { if {[string match -* $a]} usage; lappend pos $a }
+        }
+    }
+    if {[llength $pos] != 2} { usage }
+    lassign $pos block rundir
+    layout::block_file $block
+    set rundir [file normalize $rundir]
     file mkdir $rundir
+    file delete -force [file join $rundir signoff.txt]
     set t0 [clock milliseconds]
-    set res [dict create rundir $rundir]
+    set res [dict create block $block rundir $rundir]
 
-    set b [layout::build $rundir]
+    set b [layout::build $block $rundir]
+    set cells [dict keys [dict get $b cells]]
+    dict set res pex_cells $cells
     dict set res cell_width_um  [format %.3f [dict get $b width_um]]
     dict set res cell_height_um [format %.3f [dict get $b height_um]]
     dict set res cell_area_um2  [format %.2f [dict get $b area_um2]]
-    dict set res stage_width_um  [format %.3f [dict get $b stage_width_um]]
-    dict set res stage_height_um [format %.3f [dict get $b stage_height_um]]
+    set others [lsearch -all -inline -not -exact $cells $block]
+    foreach c $others {
+        dict set res ${c}_width_um  [format %.3f [dict get $b cells $c width_um]]
+        dict set res ${c}_height_um [format %.3f [dict get $b cells $c height_um]]
+    }
 
-    set d [layout::drc $rundir]
+    set d [layout::drc $block $rundir]
     dict set res drc_count [dict get $d count]
     dict set res drc_why   [dict get $d why]
 
-    set l [layout::lvs $rundir]
+    set l [layout::lvs $block $rundir]
     dict set res lvs_pass   [dict get $l pass]
     dict set res lvs_reason [dict get $l reason]
     dict set res lvs_report [dict get $l report]
 
-    set p [layout::pex $rundir]
+    set p [layout::pex $block $rundir]
     dict set res pex_netlist [dict get $p netlist]
     dict set res pex_netlist_conly [dict get $p netlist_c]
-    foreach {cell pre} {ring5 pex_ stage pex_stage_} {
+    foreach cell $cells {
+        set pre [expr {$cell eq $block ? "pex_" : "pex_${cell}_"}]
         set pc [dict get $p cells $cell]
         dict set res ${pre}ports [dict get $pc ports]
         dict set res ${pre}nR [dict get $pc nR]
         dict set res ${pre}nC [dict get $pc nC]
         dict set res ${pre}nFET [dict get $pc nX]
         dict set res ${pre}node_C_fF [dict get $pc node_C_fF]
+        if {[llength [dict get $pc labels]]} { dict set res ${pre}labels [dict get $pc labels] }
     }
 
+    set simlines {}
     if {$sim} {
-        # max tuning at tt (1.8 V, 27 C) and ss (1.62 V, 100 C), as spec row G1;
-        # six decks, at most three ngspice at once
-        set jobs {}
-        foreach {net f} [list pex_rc [dict get $p netlist] pex_c [dict get $p netlist_c] sch $::layout::schematic] {
-            foreach {cond corner vdd temp} {tt tt 1.8 27 ss ss 1.62 100} {
-                lappend jobs ${net}_$cond [list $f $corner $vdd $temp]
-            }
-        }
-        set rf [layout::ring_freqs $rundir $jobs 3]
-        dict for {tag r} $rf {
-            dict set res freq_${tag}_hz [dict get $r freq_hz]
-            dict set res td_stage_${tag}_s [dict get $r td_stage_s]
+        set hook [file join $layout::cells $block bench signoff_sim.tcl]
+        if {[file isfile $hook]} {
+            source $hook
+            set figs [${block}_signoff::sim $rundir $p [file join $layout::cells $block $block.spice]]
+            set res [dict merge $res $figs]
+            set simlines [${block}_signoff::report $figs]
+        } else {
+            set simlines [list "  sim        none: block $block has no [layout::shown $block [file join bench signoff_sim.tcl]]"]
         }
     }
 
     if {$kl} {
-        dict set res klayout_drc_items [klayout_drc $rundir]
+        dict set res klayout_drc_items [layout::klayout_drc $block $rundir]
+    }
+    if {$png ne ""} {
+        set g [layout::png $block $rundir $png]
+        dict set res png [dict get $g png]
+        dict set res png_pixels [dict get $g pixels]
     }
     dict set res runtime_s [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
 
     layout::writefile [file join $rundir signoff.txt] "$res\n"
 
-    puts "ring5 sign-off  ($rundir)"
-    puts [format "  cell       %s x %s um = %s um^2 (stage %s x %s um)" [dict get $res cell_width_um] [dict get $res cell_height_um] [dict get $res cell_area_um2] [dict get $res stage_width_um] [dict get $res stage_height_um]]
+    set sizes [lmap c $others {format "%s %s x %s um" $c [dict get $res ${c}_width_um] [dict get $res ${c}_height_um]}]
+    puts "$block sign-off  ($rundir)"
+    puts [format "  cell       %s x %s um = %s um^2%s" [dict get $res cell_width_um] [dict get $res cell_height_um] \
+              [dict get $res cell_area_um2] [expr {[llength $sizes] ? " ([join $sizes {, }])" : ""}]]
     puts "  DRC full   [dict get $res drc_count] errors"
     foreach w [dict get $res drc_why] { puts "             [lindex $w 1] x [lindex $w 0]" }
     puts "  LVS        [expr {[dict get $res lvs_pass] ? "PASS" : "FAIL"}]: [dict get $res lvs_reason]"
-    puts "  PEX        [dict get $res pex_netlist]: subckt ring5 ([dict get $res pex_nFET] FETs, [dict get $res pex_nR] R, [dict get $res pex_nC] C),"
-    puts "             subckt stage ([dict get $res pex_stage_nFET] FETs, [dict get $res pex_stage_nR] R, [dict get $res pex_stage_nC] C)"
-    puts "  node C fF  ring5: [dict get $res pex_node_C_fF]; stage: [dict get $res pex_stage_node_C_fF]"
-    if {$sim} {
-        foreach cond {tt ss} {
-            foreach {net lab} {sch schematic pex_c "extracted C" pex_rc "extracted RC"} {
-                set f [dict get $res freq_${net}_${cond}_hz]
-                set d [dict get $res td_stage_${net}_${cond}_s]
-                puts [format "  f(%s,max)  %-13s %-16s stage delay %s" $cond $lab \
-                    [expr {$f eq "" ? "no oscillation" : [format "%.3f GHz" [expr {$f/1e9}]]}] \
-                    [expr {$d eq "" ? "not measured" : [format "%.1f ps" [expr {$d*1e12}]]}]]
-            }
-        }
+    set first 1
+    set nodec {}
+    foreach cell $cells {
+        set pre [expr {$cell eq $block ? "pex_" : "pex_${cell}_"}]
+        set what [format "subckt %s (%s FETs, %s R, %s C)" $cell [dict get $res ${pre}nFET] [dict get $res ${pre}nR] [dict get $res ${pre}nC]]
+        set last [expr {$cell eq [lindex $cells end] ? "" : ","}]
+        if {$first} { puts "  PEX        [dict get $res pex_netlist]: $what$last" } else { puts "             $what$last" }
+        set first 0
+        lappend nodec "$cell: [dict get $res ${pre}node_C_fF]"
+        if {[dict exists $res ${pre}labels]} { lappend nodec "$cell labels: [dict get $res ${pre}labels]" }
     }
+    puts "  node C fF  [join $nodec {; }]"
+    foreach line $simlines { puts $line }
     if {$kl} { puts "  KLayout    [dict get $res klayout_drc_items] items (second opinion, report only)" }
+    if {$png ne ""} { puts "  picture    [dict get $res png] ([dict get $res png_pixels] pixels drawn of 800 x 600)" }
     puts "  time       [dict get $res runtime_s] s; dict in [file join $rundir signoff.txt]"
     if {[dict get $res drc_count] != 0 || ![dict get $res lvs_pass]} { exit 1 }
     exit 0

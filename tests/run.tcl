@@ -5,8 +5,9 @@
 # docs/milestone-1.md), reader (student netlists, hostile cases), crosscheck (second methods on
 # known waveforms), core_math (the core's phase readers on known crossings), plot (SVG charts),
 # conditions (decks and documents against spec/), paths (tool runs in an odd folder), datasheet
-# (every block's benches, spec table + unmet list), edgecount, layout faults, core_faults (netlist
-# faults of the core), grader (lab 1 end to end). Each prints its own PASS/FAIL lines; a test passes when it exits 0.
+# (every block's benches, spec table + unmet list), edgecount, layout faults (every block with a
+# case), layout_block (the block contract's errors, a second block end to end, the PNG writer),
+# core_faults (netlist faults of the core), grader (lab 1 end to end). Each prints its own PASS/FAIL lines; a test passes when it exits 0.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib sim.tcl]
 sim::need_kit
@@ -23,6 +24,7 @@ set tests [list \
     datasheet  [list tclsh [file join $root lib datasheet.tcl]] \
     edgecount  [list tclsh [file join $root tests test_edgecount.tcl]] \
     layout     [list tclsh [file join $root tests test_layout_faults.tcl]] \
+    layout_block [list tclsh [file join $root tests test_layout_block.tcl]] \
     core_faults [list tclsh [file join $root tests test_core_faults.tcl]] \
     grader     [list tclsh [file join $root tests test_grader.tcl]]]
 set only {}

@@ -1,20 +1,39 @@
-# tests/test_layout_faults.tcl -- planted layout faults for ring5 (tclsh).
+# tests/test_layout_faults.tcl -- planted layout faults of any block (tclsh).
 #
-#   tclsh tests/test_layout_faults.tcl [rundir]      (default build/layout/faults)
+#   tclsh tests/test_layout_faults.tcl ?rundir? ?-cases DIR? ?-cells DIR?
+#       rundir  default build/layout/faults
+#       -cases  folder of the cases (default tests/cases)
+#       -cells  folder of the blocks (default cells; tests/test_layout_block.tcl points both
+#               at its own inputs to show that a case of a block without layout.tcl fails)
 #
-# 1. clean reference: must give DRC = 0 and LVS pass (else the flow is broken);
-# 2. each tests/cases/fault_*_layout*.tcl is applied to a scratch build in its
-#    own run folder and the check it names (fault_expect LVS|DRC) must catch it
-#    (LVS: pass = 0; DRC: count > 0), with the reason matching fault_pattern.
+# Each case DIR/fault_*_layout*.tcl declares fault_block (the block, cells/<block>/),
+# fault_desc, fault_expect (LVS|DRC), fault_pattern (a regexp the reason must match; empty:
+# any), and may set fault_params / define fault_post (lib/layout.tcl: the block contract).
+# 1. clean reference of every block that has a case: must give DRC = 0 and LVS pass (else
+#    the flow is broken);
+# 2. each case is applied to a scratch build of its block in its own run folder and the
+#    check it names must catch it (LVS: pass = 0; DRC: count > 0), with the reason matching
+#    fault_pattern.  A case of a block without a layout.tcl FAILS with one line (not skipped).
 # Prints one line per case and "N passed, M failed"; exit 1 on any failure.
 
 set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
+source [file join $repo lib sim.tcl]
+sim::need_kit
 source [file join $repo lib layout.tcl]
 
-sim::need_kit
-
-set root [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $repo build layout faults]}]]
+set root [file join $repo build layout faults]
+set casedir [file join $here cases]
+set args $argv
+while {[llength $args]} {
+    set args [lassign $args a]
+    switch -- $a {
+        -cases  { set args [lassign $args casedir] }
+        -cells  { set args [lassign $args c]; set layout::cells [file normalize $c] }
+        default { set root $a }
+    }
+}
+set root [file normalize $root]
 file mkdir $root
 set passed 0
 set failed 0
@@ -26,37 +45,53 @@ proc report {ok line} {
 
 proc oneline {s} { return [string range [regsub -all {\s+} $s { }] 0 300] }
 
-# ---- clean reference
 set t0 [clock milliseconds]
-if {[catch {
-    set dir [file join $root clean]
-    layout::build $dir
-    set d [layout::drc $dir]
-    set l [layout::lvs $dir]
-    set ok [expr {[dict get $d count] == 0 && [dict get $l pass]}]
-    report $ok "clean_reference DRC=[dict get $d count], LVS [expr {[dict get $l pass] ? "pass" : "FAIL"}]: [oneline [dict get $l reason]]"
-} err]} {
-    report 0 "clean_reference error: [oneline $err]"
-}
 
-# ---- planted faults
-set cases [lsort [glob -nocomplain -directory [file join $here cases] fault_*_layout*.tcl]]
-if {[llength $cases] == 0} { report 0 "no fault cases found in tests/cases" }
+# ---- the cases' declarations, read in a scratch interpreter each
+set cases [lsort [glob -nocomplain -directory $casedir fault_*_layout*.tcl]]
+if {[llength $cases] == 0} { report 0 "no fault cases found in $casedir" }
+set decl [dict create]
 foreach case $cases {
     set name [file rootname [file tail $case]]
     if {[catch {
-        # read the case's declarations in a scratch interpreter
         set ip [interp create]
         $ip eval [list source $case]
-        foreach v {fault_expect fault_desc fault_pattern} {
-            set $v [expr {[$ip eval [list info exists $v]] ? [$ip eval [list set $v]] : ""}]
+        set d [dict create]
+        foreach v {fault_block fault_expect fault_desc fault_pattern} {
+            dict set d $v [expr {[$ip eval [list info exists $v]] ? [$ip eval [list set $v]] : ""}]
         }
         interp delete $ip
-        if {$fault_expect ni {LVS DRC}} { error "fault_expect must be LVS or DRC, got '$fault_expect'" }
+        if {[dict get $d fault_block] eq ""} { error "declares no fault_block (the block it plants its fault in)" }
+        if {[dict get $d fault_expect] ni {LVS DRC}} { error "fault_expect must be LVS or DRC, got '[dict get $d fault_expect]'" }
+        dict set decl $name [dict merge $d [dict create file $case]]
+    } err]} {
+        report 0 "$name error: [oneline $err]"
+    }
+}
+
+# ---- clean reference of every block that has a case
+set blocks [lsort -unique [lmap {n d} $decl {dict get $d fault_block}]]
+foreach block $blocks {
+    if {[catch {
+        set dir [file join $root clean_$block]
+        layout::build $block $dir
+        set d [layout::drc $block $dir]
+        set l [layout::lvs $block $dir]
+        set ok [expr {[dict get $d count] == 0 && [dict get $l pass]}]
+        report $ok "clean_reference $block DRC=[dict get $d count], LVS [expr {[dict get $l pass] ? "pass" : "FAIL"}]: [oneline [dict get $l reason]]"
+    } err]} {
+        report 0 "clean_reference $block error: [oneline $err]"
+    }
+}
+
+# ---- planted faults
+dict for {name d} $decl {
+    dict with d {}
+    if {[catch {
         set dir [file join $root $name]
-        layout::build $dir $case
+        layout::build $fault_block $dir $file
         if {$fault_expect eq "LVS"} {
-            set l [layout::lvs $dir]
+            set l [layout::lvs $fault_block $dir]
             set reason [dict get $l reason]
             set caught [expr {![dict get $l pass]}]
             # note whether netgen's last line still claimed a unique match
@@ -66,20 +101,20 @@ foreach case $cases {
             }
             set detail "$reason$fr"
         } else {
-            set d [layout::drc $dir]
-            set caught [expr {[dict get $d count] > 0}]
-            set reason [join [lmap w [dict get $d why] {lindex $w 0}] {; }]
-            set detail "count [dict get $d count]: $reason"
+            set dr [layout::drc $fault_block $dir]
+            set caught [expr {[dict get $dr count] > 0}]
+            set reason [join [lmap w [dict get $dr why] {lindex $w 0}] {; }]
+            set detail "count [dict get $dr count]: $reason"
         }
         if {$caught && $fault_pattern ne "" && ![regexp -nocase -- $fault_pattern $reason]} {
-            report 0 "$name caught by $fault_expect but reason lacks '$fault_pattern': [oneline $detail]"
+            report 0 "$name ($fault_block) caught by $fault_expect but reason lacks '$fault_pattern': [oneline $detail]"
         } elseif {$caught} {
-            report 1 "$name caught by $fault_expect: [oneline $detail]"
+            report 1 "$name ($fault_block) caught by $fault_expect: [oneline $detail]"
         } else {
-            report 0 "$name NOT caught by $fault_expect ($fault_desc): [oneline $detail]"
+            report 0 "$name ($fault_block) NOT caught by $fault_expect ($fault_desc): [oneline $detail]"
         }
     } err]} {
-        report 0 "$name error: [oneline $err]"
+        report 0 "$name ($fault_block) error: [oneline $err]"
     }
 }
 puts "# run time [format %.1f [expr {([clock milliseconds] - $t0)/1000.0}]] s, run folders under $root"

@@ -2,7 +2,8 @@
 # With no kit, every entry point must fail at once: exit non-zero with one line that says
 # "nokit" (a grader may close with its score line "SCORE 0 / 100"), before it simulates or
 # writes anything - never pass silently.
-# Entry points: lib/datasheet.tcl, lib/signoff.tcl, labs/lab1-ring/grade.tcl, cells/core/bench/mc.tcl, tests/run.tcl,
+# Entry points: lib/datasheet.tcl, lib/signoff.tcl (a block, and an unknown block: the kit is
+# checked before the block), labs/lab1-ring/grade.tcl, cells/core/bench/mc.tcl, tests/run.tcl,
 # every tests/test_*.tcl (found by glob, so a new test is covered: each calls sim::need_kit
 # first) and the make targets sim, core, mc, signoff, grade, test.
 # Ways: PDK=nokit (PDK_ROOT as given), PDK_ROOT=<an empty folder>, PDK_ROOT unset.
@@ -111,7 +112,8 @@ file delete -force [file join $repo build]
 # ---- the entry points
 set entries [list \
     lib/datasheet.tcl      [list tclsh [file join $repo lib datasheet.tcl]] \
-    lib/signoff.tcl        [list tclsh [file join $repo lib signoff.tcl] [file join $repo build signoff]] \
+    lib/signoff.tcl        [list tclsh [file join $repo lib signoff.tcl] ring5 [file join $repo build signoff]] \
+    "lib/signoff.tcl nosuch" [list tclsh [file join $repo lib signoff.tcl] nosuch [file join $repo build signoff]] \
     labs/lab1-ring/grade.tcl [list tclsh [file join $repo labs lab1-ring grade.tcl] [file join $repo cells ring5 ring5.spice]] \
     cells/core/bench/mc.tcl [list tclsh [file join $repo cells core bench mc.tcl] 2 [file join $repo build mc]] \
     tests/run.tcl          [list tclsh [file join $repo tests run.tcl]]]

@@ -1,17 +1,16 @@
 #!/usr/bin/env tclsh
-# No path reaches a shell: ring5 is built, checked by Magic's full DRC, by Netgen's LVS and by
-# KLayout's DRC deck in a run folder whose name is shell and Tcl code (quotes, ';', $(), ``,
-# [exec ...], an unbalanced brace). Every tool is started from an argument list
-# (layout::tool), so the name is data: no marker file may appear, the results must be those
-# of any other folder (DRC 0, LVS pass, KLayout 0 items), and nothing may be written beside
-# the run folder. A control first shows that a shell given the same name does make a marker,
-# so the marker check can fail.
+# No path reaches a shell: ring5 is built, checked by Magic's full DRC, by Netgen's LVS, by
+# KLayout's DRC deck and pictured by KLayout's Python module (lib/layout.tcl) in a run folder
+# whose name is shell and Tcl code (quotes, ';', $(), ``, [exec ...], an unbalanced brace).
+# Every tool is started from an argument list (layout::tool), so the name is data: no marker
+# file may appear, the results must be those of any other folder (DRC 0, LVS pass, KLayout 0
+# items, a picture), and nothing may be written beside the run folder. A control first shows
+# that a shell given the same name does make a marker, so the marker check can fail.
 #   tclsh tests/test_paths.tcl        (output in build/tests/paths/)
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib sim.tcl]
 sim::need_kit
 source [file join $root lib layout.tcl]
-source [file join $root lib signoff.tcl]
 
 set pass 0; set fail 0
 proc check {name cond detail} {
@@ -60,24 +59,31 @@ file delete -force $ctl
 check "control: markers removed" {[llength [markers]] == 0} [markers]
 
 # 1. build, Magic DRC, Netgen LVS in the hostile run folder
-if {[catch {layout::build $run} b]} {
+if {[catch {layout::build ring5 $run} b]} {
     check "build in that folder" 0 [oneline $b]
 } else {
     check "build in that folder" {[file isfile [file join $run ring5.mag]]} "no ring5.mag in the run folder"
 }
-if {[catch {layout::drc $run} d]} {
+if {[catch {layout::drc ring5 $run} d]} {
     check "Magic DRC(full) count 0" 0 [oneline $d]
 } else {
     check "Magic DRC(full) count 0" {[dict get $d count] == 0} "count [dict get $d count]: [dict get $d why]"
 }
-if {[catch {layout::lvs $run} l]} {
+if {[catch {layout::lvs ring5 $run} l]} {
     check "Netgen LVS pass" 0 [oneline $l]
 } else {
     check "Netgen LVS pass" {[dict get $l pass] == 1} [oneline [dict get $l reason]]
 }
-# 2. KLayout's DRC deck of the kit on the GDS written there (lib/signoff.tcl)
-set k [klayout_drc $run]
+# 2. KLayout's DRC deck of the kit on the GDS written there, and its picture (Python)
+set k [layout::klayout_drc ring5 $run]
 check "KLayout DRC 0 items" {$k eq "0"} "got '$k'"
+set pngf [file join $run ring5.png]
+if {[catch {layout::png ring5 $run $pngf 400 300} g]} {
+    check "PNG written by KLayout's Python module" 0 [oneline $g]
+} else {
+    check "PNG written by KLayout's Python module" {[file size $pngf] > 1000 && [dict get $g pixels] > 0} \
+        "[file size $pngf] bytes, [dict get $g pixels] pixels drawn"
+}
 
 # 3. no code from the name ran, and nothing was written beside the run folder
 set got [markers]

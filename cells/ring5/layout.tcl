@@ -1,11 +1,16 @@
 # ring5 layout generator (Magic Tcl, sky130A).
 #
 # Draws cell `stage` (starved inverter, 4 FETs) and cell `ring5` (5 stages in a
-# row, sharing vdd/vss rails and the vbn/vbp buses) in the current directory.
-# Run inside magic (batch):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc x.tcl
-# where x.tcl sources this file.  Nothing is written unless RING5_SAVE is 1
-# (default 1); lib/layout.tcl drives it inside a run folder.
+# row, sharing vdd/vss rails and the vbn/vbp buses).  It follows the block
+# contract of lib/layout.tcl (read there): sourced inside magic (batch, the
+# kit's magicrc) it only defines namespace ring5lay with
+#   ring5lay::build      draws stage and ring5 (top cell ring5), saves nothing;
+#   ring5lay::save_all   saves stage and ring5, then writeall force (device cells);
+#   ring5lay::pex_cells  {ring5 stage}: the extracted netlist holds both subckts
+#                        (the benches instantiate both);
+# no pex_labels (every node the benches use is a port) and the default
+# quiet ports (vdd vss vbn vbp).  lib/layout.tcl drives it inside a run folder:
+#   tclsh lib/signoff.tcl ring5 build/signoff/ring5
 #
 # Device sizes (um) are variables so that a fault case can override them
 # before this file is sourced.  Defaults equal cells/ring5/ring5.spice.
@@ -14,7 +19,6 @@ foreach {var val} {
     W_PI 2    L_PI 0.15
     W_NI 1    L_NI 0.15
     W_NS 2    L_NS 1
-    RING5_SAVE 1
 } {
     if {![info exists ::$var]} { set ::$var $val }
 }
@@ -46,6 +50,8 @@ foreach {var val} {
 
 namespace eval ring5lay {
     variable G
+    # subckts of the extracted netlist, in order (lib/layout.tcl layout::pex)
+    variable pex_cells {ring5 stage}
 }
 
 proc ring5lay::u {um} {
@@ -283,7 +289,6 @@ proc ring5lay::build {} {
     snap internal
     build_stage
     build_ring5
-    if {$::RING5_SAVE} { ring5lay::save_all }
 }
 
 proc ring5lay::save_all {} {

@@ -4,6 +4,7 @@
 # the in poly line runs from the MNI channel top (ynt) up to the MPI gate, the
 # contact pad starts 46 units (0.23 um) above ynt; the device's own poly end
 # cap stops 26 units above ynt.  A 60 nm slice in between is erased.
+set fault_block   ring5
 set fault_desc    "poly cut between the MNI gate and the in poly contact (gate open)"
 set fault_expect  LVS
 set fault_pattern {}

@@ -1,5 +1,6 @@
 # Layout fault (c): an li patch across stage XS1 joins its in contact pad
 # (ring node p1) to its out li line (p2), i.e. shorts two ring nodes.
+set fault_block   ring5
 set fault_desc    "local interconnect short between ring nodes p1 and p2"
 set fault_expect  LVS
 set fault_pattern {}

@@ -13,7 +13,7 @@ proc ring5_sheet::run {run} {
     puts "== ring5 layout: build, DRC, LVS, extraction ([file join $run layout])"
     set so [file join $run layout]
     # -nosim: the extracted netlist is simulated below by the same benches as the schematic
-    if {[catch {exec tclsh [file join $sim::root lib signoff.tcl] $so -nosim -klayout 2>@1} out]} { }
+    if {[catch {exec tclsh [file join $sim::root lib signoff.tcl] ring5 $so -nosim -klayout 2>@1} out]} { }
     puts $out
     set signoff {}
     if {[file exists $so/signoff.txt]} {

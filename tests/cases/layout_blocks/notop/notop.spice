@@ -1,0 +1,3 @@
+* notop: schematic of a test block whose layout generator draws no top cell
+.subckt notop a vss
+.ends notop

@@ -15,10 +15,11 @@ every run.
 
 The machine must carry (the `chip` machine does; these are not Debian's versions and nothing
 installs them): on PATH ngspice 45 or newer with XSPICE whose `d_cosim` runs Icarus models
-through `ivlng`, Magic 8.3, Netgen 1.5, KLayout and Icarus Verilog (`iverilog`); and the kit
+through `ivlng`, Magic 8.3, Netgen 1.5, KLayout with its Python module (`klayout.db`,
+`klayout.lay` in `$PYTHON_EXE`, else `python3`) and Icarus Verilog (`iverilog`); and the kit
 `$PDK_ROOT/$PDK` (`PDK` defaults to `sky130A`) with `libs.tech/combined/sky130.lib.spice`,
-`libs.tech/magic/$PDK.magicrc`, `libs.tech/netgen/${PDK}_setup.tcl` and
-`libs.tech/klayout/drc/${PDK}_mr.drc`.
+`libs.tech/magic/$PDK.magicrc`, `libs.tech/netgen/${PDK}_setup.tcl`,
+`libs.tech/klayout/drc/${PDK}_mr.drc` and `libs.tech/klayout/tech/$PDK.lyp`.
 
 `bash .ci/run` (what CI runs) installs from Debian, with `apt-get update` and
 `apt-get install --no-install-recommends` (as root, else through `sudo`; without either it
@@ -26,8 +27,8 @@ only checks they are there), `tcl` (tclsh 8.6), `tcllib` (json), `make`, `git` a
 `coreutils` (`env -C`); then checks each carried tool and prints its version line (a missing
 one is a one-line error, exit 1), checks that ngspice runs a one-gate Icarus model through
 `d_cosim`/`ivlng`, checks the kit's files, and runs `make test` with `HOME` an empty folder.
-No run depends on `HOME`: Magic (given the kit's rc file), Netgen and KLayout run with `HOME`
-an empty folder of their run folder, ngspice with `-n` (no `.spiceinit`; it only looks for
+No run depends on `HOME`: Magic (given the kit's rc file), Netgen, KLayout and its Python run
+with `HOME` an empty folder of their run folder, ngspice with `-n` (no `.spiceinit`; it only looks for
 `~/.terminfo` and its readline `~/.ngspice_history`), and `.ci/run` gives `make test` an empty
 `HOME` besides.
 
@@ -43,9 +44,10 @@ hand-ins) ~7 min, the core's planted faults 0.7-1.1 min. One lab 1 grade of the 
 
 Other steps: `make sim` (every block's benches and sign-off, the spec table), `make core` (the
 core alone: five corners, seeds 1-5, 22 start states), `make mc` (the core's 50-seed Monte Carlo,
-report `cells/core/mc-report.md`), `make drc lvs pex` (ring5 layout sign-off), `make faults`
-(planted faults), `make refs` (copy the reference documents again),
-`make clean`. All output goes to `build/`; set `UDON_JOBS=N` to cap parallel ngspice runs
+report `cells/core/mc-report.md`), `make drc lvs pex` (layout sign-off of every block with a
+`cells/<block>/layout.tcl`, into `build/signoff/<block>/`, with KLayout's DRC and a picture
+`<block>.png`; `make signoff-<block>` for one), `make faults` (planted faults), `make refs` (copy
+the reference documents again), `make clean`. All output goes to `build/`; set `UDON_JOBS=N` to cap parallel ngspice runs
 (default: `nproc`). Without the kit (`PDK=nokit`, an empty or unset `PDK_ROOT`) every command
 prints one line with `nokit` and fails before it simulates or writes anything.
 
@@ -54,13 +56,13 @@ prints one line with `nokit` and fails before it simulates or writes anything.
 | path | what |
 |---|---|
 | `cells/core/` | block core, the 4 x 5 TGPC oscillator: netlist `core.spice` (four ring5, 40 couplers; phase map in its header), benches `bench/` (`core.tcl`: corner decks with the bias search for 433 MHz, a session of mismatch passes, start-up decks, figures by two methods, spec rows; `datasheet.tcl`; `mc.tcl` for `make mc`), datasheet `README.md`, `mc-report.md`, `plots/` |
-| `cells/ring5/` | block ring5: netlist `ring5.spice`, Magic layout generator `layout.tcl`, benches `bench/` (deck template `ring5_tran.spice.in`, `ring5.tcl`: decks per spec condition, figures by two methods each, cross-checks, spec rows), datasheet `README.md` |
+| `cells/ring5/` | block ring5: netlist `ring5.spice`, Magic layout generator `layout.tcl` (the block contract of `lib/layout.tcl`), benches `bench/` (deck template `ring5_tran.spice.in`, `ring5.tcl`: decks per spec condition, figures by two methods each, cross-checks, spec rows; `signoff_sim.tcl`: the post-layout transients `lib/signoff.tcl` runs without `-nosim`), datasheet `README.md` |
 | `labs/lab1-ring/` | lab 1: handout `README.md`, `skeleton/`, `REFERENCE` pointer, `bench` (the ring5 benches), `config.tcl` (rows, points, reader rules), `grade.tcl` |
-| `lib/` | block-generic Tcl: `sim.tcl` (run ngspice in parallel from argument lists, bounded runs, parse), `spec.tcl` (conditions, keys, judge, spec check), `netlist.tcl` (the hardened reader of student netlists: whitelist check and a regenerated copy, the only thing ngspice sees), `grade.tcl` (the grader: run folder, reader, benches, partial credit, results.json / report.md), `wave.tcl` (waveforms read in Tcl: crossings, charge), `edgecount.tcl` (XSPICE counter), `layout.tcl`/`signoff.tcl` (Magic, Netgen, KLayout), `plot.tcl` (SVG line, bar and histogram charts), `datasheet.tcl` (runs every `cells/<block>/bench/datasheet.tcl`, prints the spec table) |
+| `lib/` | block-generic Tcl: `sim.tcl` (run ngspice in parallel from argument lists, bounded runs, parse), `spec.tcl` (conditions, keys, judge, spec check), `netlist.tcl` (the hardened reader of student netlists: whitelist check and a regenerated copy, the only thing ngspice sees), `grade.tcl` (the grader: run folder, reader, benches, partial credit, results.json / report.md), `wave.tcl` (waveforms read in Tcl: crossings, charge), `edgecount.tcl` (XSPICE counter), `layout.tcl` (physical sign-off of any block: the contract a `cells/<block>/layout.tcl` follows, build, Magic DRC, Netgen LVS, R+C extraction, KLayout's DRC deck, a PNG by `layout_png.py`), `signoff.tcl` (`tclsh lib/signoff.tcl <block> <rundir> [-nosim] [-klayout] [-png F]`), `plot.tcl` (SVG line, bar and histogram charts), `datasheet.tcl` (runs every `cells/<block>/bench/datasheet.tcl`, prints the spec table) |
 | `hdl/` | Verilog for XSPICE `d_cosim` (edge counter, several channels, window after T0) |
 | `spec/` | `spec.tcl` the one specification table (conditions and rows), `unmet.txt` the one unmet list |
 | `docs/milestone-1.md` | hand analysis of the brief's rows for the core and the decisions that fixed the table (frozen in `tests/test_milestone.tcl`) |
-| `tests/` | `run.tcl` (the test command): nokit, spec (every row just past/inside its limit), milestone (frozen limits, brief figures, reasons), reader (hostile hand-ins), crosscheck (second methods on known waveforms; doctored figures fail), core_math (the core's phase, lock and charge readers on known inputs, the phase map), plot, conditions (rendered decks read back against spec/; documents' limits), paths (tools in a run folder named like shell code), datasheet (every block: sign-off + benches + spec table), edgecount, layout faults, core_faults (netlist faults of the core), grader (lab 1 end to end); `cases/` (inputs we wrote: `hostile/` hand-ins, planted faults) |
+| `tests/` | `run.tcl` (the test command): nokit, spec (every row just past/inside its limit), milestone (frozen limits, brief figures, reasons), reader (hostile hand-ins), crosscheck (second methods on known waveforms; doctored figures fail), core_math (the core's phase, lock and charge readers on known inputs, the phase map), plot, conditions (rendered decks read back against spec/; documents' limits), paths (tools in a run folder named like shell code), datasheet (every block: sign-off + benches + spec table), edgecount, layout (planted layout faults of every block with a case, `fault_block`), layout_block (the block contract's errors, a second block end to end, the PNG writer), core_faults (netlist faults of the core), grader (lab 1 end to end); `cases/` (inputs we wrote: `hostile/` hand-ins, planted faults, `layout_blocks/` test blocks) |
 | `docs/references/` | reference documents, copied by `make refs` |
 
 ## Labs

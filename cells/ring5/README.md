@@ -133,7 +133,7 @@ in poly and li only:
 Ports: stage `in out vbn vbp vdd vss`; ring5 `p0 p1 p2 p3 p4 vbn vbp vdd vss`
 (set with `port make <index>`). The extracted subckts use these same orders.
 
-Measured with `tclsh lib/signoff.tcl build/layout/signoff -klayout`
+Measured with `tclsh lib/signoff.tcl ring5 build/layout/signoff -klayout`
 (Magic 8.3.629, Netgen 1.5.321, ngspice, combined sky130 lib, max tuning
 vbn=vdd, vbp=0; tt = 1.8 V 27 C, ss = 1.62 V 100 C). Run time 91 s (six
 transients, three at a time):
