@@ -626,7 +626,8 @@ proc layout::parse_spice {text} {
     foreach l $lines {
         set l [string trim $l]
         if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $l -> nm ports]} {
-            dict set d ports $ports
+            # a port list continued on "+" lines: one blank between ports, whatever the wrap
+            dict set d ports [join [regexp -all -inline {\S+} $ports] " "]
         } elseif {[regexp {^[Xx]} $l]} {
             dict lappend d X $l
         } elseif {[regexp {^[Rr]} $l]} {

@@ -8,7 +8,7 @@
 # <cell>_width_um <cell>_height_um (each other pex cell) drc_count drc_why lvs_pass lvs_reason
 # lvs_report pex_netlist pex_netlist_conly, for the top cell pex_ports pex_nR pex_nC pex_nFET
 # pex_node_C_fF and for each other pex cell the same as pex_<cell>_*; with -klayout
-# klayout_drc_items, with -png png png_pixels; runtime_s.  <block>_pex.spice holds the
+# klayout_drc_items, with -png png png_pixels (or png_error); runtime_s.  <block>_pex.spice holds the
 # extracted subckts of <block>lay::pex_cells (ring5: ring5 and stage).
 # -nosim    no post-layout transients.  Without it, a block whose folder has
 #           bench/signoff_sim.tcl gets them (ring5: the ring at max tuning at tt and ss from
@@ -17,7 +17,7 @@
 # -klayout  also run KLayout's <kit>_mr.drc of the kit ($PDK_ROOT/$PDK) as a second opinion
 #           (report only; the datasheet judges it by spec row G6)
 # -png F    also write a picture of the top cell to F (layout::png, 800 x 600)
-# Exit status: 0 only if DRC count is 0 and LVS passes; 1 with a one-line "nokit: ..." when
+# Exit status: 0 only if DRC count is 0 and LVS passes (and the picture asked for is drawn); 1 with a one-line "nokit: ..." when
 # the kit is absent (checked first), with one line naming the blocks that have a layout.tcl
 # for an unknown block, with one line for any other error.  Sourced (not run), it only
 # defines main and usage.
@@ -93,7 +93,7 @@ proc main {argv} {
     if {$sim} {
         set hook [file join $layout::cells $block bench signoff_sim.tcl]
         if {[file isfile $hook]} {
-            source $hook
+            uplevel #0 [list source $hook]
             set figs [${block}_signoff::sim $rundir $p [file join $layout::cells $block $block.spice]]
             set res [dict merge $res $figs]
             set simlines [${block}_signoff::report $figs]
@@ -106,9 +106,13 @@ proc main {argv} {
         dict set res klayout_drc_items [layout::klayout_drc $block $rundir]
     }
     if {$png ne ""} {
-        set g [layout::png $block $rundir $png]
-        dict set res png [dict get $g png]
-        dict set res png_pixels [dict get $g pixels]
+        # a picture that cannot be drawn is reported (and fails the run), the figures are kept
+        if {[catch {layout::png $block $rundir $png} g]} {
+            dict set res png_error $g
+        } else {
+            dict set res png [dict get $g png]
+            dict set res png_pixels [dict get $g pixels]
+        }
     }
     dict set res runtime_s [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
 
@@ -135,9 +139,10 @@ proc main {argv} {
     puts "  node C fF  [join $nodec {; }]"
     foreach line $simlines { puts $line }
     if {$kl} { puts "  KLayout    [dict get $res klayout_drc_items] items (second opinion, report only)" }
-    if {$png ne ""} { puts "  picture    [dict get $res png] ([dict get $res png_pixels] pixels drawn of 800 x 600)" }
+    if {[dict exists $res png]} { puts "  picture    [dict get $res png] ([dict get $res png_pixels] pixels drawn of 800 x 600)" }
+    if {[dict exists $res png_error]} { puts "  picture    FAILED: [dict get $res png_error]" }
     puts "  time       [dict get $res runtime_s] s; dict in [file join $rundir signoff.txt]"
-    if {[dict get $res drc_count] != 0 || ![dict get $res lvs_pass]} { exit 1 }
+    if {[dict get $res drc_count] != 0 || ![dict get $res lvs_pass] || [dict exists $res png_error]} { exit 1 }
     exit 0
 }
 
