@@ -3,6 +3,9 @@
 #   spec::condition_of name        the condition's dict (section vdd temp netlist ?seed? | group | tool)
 #   spec::keys id ?netlist?        the row's keys (field conds), optionally those whose base
 #                                  condition (the part before "/") has that netlist kind
+#   spec::sims_of block ?netlist?  the simulation conditions (table order) a block's binding rows
+#                                  are judged at (a group's members for a group key), optionally
+#                                  of one netlist kind
 #   spec::judge id key value       "" when the value at key meets the row, else a one-line reason
 #   spec::ok id value ?key?        1/0 over judge (without key: the value alone)
 #   spec::field id field           one field of a row
@@ -65,6 +68,25 @@ proc spec::keys {id {netlist {}}} {
         }
     }
     return $keys
+}
+
+# The simulation conditions a block's binding rows are judged at, in table order: the base of
+# every key that is a simulation condition, and the members of every group key.
+proc spec::sims_of {block {netlist {}}} {
+    variable rows; variable conditions
+    set used {}
+    dict for {id r} $rows {
+        if {[dict get $r block] ne $block || [dict get $r kind] ne "binding"} continue
+        foreach k [keys $id $netlist] {
+            set c [dict get $conditions [base $k]]
+            if {[dict exists $c group]} { lappend used {*}[dict get $c group] } else { lappend used [base $k] }
+        }
+    }
+    set out {}
+    dict for {name c} $conditions {
+        if {[dict exists $c section] && $name in $used} { lappend out $name }
+    }
+    return $out
 }
 
 # A value shown on one line: control characters escaped, long strings cut.

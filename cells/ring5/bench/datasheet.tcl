@@ -34,10 +34,11 @@ proc ring5_sheet::run {run} {
         set pex [dict get $signoff pex_netlist]
     }
 
-    # ---- 2. benches: every simulation condition of the spec (extracted ones when there is a netlist)
+    # ---- 2. benches: every simulation condition of ring5's rows (extracted ones when there is a netlist)
     set dut [dict create schematic $sch]
     if {$pex ne ""} { dict set dut extracted $pex }
-    set conds [lmap c [spec::sims] {expr {[dict exists $dut [dict get [spec::condition_of $c] netlist]] ? $c : [continue]}}]
+    # the conditions ring5's rows are judged at (not every one of spec/: pex-mc* are the core's)
+    set conds [lmap c [spec::sims_of ring5] {expr {[dict exists $dut [dict get [spec::condition_of $c] netlist]] ? $c : [continue]}}]
     puts "== ring5 benches: [llength $conds] conditions, [sim::jobs] workers"
     set res [sim::run [bench::ring5_decks $dut [file join $run bench] $conds]]
     set x [bench::ring5_rows $res]
