@@ -52,8 +52,15 @@ spec::condition mc5    section tt_mm vdd 1.80 temp 27  netlist schematic seed 5
 spec::condition pex-tt section tt    vdd 1.80 temp 27  netlist extracted
 spec::condition pex-ss section ss    vdd 1.62 temp 100 netlist extracted
 spec::condition pex-ff section ff    vdd 1.98 temp -40 netlist extracted
+# local mismatch on the extracted netlist (the core's R2/R3 after layout), one seed each
+spec::condition pex-mc1 section tt_mm vdd 1.80 temp 27 netlist extracted seed 1
+spec::condition pex-mc2 section tt_mm vdd 1.80 temp 27 netlist extracted seed 2
+spec::condition pex-mc3 section tt_mm vdd 1.80 temp 27 netlist extracted seed 3
+spec::condition pex-mc4 section tt_mm vdd 1.80 temp 27 netlist extracted seed 4
+spec::condition pex-mc5 section tt_mm vdd 1.80 temp 27 netlist extracted seed 5
 # a figure over the mismatch seeds (G4: sigma/mean of the frequency)
 spec::condition mc     group {mc1 mc2 mc3 mc4 mc5} netlist schematic
+spec::condition pex-mc group {pex-mc1 pex-mc2 pex-mc3 pex-mc4 pex-mc5} netlist extracted
 # physical sign-off
 spec::condition drc(full) tool "Magic drc(full) on the generated layout" netlist layout
 spec::condition klayout   tool "KLayout sky130A_mr.drc (second opinion)" netlist layout
@@ -67,34 +74,41 @@ proc spec::at {conds {modes {}}} {
     foreach c $conds { foreach m $modes { lappend keys $c/$m } }
     return $keys
 }
-# Every simulation condition (not a group, not a tool), in table order: tt ... pex-ff.
+# Every simulation condition (not a group, not a tool), in table order: tt ... pex-mc5.
 proc spec::sims {} {
     variable conditions
     set names {}
     dict for {name c} $conditions { if {[dict exists $c section]} { lappend names $name } }
     return $names
 }
+# ring5's simulation conditions: the schematic corners and seeds and the extracted corners. The
+# extracted seeds (pex-mc*) are the core's (R2/R3 after layout): ring5's rows are not judged on them.
+set spec::ring5_sims {tt ss ff sf fs mc1 mc2 mc3 mc4 mc5 pex-tt pex-ss pex-ff}
 
 # ---- the brief's rows (core: m=4 x n=5 TGPC oscillator) -------------------------
 spec::row R1 brief ">= 400 MHz at typical" cmp >= limit 400 unit MHz valid positive kind binding \
-    cond "tt (the brief's typical), and ss ff sf fs; maximum tuning" conds [spec::at {tt ss ff sf fs} max] \
+    cond "tt (the brief's typical), and ss ff sf fs; extracted pex-tt pex-ss pex-ff; maximum tuning" \
+    conds [spec::at {tt ss ff sf fs pex-tt pex-ss pex-ff} max] \
     block core what "oscillation frequency at maximum tuning (vbn=VDD, vbp=0)"
 spec::row R2 brief "20-phase DNL <= 1.8 deg over Monte Carlo" cmp <= limit 2.2 unit deg valid nonneg kind binding \
-    cond "tt_mm Monte Carlo (mc1-5), bias of tt/f433" conds [spec::at mc] block core \
+    cond "tt_mm Monte Carlo: mc1-5 at the bias of tt/f433; extracted pex-mc1-5 at the bias of pex-tt/f433" \
+    conds [spec::at {mc pex-mc}] block core \
     what "worst |DNL| over the 20 gaps and the seeds, falling edges (the edge the nMOS couplers lock; rising printed)" \
     reason "milestone 1: the row is the worst of 20 gaps x every sample, ~3.8 sigma at 50 samples; the falling-gap sigma at R4's current is 0.48 deg (MNI 1/0.15, 23 mV sigma(Vt), the largest term) and sigma^2 x I is fixed for the topology, so 1.8 deg over 50 samples costs ~25 % more current; 50 samples measured 1.82 deg worst, 1.0 mean"
 spec::row R3 brief "quadrature error <= 2 deg" cmp <= limit 2.5 unit deg valid nonneg kind binding \
-    cond "tt_mm Monte Carlo (mc1-5), bias of tt/f433" conds [spec::at mc] block core \
+    cond "tt_mm Monte Carlo: mc1-5 at the bias of tt/f433; extracted pex-mc1-5 at the bias of pex-tt/f433" \
+    conds [spec::at {mc pex-mc}] block core \
     what "worst |phase(k+5) - phase(k) - 90| over the 20 pairs and the seeds, falling edges (rising printed)" \
     reason "milestone 1: an I/Q pair spans five gaps, so its error is the difference of two phases: with the falling-gap sigma R2 needs (0.48 deg) the pair sigma is 0.61 deg and the worst of 20 pairs x 50 seeds ~2.1 deg; 2 deg would need L=0.25 switches, +2 fF a node, ~+30 uA that R4 cannot pay"
 spec::row R4 brief "<= 200 uA at 433 MHz" cmp <= limit 250 unit uA valid nonneg kind binding \
     reason "milestone 1: 200 uA is 12.8 fF switched a node at 1.8 V; the stage and the coupler area R2/R3 need take 10.3 fF on the schematic and extraction adds 17-26 % (measured on ring5): 250 uA leaves the layout ~3 fF a node" \
-    cond "tt ss ff sf fs, each biased for 433 MHz" conds [spec::at {tt ss ff sf fs} f433] block core \
+    cond "tt ss ff sf fs; extracted pex-tt pex-ss pex-ff; each biased for 433 MHz" \
+    conds [spec::at {tt ss ff sf fs pex-tt pex-ss pex-ff} f433] block core \
     what "supply current at 433 MHz: core + bench bias branches + reserve (uA) for the on-chip reference" reserve 10 \
     target_MHz 433 tol_pct 0.5
 spec::row R5 brief "start within 20 cycles from any power-up state" cmp <= limit 20 unit cycles valid nonneg kind binding \
-    cond "tt, bias of tt/f433 (valid from t=0); 16 seeded random states of all 60 nodes, all-low, all-high, wrong-order states" \
-    conds [spec::at tt] block core \
+    cond "tt at the bias of tt/f433, extracted pex-tt at the bias of pex-tt/f433 (valid from t=0); 16 seeded random states of all 60 nodes, all-low, all-high, wrong-order states" \
+    conds [spec::at {tt pex-tt}] block core \
     what "worst over the states: periods of p0 from t=0 until every falling gap is within R2's limit, in order, to the end of the run"
 spec::row R6 brief "<= 3000 um^2" cmp <= limit 3000 unit um^2 valid nonneg kind binding \
     cond "layout" conds [spec::at layout] block core what "core layout area"
@@ -106,37 +120,46 @@ spec::row S1 brief "rms period jitter (stretch)" cmp <= limit 2 unit ps valid no
 #     is ~3.3 sigma over 50 samples, so the systematic part must stay a small share of 1.8 deg.
 #     A planted minimum-width coupler gives ~1.5 deg here, which 5 seeds at R2's limit may miss.
 spec::row C1 brief "(derived from R2)" cmp <= limit 0.3 unit deg valid nonneg kind binding \
-    cond "tt ss ff sf fs, mismatch off, each biased for 433 MHz" conds [spec::at {tt ss ff sf fs} f433] \
+    cond "tt ss ff sf fs; extracted pex-tt pex-ss pex-ff (the layout's systematic DNL); mismatch off, each biased for 433 MHz" \
+    conds [spec::at {tt ss ff sf fs pex-tt pex-ss pex-ff} f433] \
     block core what "worst |DNL| over the 20 gaps, falling edges, no mismatch"
 # C2-C4: the core's figures by a second method (lab tooling, as G5/G8/G9 for ring5)
 spec::row C2 brief "(lab tooling)" cmp <= limit 0.5 unit % valid nonneg kind binding \
-    cond "tt ss ff sf fs, maximum tuning" conds [spec::at {tt ss ff sf fs} max] \
+    cond "tt ss ff sf fs; extracted pex-tt pex-ss pex-ff; maximum tuning" \
+    conds [spec::at {tt ss ff sf fs pex-tt pex-ss pex-ff} max] \
     block core what "|f(XSPICE edge counter on p0) - f(meas)| / f(meas)"
 spec::row C3 brief "(lab tooling)" cmp <= limit 0.05 unit deg valid nonneg kind binding \
-    cond "tt ss ff sf fs at f433; mc1-5 at the tt bias" \
-    conds [concat [spec::at {tt ss ff sf fs} f433] [spec::at {mc1 mc2 mc3 mc4 mc5} nom]] \
+    cond "tt ss ff sf fs, pex-tt pex-ss pex-ff at f433; mc1-5 at the tt bias, pex-mc1-5 at the pex-tt bias" \
+    conds [concat [spec::at {tt ss ff sf fs pex-tt pex-ss pex-ff} f433] [spec::at {mc1 mc2 mc3 mc4 mc5 pex-mc1 pex-mc2 pex-mc3 pex-mc4 pex-mc5} nom]] \
     block core what "worst |DNL or quadrature error by meas - the same from the waveform in Tcl|, both edges"
 spec::row C4 brief "(lab tooling)" cmp <= limit 1 unit % valid nonneg kind binding \
-    cond "tt ss ff sf fs at f433; mc1-5 at the tt bias" \
-    conds [concat [spec::at {tt ss ff sf fs} f433] [spec::at {mc1 mc2 mc3 mc4 mc5} nom]] \
+    cond "tt ss ff sf fs, pex-tt pex-ss pex-ff at f433; mc1-5 at the tt bias, pex-mc1-5 at the pex-tt bias" \
+    conds [concat [spec::at {tt ss ff sf fs pex-tt pex-ss pex-ff} f433] [spec::at {mc1 mc2 mc3 mc4 mc5 pex-mc1 pex-mc2 pex-mc3 pex-mc4 pex-mc5} nom]] \
     block core what "|I_q - I_meas| / I_meas: core supply charge over whole periods (Tcl) vs meas avg"
+# C5/C6: physical sign-off of the core layout (cells/core/layout.tcl), as G6/G7 for ring5.
+spec::row C5 brief "(sign-off)" cmp <= limit 0 unit errors valid count kind binding \
+    cond "drc(full); klayout sky130A_mr.drc" conds [spec::at {drc(full) klayout}] \
+    block core what "core DRC error count (Magic full; KLayout second opinion)"
+spec::row C6 brief "(sign-off)" cmp <= limit 0 unit errors valid count kind binding \
+    cond "Netgen vs schematic" conds [spec::at netgen] \
+    block core what "core LVS: 0 = unique match, no property errors, pins equal"
 
 # ---- ring5: one chain of n=5 starved stages (the stage cell the core tiles) ------
 # G1: the core's couplers load each node and slow it; ring5 alone must reach twice the
 #     433 MHz operating point at every corner so the core keeps tuning headroom.
 spec::row G1 brief "(derived from R1/R4: 2 x 433 MHz headroom)" cmp >= limit 866 unit MHz valid positive kind binding \
-    cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff" conds [spec::at [spec::sims]] \
+    cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff" conds [spec::at $spec::ring5_sims] \
     block ring5 what "frequency at maximum tuning (vbn=VDD, vbp=0)"
 # G2: equation (1) of the reference, 2n x delay = T, with the delay of one stage measured
 #     alone (driven by a ring of the same cell, loaded by one stage).
 spec::row G2 brief "equation (1): 2n x delay = T" cmp <= limit 10 unit % valid nonneg kind binding \
     cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff; max tuning and nominal bias" \
-    conds [spec::at [spec::sims] {max nom}] block ring5 what "|T - 2n x stage delay| / T"
+    conds [spec::at $spec::ring5_sims {max nom}] block ring5 what "|T - 2n x stage delay| / T"
 # G3: R4's 200 uA shared by four rings; measured at the nominal bias and scaled to 433 MHz
 #     (a starved ring's current is proportional to its frequency).
 spec::row G3 brief "(derived from R4: 200 uA / 4 rings)" cmp <= limit 50 unit uA valid nonneg kind binding \
     cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff; nominal bias (bench mirror set for 433 MHz at tt)" \
-    conds [spec::at [spec::sims]] block ring5 what "supply current scaled to 433 MHz"
+    conds [spec::at $spec::ring5_sims] block ring5 what "supply current scaled to 433 MHz"
 # G4: mismatch between rings of the core becomes phase error; ring5's frequency spread over
 #     local mismatch must be small next to the couplers' pull-in range.
 spec::row G4 brief "(derived from R2)" cmp <= limit 2 unit % valid nonneg kind binding \
@@ -146,7 +169,7 @@ spec::row G4 brief "(derived from R2)" cmp <= limit 2 unit % valid nonneg kind b
 #     condition, on both rings.
 spec::row G5 brief "(lab tooling)" cmp <= limit 0.5 unit % valid nonneg kind binding \
     cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff; max tuning and nominal bias" \
-    conds [spec::at [spec::sims] {max nom}] block ring5 what "|f(edge counter) - f(meas)| / f(meas)"
+    conds [spec::at $spec::ring5_sims {max nom}] block ring5 what "|f(edge counter) - f(meas)| / f(meas)"
 # G6/G7: physical sign-off of ring5.
 spec::row G6 brief "(sign-off)" cmp <= limit 0 unit errors valid count kind binding \
     cond "drc(full); klayout sky130A_mr.drc" conds [spec::at {drc(full) klayout}] \
@@ -159,10 +182,10 @@ spec::row G7 brief "(sign-off)" cmp <= limit 0 unit errors valid count kind bind
 # G8: supply charge integrated over whole periods of the supply current waveform, / time.
 spec::row G8 brief "(lab tooling)" cmp <= limit 1 unit % valid nonneg kind binding \
     cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff; max tuning and nominal bias" \
-    conds [spec::at [spec::sims] {max nom}] \
+    conds [spec::at $spec::ring5_sims {max nom}] \
     block ring5 what "|I_q - I_meas| / I_meas: supply charge over whole periods (Tcl) vs meas avg"
 # G9: stage delay read from the chain waveforms in Tcl, worst of rise and fall.
 spec::row G9 brief "(lab tooling)" cmp <= limit 2 unit % valid nonneg kind binding \
     cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff; max tuning and nominal bias" \
-    conds [spec::at [spec::sims] {max nom}] \
+    conds [spec::at $spec::ring5_sims {max nom}] \
     block ring5 what "|td_wave - td_meas| / td_meas, worst of rise and fall (Tcl vs meas)"

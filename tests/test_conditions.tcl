@@ -16,6 +16,13 @@
 #     stage, ring5 and core; start-up: tran to (R5 + 4) periods at 433 MHz, .ic on all 60
 #     nodes; the bias search's target and tolerance are those spec/'s R4 and f433 name.
 #     Doctored copies (in memory) are caught by the same readers.
+#  5. The extracted decks (corebench::plan extracted: pex-tt/ss/ff corners, the pex-mc session,
+#     pex-tt start-up states) on a stand-in of the extracted netlist (tests/cases/
+#     core_pex_standin.tcl) read back the same way; dut.spice is the extracted netlist itself
+#     (one flat subckt core, the schematic's ports, kit FETs only, no .include); the search starts
+#     from the guess given and sweeps no tuning curve; KLU on extracted decks only; every .ic
+#     node exists in the netlist (both kinds, read from the netlist); the extracted state is the
+#     schematic's node for node by the layout's labels. Doctored copies are caught.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib sim.tcl]
 sim::need_kit
@@ -157,8 +164,8 @@ set coresch [file join $root cells core core.spice]
 set corners [lmap n [spec::sims] {
     set c [spec::condition_of $n]
     expr {[dict get $c netlist] eq "schematic" && ![dict exists $c seed] ? $n : [continue]} }]
-check "the core corners ($corners) are R1's conditions" {$corners eq [lmap k [spec::keys R1] {spec::base $k}]} \
-    "R1: [spec::keys R1]"
+check "the core corners ($corners) are R1's schematic conditions" {$corners eq [lmap k [spec::keys R1 schematic] {spec::base $k}]} \
+    "R1: [spec::keys R1 schematic]"
 set cdecks [corebench::corner_decks [dict create schematic $coresch] $coredir $corners]
 set mcconds [dict get [spec::condition_of mc] group]
 set mcseeds [lmap c $mcconds {dict get [spec::condition_of $c] seed}]
@@ -306,46 +313,41 @@ proc core_mc_problems {text cname seeds} {
     if {$pending ne ""} { lappend bad "seed $pending has no tran" }
     return $bad
 }
-# a start-up state at tt: no counter, no mismatch, tran stop = (R5's limit + 4) periods at the
-# target, .ic on all 60 nodes (p0..p19 and xc.xr<r>.xs<s>.sp/.sn) within 0..VDD, and the
-# internal names exist in the netlist's hierarchy (XC core -> XR<r> ring5 -> XS<s> stage).
+# a start-up state at condition cname (tt, pex-tt): no counter, no mismatch, tran stop = (R5's
+# limit + 4) periods at the target, .ic on 60 distinct nodes within 0..VDD: p0..p19 and 40 internal
+# nodes of the core, every one a node that exists in the deck and its dut.spice (read from the
+# netlist by deck_nodes: a missing node fails). On the schematic the 40 are every internal node of
+# the core (each stage's sp and sn, xc.xr<r>.xs<s>.sp/sn through XC core -> XR<r> ring5 -> XS<s>
+# stage); on the extracted netlist 40 distinct internal nodes of its flat core.
 proc core_su_problems {text cname duttext} {
     set bad [concat [core_common $text $cname] [no_counter $text] [no_mismatch $text]]
     set vdd [dict get [spec::condition_of $cname] vdd]
+    set kind [dict get [spec::condition_of $cname] netlist]
     set trs [regexp -all -inline -line {^\s*tran\s+(\S+)\s+(\S+)\s*$} $text]
     set want [expr {([spec::field R5 limit] + 4) / $corebench::target}]
     if {[llength $trs] != 3 || [catch {sim::seconds [lindex $trs 2]} stop] || abs($stop - $want) > 1e-3 * $want} {
         lappend bad "tran [lmap {- a b} $trs {list $a $b}]: stop must be (R5 [spec::field R5 limit] + 4) / [format %g $corebench::target] Hz = [format %.4g $want] s"
     }
-    set ic {}
-    foreach {- l} [regexp -all -inline -line {^\.ic\s+(.*)$} $text] {
-        foreach {- n v} [regexp -all -inline {v\(([^)]+)\)=(\S+)} $l] {
-            if {[dict exists $ic $n]} { lappend bad ".ic sets $n twice" }
-            dict set ic $n $v
-        }
-    }
-    set nodes {}
-    for {set k 0} {$k < 20} {incr k} { lappend nodes p$k }
-    for {set r 0} {$r < 4} {incr r} { for {set s 0} {$s < 5} {incr s} { lappend nodes xc.xr$r.xs$s.sp xc.xr$r.xs$s.sn } }
-    if {[lsort [dict keys $ic]] ne [lsort $nodes]} {
-        set miss [lmap n $nodes {expr {[dict exists $ic $n] ? [continue] : $n}}]
-        set extra [lmap n [dict keys $ic] {expr {$n in $nodes ? [continue] : $n}}]
-        lappend bad ".ic nodes: [dict size $ic], missing {$miss}, extra {$extra}"
-    }
+    set ic [ic_of $text]
+    if {[dict exists $ic ""]} { lappend bad ".ic sets [dict get $ic ""] twice" }
+    set ic [dict remove $ic ""]
+    set phases {}
+    for {set k 0} {$k < 20} {incr k} { lappend phases p$k }
+    set miss [lmap n $phases {expr {[dict exists $ic $n] ? [continue] : $n}}]
+    if {[llength $miss]} { lappend bad ".ic misses phases $miss" }
+    set inner [lmap n [dict keys $ic] {expr {$n in $phases ? [continue] : [string tolower $n]}}]
+    if {[llength $inner] != 40} { lappend bad ".ic sets [llength $inner] internal nodes, 40 wanted (each stage's sp and sn)" }
     dict for {n v} $ic {
         if {![string is double -strict $v] || $v < 0 || $v > $vdd} { lappend bad ".ic v($n)=$v outside 0..$vdd" }
     }
-    # the names resolve: XC instance of core on p0..p19; core's XR<r> are ring5; ring5's XS<s>
-    # are stage; stage has nodes sp and sn
-    set sub [subckts $duttext]
-    set ok [regexp -line -nocase {^XC\s+p0\s+p1\s+.*\score\s*$} $text]
-    foreach {inst cell of} {xr ring5 core xs stage ring5} {
-        if {![dict exists $sub $of] || ![dict exists $sub $cell]} { set ok 0; break }
-        set have [lmap {- i} [regexp -all -inline -line -nocase "^$inst\(\\d+\)\\s.*\\s$cell\\s*\$" [dict get $sub $of]] {set i}]
-        if {[lsort -integer $have] ne [expr {$inst eq "xr" ? {0 1 2 3} : {0 1 2 3 4}}]} { set ok 0 }
+    # every .ic node exists (read from the deck and the netlist)
+    set known [deck_nodes $text $duttext]
+    set none [lmap n [dict keys $ic] {expr {[string tolower $n] in $known ? [continue] : $n}}]
+    if {[llength $none]} { lappend bad ".ic names nodes that do not exist in the deck and dut.spice: [lrange $none 0 4][expr {[llength $none] > 5 ? " ..." : ""}]" }
+    set core [lsort [lmap n $known {expr {[string match xc.* $n] ? $n : [continue]}}]]
+    if {$kind eq "schematic" && [lsort $inner] ne $core} {
+        lappend bad "the internal .ic nodes are not the schematic core's internal nodes ([llength $core]: [lrange $core 0 3] ...)"
     }
-    if {$ok && !([regexp -line {^\S+\s+sp\s} [dict get $sub stage]] && [regexp -line {\ssn\s} [dict get $sub stage]])} { set ok 0 }
-    if {!$ok} { lappend bad "the .ic names xc.xr<r>.xs<s>.sp/sn do not resolve in the deck and dut.spice" }
     # R5 needs limit + 4 periods of falling crossings on every phase
     set need [expr {int(ceil([spec::field R5 limit] + 4))}]
     for {set k 0} {$k < 20} {incr k} {
@@ -353,6 +355,68 @@ proc core_su_problems {text cname duttext} {
         if {$n < $need} { lappend bad "p$k: $n falling crossings measured, R5 needs $need"; break }
     }
     return $bad
+}
+# The .ic settings of a deck in order: dict node -> value (a node set twice: key "" names it).
+proc ic_of {text} {
+    set ic {}
+    foreach {- l} [regexp -all -inline -line {^\.ic\s+(.*)$} $text] {
+        foreach {- n v} [regexp -all -inline {v\(([^)]+)\)=(\S+)} $l] {
+            if {[dict exists $ic $n]} { dict lappend ic "" $n }
+            dict set ic $n $v
+        }
+    }
+    return $ic
+}
+# Every node a deck can name (lower case): the nodes of its own element lines, and for each
+# instance of a subckt the deck or its dut.spice defines, that subckt's internal nodes (not its
+# ports) as <instance>.<node>, recursively. Node tokens: R C L V I: 2; M S: 4; X: those before
+# the subckt or model name (the last token before the first name=value); A (XSPICE) lines and
+# dot cards are skipped. Continuation lines (+) are joined.
+proc deck_nodes {text duttext} {
+    set defs {}; set top {}; set name ""
+    foreach l [joined "$duttext\n$text"] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $l -> n ports]} {
+            set name [string tolower $n]
+            dict set defs $name [dict create ports [string tolower [regexp -all -inline {\S+} $ports]] lines {}]
+            continue
+        }
+        if {[regexp -nocase {^\s*\.ends\M} $l]} { set name ""; continue }
+        if {[regexp {^\s*[.*]} $l] || [string trim $l] eq ""} continue
+        if {$name ne ""} { dict with defs $name { lappend lines $l } } else { lappend top $l }
+    }
+    return [lsort -unique [inst_nodes $top {} $defs "" 0]]
+}
+proc joined {text} {
+    set out {}
+    foreach l [split $text \n] {
+        if {[regexp {^\s*\+(.*)$} $l -> rest] && [llength $out]} { lset out end "[lindex $out end] $rest" } else { lappend out $l }
+    }
+    return $out
+}
+proc inst_nodes {lines ports defs prefix depth} {
+    if {$depth > 8} { return {} }
+    set out {}
+    foreach l $lines {
+        set t [string tolower [regexp -all -inline {\S+} $l]]
+        set e [string index [lindex $t 0] 0]
+        set nodes {}; set sub ""
+        switch -- $e {
+            r - c - l - v - i { set nodes [lrange $t 1 2] }
+            m - s { set nodes [lrange $t 1 4] }
+            x {
+                set i [lsearch -regexp $t {=}]
+                set head [expr {$i < 0 ? $t : [lrange $t 0 [expr {$i - 1}]]}]
+                set nodes [lrange $head 1 end-1]
+                set sub [lindex $head end]
+            }
+            default continue
+        }
+        foreach n $nodes { if {$n ni $ports} { lappend out $prefix$n } }
+        if {$sub ne "" && [dict exists $defs $sub]} {
+            lappend out {*}[inst_nodes [dict get $defs $sub lines] [dict get $defs $sub ports] $defs "$prefix[lindex $t 0]." [expr {$depth + 1}]]
+        }
+    }
+    return $out
 }
 # The subckts of a netlist text: dict name (lower case) -> body (the lines between .subckt and .ends).
 proc subckts {text} {
@@ -452,6 +516,136 @@ foreach {name reader orig re sub} [list \
         [expr {$applied ? "not caught" : "the doctoring pattern did not apply"}]
 }
 check "the pristine tt deck passes the reader the doctored ones fail" {![llength [core_corner_problems $ttt tt]]} [core_corner_problems $ttt tt]
+
+# ---- 5. the extracted decks: the corners, the seeds and R5's states of the extracted kind
+# (corebench::plan extracted, from spec/), rendered on a stand-in of the extracted netlist
+# (tests/cases/core_pex_standin.tcl: ONE flat subckt core, the kit's FETs, R and C, labelled
+# internal nodes xr<r>_xs<s>_sp/sn) and read back: section, VDD, temperature, thresholds; the
+# search from the first guess it was given, no tuning curve; pex-mc's seeds by setseed +
+# mc_source; dut.spice the extracted netlist itself (no .include, no schematic subckt); .ic on
+# nodes that exist in it; KLU on the extracted decks only.
+source [file join $root tests cases core_pex_standin.tcl]
+set pexdir [file join $coredir extracted]
+file mkdir $pexdir
+set standin [file join $pexdir core_pex_standin.spice]
+lassign [standin::write $standin] nx nr nc
+check "the stand-in is one flat core: 120 FETs, ~2000 R, ~3000 C ($nx, $nr, $nc)" {$nx == 120 && $nr > 1500 && $nc > 2500} "$nx $nr $nc"
+set pdut [dict create schematic $coresch extracted $standin]
+set plan [corebench::plan extracted]
+set pcorners [dict get $plan corners]
+check "the extracted corners ($pcorners) are R1's extracted conditions" {$pcorners eq [lmap k [spec::keys R1 extracted] {spec::base $k}]} "R1: [spec::keys R1 extracted]"
+# first guesses as measure passes them: the schematic twin's bias (made up here: 2.3 uA + 0.1 a corner)
+set guess {}; set i 0
+foreach c $pcorners { dict set guess $c [format %.4ge-6 [expr {2.3 + 0.1 * [incr i]}]] }
+set pdecks [corebench::corner_decks $pdut $pexdir $pcorners 1 $guess]
+set pmembers [dict get $plan members]
+set pseeds [dict get $plan seeds]
+check "the extracted seeds are group [dict get $plan group]'s (spec/): $pseeds" \
+    {[dict get $plan group] eq [spec::base [lindex [spec::keys R2 extracted] 0]] && $pseeds eq [lmap c [dict get [spec::condition_of [dict get $plan group]] group] {dict get [spec::condition_of $c] seed}]} $plan
+set pmdecks [corebench::fixed_decks $standin $pexdir [dict get $plan group] [lindex $pmembers 0] 2.9e-6 $pseeds]
+set psu [lindex [dict get $plan startup] 0]
+set psdecks [corebench::startup_decks $standin $pexdir 2.9e-6 $sustates $psu]
+set stsu [lindex [dict get [corebench::plan schematic] startup] 0]
+check "R5's extracted condition ($psu) is R5's extracted key" {$psu eq [spec::keys R5 extracted]} [spec::keys R5 extracted]
+# dut.spice of an extracted deck: the extracted netlist's own text, one flat subckt core with the
+# schematic's ports, every X a kit FET, no .include, no subckt of the schematic
+proc pex_dut_problems {duttext pexfile} {
+    set bad {}
+    if {[regexp -line -nocase {^\s*\.inc(lude)?\s} $duttext]} { lappend bad "an .include line" }
+    if {$duttext ne [sim::expand $pexfile]} { lappend bad "not the extracted netlist's text" }
+    set subs [lmap {- n} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $duttext] {string tolower $n}]
+    if {$subs ne {core}} { lappend bad "subckts {$subs}: the one flat subckt core wanted" }
+    set want [lindex [regexp -inline -line {^\.subckt core (.*)$} [sim::slurp $::coresch]] 1]
+    set got [lindex [regexp -inline -line -nocase {^\.subckt core (.*)$} $duttext] 1]
+    if {[string trim $got] ne [string trim $want]} { lappend bad "core's ports '$got', the schematic's are '$want'" }
+    set xs [regexp -all -inline -line {^X\S*\s.*$} $duttext]
+    set notkit [lmap l $xs {expr {[regexp {\ssky130_fd_pr__[np]fet_01v8\s} $l] ? [continue] : $l}}]
+    if {[llength $notkit]} { lappend bad "X lines that are no kit FET: [lindex $notkit 0]" }
+    if {[llength $xs] != 120} { lappend bad "[llength $xs] FETs, the schematic's 120 wanted" }
+    return $bad
+}
+proc klu_problems {text want} {
+    set has [regexp -line -nocase {^\.options\s+klu\s*$} $text]
+    return [expr {$has == $want ? {} : [list [expr {$want ? "no .options klu (the extracted decks solve with KLU)" : "an .options klu in a schematic deck"}]]}]
+}
+foreach c $pcorners {
+    set c_ [spec::condition_of $c]
+    set what "[dict get $c_ section], [dict get $c_ vdd] V, [dict get $c_ temp] C"
+    lassign [deck_and_dut [dict get $pdecks $c-max]] t d
+    set p [concat [core_max_problems $t $c] [pex_dut_problems $d $standin] [klu_problems $t 1]]
+    check "extracted deck $c-max: spec/'s $c ($what), the counter on p0, one analysis, dut the extracted netlist" {![llength $p]} $p
+    lassign [deck_and_dut [dict get $pdecks $c]] t d
+    set p [concat [core_corner_problems $t $c] [pex_dut_problems $d $standin] [klu_problems $t 1]]
+    set ib [regexp -all -inline -line {^let ibv = (\S+)$} $t]
+    if {[llength $ib] != 2 || [lindex $ib 1] ne [dict get $guess $c]} { lappend p "the search starts from [lmap {- x} $ib {set x}], the guess given is [dict get $guess $c]" }
+    if {[regexp -line {^echo TUNE } $t]} { lappend p "a tuning curve (no sweep on extracted corners)" }
+    check "extracted deck $c: spec/'s $c ($what), search from the guess [dict get $guess $c] A, no tuning curve" {![llength $p]} $p
+}
+lassign [deck_and_dut [dict get $pmdecks [dict get $plan group]]] t d
+set p [concat [core_mc_problems $t [lindex $pmembers 0] $pseeds] [pex_dut_problems $d $standin] [klu_problems $t 1]]
+check "extracted deck [dict get $plan group]: [dict get [spec::condition_of [lindex $pmembers 0]] section], setseed + mc_source for seeds $pseeds, dut the extracted netlist" {![llength $p]} $p
+foreach s $sustates {
+    lassign [deck_and_dut [dict get $psdecks $s]] t d
+    set p [concat [core_su_problems $t $psu $d] [pex_dut_problems $d $standin] [klu_problems $t 1]]
+    check "extracted start-up deck $s at $psu: tran to (R5 + 4) periods, .ic on 60 nodes that exist in the extracted netlist" {![llength $p]} $p
+}
+foreach {name deck} [list tt [dict get $cdecks tt] mc [dict get $mdecks mc] [lindex $sustates 0] [dict get $sdecks [lindex $sustates 0]]] {
+    set p [klu_problems [sim::slurp $deck] 0]
+    check "schematic deck $name: ngspice's default solver (no KLU)" {![llength $p]} $p
+}
+# the one map of internal names (corebench::inode): the same state on both kinds sets the same
+# voltages node for node, the extracted node named by the layout's label of the schematic's
+# XR<r>.XS<s> (xc.xr<r>.xs<s>.<n> -> xc.xr<r>_xs<s>_<n>)
+proc map_problems {schtext pextext} {
+    set a [ic_of $schtext]; set b [ic_of $pextext]
+    set bad {}
+    if {[dict size $a] != [dict size $b]} { return [list "[dict size $a] .ic nodes against [dict size $b]"] }
+    foreach {na va} $a {nb vb} $b {
+        set want [regsub {^xc\.xr(\d)\.xs(\d)\.(s[pn])$} $na {xc.xr\1_xs\2_\3}]
+        if {$nb ne $want || $va ne $vb} { lappend bad "$na=$va maps to $nb=$vb, $want=$va wanted" }
+    }
+    return $bad
+}
+foreach s $sustates {
+    set p [map_problems [sim::slurp [dict get $sdecks $s]] [sim::slurp [dict get $psdecks $s]]]
+    check "start state $s: the extracted deck's .ic is the schematic's, node for node by the layout's labels" {![llength $p]} $p
+}
+# doctored: caught by the same readers
+set pt [sim::slurp [dict get $pdecks [lindex $pcorners 0]]]
+set pmx [sim::slurp [dict get $pdecks [lindex $pcorners 0]-max]]
+set pmt [sim::slurp [dict get $pmdecks [dict get $plan group]]]
+lassign [deck_and_dut [dict get $psdecks [lindex $sustates 0]]] pst psd
+set ssut [sim::slurp [dict get $sdecks [lindex $sustates 0]]]
+set c0 [lindex $pcorners 0]
+set m0 [lindex $pmembers 0]
+foreach {name reader orig re sub} [list \
+    "$c0's deck with section ss"                 {core_corner_problems $t $c0}     $pt  {(?n)^(\.lib \S+) tt$}           {\1 ss} \
+    "$c0's deck read as pex-ss"                  {core_corner_problems $t pex-ss}  $pt  {^} {} \
+    "$c0's deck with the schematic's solver"     {klu_problems $t 1}               $pt  {(?n)^\.options klu$}            {* gone} \
+    "$c0-max with a second tran"                 {core_max_problems $t $c0}        $pmx {(?n)^(tran \S+ \S+)$}           "\\1\n\\1" \
+    "the pex-mc deck with seed 5 dropped"        {core_mc_problems $t $m0 $pseeds} $pmt {(?n)^setseed 5\nmc_source\n}  {} \
+    "the pex-mc deck at section tt"              {core_mc_problems $t $m0 $pseeds} $pmt {(?n)^(\.lib \S+) tt_mm$}      {\1 tt} \
+    "the pex-mc deck with .option seed=1"        {core_mc_problems $t $m0 $pseeds} $pmt {(?n)^(\.temp 27)$}            "\\1\n.option seed=1" \
+    "a pex start-up deck with the schematic's .ic names" {core_su_problems $t $psu $psd} $pst =map [list xc.xr3_xs4_sn xc.xr3.xs4.sn] \
+    "a pex start-up deck with a node's .ic dropped" {core_su_problems $t $psu $psd} $pst { v\(xc\.xr3_xs4_sn\)=\S+} {} \
+    "a pex start-up deck whose netlist lacks a labelled node" {core_su_problems $pst $psu $t} $psd =map [list xr3_xs4_sn xr3_xs4_snx] \
+    "a pex start-up deck ending at 40 ns"        {core_su_problems $t $psu $psd}   $pst {(?n)^(tran \S+) \S+$}           {\1 40n} \
+    "a schematic start-up deck whose stage lacks node sn" {core_su_problems $ssut tt $t} $sud =map [list " sn " " snx "] \
+    "a pex dut.spice with the schematic's subckts" {pex_dut_problems $t $standin} $psd {(?n)^(\.subckt core )} "[sim::expand $coresch]\n\\1" \
+    "a pex dut.spice with an .include"           {pex_dut_problems $t $standin}    $psd {(?n)^(\.subckt core )}           ".include ../core.spice\n\\1" \
+    "a pex dut.spice with its ports reordered"   {pex_dut_problems $t $standin}    $psd {(?n)^\.subckt core p0 p1 }      {.subckt core p1 p0 } \
+    "the .ic of a pex state with sp and sn swapped" {map_problems $ssut $t}       $pst =map [list xc.xr0_xs0_sp xc.xr0_xs0_sn xc.xr0_xs0_sn xc.xr0_xs0_sp] \
+] {
+    if {$re eq "^"} {
+        set t $orig
+    } elseif {$re eq "=map"} {
+        set t [string map $sub $orig]
+    } else { set t ""; regsub $re $orig $sub t }
+    set applied [expr {$re eq "^" || $t ne $orig}]
+    set p [eval $reader]
+    check "extracted: $name is caught" {$applied && [llength $p]} \
+        [expr {$applied ? "not caught" : "the doctoring pattern did not apply"}]
+}
 
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]

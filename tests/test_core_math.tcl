@@ -7,7 +7,12 @@
 #  3. lock: periods to lock on synthetic start-ups; a state that never locks is named.
 #  4. pass_figures end to end on a fake run folder (printed crossings + a waveform file):
 #     C3 (meas vs Tcl DNL) and C4 (charge vs meas) just past and just inside their limits.
-#  5. rows: R2, R3, R5, C1 judged just past / just inside the limits of spec/spec.tcl.
+#  5. rows: R2, R3, R5, C1 judged just past / just inside the limits of spec/spec.tcl, at each
+#     of their keys (schematic and extracted: tt/pex-tt, mc/pex-mc, the pex corners).
+#  6. the plan of each netlist kind (corners, group and seeds, the seeds' bias corner, R5's
+#     condition) is spec/'s keys of that kind; an extracted corner's schematic twin.
+#  7. the sign-off dict judged by C5/C6/R6 (a DRC count of 1, a failed LVS, a missing figure
+#     fail); the schematic keys of rows listed for their extracted keys still gate.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [file join $root cells core bench core.tcl]
 proc near {a b tol} { expr {[string is double -strict $a] && abs($a - $b) <= $tol} }
@@ -67,29 +72,108 @@ result "a gap just inside R2's limit counts as locked (1.3 periods)" [expr {[dic
 set m [corebench::lock [synth_su $T 28 28] $lim]
 result "never locked: named with the period and the gap" [expr {[dict exists $m why] && [string match "*never locked*p8-p9*" [dict get $m why]]}] $m
 
-# ---- rows: R5 just past / inside its limit, a failing state named
+# ---- rows: R5 just past / inside its limit at each of its keys (schematic tt, extracted
+# pex-tt), a failing state named
 set R5 [spec::field R5 limit]
-foreach {v ok} [list [expr {$R5 * 1.001}] 0 [expr {$R5 * 0.999}] 1 $R5 1] {
-    set r [corebench::rows {} {} [dict create s1 [dict create why {} cycles 3.0 cycles_w 3.0] s2 [dict create why {} cycles $v cycles_w $v]]]
-    result "R5 at $v periods: [expr {$ok ? {met} : {missed}}]" [expr {[spec::ok R5 [dict get $r rows R5 tt] tt] == $ok}] [dict get $r rows R5 tt]
+foreach su [spec::keys R5] {
+    foreach {v ok} [list [expr {$R5 * 1.001}] 0 [expr {$R5 * 0.999}] 1 $R5 1] {
+        set r [corebench::rows {} {} [dict create $su [dict create s1 [dict create why {} cycles 3.0 cycles_w 3.0] s2 [dict create why {} cycles $v cycles_w $v]]]]
+        result "R5 at $su, $v periods: [expr {$ok ? {met} : {missed}}]" [expr {[spec::ok R5 [dict get $r rows R5 $su] $su] == $ok && [dict keys [dict get $r rows R5]] eq [list $su]}] [dict get $r rows R5]
+    }
+    set r [corebench::rows {} {} [dict create $su [dict create s1 [dict create why {} cycles 3.0 cycles_w 3.0] bad [dict create why {{never locked in 24.0 periods (period 24: p3 has 2 falling edges in the period)}}]]]]
+    result "R5 at $su with a state that never locks fails, naming it" [expr {![spec::ok R5 [dict get $r rows R5 $su] $su] && [string match "*bad: never locked*" [dict get $r rows R5 $su]]}] [dict get $r rows R5 $su]
 }
-set r [corebench::rows {} {} [dict create s1 [dict create why {} cycles 3.0 cycles_w 3.0] bad [dict create why {{never locked in 24.0 periods (period 24: p3 has 2 falling edges in the period)}}]]]
-result "R5 with a state that never locks fails, naming it" [expr {![spec::ok R5 [dict get $r rows R5 tt] tt] && [string match "*bad: never locked*" [dict get $r rows R5 tt]]}] [dict get $r rows R5 tt]
-# R2/R3: worst over the seeds; one seed just past
+# both kinds at once: each key judged on its own states (a late state at pex-tt misses pex-tt only)
+set r [corebench::rows {} {} [dict create tt [dict create s1 [dict create why {} cycles 3.0 cycles_w 3.0]] \
+    pex-tt [dict create s1 [dict create why {} cycles [expr {$R5 * 1.001}] cycles_w [expr {$R5 * 1.001}]]]]]
+result "R5: tt's and pex-tt's states judged apart (tt met, pex-tt missed)" \
+    [expr {[spec::ok R5 [dict get $r rows R5 tt] tt] && ![spec::ok R5 [dict get $r rows R5 pex-tt] pex-tt]}] [dict get $r rows R5]
+# R2/R3: worst over the seeds of each group R2 is judged at (mc, pex-mc); one seed just past
 foreach {id k} {R2 worst_dnl_f_meas R3 worst_quad_f_meas} {
     set lim [spec::field $id limit]
-    foreach {v ok} [list [expr {-$lim * 1.001}] 0 [expr {$lim * 1.001}] 0 [expr {-$lim * 0.999}] 1] {
-        set mcs [dict create mc1 [dict create why {} $k 0.2] mc2 [dict create why {} $k $v]]
+    foreach g [spec::keys $id] {
+        set mem [dict get [spec::condition_of $g] group]
+        foreach {v ok} [list [expr {-$lim * 1.001}] 0 [expr {$lim * 1.001}] 0 [expr {-$lim * 0.999}] 1] {
+            set mcs {}
+            foreach m $mem { dict set mcs $m [dict create why {} $k 0.2] }
+            dict set mcs [lindex $mem 1] $k $v
+            set r [corebench::rows {} $mcs {}]
+            result "$id at $g with one seed at $v: [expr {$ok ? {met} : {missed}}]" \
+                [expr {[spec::ok $id [dict get $r rows $id $g] $g] == $ok && [dict keys [dict get $r rows $id]] eq [list $g]}] [dict get $r rows $id]
+        }
+        set mcs {}
+        foreach m [lrange $mem 1 end] { dict set mcs $m [dict create why {} $k 0.2] }
         set r [corebench::rows {} $mcs {}]
-        result "$id with one seed at $v: [expr {$ok ? {met} : {missed}}]" [expr {[spec::ok $id [dict get $r rows $id mc] mc] == $ok}] [dict get $r rows $id mc]
+        result "$id at $g with seed [lindex $mem 0] missing fails, naming it" \
+            [expr {![spec::ok $id [dict get $r rows $id $g] $g] && [string match "*[lindex $mem 0]*not measured*" [dict get $r rows $id $g]]}] [dict get $r rows $id $g]
     }
 }
-# C1: the worst falling DNL magnitude of a corner
+# C1: the worst falling DNL magnitude of a corner, on either kind
 set lim [spec::field C1 limit]
-foreach {v ok} [list [expr {-$lim * 1.001}] 0 [expr {$lim * 0.999}] 1] {
-    set r [corebench::rows [dict create tt [dict create why {} worst_dnl_f_meas $v]] {} {}]
-    result "C1 at $v deg: [expr {$ok ? {met} : {missed}}]" [expr {[spec::ok C1 [dict get $r rows C1 tt/f433] tt/f433] == $ok}] [dict get $r rows C1 tt/f433]
+foreach c [lmap k [spec::keys C1] {spec::base $k}] {
+    foreach {v ok} [list [expr {-$lim * 1.001}] 0 [expr {$lim * 0.999}] 1] {
+        set r [corebench::rows [dict create $c [dict create why {} worst_dnl_f_meas $v]] {} {}]
+        result "C1 at $c, $v deg: [expr {$ok ? {met} : {missed}}]" [expr {[spec::ok C1 [dict get $r rows C1 $c/f433] $c/f433] == $ok}] [dict get $r rows C1 $c/f433]
+    }
 }
+
+# ---- the plan of each netlist kind is spec/'s keys of that kind
+foreach kind {schematic extracted} {
+    set p [corebench::plan $kind]
+    set want {}
+    foreach id {R1 R4 C1 C2 C3 C4} { foreach k [spec::keys $id $kind] { if {[string match */max $k] || [string match */f433 $k]} { lappend want [spec::base $k] } } }
+    set want [lsort -unique $want]
+    result "$kind plan: the corners are those of its max/f433 keys ($want)" [expr {[lsort [dict get $p corners]] eq $want}] [dict get $p corners]
+    set g [spec::keys R2 $kind]
+    result "$kind plan: the group is R2's ($g), its seeds spec/'s" [expr {[dict get $p group] eq $g && [dict get $p seeds] eq [lmap m [dict get [spec::condition_of $g] group] {dict get [spec::condition_of $m] seed}]}] $p
+    set n [spec::condition_of [dict get $p nominal]]
+    set m0 [spec::condition_of [lindex [dict get $p members] 0]]
+    result "$kind plan: the seeds' bias corner [dict get $p nominal] is their condition without mismatch" \
+        [expr {"[dict get $n section]_mm" eq [dict get $m0 section] && [dict get $n vdd] == [dict get $m0 vdd] && [dict get $n temp] == [dict get $m0 temp] && ![dict exists $n seed]}] $p
+    result "$kind plan: start-up at R5's key of the kind" [expr {[dict get $p startup] eq [spec::keys R5 $kind]}] $p
+}
+foreach c [dict get [corebench::plan extracted] corners] {
+    set t [corebench::twin $c]
+    set a [spec::condition_of $c]; set b [expr {$t eq "" ? {} : [spec::condition_of $t]}]
+    result "the schematic twin of $c ($t): same section, VDD, temperature" [expr {$t ne "" && [dict get $b netlist] eq "schematic" && [dict get $a section] eq [dict get $b section] && [dict get $a vdd] == [dict get $b vdd] && [dict get $a temp] == [dict get $b temp]}] $t
+}
+result "the twin of a seeded extracted condition is the seeded schematic one (pex-mc3 -> mc3)" [expr {[corebench::twin pex-mc3] eq "mc3"}] [corebench::twin pex-mc3]
+
+# ---- the sign-off dict judged by C5, C6, R6 (the core layout's sign-off; the fields of
+# lib/signoff.tcl's signoff.txt); a DRC count of 1 or a failed LVS fails, 0 and a pass meet
+set so {drc_count 0 klayout_drc_items 0 lvs_pass 1 cell_area_um2 1279.84}
+set m [corebench::signoff_rows $so]
+set ok 1
+foreach {id k} {C5 drc(full) C5 klayout C6 netgen R6 layout} { if {![spec::ok $id [dict get $m $id $k] $k]} { set ok 0 } }
+result "sign-off: DRC 0, KLayout 0, LVS pass, 1280 um^2 meet C5, C6, R6" $ok $m
+foreach {f v id k} {drc_count 1 C5 drc(full) klayout_drc_items 1 C5 klayout lvs_pass 0 C6 netgen cell_area_um2 3003 R6 layout} {
+    set m [corebench::signoff_rows [dict replace $so $f $v]]
+    result "sign-off: $f $v fails $id at $k" [expr {![spec::ok $id [dict get $m $id $k] $k]}] [dict get $m $id $k]
+}
+foreach f {drc_count klayout_drc_items lvs_pass cell_area_um2} {
+    set m [corebench::signoff_rows [dict remove $so $f]]
+    set bad [lmap {id kv} $m {expr {[lsearch -glob [dict values $kv] "failed: *"] >= 0 ? $id : [continue]}}]
+    result "sign-off without $f: that figure fails with a reason" [expr {[llength $bad] == 1}] $m
+}
+result "sign-off: an LVS verdict that is no 0/1 fails C6" [expr {![spec::ok C6 [dict get [corebench::signoff_rows [dict replace $so lvs_pass yes]] C6 netgen] netgen]}] ""
+
+# ---- listed rows: their schematic keys still gate (the extracted keys are what they are listed
+# for); against unmet lists the test writes
+set tmpl [file join $root build test_core_math]
+file mkdir $tmpl
+set ul [file join $tmpl unmet.txt]
+set f [open $ul w]; puts $f "R1 core layout / extraction not landed yet (extracted keys)"; close $f
+set lim [spec::field R1 limit]
+set meas [dict create R1 [dict create tt/max [expr {$lim * 0.999}] ss/max 700]]
+set bad [corebench::listed_misses $meas $ul]
+result "listed R1 with tt/max just past its limit: missed (named)" [expr {[llength $bad] == 1 && [string match "R1 misses at tt/max *" [lindex $bad 0]]}] $bad
+set meas [dict create R1 [dict create tt/max [expr {$lim * 1.001}] ss/max 700 pex-tt/max [expr {$lim * 0.999}]]]
+set bad [corebench::listed_misses $meas $ul]
+result "listed R1: tt/max just inside passes, an extracted miss (pex-tt/max) is what it is listed for" [expr {![llength $bad]}] $bad
+set meas [dict create R1 [dict create tt/max "failed: no oscillation"]]
+result "listed R1: a failed schematic figure is a miss" [expr {[llength [corebench::listed_misses $meas $ul]] == 1}] [corebench::listed_misses $meas $ul]
+set f [open $ul w]; puts $f "# nothing listed"; close $f
+result "an unlisted row is left to the spec report" [expr {![llength [corebench::listed_misses [dict create R1 [dict create tt/max 1]] $ul]]}] ""
 
 # ---- pass_figures end to end on a fake run: triangle waves crossing VDD/2 at known times,
 # the "meas" crossings printed with an offset on p5 (deg), i(vdd) constant

@@ -1,13 +1,14 @@
 #!/usr/bin/env tclsh
 # The specification table (spec/spec.tcl) and its checker (lib/spec.tcl), on figures the test
 # writes from the table itself (no simulation, no second copy of the limits):
-#   every binding ring5 row (G1-G9) and every binding core row (R1-R6, C1-C4) fails 0.1 % past
+#   every binding ring5 row (G1-G9) and every binding core row (R1-R6, C1-C6) fails 0.1 % past
 #   its limit at each of its keys and passes just inside and at the limit; Inf, -Inf, NaN,
 #   "failed", "" and Tcl-looking strings fail every row with a reason and no Tcl error (and are
 #   never run); negative, non-positive and fractional counts fail; a key of the row's conds not
 #   measured fails; a key that is no condition of the row fails; the unmet-list rules (listed
 #   row that passes, unknown or stretch id, release); the keys of the rows (the core's against
-#   lists built from the condition table) and the condition table hold together.
+#   lists built from the condition table, per netlist kind: schematic and extracted) and the
+#   condition table hold together; ring5's rows hold no key of the extracted seeds (pex-mc*).
 # The checker is judged against unmet lists this test writes (none listed, or one row), so the
 # cases hold whatever the real spec/unmet.txt lists today; the real list is checked on its own.
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -73,7 +74,7 @@ set coregates {}
 dict for {id r} $spec::rows {
     if {[dict get $r block] eq "core" && [dict get $r kind] eq "binding"} { lappend coregates $id }
 }
-result "the binding core rows are R1..R6, C1..C4" [expr {$coregates eq {R1 R2 R3 R4 R5 R6 C1 C2 C3 C4}}] "got $coregates"
+result "the binding core rows are R1..R6, C1..C6" [expr {$coregates eq {R1 R2 R3 R4 R5 R6 C1 C2 C3 C4 C5 C6}}] "got $coregates"
 set binding [lmap {id r} $spec::rows { expr {[dict get $r kind] eq "binding" ? $id : [continue]} }]
 result "every binding row of the table is under test (ring5 or core)" \
     [expr {[lsort $binding] eq [lsort [concat $gates $coregates]]}] "binding rows: $binding"
@@ -201,6 +202,16 @@ expect "-60 uA fails G3 (negative)" [judge [with $good G3 tt -60]] {^G3 misses a
 expect "a DRC count of -1 fails G6 (negative)" [judge [with $good G6 drc(full) -1]] {^G6 misses at drc\(full\): negative: -1 }
 expect "an LVS figure of 0.5 fails G7 (not a count)" [judge [with $good G7 netgen 0.5]] {^G7 misses at netgen: not a count: 0.5 }
 expect "a KLayout count of 0.5 fails G6 (not a count)" [judge [with $good G6 klayout 0.5]] {^G6 misses at klayout: not a count: 0.5 }
+# the core's sign-off rows (count kind): 1 error fails, 0 passes, at each key; negative and
+# fractional counts fail
+foreach {id k} {C5 drc(full) C5 klayout C6 netgen} {
+    set kre [string map {( \\( ) \\)} $k]
+    expect "a core count of 1 at $k fails $id" [judge [with $good $id $k 1]] "^$id misses at $kre: 1 > 0 errors"
+    expect "a core count of 0 at $k passes $id" [judge [with $good $id $k 0]] ""
+    expect "a core count of -1 at $k fails $id (negative)" [judge [with $good $id $k -1]] "^$id misses at $kre: negative: -1 "
+    expect "a core count of 0.5 at $k fails $id (not a count)" [judge [with $good $id $k 0.5]] "^$id misses at $kre: not a count: 0.5 "
+}
+expect "the core DRC row C5 not measured (G6, ring5's, measured) fails" [judge [dict remove $good C5]] {^C5 not measured at drc\(full\), klayout }
 expect "a frequency of 0 fails G1 (not positive)" [judge [with $good G1 pex-ff 0]] {^G1 misses at pex-ff: not positive: 0 }
 expect "-0.1 % fails G5 (negative)" [judge [with $good G5 ff/nom -0.1]] {^G5 misses at ff/nom: negative: -0.1 }
 # the core rows' kinds, at every key: just below zero fails every row (negative); zero fails a
@@ -319,47 +330,74 @@ keys_are "G6 keys: drc(full) klayout" [spec::keys G6] {drc(full) klayout}
 keys_are "G6 schematic keys: none" [spec::keys G6 schematic] {}
 keys_are "G7 keys: netgen" [spec::keys G7] {netgen}
 keys_are "condition mc3 has seed 3" [dict get [spec::condition_of mc3] seed] 3
-keys_are "extracted conditions: pex-tt pex-ss pex-ff" [spec::conditions extracted] {pex-tt pex-ss pex-ff}
+keys_are "extracted conditions: pex-tt pex-ss pex-ff, the seeds pex-mc1-5 and their group" [spec::conditions extracted] \
+    {pex-tt pex-ss pex-ff pex-mc1 pex-mc2 pex-mc3 pex-mc4 pex-mc5 pex-mc}
+# ring5's rows: exactly the keys they had before the extracted seeds came (pex-mc* are the core's)
+set pexmc [dict get [spec::condition_of pex-mc] group]
+set bad {}
+foreach id $gates {
+    foreach k [spec::keys $id] { if {[spec::base $k] in [concat $pexmc pex-mc]} { lappend bad "$id $k" } }
+}
+keys_are "ring5's rows hold no key of the extracted seeds ($pexmc)" $bad {}
+keys_are "ring5's simulation conditions: every one of spec/ but the extracted seeds" $spec::ring5_sims \
+    [lmap c [spec::sims] {expr {$c in $pexmc ? [continue] : $c}}]
+keys_are "G5 keys: 26 (13 conditions x max, nom)" [llength [spec::keys G5]] 26
+keys_are "spec::sims_of ring5: the conditions ring5's datasheet runs (ring5_sims)" [spec::sims_of ring5] $spec::ring5_sims
+keys_are "spec::sims_of ring5 extracted: pex-tt pex-ss pex-ff" [spec::sims_of ring5 extracted] {pex-tt pex-ss pex-ff}
+keys_are "spec::sims_of core extracted: the extracted corners, then the seeds of group pex-mc" [spec::sims_of core extracted] \
+    [concat {pex-tt pex-ss pex-ff} $pexmc]
 
 # ---- the core rows' keys, against lists built from the condition table --------------------
-# corners: the schematic simulation conditions without a seed; seeds: those with one (their
-# group is the Monte Carlo key); typical: the corner on the kit's tt section; area: the layout
-# tool that measures the bounding box
-set corners {}; set seeded {}
-foreach n [spec::conditions schematic] {
-    set c [spec::condition_of $n]
-    if {![dict exists $c section]} continue
-    if {[dict exists $c seed]} { lappend seeded $n } else { lappend corners $n }
+# per netlist kind: corners = the simulation conditions without a seed; seeds = those with one
+# (their group is the Monte Carlo key); typical = the corner on the kit's tt section; area: the
+# layout tool that measures the bounding box
+foreach kind {schematic extracted} {
+    set corners($kind) {}; set seeded($kind) {}
+    foreach n [spec::conditions $kind] {
+        set c [spec::condition_of $n]
+        if {![dict exists $c section]} continue
+        if {[dict exists $c seed]} { lappend seeded($kind) $n } else { lappend corners($kind) $n }
+    }
+    set grp($kind) [lmap n [spec::conditions] {
+        set c [spec::condition_of $n]
+        expr {[dict exists $c group] && [dict get $c group] eq $seeded($kind) ? $n : [continue]} }]
+    keys_are "$kind: one group holds the seeded conditions ($seeded($kind)) in table order" [llength $grp($kind)] 1
+    set typ($kind) [lmap n $corners($kind) { expr {[dict get [spec::condition_of $n] section] eq "tt" ? $n : [continue]} }]
+    keys_are "$kind: one corner runs the kit's typical section (tt)" [llength $typ($kind)] 1
 }
-keys_are "the schematic corners without a seed: tt ss ff sf fs" $corners {tt ss ff sf fs}
-set mcgroup [lmap n [spec::conditions] {
-    set c [spec::condition_of $n]
-    expr {[dict exists $c group] && [dict get $c group] eq $seeded ? $n : [continue]} }]
-keys_are "one group holds the seeded conditions ($seeded) in table order" [llength $mcgroup] 1
-set typ [lmap n $corners { expr {[dict get [spec::condition_of $n] section] eq "tt" ? $n : [continue]} }]
-keys_are "one corner runs the kit's typical section (tt)" [llength $typ] 1
+keys_are "the schematic corners without a seed: tt ss ff sf fs" $corners(schematic) {tt ss ff sf fs}
+keys_are "the extracted corners without a seed: pex-tt pex-ss pex-ff" $corners(extracted) {pex-tt pex-ss pex-ff}
+keys_are "the extracted seeds: pex-mc1 .. pex-mc5" $seeded(extracted) {pex-mc1 pex-mc2 pex-mc3 pex-mc4 pex-mc5}
 set area [lmap n [spec::conditions layout] {
     set c [spec::condition_of $n]
     expr {[dict exists $c tool] && [string match "*bounding box*" [dict get $c tool]] ? $n : [continue]} }]
 keys_are "one layout tool measures the bounding box" [llength $area] 1
 foreach m {max f433 nom} { result "mode $m is defined in spec::modes" [dict exists $spec::modes $m] "modes: [dict keys $spec::modes]" }
 proc at {conds mode} { return [lmap c $conds { string cat $c / $mode }] }
-keys_are "R1 keys: the corners ($corners) at max" [spec::keys R1] [at $corners max]
-keys_are "C2 keys: the corners at max" [spec::keys C2] [at $corners max]
-keys_are "R4 keys: the corners at f433" [spec::keys R4] [at $corners f433]
-keys_are "C1 keys: the corners at f433" [spec::keys C1] [at $corners f433]
-keys_are "C3 keys: the corners at f433, then the seeds ($seeded) at nom" [spec::keys C3] [concat [at $corners f433] [at $seeded nom]]
-keys_are "C4 keys: the corners at f433, then the seeds at nom" [spec::keys C4] [concat [at $corners f433] [at $seeded nom]]
-keys_are "R2 keys: the seeds' group ($mcgroup)" [spec::keys R2] $mcgroup
-keys_are "R3 keys: the seeds' group" [spec::keys R3] $mcgroup
-keys_are "R5 keys: the typical corner ($typ)" [spec::keys R5] $typ
+set allc [concat $corners(schematic) $corners(extracted)]
+set alls [concat $seeded(schematic) $seeded(extracted)]
+keys_are "R1 keys: the corners of both kinds ($allc) at max" [spec::keys R1] [at $allc max]
+keys_are "C2 keys: the corners of both kinds at max" [spec::keys C2] [at $allc max]
+keys_are "R4 keys: the corners of both kinds at f433" [spec::keys R4] [at $allc f433]
+keys_are "C1 keys: the corners of both kinds at f433" [spec::keys C1] [at $allc f433]
+keys_are "C3 keys: the corners at f433, then the seeds of both kinds ($alls) at nom" [spec::keys C3] [concat [at $allc f433] [at $alls nom]]
+keys_are "C4 keys: the corners at f433, then the seeds of both kinds at nom" [spec::keys C4] [concat [at $allc f433] [at $alls nom]]
+keys_are "R2 keys: the seeds' groups ($grp(schematic) $grp(extracted))" [spec::keys R2] [list $grp(schematic) $grp(extracted)]
+keys_are "R3 keys: the seeds' groups" [spec::keys R3] [list $grp(schematic) $grp(extracted)]
+keys_are "R5 keys: the typical corners ($typ(schematic) $typ(extracted))" [spec::keys R5] [list $typ(schematic) $typ(extracted)]
 keys_are "R6 keys: the bounding-box tool ($area)" [spec::keys R6] $area
-keys_are "R1 schematic keys: all of them" [spec::keys R1 schematic] [spec::keys R1]
-keys_are "C3 schematic keys: all of them (the seeds run the schematic)" [spec::keys C3 schematic] [spec::keys C3]
-keys_are "R2 schematic keys: the group (its netlist)" [spec::keys R2 schematic] $mcgroup
-keys_are "R4 extracted keys: none" [spec::keys R4 extracted] {}
+keys_are "C5 keys: the DRC tools (G6's)" [spec::keys C5] [spec::keys G6]
+keys_are "C6 keys: the LVS tool (G7's)" [spec::keys C6] [spec::keys G7]
+foreach kind {schematic extracted} {
+    keys_are "R1 $kind keys: its corners at max" [spec::keys R1 $kind] [at $corners($kind) max]
+    keys_are "C3 $kind keys: its corners at f433, its seeds at nom" [spec::keys C3 $kind] [concat [at $corners($kind) f433] [at $seeded($kind) nom]]
+    keys_are "R2 $kind keys: its group" [spec::keys R2 $kind] $grp($kind)
+    keys_are "R4 $kind keys: its corners at f433" [spec::keys R4 $kind] [at $corners($kind) f433]
+    keys_are "R5 $kind keys: its typical corner" [spec::keys R5 $kind] $typ($kind)
+}
 keys_are "R6 schematic keys: none" [spec::keys R6 schematic] {}
 keys_are "R6 layout keys: the bounding-box tool" [spec::keys R6 layout] $area
+keys_are "C5 schematic and extracted keys: none" [concat [spec::keys C5 schematic] [spec::keys C5 extracted]] {}
 
 # ---- the table holds together -----------------------------------------------------------
 set bad {}
@@ -386,7 +424,7 @@ expect "every row has its fields, and its keys name defined conditions and modes
 set lib [file join [sim::kit] libs.tech combined sky130.lib.spice]
 set f [open $lib]; set sections [regexp -all -inline -line {^\.lib\s+(\S+)} [read $f]]; close $f
 set sections [lmap {- s} $sections {set s}]
-set bad {}; set seeds {}
+set bad {}; set seeds {schematic {} extracted {}}
 dict for {name c} $spec::conditions {
     if {[dict exists $c section]} {
         set lacks [lmap f {section vdd temp netlist} { expr {[dict exists $c $f] ? [continue] : $f} }]
@@ -398,9 +436,9 @@ dict for {name c} $spec::conditions {
         if {[dict get $c section] eq "tt_mm"} {
             if {![dict exists $c seed] || ![string is integer -strict [dict get $c seed]]} {
                 lappend bad "$name (mismatch) has no integer seed"
-            } elseif {[dict get $c seed] in $seeds} {
-                lappend bad "$name repeats seed [dict get $c seed]"
-            } else { lappend seeds [dict get $c seed] }
+            } elseif {[dict get $c seed] in [dict get $seeds [dict get $c netlist]]} {
+                lappend bad "$name repeats seed [dict get $c seed] of its netlist kind"
+            } else { dict lappend seeds [dict get $c netlist] [dict get $c seed] }
         } elseif {[dict exists $c seed]} { lappend bad "$name has a seed but no mismatch section" }
         if {[dict get $c netlist] eq "extracted"} {
             if {![regexp {^pex-(.+)$} $name -> x] || ![dict exists $spec::conditions $x]} {
@@ -427,10 +465,13 @@ dict for {name c} $spec::conditions {
     }
 }
 expect "every condition has section/vdd/temp (a kit section), a group or a tool" $bad ""
-result "mismatch conditions: 5 distinct seeds" [expr {[llength $seeds] == 5}] "seeds $seeds"
-result "condition mc groups the 5 mismatch seeds" \
-    [expr {[lsort [dict get [spec::condition_of mc] group]] eq [lsort [lmap {n c} $spec::conditions {
-        expr {[dict exists $c seed] ? $n : [continue]}}]]}] "mc = [dict get [spec::condition_of mc] group]"
+result "mismatch conditions: 5 distinct seeds a netlist kind, the same seeds for both" \
+    [expr {[llength [dict get $seeds schematic]] == 5 && [dict get $seeds schematic] eq [dict get $seeds extracted]}] "seeds $seeds"
+foreach {g kind} {mc schematic pex-mc extracted} {
+    result "condition $g groups the 5 $kind mismatch seeds" \
+        [expr {[lsort [dict get [spec::condition_of $g] group]] eq [lsort [lmap {n c} $spec::conditions {
+            expr {[dict exists $c seed] && [dict get $c netlist] eq $kind ? $n : [continue]}}]]}] "$g = [dict get [spec::condition_of $g] group]"
+}
 
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]

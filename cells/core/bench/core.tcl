@@ -1,17 +1,32 @@
 # cells/core/bench/core.tcl - the core benches: decks per spec condition, what each measures
 # (twice: ngspice meas and Tcl on the saved waveforms; the XSPICE counter at maximum tuning),
-# and the spec rows R1-R5, C1-C4.
+# and the spec rows R1-R5, C1-C4, on the schematic and on the extracted netlist.
 #   source cells/core/bench/core.tcl
-#   corebench::corner_decks dut rundir conds ?sweep? -> {cond-max deck cond deck ...}: max tuning
-#                                                   (own deck), tuning curve (tt ss, unless sweep
-#                                                   is 0), bias search for 433 MHz, final run
+#   corebench::measure dut rundir                -> every key the core rows list for each netlist
+#                                                   kind dut holds: dut {schematic F1 ?extracted F2?}
+#   corebench::plan kind                         -> what spec/ asks of a kind: corners, group,
+#                                                   seeds, nominal corner, start-up conditions
+#   corebench::corner_decks dut rundir conds ?sweep? ?guess?
+#                                                -> {cond-max deck cond deck ...}: max tuning (own
+#                                                   deck), tuning curve (tt ss, unless sweep is 0),
+#                                                   bias search for 433 MHz from guess (cond ->
+#                                                   first Ibias; default ib0), final run
 #   corebench::fixed_decks dut rundir name cond ibias seeds -> {name deck}  one session, one pass
 #                                                   per mismatch seed (none: one pass, no mismatch)
-#   corebench::startup_decks dut rundir ibias    -> {state deck ...}  R5: one deck per start state
-#   corebench::corner_figures run runmax cond / pass_figures run tag vdd / startup_figures run
+#   corebench::startup_decks dut rundir ibias ?only? ?cond? -> {state deck ...}  R5: one deck per
+#                                                   start state at cond (default R5's schematic key)
+#   corebench::inode kind r s n                  -> the name of stage XR<r>.XS<s>'s internal node n
+#                                                   (sp, sn) in a deck, per netlist kind (ONE place)
+#   corebench::corner_figures run runmax cond / pass_figures run tag vdd / startup_figures run ?cond?
 #                                                -> figures of a corner, a final run, a start-up
 #   corebench::rows corners mcs startups         -> {rows {id {key value}} xcheck {...} errors {...}}
+#   corebench::signoff_rows so                   -> C5 C6 R6 from a sign-off dict (lib/signoff.tcl)
+#   corebench::listed_misses measured ?unmet?    -> schematic keys of listed core rows that miss
 # Conditions (section, VDD, temperature, seeds) come from spec/spec.tcl only; limits too.
+#
+# The extracted netlist (the core sign-off's PEX step, core_pex.spice): ONE flat subckt `core`
+# with the schematic's ports in order, the kit's FETs, R and C, no .include; each stage's
+# internal nodes labelled xr<r>_xs<s>_sp / _sn by the layout (corebench::inode).
 set _here [file dirname [file normalize [info script]]]
 source [file join [file dirname [file dirname [file dirname $_here]]] lib bench.tcl]
 
@@ -46,6 +61,12 @@ namespace eval corebench {
     variable su_random 16
     # bounded work: time points per analysis (the final run needs ~9,000)
     variable maxpts 40000
+    # ngspice's linear solver per netlist kind: the extracted netlist (~1000-2000 R, 700-3000 C,
+    # ~1900 nodes) solves 2.3-2.6 x faster with KLU than with the default Sparse 1.3 (measured:
+    # 6 ns at max tuning, real core_pex.spice 7.0 s against 16.5 s, stand-in 6.8 against 17.8;
+    # the same time points and Newton iterations); the schematic gains nothing (2.12 s either
+    # way) and keeps the default, so its figures stay those of the datasheet
+    variable solver {schematic {} extracted klu}
 }
 unset _here
 
@@ -55,11 +76,21 @@ proc corebench::names {} {
     for {set k 0} {$k < 20} {incr k} { lappend l p$k }
     return $l
 }
-# Internal nodes: ring r (XR0..XR3), stage s (XS0..XS4), sp and sn.
-proc corebench::internal {} {
+# The ONE map of internal node names: stage XR<r>.XS<s>'s node n (sp, sn) as a deck names it
+# (the core is instance XC). Schematic: the hierarchy's path; extracted: the flat core's node,
+# named by the layout's label xr<r>_xs<s>_<n>.
+proc corebench::inode {kind r s n} {
+    switch -- $kind {
+        schematic { return xc.xr$r.xs$s.$n }
+        extracted { return xc.xr${r}_xs${s}_$n }
+        default   { error "corebench: no netlist kind '$kind' (schematic, extracted)" }
+    }
+}
+# Internal nodes of a netlist kind: ring r (XR0..XR3), stage s (XS0..XS4), sp and sn.
+proc corebench::internal {{kind schematic}} {
     set l {}
     for {set r 0} {$r < 4} {incr r} {
-        for {set s 0} {$s < 5} {incr s} { lappend l xc.xr$r.xs$s.sp xc.xr$r.xs$s.sn }
+        for {set s 0} {$s < 5} {incr s} { lappend l [inode $kind $r $s sp] [inode $kind $r $s sn] }
     }
     return $l
 }
@@ -87,13 +118,15 @@ proc corebench::mode_state {vdd {step 18} {at 200}} {
 }
 
 proc corebench::subst_for {cname c what ibias ic control {counter 0}} {
-    variable trel; variable maxpts
+    variable trel; variable maxpts; variable solver
     set vdd [dict get $c vdd]
+    set sol [dict get $solver [dict get $c netlist]]
     set vmid [expr {$vdd / 2.0}]
     return [dict create KIT [sim::kit] COND $cname WHAT $what SECTION [dict get $c section] VDD $vdd \
         TEMP [dict get $c temp] IBIAS $ibias \
         SEED [expr {[dict exists $c seed] ? ".option seed=[dict get $c seed]" : "* no .option seed (mismatch draws, if any, by setseed in the control script)"}] \
         TREL $trel TREL2 [format %.6gn [expr {[sim::seconds $trel] * 1e9 + 0.01}]] \
+        OPTIONS [expr {$sol ne "" ? ".options $sol" : "* (ngspice's default linear solver)"}] \
         MAXPTS $maxpts IC $ic CONTROL $control COUNTER [expr {$counter ? [counter_lines $vmid] : "* (no XSPICE counter in this deck)"}]]
 }
 # The XSPICE edge counter on p0 (hdl/edgecount.v, compiled for the max-tuning window): only in
@@ -109,9 +142,10 @@ ACNT \[p0_d\] \[cnt_done\] edgecnt
 
 # Control script pieces (ngspice control language). Vectors that must live across analyses
 # are made first, before any analysis (they live in the constants plot).
-proc corebench::ctl_prologue {} {
+proc corebench::ctl_prologue {{ib {}}} {
     variable target; variable ib0
-    return "let tgt = $target\nlet ibv = $ib0\nlet ilo = 0\nlet glo = 0\nlet ihi = 0\nlet ghi = 0
+    if {$ib eq ""} { set ib $ib0 }
+    return "let tgt = $target\nlet ibv = $ib\nlet ilo = 0\nlet glo = 0\nlet ihi = 0\nlet ghi = 0
 let haslo = 0\nlet hashi = 0\nlet side = 0\nlet nstep = 0\nlet found = 0\nlet fx = 0\nlet g = 0
 let iprev = 0\nlet fprev = 0\nlet inew = 0\nlet nruns = 0"
 }
@@ -288,34 +322,58 @@ proc corebench::_folder {dut dir} {
 
 # Two decks per corner (conditions without a seed), run in parallel: <cond>-max (maximum tuning,
 # one analysis, counted by the XSPICE counter too) and <cond> (the tuning curve where asked, the
-# bias search, the final run at the bias found). dut: netlist kind -> file.
-proc corebench::corner_decks {dut rundir conds {sweep 1}} {
-    variable template; variable t0_max; variable ncyc_max; variable sweepconds; variable ib0
-    file mkdir $rundir
-    set vvp [edgecount::compile $rundir 0 [expr {$ncyc_max + 1}] 1 [expr {round([sim::seconds $t0_max] * 1e12)}]]
+# bias search, the final run at the bias found). dut: netlist kind -> file; guess: cond -> the
+# search's first Ibias (default ib0; the extracted corners start from the schematic's bias).
+proc corebench::corner_decks {dut rundir conds {sweep 1} {guess {}}} {
     set decks {}
     foreach cname $conds {
-        set c [spec::condition_of $cname]
-        if {[dict exists $c seed]} { error "corebench: corner deck for $cname, a mismatch condition" }
-        set vdd [dict get $c vdd]
-        set net [dict get $dut [dict get $c netlist]]
-        set dir [file join $rundir $cname-max]
-        _folder $net $dir
-        file copy -force $vvp [file join $dir edgecount.vvp]
-        sim::render $template [file join $dir deck.spice] \
-            [subst_for $cname $c "corner: maximum tuning" $ib0 [ic_lines [mode_state $vdd]] \
-                "[ctl_prologue]\n[ctl_max $vdd]" 1]
-        lappend decks $cname-max [file join $dir deck.spice]
-        set dir [file join $rundir $cname]
-        _folder $net $dir
-        set ctl "[ctl_prologue]"
-        if {$sweep && $cname in $sweepconds} { append ctl "\n[ctl_sweep $vdd]" }
-        append ctl "\n[ctl_search $vdd]\n* ---- final run at the bias found\n[ctl_long fin $vdd]"
-        sim::render $template [file join $dir deck.spice] \
-            [subst_for $cname $c "corner: bias search for 433 MHz, final run" $ib0 [ic_lines [mode_state $vdd]] $ctl]
-        lappend decks $cname [file join $dir deck.spice]
+        lappend decks {*}[max_deck $dut $rundir $cname] {*}[search_deck $dut $rundir $cname $sweep $guess]
     }
     return $decks
+}
+# The netlist file of a condition's kind, or a one-line error.
+proc corebench::netlist_for {dut c cname} {
+    set kind [dict get $c netlist]
+    if {![dict exists $dut $kind]} { error "corebench: no $kind netlist for condition $cname" }
+    return [dict get $dut $kind]
+}
+# <cond>-max: maximum tuning, the XSPICE counter beside it (its vvp compiled into rundir).
+proc corebench::max_deck {dut rundir cname} {
+    variable template; variable t0_max; variable ncyc_max; variable ib0
+    set c [spec::condition_of $cname]
+    if {[dict exists $c seed]} { error "corebench: corner deck for $cname, a mismatch condition" }
+    set vdd [dict get $c vdd]
+    set net [netlist_for $dut $c $cname]
+    file mkdir $rundir
+    set vvp [edgecount::compile $rundir 0 [expr {$ncyc_max + 1}] 1 [expr {round([sim::seconds $t0_max] * 1e12)}]]
+    set dir [file join $rundir $cname-max]
+    _folder $net $dir
+    file copy -force $vvp [file join $dir edgecount.vvp]
+    sim::render $template [file join $dir deck.spice] \
+        [subst_for $cname $c "corner: maximum tuning" $ib0 [ic_lines [mode_state $vdd]] \
+            "[ctl_prologue]\n[ctl_max $vdd]" 1]
+    return [list $cname-max [file join $dir deck.spice]]
+}
+# <cond>: the tuning curve (sweepconds, when sweep), the bias search from the first guess, the
+# final run at the bias found.
+proc corebench::search_deck {dut rundir cname {sweep 1} {guess {}}} {
+    variable template; variable sweepconds; variable ib0
+    set c [spec::condition_of $cname]
+    if {[dict exists $c seed]} { error "corebench: corner deck for $cname, a mismatch condition" }
+    set vdd [dict get $c vdd]
+    set net [netlist_for $dut $c $cname]
+    set ib [expr {[dict exists $guess $cname] ? [dict get $guess $cname] : $ib0}]
+    if {![string is double -strict [sim::seconds $ib]] || [sim::seconds $ib] <= 0} {
+        error "corebench: first guess '$ib' for $cname is not a positive current"
+    }
+    set dir [file join $rundir $cname]
+    _folder $net $dir
+    set ctl "[ctl_prologue $ib]"
+    if {$sweep && $cname in $sweepconds} { append ctl "\n[ctl_sweep $vdd]" }
+    append ctl "\n[ctl_search $vdd]\n* ---- final run at the bias found\n[ctl_long fin $vdd]"
+    sim::render $template [file join $dir deck.spice] \
+        [subst_for $cname $c "corner: bias search for 433 MHz from [format %.5g [sim::seconds $ib]] A, final run" $ib [ic_lines [mode_state $vdd]] $ctl]
+    return [list $cname [file join $dir deck.spice]]
 }
 
 # One session of final runs at a fixed bias: one pass per seed (setseed N + mc_source: the
@@ -561,11 +619,12 @@ proc corebench::corner_figures {run runmax cname} {
 
 # ---- start-up (R5) --------------------------------------------------------------------------
 # The start states, in order: dict name -> {node volts ...} over all 60 nodes (20 phases, each
-# stage's sp and sn). Random states from a fixed seed (a 31-bit LCG, reproducible anywhere);
+# stage's sp and sn, named for the netlist kind: corebench::inode). Random states from a fixed
+# seed (a 31-bit LCG, reproducible anywhere; the same values node for node on either kind);
 # then all-low, all-high and states in wrong modes.
-proc corebench::states {vdd} {
+proc corebench::states {vdd {kind schematic}} {
     variable su_seed; variable su_random
-    set nodes [concat [names] [internal]]
+    set nodes [concat [names] [internal $kind]]
     set st {}
     set x $su_seed
     for {set i 1} {$i <= $su_random} {incr i} {
@@ -576,8 +635,14 @@ proc corebench::states {vdd} {
         }
         dict set st random$i $s
     }
+    # the internal nodes at rest: sp at VDD, sn at 0
     set quiet {}
-    foreach n [internal] { dict set quiet $n [expr {[string match *.sp $n] ? $vdd : 0.0}] }
+    for {set r 0} {$r < 4} {incr r} {
+        for {set s 0} {$s < 5} {incr s} {
+            dict set quiet [inode $kind $r $s sp] $vdd
+            dict set quiet [inode $kind $r $s sn] 0.0
+        }
+    }
     dict set st all-low [dict create {*}[concat {*}[lmap n $nodes {list $n 0.0}]]]
     dict set st all-high [dict create {*}[concat {*}[lmap n $nodes {list $n $vdd}]]]
     # reverse order (p_k leads p0 by 18k), 54 deg and 90 deg steps, and the four rings in phase
@@ -596,17 +661,20 @@ proc corebench::tstop_su {} {
     variable target
     return [format %.4gn [expr {([spec::field R5 limit] + 4) / $target * 1e9}]]
 }
-proc corebench::startup_decks {dut rundir ibias {only {}}} {
+# R5's start states at condition cname (default: R5's schematic key), one deck each, at a fixed
+# bias; dut: the netlist file of cname's kind. Folders <cname>-su-<state>.
+proc corebench::startup_decks {dut rundir ibias {only {}} {cname {}}} {
     variable template
-    set cname [spec::base [lindex [spec::keys R5] 0]]
+    if {$cname eq ""} { set cname [spec::base [lindex [spec::keys R5 schematic] 0]] }
     set c [spec::condition_of $cname]
     set vdd [dict get $c vdd]
+    set kind [dict get $c netlist]
     set vm [format %.4g [expr {$vdd / 2.0}]]
     set nmax [expr {int(ceil([spec::field R5 limit] + 4)) + 4}]
     set decks {}
-    dict for {name st} [states $vdd] {
+    dict for {name st} [states $vdd $kind] {
         if {[llength $only] && $name ni $only} continue
-        set dir [file join $rundir su-$name]
+        set dir [file join $rundir $cname-su-$name]
         _folder $dut $dir
         set ctl "[ctl_prologue]\nlet ibv = $ibias\nalter ibias dc = ibv\n* ---- start-up from state $name\n[ctl_run su [tstop_su]]"
         for {set k 0} {$k < 20} {incr k} {
@@ -659,8 +727,10 @@ proc corebench::lock {xs limit} {
     return [dict create cycles [expr {$tl / $T}] t_lock $tl T $T]
 }
 
-# Figures of one start-up deck: cycles (meas crossings), cycles_w (Tcl), or why.
-proc corebench::startup_figures {run} {
+# Figures of one start-up deck at condition cname (default R5's schematic key): cycles (meas
+# crossings), cycles_w (Tcl), or why.
+proc corebench::startup_figures {run {cname {}}} {
+    if {$cname eq ""} { set cname [spec::base [lindex [spec::keys R5 schematic] 0]] }
     set fg [dict create why {}]
     set res [dict get $run results]
     if {[dict get $run stopped]} { dict lappend fg why [lindex [dict get $run errors] 0]; return $fg }
@@ -673,14 +743,15 @@ proc corebench::startup_figures {run} {
     if {[dict exists $m why]} { dict lappend fg why [dict get $m why] } else { dict set fg cycles [dict get $m cycles] }
     set wf [file join [file dirname [dict get $run out]] wave_su.txt]
     if {[file exists $wf] && ![catch {wave::read $wf} w]} {
-        set m [lock [wave_crossings $w f [expr {[dict get [spec::condition_of [spec::base [lindex [spec::keys R5] 0]]] vdd] / 2.0}] 0] $lim]
+        set m [lock [wave_crossings $w f [expr {[dict get [spec::condition_of $cname] vdd] / 2.0}] 0] $lim]
         if {[dict exists $m cycles]} { dict set fg cycles_w [dict get $m cycles] } else { dict set fg why_w [dict get $m why] }
     }
     return $fg
 }
 
 # ---- spec rows ------------------------------------------------------------------------------
-# corners: cond -> corner figures; mcs: cond (mc1..) -> pass figures; startups: state -> figures.
+# corners: cond -> corner figures; mcs: cond (mc1.., pex-mc1..) -> pass figures; startups:
+# cond (R5's keys: tt, pex-tt) -> {state -> figures}.
 # Returns dict rows {id {key value}}, xcheck {{row key figure m1 v1 m2 v2 err} ...} (err a
 # number in the row's unit or a reason), errors {what why}. A figure not measured is
 # "failed: <why>".
@@ -702,41 +773,49 @@ proc corebench::rows {corners mcs startups} {
         lappend xc [list - $c/f433 "I bias branches (uA)" "meas avg" [val $fg i_bias_uA] "charge integral (Tcl)" [val $fg i_bias_q_uA] [pct [val $fg i_bias_uA] [val $fg i_bias_q_uA]]]
         lappend xc [list - $c/max "f max (MHz)" meas [val $fg fmax_MHz] "waveform (Tcl)" [val $fg fmax_w_MHz] [pct [val $fg fmax_MHz] [val $fg fmax_w_MHz]]]
     }
-    # R2/R3: worst over the seeds of the worst falling gap / pair (meas); C3/C4 per seed
-    set w2 {}; set w3 {}
+    # C3/C4 per seed; R2/R3 per group of R2's keys (mc, pex-mc): the worst over its seeds of the
+    # worst falling gap / pair (meas); a group none of whose seeds was measured is not measured
     dict for {c fg} $mcs {
         if {[llength [dict get $fg why]]} { dict set errs $c [join [dict get $fg why] "; "] }
         dict set rows C3 $c/nom [val $fg xdiff_deg]
         dict set rows C4 $c/nom [val $fg charge_pct]
-        lappend w2 [val $fg worst_dnl_f_meas]
-        lappend w3 [val $fg worst_quad_f_meas]
         lappend xc [list C3 $c/nom "worst DNL fall (deg)" meas [val $fg worst_dnl_f_meas] "waveform (Tcl)" [val $fg worst_dnl_f_wave] [val $fg xdiff_deg]]
         lappend xc [list C4 $c/nom "I core (uA)" "meas avg" [val $fg i_core_uA] "charge integral (Tcl)" [val $fg i_core_q_uA] [val $fg charge_pct]]
     }
-    foreach {id l} [list R2 $w2 R3 $w3] {
-        set bad [lsearch -inline -not -regexp $l {^[-+0-9.eE]+$}]
-        if {![llength $l]} {
-            dict set rows $id mc "failed: no Monte Carlo seeds"
-        } elseif {$bad ne ""} {
-            dict set rows $id mc $bad
-        } else { dict set rows $id mc [tcl::mathfunc::max {*}[lmap x $l {expr {abs($x)}}]] }
-    }
-    # R5: the worst state; a state that never locks fails the row by name
-    set worst ""; set failed {}
-    dict for {s fg} $startups {
-        if {[dict exists $fg cycles]} {
-            if {$worst eq "" || [dict get $fg cycles] > [lindex $worst 1]} { set worst [list $s [dict get $fg cycles]] }
-            set e [expr {[dict exists $fg cycles_w] ? abs([dict get $fg cycles_w] - [dict get $fg cycles]) : "failed: [expr {[dict exists $fg why_w] ? [dict get $fg why_w] : {no waveform}}]"}]
-            lappend xc [list - tt/$s "start-up (periods)" "meas crossings" [dict get $fg cycles] "waveform (Tcl)" [val $fg cycles_w] $e]
-        } else {
-            lappend failed "$s: [join [dict get $fg why] {; }]"
+    foreach g [spec::keys R2] {
+        set members [dict get [spec::condition_of $g] group]
+        set got [lmap m $members {expr {[dict exists $mcs $m] ? $m : [continue]}}]
+        if {![llength $got]} continue
+        set w2 [lmap m $got {val [dict get $mcs $m] worst_dnl_f_meas}]
+        set w3 [lmap m $got {val [dict get $mcs $m] worst_quad_f_meas}]
+        foreach {id l} [list R2 $w2 R3 $w3] {
+            set bad [lsearch -inline -not -regexp $l {^[-+0-9.eE]+$}]
+            if {[llength $got] < [llength $members]} {
+                dict set rows $id $g "failed: seeds [join [lmap m $members {expr {$m in $got ? [continue] : $m}}] {, }] of $g not measured"
+            } elseif {$bad ne ""} {
+                dict set rows $id $g $bad
+            } else { dict set rows $id $g [tcl::mathfunc::max {*}[lmap x $l {expr {abs($x)}}]] }
         }
     }
-    if {[llength $failed]} {
-        dict set rows R5 tt "failed: [join $failed { | }]"
-    } elseif {$worst eq ""} {
-        dict set rows R5 tt "failed: no start-up state"
-    } else { dict set rows R5 tt [lindex $worst 1] }
+    # R5 per start-up condition (tt, pex-tt): the worst state; a state that never locks fails the
+    # row by name
+    dict for {cond sts} $startups {
+        set worst ""; set failed {}
+        dict for {s fg} $sts {
+            if {[dict exists $fg cycles]} {
+                if {$worst eq "" || [dict get $fg cycles] > [lindex $worst 1]} { set worst [list $s [dict get $fg cycles]] }
+                set e [expr {[dict exists $fg cycles_w] ? abs([dict get $fg cycles_w] - [dict get $fg cycles]) : "failed: [expr {[dict exists $fg why_w] ? [dict get $fg why_w] : {no waveform}}]"}]
+                lappend xc [list - $cond/$s "start-up (periods)" "meas crossings" [dict get $fg cycles] "waveform (Tcl)" [val $fg cycles_w] $e]
+            } else {
+                lappend failed "$s: [join [dict get $fg why] {; }]"
+            }
+        }
+        if {[llength $failed]} {
+            dict set rows R5 $cond "failed: [join $failed { | }]"
+        } elseif {$worst eq ""} {
+            dict set rows R5 $cond "failed: no start-up state"
+        } else { dict set rows R5 $cond [lindex $worst 1] }
+    }
     return [dict create rows $rows xcheck $xc errors $errs]
 }
 # {max mean sample-sigma} of a list of numbers ({- - -} when empty; sigma 0 for one value).
@@ -775,42 +854,216 @@ proc corebench::xcheck_misses {xc} {
     return $bad
 }
 
-# ---- the whole measurement: corners, then (at tt's bias) the seeds and the start-up states
-# dut: netlist kind -> file; conds: the corners (default: those of row R1). Returns dict corners
-# mcs startups (figures) and rows (corebench::rows).
-proc corebench::measure {dut rundir {conds {}}} {
-    # default: the corners R1 is judged at (spec/), in table order
-    if {![llength $conds]} {
-        foreach k [spec::keys R1] { if {[spec::base $k] ni $conds} { lappend conds [spec::base $k] } }
-    }
-    file mkdir $rundir
-    set decks [corner_decks $dut $rundir $conds]
-    puts "== core: [llength $conds] corners ([expr {[llength $decks] / 2}] decks), [sim::jobs] workers"
-    set res [sim::run $decks]
-    set corners {}
-    foreach c $conds {
-        dict set corners $c [corner_figures [dict get $res $c] [dict get $res $c-max] $c]
-    }
-    set ib [expr {[dict exists $corners tt ibias] && ![llength [dict get $corners tt why]] ? [dict get $corners tt ibias] : ""}]
-    set mcs {}; set startups {}
-    if {$ib eq ""} {
-        puts "  no tt bias for 433 MHz: the seeds and start-up states are not run"
-        foreach c [dict get [spec::condition_of mc] group] { dict set mcs $c [dict create why [list "no tt bias for 433 MHz"]] }
-        dict set startups none [dict create why [list "no tt bias for 433 MHz"]]
-    } else {
-        set mcconds [dict get [spec::condition_of mc] group]
-        set seeds [lmap c $mcconds {dict get [spec::condition_of $c] seed}]
-        set decks [fixed_decks [dict get $dut schematic] $rundir mc [lindex $mcconds 0] $ib $seeds]
-        lappend decks {*}[startup_decks [dict get $dut schematic] $rundir $ib]
-        puts "== core: [llength $seeds] mismatch seeds in one session and [expr {[llength $decks] / 2 - 1}] start-up states at tt's bias [format %.5g $ib] A"
-        set res [sim::run $decks]
-        set vdd [dict get [spec::condition_of tt] vdd]
-        foreach c $mcconds s $seeds { dict set mcs $c [pass_figures [dict get $res mc] s$s $vdd] }
-        dict for {name r} $res {
-            if {$name ne "mc"} { dict set startups $name [startup_figures $r] }
+# ---- what spec/ asks of each netlist kind ----------------------------------------------------
+# The plan of one netlist kind, from the binding core rows' keys of that kind (spec/): dict
+#   corners  the simulation conditions without a seed a key names at max or f433 (table order):
+#            each gets its maximum-tuning deck and its bias-search deck
+#   group    the Monte Carlo group R2 is judged at ("" when none), members its conditions in
+#            order, seeds their seeds
+#   nominal  the corner whose bias for 433 MHz the seeds run at: the members' section without
+#            the kit's "_mm" (local mismatch) suffix, their VDD and temperature (tt for tt_mm)
+#   startup  R5's conditions of that kind (each runs the start states at its own bias)
+proc corebench::plan {kind} {
+    set used {}
+    dict for {id r} $spec::rows {
+        if {[dict get $r block] ne "core" || [dict get $r kind] ne "binding"} continue
+        foreach k [spec::keys $id $kind] {
+            lassign [split $k /] b m
+            if {$m in {max f433}} { lappend used $b }
         }
     }
-    return [dict create corners $corners mcs $mcs startups $startups rows [rows $corners $mcs $startups]]
+    set corners {}
+    foreach n [spec::conditions $kind] {
+        set c [spec::condition_of $n]
+        if {$n in $used && [dict exists $c section] && ![dict exists $c seed]} { lappend corners $n }
+    }
+    set groups [lmap k [spec::keys R2 $kind] {expr {[dict exists [spec::condition_of $k] group] ? $k : [continue]}}]
+    if {[llength $groups] > 1} { error "corebench: R2 names [llength $groups] $kind groups ($groups), one expected" }
+    set group [lindex $groups 0]
+    set members [expr {$group eq "" ? {} : [dict get [spec::condition_of $group] group]}]
+    set seeds [lmap m $members {dict get [spec::condition_of $m] seed}]
+    set nominal ""
+    if {[llength $members]} {
+        set m0 [spec::condition_of [lindex $members 0]]
+        set want [list [regsub {_mm$} [dict get $m0 section] ""] [dict get $m0 vdd] [dict get $m0 temp]]
+        foreach n $corners {
+            set c [spec::condition_of $n]
+            if {[list [dict get $c section] [dict get $c vdd] [dict get $c temp]] eq $want} { set nominal $n; break }
+        }
+        if {$nominal eq ""} { error "corebench: no $kind corner at section [lindex $want 0], [lindex $want 1] V, [lindex $want 2] C for the seeds of $group" }
+    }
+    set startup [lmap k [spec::keys R5 $kind] {spec::base $k}]
+    foreach n $startup {
+        if {$n ni $corners} { error "corebench: R5's condition $n is no corner with a bias search" }
+    }
+    return [dict create corners $corners group $group members $members seeds $seeds nominal $nominal startup $startup]
+}
+# The schematic condition an extracted one is the twin of (same section, VDD, temperature and
+# seed; "" when there is none).
+proc corebench::twin {cname} {
+    set c [spec::condition_of $cname]
+    foreach n [spec::conditions schematic] {
+        set s [spec::condition_of $n]
+        if {![dict exists $s section]} continue
+        set same 1
+        foreach f {section vdd temp seed} {
+            if {[dict exists $c $f] != [dict exists $s $f] || ([dict exists $c $f] && [dict get $c $f] ne [dict get $s $f])} { set same 0 }
+        }
+        if {$same} { return $n }
+    }
+    return ""
+}
+# The bias for 433 MHz a corner's search found ("" when its final run is not within tolerance).
+proc corebench::bias {corners cname} {
+    variable tol
+    if {![dict exists $corners $cname ibias] || ![dict exists $corners $cname f433_pct]} { return "" }
+    if {abs([dict get $corners $cname f433_pct]) > $tol * 100} { return "" }
+    return [dict get $corners $cname ibias]
+}
+# The seeds' session and the start-up decks of one kind at the biases its corners found: {decks
+# {...} mcs {cond figures} startups {cond {none figures}}}, the figures only for what cannot run.
+proc corebench::kind_decks {dut rundir kind plan corners} {
+    set decks {}; set mcs {}; set sus {}
+    set net [dict get $dut $kind]
+    if {[llength [dict get $plan members]]} {
+        set nom [dict get $plan nominal]
+        set ib [bias $corners $nom]
+        if {$ib eq ""} {
+            foreach m [dict get $plan members] { dict set mcs $m [dict create why [list "no $nom bias for 433 MHz"]] }
+        } else {
+            lappend decks {*}[fixed_decks $net $rundir [dict get $plan group] [lindex [dict get $plan members] 0] $ib [dict get $plan seeds]]
+        }
+    }
+    foreach su [dict get $plan startup] {
+        set ib [bias $corners $su]
+        if {$ib eq ""} {
+            dict set sus $su none [dict create why [list "no $su bias for 433 MHz"]]
+            continue
+        }
+        foreach {name d} [startup_decks $net $rundir $ib {} $su] { lappend decks su:$su:$name $d }
+    }
+    return [dict create decks $decks mcs $mcs startups $sus]
+}
+# Figures of a kind's seeds' session and start-up decks from a sim::run result.
+proc corebench::kind_figures {plan res mcsvar susvar} {
+    upvar 1 $mcsvar mcs $susvar sus
+    set g [dict get $plan group]
+    if {$g ne "" && [dict exists $res $g]} {
+        foreach m [dict get $plan members] s [dict get $plan seeds] {
+            dict set mcs $m [pass_figures [dict get $res $g] s$s [dict get [spec::condition_of $m] vdd]]
+        }
+    }
+    dict for {name r} $res {
+        if {[regexp {^su:([^:]+):(.+)$} $name -> su st]} { dict set sus $su $st [startup_figures $r $su] }
+    }
+}
+proc corebench::_run {what decks} {
+    set t0 [clock milliseconds]
+    puts "== core: $what ([expr {[llength $decks] / 2}] decks, [sim::jobs] workers)"
+    set res [sim::run $decks]
+    puts "   [format %.1f [expr {([clock milliseconds] - $t0) / 60000.0}]] min"
+    return $res
+}
+
+# ---- the whole measurement -------------------------------------------------------------------
+# dut: netlist kind -> file, {schematic F1 ?extracted F2?}. For each kind it holds, exactly what
+# the core rows list for that kind (corebench::plan): its corners (maximum tuning and the bias
+# search), its seeds (one session at its nominal corner's bias), R5's start states at R5's
+# condition's bias. The extracted corners start their search from the schematic's bias at the
+# same corner and sweep no tuning curve. Three steps (each waits for the biases it needs):
+#   1. schematic corners (both decks), extracted maximum-tuning decks
+#   2. extracted bias searches (first), schematic seeds and start states
+#   3. extracted seeds and start states
+# Returns dict corners mcs startups (figures, keyed by condition), plans (kind -> plan), rows.
+proc corebench::measure {dut rundir} {
+    file mkdir $rundir
+    set kinds [lmap k {schematic extracted} {expr {[dict exists $dut $k] ? $k : [continue]}}]
+    if {![llength $kinds]} { error "corebench: no netlist to measure (dut: schematic FILE ?extracted FILE?)" }
+    set plans {}
+    foreach k $kinds { dict set plans $k [plan $k] }
+    set sch [expr {"schematic" in $kinds}]
+    set ext [expr {"extracted" in $kinds}]
+    set corners {}; set mcs {}; set sus {}
+    # ---- 1
+    set decks {}
+    if {$sch} { lappend decks {*}[corner_decks $dut $rundir [dict get $plans schematic corners]] }
+    if {$ext} { foreach c [dict get $plans extracted corners] { lappend decks {*}[max_deck $dut $rundir $c] } }
+    set res1 [_run "step 1: [join [concat [expr {$sch ? [dict get $plans schematic corners] : {}}] [expr {$ext ? [lmap c [dict get $plans extracted corners] {string cat $c -max}] : {}}]] { }]" $decks]
+    if {$sch} {
+        foreach c [dict get $plans schematic corners] {
+            dict set corners $c [corner_figures [dict get $res1 $c] [dict get $res1 $c-max] $c]
+        }
+    }
+    # ---- 2
+    set decks {}
+    if {$ext} {
+        set guess {}
+        foreach c [dict get $plans extracted corners] {
+            set t [twin $c]
+            set ib [expr {$t ne "" ? [bias $corners $t] : ""}]
+            if {$ib ne ""} { dict set guess $c $ib }
+        }
+        foreach c [dict get $plans extracted corners] { lappend decks {*}[search_deck $dut $rundir $c 0 $guess] }
+        puts "   extracted searches start from [expr {[dict size $guess] ? [join [lmap {c ib} $guess {format "%s %.5g A" $c $ib}] {, }] : "ib0 (no schematic bias)"}]"
+    }
+    if {$sch} {
+        set kd [kind_decks $dut $rundir schematic [dict get $plans schematic] $corners]
+        lappend decks {*}[dict get $kd decks]
+        set mcs [dict merge $mcs [dict get $kd mcs]]
+        set sus [dict merge $sus [dict get $kd startups]]
+    }
+    if {[llength $decks]} {
+        set res2 [_run "step 2: [expr {$ext ? "extracted bias searches, " : ""}][expr {$sch ? "schematic seeds and start states" : ""}]" $decks]
+        if {$sch} { kind_figures [dict get $plans schematic] $res2 mcs sus }
+        if {$ext} {
+            foreach c [dict get $plans extracted corners] {
+                dict set corners $c [corner_figures [dict get $res2 $c] [dict get $res1 $c-max] $c]
+            }
+        }
+    }
+    # ---- 3
+    if {$ext} {
+        set kd [kind_decks $dut $rundir extracted [dict get $plans extracted] $corners]
+        set mcs [dict merge $mcs [dict get $kd mcs]]
+        set sus [dict merge $sus [dict get $kd startups]]
+        if {[llength [dict get $kd decks]]} {
+            set res3 [_run "step 3: extracted seeds and start states" [dict get $kd decks]]
+            kind_figures [dict get $plans extracted] $res3 mcs sus
+        }
+    }
+    return [dict create corners $corners mcs $mcs startups $sus plans $plans rows [rows $corners $mcs $sus]]
+}
+
+# ---- the core's sign-off (the layout's: lib/signoff.tcl core), judged by C5, C6 and R6 ---------
+# From the sign-off dict (signoff.txt: drc_count, klayout_drc_items, lvs_pass, cell_area_um2):
+# {id {key value}} for C5 (drc(full), klayout), C6 (netgen: 0 = LVS passes, 1 = fails) and R6
+# (layout: the top cell's area); a figure the dict lacks is "failed: no <what> in the sign-off".
+proc corebench::signoff_rows {so} {
+    set m {}
+    if {[catch {dict size $so}]} { set so {} }
+    foreach {id key f what} {C5 drc(full) drc_count "Magic DRC count" C5 klayout klayout_drc_items "KLayout DRC count" R6 layout cell_area_um2 "cell area"} {
+        dict set m $id $key [expr {[dict exists $so $f] ? [dict get $so $f] : "failed: no $what in the sign-off"}]
+    }
+    if {[dict exists $so lvs_pass] && [dict get $so lvs_pass] in {0 1}} {
+        dict set m C6 netgen [expr {[dict get $so lvs_pass] ? 0 : 1}]
+    } else { dict set m C6 netgen "failed: no LVS verdict in the sign-off" }
+    return $m
+}
+# Rows on the unmet list (spec/unmet.txt or unmetfile) are listed for their extracted keys; their
+# schematic keys still gate: one line per measured schematic key of a listed core row that fails
+# spec::judge (measured: id -> {key value}).
+proc corebench::listed_misses {measured {unmetfile {}}} {
+    set bad {}
+    dict for {id why} [spec::unmet $unmetfile] {
+        if {![dict exists $spec::rows $id] || [spec::field $id block] ne "core" || ![dict exists $measured $id]} continue
+        set sk [spec::keys $id schematic]
+        dict for {k v} [dict get $measured $id] {
+            if {$k ni $sk} continue
+            set j [spec::judge $id $k $v]
+            if {$j ne ""} { lappend bad "$id misses at $k (schematic; the row is listed for its extracted keys only): $j" }
+        }
+    }
+    return $bad
 }
 
 # ---- the phase map, read from the netlist (the datasheet's table is checked against it) -----

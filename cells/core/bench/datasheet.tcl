@@ -1,27 +1,65 @@
 # cells/core/bench/datasheet.tcl - the core's part of the datasheet (lib/datasheet.tcl sources
-# every cells/*/bench/datasheet.tcl): the core benches on the schematic (five corners, the
-# mismatch seeds of spec group mc, the start-up states), figures per condition, cross-checks,
-# plots (<run>/plots/*.svg), and the figures as a Tcl dict (<run>/measure.tcl).
+# every cells/*/bench/datasheet.tcl): the core's sign-off (a hook, below), then the core benches
+# on every netlist there is - the schematic always, the extracted netlist when the sign-off's
+# PEX step wrote one - at exactly the keys the core rows list for each kind (corebench::plan:
+# corners, the mismatch seeds of mc / pex-mc, the start-up states of tt / pex-tt); figures per
+# condition, schematic beside extracted, cross-checks, plots (<run>/plots/*.svg), and the
+# figures as a Tcl dict (<run>/measure.tcl).
 source [file join [file dirname [file normalize [info script]]] core.tcl]
 source [file join $sim::root lib plot.tcl]
 namespace eval core_sheet {}
 datasheet::block core core_sheet::run
+
+# ==== THE SIGN-OFF HOOK (the core layout's developer plugs it in) ==============================
+# core_sheet::signoff run: run the core's physical sign-off (lib/signoff.tcl core <run>/layout
+# ...) and return its dict (signoff.txt: drc_count, klayout_drc_items, lvs_pass, cell_area_um2,
+# pex_netlist = core_pex.spice, pex_node_C_fF, ...), or {} while it is not plugged in.
+# core_sheet::signoff_part so: from that dict, the measured figures of C5, C6 and R6
+# (corebench::signoff_rows) and the printout of the 20 phases' extracted C; returns
+# {id {key value}}. Not plugged in: the datasheet measures the schematic only; C5, C6, R6 and
+# every extracted key stay "not measured" (spec/unmet.txt lists those rows until they pass).
+proc core_sheet::signoff {run} {
+    puts "== core sign-off: NOT PLUGGED IN (core_sheet::signoff in cells/core/bench/datasheet.tcl):"
+    puts "   no DRC, LVS or extraction of the core here; C5, C6, R6 and the extracted keys are not measured"
+    return {}
+}
+proc core_sheet::signoff_part {so} {
+    if {![dict size $so]} { return {} }
+    set m [corebench::signoff_rows $so]
+    if {[dict exists $so pex_node_C_fF]} {
+        puts "   extracted C per phase (fF): [dict get $so pex_node_C_fF]"
+    }
+    return $m
+}
+# The extracted netlist the sign-off wrote ("" when there is none).
+proc core_sheet::pex_netlist {so} {
+    if {[dict exists $so pex_netlist] && [file isfile [dict get $so pex_netlist]]} { return [dict get $so pex_netlist] }
+    return ""
+}
+# ===============================================================================================
 
 proc core_sheet::f {v {fmt %.4g}} {
     if {[string is double -strict $v]} { return [format $fmt $v] }
     return "-"
 }
 proc core_sheet::g {fg k {fmt %.4g}} { f [expr {[dict exists $fg $k] ? [dict get $fg $k] : ""}] $fmt }
+# A figure of a dict of figures, as a number or "".
+proc core_sheet::num {d c k} { expr {[dict exists $d $c $k] && [string is double -strict [dict get $d $c $k]] ? [dict get $d $c $k] : ""} }
+# The change from a to b in percent, or "-".
+proc core_sheet::change {a b} {
+    if {![string is double -strict $a] || ![string is double -strict $b] || $a == 0} { return "-" }
+    return [format %+.1f%% [expr {($b - $a) / abs($a) * 100}]]
+}
 
 # Print the figures; returns nothing.
 proc core_sheet::print {m} {
     set corners [dict get $m corners]
-    puts "\n== core figures per corner (schematic; f433 = biased for 433 MHz by the bench search)"
-    puts [format "%-5s %9s %9s %9s | %5s %9s %8s %8s %8s %8s | %8s %8s %8s %8s" \
+    puts "\n== core figures per corner (f433 = biased for 433 MHz by the bench search; pex-* = extracted R+C)"
+    puts [format "%-6s %9s %9s %9s | %5s %9s %8s %8s %8s %8s | %8s %8s %8s %8s" \
         cond "fmax" "fmax cnt" "fmax Tcl" runs "Ibias uA" "f MHz" "Icore" "Ibias br" "R4 uA" \
         "DNL fall" "DNL rise" "IQ fall" "IQ rise"]
     dict for {c fg} $corners {
-        puts [format "%-5s %9s %9s %9s | %5s %9s %8s %8s %8s %8s | %8s %8s %8s %8s" $c \
+        puts [format "%-6s %9s %9s %9s | %5s %9s %8s %8s %8s %8s | %8s %8s %8s %8s" $c \
             [g $fg fmax_MHz] [g $fg fmax_cnt_MHz] [g $fg fmax_w_MHz] [g $fg search_runs %.0f] \
             [f [expr {[dict exists $fg ibias] ? [dict get $fg ibias] * 1e6 : ""}]] [g $fg f_MHz] \
             [g $fg i_core_uA] [g $fg i_bias_uA] [g $fg itotal_uA] [g $fg worst_dnl_f_meas %+.3f] \
@@ -34,31 +72,116 @@ proc core_sheet::print {m} {
         if {[llength $t]} {
             puts "  tuning curve $c: [join [lmap p $t {format "%.2f uA -> %.1f MHz" [expr {[lindex $p 0] * 1e6}] [expr {[lindex $p 1] * 1e-6}]}] {, }]"
         }
+        set st [dict get $corners $c steps]
+        if {[llength $st]} {
+            puts "  bias search $c: [join [lmap p $st {format "%.4g uA -> %.2f MHz" [expr {[lindex $p 1] * 1e6}] [expr {[lindex $p 2] * 1e-6}]}] {, }]"
+        }
     }
-    puts "\n== core over local mismatch (tt_mm, bias of tt/f433; deg, meas crossings)"
-    puts [format "%-5s %8s %8s | %9s %9s %9s %9s" seed "f MHz" "Icore" "DNL fall" "DNL rise" "IQ fall" "IQ rise"]
-    set cols {worst_dnl_f_meas worst_dnl_r_meas worst_quad_f_meas worst_quad_r_meas}
-    set acc {}
-    dict for {c fg} [dict get $m mcs] {
-        puts [format "%-5s %8s %8s | %9s %9s %9s %9s" $c [g $fg f_MHz] [g $fg i_core_uA] \
-            {*}[lmap k $cols {g $fg $k %+.3f}]]
-        if {[llength [dict get $fg why]]} { puts "      $c: [join [dict get $fg why] {; }]" }
-        foreach k $cols { if {[dict exists $fg $k]} { dict lappend acc $k [expr {abs([dict get $fg $k])}] } }
-    }
-    foreach {what i} {"worst |.|" 0 "mean |.|" 1 "sigma of |.|" 2} {
-        puts [format "%-23s | %9s %9s %9s %9s" $what {*}[lmap k $cols {
-            f [expr {[dict exists $acc $k] ? [lindex [corebench::stats [dict get $acc $k]] $i] : ""}] %.3f}]]
-    }
-    puts "\n== core start-up from t=0 (tt, bias of tt/f433): periods until every falling gap is within [spec::field R2 limit] deg, in order"
-    dict for {s fg} [dict get $m startups] {
-        if {[dict exists $fg cycles]} {
-            puts [format "  %-15s %6.2f (Tcl %6s)" $s [dict get $fg cycles] [g $fg cycles_w %.2f]]
-        } else { puts [format "  %-15s FAILED: %s" $s [join [dict get $fg why] {; }]] }
-    }
+    print_side $m
+    print_mc $m
+    print_startup $m
     puts "\n== core cross-checks (second method against the first; error in the row's unit)"
     foreach x [dict get $m rows xcheck] {
         lassign $x id key what m1 v1 m2 v2 e
-        puts [format "  %-3s %-16s %-22s %-15s %-12s %-22s %-12s %s" $id $key $what $m1 [f $v1 %.6g] $m2 [f $v2 %.6g] [f $e %.3g]]
+        puts [format "  %-3s %-22s %-22s %-15s %-12s %-22s %-12s %s" $id $key $what $m1 [f $v1 %.6g] $m2 [f $v2 %.6g] [f $e %.3g]]
+    }
+}
+
+# Schematic beside extracted, per extracted corner (pex-tt beside tt ...): every figure of the
+# per-corner table, with the change in %.
+proc core_sheet::print_side {m} {
+    set corners [dict get $m corners]
+    set pairs {}
+    dict for {c fg} $corners {
+        if {[dict get [spec::condition_of $c] netlist] ne "extracted"} continue
+        lappend pairs [corebench::twin $c] $c
+    }
+    puts "\n== core schematic beside extracted"
+    if {![llength $pairs]} {
+        puts "  no extracted netlist (the core sign-off is not plugged in): extracted keys not measured"
+        return
+    }
+    puts [format "%-6s %-30s %12s %12s %8s" corner figure schematic extracted change]
+    set rows {
+        fmax_MHz "f max, meas (MHz)" fmax_cnt_MHz "f max, XSPICE counter (MHz)" fmax_w_MHz "f max, Tcl (MHz)"
+        ibias_uA "Ibias for 433 MHz (uA)" f_MHz "f at that bias (MHz)" i_core_uA "I core (uA)"
+        itotal_uA "R4: I core + bias + reserve (uA)"
+        worst_dnl_f_meas "worst DNL fall (deg)" worst_dnl_r_meas "worst DNL rise (deg)"
+        worst_quad_f_meas "worst IQ fall (deg)" worst_quad_r_meas "worst IQ rise (deg)"
+    }
+    foreach {a b} $pairs {
+        foreach {k what} $rows {
+            if {$k eq "ibias_uA"} {
+                set va [expr {[num $corners $a ibias] ne "" ? [num $corners $a ibias] * 1e6 : ""}]
+                set vb [expr {[num $corners $b ibias] ne "" ? [num $corners $b ibias] * 1e6 : ""}]
+            } else { set va [num $corners $a $k]; set vb [num $corners $b $k] }
+            set fmt [expr {[string match worst_* $k] ? "%+.3f" : "%.4g"}]
+            puts [format "%-6s %-30s %12s %12s %8s" $a $what [f $va $fmt] [f $vb $fmt] \
+                [expr {[string match worst_* $k] ? "" : [change $va $vb]}]]
+        }
+    }
+}
+
+# The seeds of each group (mc, pex-mc): a table each, then the pex-mc seeds beside the mc seeds.
+proc core_sheet::print_mc {m} {
+    set cols {worst_dnl_f_meas worst_dnl_r_meas worst_quad_f_meas worst_quad_r_meas}
+    set mcs [dict get $m mcs]
+    dict for {kind p} [dict get $m plans] {
+        if {[dict get $p group] eq ""} continue
+        puts "\n== core over local mismatch, $kind: group [dict get $p group] ([dict get [spec::condition_of [lindex [dict get $p members] 0]] section], bias of [dict get $p nominal]/f433; deg, meas crossings)"
+        puts [format "%-8s %8s %8s | %9s %9s %9s %9s" seed "f MHz" "Icore" "DNL fall" "DNL rise" "IQ fall" "IQ rise"]
+        set acc {}
+        foreach c [dict get $p members] {
+            if {![dict exists $mcs $c]} continue
+            set fg [dict get $mcs $c]
+            puts [format "%-8s %8s %8s | %9s %9s %9s %9s" $c [g $fg f_MHz] [g $fg i_core_uA] \
+                {*}[lmap k $cols {g $fg $k %+.3f}]]
+            if {[llength [dict get $fg why]]} { puts "      $c: [join [dict get $fg why] {; }]" }
+            foreach k $cols { if {[dict exists $fg $k]} { dict lappend acc $k [expr {abs([dict get $fg $k])}] } }
+        }
+        foreach {what i} {"worst |.|" 0 "mean |.|" 1 "sigma of |.|" 2} {
+            puts [format "%-26s | %9s %9s %9s %9s" $what {*}[lmap k $cols {
+                f [expr {[dict exists $acc $k] ? [lindex [corebench::stats [dict get $acc $k]] $i] : ""}] %.3f}]]
+        }
+    }
+    if {![dict exists $m plans extracted]} return
+    puts "\n== core seeds, schematic beside extracted (same seed; f MHz, I core uA, worst falling DNL / IQ deg)"
+    puts [format "%-8s %-8s | %9s %9s %8s | %9s %9s %8s | %8s %8s | %8s %8s" seed seed "f sch" "f pex" change "I sch" "I pex" change "DNL sch" "DNL pex" "IQ sch" "IQ pex"]
+    foreach c [dict get $m plans extracted members] {
+        set t [corebench::twin $c]
+        set row [list $t $c]
+        foreach k {f_MHz i_core_uA} {
+            set a [num $mcs $t $k]; set b [num $mcs $c $k]
+            lappend row [f $a] [f $b] [change $a $b]
+        }
+        foreach k {worst_dnl_f_meas worst_quad_f_meas} { lappend row [f [num $mcs $t $k] %+.3f] [f [num $mcs $c $k] %+.3f] }
+        puts [format "%-8s %-8s | %9s %9s %8s | %9s %9s %8s | %8s %8s | %8s %8s" {*}$row]
+    }
+}
+
+# R5's start-up states per condition (tt, pex-tt), side by side.
+proc core_sheet::print_startup {m} {
+    set sus [dict get $m startups]
+    set conds [dict keys $sus]
+    puts "\n== core start-up from t=0 at [join $conds {, }] (each at its own bias for 433 MHz): periods until every falling gap is within [spec::field R2 limit] deg, in order (meas; Tcl in brackets)"
+    set states {}
+    dict for {c sts} $sus { foreach s [dict keys $sts] { if {$s ni $states} { lappend states $s } } }
+    puts [format "  %-15s %s" state [join [lmap c $conds {format %-22s $c}] ""]]
+    foreach s $states {
+        set line [format "  %-15s" $s]
+        foreach c $conds {
+            if {![dict exists $sus $c $s]} { append line [format %-22s -]; continue }
+            set fg [dict get $sus $c $s]
+            if {[dict exists $fg cycles]} {
+                append line [format %-22s [format "%6.2f (%s)" [dict get $fg cycles] [g $fg cycles_w %.2f]]]
+            } else { append line [format %-22s "FAILED"] }
+        }
+        puts $line
+        foreach c $conds {
+            if {[dict exists $sus $c $s] && ![dict exists $sus $c $s cycles]} {
+                puts "      $c $s: [join [dict get $sus $c $s why] {; }]"
+            }
+        }
     }
 }
 
@@ -80,14 +203,18 @@ proc core_sheet::plots {m run dir} {
         lappend out [plot::lines [file join $dir phases_tt.svg] "core tt, 433 MHz: the 20 phases over two periods" \
             "time (ns)" "V" $ser {xscale 1e9 markers 0}]
     }
-    if {[dict exists $corners tt dnl_f_meas] && [dict exists $corners tt dnl_r_meas]} {
-        set lim [spec::field R2 limit]
-        set labels {}
-        for {set k 0} {$k < 20} {incr k} { lappend labels "$k-[expr {($k + 1) % 20}]" }
-        lappend out [plot::bars [file join $dir dnl_tt.svg] "core tt, 433 MHz, no mismatch: DNL per gap" \
-            "gap" "DNL (deg)" $labels \
-            [list [list falling [dict get $corners tt dnl_f_meas]] [list rising [dict get $corners tt dnl_r_meas]]] \
-            [list hlines [list [list $lim "R2 +$lim"] [list -$lim "R2 -$lim"]]]]
+    set lim [spec::field R2 limit]
+    set labels {}
+    for {set k 0} {$k < 20} {incr k} { lappend labels "$k-[expr {($k + 1) % 20}]" }
+    foreach c [dict keys $corners] {
+        # the typical corner of each kind (tt, pex-tt): DNL per gap (pex-tt: the layout's)
+        if {[dict get [spec::condition_of $c] section] ne "tt"} continue
+        if {[dict exists $corners $c dnl_f_meas] && [dict exists $corners $c dnl_r_meas]} {
+            lappend out [plot::bars [file join $dir dnl_$c.svg] "core $c, 433 MHz, no mismatch: DNL per gap" \
+                "gap" "DNL (deg)" $labels \
+                [list [list falling [dict get $corners $c dnl_f_meas]] [list rising [dict get $corners $c dnl_r_meas]]] \
+                [list hlines [list [list $lim "R2 +$lim"] [list -$lim "R2 -$lim"]]]]
+        }
     }
     set ser {}
     dict for {c fg} $corners {
@@ -95,22 +222,26 @@ proc core_sheet::plots {m run dir} {
             lappend ser [list $c [lmap p [dict get $fg tune] {lindex $p 0}] [lmap p [dict get $fg tune] {lindex $p 1}]]
         }
     }
-    # the bias each corner's search found for 433 MHz
+    # the bias each schematic corner's search found for 433 MHz
     set pts {}
     dict for {c fg} $corners {
+        if {[dict get [spec::condition_of $c] netlist] ne "schematic"} continue
         if {[dict exists $fg ibias] && [dict exists $fg f_MHz]} { lappend pts [list [dict get $fg ibias] [expr {[dict get $fg f_MHz] * 1e6}]] }
     }
     set pts [lsort -real -index 0 $pts]
-    if {[llength $pts]} { lappend ser [list "bias found for 433 MHz (5 corners)" [lmap p $pts {lindex $p 0}] [lmap p $pts {lindex $p 1}]] }
+    if {[llength $pts]} { lappend ser [list "bias found for 433 MHz ([llength $pts] corners)" [lmap p $pts {lindex $p 0}] [lmap p $pts {lindex $p 1}]] }
     if {[llength $ser]} {
         lappend out [plot::lines [file join $dir tuning.svg] "core tuning curve: f(Ibias), schematic" \
             "Ibias (uA)" "f (MHz)" $ser {xscale 1e6 yscale 1e-6 markers 1 hlines {{433e6 "433 MHz"}}}]
     }
-    set ws {}
-    dict for {c fg} [dict get $m mcs] { if {[dict exists $fg worst_dnl_f_meas]} { lappend ws [expr {abs([dict get $fg worst_dnl_f_meas])}] } }
-    if {[llength $ws]} {
-        lappend out [plot::hist [file join $dir dnl_mc_hist.svg] "core: worst falling DNL per mismatch seed ([llength $ws] seeds)" \
-            "worst |DNL| (deg)" $ws [list vlines [list [list [spec::field R2 limit] "R2 limit"]]]]
+    dict for {kind p} [dict get $m plans] {
+        set ws {}
+        foreach c [dict get $p members] { if {[dict exists $m mcs $c worst_dnl_f_meas]} { lappend ws [expr {abs([dict get $m mcs $c worst_dnl_f_meas])}] } }
+        if {[llength $ws]} {
+            set name [expr {$kind eq "schematic" ? "dnl_mc_hist.svg" : "dnl_[dict get $p group]_hist.svg"}]
+            lappend out [plot::hist [file join $dir $name] "core: worst falling DNL per mismatch seed, $kind ([llength $ws] seeds)" \
+                "worst |DNL| (deg)" $ws [list vlines [list [list [spec::field R2 limit] "R2 limit"]]]]
+        }
     }
     return $out
 }
@@ -118,12 +249,23 @@ proc core_sheet::plots {m run dir} {
 # Run into folder run; returns {measured {id {key value}} fails {cross-check failures}}.
 proc core_sheet::run {run} {
     set sch [file join $sim::root cells core core.spice]
-    set m [corebench::measure [dict create schematic $sch] $run]
+    # ---- 1. sign-off (the hook): C5, C6, R6 and the extracted netlist, when plugged in
+    set so [signoff $run]
+    set measured [signoff_part $so]
+    set pex [pex_netlist $so]
+    # ---- 2. benches: the schematic, and the extracted netlist when there is one
+    set dut [dict create schematic $sch]
+    if {$pex ne ""} { dict set dut extracted $pex }
+    puts "== core benches on: [join [lmap {k f} $dut {string cat $k " " $f}] {; }]"
+    set m [corebench::measure $dut $run]
     set f [open [file join $run measure.tcl] w]; puts $f $m; close $f
     print $m
     dict for {c why} [dict get $m rows errors] { puts "  $c: ERROR $why" }
     if {[catch {plots $m $run [file join $run plots]} p]} {
         puts "  plots: $p"
     } else { puts "  plots: [join $p {, }]" }
-    return [dict create measured [dict get $m rows rows] fails [corebench::xcheck_misses [dict get $m rows xcheck]]]
+    dict for {id kv} [dict get $m rows rows] { dict for {k v} $kv { dict set measured $id $k $v } }
+    # cross-checks no row judges, and the schematic keys of rows listed for their extracted keys
+    set fails [concat [corebench::xcheck_misses [dict get $m rows xcheck]] [corebench::listed_misses $measured]]
+    return [dict create measured $measured fails $fails]
 }

@@ -80,6 +80,8 @@ delay after their input's locked falling edge); rising figures are printed besid
 | C2 | XSPICE counter vs meas, f at max tuning | (lab tooling) | <= 0.5 % | 0.055 % (sf) |
 | C3 | DNL/IQ by meas crossings vs Tcl on the waveform, both edges | (lab tooling) | <= 0.05 deg | 0.0006 deg (mc2) |
 | C4 | core current, meas avg vs charge integral (Tcl) | (lab tooling) | <= 1 % | 0.0007 % (mc3) |
+| C5 | core DRC error count (Magic drc(full); KLayout sky130A_mr.drc) | (sign-off) | <= 0 errors | not measured in the datasheet yet (unmet list; the sign-off hook) |
+| C6 | core LVS: 0 = unique match, no property errors, pins equal (Netgen) | (sign-off) | <= 0 errors | not measured in the datasheet yet (unmet list; the sign-off hook) |
 
 ### Per corner (schematic; f433: the bench's bias search for 433 MHz within 0.5 %)
 
