@@ -106,10 +106,12 @@ dict for {name d} $decl {
             set reason [join [lmap w [dict get $dr why] {lindex $w 0}] {; }]
             set detail "count [dict get $dr count]: $reason"
         }
-        if {$caught && $fault_pattern ne "" && ![regexp -nocase -- $fault_pattern $reason]} {
+        # the part of the reason the pattern matched is printed first (a long reason is cut)
+        set hit ""
+        if {$caught && $fault_pattern ne "" && ![regexp -nocase -- $fault_pattern $reason hit]} {
             report 0 "$name ($fault_block) caught by $fault_expect but reason lacks '$fault_pattern': [oneline $detail]"
         } elseif {$caught} {
-            report 1 "$name ($fault_block) caught by $fault_expect: [oneline $detail]"
+            report 1 "$name ($fault_block) caught by $fault_expect[expr {$hit ne "" ? " ([oneline $hit])" : ""}]: [oneline $detail]"
         } else {
             report 0 "$name ($fault_block) NOT caught by $fault_expect ($fault_desc): [oneline $detail]"
         }
