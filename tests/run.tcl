@@ -7,7 +7,7 @@
 # conditions (decks and documents against spec/), paths (tool runs in an odd folder), datasheet
 # (every block's benches, spec table + unmet list), edgecount, layout faults (every block with a
 # case), layout_block (the block contract's errors, a second block end to end, the PNG writer),
-# core_faults (netlist faults of the core), grader (lab 1 end to end). Each prints its own PASS/FAIL lines; a test passes when it exits 0.
+# core_faults (netlist faults of the core; its layout fault a extracted, at pex-tt), grader (lab 1 end to end). Each prints its own PASS/FAIL lines; a test passes when it exits 0.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib sim.tcl]
 sim::need_kit

@@ -1,4 +1,5 @@
 #!/usr/bin/env tclsh
+#   tclsh tests/test_core_faults.tcl ?rundir?
 # test_core_faults: the netlist faults of the core that CI must catch, each planted in a copy of
 # cells/core/core.spice (includes expanded) and run through the core's tt bench (bias search
 # for 433 MHz, final run, mismatch off). The reference runs beside them and must pass.
@@ -7,9 +8,31 @@
 #   c  one stage of one ring mis-sized: ring XR2's stage XS2 with MNS 1/1 instead of 2/1
 # Each fault must fail row C1 (systematic DNL, limit from spec/) with a measured number, not
 # with a failed measurement; the reference must meet C1, R4 and C3 at the same key.
+# And one LAYOUT fault judged on its extracted netlist:
+#   layout_a  the layout fault tests/cases/fault_core_a_layout_mincoupler.tcl (coupler XCU0 drawn
+#             0.42/0.15; tests/test_layout_faults.tcl: LVS catches it by its properties) built,
+#             extracted (R+C, layout::pex) and run at pex-tt: bias search for 433 MHz, final run
+#             (the search/final deck only: C1 needs no maximum-tuning deck). It must fail C1 at
+#             pex-tt/f433 with a measured number at 433 MHz. And for the right reason: the
+#             layout's own systematic DNL is in that figure too (the clean layout's C1 at pex-tt
+#             is the datasheet test's, not run here), so the fault's share is read apart: the
+#             two rows are one cell (half_b = half_t turned) and the fault is in half_t only, so
+#             DNL(gap k) - DNL(gap k+10) cancels the layout's own error and leaves the fault's;
+#             it must peak at the gap where the schematic fault a peaks (the same distance from
+#             the faulted coupler, the same sign) and exceed C1's limit there.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [file join $root cells core bench core.tcl]
-set run [file join $root build test_core_faults]
+source [file join $root lib layout.tcl]
+# run folder: the argument, else build/test_core_faults (deleted first)
+set run [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build test_core_faults]}]]
+# never delete the repository, a folder holding it, or one of its source folders
+foreach d {{} cells lib tests labs spec docs hdl .git .ci} {
+    set src [file normalize [file join $root $d]]
+    if {[string first $run/ $root/] == 0 || ($d ne "" && [string first $src/ $run/] == 0)} {
+        puts "test_core_faults: run folder $run holds or is a source folder of the repository (use build/...)"
+        exit 1
+    }
+}
 file delete -force $run
 file mkdir $run
 set ref [sim::expand [file join $root cells core core.spice]]
@@ -24,6 +47,8 @@ proc plant {name text from to} {
 }
 set nets [dict create reference [file join $run reference.spice]]
 set f [open [file join $run reference.spice] w]; puts -nonewline $f $ref; close $f
+# fault a's coupler: XCU7 (the signature check of layout_a below uses its column)
+set acol 7
 dict set nets a [plant a $ref {^(XCU7 p7 p11 p8 vss sky130_fd_pr__nfet_01v8) L=0\.35 W=0\.84 nf=1 ad=\S+ as=\S+ pd=\S+ ps=\S+$} \
     {\1 L=0.15 W=0.42 nf=1 ad=0.0609 as=0.0609 pd=0.71 ps=0.71}]
 dict set nets b [plant b $ref {^XCU7 p7 p11 p8 } {XCU7 p7 p10 p8 }]
@@ -54,28 +79,124 @@ result "fault c: its stage differs from the reference's in the MNS line only" \
     [expr {[string map {"L=1    W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58" "L=1    W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"} [lindex $stc 0]] eq [lindex $st 0]}] "reference stage changed?"
 dict set nets c $c
 
+# ---- the layout fault: built, checked to hold the fault (and nothing else changed in the
+# devices), extracted
+set lcase [file join $root tests cases fault_core_a_layout_mincoupler.tcl]
+# its coupler, from the case's CORE_CPL_OVERRIDE: {half column} with device 1 (w1) = XCU_k,
+# k = column (top row) or column + 10 (bottom row)
+set lcol -1
+if {[catch {
+    set ip [interp create]
+    $ip eval [list source $lcase]
+    set ov [dict get [$ip eval {set fault_params}] CORE_CPL_OVERRIDE]
+    interp delete $ip
+    if {[dict size $ov] != 1 || ![dict exists [lindex $ov 1] w1]} { error "not one coupler with w1: $ov" }
+    lassign [lindex $ov 0] h c
+    set lcol [expr {$h eq "t" ? $c : $c + 10}]
+} err]} { result "layout fault a: its coupler read from [file tail $lcase]" 0 $err }
+set ldir [file join $run layout_a]
+set lnet ""
+if {[catch {
+    layout::build core $ldir $lcase
+    set lnet [dict get [layout::pex core $ldir] netlist]
+} err]} {
+    result "layout fault a: built and extracted" 0 [lindex [split $err \n] 0]
+}
+# FET sizes of a netlist text, subckt cell flattened: dict "model W/L" -> count
+proc fet_sizes {text cell} {
+    set body {}; set cur ""
+    foreach l [split [regsub -all {\n\+} $text " "] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $l -> cur]} { dict set body $cur {}; continue }
+        if {[regexp -nocase {^\s*\.ends} $l]} { set cur ""; continue }
+        if {$cur ne "" && [regexp -nocase {^\s*X} $l]} { dict lappend body $cur $l }
+    }
+    set count {}
+    foreach l [dict get $body $cell] {
+        set toks [regexp -all -inline {\S+} $l]
+        set i [lsearch -regexp $toks =]
+        set m [lindex $toks [expr {($i < 0 ? [llength $toks] : $i) - 1}]]
+        if {[dict exists $body $m]} {
+            dict for {k n} [fet_sizes $text $m] { dict incr count $k $n }
+        } elseif {[regexp -nocase {\mw=(\S+)} $l -> w] && [regexp -nocase {\ml=(\S+)} $l -> len]} {
+            dict incr count "$m [format %.4g $w]/[format %.4g $len]"
+        } else { dict incr count "$m ?" }
+    }
+    return $count
+}
+if {$lnet ne ""} {
+    # the extracted FETs by size: the schematic's, one coupler moved from 0.84/0.35 to
+    # 0.42/0.15 (sizes and counts only: the R network renames the FETs' terminals)
+    set want [fet_sizes [sim::expand [file join $root cells core core.spice]] core]
+    dict incr want "sky130_fd_pr__nfet_01v8 0.84/0.35" -1
+    dict incr want "sky130_fd_pr__nfet_01v8 0.42/0.15"
+    set got [fet_sizes [sim::slurp $lnet] core]
+    result "layout fault a: the extracted FETs are the schematic's but one coupler 0.42/0.15 ($want)" \
+        [expr {[lsort -stride 2 $got] eq [lsort -stride 2 $want]}] "extracted: $got"
+}
+
 set decks {}
+# the extracted deck first: it is the longest, the schematic decks share the other worker
+if {$lnet ne ""} {
+    lappend decks layout_a [lindex [corebench::search_deck [dict create extracted $lnet] $ldir pex-tt 0] 1]
+}
 dict for {name net} $nets {
     set d [corebench::corner_decks [dict create schematic $net] [file join $run $name] tt 0]
     lappend decks $name [dict get $d tt]
 }
+set t0 [clock milliseconds]
 set res [sim::run $decks]
-set vdd [dict get [spec::condition_of tt] vdd]
+puts "  [expr {[llength $decks] / 2}] decks, [sim::jobs] workers: [format %.1f [expr {([clock milliseconds] - $t0) / 60000.0}]] min"
 set lim [spec::field C1 limit]
+# the gap (p_k -> p_k+1) of the worst falling DNL, or -1
+proc worst_gap {fg} {
+    if {![dict exists $fg dnl_f_meas]} { return -1 }
+    set l [dict get $fg dnl_f_meas]
+    return [lsearch -exact $l [corebench::worst $l]]
+}
 dict for {name r} $res {
-    set fg [corebench::pass_figures $r fin $vdd]
+    set cond [expr {$name eq "layout_a" ? "pex-tt" : "tt"}]
+    set key $cond/f433
+    set fg [corebench::pass_figures $r fin [dict get [spec::condition_of $cond] vdd]]
     set w [expr {[dict exists $fg worst_dnl_f_meas] ? abs([dict get $fg worst_dnl_f_meas]) : "failed: [join [dict get $fg why] {; }]"}]
     set f433 [expr {[dict exists $fg f_MHz] ? [format %.2f [dict get $fg f_MHz]] : "-"}]
-    puts "  $name: worst falling DNL $w deg, f $f433 MHz, rising [expr {[dict exists $fg worst_dnl_r_meas] ? [format %.3f [dict get $fg worst_dnl_r_meas]] : "-"}], quadrature fall [expr {[dict exists $fg worst_quad_f_meas] ? [format %.3f [dict get $fg worst_quad_f_meas]] : "-"}]"
-    set found [expr {[string is double -strict [dict get $r results search_found]] && [dict get $r results search_found] == 1}]
+    set gap [worst_gap $fg]
+    puts "  $name ($key): worst falling DNL $w deg[expr {$gap >= 0 ? " (gap p$gap-p[expr {($gap + 1) % 20}])" : ""}], f $f433 MHz, rising [expr {[dict exists $fg worst_dnl_r_meas] ? [format %.3f [dict get $fg worst_dnl_r_meas]] : "-"}], quadrature fall [expr {[dict exists $fg worst_quad_f_meas] ? [format %.3f [dict get $fg worst_quad_f_meas]] : "-"}]"
+    set found [expr {[dict exists $r results search_found] && [dict get $r results search_found] == 1}]
     if {$name eq "reference"} {
         result "reference: bias search reached 433 MHz" $found [dict get $r results]
-        result "reference meets C1 ($w deg, limit $lim)" [spec::ok C1 $w tt/f433] $w
-        result "reference: C3 (meas vs Tcl) met" [spec::ok C3 [dict get $fg xdiff_deg] tt/f433] [dict get $fg xdiff_deg]
-    } else {
-        result "fault $name: measured (a number, not a failed run)" [string is double -strict $w] $w
-        set why [spec::judge C1 tt/f433 $w]
-        result "fault $name: C1 fails ($why)" [expr {[string is double -strict $w] && $why ne ""}] "C1 passed with $w deg"
+        result "reference meets C1 ($w deg, limit $lim)" [spec::ok C1 $w $key] $w
+        result "reference: C3 (meas vs Tcl) met" [expr {[dict exists $fg xdiff_deg] && [spec::ok C3 [dict get $fg xdiff_deg] $key]}] [dict get $fg xdiff_deg]
+        continue
     }
+    if {$name eq "layout_a"} {
+        # the figure is C1's at pex-tt/f433 only when the final run is at 433 MHz
+        set off [expr {[dict exists $fg f_MHz] ? abs([dict get $fg f_MHz] * 1e6 - $corebench::target) / $corebench::target : "-"}]
+        result "layout fault a (extracted): bias search reached 433 MHz, final run within [expr {$corebench::tol * 100}] % ($f433 MHz, [expr {[dict exists $r results search_runs] ? [dict get $r results search_runs] : "?"}] runs)" \
+            [expr {$found && [string is double -strict $off] && $off <= $corebench::tol}] "[dict get $r results] [join [dict get $fg why] {; }]"
+    }
+    result "fault $name: measured (a number, not a failed run)" [string is double -strict $w] $w
+    set why [spec::judge C1 $key $w]
+    result "fault $name: C1 fails at $key ($why)" [expr {[string is double -strict $w] && $why ne ""}] "C1 passed with $w deg"
+    set figs($name) $fg
+}
+# layout_a for the right reason: the fault's share of the extracted DNL, DNL(k) - DNL(k+10),
+# peaks where the schematic fault a's DNL peaks (same distance from the coupler, same sign)
+if {[info exists figs(layout_a)] && [dict exists $figs(layout_a) dnl_f_meas] && [info exists figs(a)]
+    && [dict exists $figs(a) dnl_f_meas] && $lcol >= 0} {
+    set ga [worst_gap $figs(a)]
+    set sg [expr {[lindex [dict get $figs(a) dnl_f_meas] $ga] < 0 ? -1 : 1}]
+    set want [expr {($lcol + $ga - $acol + 20) % 20}]
+    set d [dict get $figs(layout_a) dnl_f_meas]
+    set asym [lmap k [lsearch -all $d *] {expr {[lindex $d $k] - [lindex $d [expr {($k + 10) % 20}]]}}]
+    set best 0
+    foreach k [lsearch -all $asym *] { if {$sg * [lindex $asym $k] > $sg * [lindex $asym $best]} { set best $k } }
+    set a [lindex $asym $best]
+    puts "  layout_a: DNL(k) - DNL(k+10) [join [lmap x $asym {format %+.3f $x}] { }]"
+    result "layout fault a (extracted): the fault's share DNL(k) - DNL(k+10) peaks at gap p$want-p[expr {($want + 1) % 20}] as the schematic fault's (p$ga-p[expr {($ga + 1) % 20}] for XCU$acol; here XCU$lcol): gap p$best-p[expr {($best + 1) % 20}], [format %+.3f $a] deg" \
+        [expr {$best == $want}] "peak at gap $best, expected $want"
+    set why [spec::judge C1 pex-tt/f433 [expr {abs($a)}]]
+    result "layout fault a (extracted): the fault's share at that gap fails C1's limit by itself ($why)" [expr {$why ne ""}] "[format %.3f [expr {abs($a)}]] deg is within C1"
+} else {
+    result "layout fault a (extracted): the fault's share read (both DNL profiles measured)" 0 "missing figures"
 }
 finish

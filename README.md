@@ -39,7 +39,10 @@ with `HOME` an empty folder of their run folder, ngspice with `-n` (no `.spicein
 fresh clone with an empty HOME, 2026-12-16; 12.0-13.4 min before the core benches): the
 datasheet step 9.5-11.6 min of it (ring5 sign-off and benches 4.3-5.7, the core's five corners,
 five seeds and 22 start states 5.2-5.9), the lab 1 grader test (three full grades, 72 refused
-hand-ins) ~7 min, the core's planted faults 0.7-1.1 min. One lab 1 grade of the reference: 2.8 min on 2 cores
+hand-ins) ~7 min, the core's planted faults 0.7-1.1 min. Since then the core's layout faults joined:
+five layout cases (+0.5 min: the layout test 11 s -> 42 s) and one of them extracted and simulated at
+pex-tt (`tests/test_core_faults.tcl` 4.1-4.6 min on 2 workers of a shared 8-core machine, its
+extracted deck 4.5 min sets its time: about +3.5 min, an estimate, not yet a clean-clone CI run). One lab 1 grade of the reference: 2.8 min on 2 cores
 (`taskset -c 2,3`, 10 conditions), 1.1 min on 6. `make mc` (50 seeds): 2.6 min on 6 workers.
 
 Other steps: `make sim` (every block's benches and sign-off, the spec table), `make core` (the
@@ -62,7 +65,7 @@ prints one line with `nokit` and fails before it simulates or writes anything.
 | `hdl/` | Verilog for XSPICE `d_cosim` (edge counter, several channels, window after T0) |
 | `spec/` | `spec.tcl` the one specification table (conditions and rows), `unmet.txt` the one unmet list |
 | `docs/milestone-1.md` | hand analysis of the brief's rows for the core and the decisions that fixed the table (frozen in `tests/test_milestone.tcl`) |
-| `tests/` | `run.tcl` (the test command): nokit, spec (every row just past/inside its limit), milestone (frozen limits, brief figures, reasons), reader (hostile hand-ins), crosscheck (second methods on known waveforms; doctored figures fail), core_math (the core's phase, lock and charge readers on known inputs, the phase map), plot, conditions (rendered decks read back against spec/; documents' limits), paths (tools in a run folder named like shell code), datasheet (every block: sign-off + benches + spec table), edgecount, layout (planted layout faults of every block with a case, `fault_block`), layout_block (the block contract's errors, a second block end to end, the PNG writer), core_faults (netlist faults of the core), grader (lab 1 end to end); `cases/` (inputs we wrote: `hostile/` hand-ins, planted faults, `layout_blocks/` test blocks) |
+| `tests/` | `run.tcl` (the test command): nokit, spec (every row just past/inside its limit), milestone (frozen limits, brief figures, reasons), reader (hostile hand-ins), crosscheck (second methods on known waveforms; doctored figures fail), core_math (the core's phase, lock and charge readers on known inputs, the phase map), plot, conditions (rendered decks read back against spec/; documents' limits), paths (tools in a run folder named like shell code), datasheet (every block: sign-off + benches + spec table), edgecount, layout (planted layout faults of every block with a case, `fault_block`: ring5 a-d; core a-e, a coupler at minimum size, a gate open, a metal2 spacing, a phase short, a phase open), layout_block (the block contract's errors, a second block end to end, the PNG writer), core_faults (netlist faults of the core; the core's layout fault a extracted and run at pex-tt, row C1, its share of the DNL read apart from the layout's own), grader (lab 1 end to end); `cases/` (inputs we wrote: `hostile/` hand-ins, planted faults, `layout_blocks/` test blocks) |
 | `docs/references/` | reference documents, copied by `make refs` |
 
 ## Labs
