@@ -9,11 +9,16 @@
 #   becomes an R+C stage modelled on ring5's extracted stage (Magic extresist + C extraction of
 #   cells/ring5/layout.tcl: 4 FETs, 17 R, 28 C; its values rounded below); its internal nodes
 #   carry the names the core layout's labels give them, xr<r>_xs<s>_sp and xr<r>_xs<s>_sn.
-#   Every phase net p_k is an RC ladder of `ladder` segments (default 80: ~1.4 fF to vss and
-#   ~0.3 fF to each neighbouring phase's ladder, 150 ohm end to end): the driving stage's
-#   output at the port end, the six coupler terminals spread along it, the driven stage's input
-#   at the far end. With the default: 120 FETs, ~1940 R, ~2960 C (the real one: ~120, 2000, 3000).
-# The stand-in is circulant (every phase net alike): its systematic DNL stays ~0.
+#   Every phase net p_k is an RC ladder of `ladder` segments (default 80: 1.4 fF to vss over its
+#   nodes and 0.3 fF from every other node to the next phase's port node, 150 ohm end to end):
+#   the driving stage's output at the port end, the six coupler terminals along it (by role:
+#   the same node on every net), the driven stage's input at the far end. With the default: 120
+#   FETs, 1940 R, 2960 C (the brief's estimate for the real one: ~120, 2000, 3000; the first real
+#   core_pex.spice: 120, 1087, 740).
+# The stand-in is circulant (every phase net alike): its systematic DNL stays ~0 (measured at
+# pex-tt: 0.0004 deg). It costs ngspice about what the real one does (6 ns at maximum tuning
+# with KLU: 6.8 s against 7.0 s); a ladder whose coupling C joined the sub-nodes of two nets
+# into a mesh cost 3 x more (21 s), a structure Magic's extraction does not produce.
 namespace eval standin {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]

@@ -64,9 +64,14 @@ this table against `core.spice`):
 ## Specification rows (spec/spec.tcl) and measured figures
 
 Measured by `make datasheet` / `make core` (CI's datasheet test) on the schematic, 2026-12-16;
-the 50-seed Monte Carlo by `make mc` (`mc-report.md`). Falling edges bind R2/R3 (the nMOS
-couplers conduct only around a node's falling edge: rising edges are each an unlocked pull-up
-delay after their input's locked falling edge); rising figures are printed beside them.
+the 50-seed Monte Carlo by `make mc` (`mc-report.md`). Every row R1-R5, C1-C4 is also judged on
+the extracted netlist (keys pex-tt/ss/ff, pex-mc; limits unchanged; C1 there is the layout's
+systematic DNL) and C5/C6 on the core's DRC and LVS: until the core's sign-off is plugged into
+the datasheet (below, "Extracted netlist") those keys are not measured and the rows are on
+`spec/unmet.txt`; their schematic keys still gate (`corebench::listed_misses`). Falling edges
+bind R2/R3 (the nMOS couplers conduct only around a node's falling edge: rising edges are each
+an unlocked pull-up delay after their input's locked falling edge); rising figures are printed
+beside them.
 
 | row | what | brief | limit | worst measured (condition) |
 |---|---|---|---|---|
@@ -163,6 +168,25 @@ The 20 phases over two periods (tt, 433 MHz) and the DNL per gap (tt, no mismatc
   `.option seed=N`), models loaded once.
 - **Start-up:** one deck per state, 24 periods.
 - Every analysis is bounded by `stop after 40000` time points; 5 ps step; one thread a run.
+- **Extracted netlist:** `corebench::measure {schematic F1 extracted F2}` runs, per netlist kind,
+  exactly the keys the core rows list for it (`corebench::plan`: corners, the seeds of mc /
+  pex-mc at the bias of tt / pex-tt, R5's states at tt / pex-tt), in three steps: schematic
+  corners with the extracted maximum-tuning decks; the extracted bias searches (no tuning curve,
+  each from the bias its schematic twin found) with the schematic seeds and states; the extracted
+  seeds and states. The extracted netlist is the sign-off's `core_pex.spice`: one flat subckt
+  `core`, the schematic's ports, R and C; the stages' internal nodes carry the layout's labels
+  `xr<r>_xs<s>_sp/sn`, which the start states' `.ic` name (`corebench::inode`, the one map;
+  `tests/test_conditions.tcl` reads the nodes back from the netlist). Extracted decks use
+  ngspice's KLU solver (2.3-2.6 x faster than Sparse 1.3 there; the schematic keeps the default).
+  The datasheet gets the netlist from its sign-off hook (`core_sheet::signoff`, to be plugged in
+  by the layout): without it, the schematic alone.
+- **Cost of the extracted runs** (one thread a deck): the stand-in of `tests/cases/
+  core_pex_standin.tcl` (120 FETs, 1940 R, 2960 C): pex-tt maximum tuning 82 s, bias search
+  (4 runs) + final run 366 s, the 5-seed pex-mc session 458 s. The first real `core_pex.spice`
+  (120 FETs, 1087 R, 740 C): 42 s, 251 s (6 runs), 197 s. The whole core part with that
+  netlist on 3 workers: 24.1 min (schematic alone 7.3): step 1 3.9 min, step 2 8.7 (its pex-ss
+  search used all 8 runs: that layout cannot reach 433 MHz at ss), step 3 (5 seeds, 22 states)
+  10.3; about 45 CPU-min more than the schematic alone, ~+23 min of CI on 2 cores.
 - CI runs the five corners, seeds 1-5 and the 22 states (`make core` alone): 5.2-5.9 min of
   the datasheet test on 2 cores (`taskset -c 0,1`, two runs), the planted faults 0.7-1.1 min more; `make mc` runs
   the 50 seeds (2.6-2.8 min on 6 workers).
