@@ -101,7 +101,7 @@ proc core_sheet::print_side {m} {
         puts "  no extracted netlist (the core sign-off is not plugged in): extracted keys not measured"
         return
     }
-    puts [format "%-6s %-30s %12s %12s %8s" corner figure schematic extracted change]
+    puts [format "%-6s %-30s %12s %12s %11s" corner figure schematic extracted change]
     set rows {
         fmax_MHz "f max, meas (MHz)" fmax_cnt_MHz "f max, XSPICE counter (MHz)" fmax_w_MHz "f max, Tcl (MHz)"
         ibias_uA "Ibias for 433 MHz (uA)" f_MHz "f at that bias (MHz)" i_core_uA "I core (uA)"
@@ -115,9 +115,12 @@ proc core_sheet::print_side {m} {
                 set va [expr {[num $corners $a ibias] ne "" ? [num $corners $a ibias] * 1e6 : ""}]
                 set vb [expr {[num $corners $b ibias] ne "" ? [num $corners $b ibias] * 1e6 : ""}]
             } else { set va [num $corners $a $k]; set vb [num $corners $b $k] }
-            set fmt [expr {[string match worst_* $k] ? "%+.3f" : "%.4g"}]
-            puts [format "%-6s %-30s %12s %12s %8s" $a $what [f $va $fmt] [f $vb $fmt] \
-                [expr {[string match worst_* $k] ? "" : [change $va $vb]}]]
+            # the change: in % of the schematic's figure; for DNL/IQ (~0 on the schematic) in deg
+            if {[string match worst_* $k]} {
+                set ch [expr {$va ne "" && $vb ne "" ? [format "%+.3f deg" [expr {$vb - $va}]] : "-"}]
+                set fmt %+.3f
+            } else { set ch [change $va $vb]; set fmt %.4g }
+            puts [format "%-6s %-30s %12s %12s %11s" $a $what [f $va $fmt] [f $vb $fmt] $ch]
         }
     }
 }
