@@ -43,9 +43,17 @@ source [file join [file dirname [file normalize [info script]]] .. ring5 layout.
 # netlist. CORE_CPL_OVERRIDE: a dict {half column} -> {key value ...} that draws one coupler cell
 # differently (keys w1 l1 w2 l2 in um for device 1 (gate p_(c+4)) and 2 (gate p_(c+5)), open1
 # open2 = 1 to cut that gate's poly between its contact and its channel); half is t or b.
+# CORE_TRIM {column length_um ...}: the metal4 trim stub on column c's output (p_c and p_(c+10)).
+# The defaults were found on the extracted layout (2026-12-17, README "Layout": trims): the
+# extracted falling DNL at pex-tt, ss, ff, a linear model of the DNL's response to +1 fF on one
+# phase (measured on the extracted core at pex-tt, +1 fF on p7, applied by the ring's rotation),
+# its least-squares non-negative solution damped by half, and stub lengths that give each phase
+# that extracted capacitance (Magic C-only extraction, matched to 0.003 fF); worst DNL went from
+# 0.92 deg (no trims) to 0.18 / 0.20 / 0.22 deg.
 foreach {var val} {
     W_CPL 0.84    L_CPL 0.35
     CORE_CPL_OVERRIDE {}
+    CORE_TRIM {0 5.88 1 8.83 2 9.11 3 4.48 4 2.39 5 1.90 6 9.54 7 13.92 8 4.78 9 3.71}
 } {
     if {![info exists ::$var]} { set ::$var $val }
 }
@@ -60,7 +68,9 @@ namespace eval corelay {
         BUS_P 80  BUS_D 56  S0 -292  NT 11  Y0 -70  GAP 80
         OFF -43  YD -370
         XV0 3916
-        XIN 260  XOUT 17
+        XIN 255  XOUT 17
+        YTRIM 1330  TRIM_TOP 3400  TRIM_BOT 100
+        PATH0_DROP 943
     }
 }
 
@@ -68,11 +78,17 @@ proc corelay::u {um} { return [ring5lay::u $um] }
 proc corelay::rect {layer x1 y1 x2 y2} { ring5lay::rect $layer $x1 $y1 $x2 $y2 }
 # vias centred at x y with the metal enclosures sky130 asks (Magic's contact areas): via1 0.26
 # square, metal1 0.06 beyond it in y, metal2 0.06 beyond it in x; via2 0.28 square, metal3 0.33
-# square, metal2 0.37 x 0.28
+# square, metal2 0.37 x 0.28; via3 0.32 square, metal4 0.35 square, metal3 0.4 x 1.5 below it
+# (metal3's minimum area where the pad stands alone)
 proc corelay::v1 {x y} {
     rect via1 [expr {$x-26}] [expr {$y-26}] [expr {$x+26}] [expr {$y+26}]
     rect m1 [expr {$x-26}] [expr {$y-32}] [expr {$x+26}] [expr {$y+32}]
     rect m2 [expr {$x-32}] [expr {$y-26}] [expr {$x+32}] [expr {$y+26}]
+}
+proc corelay::v3 {x y} {
+    rect via3 [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}]
+    rect m3 [expr {$x-40}] [expr {$y-260}] [expr {$x+40}] [expr {$y+40}]
+    rect m4 [expr {$x-35}] [expr {$y-35}] [expr {$x+35}] [expr {$y+35}]
 }
 proc corelay::v2 {x y} {
     rect via2 [expr {$x-28}] [expr {$y-28}] [expr {$x+28}] [expr {$y+28}]
@@ -217,14 +233,34 @@ proc corelay::build_half {name cplcells} {
         v2 $xo $y0
         # the output lands on track 0 beside the coupler's ends (both p_c): one metal2 pad
         rect m2 [expr {$X + $G(OFF) + 29 - 32}] [expr {$y0-28}] [expr {$xo+37}] [expr {$y0+28}]
-        # in: mcon on the in contact pad, metal1 right to XIN, via1 + via2, metal3 down to t8
+        # in: mcon on the in contact pad, metal1 right to XIN, via1..via3, metal4 down to t8
+        # (metal4: the input p_(c+8) runs on another layer than the outputs beside it)
         set xi [expr {$X + $G(XIN)}]
         rect viali [expr {$X+43}] 982 [expr {$X+77}] 1016
         rect m1 [expr {$X+31}] 973 [expr {$xi+32}] 1025
         v1 $xi 999
         v2 $xi 999
-        rect m3 [expr {$xi-30}] $y8 [expr {$xi+30}] 999
+        v3 $xi 999
+        rect m4 [expr {$xi-30}] $y8 [expr {$xi+30}] 999
+        v3 $xi $y8
         v2 $xi $y8
+    }
+    # trims: every output carries the same trim base (its metal3 rises above the output stack
+    # to a via3 at YTRIM, a metal4 pad there); a metal4 stub of CORE_TRIM's length (um, default
+    # 0) grows from it up over the stage's pmos half (at most to TRIM_TOP), the rest down over
+    # the output's own metal3. The lengths equalise the phases' loads (README, "Layout").
+    for {set c 0} {$c < 10} {incr c} {
+        set L [expr {[dict exists $::CORE_TRIM $c] ? [u [dict get $::CORE_TRIM $c]] : 0}]
+        set xo [expr {$c*$P + $G(XOUT)}]
+        set yt $G(YTRIM)
+        set up [expr {min($L, $G(TRIM_TOP) - $yt - 70)}]
+        set dn [expr {$L - $up}]
+        if {$yt - 70 - $dn < $G(TRIM_BOT)} { error "core layout: trim of column $c too long ([dict get $::CORE_TRIM $c] um)" }
+        rect m3 [expr {$xo-30}] 1170 [expr {$xo+30}] $yt
+        v3 $xo $yt
+        # the pad: 0.35 x 0.7 um (metal4's minimum area)
+        rect m4 [expr {$xo-35}] [expr {$yt-70}] [expr {$xo+35}] [expr {$yt+70}]
+        rect m4 [expr {$xo-30}] [expr {$yt-70-$dn}] [expr {$xo+30}] [expr {$yt+70+$up}]
     }
     # bus: segments and jogs (metal2, 0.14 um)
     for {set c 0} {$c < 10} {incr c} {
@@ -248,11 +284,17 @@ proc corelay::build_half {name cplcells} {
         rect m2 [expr {$xa-14}] [expr {$ya-14}] [expr {$xv+26}] [expr {$ya+14}]
         rect m2 [expr {$xb-14}] [expr {$yb-14}] [expr {$xv+26}] [expr {$yb+14}]
         rect m1 [expr {$xv-14}] [expr {$yb-32}] [expr {$xv+14}] [expr {$ya+32}]
-        foreach y [list $ya $yb] {
-            rect m1 [expr {$xv-26}] [expr {$y-32}] [expr {$xv+26}] [expr {$y+32}]
-            v1 $xv $y
-        }
+        foreach y [list $ya $yb] { v1 $xv $y }
     }
+    # path 0: track 0's net (p9 here, p19 in the other half) runs on as a dangling path beside
+    # path 1 (horizontal, then its vertical PATH0_DROP down, at most to 0.14 um short of the other
+    # row's vss rail), so p10's U-turn path has the consecutive-phase neighbour every other bus
+    # wire has; its drop is part of the load trim (README, "Layout")
+    set xv $G(XV0)
+    set ya [ytrack 0]
+    rect m2 [expr {10*$P + [s 0] - 14}] [expr {$ya-14}] [expr {$xv+26}] [expr {$ya+14}]
+    rect m1 [expr {$xv-14}] [expr {max(2*$yc + 28, $ya - $G(PATH0_DROP))}] [expr {$xv+14}] [expr {$ya+32}]
+    v1 $xv $ya
     # rails and bias buses of both rows extended to straps on the right (each on its own
     # layer, so nothing crosses on one layer): vss m1, vbn m2, vbp m2, vdd m1
     set x0 [expr {10*$P}]
