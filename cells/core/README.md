@@ -186,7 +186,8 @@ The 20 phases over two periods (tt, 433 MHz) and the DNL per gap (tt, no mismatc
   (120 FETs, 1087 R, 740 C): 42 s, 251 s (6 runs), 197 s. The whole core part with that
   netlist on 3 workers: 24.1 min (schematic alone 7.3): step 1 3.9 min, step 2 8.7 (its pex-ss
   search used all 8 runs: that layout cannot reach 433 MHz at ss), step 3 (5 seeds, 22 states)
-  10.3; about 45 CPU-min more than the schematic alone, ~+23 min of CI on 2 cores.
+  10.3; on 2 workers 31.4 min (5.1, 13.1, 12.1; the same figures to the last digit): ~25 min
+  of CI on 2 cores more than the schematic alone (5.2-5.9), ~49 min for `make test` in all.
 - CI runs the five corners, seeds 1-5 and the 22 states (`make core` alone): 5.2-5.9 min of
   the datasheet test on 2 cores (`taskset -c 0,1`, two runs), the planted faults 0.7-1.1 min more; `make mc` runs
   the 50 seeds (2.6-2.8 min on 6 workers).
