@@ -12,7 +12,7 @@
 #  6. the plan of each netlist kind (corners, group and seeds, the seeds' bias corner, R5's
 #     condition) is spec/'s keys of that kind; an extracted corner's schematic twin.
 #  7. the sign-off dict judged by C5/C6/R6 (a DRC count of 1, a failed LVS, a missing figure
-#     fail); the schematic keys of rows listed for their extracted keys still gate.
+#     fail); a listed row's keys at conditions its reason does not name still gate.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [file join $root cells core bench core.tcl]
 proc near {a b tol} { expr {[string is double -strict $a] && abs($a - $b) <= $tol} }
@@ -108,12 +108,20 @@ foreach {id k} {R2 worst_dnl_f_meas R3 worst_quad_f_meas} {
             [expr {![spec::ok $id [dict get $r rows $id $g] $g] && [string match "*[lindex $mem 0]*not measured*" [dict get $r rows $id $g]]}] [dict get $r rows $id $g]
     }
 }
-# C1: the worst falling DNL magnitude of a corner, on either kind
+# C1: the worst falling DNL magnitude of a corner, on either kind (a run at 433 MHz: itotal_uA
+# is set only then)
 set lim [spec::field C1 limit]
 foreach c [lmap k [spec::keys C1] {spec::base $k}] {
     foreach {v ok} [list [expr {-$lim * 1.001}] 0 [expr {$lim * 0.999}] 1] {
-        set r [corebench::rows [dict create $c [dict create why {} worst_dnl_f_meas $v]] {} {}]
+        set r [corebench::rows [dict create $c [dict create why {} worst_dnl_f_meas $v itotal_uA 200]] {} {}]
         result "C1 at $c, $v deg: [expr {$ok ? {met} : {missed}}]" [expr {[spec::ok C1 [dict get $r rows C1 $c/f433] $c/f433] == $ok}] [dict get $r rows C1 $c/f433]
+    }
+    # the same DNL measured off 433 MHz (no itotal_uA: the search missed or did not run) judges
+    # nothing at the f433 keys: C1, C3 and C4 fail with the reason
+    set r [corebench::rows [dict create $c [dict create why {{maximum tuning gives 371.2 MHz, below 433 MHz}} worst_dnl_f_meas 0.1 xdiff_deg 0 charge_pct 0]] {} {}]
+    foreach id {C1 C3 C4} {
+        result "$id at $c off 433 MHz fails, naming why" \
+            [expr {![spec::ok $id [dict get $r rows $id $c/f433] $c/f433] && [string match "*no run at 433 MHz*371.2 MHz*" [dict get $r rows $id $c/f433]]}] [dict get $r rows $id $c/f433]
     }
 }
 
@@ -157,21 +165,29 @@ foreach f {drc_count klayout_drc_items lvs_pass cell_area_um2} {
 }
 result "sign-off: an LVS verdict that is no 0/1 fails C6" [expr {![spec::ok C6 [dict get [corebench::signoff_rows [dict replace $so lvs_pass yes]] C6 netgen] netgen]}] ""
 
-# ---- listed rows: their schematic keys still gate (the extracted keys are what they are listed
-# for); against unmet lists the test writes
+# ---- listed rows: a row is listed for the conditions its reason names; its other keys still
+# gate; against unmet lists the test writes
 set tmpl [file join $root build test_core_math]
 file mkdir $tmpl
 set ul [file join $tmpl unmet.txt]
-set f [open $ul w]; puts $f "R1 core layout / extraction not landed yet (extracted keys)"; close $f
+set f [open $ul w]; puts $f "R1 extracted pex-tt: too slow (a reason naming one condition)"; close $f
 set lim [spec::field R1 limit]
 set meas [dict create R1 [dict create tt/max [expr {$lim * 0.999}] ss/max 700]]
 set bad [corebench::listed_misses $meas $ul]
 result "listed R1 with tt/max just past its limit: missed (named)" [expr {[llength $bad] == 1 && [string match "R1 misses at tt/max *" [lindex $bad 0]]}] $bad
 set meas [dict create R1 [dict create tt/max [expr {$lim * 1.001}] ss/max 700 pex-tt/max [expr {$lim * 0.999}]]]
 set bad [corebench::listed_misses $meas $ul]
-result "listed R1: tt/max just inside passes, an extracted miss (pex-tt/max) is what it is listed for" [expr {![llength $bad]}] $bad
+result "listed R1: tt/max just inside passes, a miss at the condition the reason names (pex-tt) is what it is listed for" [expr {![llength $bad]}] $bad
+set meas [dict create R1 [dict create tt/max [expr {$lim * 1.001}] pex-ss/max [expr {$lim * 0.999}]]]
+set bad [corebench::listed_misses $meas $ul]
+result "listed R1: an extracted miss at a condition the reason does not name (pex-ss) gates" [expr {[llength $bad] == 1 && [string match "R1 misses at pex-ss/max *" [lindex $bad 0]]}] $bad
+set f [open $ul w]; puts $f "R1 extracted pex-tt-like text, pex-ttx and (pex-ss): pex-ff"; close $f
+set meas [dict create R1 [dict create pex-tt/max 1 pex-ss/max 1 pex-ff/max 1]]
+set bad [corebench::listed_misses $meas $ul]
+result "listed R1: whole words only (pex-tt-like and pex-ttx do not name pex-tt; (pex-ss) and pex-ff do)" [expr {[llength $bad] == 1 && [string match "R1 misses at pex-tt/max *" [lindex $bad 0]]}] $bad
+set f [open $ul w]; puts $f "R1 extracted pex-tt"; close $f
 set meas [dict create R1 [dict create tt/max "failed: no oscillation"]]
-result "listed R1: a failed schematic figure is a miss" [expr {[llength [corebench::listed_misses $meas $ul]] == 1}] [corebench::listed_misses $meas $ul]
+result "listed R1: a failed figure at an unnamed condition is a miss" [expr {[llength [corebench::listed_misses $meas $ul]] == 1}] [corebench::listed_misses $meas $ul]
 set f [open $ul w]; puts $f "# nothing listed"; close $f
 result "an unlisted row is left to the spec report" [expr {![llength [corebench::listed_misses [dict create R1 [dict create tt/max 1]] $ul]]}] ""
 

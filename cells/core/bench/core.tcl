@@ -59,6 +59,10 @@ namespace eval corebench {
     # start-up: states drawn from this seed; R5's limit + 4 periods at 433 MHz simulated
     variable su_seed 1
     variable su_random 16
+    # the start states each netlist kind runs (empty: all of corebench::states). The extracted
+    # netlist takes ~10x a schematic deck: two of the seeded random states and the four that
+    # sit farthest from the mode (all nodes low or high, reverse order, 90-degree steps)
+    variable su_only {schematic {} extracted {random1 random2 all-low all-high reverse step90}}
     # bounded work: time points per analysis (the final run needs ~9,000)
     variable maxpts 40000
     # ngspice's linear solver per netlist kind: the extracted netlist (~1000-2000 R, 700-3000 C,
@@ -562,9 +566,14 @@ proc corebench::corner_figures {run runmax cname} {
     variable ncyc_max; variable t0_max; variable target; variable tol; variable tstop_max
     set c [spec::condition_of $cname]
     set vdd [dict get $c vdd]
-    set fg [pass_figures $run fin $vdd]
-    set res [dict get $run results]
-    set text [sim::slurp [dict get $run out]]
+    # run "": no search deck ran (maximum tuning does not reach the target: measure says why)
+    if {$run eq ""} {
+        set fg [dict create why {}]; set res {}; set text ""
+    } else {
+        set fg [pass_figures $run fin $vdd]
+        set res [dict get $run results]
+        set text [sim::slurp [dict get $run out]]
+    }
     # ---- maximum tuning (its own deck)
     set resm [dict get $runmax results]
     set textm [sim::slurp [dict get $runmax out]]
@@ -761,17 +770,27 @@ proc corebench::rows {corners mcs startups} {
         if {[llength [dict get $fg why]]} { dict set errs $c [join [dict get $fg why] "; "] }
         dict set rows R1 $c/max [val $fg fmax_MHz]
         dict set rows R4 $c/f433 [val $fg itotal_uA]
-        set w [val $fg worst_dnl_f_meas]
-        dict set rows C1 $c/f433 [expr {[string is double -strict $w] ? abs($w) : $w}]
         dict set rows C2 $c/max [val $fg cnt_pct]
-        dict set rows C3 $c/f433 [val $fg xdiff_deg]
-        dict set rows C4 $c/f433 [val $fg charge_pct]
+        # the f433 keys hold figures of a run at 433 MHz only (itotal_uA is set only then)
+        if {[dict exists $fg itotal_uA]} {
+            set w [val $fg worst_dnl_f_meas]
+            dict set rows C1 $c/f433 [expr {[string is double -strict $w] ? abs($w) : $w}]
+            dict set rows C3 $c/f433 [val $fg xdiff_deg]
+            dict set rows C4 $c/f433 [val $fg charge_pct]
+        } else {
+            set why "failed: no run at 433 MHz: [join [dict get $fg why] {; }]"
+            foreach id {C1 C3 C4} { dict set rows $id $c/f433 $why }
+        }
         lappend xc [list C2 $c/max "f max (MHz)" meas [val $fg fmax_MHz] "XSPICE counter" [val $fg fmax_cnt_MHz] [val $fg cnt_pct]]
-        lappend xc [list C3 $c/f433 "worst DNL fall (deg)" meas [val $fg worst_dnl_f_meas] "waveform (Tcl)" [val $fg worst_dnl_f_wave] [val $fg xdiff_deg]]
-        lappend xc [list C4 $c/f433 "I core (uA)" "meas avg" [val $fg i_core_uA] "charge integral (Tcl)" [val $fg i_core_q_uA] [val $fg charge_pct]]
-        lappend xc [list - $c/f433 "f (MHz)" meas [val $fg f_MHz] "waveform (Tcl)" [val $fg f_w_MHz] [pct [val $fg f_MHz] [val $fg f_w_MHz]]]
-        lappend xc [list - $c/f433 "I bias branches (uA)" "meas avg" [val $fg i_bias_uA] "charge integral (Tcl)" [val $fg i_bias_q_uA] [pct [val $fg i_bias_uA] [val $fg i_bias_q_uA]]]
         lappend xc [list - $c/max "f max (MHz)" meas [val $fg fmax_MHz] "waveform (Tcl)" [val $fg fmax_w_MHz] [pct [val $fg fmax_MHz] [val $fg fmax_w_MHz]]]
+        # the figures of the final run, by two methods; where there is no run at 433 MHz the
+        # rows R4, C1, C3 and C4 fail at this key and say why (nothing to cross-check)
+        if {[dict exists $fg itotal_uA]} {
+            lappend xc [list C3 $c/f433 "worst DNL fall (deg)" meas [val $fg worst_dnl_f_meas] "waveform (Tcl)" [val $fg worst_dnl_f_wave] [val $fg xdiff_deg]]
+            lappend xc [list C4 $c/f433 "I core (uA)" "meas avg" [val $fg i_core_uA] "charge integral (Tcl)" [val $fg i_core_q_uA] [val $fg charge_pct]]
+            lappend xc [list - $c/f433 "f (MHz)" meas [val $fg f_MHz] "waveform (Tcl)" [val $fg f_w_MHz] [pct [val $fg f_MHz] [val $fg f_w_MHz]]]
+            lappend xc [list - $c/f433 "I bias branches (uA)" "meas avg" [val $fg i_bias_uA] "charge integral (Tcl)" [val $fg i_bias_q_uA] [pct [val $fg i_bias_uA] [val $fg i_bias_q_uA]]]
+        }
     }
     # C3/C4 per seed; R2/R3 per group of R2's keys (mc, pex-mc): the worst over its seeds of the
     # worst falling gap / pair (meas); a group none of whose seeds was measured is not measured
@@ -940,7 +959,8 @@ proc corebench::kind_decks {dut rundir kind plan corners} {
             dict set sus $su none [dict create why [list "no $su bias for 433 MHz"]]
             continue
         }
-        foreach {name d} [startup_decks $net $rundir $ib {} $su] { lappend decks su:$su:$name $d }
+        variable su_only
+        foreach {name d} [startup_decks $net $rundir $ib [dict get $su_only $kind] $su] { lappend decks su:$su:$name $d }
     }
     return [dict create decks $decks mcs $mcs startups $sus]
 }
@@ -965,6 +985,14 @@ proc corebench::_run {what decks} {
     return $res
 }
 
+# The frequency at maximum tuning of a <cond>-max run by meas (Hz), "" when not measured.
+proc corebench::max_reach {runmax} {
+    variable ncyc_max
+    set r [dict get $runmax results]
+    if {[dict get $runmax stopped] || ![dict exists $r max_span] || [dict get $r max_span] <= 0} { return "" }
+    return [expr {$ncyc_max / [dict get $r max_span]}]
+}
+
 # ---- the whole measurement -------------------------------------------------------------------
 # dut: netlist kind -> file, {schematic F1 ?extracted F2?}. For each kind it holds, exactly what
 # the core rows list for that kind (corebench::plan): its corners (maximum tuning and the bias
@@ -976,6 +1004,7 @@ proc corebench::_run {what decks} {
 #   3. extracted seeds and start states
 # Returns dict corners mcs startups (figures, keyed by condition), plans (kind -> plan), rows.
 proc corebench::measure {dut rundir} {
+    variable target
     file mkdir $rundir
     set kinds [lmap k {schematic extracted} {expr {[dict exists $dut $k] ? $k : [continue]}}]
     if {![llength $kinds]} { error "corebench: no netlist to measure (dut: schematic FILE ?extracted FILE?)" }
@@ -1003,7 +1032,16 @@ proc corebench::measure {dut rundir} {
             set ib [expr {$t ne "" ? [bias $corners $t] : ""}]
             if {$ib ne ""} { dict set guess $c $ib }
         }
-        foreach c [dict get $plans extracted corners] { lappend decks {*}[search_deck $dut $rundir $c 0 $guess] }
+        # a corner whose maximum tuning stays below the target gets no search (no bias reaches it)
+        set unreach {}
+        foreach c [dict get $plans extracted corners] {
+            set fm [max_reach [dict get $res1 $c-max]]
+            if {$fm ne "" && $fm < $target} {
+                dict set unreach $c $fm
+                continue
+            }
+            lappend decks {*}[search_deck $dut $rundir $c 0 $guess]
+        }
         puts "   extracted searches start from [expr {[dict size $guess] ? [join [lmap {c ib} $guess {format "%s %.5g A" $c $ib}] {, }] : "ib0 (no schematic bias)"}]"
     }
     if {$sch} {
@@ -1017,7 +1055,13 @@ proc corebench::measure {dut rundir} {
         if {$sch} { kind_figures [dict get $plans schematic] $res2 mcs sus }
         if {$ext} {
             foreach c [dict get $plans extracted corners] {
-                dict set corners $c [corner_figures [dict get $res2 $c] [dict get $res1 $c-max] $c]
+                if {[dict exists $unreach $c]} {
+                    set fg [corner_figures "" [dict get $res1 $c-max] $c]
+                    dict lappend fg why "maximum tuning gives [format %.1f [expr {[dict get $unreach $c] * 1e-6}]] MHz, below [format %g [expr {$target * 1e-6}]] MHz: no bias reaches it, no search run"
+                    dict set corners $c $fg
+                } else {
+                    dict set corners $c [corner_figures [dict get $res2 $c] [dict get $res1 $c-max] $c]
+                }
             }
         }
     }
@@ -1049,18 +1093,20 @@ proc corebench::signoff_rows {so} {
     } else { dict set m C6 netgen "failed: no LVS verdict in the sign-off" }
     return $m
 }
-# Rows on the unmet list (spec/unmet.txt or unmetfile) are listed for their extracted keys; their
-# schematic keys still gate: one line per measured schematic key of a listed core row that fails
-# spec::judge (measured: id -> {key value}).
+# A row on the unmet list (spec/unmet.txt or unmetfile) is listed for the conditions its reason
+# names (whole words: "pex-ss"); every other key of the row still gates: one line per measured
+# key of a listed core row that fails spec::judge at a condition the reason does not name
+# (measured: id -> {key value}).
 proc corebench::listed_misses {measured {unmetfile {}}} {
     set bad {}
+    set names [spec::conditions]
     dict for {id why} [spec::unmet $unmetfile] {
         if {![dict exists $spec::rows $id] || [spec::field $id block] ne "core" || ![dict exists $measured $id]} continue
-        set sk [spec::keys $id schematic]
+        set named [lmap n $names {expr {[regexp "(^|\\s|\\(|,)[string map {( \\( ) \\)} $n](\\s|:|,|\\)|$)" $why] ? $n : [continue]}}]
         dict for {k v} [dict get $measured $id] {
-            if {$k ni $sk} continue
+            if {[spec::base $k] in $named} continue
             set j [spec::judge $id $k $v]
-            if {$j ne ""} { lappend bad "$id misses at $k (schematic; the row is listed for its extracted keys only): $j" }
+            if {$j ne ""} { lappend bad "$id misses at $k (a condition its unmet-list reason does not name): $j" }
         }
     }
     return $bad

@@ -1,5 +1,5 @@
 # cells/core/bench/datasheet.tcl - the core's part of the datasheet (lib/datasheet.tcl sources
-# every cells/*/bench/datasheet.tcl): the core's sign-off (a hook, below), then the core benches
+# every cells/*/bench/datasheet.tcl): the core's sign-off (below), then the core benches
 # on every netlist there is - the schematic always, the extracted netlist when the sign-off's
 # PEX step wrote one - at exactly the keys the core rows list for each kind (corebench::plan:
 # corners, the mismatch seeds of mc / pex-mc, the start-up states of tt / pex-tt); figures per
@@ -10,18 +10,25 @@ source [file join $sim::root lib plot.tcl]
 namespace eval core_sheet {}
 datasheet::block core core_sheet::run
 
-# ==== THE SIGN-OFF HOOK (the core layout's developer plugs it in) ==============================
-# core_sheet::signoff run: run the core's physical sign-off (lib/signoff.tcl core <run>/layout
-# ...) and return its dict (signoff.txt: drc_count, klayout_drc_items, lvs_pass, cell_area_um2,
-# pex_netlist = core_pex.spice, pex_node_C_fF, ...), or {} while it is not plugged in.
+# ==== the core's sign-off ======================================================================
+# core_sheet::signoff run: the core's physical sign-off (lib/signoff.tcl core <run>/layout
+# -nosim -klayout -png <run>/plots/layout.png: build, Magic drc(full), KLayout's deck, Netgen LVS,
+# R+C extraction, a picture) and its dict (signoff.txt: drc_count, klayout_drc_items, lvs_pass,
+# cell_area_um2, pex_netlist = core_pex.spice, pex_node_C_fF, ...), {} when it wrote none.
 # core_sheet::signoff_part so: from that dict, the measured figures of C5, C6 and R6
 # (corebench::signoff_rows) and the printout of the 20 phases' extracted C; returns
-# {id {key value}}. Not plugged in: the datasheet measures the schematic only; C5, C6, R6 and
-# every extracted key stay "not measured" (spec/unmet.txt lists those rows until they pass).
+# {id {key value}}.
 proc core_sheet::signoff {run} {
-    puts "== core sign-off: NOT PLUGGED IN (core_sheet::signoff in cells/core/bench/datasheet.tcl):"
-    puts "   no DRC, LVS or extraction of the core here; C5, C6, R6 and the extracted keys are not measured"
-    return {}
+    set so [file join $run layout]
+    file mkdir [file join $run plots]
+    puts "== core layout: build, DRC (Magic, KLayout), LVS, extraction ($so)"
+    # signoff exits 1 when DRC or LVS fails: its figures are still in signoff.txt and judged
+    catch {exec tclsh [file join $sim::root lib signoff.tcl] core $so -nosim -klayout \
+               -png [file join $run plots layout.png] 2>@1} out
+    puts $out
+    set f [file join $so signoff.txt]
+    if {![file exists $f]} { return {} }
+    return [sim::slurp $f]
 }
 proc core_sheet::signoff_part {so} {
     if {![dict size $so]} { return {} }
@@ -36,7 +43,6 @@ proc core_sheet::pex_netlist {so} {
     if {[dict exists $so pex_netlist] && [file isfile [dict get $so pex_netlist]]} { return [dict get $so pex_netlist] }
     return ""
 }
-# ===============================================================================================
 
 proc core_sheet::f {v {fmt %.4g}} {
     if {[string is double -strict $v]} { return [format $fmt $v] }
