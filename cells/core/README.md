@@ -1,10 +1,11 @@
-# core — the 4 x 5 TGPC multi-phase oscillator (schematic)
+# core — the 4 x 5 TGPC multi-phase oscillator (schematic and layout)
 
 The project's central block: m = 4 rings of n = 5 current-starved stages, coupled by 40 nMOS
 transfer-gate phase couplers (TGPC) as in Fig. 4 and 6 of `docs/references/000_*.txt`, giving
 20 phases 18 degrees apart, I/Q included. Netlist `core.spice` (sky130_fd_pr__nfet_01v8 /
-pfet_01v8 only, ad/as/pd/ps on every FET, no ideal element); benches `bench/`; the layout comes
-with the core layout issue (R6 and the extracted figures are not measured yet).
+pfet_01v8 only, ad/as/pd/ps on every FET, no ideal element); layout generator `layout.tcl`
+(Magic Tcl, below: "Layout"); benches `bench/`. Every row is judged on the schematic and on the
+layout's R+C extracted netlist.
 Hand analysis and the decisions on the brief's rows: `docs/milestone-1.md`.
 
 ## Pins
@@ -63,30 +64,28 @@ this table against `core.spice`):
 
 ## Specification rows (spec/spec.tcl) and measured figures
 
-Measured by `make datasheet` / `make core` (CI's datasheet test) on the schematic, 2026-12-16;
-the 50-seed Monte Carlo by `make mc` (`mc-report.md`). Every row R1-R5, C1-C4 is also judged on
-the extracted netlist (keys pex-tt/ss/ff, pex-mc; limits unchanged; C1 there is the layout's
-systematic DNL) and C5/C6 on the core's DRC and LVS: until the core's sign-off is plugged into
-the datasheet (below, "Extracted netlist") those keys are not measured and the rows are on
-`spec/unmet.txt`; their schematic keys still gate (`corebench::listed_misses`). Falling edges
-bind R2/R3 (the nMOS couplers conduct only around a node's falling edge: rising edges are each
-an unlocked pull-up delay after their input's locked falling edge); rising figures are printed
-beside them.
+Measured by `make datasheet` / `make core` (CI's datasheet test), 2026-12-17: the schematic and
+the extracted layout (keys pex-tt/ss/ff, pex-mc; limits unchanged; C1 there is the layout's
+systematic DNL; C5/C6/R6 on the layout); the 50-seed Monte Carlo by `make mc` (`mc-report.md`,
+schematic). A row on `spec/unmet.txt` is listed for the conditions its reason names; its other
+keys still gate (`corebench::listed_misses`). Falling edges bind R2/R3 (the nMOS couplers conduct
+only around a node's falling edge: rising edges are each an unlocked pull-up delay after their
+input's locked falling edge); rising figures are printed beside them.
 
 | row | what | brief | limit | worst measured (condition) |
 |---|---|---|---|---|
-| R1 | f at maximum tuning | >= 400 MHz at typical | >= 400 MHz | 673 MHz (ss); tt 1073 |
-| R2 | worst 20-phase DNL, falling, over Monte Carlo | <= 1.8 deg | <= 2.2 deg (milestone 1) | 1.21 deg (mc1-5); 1.82 over 50 seeds |
-| R3 | worst quadrature error (pairs k, k+5), falling | <= 2 deg | <= 2.5 deg (milestone 1) | 1.41 deg (mc1-5); 2.13 over 50 seeds |
-| R4 | supply current at 433 MHz (core + bias branches + 10 uA reserve) | <= 200 uA | <= 250 uA (milestone 1) | 189.0 uA (ff); tt 175.9 |
-| R5 | periods from t=0 to lock, 22 start states | start within 20 cycles | <= 20 cycles | 3.03 (all-high) |
-| R6 | layout area | <= 3000 um^2 | <= 3000 um^2 | not drawn yet (unmet list) |
-| C1 | systematic DNL, falling, no mismatch | (derived from R2) | <= 0.3 deg | 0.0006 deg (ff) |
-| C2 | XSPICE counter vs meas, f at max tuning | (lab tooling) | <= 0.5 % | 0.055 % (sf) |
-| C3 | DNL/IQ by meas crossings vs Tcl on the waveform, both edges | (lab tooling) | <= 0.05 deg | 0.0006 deg (mc2) |
-| C4 | core current, meas avg vs charge integral (Tcl) | (lab tooling) | <= 1 % | 0.0007 % (mc3) |
-| C5 | core DRC error count (Magic drc(full); KLayout sky130A_mr.drc) | (sign-off) | <= 0 errors | not measured in the datasheet yet (unmet list; the sign-off hook) |
-| C6 | core LVS: 0 = unique match, no property errors, pins equal (Netgen) | (sign-off) | <= 0 errors | not measured in the datasheet yet (unmet list; the sign-off hook) |
+| R1 | f at maximum tuning | >= 400 MHz at typical | >= 400 MHz | schematic 673 MHz (ss), tt 1073; extracted tt 572, ff 878, **ss 371: misses** (unmet list) |
+| R2 | worst 20-phase DNL, falling, over Monte Carlo | <= 1.8 deg | <= 2.2 deg (milestone 1) | 1.21 deg (mc1-5); extracted 1.29 (pex-mc1-5); 1.82 over 50 seeds (schematic) |
+| R3 | worst quadrature error (pairs k, k+5), falling | <= 2 deg | <= 2.5 deg (milestone 1) | 1.41 deg (mc1-5); extracted 1.52 (pex-mc1-5); 2.13 over 50 seeds |
+| R4 | supply current at 433 MHz (core + bias branches + 10 uA reserve) | <= 200 uA | <= 250 uA (milestone 1) | schematic 189.0 uA (ff), tt 175.9; **extracted tt 298, ff 320, ss no 433 MHz: misses** (unmet list) |
+| R5 | periods from t=0 to lock | start within 20 cycles | <= 20 cycles | 3.03 (all-high, 22 states); extracted 4.19 (all-low, 6 states) |
+| R6 | layout area (bounding box) | <= 3000 um^2 | <= 3000 um^2 | 1546 um^2 (35.86 x 43.10 um) |
+| C1 | systematic DNL, falling, no mismatch | (derived from R2) | <= 0.3 deg | schematic 0.0006 deg (ff); extracted 0.182 (tt), 0.217 (ff); pex-ss: no 433 MHz (unmet list) |
+| C2 | XSPICE counter vs meas, f at max tuning | (lab tooling) | <= 0.5 % | 0.055 % (sf); extracted 0.016 % (pex-ss) |
+| C3 | DNL/IQ by meas crossings vs Tcl on the waveform, both edges | (lab tooling) | <= 0.05 deg | 0.0006 deg (mc2, pex-ff, pex-mc3); pex-ss: no 433 MHz run (unmet list) |
+| C4 | core current, meas avg vs charge integral (Tcl) | (lab tooling) | <= 1 % | 0.0007 % (mc3); extracted 0.0006 % (pex-mc5); pex-ss: no 433 MHz run (unmet list) |
+| C5 | core DRC error count (Magic drc(full); KLayout sky130A_mr.drc) | (sign-off) | <= 0 errors | 0; 0 |
+| C6 | core LVS: 0 = unique match, no property errors, pins equal (Netgen) | (sign-off) | <= 0 errors | 0 (24 pins) |
 
 ### Per corner (schematic; f433: the bench's bias search for 433 MHz within 0.5 %)
 
@@ -142,6 +141,139 @@ The 20 phases over two periods (tt, 433 MHz) and the DNL per gap (tt, no mismatc
 
 ![DNL per gap](plots/dnl_tt.svg)
 
+## Layout (`layout.tcl`, Magic Tcl; `tclsh lib/signoff.tcl core <dir>` signs it off)
+
+![the core's layout](plots/layout.png)
+
+### Floor plan, and why
+
+The reference (Sect. 3, Fig. 8-9) compares a coupler-centred plan (Method 1: couplers in the
+middle, inverters outside beside the output buffers) with an inverter-centred one (Method 2) and
+finds the DNL decided by how equal the phases' loads are. This core has no output buffers, so
+the plan is chosen for one thing: **every phase net gets the same wire**. It is coupler-centred:
+
+- **Two rows of ten `stage` cells** (ring5's stage cell, `cells/ring5/layout.tcl`, tiled at its
+  1.85 um pitch), the bottom row the top row turned 180 degrees about the core's centre. Column c
+  of the top row holds the stage that drives p_c (XR(c mod 4).XS((j-1) mod 5), j = 2 (c div 4)
+  mod 5: the netlist's phase map), so the 20 columns form one loop in phase order: p9 -> p10 at
+  the right end, p19 -> p0 at the left.
+- **A coupler pair cell under each column**: XCU_c (p_c - p_(c+1), gate p_(c+4)) and XCD_(c+1)
+  (p_(c+1) - p_c, gate p_(c+5)) on one diffusion strip p_c | g | p_(c+1) | g | p_c, the middle
+  diffusion shared (the netlist's ad/as), both ends joined on metal1.
+- **A rotating phase bus**: eleven metal2 tracks under each row (0.4 um pitch). In column c track
+  t carries p_(c+t); at each column boundary every net steps one track (a staircase, jogs 0.28 um
+  apart). So every column is the same copy: its stage output and coupler ends land on track 0,
+  the coupler middle on track 1, the gates on tracks 4 and 5, the stage input (p_(c+8), metal4
+  from the stage's channel) on track 8 - all on the loop column's own segment, so no tap depends
+  on where the column sits.
+- **Two U-turns** join the halves. A net rides the bus for eleven columns and the turns are ten
+  columns apart, so every net passes exactly one U-turn; path t of a U-turn lands on track t-1 of
+  the other half, its metal1 vertical at x0 + t x 0.4 um, which makes every path the same length
+  (the vertical loses 2 pitches per track as the two horizontals gain one each).
+- Rails, bias buses and substrate/well taps are the stage cells'; each row's rails and buses run
+  on to straps beside the U-turns (vss m1, vbn m2, vbp m2, vdd m1: nothing crosses on one layer).
+  Ports: p0..p19 on the output taps (metal3), vbn, vbp, vdd, vss on the straps, in the schematic's
+  order. Each stage's internal nodes are labelled in the extracted netlist (`xr<r>_xs<s>_sp/sn`,
+  `corelay::pex_labels`), so the start-up states set `.ic` on all 60 nodes there too.
+
+What symmetry cannot give is fixed by measurement: the U-turns' edge paths miss a neighbour, and
+the bus's skewed ends (the staircase starts and stops diagonally) leave some wire without the
+column around it. Three steps, each measured by the extracted DNL at pex-tt (worst falling gap):
+
+| step | extracted C per phase, min-max (fF) | worst falling DNL, pex-tt |
+|---|---|---|
+| first symmetric layout (inputs on metal3) | 11.93-13.05 | 0.92 deg (p9, p19 light) |
+| inputs on metal4 (less coupling to the anti-phase neighbours' taps), trim bases | 11.98-13.17 | 1.05 deg |
+| track 0 run on as a dangling U-turn path 0 (p9/p19): p10/p0's outer path gets its neighbour | 12.77-14.01 | 0.59 deg |
+| metal4 trim stubs on the outputs (lengths `CORE_TRIM`, below) | 13.14-14.30 | **0.18 deg** (ss 0.20, ff 0.22) |
+
+Vss guards in place of the missing neighbours made it worse (1.49 deg): a neighbour of the next
+phase loads a node less than a static one. The trims come from a linear model of the DNL's
+response to +1 fF on one phase, measured on the extracted core at pex-tt (+1 fF on p7; the
+response of phase k is p7's turned by the ring's rotation): the least-squares non-negative
+capacitance per phase that cancels the measured DNL, half of it applied (the model is not exact),
+each stub's length found by extraction so that its phase's extracted capacitance hits the target
+(within 0.003 fF). The generator's header records the procedure; `CORE_TRIM` holds the lengths.
+
+### Sign-off (2026-12-17, `make core` / the datasheet)
+
+| check | result |
+|---|---|
+| bounding box (R6) | 35.860 x 43.100 um = 1546 um^2 (the trim stubs stand 3.7 um beyond each row) |
+| Magic `drc(full)`, whole hierarchy (C5) | 0 |
+| KLayout `sky130A_mr.drc` (C5, second opinion, gating) | 0 items |
+| Netgen LVS against `core.spice` (C6) | unique match, no property errors, 24 pins equal |
+| R+C extraction (`core_pex.spice`, flat, R from `extresist`, C from the C-only pass) | 120 FETs, 1088 R, 760 C |
+| time | 20 s |
+
+Extracted capacitance of each phase net (fF; C-only extraction, every capacitor on the net; the
+bottom half is the top half turned, so p_(k+10) = p_k):
+
+| p0 | p1 | p2 | p3 | p4 | p5 | p6 | p7 | p8 | p9 |
+|---|---|---|---|---|---|---|---|---|---|
+| 13.14 | 14.09 | 14.08 | 13.63 | 13.56 | 13.40 | 14.10 | 14.30 | 13.46 | 13.64 |
+
+The spread (0.9 fF) is the trims': they equalise the phases' *loads*, and a phase's load is not its
+total capacitance (coupling to the neighbouring phase costs less than to a static node).
+
+### Schematic beside extracted (f433: each netlist biased for 433 MHz by the bench search)
+
+| corner | figure | schematic | extracted | change |
+|---|---|---|---|---|
+| tt | f max: meas / counter / Tcl (MHz) | 1073 / 1073 / 1073 | 571.7 / 571.6 / 571.7 | -46.7 % |
+| tt | Ibias for 433 MHz (uA) | 2.372 | 8.053 | +239 % |
+| tt | I core / R4 (uA) | 161.2 / 175.9 | 275.3 / 298.0 | +69 % |
+| tt | worst DNL fall / rise (deg) | 0.000 / 0.000 | -0.182 / -1.325 | |
+| tt | worst IQ fall / rise (deg) | -0.001 / -0.001 | +0.141 / +0.939 | |
+| ss | f max (MHz) | 673.0 | 371.0 | -44.9 % |
+| ss | Ibias for 433 MHz, I core, R4, DNL | 3.247 uA, 149.8 uA, 165.5 uA, 0.000 | - (no bias reaches 433 MHz) | |
+| ff | f max (MHz) | 1707 | 877.7 | -48.6 % |
+| ff | Ibias for 433 MHz (uA) | 2.150 | 4.613 | +115 % |
+| ff | I core / R4 (uA) | 174.7 / 189.0 | 300.8 / 319.9 | +69 % |
+| ff | worst DNL fall / rise (deg) | -0.001 / -0.001 | +0.217 / -1.274 | |
+| ff | worst IQ fall / rise (deg) | +0.003 / +0.003 | +0.209 / +0.998 | |
+
+![DNL per gap, extracted, tt](plots/dnl_pex-tt.svg)
+
+Local mismatch on the extracted netlist (pex-mc1-5 = tt_mm seeds 1-5 at the pex-tt bias; the
+extracted netlist lists its devices in another order than the schematic, so a seed draws other
+samples there): falling DNL worst 1.288 deg (mean of the per-seed worst 1.196), rising 3.100;
+falling IQ worst 1.515, rising 2.600. Schematic mc1-5: 1.212 / 2.626 / 1.408 / 3.598.
+
+![worst falling DNL per seed, extracted](plots/dnl_pex-mc_hist.svg)
+
+Start-up on the extracted netlist (pex-tt at its bias; six states - random 1-2, all-low,
+all-high, reverse, 90-degree steps - where the schematic runs 22: an extracted deck costs ~10
+schematic ones): 1.57 (reverse) to 4.19 periods (all-low); the schematic's worst is 3.03.
+
+### What the wiring costs (why R1 at pex-ss and R4 miss)
+
+A typical phase (p4) carries 13.6 fF of wiring: 8.1 fF to its two neighbouring phases (the bus
+tracks beside it for eleven columns and the U-turn, 0.26 um apart; 60 %), 1.3 fF to vss, 0.3-0.5
+fF each to the phases 7, 8, 12 and 13 away (the stage taps), 0.5 fF to the stage's own sp/sn, the
+rest spread. The schematic node switches ~10.3 fF of devices, so at 433 MHz the extracted core
+draws 1.7x the schematic's core current (275 against 161 uA at tt, from 3.4x its bias current) and
+at maximum tuning it reaches 0.53x the frequency: R4 = 298 uA at pex-tt (250 allowed) and R1 =
+371 MHz at pex-ss (400 needed). The milestone's R4 budget
+assumed 3 fF a node for the layout. A plan with less wire was looked for and measured against
+this one: a wider bus pitch (0.56 um) saved only 0.15-0.2 fF (the U-turn grows with the band),
+and a loop of 20 phases cannot close without a turn or a seam; the stage cell's channel (in/out)
+sits 4.6 um inside the cell, so every phase also pays two ~5-9 um taps. What would meet R1/R4
+after extraction is a change of cells, not of wiring: a stage cell with its input and output at
+the cell's edge (the bus beside the channel, short taps, a short U-turn), or smaller couplers
+(their gate and diffusion are ~45 % of the schematic's node). Both are new issues; until then R1
+(pex-ss) and R4 (pex-*) stand on the unmet list, with C1, C3, C4 at pex-ss (no 433 MHz run there).
+
+### Layout faults (tests/test_layout_faults.tcl, tests/test_core_faults.tcl)
+
+| planted fault (tests/cases/fault_core_*_layout_*.tcl) | caught by |
+|---|---|
+| a: coupler XCU0 drawn at minimum width 0.42/0.15 | LVS property error (netgen's last line still says "match uniquely"); and the extracted DNL: C1 fails at pex-tt, the fault's share (DNL(k) - DNL(k+10): the fault is in one half) peaks at gap p3-p4 as in the schematic fault |
+| b: one coupler's gate poly cut (XCD15) | LVS (25 vs 24 nets) |
+| c: a metal2 tab 0.135 um from the next bus track | DRC met2.2 (0.14 um is not caught: the test shows it) |
+| d: a metal2 bridge between two bus tracks (p10-p11) | LVS (23 vs 24 nets) |
+| e: a bus track cut between two taps of p9 | LVS (25 vs 24 nets) |
+
 ## Every figure by two methods
 
 | figure | method 1 | method 2 | worst disagreement |
@@ -180,14 +312,12 @@ The 20 phases over two periods (tt, 433 MHz) and the DNL per gap (tt, no mismatc
   ngspice's KLU solver (2.3-2.6 x faster than Sparse 1.3 there; the schematic keeps the default).
   The datasheet gets the netlist from its sign-off hook (`core_sheet::signoff`, to be plugged in
   by the layout): without it, the schematic alone.
-- **Cost of the extracted runs** (one thread a deck): the stand-in of `tests/cases/
-  core_pex_standin.tcl` (120 FETs, 1940 R, 2960 C): pex-tt maximum tuning 82 s, bias search
-  (4 runs) + final run 366 s, the 5-seed pex-mc session 458 s. The first real `core_pex.spice`
-  (120 FETs, 1087 R, 740 C): 42 s, 251 s (6 runs), 197 s. The whole core part with that
-  netlist on 3 workers: 24.1 min (schematic alone 7.3): step 1 3.9 min, step 2 8.7 (its pex-ss
-  search used all 8 runs: that layout cannot reach 433 MHz at ss), step 3 (5 seeds, 22 states)
-  10.3; on 2 workers 31.4 min (5.1, 13.1, 12.1; the same figures to the last digit): ~25 min
-  of CI on 2 cores more than the schematic alone (5.2-5.9), ~49 min for `make test` in all.
+- **Cost of the extracted runs** (one thread a deck, KLU): the final layout's `core_pex.spice`
+  (120 FETs, 1088 R, 760 C): a maximum-tuning deck ~40 s, a bias search + final run 4-6 min
+  (4-6 search runs from the schematic twin's bias), the 5-seed pex-mc session ~3.5 min, a
+  start-up deck ~1.5 min. An extracted corner whose maximum tuning stays below 433 MHz (pex-ss,
+  371 MHz) gets no search: no bias reaches the target, and R4, C1, C3, C4 say so at that key.
+  The whole core part (sign-off, schematic and extracted): 10.1 min on 6 workers, 37 CPU-min.
 - CI runs the five corners, seeds 1-5 and the 22 states (`make core` alone): 5.2-5.9 min of
   the datasheet test on 2 cores (`taskset -c 0,1`, two runs), the planted faults 0.7-1.1 min more; `make mc` runs
   the 50 seeds (2.6-2.8 min on 6 workers).
