@@ -58,7 +58,7 @@ prints one line with `nokit` and fails before it simulates or writes anything.
 
 | path | what |
 |---|---|
-| `cells/core/` | block core, the 4 x 5 TGPC oscillator: netlist `core.spice` (four ring5, 40 couplers; phase map in its header), benches `bench/` (`core.tcl`: corner decks with the bias search for 433 MHz, a session of mismatch passes, start-up decks, figures by two methods, spec rows; `datasheet.tcl`; `mc.tcl` for `make mc`), datasheet `README.md`, `mc-report.md`, `plots/` |
+| `cells/core/` | block core, the 4 x 5 TGPC oscillator: netlist `core.spice` (four ring5, 40 couplers; phase map in its header), Magic layout generator `layout.tcl` (whole core, 35.9 x 43.1 um: four chains, the coupler bus, metal4 phase taps, per-phase trim stubs), benches `bench/` (`core.tcl`: corner decks with the bias search for 433 MHz, a session of mismatch passes, start-up decks, figures by two methods, spec rows; `datasheet.tcl`; `mc.tcl` for `make mc`), datasheet `README.md`, `mc-report.md`, `plots/` |
 | `cells/ring5/` | block ring5: netlist `ring5.spice`, Magic layout generator `layout.tcl` (the block contract of `lib/layout.tcl`), benches `bench/` (deck template `ring5_tran.spice.in`, `ring5.tcl`: decks per spec condition, figures by two methods each, cross-checks, spec rows; `signoff_sim.tcl`: the post-layout transients `lib/signoff.tcl` runs without `-nosim`), datasheet `README.md` |
 | `labs/lab1-ring/` | lab 1: handout `README.md`, `skeleton/`, `REFERENCE` pointer, `bench` (the ring5 benches), `config.tcl` (rows, points, reader rules), `grade.tcl` |
 | `lib/` | block-generic Tcl: `sim.tcl` (run ngspice in parallel from argument lists, bounded runs, parse), `spec.tcl` (conditions, keys, judge, spec check), `netlist.tcl` (the hardened reader of student netlists: whitelist check and a regenerated copy, the only thing ngspice sees), `grade.tcl` (the grader: run folder, reader, benches, partial credit, results.json / report.md), `wave.tcl` (waveforms read in Tcl: crossings, charge), `edgecount.tcl` (XSPICE counter), `layout.tcl` (physical sign-off of any block: the contract a `cells/<block>/layout.tcl` follows, build, Magic DRC, Netgen LVS, R+C extraction, KLayout's DRC deck, a PNG by `layout_png.py`), `signoff.tcl` (`tclsh lib/signoff.tcl <block> <rundir> [-nosim] [-klayout] [-png F]`), `plot.tcl` (SVG line, bar and histogram charts), `datasheet.tcl` (runs every `cells/<block>/bench/datasheet.tcl`, prints the spec table) |
@@ -72,6 +72,6 @@ prints one line with `nokit` and fails before it simulates or writes anything.
 
 1. Single ring and equation (1) — `labs/lab1-ring/` (first form).
 2. Coupler and even-m start-up; 3. bias and tuning; 4. jitter; 5. layout of the core: to come
-   (the core they stand on is `cells/core/`, schematic).
+   (the core they stand on is `cells/core/`: schematic, layout, sign-off, extracted figures).
 
 Models: `libs.tech/combined/sky130.lib.spice` (continuous models) throughout.
