@@ -90,6 +90,25 @@ foreach {cname deck} $decks {
 }
 check "a deck for every simulation condition of spec/" {[llength $decks] == 2 * [llength [spec::sims]]} [llength $decks]
 
+# doctored copies: each case {name reader orig re sub} - the text orig doctored (re "^": as it is,
+# read as another condition; "=map": string map sub; else regsub re -> sub) into t, then the
+# reader (a script on $t, run in the caller) must report a problem; a pattern that did not
+# apply is a failed check, not a pass
+proc doctored {prefix cases} {
+    foreach {name reader orig re sub} $cases {
+        if {$re eq "^"} {
+            set t $orig
+        } elseif {$re eq "=map"} {
+            set t [string map $sub $orig]
+        } else { set t ""; regsub $re $orig $sub t }
+        set applied [expr {$re eq "^" || $t ne $orig}]
+        uplevel 1 [list set t $t]
+        set p [uplevel 1 $reader]
+        check "$prefix: $name is caught" {$applied && [llength $p]} \
+            [expr {$applied ? "not caught" : "the doctoring pattern did not apply"}]
+    }
+}
+
 # ---- 2. doctored decks are caught
 set tt [dict get $decks tt]
 set text [sim::slurp $tt]
@@ -476,7 +495,7 @@ set mct [sim::slurp [dict get $mdecks mc]]
 lassign [deck_and_dut [dict get $sdecks [lindex $sustates 0]]] sut sud
 set cdut [sim::slurp [file join [file dirname [dict get $cdecks tt]] dut.spice]]
 set counter [lindex [regexp -inline {\* XSPICE edge counter[^\n]*\n(?:[^\n]*\n){4}} $ttmax] 0]
-foreach {name reader orig re sub} [list \
+doctored core [list \
     "tt's deck with section ss"          {core_corner_problems $t tt}   $ttt   {(?n)^(\.lib \S+) tt$}            {\1 ss} \
     "tt's deck with a VDD/2 threshold moved" {core_corner_problems $t tt} $ttt {(?n)(when v\(p7\))=0\.9 }      {\1=0.91 } \
     "tt's deck with a trig threshold moved"  {core_corner_problems $t tt} $ttt {(?n)(trig v\(p0\) val)=0\.9 }  {\1=0.8 } \
@@ -503,18 +522,7 @@ foreach {name reader orig re sub} [list \
     "a dut.spice with an .include line"   {core_dut_problems $t}         $cdut  {(?n)^(\.subckt core )}          ".include ../ring5/ring5.spice\n\\1" \
     "a dut.spice without stage"           {core_dut_problems $t}         $cdut  {(?w)^\.subckt stage .*?^\.ends stage$} {} \
     "a dut.spice with a resized coupler"  {core_dut_problems $t}         $cdut  {(XCU0 \S+ \S+ \S+ \S+ \S+ L=0.35) W=0.84} {\1 W=0.42} \
-] {
-    # "^": the text as it is (read as another condition); "=map": a string map; else a regsub
-    if {$re eq "^"} {
-        set t $orig
-    } elseif {$re eq "=map"} {
-        set t [string map $sub $orig]
-    } else { set t ""; regsub $re $orig $sub t }
-    set applied [expr {$re eq "^" || $t ne $orig}]
-    set p [eval $reader]
-    check "core: $name is caught" {$applied && [llength $p]} \
-        [expr {$applied ? "not caught" : "the doctoring pattern did not apply"}]
-}
+] 
 check "the pristine tt deck passes the reader the doctored ones fail" {![llength [core_corner_problems $ttt tt]]} [core_corner_problems $ttt tt]
 
 # ---- 5. the extracted decks: the corners, the seeds and R5's states of the extracted kind
@@ -618,7 +626,7 @@ lassign [deck_and_dut [dict get $psdecks [lindex $sustates 0]]] pst psd
 set ssut [sim::slurp [dict get $sdecks [lindex $sustates 0]]]
 set c0 [lindex $pcorners 0]
 set m0 [lindex $pmembers 0]
-foreach {name reader orig re sub} [list \
+doctored extracted [list \
     "$c0's deck with section ss"                 {core_corner_problems $t $c0}     $pt  {(?n)^(\.lib \S+) tt$}           {\1 ss} \
     "$c0's deck read as pex-ss"                  {core_corner_problems $t pex-ss}  $pt  {^} {} \
     "$c0's deck with the schematic's solver"     {klu_problems $t 1}               $pt  {(?n)^\.options klu$}            {* gone} \
@@ -635,17 +643,7 @@ foreach {name reader orig re sub} [list \
     "a pex dut.spice with an .include"           {pex_dut_problems $t $standin}    $psd {(?n)^(\.subckt core )}           ".include ../core.spice\n\\1" \
     "a pex dut.spice with its ports reordered"   {pex_dut_problems $t $standin}    $psd {(?n)^\.subckt core p0 p1 }      {.subckt core p1 p0 } \
     "the .ic of a pex state with sp and sn swapped" {map_problems $ssut $t}       $pst =map [list xc.xr0_xs0_sp xc.xr0_xs0_sn xc.xr0_xs0_sn xc.xr0_xs0_sp] \
-] {
-    if {$re eq "^"} {
-        set t $orig
-    } elseif {$re eq "=map"} {
-        set t [string map $sub $orig]
-    } else { set t ""; regsub $re $orig $sub t }
-    set applied [expr {$re eq "^" || $t ne $orig}]
-    set p [eval $reader]
-    check "extracted: $name is caught" {$applied && [llength $p]} \
-        [expr {$applied ? "not caught" : "the doctoring pattern did not apply"}]
-}
+] 
 
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]

@@ -128,36 +128,24 @@ expect_error "a label on no net is refused" {
 } {^pex: label 'nowhere' placed by chain2offlay::pex_labels names no node of the extracted chain2off}
 
 # ---- 3. the PNG writer
-# every file (not folder) under base: path -> size mtime
-proc snapshot {} {
-    set s [dict create]
-    set dirs [list $::base]
-    while {[llength $dirs]} {
-        set dirs [lassign $dirs d]
-        foreach f [glob -nocomplain -directory $d * .*] {
-            if {[file tail $f] in {. ..}} continue
-            file lstat $f st
-            if {$st(type) eq "directory"} { lappend dirs $f } else { dict set s $f [list $st(size) $st(mtime)] }
-        }
-    }
-    return $s
-}
+# every file (not folder) under base (tests/snapshot.tcl)
+source [file join [file dirname [file normalize [info script]]] snapshot.tcl]
 set pics [file join $base pics]
 file mkdir $pics
 # control: the snapshot sees a file written beside the run folder
-set s0 [snapshot]
+set s0 [snapshot $base 1]
 set ctl [file join $base control.txt]
 set fh [open $ctl w]; puts $fh x; close $fh
 result "control: a file written outside the run folder is seen" \
-    [expr {[dict exists [snapshot] $ctl] && ![dict exists $s0 $ctl]}] ""
+    [expr {[dict exists [snapshot $base 1] $ctl] && ![dict exists $s0 $ctl]}] ""
 file delete $ctl
 set png [file join $pics chain2.png]
 set W 640; set H 240
-set before [snapshot]
+set before [snapshot $base 1]
 if {[catch {layout::png chain2 $run $png $W $H} g]} {
     result "png written" 0 [oneline $g]
 } else {
-    set after [snapshot]
+    set after [snapshot $base 1]
     set outside {}
     dict for {f v} $after {
         if {[string first $run/ $f] == 0 || $f eq $png} continue

@@ -38,21 +38,8 @@ proc check {name cond detail} {
     if {[uplevel 1 [list expr $cond]]} { puts "PASS $name$detail"; incr ::pass } else { puts "FAIL $name$detail"; incr ::fail }
 }
 
-# every file and folder under build/tests/nokit: path -> {type size mtime}
-proc snapshot {} {
-    set snap [dict create]
-    set dirs [list $::base]
-    while {[llength $dirs]} {
-        set dirs [lassign $dirs d]
-        foreach f [glob -nocomplain -directory $d * .*] {
-            if {[file tail $f] in {. ..}} continue
-            file lstat $f st
-            dict set snap $f [list $st(type) $st(size) $st(mtime)]
-            if {$st(type) eq "directory"} { lappend dirs $f }
-        }
-    }
-    return $snap
-}
+# every file and folder under build/tests/nokit: [snapshot $base] (tests/snapshot.tcl)
+source [file join [file dirname [file normalize [info script]]] snapshot.tcl]
 # what changed between two snapshots
 proc changes {a b} {
     set ch {}
@@ -103,9 +90,9 @@ check "control: a grader's score 0 line after nokit is accepted" {[llength [judg
 check "control: a grader's score above 0 is refused" {[llength [judge 1 "nokit: x\nSCORE 100 / 100" 0 {}]] > 0} ""
 check "control: make's own error line is not counted" \
     {[llength [judge 2 "nokit: x\nmake: *** \[Makefile:15: sim\] Error 1" 1 {}]] == 0} ""
-set s0 [snapshot]
+set s0 [snapshot $base]
 lassign [run {} [list mkdir [file join $repo build]]] rc out
-set ch [changes $s0 [snapshot]]
+set ch [changes $s0 [snapshot $base]]
 check "control: a run that writes is seen" {[lsearch -glob [judge 1 "nokit: x" 0 $ch] wrote:*] >= 0} " ($ch)"
 file delete -force [file join $repo build]
 
@@ -130,9 +117,9 @@ set ways [list \
 set matrix {}
 foreach {name cmd} $entries {
     foreach {way envargs} $ways {
-        set before [snapshot]
+        set before [snapshot $base]
         lassign [run $envargs $cmd] rc out
-        set ch [changes $before [snapshot]]
+        set ch [changes $before [snapshot $base]]
         set first [lindex [split [string trim $out] \n] 0]
         set problems [judge $rc $out [string match make* $name] $ch]
         check "$name ($way)" {[llength $problems] == 0} \
