@@ -554,7 +554,7 @@ set pmdecks [corebench::fixed_decks $standin $pexdir [dict get $plan group] [lin
 set psu [lindex [dict get $plan startup] 0]
 set psdecks [corebench::startup_decks $standin $pexdir 2.9e-6 $sustates $psu]
 set stsu [lindex [dict get [corebench::plan schematic] startup] 0]
-check "R5's extracted condition ($psu) is R5's extracted key" {$psu eq [spec::keys R5 extracted]} [spec::keys R5 extracted]
+check "R5's first extracted condition ($psu) is R5's first extracted key" {$psu eq [lindex [spec::keys R5 extracted] 0]} [spec::keys R5 extracted]
 # dut.spice of an extracted deck: the extracted netlist's own text, one flat subckt core with the
 # schematic's ports, every X a kit FET, no .include, no subckt of the schematic
 proc pex_dut_problems {duttext pexfile} {

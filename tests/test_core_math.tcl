@@ -72,8 +72,8 @@ result "a gap just inside R2's limit counts as locked (1.3 periods)" [expr {[dic
 set m [corebench::lock [synth_su $T 28 28] $lim]
 result "never locked: named with the period and the gap" [expr {[dict exists $m why] && [string match "*never locked*p8-p9*" [dict get $m why]]}] $m
 
-# ---- rows: R5 just past / inside its limit at each of its keys (schematic tt, extracted
-# pex-tt), a failing state named
+# ---- rows: R5 just past / inside its limit at each of its keys (schematic tt ss ff, extracted
+# pex-tt pex-ss pex-ff), a failing state named
 set R5 [spec::field R5 limit]
 foreach su [spec::keys R5] {
     foreach {v ok} [list [expr {$R5 * 1.001}] 0 [expr {$R5 * 0.999}] 1 $R5 1] {
@@ -82,6 +82,20 @@ foreach su [spec::keys R5] {
     }
     set r [corebench::rows {} {} [dict create $su [dict create s1 [dict create why {} cycles 3.0 cycles_w 3.0] bad [dict create why {{never locked in 24.0 periods (period 24: p3 has 2 falling edges in the period)}}]]]]
     result "R5 at $su with a state that never locks fails, naming it" [expr {![spec::ok R5 [dict get $r rows R5 $su] $su] && [string match "*bad: never locked*" [dict get $r rows R5 $su]]}] [dict get $r rows R5 $su]
+}
+# the start states each of R5's conditions runs: every state of corebench::states at tt (22:
+# 16 seeded random, all-low, all-high, 4 wrong-order), the six of su_few elsewhere, each a state
+# corebench::states knows (the deck writer skips a name it does not know)
+set allst [dict keys [corebench::states 1.8 schematic]]
+result "corebench::states: 22 start states" [expr {[llength $allst] == 22}] [llength $allst]
+foreach su [lmap k [spec::keys R5] {spec::base $k}] {
+    set only [corebench::su_states $su]
+    if {$su eq "tt"} {
+        result "R5 at tt runs every start state" [expr {$only eq {}}] $only
+    } else {
+        result "R5 at $su runs the six farthest-from-mode states, each known" \
+            [expr {[llength $only] == 6 && [llength [lmap s $only {expr {$s in $allst ? $s : [continue]}}]] == 6}] $only
+    }
 }
 # both kinds at once: each key judged on its own states (a late state at pex-tt misses pex-tt only)
 set r [corebench::rows {} {} [dict create tt [dict create s1 [dict create why {} cycles 3.0 cycles_w 3.0]] \

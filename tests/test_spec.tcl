@@ -364,6 +364,10 @@ foreach kind {schematic extracted} {
     keys_are "$kind: one group holds the seeded conditions ($seeded($kind)) in table order" [llength $grp($kind)] 1
     set typ($kind) [lmap n $corners($kind) { expr {[dict get [spec::condition_of $n] section] eq "tt" ? $n : [continue]} }]
     keys_are "$kind: one corner runs the kit's typical section (tt)" [llength $typ($kind)] 1
+    # the corners of the kit's tt, ss and ff sections (R5's: the brief's typical and the two
+    # global corners, not the mixed sf/fs)
+    set tsf($kind) [lmap n $corners($kind) { expr {[dict get [spec::condition_of $n] section] in {tt ss ff} ? $n : [continue]} }]
+    keys_are "$kind: three corners run the kit's tt, ss, ff sections" [llength $tsf($kind)] 3
 }
 keys_are "the schematic corners without a seed: tt ss ff sf fs" $corners(schematic) {tt ss ff sf fs}
 keys_are "the extracted corners without a seed: pex-tt pex-ss pex-ff" $corners(extracted) {pex-tt pex-ss pex-ff}
@@ -384,7 +388,7 @@ keys_are "C3 keys: the corners at f433, then the seeds of both kinds ($alls) at 
 keys_are "C4 keys: the corners at f433, then the seeds of both kinds at nom" [spec::keys C4] [concat [at $allc f433] [at $alls nom]]
 keys_are "R2 keys: the seeds' groups ($grp(schematic) $grp(extracted))" [spec::keys R2] [list $grp(schematic) $grp(extracted)]
 keys_are "R3 keys: the seeds' groups" [spec::keys R3] [list $grp(schematic) $grp(extracted)]
-keys_are "R5 keys: the typical corners ($typ(schematic) $typ(extracted))" [spec::keys R5] [list $typ(schematic) $typ(extracted)]
+keys_are "R5 keys: the tt, ss, ff corners of both kinds ($tsf(schematic) $tsf(extracted))" [spec::keys R5] [concat $tsf(schematic) $tsf(extracted)]
 keys_are "R6 keys: the bounding-box tool ($area)" [spec::keys R6] $area
 keys_are "C5 keys: the DRC tools (G6's)" [spec::keys C5] [spec::keys G6]
 keys_are "C6 keys: the LVS tool (G7's)" [spec::keys C6] [spec::keys G7]
@@ -393,7 +397,7 @@ foreach kind {schematic extracted} {
     keys_are "C3 $kind keys: its corners at f433, its seeds at nom" [spec::keys C3 $kind] [concat [at $corners($kind) f433] [at $seeded($kind) nom]]
     keys_are "R2 $kind keys: its group" [spec::keys R2 $kind] $grp($kind)
     keys_are "R4 $kind keys: its corners at f433" [spec::keys R4 $kind] [at $corners($kind) f433]
-    keys_are "R5 $kind keys: its typical corner" [spec::keys R5 $kind] $typ($kind)
+    keys_are "R5 $kind keys: its tt, ss, ff corners" [spec::keys R5 $kind] $tsf($kind)
 }
 keys_are "R6 schematic keys: none" [spec::keys R6 schematic] {}
 keys_are "R6 layout keys: the bounding-box tool" [spec::keys R6 layout] $area

@@ -59,10 +59,13 @@ namespace eval corebench {
     # start-up: states drawn from this seed; R5's limit + 4 periods at 433 MHz simulated
     variable su_seed 1
     variable su_random 16
-    # the start states each netlist kind runs (empty: all of corebench::states). The extracted
-    # netlist takes ~10x a schematic deck: two of the seeded random states and the four that
-    # sit farthest from the mode (all nodes low or high, reverse order, 90-degree steps)
-    variable su_only {schematic {} extracted {random1 random2 all-low all-high reverse step90}}
+    # the start states: R5's conditions in su_every run all of corebench::states (22 at tt), the
+    # others (the ss and ff corners, every extracted corner) su_few: two of the seeded random
+    # states and the four that sit farthest from the mode (all nodes low or high, reverse order,
+    # 90-degree steps). A start-up deck costs ~25 s on the schematic, ~56 s extracted (one
+    # thread): 22 states at every corner would add ~15 min to CI on 2 cores
+    variable su_every {tt}
+    variable su_few {random1 random2 all-low all-high reverse step90}
     # bounded work: time points per analysis (the final run needs ~9,000)
     variable maxpts 40000
     # ngspice's linear solver per netlist kind: the extracted netlist (~1000-2000 R, 700-3000 C,
@@ -699,6 +702,13 @@ proc corebench::startup_decks {dut rundir ibias {only {}} {cname {}}} {
     return $decks
 }
 
+# The start states R5's condition cname runs: {} (all of corebench::states) for one in
+# su_every, else su_few.
+proc corebench::su_states {cname} {
+    variable su_every; variable su_few
+    return [expr {$cname in $su_every ? {} : $su_few}]
+}
+
 # Lock from t=0 on falling crossings (dict k -> times): a period of p0 (between two of its
 # falling crossings) is locked when every other phase crosses exactly once inside it, in
 # order, and every gap is within limit degrees of 18 (the gap over that period). Returns
@@ -760,7 +770,7 @@ proc corebench::startup_figures {run {cname {}}} {
 
 # ---- spec rows ------------------------------------------------------------------------------
 # corners: cond -> corner figures; mcs: cond (mc1.., pex-mc1..) -> pass figures; startups:
-# cond (R5's keys: tt, pex-tt) -> {state -> figures}.
+# cond (R5's keys: tt ss ff pex-tt pex-ss pex-ff) -> {state -> figures}.
 # Returns dict rows {id {key value}}, xcheck {{row key figure m1 v1 m2 v2 err} ...} (err a
 # number in the row's unit or a reason), errors {what why}. A figure not measured is
 # "failed: <why>".
@@ -816,7 +826,7 @@ proc corebench::rows {corners mcs startups} {
             } else { dict set rows $id $g [tcl::mathfunc::max {*}[lmap x $l {expr {abs($x)}}]] }
         }
     }
-    # R5 per start-up condition (tt, pex-tt): the worst state; a state that never locks fails the
+    # R5 per start-up condition (its keys): the worst state; a state that never locks fails the
     # row by name
     dict for {cond sts} $startups {
         set worst ""; set failed {}
@@ -959,8 +969,7 @@ proc corebench::kind_decks {dut rundir kind plan corners} {
             dict set sus $su none [dict create why [list "no $su bias for 433 MHz"]]
             continue
         }
-        variable su_only
-        foreach {name d} [startup_decks $net $rundir $ib [dict get $su_only $kind] $su] { lappend decks su:$su:$name $d }
+        foreach {name d} [startup_decks $net $rundir $ib [su_states $su] $su] { lappend decks su:$su:$name $d }
     }
     return [dict create decks $decks mcs $mcs startups $sus]
 }

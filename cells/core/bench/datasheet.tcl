@@ -2,7 +2,7 @@
 # every cells/*/bench/datasheet.tcl): the core's sign-off (below), then the core benches
 # on every netlist there is - the schematic always, the extracted netlist when the sign-off's
 # PEX step wrote one - at exactly the keys the core rows list for each kind (corebench::plan:
-# corners, the mismatch seeds of mc / pex-mc, the start-up states of tt / pex-tt); figures per
+# corners, the mismatch seeds of mc / pex-mc, the start-up states at R5's corners); figures per
 # condition, schematic beside extracted, cross-checks, plots (<run>/plots/*.svg), and the
 # figures as a Tcl dict (<run>/measure.tcl).
 source [file join [file dirname [file normalize [info script]]] core.tcl]
@@ -107,7 +107,7 @@ proc core_sheet::print_side {m} {
         puts "  no extracted netlist (the core sign-off is not plugged in): extracted keys not measured"
         return
     }
-    puts [format "%-6s %-30s %12s %12s %11s" corner figure schematic extracted change]
+    puts [format "%-6s %-34s %12s %12s %11s" corner figure schematic extracted change]
     set rows {
         fmax_MHz "f max, meas (MHz)" fmax_cnt_MHz "f max, XSPICE counter (MHz)" fmax_w_MHz "f max, Tcl (MHz)"
         ibias_uA "Ibias for 433 MHz (uA)" f_MHz "f at that bias (MHz)" i_core_uA "I core (uA)"
@@ -126,7 +126,21 @@ proc core_sheet::print_side {m} {
                 set ch [expr {$va ne "" && $vb ne "" ? [format "%+.3f deg" [expr {$vb - $va}]] : "-"}]
                 set fmt %+.3f
             } else { set ch [change $va $vb]; set fmt %.4g }
-            puts [format "%-6s %-30s %12s %12s %11s" $a $what [f $va $fmt] [f $vb $fmt] $ch]
+            puts [format "%-6s %-34s %12s %12s %11s" $a $what [f $va $fmt] [f $vb $fmt] $ch]
+        }
+        # R5 where both kinds ran start-up states (a failed key prints -; the states each ran are
+        # corebench::su_states': 22 at tt, 6 elsewhere)
+        set r5 [dict get $m rows rows R5]
+        set va [expr {[dict exists $r5 $a] && [string is double -strict [dict get $r5 $a]] ? [dict get $r5 $a] : ""}]
+        set vb [expr {[dict exists $r5 $b] && [string is double -strict [dict get $r5 $b]] ? [dict get $r5 $b] : ""}]
+        if {[dict exists $r5 $a] || [dict exists $r5 $b]} {
+            # states run ("none": the entry of a condition that ran none)
+            set nst {}
+            foreach c [list $a $b] {
+                lappend nst [expr {[dict exists $m startups $c] ? [llength [lsearch -all -inline -not -exact [dict keys [dict get $m startups $c]] none]] : 0}]
+            }
+            lassign $nst na nb
+            puts [format "%-6s %-34s %12s %12s %11s" $a "R5 start-up, worst ($na / $nb states)" [f $va %.2f] [f $vb %.2f] [change $va $vb]]
         }
     }
 }
@@ -168,22 +182,24 @@ proc core_sheet::print_mc {m} {
     }
 }
 
-# R5's start-up states per condition (tt, pex-tt), side by side.
+# R5's start-up states per condition (its keys: tt ss ff pex-tt pex-ss pex-ff), side by side.
 proc core_sheet::print_startup {m} {
     set sus [dict get $m startups]
-    set conds [dict keys $sus]
+    # in R5's key order (a condition without a run was entered first)
+    set conds [lmap k [spec::keys R5] { expr {[dict exists $sus [spec::base $k]] ? [spec::base $k] : [continue]} }]
+    foreach c [dict keys $sus] { if {$c ni $conds} { lappend conds $c } }
     puts "\n== core start-up from t=0 at [join $conds {, }] (each at its own bias for 433 MHz): periods until every falling gap is within [spec::field R2 limit] deg, in order (meas; Tcl in brackets)"
     set states {}
     dict for {c sts} $sus { foreach s [dict keys $sts] { if {$s ni $states} { lappend states $s } } }
-    puts [format "  %-15s %s" state [join [lmap c $conds {format %-22s $c}] ""]]
+    puts [format "  %-15s %s" state [join [lmap c $conds {format %-15s $c}] ""]]
     foreach s $states {
         set line [format "  %-15s" $s]
         foreach c $conds {
-            if {![dict exists $sus $c $s]} { append line [format %-22s -]; continue }
+            if {![dict exists $sus $c $s]} { append line [format %-15s "     -"]; continue }
             set fg [dict get $sus $c $s]
             if {[dict exists $fg cycles]} {
-                append line [format %-22s [format "%6.2f (%s)" [dict get $fg cycles] [g $fg cycles_w %.2f]]]
-            } else { append line [format %-22s "FAILED"] }
+                append line [format %-15s [format "%6.2f (%s)" [dict get $fg cycles] [g $fg cycles_w %.2f]]]
+            } else { append line [format %-15s "  FAILED"] }
         }
         puts $line
         foreach c $conds {

@@ -46,7 +46,7 @@ extracted deck 4.5 min sets its time: about +3.5 min, an estimate, not yet a cle
 (`taskset -c 2,3`, 10 conditions), 1.1 min on 6. `make mc` (50 seeds): 2.6 min on 6 workers.
 
 Other steps: `make sim` (every block's benches and sign-off, the spec table), `make core` (the
-core alone: five corners, seeds 1-5, 22 start states), `make mc` (the core's 50-seed Monte Carlo,
+core alone: its sign-off, five corners, seeds 1-5, start states at tt ss ff; extracted pex-tt pex-ss pex-ff and pex-mc1-5), `make mc` (the core's 50-seed Monte Carlo,
 report `cells/core/mc-report.md`), `make drc lvs pex` (layout sign-off of every block with a
 `cells/<block>/layout.tcl`, into `build/signoff/<block>/`, with KLayout's DRC and a picture
 `<block>.png`; `make signoff-<block>` for one), `make faults` (planted faults), `make refs` (copy

@@ -78,7 +78,7 @@ input's locked falling edge); rising figures are printed beside them.
 | R2 | worst 20-phase DNL, falling, over Monte Carlo | <= 1.8 deg | <= 2.2 deg (milestone 1) | 1.21 deg (mc1-5); extracted 1.29 (pex-mc1-5); 1.82 over 50 seeds (schematic) |
 | R3 | worst quadrature error (pairs k, k+5), falling | <= 2 deg | <= 2.5 deg (milestone 1) | 1.41 deg (mc1-5); extracted 1.52 (pex-mc1-5); 2.13 over 50 seeds |
 | R4 | supply current at 433 MHz (core + bias branches + 10 uA reserve) | <= 200 uA | <= 250 uA (milestone 1) | schematic 189.0 uA (ff), tt 175.9; **extracted tt 298, ff 320, ss no 433 MHz: misses** (unmet list) |
-| R5 | periods from t=0 to lock | start within 20 cycles | <= 20 cycles | 3.03 (all-high, 22 states); extracted 4.19 (all-low, 6 states) |
+| R5 | periods from t=0 to lock | start within 20 cycles | <= 20 cycles | schematic 4.13 (ss, all-high), tt 3.03 (22 states), ff 3.66; extracted tt 4.19 (all-low), ff 3.05; **pex-ss: no 433 MHz bias, no run** (unmet list) |
 | R6 | layout area (bounding box) | <= 3000 um^2 | <= 3000 um^2 | 1546 um^2 (35.86 x 43.10 um) |
 | C1 | systematic DNL, falling, no mismatch | (derived from R2) | <= 0.3 deg | schematic 0.0006 deg (ff); extracted 0.182 (tt), 0.217 (ff); pex-ss: no 433 MHz (unmet list) |
 | C2 | XSPICE counter vs meas, f at max tuning | (lab tooling) | <= 0.5 % | 0.055 % (sf); extracted 0.016 % (pex-ss) |
@@ -132,6 +132,21 @@ nodes (20 phases, each stage's sp and sn; a 31-bit LCG from seed 1), all-low, al
 wrong-order states reverse (p_k leading by 18k), 54 and 90 degrees a phase, the four rings in
 phase. All lock: 1.42 (rings in phase) to 3.03 periods (all-high); random states 1.64-2.92. The
 same figure from ngspice's crossings and from Tcl's agrees within 1e-5 periods.
+
+At ss and ff (each at its own bias for 433 MHz) six states run (`corebench::su_states`: random
+1-2, all-low, all-high, reverse, 90-degree steps - the four farthest from the mode; a start-up
+deck costs ~25 s, 22 states at every corner would add ~15 min to CI on 2 cores):
+
+| state | tt | ss | ff | pex-tt | pex-ff |
+|---|---|---|---|---|---|
+| random1 | 2.37 | 2.36 | 2.35 | 2.35 | 2.34 |
+| random2 | 2.92 | 2.93 | 2.84 | 1.97 | 1.96 |
+| all-low | 2.84 | 3.34 | 3.66 | 4.19 | 3.05 |
+| all-high | 3.03 | 4.13 | 3.56 | 3.11 | 3.02 |
+| reverse | 1.55 | 1.56 | 1.54 | 1.57 | 1.57 |
+| step90 | 2.82 | 3.14 | 3.02 | 2.20 | 2.17 |
+
+(periods; pex-ss has no bias for 433 MHz, so no start-up run: R5 is listed there.)
 
 ### Plots
 
@@ -242,9 +257,11 @@ falling IQ worst 1.515, rising 2.600. Schematic mc1-5: 1.212 / 2.626 / 1.408 / 3
 
 ![worst falling DNL per seed, extracted](plots/dnl_pex-mc_hist.svg)
 
-Start-up on the extracted netlist (pex-tt at its bias; six states - random 1-2, all-low,
-all-high, reverse, 90-degree steps - where the schematic runs 22: an extracted deck costs ~10
-schematic ones): 1.57 (reverse) to 4.19 periods (all-low); the schematic's worst is 3.03.
+Start-up on the extracted netlist (pex-tt and pex-ff, each at its bias; the six states of ss
+and ff - random 1-2, all-low, all-high, reverse, 90-degree steps - where the schematic's tt runs
+22: an extracted start-up deck costs ~56 s, a schematic one ~25 s, one thread): pex-tt 1.57
+(reverse) to 4.19 periods (all-low), pex-ff 1.57 to 3.05; the schematic's worst is 4.13 (ss).
+pex-ss has no bias for 433 MHz (maximum tuning 371 MHz): R5 is listed there (unmet list).
 
 ### What the wiring costs (why R1 at pex-ss and R4 miss)
 
@@ -302,7 +319,7 @@ the cell's edge (the bus beside the channel, short taps, a short U-turn), or sma
 - Every analysis is bounded by `stop after 40000` time points; 5 ps step; one thread a run.
 - **Extracted netlist:** `corebench::measure {schematic F1 extracted F2}` runs, per netlist kind,
   exactly the keys the core rows list for it (`corebench::plan`: corners, the seeds of mc /
-  pex-mc at the bias of tt / pex-tt, R5's states at tt / pex-tt), in three steps: schematic
+  pex-mc at the bias of tt / pex-tt, R5's states at tt ss ff / pex-tt pex-ss pex-ff), in three steps: schematic
   corners with the extracted maximum-tuning decks; the extracted bias searches (no tuning curve,
   each from the bias its schematic twin found) with the schematic seeds and states; the extracted
   seeds and states. The extracted netlist is the sign-off's `core_pex.spice`: one flat subckt
@@ -310,8 +327,8 @@ the cell's edge (the bus beside the channel, short taps, a short U-turn), or sma
   `xr<r>_xs<s>_sp/sn`, which the start states' `.ic` name (`corebench::inode`, the one map;
   `tests/test_conditions.tcl` reads the nodes back from the netlist). Extracted decks use
   ngspice's KLU solver (2.3-2.6 x faster than Sparse 1.3 there; the schematic keeps the default).
-  The datasheet gets the netlist from its sign-off hook (`core_sheet::signoff`, to be plugged in
-  by the layout): without it, the schematic alone.
+  The datasheet gets the netlist from its sign-off hook (`core_sheet::signoff`: `lib/signoff.tcl
+  core`); when the sign-off writes none, the schematic alone (the extracted keys then fail).
 - **Cost of the extracted runs** (one thread a deck, KLU): the final layout's `core_pex.spice`
   (120 FETs, 1088 R, 760 C): a maximum-tuning deck ~40 s, a bias search + final run 4-6 min
   (4-6 search runs from the schematic twin's bias), the 5-seed pex-mc session ~3.5 min, a
