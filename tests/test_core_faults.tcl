@@ -137,7 +137,10 @@ if {$lnet ne ""} {
 set decks {}
 # the extracted deck first: it is the longest, the schematic decks share the other worker
 if {$lnet ne ""} {
-    lappend decks layout_a [lindex [corebench::search_deck [dict create extracted $lnet] $ldir pex-tt 0] 1]
+    # first guess 8 uA: near the clean layout's pex-tt bias (8.05 uA, cells/core/README.md); only
+    # where the search starts - it measures and must still land within 0.5 % of 433 MHz. From
+    # the schematic's 2.2 uA it took 6 runs (~6 min on 2 cores, this test's critical path)
+    lappend decks layout_a [lindex [corebench::search_deck [dict create extracted $lnet] $ldir pex-tt 0 {pex-tt 8u}] 1]
 }
 dict for {name net} $nets {
     set d [corebench::corner_decks [dict create schematic $net] [file join $run $name] tt 0]

@@ -84,7 +84,7 @@ foreach su [spec::keys R5] {
     result "R5 at $su with a state that never locks fails, naming it" [expr {![spec::ok R5 [dict get $r rows R5 $su] $su] && [string match "*bad: never locked*" [dict get $r rows R5 $su]]}] [dict get $r rows R5 $su]
 }
 # the start states each of R5's conditions runs: every state of corebench::states at tt (22:
-# 16 seeded random, all-low, all-high, 4 wrong-order), the six of su_few elsewhere, each a state
+# 16 seeded random, all-low, all-high, 4 wrong-order), the four of su_few elsewhere, each a state
 # corebench::states knows (the deck writer skips a name it does not know)
 set allst [dict keys [corebench::states 1.8 schematic]]
 result "corebench::states: 22 start states" [expr {[llength $allst] == 22}] [llength $allst]
@@ -93,8 +93,8 @@ foreach su [lmap k [spec::keys R5] {spec::base $k}] {
     if {$su eq "tt"} {
         result "R5 at tt runs every start state" [expr {$only eq {}}] $only
     } else {
-        result "R5 at $su runs the six farthest-from-mode states, each known" \
-            [expr {[llength $only] == 6 && [llength [lmap s $only {expr {$s in $allst ? $s : [continue]}}]] == 6}] $only
+        result "R5 at $su runs the four farthest-from-mode states (all-low, all-high, reverse, 90-degree steps), each known" \
+            [expr {[lsort $only] eq {all-high all-low reverse step90} && [llength [lmap s $only {expr {$s in $allst ? $s : [continue]}}]] == 4}] $only
     }
 }
 # both kinds at once: each key judged on its own states (a late state at pex-tt misses pex-tt only)

@@ -60,12 +60,14 @@ namespace eval corebench {
     variable su_seed 1
     variable su_random 16
     # the start states: R5's conditions in su_every run all of corebench::states (22 at tt), the
-    # others (the ss and ff corners, every extracted corner) su_few: two of the seeded random
-    # states and the four that sit farthest from the mode (all nodes low or high, reverse order,
-    # 90-degree steps). A start-up deck costs ~25 s on the schematic, ~56 s extracted (one
-    # thread): 22 states at every corner would add ~15 min to CI on 2 cores
+    # others (the ss and ff corners, every extracted corner) su_few: the four that sit farthest
+    # from the mode (all nodes low or high, reverse order, 90-degree steps). A start-up deck
+    # costs ~25-40 s on the schematic, ~56-70 s extracted (one thread): 22 states at every corner
+    # would add ~15 min to CI on 2 cores. Seeded random states 1-2 ran there too in a development
+    # run (1.96-2.93 periods, never a corner's worst: all-low or all-high is, everywhere) and
+    # were dropped for CI's 60 minutes
     variable su_every {tt}
-    variable su_few {random1 random2 all-low all-high reverse step90}
+    variable su_few {all-low all-high reverse step90}
     # bounded work: time points per analysis (the final run needs ~9,000)
     variable maxpts 40000
     # ngspice's linear solver per netlist kind: the extracted netlist (~1000-2000 R, 700-3000 C,

@@ -39,8 +39,16 @@ proc ring5_sheet::run {run} {
     if {$pex ne ""} { dict set dut extracted $pex }
     # the conditions ring5's rows are judged at (not every one of spec/: pex-mc* are the core's)
     set conds [lmap c [spec::sims_of ring5] {expr {[dict exists $dut [dict get [spec::condition_of $c] netlist]] ? $c : [continue]}}]
+    # longest first (sim::run starts decks in the order given): an extracted deck takes ~2x a
+    # schematic one (pex-ff 172 s, pex-tt/ss ~120 s, schematic ~70 s on 2 cores), so started last
+    # they left one worker idle ~1.5 min at the end
+    set order $conds
+    set conds [concat [lmap c $conds {expr {[dict get [spec::condition_of $c] netlist] eq "extracted" ? $c : [continue]}}] \
+                      [lmap c $conds {expr {[dict get [spec::condition_of $c] netlist] ne "extracted" ? $c : [continue]}}]]
     puts "== ring5 benches: [llength $conds] conditions, [sim::jobs] workers"
     set res [sim::run [bench::ring5_decks $dut [file join $run bench] $conds]]
+    # figures and tables in spec/'s order again
+    set res [dict create {*}[concat {*}[lmap c $order {list $c [dict get $res $c]}]]]
     set x [bench::ring5_rows $res]
     dict for {id conds} [dict get $x rows] {
         dict for {c v} $conds { dict set measured $id $c $v }

@@ -78,7 +78,7 @@ input's locked falling edge); rising figures are printed beside them.
 | R2 | worst 20-phase DNL, falling, over Monte Carlo | <= 1.8 deg | <= 2.2 deg (milestone 1) | 1.21 deg (mc1-5); extracted 1.29 (pex-mc1-5); 1.82 over 50 seeds (schematic) |
 | R3 | worst quadrature error (pairs k, k+5), falling | <= 2 deg | <= 2.5 deg (milestone 1) | 1.41 deg (mc1-5); extracted 1.52 (pex-mc1-5); 2.13 over 50 seeds |
 | R4 | supply current at 433 MHz (core + bias branches + 10 uA reserve) | <= 200 uA | <= 250 uA (milestone 1) | schematic 189.0 uA (ff), tt 175.9; **extracted tt 298, ff 320, ss no 433 MHz: misses** (unmet list) |
-| R5 | periods from t=0 to lock | start within 20 cycles | <= 20 cycles | schematic 4.13 (ss, all-high), tt 3.03 (22 states), ff 3.66; extracted tt 4.19 (all-low), ff 3.05; **pex-ss: no 433 MHz bias, no run** (unmet list) |
+| R5 | periods from t=0 to lock | start within 20 cycles | <= 20 cycles | schematic 4.13 (ss, all-high), tt 3.03 (22 states), ff 3.66; extracted tt 4.19 (all-low, 4 states), ff 3.05; **pex-ss: no 433 MHz bias, no run** (unmet list) |
 | R6 | layout area (bounding box) | <= 3000 um^2 | <= 3000 um^2 | 1546 um^2 (35.86 x 43.10 um) |
 | C1 | systematic DNL, falling, no mismatch | (derived from R2) | <= 0.3 deg | schematic 0.0006 deg (ff); extracted 0.182 (tt), 0.217 (ff); pex-ss: no 433 MHz (unmet list) |
 | C2 | XSPICE counter vs meas, f at max tuning | (lab tooling) | <= 0.5 % | 0.055 % (sf); extracted 0.016 % (pex-ss) |
@@ -133,14 +133,16 @@ wrong-order states reverse (p_k leading by 18k), 54 and 90 degrees a phase, the 
 phase. All lock: 1.42 (rings in phase) to 3.03 periods (all-high); random states 1.64-2.92. The
 same figure from ngspice's crossings and from Tcl's agrees within 1e-5 periods.
 
-At ss and ff (each at its own bias for 433 MHz) six states run (`corebench::su_states`: random
-1-2, all-low, all-high, reverse, 90-degree steps - the four farthest from the mode; a start-up
-deck costs ~25 s, 22 states at every corner would add ~15 min to CI on 2 cores):
+At ss and ff (each at its own bias for 433 MHz) four states run (`corebench::su_states`: all-low,
+all-high, reverse, 90-degree steps - the four farthest from the mode; a start-up deck costs
+~25-40 s, 22 states at every corner would add ~15 min to CI on 2 cores). Random states 1-2 ran
+there too in a development run (2026-12-17, rows in brackets below): never a corner's worst, they
+were dropped to keep CI within 60 minutes:
 
 | state | tt | ss | ff | pex-tt | pex-ff |
 |---|---|---|---|---|---|
-| random1 | 2.37 | 2.36 | 2.35 | 2.35 | 2.34 |
-| random2 | 2.92 | 2.93 | 2.84 | 1.97 | 1.96 |
+| random1 | 2.37 | (2.36) | (2.35) | (2.35) | (2.34) |
+| random2 | 2.92 | (2.93) | (2.84) | (1.97) | (1.96) |
 | all-low | 2.84 | 3.34 | 3.66 | 4.19 | 3.05 |
 | all-high | 3.03 | 4.13 | 3.56 | 3.11 | 3.02 |
 | reverse | 1.55 | 1.56 | 1.54 | 1.57 | 1.57 |
@@ -257,9 +259,9 @@ falling IQ worst 1.515, rising 2.600. Schematic mc1-5: 1.212 / 2.626 / 1.408 / 3
 
 ![worst falling DNL per seed, extracted](plots/dnl_pex-mc_hist.svg)
 
-Start-up on the extracted netlist (pex-tt and pex-ff, each at its bias; the six states of ss
-and ff - random 1-2, all-low, all-high, reverse, 90-degree steps - where the schematic's tt runs
-22: an extracted start-up deck costs ~56 s, a schematic one ~25 s, one thread): pex-tt 1.57
+Start-up on the extracted netlist (pex-tt and pex-ff, each at its bias; the four states of ss
+and ff - all-low, all-high, reverse, 90-degree steps - where the schematic's tt runs 22: an
+extracted start-up deck costs ~56-70 s, a schematic one ~25-40 s, one thread): pex-tt 1.57
 (reverse) to 4.19 periods (all-low), pex-ff 1.57 to 3.05; the schematic's worst is 4.13 (ss).
 pex-ss has no bias for 433 MHz (maximum tuning 371 MHz): R5 is listed there (unmet list).
 
