@@ -35,14 +35,16 @@ with `HOME` an empty folder of their run folder, ngspice with `-n` (no `.spicein
     make grade     # main job: grade the reference labs, print the datasheet and spec table
     make test      # the tests (what CI runs)
 
-`make test` took 20.1 and 23.5 min on 2 cores in two runs (`taskset -c 0,1 bash .ci/run` on a
-fresh clone with an empty HOME, 2026-12-16; 12.0-13.4 min before the core benches): the
-datasheet step 9.5-11.6 min of it (ring5 sign-off and benches 4.3-5.7, the core's five corners,
-five seeds and 22 start states 5.2-5.9), the lab 1 grader test (three full grades, 72 refused
-hand-ins) ~7 min, the core's planted faults 0.7-1.1 min. Since then the core's layout faults joined:
-five layout cases (+0.5 min: the layout test 11 s -> 42 s) and one of them extracted and simulated at
-pex-tt (`tests/test_core_faults.tcl` 4.1-4.6 min on 2 workers of a shared 8-core machine, its
-extracted deck 4.5 min sets its time: about +3.5 min, an estimate, not yet a clean-clone CI run). One lab 1 grade of the reference: 2.8 min on 2 cores
+`make test` took 61.5 (the whole .ci/run 61.6; over the 60-minute budget) min on 2 cores (`taskset -c 2,3 bash .ci/run` on a fresh clone with an
+empty HOME, 2026-12-17, commit 25a0d2b): the datasheet step 36.0 min (ring5 sign-off and benches
+10.5, the core's sign-off and its schematic and extracted benches 25.4), the core's planted
+faults 3.2 min, the lab 1 grader test (three full grades, 72 refused hand-ins) 19.2 min. The
+machine ran ~1.6-2x slower that day than on 2026-12-16 and than `../shared/notes/toolchain.md`
+says (the kit's `.lib` loads in 8.2 s, ~5 s there; a ring5 bench deck ~70 s alone on a core): the
+same clone of the commit before (f51d00f: ring5's decks not longest first, core_faults' extracted
+search from 2.2 uA, six start states away from tt) took 65.7 min, its grader test 19.4 min while
+other runs shared the machine. 2026-12-16, before the core's layout: 20.1 and 23.5 min.
+One lab 1 grade of the reference (2026-12-16): 2.8 min on 2 cores
 (`taskset -c 2,3`, 10 conditions), 1.1 min on 6. `make mc` (50 seeds): 2.6 min on 6 workers.
 
 Other steps: `make sim` (every block's benches and sign-off, the spec table), `make core` (the

@@ -337,9 +337,12 @@ the cell's edge (the bus beside the channel, short taps, a short U-turn), or sma
   start-up deck ~1.5 min. An extracted corner whose maximum tuning stays below 433 MHz (pex-ss,
   371 MHz) gets no search: no bias reaches the target, and R4, C1, C3, C4 say so at that key.
   The whole core part (sign-off, schematic and extracted): 10.1 min on 6 workers, 37 CPU-min.
-- CI runs the five corners, seeds 1-5 and the 22 states (`make core` alone): 5.2-5.9 min of
-  the datasheet test on 2 cores (`taskset -c 0,1`, two runs), the planted faults 0.7-1.1 min more; `make mc` runs
-  the 50 seeds (2.6-2.8 min on 6 workers).
+- CI runs all of it (`make core` alone: sign-off, five schematic corners, seeds 1-5, start states
+  at tt ss ff; pex-tt pex-ss pex-ff, pex-mc1-5, start states at pex-tt pex-ff): 25.4 min of the
+  datasheet test on 2 cores (`taskset -c 2,3`, clean clone, 2026-12-17, a machine ~1.6-2x slower
+  than on 2026-12-16, when the schematic part alone took 5.2-5.9 min), the planted faults
+  3.2 min more (the extracted layout fault's search starts at 8 uA: 1 run); `make mc` runs the
+  50 seeds (2.6-2.8 min on 6 workers, 2026-12-16).
 
 ## Faults the benches catch (tests/test_core_faults.tcl)
 
