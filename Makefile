@@ -9,8 +9,11 @@ SIGNOFFS := $(addprefix signoff-,$(LAYOUT_BLOCKS))
 
 all: grade
 
-# reference documents, copied unchanged from ../shared/references
+# reference documents, copied unchanged from ../shared/references (the folder is emptied first:
+# a document renamed or withdrawn there leaves no stale copy here)
 refs:
+	test -d ../shared/references
+	rm -rf docs/references
 	mkdir -p docs/references
 	cp ../shared/references/* docs/references/
 

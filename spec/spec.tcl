@@ -150,7 +150,7 @@ spec::row C6 brief "(sign-off)" cmp <= limit 0 unit errors valid count kind bind
 spec::row G1 brief "(derived from R1/R4: 2 x 433 MHz headroom)" cmp >= limit 866 unit MHz valid positive kind binding \
     cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff" conds [spec::at $spec::ring5_sims] \
     block ring5 what "frequency at maximum tuning (vbn=VDD, vbp=0)"
-# G2: equation (1) of the reference, 2n x delay = T, with the delay of one stage measured
+# G2: equation (1) of the transfer-gate coupler paper (Sect. 2.1), 2n x delay = T, with the delay of one stage measured
 #     alone (driven by a ring of the same cell, loaded by one stage).
 spec::row G2 brief "equation (1): 2n x delay = T" cmp <= limit 10 unit % valid nonneg kind binding \
     cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff; max tuning and nominal bias" \

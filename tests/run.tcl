@@ -2,7 +2,7 @@
 # The test command (README, .ci/run): every test in order; the last line counts them.
 #   tclsh tests/run.tcl ?--only name,name?
 # Tests: nokit, spec (the checker on written figures), milestone (frozen limits, brief figures,
-# docs/milestone-1.md), reader (student netlists, hostile cases), crosscheck (second methods on
+# docs/milestone-1.md), refs (docs/references is make refs' copy; no citation by file name or number), reader (student netlists, hostile cases), crosscheck (second methods on
 # known waveforms), core_math (the core's phase readers on known crossings), plot (SVG charts),
 # conditions (decks and documents against spec/), paths (tool runs in an odd folder), datasheet
 # (every block's benches, spec table + unmet list), edgecount, layout faults (every block with a
@@ -15,6 +15,7 @@ set tests [list \
     nokit      [list tclsh [file join $root tests test_nokit.tcl]] \
     spec       [list tclsh [file join $root tests test_spec.tcl]] \
     milestone  [list tclsh [file join $root tests test_milestone.tcl]] \
+    refs       [list tclsh [file join $root tests test_refs.tcl]] \
     reader     [list tclsh [file join $root tests test_reader.tcl]] \
     crosscheck [list tclsh [file join $root tests test_crosscheck.tcl]] \
     core_math  [list tclsh [file join $root tests test_core_math.tcl]] \

@@ -56,7 +56,7 @@ dict set nets b [plant b $ref {^XCU7 p7 p11 p8 } {XCU7 p7 p10 p8 }]
 set c [plant c $ref {^XR2 (.*) ring5$} {XR2 \1 ring5_c}]
 set f [open $c a]
 puts $f {
-* planted fault c: ring XR2's stage XS2 with MNS W=1 (reference 2)
+* planted fault c: ring XR2's stage XS2 with MNS W=1 (the reference stage has W=2)
 .subckt stage_c in out vbn vbp vdd vss
 XMPS sp  vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1    W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPI out in  sp  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,4 +1,4 @@
-* core: the 4 x 5 TGPC multi-phase oscillator (reference 000, Fig. 4 and 6)
+* core: the 4 x 5 TGPC multi-phase oscillator (the transfer-gate coupler paper, Sect. 2.3, Fig. 4 and 6)
 * m = 4 rings of n = 5 starved stages (the project's one stage cell, in cells/ring5/ring5.spice)
 * and 40 nMOS transfer-gate phase couplers. 20 phases p0..p19, p_k lags p0 by 18k degrees on the
 * falling edge (the edge the nMOS couplers lock).

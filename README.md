@@ -2,7 +2,7 @@
 
 A graded lab set for a mixed-signal class on SKY130 (1.8 V, `sky130_fd_pr__nfet_01v8` /
 `pfet_01v8` only), built around one circuit: the multi-phase ring oscillator with nMOS
-transfer-gate phase couplers (TGPC) of `docs/references/000_*.txt` — m = 4 coupled chains of
+transfer-gate phase couplers (TGPC) of the transfer-gate coupler paper, "A Low-Power Multi-Phase Oscillator with Transfer Gate Phase Coupler Enabling Even-Numbered Phase Output" (Konishi et al.; Sect. 2.3, Fig. 4 and 6) — m = 4 coupled chains of
 n = 5 current-starved inverters, 20 phases 18 degrees apart including I/Q.
 
 Each lab ships a reference design, a student skeleton and an automatic grader (Tcl driving

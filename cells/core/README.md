@@ -1,7 +1,8 @@
 # core — the 4 x 5 TGPC multi-phase oscillator (schematic and layout)
 
 The project's central block: m = 4 rings of n = 5 current-starved stages, coupled by 40 nMOS
-transfer-gate phase couplers (TGPC) as in Fig. 4 and 6 of `docs/references/000_*.txt`, giving
+transfer-gate phase couplers (TGPC) as in the transfer-gate coupler paper ("A Low-Power Multi-Phase Oscillator with Transfer Gate Phase Coupler Enabling Even-Numbered Phase Output", Sect. 2.3,
+Fig. 4 and 6), giving
 20 phases 18 degrees apart, I/Q included. Netlist `core.spice` (sky130_fd_pr__nfet_01v8 /
 pfet_01v8 only, ad/as/pd/ps on every FET, no ideal element); layout generator `layout.tcl`
 (Magic Tcl, below: "Layout"); benches `bench/`. Every row is judged on the schematic and on the
@@ -164,7 +165,7 @@ The 20 phases over two periods (tt, 433 MHz) and the DNL per gap (tt, no mismatc
 
 ### Floor plan, and why
 
-The reference (Sect. 3, Fig. 8-9) compares a coupler-centred plan (Method 1: couplers in the
+The transfer-gate coupler paper (Sect. 3, Fig. 8-9) compares a coupler-centred plan (Method 1: couplers in the
 middle, inverters outside beside the output buffers) with an inverter-centred one (Method 2) and
 finds the DNL decided by how equal the phases' loads are. This core has no output buffers, so
 the plan is chosen for one thing: **every phase net gets the same wire**. It is coupler-centred:

@@ -2,7 +2,8 @@
 
 ## Goal
 Design the stage cell the 4 x 5 TGPC oscillator is tiled from — a current-starved inverter —
-close five of them into a ring (`ring5`), and check the reference paper's equation (1),
+close five of them into a ring (`ring5`), and check equation (1) of the transfer-gate coupler paper
+("A Low-Power Multi-Phase Oscillator with Transfer Gate Phase Coupler Enabling Even-Numbered Phase Output", Sect. 2.1),
 `2n x delay = T`, against simulation over process corners and local mismatch.
 
 ## What you hand in
