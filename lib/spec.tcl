@@ -1,20 +1,25 @@
 # lib/spec.tcl - read the specification table and the unmet list, judge measurements, print.
 #   spec::conditions ?netlist?     condition names (table order), optionally of one netlist kind
-#   spec::condition_of name        the condition's dict (section vdd temp netlist ?seed? | group | tool)
+#   spec::condition_of name        the condition's dict (section vdd temp netlist ?seed? | group | tool |
+#                                  report: a committed report's figures, never simulated)
 #   spec::keys id ?netlist?        the row's keys (field conds), optionally those whose base
 #                                  condition (the part before "/") has that netlist kind
 #   spec::sims_of block ?netlist?  the simulation conditions (table order) a block's binding rows
-#                                  are judged at (a group's members for a group key), optionally
-#                                  of one netlist kind
+#                                  are judged at (a group's members for a group key; a report key
+#                                  is none: CI reads its report), optionally of one netlist kind
 #   spec::judge id key value       "" when the value at key meets the row, else a one-line reason
 #   spec::ok id value ?key?        1/0 over judge (without key: the value alone)
 #   spec::field id field           one field of a row
-#   spec::unmet ?file?             the unmet list, dict id -> reason
+#   spec::unmet ?file?             the unmet list, dict id -> reason (rows and parts of the brief)
+#   spec::part_status id ?dir?     a part of the brief (spec::part): dict built 0|1 missing {patterns
+#                                  that match no file under dir, default the repository}
+#   spec::parts_check unmet measured ?dir?   the list's rules for parts and stretch rows: failures
 #   spec::report measured ?unmetfile? ?released?   print the table on spec::out, return the failures
 namespace eval spec {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable rows {}
     variable conditions {}
+    variable parts {}
     variable out stdout  ;# channel the report is printed on
 }
 source [file join $spec::root spec spec.tcl]
@@ -71,7 +76,8 @@ proc spec::keys {id {netlist {}}} {
 }
 
 # The simulation conditions a block's binding rows are judged at, in table order: the base of
-# every key that is a simulation condition, and the members of every group key.
+# every key that is a simulation condition, and the members of every group key (a report
+# condition has no section: never one of them).
 proc spec::sims_of {block {netlist {}}} {
     variable rows; variable conditions
     set used {}
@@ -210,15 +216,66 @@ proc spec::judge_row {id figs} {
     return [list [expr {![llength $problems]}] $problems $lines]
 }
 
+# A part of the brief (spec::part in spec/spec.tcl): built when every pattern of its field
+# `built` (a glob relative to dir, default the repository) matches at least one file.
+# Returns dict built 0|1 missing {the patterns that match nothing}.
+proc spec::part_status {id {dir {}}} {
+    variable parts; variable root
+    if {![dict exists $parts $id]} { error "spec: no part '$id' in spec/spec.tcl" }
+    if {$dir eq ""} { set dir $root }
+    set pats [dict get $parts $id built]
+    if {![llength $pats]} { error "spec: part '$id' has no file patterns (field built)" }
+    set missing {}
+    foreach pat $pats {
+        if {![llength [glob -nocomplain -types f -directory $dir $pat]]} { lappend missing $pat }
+    }
+    return [dict create built [expr {![llength $missing]}] missing $missing]
+}
+
+# The unmet list's rules for what is not a binding row (failures, each starting with the id):
+#   a part of the brief not built must be listed; a listed part that is built fails (remove it);
+#   a stretch row not measured must be listed (it is a row of the brief not built yet); a listed
+#   stretch row that is measured fails (stretch rows gate nothing once measured);
+#   an entry that is neither a row nor a part fails.
+# unmet: dict id -> reason; measured: dict id -> {key value}; dir: where parts' files are looked for.
+proc spec::parts_check {unmet measured {dir {}}} {
+    variable parts; variable rows
+    set fails {}
+    dict for {id p} $parts {
+        set st [part_status $id $dir]
+        set listed [dict exists $unmet $id]
+        if {[dict get $st built] && $listed} {
+            lappend fails "$id is built ([join [dict get $p built] {, }]) but still on the unmet list: remove it"
+        } elseif {![dict get $st built] && !$listed} {
+            lappend fails "$id ([dict get $p what]) is not built (no [join [dict get $st missing] {, no }]) and not on the unmet list"
+        }
+    }
+    dict for {id r} $rows {
+        if {[dict get $r kind] ne "stretch"} continue
+        set m [expr {[dict exists $measured $id] && [dict size [dict get $measured $id]] > 0}]
+        set listed [dict exists $unmet $id]
+        if {$m && $listed} { lappend fails "$id is measured but still on the unmet list: remove it (a stretch row gates nothing once measured)" }
+        if {!$m && !$listed} { lappend fails "$id ([dict get $r what]) is not measured and not on the unmet list" }
+    }
+    dict for {id why} $unmet {
+        if {![dict exists $rows $id] && ![dict exists $parts $id]} {
+            lappend fails "unmet list names $id, which is neither a row nor a part of spec/spec.tcl"
+        }
+        if {[string trim $why] eq ""} { lappend fails "unmet list names $id without a reason" }
+    }
+    return $fails
+}
+
 # Print the datasheet and judge it.
 #   measured: dict id -> dict key -> value, keys those of the row's conds (missing id = not measured)
 #   unmetfile: the unmet list to judge against (default spec/unmet.txt)
 #   released:  1/0 to state whether a release exists (default: ask git for a v* tag)
+#   partsdir:  where the brief's parts are looked for (default the repository; spec::parts_check)
 # A binding row not on the unmet list fails on any value that fails spec::judge, any key of
 # its conds not measured, any measured key not of its conds. A stretch row gates nothing.
 # Returns the list of failure messages (empty = CI green for the table), each starting with
 # the row id when it is about one row.
-proc spec::report {measured {unmetfile {}} {released {}}} {
+proc spec::report {measured {unmetfile {}} {released {}} {partsdir {}}} {
     variable rows; variable out
     set unmet [unmet $unmetfile]
     if {$released eq ""} { set released [released] }
@@ -275,15 +332,12 @@ proc spec::report {measured {unmetfile {}} {released {}}} {
             lappend fails "measured figures for [show $id], which is not a row of spec/spec.tcl"
         }
     }
-    dict for {id why} $unmet {
-        if {![dict exists $rows $id]} { lappend fails "unmet list names $id, which is not a row of spec/spec.tcl" }
-        if {[dict exists $rows $id] && [dict get $rows $id kind] ne "binding"} {
-            lappend fails "unmet list names $id, a stretch row (stretch rows gate nothing)"
-        }
-    }
+    lappend fails {*}[parts_check $unmet $measured $partsdir]
+    variable parts
+    set nrows [llength [lmap id [dict keys $unmet] {expr {[dict exists $rows $id] ? $id : [continue]}}]]
     puts $out ""
-    puts $out "UNMET LIST (spec/unmet.txt), [dict size $unmet] row(s):"
+    puts $out "UNMET LIST (spec/unmet.txt), [dict size $unmet] entries: $nrows row(s) of the table, [expr {[dict size $unmet] - $nrows}] part(s) of the brief not built:"
     dict for {id why} $unmet { puts $out "  $id  $why" }
-    if {$released && [dict size $unmet]} { lappend fails "a release tag v* exists while the unmet list holds rows" }
+    if {$released && [dict size $unmet]} { lappend fails "a release tag v* exists while the unmet list holds entries" }
     return $fails
 }

@@ -189,3 +189,45 @@ spec::row G9 brief "(lab tooling)" cmp <= limit 2 unit % valid nonneg kind bindi
     cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff; max tuning and nominal bias" \
     conds [spec::at $spec::ring5_sims {max nom}] \
     block ring5 what "|td_wave - td_meas| / td_meas, worst of rise and fall (Tcl vs meas)"
+
+# ---- the brief's parts: every block, lab, readout and planted fault the brief asks for -------
+# spec::part id what "<the part>" built {<file patterns>}: the part is built when every pattern
+# (a glob from the repository's top folder) matches at least one file. A part not built is on
+# the unmet list (spec/unmet.txt) with its reason; a listed part that is built fails CI until it
+# is removed (lib/spec.tcl spec::parts_check). The patterns name the house style's files: one
+# folder a block (cells/<block>/: netlist, layout generator, bench/datasheet.tcl, README), one
+# folder a lab (labs/labN-<topic>/: handout, skeleton, REFERENCE, grader).
+proc spec::part {id args} { variable parts; dict set parts $id $args }
+# blocks
+spec::part ring5 what "block ring5: one chain of 5 starved stages (the core's stage cell)" \
+    built {cells/ring5/ring5.spice cells/ring5/layout.tcl cells/ring5/bench/datasheet.tcl cells/ring5/README.md}
+spec::part core what "block core: 4 rings x 5 starved stages, 40 nMOS transfer-gate couplers, 20 phases" \
+    built {cells/core/core.spice cells/core/layout.tcl cells/core/bench/datasheet.tcl cells/core/README.md}
+spec::part bias what "block: the current reference and bias distribution that starves the core (no ideal source)" \
+    built {cells/bias*/*.spice cells/bias*/layout.tcl cells/bias*/bench/datasheet.tcl cells/bias*/README.md}
+spec::part interp what "block: phase interpolator on the core's phases" \
+    built {cells/*interp*/*.spice cells/*interp*/layout.tcl cells/*interp*/bench/datasheet.tcl cells/*interp*/README.md}
+spec::part ihp what "the core on IHP sg13g2 (the kit's ihp-sg13g2 under PDK_ROOT)" \
+    built {cells/*sg13g2*/*.spice cells/*sg13g2*/bench/datasheet.tcl cells/*sg13g2*/README.md}
+# labs: handout, skeleton, reference pointer, grader
+spec::part lab1 what "lab 1: single ring and equation (1)" \
+    built {labs/lab1-*/README.md labs/lab1-*/skeleton/* labs/lab1-*/REFERENCE labs/lab1-*/grade.tcl}
+spec::part lab2 what "lab 2: coupler and even-m start-up" \
+    built {labs/lab2-*/README.md labs/lab2-*/skeleton/* labs/lab2-*/REFERENCE labs/lab2-*/grade.tcl}
+spec::part lab3 what "lab 3: bias and tuning" \
+    built {labs/lab3-*/README.md labs/lab3-*/skeleton/* labs/lab3-*/REFERENCE labs/lab3-*/grade.tcl}
+spec::part lab4 what "lab 4: jitter (trnoise sized from .noise)" \
+    built {labs/lab4-*/README.md labs/lab4-*/skeleton/* labs/lab4-*/REFERENCE labs/lab4-*/grade.tcl}
+spec::part lab5 what "lab 5: Magic layout of the core, DRC, LVS, extraction, re-grading" \
+    built {labs/lab5-*/README.md labs/lab5-*/skeleton/* labs/lab5-*/REFERENCE labs/lab5-*/grade.tcl}
+# readouts by XSPICE digital models (d_cosim + Icarus)
+spec::part readout-edges what "XSPICE edge counter (edge counts)" built {hdl/edgecount.v lib/edgecount.tcl}
+spec::part readout-order what "XSPICE phase-order readout of the 20 phases" built {hdl/*order*.v}
+spec::part readout-dnl what "XSPICE DNL readout of the 20 phases" built {hdl/*dnl*.v}
+# the brief's planted faults (tests/cases/, applied by tests to copies)
+spec::part fault-mincoupler what "planted fault: a coupler at minimum width (caught by LVS and the DNL rows)" \
+    built {tests/cases/fault_core_a_layout_mincoupler.tcl}
+spec::part fault-gateopen what "planted fault: a coupler gate opened in layout (caught by LVS)" \
+    built {tests/cases/fault_core_b_layout_gate_open.tcl}
+spec::part fault-spacing what "planted fault: a spacing cut (caught by DRC)" \
+    built {tests/cases/fault_core_c_layout_spacing.tcl}

@@ -22,15 +22,25 @@ set rundir [file join $root build test_spec]
 file delete -force $rundir
 file mkdir $rundir
 # An unmet list holding these lines (each "id reason"), written to the run folder; its path.
+# Unless bare is 1, the list also holds the real list's entries that are not binding rows (the
+# brief's parts not built, stretch rows not measured), so the row cases below meet the parts'
+# rules whatever is built today; those rules have cases of their own (bare lists).
 set nunmet 0
-proc unmet_file {lines} {
+proc unmet_file {lines {bare 0}} {
     set path [file join $::rundir unmet-[incr ::nunmet].txt]
     set f [open $path w]
     puts $f "# written by tests/test_spec.tcl"
     foreach l $lines { puts $f $l }
+    if {!$bare} {
+        dict for {id why} [spec::unmet] {
+            if {![dict exists $spec::rows $id] || [spec::field $id kind] ne "binding"} { puts $f "$id $why" }
+        }
+    }
     close $f
     return $path
 }
+# an empty file at dir/rel (its folders made)
+proc touch {dir rel} { file mkdir [file dirname [file join $dir $rel]]; close [open [file join $dir $rel] w] }
 set nolist [unmet_file {}]
 set reallist [file join $root spec unmet.txt]
 
@@ -300,19 +310,76 @@ expect "a listed core row that misses passes (it is listed)" \
 expect "a listed row that misses fails after a release" \
     [judge [with $good G1 ss 700] $g1list 1] {^G1 misses after a release}
 expect "the list names no row of the table -> fails" \
-    [judge $good [unmet_file {{X9 no such row}}]] {names X9, which is not a row}
-expect "the list names a stretch row -> fails" \
-    [judge $good [unmet_file {{S1 stretch rows may not be listed}}]] {names S1, a stretch row}
+    [judge $good [unmet_file {{X9 no such row}}]] {names X9, which is neither a row nor a part}
+expect "the list names a measured stretch row -> fails" \
+    [judge [with $good S1 {tt 1.5}] [unmet_file {}]] {^S1 is measured but still on the unmet list}
 expect "after a release, a listed row -> fails" \
-    [judge [with $good G1 ss 700] $g1list 1] {release tag v\* exists while the unmet list holds rows}
-expect "nothing listed, after a release: every met row passes" [judge $good $nolist 1] ""
-expect "a stretch row that misses gates nothing" [judge [with $good S1 {tt 9.9}]] ""
-expect "a stretch row with a bad figure and a wrong key gates nothing" [judge [with $good S1 {tt/x NaN}]] ""
+    [judge [with $good G1 ss 700] $g1list 1] {release tag v\* exists while the unmet list holds entries}
+expect "after a release, a list holding only parts not built / stretch rows not measured -> fails" \
+    [judge $good $nolist 1] {release tag v\* exists while the unmet list holds entries}
+# a folder where every part of the table is built (one file for each pattern, "*" as "x")
+set allbuilt [file join $rundir parts_all]
+dict for {id p} $spec::parts { foreach pat [dict get $p built] { touch $allbuilt [string map {* x} $pat] } }
+set emptylist [unmet_file {} 1]
+expect "nothing listed, every part built, S1 measured, after a release: every met row passes" \
+    [spec::report [with $good S1 {tt 1.5}] $emptylist 1 $allbuilt] ""
+# the real list's other entries without S1: S1 measured and not listed
+set nos1 [unmet_file [lmap {id why} [spec::unmet] {expr {$id ne "S1" && (![dict exists $spec::rows $id] || [spec::field $id kind] ne "binding") ? "$id $why" : [continue]}}] 1]
+expect "a stretch row that misses gates nothing" [judge [with $good S1 {tt 9.9}] $nos1] ""
+expect "a stretch row with a bad figure and a wrong key gates nothing" [judge [with $good S1 {tt/x NaN}] $nos1] ""
 set bad {}
 dict for {id why} [spec::unmet] {
-    if {![dict exists $spec::rows $id] || [spec::field $id kind] ne "binding" || [string trim $why] eq ""} { lappend bad $id }
+    if {!([dict exists $spec::rows $id] || [dict exists $spec::parts $id]) || [string trim $why] eq ""} { lappend bad $id }
 }
-expect "spec/unmet.txt names binding rows only, each with a reason" [lmap b $bad {list "bad entry $b"}] ""
+expect "spec/unmet.txt names rows and parts of spec/ only, each with a reason" [lmap b $bad {list "bad entry $b"}] ""
+
+# ---- the brief's parts and stretch rows on the unmet list (spec::parts_check) ----------------
+# A folder of this test's own, with the files of one part laid out (a part "built" there), and
+# a copy of the table's parts pointed at it: every rule on both sides, and a part one file short.
+set pdir [file join $rundir parts]
+file mkdir $pdir
+set lab2files {labs/lab2-coupler/README.md labs/lab2-coupler/skeleton/core.spice labs/lab2-coupler/REFERENCE labs/lab2-coupler/grade.tcl}
+foreach f $lab2files { touch $pdir $f }
+result "part_status: lab2 built where its four files are" [dict get [spec::part_status lab2 $pdir] built] [spec::part_status lab2 $pdir]
+result "part_status: lab3 not built there (nothing of it)" [expr {![dict get [spec::part_status lab3 $pdir] built]}] [spec::part_status lab3 $pdir]
+set short [file join $rundir parts_short]
+file mkdir $short
+foreach f [lrange $lab2files 0 end-1] { touch $short $f }
+set st [spec::part_status lab2 $short]
+result "part_status: lab2 one file short (no grader) is not built, and the missing pattern is named" \
+    [expr {![dict get $st built] && [dict get $st missing] eq {labs/lab2-*/grade.tcl}}] $st
+result "part_status: an unknown part is an error" [catch {spec::part_status nopart $pdir}] ""
+# every part and stretch row of the table: built/measured or not, listed or not
+set allparts [dict keys $spec::parts]
+set none {}
+foreach id $allparts { lappend none "$id not built" }
+set lab2only [lsearch -all -inline -not -regexp $none {^lab2 }]
+set measured_s1 [with $good S1 {tt 1.5}]
+proc pfails {unmetlines measured dir} {
+    set u {}
+    foreach l $unmetlines { regexp {^(\S+)\s*(.*)$} $l -> id why; dict set u $id $why }
+    if {[catch {spec::parts_check $u $measured $dir} f]} { return [list "TCL ERROR $f"] }
+    return $f
+}
+expect "parts: lab2 built and not listed, the others listed, S1 measured: passes" [pfails $lab2only $measured_s1 $pdir] ""
+expect "parts: lab2 built but still listed -> fails" [pfails $none $measured_s1 $pdir] {^lab2 is built .* but still on the unmet list}
+expect "parts: lab2 not built (one file short) and not listed -> fails, naming the missing file" \
+    [pfails $lab2only $measured_s1 $short] {^lab2 .* is not built \(no labs/lab2-\*/grade.tcl\) and not on the unmet list}
+expect "parts: lab3 not built and not listed -> fails" \
+    [pfails [lsearch -all -inline -not -regexp $lab2only {^lab3 }] $measured_s1 $pdir] {^lab3 .* is not built .* and not on the unmet list}
+expect "parts: S1 not measured and not listed -> fails" [pfails $lab2only $good $pdir] {^S1 .* is not measured and not on the unmet list}
+expect "parts: S1 not measured and listed -> passes" [pfails [concat $lab2only {{S1 no jitter bench}}] $good $pdir] ""
+expect "parts: S1 measured and listed -> fails" [pfails [concat $lab2only {{S1 no jitter bench}}] $measured_s1 $pdir] {^S1 is measured but still on the unmet list}
+expect "parts: an entry that is neither row nor part -> fails" [pfails [concat $lab2only {{lab9 a lab nobody asked for}}] $measured_s1 $pdir] {names lab9, which is neither a row nor a part}
+expect "parts: an entry without a reason -> fails" [pfails [concat [lsearch -all -inline -not -regexp $lab2only {^lab3 }] {lab3}] $measured_s1 $pdir] {names lab3 without a reason}
+# the report carries the parts' failures and prints the list's two kinds
+set bare [unmet_file $lab2only 1]
+expect "report: lab2 built in the parts folder, the rest listed, S1 measured: passes" [spec::report $measured_s1 $bare 0 $pdir] ""
+expect "report: the same with lab2 listed fails" [spec::report $measured_s1 [unmet_file $none 1] 0 $pdir] {^lab2 is built}
+expect "report: a part listed blocks a release" [spec::report $measured_s1 $bare 1 $pdir] {release tag v\* exists while the unmet list holds entries}
+# the real table and list on the repository: the parts built today are not listed, the others are
+expect "the real spec/unmet.txt against the repository's parts and the unmeasured stretch rows" \
+    [spec::parts_check [spec::unmet] $good] ""
 
 # ---- spec::keys ----------------------------------------------------------------------
 proc keys_are {name got want} { result $name [expr {$got eq $want}] "got [list $got], want [list $want]" }
