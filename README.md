@@ -8,8 +8,12 @@ n = 5 current-starved inverters, 20 phases 18 degrees apart including I/Q.
 Each lab ships a reference design, a student skeleton and an automatic grader (Tcl driving
 ngspice control scripts, Magic and Netgen). Every block carries a datasheet and is checked
 against ONE specification table (`spec/spec.tcl`) over corners and mismatch, in DRC and LVS,
-and again after extraction. Rows not yet met are in ONE list, `spec/unmet.txt`, printed on
-every run.
+and again after extraction; every limit the brief gives is the specification's limit, as written.
+What is not met or not built yet is in ONE list, `spec/unmet.txt`, printed on every run: every
+binding row that misses, every stretch row not measured, and every part of the brief (block, lab,
+XSPICE readout, planted fault; `spec::part` in `spec/spec.tcl` names the files that make it
+built) not built yet. A listed entry that is met or built fails CI until it is removed; no
+release while the list holds an entry.
 
 ## On a fresh machine
 
@@ -65,10 +69,10 @@ prints one line with `nokit` and fails before it simulates or writes anything.
 | `labs/lab1-ring/` | lab 1: handout `README.md`, `skeleton/`, `REFERENCE` pointer, `bench` (the ring5 benches), `config.tcl` (rows, points, reader rules), `grade.tcl` |
 | `lib/` | block-generic Tcl: `sim.tcl` (run ngspice in parallel from argument lists, bounded runs, parse), `spec.tcl` (conditions, keys, judge, spec check), `netlist.tcl` (the hardened reader of student netlists: whitelist check and a regenerated copy, the only thing ngspice sees), `grade.tcl` (the grader: run folder, reader, benches, partial credit, results.json / report.md), `wave.tcl` (waveforms read in Tcl: crossings, charge), `edgecount.tcl` (XSPICE counter), `layout.tcl` (physical sign-off of any block: the contract a `cells/<block>/layout.tcl` follows, build, Magic DRC, Netgen LVS, R+C extraction, KLayout's DRC deck, a PNG by `layout_png.py`), `signoff.tcl` (`tclsh lib/signoff.tcl <block> <rundir> [-nosim] [-klayout] [-png F]`), `plot.tcl` (SVG line, bar and histogram charts), `datasheet.tcl` (runs every `cells/<block>/bench/datasheet.tcl`, prints the spec table) |
 | `hdl/` | Verilog for XSPICE `d_cosim` (edge counter, several channels, window after T0) |
-| `spec/` | `spec.tcl` the one specification table (conditions and rows), `unmet.txt` the one unmet list |
+| `spec/` | `spec.tcl` the one specification table (conditions, rows, the brief's parts), `unmet.txt` the one unmet list (rows not met, stretch rows not measured, parts not built) |
 | `docs/milestone-1.md` | hand analysis of the brief's rows for the core and the decisions that fixed the table (frozen in `tests/test_milestone.tcl`) |
 | `tests/` | `run.tcl` (the test command): nokit, spec (every row just past/inside its limit), milestone (frozen limits, brief figures, reasons), reader (hostile hand-ins), crosscheck (second methods on known waveforms; doctored figures fail), core_math (the core's phase, lock and charge readers on known inputs, the phase map), plot, conditions (rendered decks read back against spec/; documents' limits), paths (tools in a run folder named like shell code), datasheet (every block: sign-off + benches + spec table), edgecount, layout (planted layout faults of every block with a case, `fault_block`: ring5 a-d; core a-e, a coupler at minimum size, a gate open, a metal2 spacing, a phase short, a phase open), layout_block (the block contract's errors, a second block end to end, the PNG writer), core_faults (netlist faults of the core; the core's layout fault a extracted and run at pex-tt, row C1, its share of the DNL read apart from the layout's own), grader (lab 1 end to end); `cases/` (inputs we wrote: `hostile/` hand-ins, planted faults, `layout_blocks/` test blocks) |
-| `docs/references/` | reference documents, copied by `make refs` |
+| `docs/references/` | reference documents, copied by `make refs` (the folder emptied, then `../shared/references/` copied; cite a document by title and section, never by file name: `tests/test_refs.tcl`) |
 
 ## Labs
 
