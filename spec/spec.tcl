@@ -1,18 +1,26 @@
 # spec/spec.tcl - THE specification table of udon-rings (one file; Tcl-readable): the
 # conditions every bench and grader measures at, and the rows judged at them.
 #
-# Conditions (spec::condition name field value ...), one of three kinds:
+# Conditions (spec::condition name field value ...), one of four kinds:
 #   simulation  section <model section of sky130.lib.spice>  vdd <V>  temp <C>
 #               netlist schematic|extracted  ?seed <mismatch seed>?
 #   group       group {members}  netlist <kind>      a figure over its members (e.g. spread over seeds)
 #   tool        tool "<what is run>"  netlist layout  a sign-off tool's count on the layout
+#   report      report <make target>  file <committed report>  seeds <first>..<last>
+#               bias <condition whose bias for 433 MHz the seeds run at>
+#               mismatch <the seeded condition whose section/VDD/temperature they run at>
+#               netlist <kind>
+#               a run too long for CI (the full Monte Carlo): the make target writes the report,
+#               CI reads the figures from it and checks its stamp; CI never simulates it (no
+#               section: spec::sims and spec::sims_of leave it out)
 # Modes (the part after "/" in a key): the bias a figure is taken at, see spec::modes.
 # A row's key is a condition ("tt", "mc", "netgen") or a condition/mode ("tt/max", "mc/nom").
 #
 # Row fields:
 #   brief   the brief's figure, as written in the brief
 #   cmp     how a measured value is judged against limit: <= >= or "range" (limit {lo hi})
-#   limit   our limit (the brief's until the hand-analysis milestone)
+#   limit   the specification's limit: the brief's figure, as written, wherever the brief gives
+#           one (never eased); a derived row (C*, G*) its own
 #   unit    unit of limit and measurement
 #   valid   what a figure must be before it is compared: nonneg (finite number >= 0),
 #           positive (finite number > 0), count (whole number >= 0)
@@ -21,7 +29,8 @@
 #   conds   the keys the row must be measured at, every one of them, and no other
 #   block   the block the row belongs to
 #   what    what is measured
-#   reason  why our limit differs from the brief's (only when it does; once, by 2x at most)
+#   (no row carries a reason field: a limit equal to the brief's needs none, and no other is
+#   allowed - tests/test_milestone.tcl)
 
 namespace eval spec {
     variable rows {}
@@ -61,6 +70,10 @@ spec::condition pex-mc5 section tt_mm vdd 1.80 temp 27 netlist extracted seed 5
 # a figure over the mismatch seeds (G4: sigma/mean of the frequency)
 spec::condition mc     group {mc1 mc2 mc3 mc4 mc5} netlist schematic
 spec::condition pex-mc group {pex-mc1 pex-mc2 pex-mc3 pex-mc4 pex-mc5} netlist extracted
+# the full Monte Carlo of the core (R2/R3's full form): make mc runs tt_mm seeds 1-50 at tt's bias
+# for 433 MHz (2.6-4 min on 4-6 workers, too long for CI) into its committed report; the core's
+# datasheet reads the figures from the report and fails when its stamp is stale
+spec::condition mc50   report mc file cells/core/mc-report.md seeds 1..50 bias tt mismatch mc1 netlist schematic
 # physical sign-off
 spec::condition drc(full) tool "Magic drc(full) on the generated layout" netlist layout
 spec::condition klayout   tool "KLayout sky130A_mr.drc (second opinion)" netlist layout
@@ -90,18 +103,15 @@ spec::row R1 brief ">= 400 MHz at typical" cmp >= limit 400 unit MHz valid posit
     cond "tt (the brief's typical), and ss ff sf fs; extracted pex-tt pex-ss pex-ff; maximum tuning" \
     conds [spec::at {tt ss ff sf fs pex-tt pex-ss pex-ff} max] \
     block core what "oscillation frequency at maximum tuning (vbn=VDD, vbp=0)"
-spec::row R2 brief "20-phase DNL <= 1.8 deg over Monte Carlo" cmp <= limit 2.2 unit deg valid nonneg kind binding \
-    cond "tt_mm Monte Carlo: mc1-5 at the bias of tt/f433; extracted pex-mc1-5 at the bias of pex-tt/f433" \
-    conds [spec::at {mc pex-mc}] block core \
-    what "worst |DNL| over the 20 gaps and the seeds, falling edges (the edge the nMOS couplers lock; rising printed)" \
-    reason "milestone 1: the row is the worst of 20 gaps x every sample, ~3.8 sigma at 50 samples; the falling-gap sigma at R4's current is 0.48 deg (MNI 1/0.15, 23 mV sigma(Vt), the largest term) and sigma^2 x I is fixed for the topology, so 1.8 deg over 50 samples costs ~25 % more current; 50 samples measured 1.82 deg worst, 1.0 mean"
-spec::row R3 brief "quadrature error <= 2 deg" cmp <= limit 2.5 unit deg valid nonneg kind binding \
-    cond "tt_mm Monte Carlo: mc1-5 at the bias of tt/f433; extracted pex-mc1-5 at the bias of pex-tt/f433" \
-    conds [spec::at {mc pex-mc}] block core \
-    what "worst |phase(k+5) - phase(k) - 90| over the 20 pairs and the seeds, falling edges (rising printed)" \
-    reason "milestone 1: an I/Q pair spans five gaps, so its error is the difference of two phases: with the falling-gap sigma R2 needs (0.48 deg) the pair sigma is 0.61 deg and the worst of 20 pairs x 50 seeds ~2.1 deg; 2 deg would need L=0.25 switches, +2 fF a node, ~+30 uA that R4 cannot pay"
-spec::row R4 brief "<= 200 uA at 433 MHz" cmp <= limit 250 unit uA valid nonneg kind binding \
-    reason "milestone 1: 200 uA is 12.8 fF switched a node at 1.8 V; the stage and the coupler area R2/R3 need take 10.3 fF on the schematic and extraction adds 17-26 % (measured on ring5): 250 uA leaves the layout ~3 fF a node" \
+spec::row R2 brief "20-phase DNL <= 1.8 deg over Monte Carlo" cmp <= limit 1.8 unit deg valid nonneg kind binding \
+    cond "tt_mm Monte Carlo: mc1-5 at the bias of tt/f433; extracted pex-mc1-5 at the bias of pex-tt/f433; the full form mc50: seeds 1-50 at the bias of tt/f433 (make mc, read from its committed report)" \
+    conds [spec::at {mc pex-mc mc50}] block core \
+    what "worst |DNL| over the 20 gaps and the seeds, falling edges (the edge the nMOS couplers lock; rising printed)"
+spec::row R3 brief "quadrature error <= 2 deg" cmp <= limit 2 unit deg valid nonneg kind binding \
+    cond "tt_mm Monte Carlo: mc1-5 at the bias of tt/f433; extracted pex-mc1-5 at the bias of pex-tt/f433; the full form mc50: seeds 1-50 at the bias of tt/f433 (make mc, read from its committed report)" \
+    conds [spec::at {mc pex-mc mc50}] block core \
+    what "worst |phase(k+5) - phase(k) - 90| over the 20 pairs and the seeds, falling edges (rising printed)"
+spec::row R4 brief "<= 200 uA at 433 MHz" cmp <= limit 200 unit uA valid nonneg kind binding \
     cond "tt ss ff sf fs; extracted pex-tt pex-ss pex-ff; each biased for 433 MHz" \
     conds [spec::at {tt ss ff sf fs pex-tt pex-ss pex-ff} f433] block core \
     what "supply current at 433 MHz: core + bench bias branches + reserve (uA) for the on-chip reference" reserve 10 \
@@ -116,9 +126,11 @@ spec::row S1 brief "rms period jitter (stretch)" cmp <= limit 2 unit ps valid no
     cond "tt, trnoise from .noise" conds [spec::at tt] block core what "rms period jitter"
 
 # ---- core: rows the milestone (docs/milestone-1.md) derives from R1-R5
-# C1: systematic DNL (mismatch off): a symmetric core is ~0; the Monte Carlo part of R2's budget
-#     is ~3.3 sigma over 50 samples, so the systematic part must stay a small share of 1.8 deg.
-#     A planted minimum-width coupler gives ~1.5 deg here, which 5 seeds at R2's limit may miss.
+# C1: systematic DNL (mismatch off): a symmetric core is ~0; the Monte Carlo part of R2's 1.8 deg
+#     is the worst of 20 gaps x the seeds (~3.4-3.8 sigma at 50 samples), so the systematic part
+#     must stay a small share of it. A planted minimum-width coupler (XCU7 at 0.42/0.15,
+#     tests/test_core_faults.tcl) measures 1.19 deg here at tt: below R2's limit on its own, so
+#     R2 is no test for it; C1 catches it.
 spec::row C1 brief "(derived from R2)" cmp <= limit 0.3 unit deg valid nonneg kind binding \
     cond "tt ss ff sf fs; extracted pex-tt pex-ss pex-ff (the layout's systematic DNL); mismatch off, each biased for 433 MHz" \
     conds [spec::at {tt ss ff sf fs pex-tt pex-ss pex-ff} f433] \

@@ -16,6 +16,8 @@
 #     stage, ring5 and core; start-up: tran to (R5 + 4) periods at 433 MHz, .ic on all 60
 #     nodes; the bias search's target and tolerance are those spec/'s R4 and f433 name.
 #     Doctored copies (in memory) are caught by the same readers.
+#     The report condition mc50 (make mc's 50 seeds): no deck of CI's is rendered for it; the
+#     session make mc renders from its fields reads back as group mc's does.
 #  5. The extracted decks (corebench::plan extracted: pex-tt/ss/ff corners, the pex-mc session,
 #     pex-tt start-up states) on a stand-in of the extracted netlist (tests/cases/
 #     core_pex_standin.tcl) read back the same way; dut.spice is the extracted netlist itself
@@ -482,6 +484,16 @@ foreach c $corners {
 lassign [deck_and_dut [dict get $mdecks mc]] t d
 set p [concat [core_mc_problems $t [lindex $mcconds 0] $mcseeds] [core_dut_problems $d]]
 check "core deck mc: [dict get [spec::condition_of [lindex $mcconds 0]] section], setseed + mc_source for seeds $mcseeds in order, no .option seed" {![llength $p]} $p
+# the report condition mc50 (make mc: cells/core/bench/mc.tcl; CI never simulates it): its seeds
+# run in sessions like group mc's, at its mismatch condition, rendered here as one session
+set rc [spec::condition_of mc50]
+set rseeds [lmap s [lsearch -all [lrepeat 50 x] x] {expr {$s + 1}}]
+check "mc50: a report condition (make [dict get $rc report]) of seeds 1..50 at mismatch [dict get $rc mismatch], bias [dict get $rc bias]; no section" \
+    {[dict get $rc seeds] eq "1..50" && [dict exists [spec::condition_of [dict get $rc mismatch]] seed] && ![dict exists $rc section] && "mc50" ni [spec::sims] && ![dict exists $decks mc50] && ![dict exists $decks mc50-max]} $rc
+set rdecks [corebench::fixed_decks $coresch $coredir mc50 [dict get $rc mismatch] $ibias $rseeds]
+lassign [deck_and_dut [dict get $rdecks mc50]] t d
+set p [concat [core_mc_problems $t [dict get $rc mismatch] $rseeds] [core_dut_problems $d]]
+check "make mc's session for mc50: [dict get [spec::condition_of [dict get $rc mismatch]] section], setseed + mc_source for seeds 1..50 in order, no .option seed" {![llength $p]} $p
 foreach s $sustates {
     lassign [deck_and_dut [dict get $sdecks $s]] t d
     set p [concat [core_su_problems $t tt $d] [core_dut_problems $d]]

@@ -106,6 +106,8 @@ result "R5: tt's and pex-tt's states judged apart (tt met, pex-tt missed)" \
 foreach {id k} {R2 worst_dnl_f_meas R3 worst_quad_f_meas} {
     set lim [spec::field $id limit]
     foreach g [spec::keys $id] {
+        # the report key (mc50) is read from make mc's report: section 8 below
+        if {[dict exists [spec::condition_of $g] report]} continue
         set mem [dict get [spec::condition_of $g] group]
         foreach {v ok} [list [expr {-$lim * 1.001}] 0 [expr {$lim * 1.001}] 0 [expr {-$lim * 0.999}] 1] {
             set mcs {}
@@ -146,8 +148,12 @@ foreach kind {schematic extracted} {
     foreach id {R1 R4 C1 C2 C3 C4} { foreach k [spec::keys $id $kind] { if {[string match */max $k] || [string match */f433 $k]} { lappend want [spec::base $k] } } }
     set want [lsort -unique $want]
     result "$kind plan: the corners are those of its max/f433 keys ($want)" [expr {[lsort [dict get $p corners]] eq $want}] [dict get $p corners]
-    set g [spec::keys R2 $kind]
-    result "$kind plan: the group is R2's ($g), its seeds spec/'s" [expr {[dict get $p group] eq $g && [dict get $p seeds] eq [lmap m [dict get [spec::condition_of $g] group] {dict get [spec::condition_of $m] seed}]}] $p
+    set g [lmap k [spec::keys R2 $kind] {expr {[dict exists [spec::condition_of $k] group] ? $k : [continue]}}]
+    result "$kind plan: the group is R2's ($g), its seeds spec/'s" [expr {[llength $g] == 1 && [dict get $p group] eq $g && [dict get $p seeds] eq [lmap m [dict get [spec::condition_of $g] group] {dict get [spec::condition_of $m] seed}]}] $p
+    # a report key of R2 (mc50: make mc's 50 seeds) is never simulated by the datasheet
+    set reps [lmap k [spec::keys R2 $kind] {expr {[dict exists [spec::condition_of $k] report] ? $k : [continue]}}]
+    result "$kind plan: no seeds of R2's report keys ([expr {[llength $reps] ? $reps : "none"}]): [llength [dict get $p seeds]] seeds, none of them a report condition" \
+        [expr {[llength [dict get $p seeds]] <= 5 && [lsearch -exact [concat [dict get $p members] [dict get $p corners]] mc50] < 0}] $p
     set n [spec::condition_of [dict get $p nominal]]
     set m0 [spec::condition_of [lindex [dict get $p members] 0]]
     result "$kind plan: the seeds' bias corner [dict get $p nominal] is their condition without mismatch" \
@@ -342,5 +348,103 @@ if {[file exists $sheet]} {
     result "the datasheet's phase-map table is the netlist's" [expr {[string first [corebench::phase_map_md $net] [sim::slurp $sheet]] >= 0}] \
         "regenerate it: tclsh -c corebench::phase_map_md (cells/core/README.md)"
 } else { result "cells/core/README.md exists" 0 "no datasheet" }
+
+# ---- 8. the full Monte Carlo's report (spec condition mc50, kind report: make mc writes the
+# committed cells/core/mc-report.md; the datasheet reads R2/R3 at mc50 from its block and checks
+# its stamp). On reports this test writes (build/test_core_math/mc): a good block reads; a missing
+# file, no block, a garbled number, a missing field, a stale hash, other seeds, a worst that is
+# not its seeds' each fail with one line naming it, and the datasheet's rows turn each into a
+# failed figure AND a failure (never a pass or a skip, whatever the unmet list says).
+source [file join $root cells core bench mc_report.tcl]
+set rc mc50
+result "mc50 is a report condition (no section: spec::sims and the core's simulations leave it out)" \
+    [expr {[dict exists [spec::condition_of $rc] report] && ![dict exists [spec::condition_of $rc] section] && $rc ni [spec::sims] && $rc ni [spec::sims_of core] && $rc ni [spec::sims_of ring5]}] [spec::condition_of $rc]
+result "R2 and R3 are judged at mc50" [expr {"mc50" in [spec::keys R2] && "mc50" in [spec::keys R3]}] "[spec::keys R2] / [spec::keys R3]"
+result "mc50's seeds: 1..50" [expr {[mcrep::seeds $rc] eq [lmap i [lsearch -all [lrepeat 50 x] x] {expr {$i + 1}}]}] [mcrep::seeds $rc]
+# worst over seeds: the largest |x|, whatever the order and sign (a min/max swap or a dropped
+# sign gives another value on these)
+foreach {l want} {{0.4 -0.9} 0.9 {-0.9 0.4} 0.9 {1.1 -0.3 0.7} 1.1 {0.7 -0.3 1.1} 1.1 {-2.0 1.0} 2.0 {1.0 -2.0} 2.0 {-0.5 -1.5 -1.0} 1.5} {
+    result "worst over seeds of {$l} is $want (max |x|)" [expr {[mcrep::worst $l] == $want}] [mcrep::worst $l]
+}
+set mcdir [file join $tmp mc]
+file mkdir $mcdir
+set seeds50 [mcrep::seeds $rc]
+# per-seed figures: 0.5 everywhere, seed 23 at dnl, seed 10 at quad (signed)
+proc mcfigs {dnl quad {n 50}} {
+    set d [lrepeat $n 0.5]; set q [lrepeat $n -0.6]
+    lset d 22 $dnl; lset q 9 $quad
+    return [dict create dnl_f_deg $d quad_f_deg $q]
+}
+set stamp [mcrep::stamp $rc "tests/test_core_math.tcl"]
+proc mcwrite {name text} {
+    set f [open [file join $::mcdir $name] w]; puts $f "# a report written by tests/test_core_math.tcl\n\n```text\n$text\n```"; close $f
+    return [file join $::mcdir $name]
+}
+set good [mcrep::block $rc $seeds50 [mcfigs -1.5 1.7] $stamp]
+set r [mcrep::read $rc [mcwrite good.md $good]]
+result "a good block reads: R2 1.5, R3 1.7 (worst |x| of the signed seeds)" \
+    [expr {[dict get $r why] eq "" && [dict get $r figures R2] == 1.5 && [dict get $r figures R3] == 1.7 && [dict get $r n] == 50}] $r
+# one report, one way broken each: the reason's pattern
+set sha [dict get $stamp sha1 cells/core/core.spice]
+set other [string map {0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 a a b b c c d d e e f f 0} $sha]
+set gone [file join $mcdir none.md]
+set bad [list \
+    "a missing report"                  $gone {is missing} \
+    "a report without a block"          [mcwrite noblock.md "| seed | ... |"] {no machine-readable block} \
+    "a garbled worst (1.5O)"            [mcwrite garbled.md [regsub -line {^worst_dnl_f_deg .*$} $good {worst_dnl_f_deg 1.5O}]] {worst_dnl_f_deg '1.5O' is not a number} \
+    "a garbled seed value"              [mcwrite garbled2.md [regsub -line {^(quad_f_deg \S+) \S+} $good {\1 -0.6x}]] {quad_f_deg holds '-0.6x'} \
+    "a negative worst"                  [mcwrite neg.md [regsub -line {^worst_quad_f_deg .*$} $good {worst_quad_f_deg -1.700000}]] {worst_quad_f_deg '-1.700000' is not a number >= 0} \
+    "a block without its commit"        [mcwrite nocommit.md [regsub -line {^commit .*\n} $good {}]] {has no field commit} \
+    "a block without its date"          [mcwrite nodate.md [regsub -line {^date .*\n} $good {}]] {has no field date} \
+    "a block without R3's figure"       [mcwrite noquad.md [regsub -line {^worst_quad_f_deg .*\n} $good {}]] {has no field worst_quad_f_deg} \
+    "a stamp without core.spice's hash" [mcwrite nohash.md [regsub -line {^sha1 cells/core/core.spice .*\n} $good {}]] {stale: its stamp has no hash of cells/core/core.spice} \
+    "a stale hash of core.spice"        [mcwrite stale.md [string map [list $sha $other] $good]] {is stale: core.spice changed since make mc; run make mc} \
+    "a worst that is not its seeds'"    [mcwrite notworst.md [regsub -line {^worst_dnl_f_deg .*$} $good {worst_dnl_f_deg 1.400000}]] {is not the worst} \
+    "40 seeds where spec/ asks 50"      [mcwrite forty.md [mcrep::block $rc [lrange $seeds50 0 39] [mcfigs -1.5 1.7 40] $stamp]] {stale: it ran seeds 1..40, spec/'s mc50 asks 1..50} \
+    "a second block"                    [mcwrite two.md "$good\n$good"] {no machine-readable block} \
+    "an unknown field"                  [mcwrite unknown.md [string map {"n 50" "n 50\nworst_dnl_r_deg 3.0"} $good]] {unknown block field} \
+]
+foreach {what file pat} $bad {
+    set r [mcrep::read $rc $file]
+    result "$what fails the read: one line naming it" [expr {[string match "*$pat*" [dict get $r why]] && ![string match "*\n*" [dict get $r why]] && ![dict exists $r figures]}] [dict get $r why]
+    # the datasheet's rows: a failed figure at mc50 and a failure of the sheet
+    set rw [mcrep::rows core $file]
+    set okfig [expr {![spec::ok R2 [dict get $rw measured R2 mc50] mc50] && ![spec::ok R3 [dict get $rw measured R3 mc50] mc50]}]
+    result "$what: R2/R3 fail at mc50 and the datasheet fails ([lindex [dict get $rw fails] 0])" [expr {$okfig && [llength [dict get $rw fails]] == 1}] $rw
+}
+# an input changed on disk (a copy of the inputs with core.spice edited): stale, naming it
+set cp [file join $mcdir inputs]
+foreach p [mcrep::inputs] { file mkdir [file dirname [file join $cp $p]]; file copy -force [file join $root $p] [file join $cp $p] }
+set r [mcrep::read $rc [mcwrite copy.md $good] $cp]
+result "the same inputs copied elsewhere: the block reads" [expr {[dict get $r why] eq ""}] $r
+set f [open [file join $cp cells core core.spice] a]; puts $f "* one comment more"; close $f
+set r [mcrep::read $rc [file join $mcdir copy.md] $cp]
+result "core.spice edited after the run: 'mc-report.md is stale'-style line naming core.spice" [string match "copy.md is stale: core.spice changed since make mc; run make mc" [dict get $r why]] [dict get $r why]
+file delete [file join $cp lib sim.tcl]
+set r [mcrep::read $rc [file join $mcdir copy.md] $cp]
+result "an input gone (lib/sim.tcl): stale, naming it" [string match "*stale: core.spice, sim.tcl changed*" [dict get $r why]] [dict get $r why]
+# R2/R3 at mc50 just past and just inside the specification's limits (signed seeds)
+foreach {id} {R2 R3} {
+    set lim [spec::field $id limit]
+    foreach {v ok} [list [expr {-$lim * 1.001}] 0 [expr {$lim * 1.001}] 0 [expr {-$lim * 0.999}] 1 [expr {$lim * 0.999}] 1] {
+        set figs [expr {$id eq "R2" ? [mcfigs $v 0.7] : [mcfigs 0.7 $v]}]
+        set rw [mcrep::rows core [mcwrite lim.md [mcrep::block $rc $seeds50 $figs $stamp]]]
+        set got [dict get $rw measured $id mc50]
+        result "$id at mc50 with one seed at [format %.6f $v]: [expr {$ok ? "met" : "missed"}] (read [spec::show $got])" \
+            [expr {[spec::ok $id $got mc50] == $ok && ![llength [dict get $rw fails]]}] $rw
+    }
+}
+# the real unmet list: a listed R2/R3 is listed for mc50 alone (its reason names no other
+# condition: "make mc" would name group mc), so CI's seeds and the extracted seeds still gate
+foreach id {R2 R3} {
+    if {![dict exists [spec::unmet] $id]} continue
+    set lim [spec::field $id limit]
+    set bad [corebench::listed_misses [dict create $id [dict create mc [expr {$lim * 1.001}] pex-mc [expr {$lim * 1.001}] mc50 [expr {$lim * 1.1}]]]]
+    result "spec/unmet.txt lists $id for mc50 only: mc and pex-mc just past its limit still miss" \
+        [expr {[llength $bad] == 2 && [string match "$id misses at mc *" [lindex $bad 0]] && [string match "$id misses at pex-mc *" [lindex $bad 1]]}] $bad
+}
+# the committed report: it reads and its stamp is current (else the datasheet fails too)
+set r [mcrep::read $rc]
+result "the committed cells/core/mc-report.md reads, its stamp current" [expr {[dict get $r why] eq ""}] [dict get $r why]
 
 finish

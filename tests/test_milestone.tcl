@@ -1,15 +1,17 @@
 #!/usr/bin/env tclsh
 # The hand-analysis milestone (docs/milestone-1.md) against the specification table (spec/):
-#   1. frozen milestone limits: each row's limit in spec/ equals the value the milestone froze
-#      (the one deliberate second copy of limits: it exists to catch a drift of spec/; the owner
-#      updates the dict below when the milestone revises a row);
+#   1. frozen limits: each row's limit in spec/ equals the value frozen here - the brief's figure
+#      for R1-R6 (the specification keeps the brief's limits as written; the milestone's proposed
+#      revisions of R2, R3, R4 were withdrawn) and the milestone's own C1 (the one deliberate
+#      second copy of limits: it exists to catch a drift of spec/);
 #   2. every binding row whose brief holds a figure (the first number after <=, >= or "within";
-#      a brief in parentheses has none): limit within a factor 2 of that figure, a limit that
-#      differs from it carries a non-empty reason, a row with a reason differs from it;
+#      a brief in parentheses has none) has exactly that figure as its limit and carries no
+#      reason (a limit of the brief is never eased, so no row has a reason to give);
 #   3. docs/milestone-1.md names R1-R6 and C1 in its table with a decision, and the limit it
 #      states for each equals spec/'s;
-#   4. the same check procs on doctored copies (in memory) just past each rule: each is caught,
-#      and the controls just inside pass.
+#   4. the same check procs on doctored copies (in memory) just past each rule: each is caught
+#      (a limit 0.1 % eased or tightened, a reason on a row at the brief's figure), and the
+#      controls at the brief's figure pass.
 #   tclsh tests/test_milestone.tcl      (PASS/FAIL lines, "N passed, M failed", exit 1 on a failure)
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib spec.tcl]
@@ -17,7 +19,7 @@ source [file join $root lib sim.tcl]
 # like every test here: no kit, no pass
 sim::need_kit
 
-set frozen {R1 400 R2 2.2 R3 2.5 R4 250 R5 20 R6 3000 C1 0.3}
+set frozen {R1 400 R2 1.8 R3 2 R4 200 R5 20 R6 3000 C1 0.3}
 set docfile [file join $root docs milestone-1.md]
 set pass 0; set fail 0
 
@@ -45,7 +47,7 @@ proc check_frozen {rows frozen} {
         if {![dict exists $rows $id]} { lappend p "$id: no such row in spec/"; continue }
         set lim [rowfield $rows $id limit]
         if {![isnum $lim] || $lim != $v} {
-            lappend p "$id: limit $lim departs from the frozen milestone value $v"
+            lappend p "$id: limit $lim departs from the frozen value $v"
         }
     }
     return $p
@@ -67,24 +69,17 @@ proc figure_rows {rows} {
     }
     return $ids
 }
-# 2. factor 2, reason when different, no reason when equal
+# 2. the brief's figure is the limit, and no row carries a reason
 proc check_brief {rows} {
     set p {}
     foreach id [figure_rows $rows] {
         set fig [brief_figure [rowfield $rows $id brief]]
         set lim [rowfield $rows $id limit]
-        set why [string trim [rowfield $rows $id reason]]
         if {![isnum $lim]} { lappend p "$id: limit '$lim' is not a number"; continue }
-        if {$fig <= 0} { lappend p "$id: brief figure $fig is not positive"; continue }
-        if {$lim > 2.0*$fig || $lim < $fig/2.0} {
-            lappend p "$id: limit $lim is more than 2x from the brief's $fig"
-        }
-        if {$lim != $fig && $why eq ""} {
-            lappend p "$id: limit $lim differs from the brief's $fig without a reason"
-        }
-        if {$lim == $fig && $why ne ""} {
-            lappend p "$id: carries a reason but its limit equals the brief's $fig"
-        }
+        if {$lim != $fig} { lappend p "$id: limit $lim is not the brief's $fig (a limit of the brief is never eased)" }
+    }
+    dict for {id r} $rows {
+        if {[dict exists $r reason]} { lappend p "$id: carries a reason ([string trim [dict get $r reason]]): no row may (its limit is the brief's)" }
     }
     return $p
 }
@@ -150,7 +145,7 @@ set f [open $docfile]; set doc [read $f]; close $f
 clean "spec/ limits equal the frozen milestone values ([join $ids { }])" [check_frozen $rows $frozen]
 set fr [figure_rows $rows]
 result "binding rows with a figure in their brief are R1-R6" [expr {$fr eq {R1 R2 R3 R4 R5 R6}}] "got $fr"
-clean "brief rows: limit within 2x, reason exactly when the limit differs" [check_brief $rows]
+clean "brief rows: limit equal to the brief's figure, no row with a reason" [check_brief $rows]
 clean "docs/milestone-1.md names [join $ids { }] with a decision and spec/'s limits" [check_doc $doc $rows $ids]
 
 # ---- the parsers on known text ----------------------------------------------------------
@@ -171,31 +166,29 @@ foreach {brief want} {
 proc with {rows args} { dict set rows {*}$args; return $rows }
 proc without {rows id key} { if {[dict exists $rows $id $key]} { dict unset rows $id $key }; return $rows }
 
-set r [with $rows R4 limit 401]; set r [with $r R4 reason "doctored"]
-caught "R4 limit 401 (> 2 x 200) is caught" [check_brief $r] {^R4: .*more than 2x}
-set r [with $rows R4 limit 400]; set r [with $r R4 reason "doctored"]
-clean "R4 limit 400 (= 2 x 200) with a reason passes the brief check" [check_brief $r]
-set r [with $rows R1 limit 199]; set r [with $r R1 reason "doctored"]
-caught "R1 limit 199 (< 400 / 2) is caught" [check_brief $r] {^R1: .*more than 2x}
-set r [with $rows R1 limit 200]; set r [with $r R1 reason "doctored"]
-clean "R1 limit 200 (= 400 / 2) with a reason passes the brief check" [check_brief $r]
-set r [without [with $rows R2 limit 2.0] R2 reason]
-caught "R2 limit 2.0 without a reason is caught" [check_brief $r] {^R2: .*without a reason}
-set r [with [with $rows R2 limit 2.0] R2 reason "   "]
-caught "R2 limit 2.0 with a blank reason is caught" [check_brief $r] {^R2: .*without a reason}
-set r [with [with $rows R2 limit 2.0] R2 reason "doctored"]
-clean "R2 limit 2.0 with a reason passes the brief check" [check_brief $r]
-caught "R2 limit 2.0 with a reason departs from the frozen 2.2" [check_frozen $r $frozen] {^R2: .*frozen}
-set r [with $rows R1 reason "doctored"]
-caught "R1 with a reason and its limit equal to the brief's is caught" [check_brief $r] {^R1: carries a reason}
-set r [with [with $rows R5 limit 21] R5 reason "doctored"]
-clean "R5 limit 21 with a reason passes the brief check" [check_brief $r]
-caught "R5 limit 21 departs from the frozen 20" [check_frozen $r $frozen] {^R5: .*frozen}
+# each row with a brief figure: 0.1 % eased and 0.1 % tightened are caught, the brief's value
+# passes; a reason on it is caught (also a blank one, and on a row without a brief figure)
+foreach id [figure_rows $rows] {
+    set fig [brief_figure [rowfield $rows $id brief]]
+    set eased [expr {[rowfield $rows $id cmp] eq ">=" ? $fig * 0.999 : $fig * 1.001}]
+    set tight [expr {[rowfield $rows $id cmp] eq ">=" ? $fig * 1.001 : $fig * 0.999}]
+    caught "$id limit [format %.6g $eased] (0.1 % eased from the brief's $fig) is caught" [check_brief [with $rows $id limit $eased]] "^$id: limit \\S+ is not the brief's"
+    caught "$id limit [format %.6g $tight] (0.1 % tightened) is caught" [check_brief [with $rows $id limit $tight]] "^$id: limit \\S+ is not the brief's"
+    clean "$id limit $fig (the brief's) passes" [check_brief [with $rows $id limit $fig]]
+    caught "$id at the brief's $fig with a reason is caught" [check_brief [with $rows $id reason "doctored"]] "^$id: carries a reason"
+}
+caught "an eased R2 (2.2, the withdrawn revision) with its old reason is caught" \
+    [check_brief [with [with $rows R2 limit 2.2] R2 reason "milestone 1: doctored"]] {^R2: limit 2.2 is not the brief's 1.8}
+caught "R2 at 2.2 departs from the frozen 1.8" [check_frozen [with $rows R2 limit 2.2] $frozen] {^R2: .*frozen value 1.8}
+caught "R4 at 250 departs from the frozen 200" [check_frozen [with $rows R4 limit 250] $frozen] {^R4: .*frozen value 200}
+caught "R2 with a blank reason is caught" [check_brief [with $rows R2 reason "   "]] {^R2: carries a reason}
+caught "C1 (no brief figure) with a reason is caught" [check_brief [with $rows C1 reason "doctored"]] {^C1: carries a reason}
+caught "R5 limit 21 departs from the frozen 20" [check_frozen [with $rows R5 limit 21] $frozen] {^R5: .*frozen}
 set r [with $rows C1 limit 0.31]
 caught "C1 limit 0.31 (no brief figure) departs from the frozen 0.3" [check_frozen $r $frozen] {^C1: .*frozen}
 set r [dict remove $rows R6]
 caught "a frozen row missing from spec/ is caught" [check_frozen $r $frozen] {^R6: no such row}
-caught "a frozen value changed in the test (R3 3) is caught" [check_frozen $rows [dict replace $frozen R3 3]] {^R3: .*frozen}
+caught "a frozen value changed in the test (R3 2.5) is caught" [check_frozen $rows [dict replace $frozen R3 2.5]] {^R3: .*frozen}
 
 # ---- doctored documents -------------------------------------------------------------------
 # the summary table's header: column indices of "limit" and "decision"
@@ -235,10 +228,10 @@ proc doc_drop {text id} {
 }
 lassign [header_cols $doc] li di
 result "the milestone's table has limit and decision columns" [expr {$li >= 0 && $di >= 0}] "none found"
-set d [doc_cell $doc R3 limit "<= 3 deg"]
-caught "the milestone stating R3 <= 3 (spec/ 2.5) is caught" [check_doc $d $rows $ids] {^R3: the milestone states 3}
-set d [doc_cell $doc R4 limit "<= 250.1 uA"]
-caught "the milestone stating R4 <= 250.1 (spec/ 250) is caught" [check_doc $d $rows $ids] {^R4: the milestone states 250\.1}
+set d [doc_cell $doc R3 limit "<= 2.5 deg"]
+caught "the milestone stating R3 <= 2.5 (spec/ 2) is caught" [check_doc $d $rows $ids] {^R3: the milestone states 2.5}
+set d [doc_cell $doc R4 limit "<= 200.2 uA"]
+caught "the milestone stating R4 <= 200.2 (spec/ 200) is caught" [check_doc $d $rows $ids] {^R4: the milestone states 200\.2}
 caught "spec/ R6 at 3001 against the milestone's 3000 is caught" [check_doc $doc [with $rows R6 limit 3001] $ids] {^R6: the milestone states 3000, spec/ has 3001}
 caught "the milestone without its C1 row is caught" [check_doc [doc_drop $doc C1] $rows $ids] {^C1: not named}
 caught "R5 with an empty decision is caught" [check_doc [doc_cell $doc R5 decision ""] $rows $ids] {^R5: no decision}

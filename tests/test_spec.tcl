@@ -453,8 +453,15 @@ keys_are "R4 keys: the corners of both kinds at f433" [spec::keys R4] [at $allc 
 keys_are "C1 keys: the corners of both kinds at f433" [spec::keys C1] [at $allc f433]
 keys_are "C3 keys: the corners at f433, then the seeds of both kinds ($alls) at nom" [spec::keys C3] [concat [at $allc f433] [at $alls nom]]
 keys_are "C4 keys: the corners at f433, then the seeds of both kinds at nom" [spec::keys C4] [concat [at $allc f433] [at $alls nom]]
-keys_are "R2 keys: the seeds' groups ($grp(schematic) $grp(extracted))" [spec::keys R2] [list $grp(schematic) $grp(extracted)]
-keys_are "R3 keys: the seeds' groups" [spec::keys R3] [list $grp(schematic) $grp(extracted)]
+# the report conditions (make mc's full Monte Carlo, read from its committed report; never simulated)
+set reports [lmap n [spec::conditions] { expr {[dict exists [spec::condition_of $n] report] ? $n : [continue]} }]
+keys_are "one report condition (the full Monte Carlo, mc50)" $reports mc50
+keys_are "R2 keys: the seeds' groups ($grp(schematic) $grp(extracted)), then the full Monte Carlo ($reports)" [spec::keys R2] [concat $grp(schematic) $grp(extracted) $reports]
+keys_are "R3 keys: the seeds' groups, then the full Monte Carlo" [spec::keys R3] [concat $grp(schematic) $grp(extracted) $reports]
+keys_are "spec::sims_of core: no report condition (CI never simulates the 50 seeds)" \
+    [lmap c [spec::sims_of core] {expr {$c in $reports || ![dict exists [spec::condition_of $c] section] ? $c : [continue]}}] {}
+keys_are "no row but R2/R3 is judged at a report condition" \
+    [lmap {id r} $spec::rows {expr {$id ni {R2 R3} && [llength [lmap k [dict get $r conds] {expr {[spec::base $k] in $reports ? $k : [continue]}}]] ? $id : [continue]}}] {}
 keys_are "R5 keys: the tt, ss, ff corners of both kinds ($tsf(schematic) $tsf(extracted))" [spec::keys R5] [concat $tsf(schematic) $tsf(extracted)]
 keys_are "R6 keys: the bounding-box tool ($area)" [spec::keys R6] $area
 keys_are "C5 keys: the DRC tools (G6's)" [spec::keys C5] [spec::keys G6]
@@ -462,7 +469,8 @@ keys_are "C6 keys: the LVS tool (G7's)" [spec::keys C6] [spec::keys G7]
 foreach kind {schematic extracted} {
     keys_are "R1 $kind keys: its corners at max" [spec::keys R1 $kind] [at $corners($kind) max]
     keys_are "C3 $kind keys: its corners at f433, its seeds at nom" [spec::keys C3 $kind] [concat [at $corners($kind) f433] [at $seeded($kind) nom]]
-    keys_are "R2 $kind keys: its group" [spec::keys R2 $kind] $grp($kind)
+    keys_are "R2 $kind keys: its group, then its report conditions" [spec::keys R2 $kind] \
+        [concat $grp($kind) [lmap c $reports {expr {[dict get [spec::condition_of $c] netlist] eq $kind ? $c : [continue]}}]]
     keys_are "R4 $kind keys: its corners at f433" [spec::keys R4 $kind] [at $corners($kind) f433]
     keys_are "R5 $kind keys: its tt, ss, ff corners" [spec::keys R5 $kind] $tsf($kind)
 }
@@ -531,11 +539,24 @@ dict for {name c} $spec::conditions {
         if {[llength [dict get $c group]] < 2} { lappend bad "group $name has fewer than 2 members" }
     } elseif {[dict exists $c tool]} {
         if {![dict exists $c netlist] || [dict get $c netlist] ne "layout"} { lappend bad "tool $name: netlist must be layout" }
+    } elseif {[dict exists $c report]} {
+        # a committed report of a run too long for CI: its make target, file, seeds first..last,
+        # the bias condition (a simulation condition without a seed) and the mismatch one (seeded)
+        set lacks [lmap f {report file seeds bias mismatch netlist} { expr {[dict exists $c $f] ? [continue] : $f} }]
+        if {[llength $lacks]} { lappend bad "report $name has no $lacks"; continue }
+        if {![regexp {^[a-z][a-z0-9_-]*$} [dict get $c report]]} { lappend bad "report $name: make target '[dict get $c report]'" }
+        if {![file isfile [file join $root [dict get $c file]]]} { lappend bad "report $name: no file [dict get $c file]" }
+        if {![regexp {^([0-9]+)\.\.([0-9]+)$} [dict get $c seeds] -> s0 s1] || $s0 < 1 || $s1 <= $s0} { lappend bad "report $name: seeds '[dict get $c seeds]' not first..last" }
+        set b [dict get $c bias]; set m [dict get $c mismatch]
+        if {![dict exists $spec::conditions $b section] || [dict exists $spec::conditions $b seed]} { lappend bad "report $name: bias $b is no simulation condition without a seed" }
+        if {![dict exists $spec::conditions $m seed]} { lappend bad "report $name: mismatch $m is no seeded simulation condition" }
+        if {[dict exists $c section]} { lappend bad "report $name has a section: CI would simulate it" }
+        if {[dict get $c netlist] ni {schematic extracted}} { lappend bad "report $name netlist [dict get $c netlist]" }
     } else {
-        lappend bad "$name has neither section/vdd/temp, group nor tool"
+        lappend bad "$name has neither section/vdd/temp, group, tool nor report"
     }
 }
-expect "every condition has section/vdd/temp (a kit section), a group or a tool" $bad ""
+expect "every condition has section/vdd/temp (a kit section), a group, a tool or a report" $bad ""
 result "mismatch conditions: 5 distinct seeds a netlist kind, the same seeds for both" \
     [expr {[llength [dict get $seeds schematic]] == 5 && [dict get $seeds schematic] eq [dict get $seeds extracted]}] "seeds $seeds"
 foreach {g kind} {mc schematic pex-mc extracted} {

@@ -814,6 +814,8 @@ proc corebench::rows {corners mcs startups} {
         lappend xc [list C4 $c/nom "I core (uA)" "meas avg" [val $fg i_core_uA] "charge integral (Tcl)" [val $fg i_core_q_uA] [val $fg charge_pct]]
     }
     foreach g [spec::keys R2] {
+        # a report key (mc50: make mc's 50 seeds) is read from its report by the datasheet
+        if {![dict exists [spec::condition_of $g] group]} continue
         set members [dict get [spec::condition_of $g] group]
         set got [lmap m $members {expr {[dict exists $mcs $m] ? $m : [continue]}}]
         if {![llength $got]} continue

@@ -4,8 +4,11 @@
 # PEX step wrote one - at exactly the keys the core rows list for each kind (corebench::plan:
 # corners, the mismatch seeds of mc / pex-mc, the start-up states at R5's corners); figures per
 # condition, schematic beside extracted, cross-checks, plots (<run>/plots/*.svg), and the
-# figures as a Tcl dict (<run>/measure.tcl).
+# figures as a Tcl dict (<run>/measure.tcl). The keys of spec conditions of kind report (mc50:
+# make mc's 50 seeds) are never simulated here: read from the committed report's block
+# (mc_report.tcl); a missing, garbled or stale report fails the datasheet.
 source [file join [file dirname [file normalize [info script]]] core.tcl]
+source [file join [file dirname [file normalize [info script]]] mc_report.tcl]
 source [file join $sim::root lib plot.tcl]
 namespace eval core_sheet {}
 datasheet::block core core_sheet::run
@@ -290,7 +293,14 @@ proc core_sheet::run {run} {
         puts "  plots: $p"
     } else { puts "  plots: [join $p {, }]" }
     dict for {id kv} [dict get $m rows rows] { dict for {k v} $kv { dict set measured $id $k $v } }
-    # cross-checks no row judges, and the schematic keys of rows listed for their extracted keys
-    set fails [concat [corebench::xcheck_misses [dict get $m rows xcheck]] [corebench::listed_misses $measured]]
+    # ---- 3. the report keys (spec condition kind report: mc50, make mc's 50 seeds): read from the
+    # committed report, never simulated here; a missing, garbled or stale report fails the sheet
+    set rep [mcrep::rows core]
+    puts "\n== core figures read from committed reports (spec conditions of kind report; CI simulates none of them)"
+    foreach l [dict get $rep lines] { puts "  $l" }
+    dict for {id kv} [dict get $rep measured] { dict for {k v} $kv { dict set measured $id $k $v } }
+    # cross-checks no row judges, the schematic keys of rows listed for their extracted keys, and
+    # a report that cannot be read (whatever the unmet list says)
+    set fails [concat [corebench::xcheck_misses [dict get $m rows xcheck]] [corebench::listed_misses $measured] [dict get $rep fails]]
     return [dict create measured $measured fails $fails]
 }

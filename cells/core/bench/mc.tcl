@@ -1,20 +1,30 @@
 #!/usr/bin/env tclsh
-# cells/core/bench/mc.tcl - the full Monte Carlo of the core (make mc): the tt bias search, then
-# local mismatch (tt_mm) seeds 1..N at that bias, run as several ngspice sessions of passes (one
-# model load a session; one session a worker), each seed by meas and again by Tcl.
+# cells/core/bench/mc.tcl - the full Monte Carlo of the core (make mc): spec/'s report condition
+# mc50 (R2/R3's full form): the bias search of its bias condition (tt), then the local mismatch
+# seeds of its field seeds (1..50) at its mismatch condition's section (mc1: tt_mm) at that bias,
+# run as several ngspice sessions of passes (one model load a session; one session a worker),
+# each seed by meas and again by Tcl.
 #   tclsh cells/core/bench/mc.tcl ?N? ?rundir? ?report.md? ?-reuse?
-# -reuse: write the report from the logs of an earlier run in rundir (no simulation).
+# N: seeds first..first+N-1 of mc50's (default: all of them; another N writes a report the
+# datasheet calls stale).
+# -reuse: write the report from the logs of an earlier run in rundir (no simulation), only when
+# the inputs are those of that run (its stamp.tcl).
 # Writes the short report (default cells/core/mc-report.md, committed) with the seed list, the
-# figures per seed, worst/mean/sigma, and R2/R3 judged over all N seeds with spec/'s limits, and
-# the histogram cells/core/plots/dnl_mc<N>_hist.svg. Exit 1 when a seed fails to measure or a
-# cross-check (C3, C4 limits) fails; R2/R3 misses are reported, not fatal (CI judges mc1-5).
+# figures per seed, worst/mean/sigma, R2/R3 judged over all N seeds with spec/'s limits, the
+# histogram cells/core/plots/dnl_mc<N>_hist.svg, and the machine-readable block the core's
+# datasheet reads (mc_report.tcl: figures and stamp: commit, command, date, sha1 of every input).
+# Exit 1 when a seed fails to measure, a cross-check (C3, C4 limits) fails or the inputs change
+# during the run; R2/R3 misses are reported, not fatal (the datasheet judges them at mc50).
 set here [file dirname [file normalize [info script]]]
 source [file join $here core.tcl]
+source [file join $here mc_report.tcl]
 sim::need_kit
 source [file join $sim::root lib plot.tcl]
 set reuse [expr {[lsearch $argv -reuse] >= 0}]
 lassign [lsearch -all -inline -not $argv -reuse] n run report
-if {$n eq ""} { set n 50 }
+set cond mc50
+set cc [spec::condition_of $cond]
+if {$n eq ""} { set n [llength [mcrep::seeds $cond]] }
 if {![string is integer -strict $n] || $n < 2 || $n > 1000} { puts "mc: N must be a whole number 2..1000, not '$n'"; exit 1 }
 if {$run eq ""} { set run [file join $sim::root build mc] }
 if {$report eq ""} { set report [file join $sim::root cells core mc-report.md] }
@@ -23,9 +33,24 @@ if {!$reuse} { file delete -force $run }
 file mkdir $run
 set sch [file join $sim::root cells core core.spice]
 set t0 [clock seconds]
+set bcond [dict get $cc bias]
+set mcond [dict get $cc mismatch]
+# the run's stamp (the inputs' hashes now): a -reuse of an earlier run's logs takes that run's
+# stamp, and only when the inputs still hash the same
+set command "[expr {[info exists ::env(MAKELEVEL)] ? "make [dict get $cc report]: " : ""}]tclsh cells/core/bench/mc.tcl [join $argv { }] ([sim::jobs] workers)"
+set stampfile [file join $run stamp.tcl]
+if {$reuse} {
+    if {![file isfile $stampfile]} { puts "mc: -reuse: no stamp.tcl in $run"; exit 1 }
+    set stamp [sim::slurp $stampfile]
+    if {[dict get $stamp sha1] ne [mcrep::hashes $cond]} { puts "mc: -reuse: the inputs changed since the run in $run (its stamp.tcl): run it again"; exit 1 }
+    dict set stamp command "[dict get $stamp command]; report rewritten from its logs by tclsh cells/core/bench/mc.tcl [join $argv { }]"
+} else {
+    set stamp [mcrep::stamp $cond $command]
+    set f [open $stampfile w]; puts $f $stamp; close $f
+}
 
-# ---- the bias: tt's search (the same deck as the datasheet's)
-set decks [corebench::corner_decks [dict create schematic $sch] $run tt]
+# ---- the bias: the bias condition's search (the same deck as the datasheet's)
+set decks [corebench::corner_decks [dict create schematic $sch] $run $bcond]
 proc run_or_reuse {decks} {
     global reuse
     if {!$reuse} { return [sim::run $decks] }
@@ -33,16 +58,17 @@ proc run_or_reuse {decks} {
     foreach {name deck} $decks { dict set res $name [sim::result_of [file join [file dirname $deck] ngspice.out]] }
     return $res
 }
-set res [run_or_reuse [list tt [dict get $decks tt]]]
-set tt [corebench::pass_figures [dict get $res tt] fin [dict get [spec::condition_of tt] vdd]]
+set res [run_or_reuse [list $bcond [dict get $decks $bcond]]]
+set tt [corebench::pass_figures [dict get $res $bcond] fin [dict get [spec::condition_of $bcond] vdd]]
 if {![dict exists $tt ibias] || [llength [dict get $tt why]]} {
-    puts "mc: no tt bias for 433 MHz: [join [dict get $tt why] {; }]"; exit 1
+    puts "mc: no $bcond bias for 433 MHz: [join [dict get $tt why] {; }]"; exit 1
 }
 set ib [dict get $tt ibias]
 # ---- seeds 1..N over the workers, one session each
 set jobs [sim::jobs]
 set seeds {}
-for {set s 1} {$s <= $n} {incr s} { lappend seeds $s }
+set s0 [lindex [mcrep::seeds $cond] 0]
+for {set s $s0} {$s < $s0 + $n} {incr s} { lappend seeds $s }
 set groups [lrepeat $jobs {}]
 set i 0
 foreach s $seeds { lset groups [expr {$i % $jobs}] end+1 $s; incr i }
@@ -50,12 +76,12 @@ set decks {}
 set g 0
 foreach grp $groups {
     if {![llength $grp]} continue
-    lappend decks {*}[corebench::fixed_decks $sch $run mc$g mc1 $ib $grp]
+    lappend decks {*}[corebench::fixed_decks $sch $run mc$g $mcond $ib $grp]
     incr g
 }
-puts "== core Monte Carlo: $n seeds in $g sessions at tt's bias [format %.5g $ib] A"
+puts "== core Monte Carlo ($cond): $n seeds in $g sessions at $bcond's bias [format %.5g $ib] A"
 set res [run_or_reuse $decks]
-set vdd [dict get [spec::condition_of mc1] vdd]
+set vdd [dict get [spec::condition_of $mcond] vdd]
 set figs {}
 set i 0
 foreach grp $groups {
@@ -68,6 +94,7 @@ set cols {worst_dnl_f_meas worst_dnl_r_meas worst_quad_f_meas worst_quad_r_meas}
 set bad {}
 set acc {}
 set all {}
+set signed {}
 set lines {}
 foreach s $seeds {
     set fg [dict get $figs $s]
@@ -76,6 +103,9 @@ foreach s $seeds {
         if {![spec::ok $id [dict get $fg $k]]} { lappend bad "seed $s: $id [dict get $fg $k] (limit [spec::field $id limit])" }
     }
     foreach k $cols { dict lappend acc $k [expr {abs([dict get $fg $k])}] }
+    # the signed worst falling DNL / IQ of each seed (the block's; R2/R3 take max |x| over seeds)
+    dict lappend signed dnl_f_deg [dict get $fg worst_dnl_f_meas]
+    dict lappend signed quad_f_deg [dict get $fg worst_quad_f_meas]
     # every gap / pair of every seed (the hand analysis predicts their sigma)
     foreach k {dnl_f_meas dnl_r_meas quad_f_meas quad_r_meas} { dict lappend all $k {*}[dict get $fg $k] }
     dict lappend acc xdiff [dict get $fg xdiff_deg]
@@ -83,12 +113,18 @@ foreach s $seeds {
         {*}[lmap k $cols {dict get $fg $k}]]
 }
 set minutes [format %.1f [expr {([clock seconds] - $t0) / 60.0}]]
+# the inputs must be those the run started with
+if {!$reuse && [dict get $stamp sha1] ne [mcrep::hashes $cond]} {
+    lappend bad "the inputs changed during the run ([join [lmap {k v} [mcrep::hashes $cond] {expr {[dict get $stamp sha1 $k] eq $v ? [continue] : $k}}] {, }]): no block written"
+}
+set mi [spec::condition_of $mcond]
 set f [open $report w]
 puts $f "# core: Monte Carlo over local mismatch ($n seeds)\n"
-puts $f "Written by `make mc` (`tclsh cells/core/bench/mc.tcl $n`), [clock format [clock seconds] -format %Y-%m-%d -gmt 1]; [expr {$reuse ? "rewritten from the logs of an earlier run" : "[sim::jobs] workers, $minutes min"}]."
-puts $f "Schematic `cells/core/core.spice`, section `tt_mm` of `libs.tech/combined/sky130.lib.spice`, VDD $vdd V, [dict get [spec::condition_of mc1] temp] C,"
-puts $f "bias of the tt search: Ibias = [format %.5g $ib] A (tt without mismatch: [format %.2f [dict get $tt f_MHz]] MHz). Seeds: `setseed N` + `mc_source`"
-puts $f "(the same draw as `.option seed=N`), N = [lindex $seeds 0] .. [lindex $seeds end]; CI runs seeds 1-5 (spec group mc)."
+puts $f "Written by `make mc` (spec/'s report condition $cond; R2/R3 judged there by the core's datasheet from the block at the end)."
+puts $f "Run: commit [string range [dict get $stamp commit] 0 6] (tree [expr {[dict get $stamp tree_dirty] ? "with uncommitted changes" : "clean"}], the inputs [expr {[dict get $stamp inputs_dirty] ? "CHANGED from the commit" : "as committed"}]), `[dict get $stamp command]`, [dict get $stamp date]; [expr {$reuse ? "rewritten from the logs of that run" : "$minutes min"}]."
+puts $f "Schematic `cells/core/core.spice`, section `[dict get $mi section]` of `libs.tech/combined/sky130.lib.spice`, VDD $vdd V, [dict get $mi temp] C,"
+puts $f "bias of the $bcond search: Ibias = [format %.5g $ib] A ($bcond without mismatch: [format %.2f [dict get $tt f_MHz]] MHz). Seeds: `setseed N` + `mc_source`"
+puts $f "(the same draw as `.option seed=N`), N = [lindex $seeds 0] .. [lindex $seeds end]; CI simulates seeds 1-5 (spec group mc) and reads this report for $cond."
 puts $f "Worst signed errors in degrees over the 20 gaps (DNL) and the 20 pairs k, k+5 (IQ), by meas crossings;"
 puts $f "each seed also by Tcl on its waveform (C3: worst difference [format %.2g [tcl::mathfunc::max {*}[dict get $acc xdiff]]] deg).\n"
 if {[dict exists $acc worst_dnl_f_meas]} {
@@ -98,19 +134,25 @@ if {[dict exists $acc worst_dnl_f_meas]} {
     }
     puts $f "| sigma of every gap / pair ([expr {20 * [llength [dict get $acc worst_dnl_f_meas]]}] values) | [join [lmap k {dnl_f_meas dnl_r_meas quad_f_meas quad_r_meas} {format %.3f [lindex [corebench::stats [dict get $all $k]] 2]}] { | }] |"
     puts $f ""
-    foreach {id k} {R2 worst_dnl_f_meas R3 worst_quad_f_meas} {
-        set w [lindex [corebench::stats [dict get $acc $k]] 0]
-        set why [spec::judge_value $id $w]
-        puts $f "- $id ([spec::field $id what]): worst [format %.3f $w] deg over $n seeds, limit [spec::field $id cmp] [spec::field $id limit] deg: [expr {$why eq "" ? "MET" : "MISSED ($why)"}]."
+    foreach {id k} {R2 dnl_f_deg R3 quad_f_deg} {
+        set w [mcrep::worst [dict get $signed $k]]
+        set why [spec::judge $id $cond $w]
+        puts $f "- $id ([spec::field $id what]): worst [format %.3f $w] deg over $n seeds, the specification's limit [spec::field $id cmp] [spec::field $id limit] deg: [expr {$why eq "" ? "MET" : "MISSED ($why)"}]."
     }
     puts $f "- Rising edges are not locked by the nMOS couplers; they are printed, not judged.\n"
-    set hist [plot::hist [file join $sim::root cells core plots dnl_mc${n}_hist.svg] "core: worst falling DNL per seed ($n tt_mm seeds)" \
+    set hist [plot::hist [file join $sim::root cells core plots dnl_mc${n}_hist.svg] "core: worst falling DNL per seed ($n [dict get $mi section] seeds)" \
         "worst |DNL| (deg)" [dict get $acc worst_dnl_f_meas] [list vlines [list [list [spec::field R2 limit] "R2 limit"]]]]
     puts $f "!\[histogram\](plots/[file tail $hist])\n"
 }
-if {[llength $bad]} { puts $f "Failures:\n"; foreach b $bad { puts $f "- $b" }; puts $f "" }
+if {[llength $bad]} { puts $f "Failures (no machine-readable block: the datasheet fails on this report):\n"; foreach b $bad { puts $f "- $b" }; puts $f "" }
 puts $f "| seed | f (MHz) | I core (uA) | DNL fall | DNL rise | IQ fall | IQ rise |\n|---|---|---|---|---|---|---|"
 puts $f [join $lines \n]
+if {![llength $bad]} {
+    puts $f "\n## Machine-readable block\n"
+    puts $f "Read by the core's datasheet (`cells/core/bench/mc_report.tcl`): R2/R3 at $cond are its worst values; the"
+    puts $f "stamp's sha1 of every input is checked against the files (a change makes the report stale: run `make mc`).\n"
+    puts $f "```text\n[mcrep::block $cond $seeds $signed $stamp]\n```"
+}
 close $f
 puts "== report: $report ($minutes min)"
 puts [sim::slurp $report]

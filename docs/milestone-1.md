@@ -11,35 +11,53 @@ do not replace them. The "simulated" column is from the benches (`make datasheet
 | row | brief | limit (spec/) | hand estimate | simulated | decision |
 |---|---|---|---|---|---|
 | R1 | >= 400 MHz at typical | >= 400 MHz | max tuning: tt 966-1120 MHz, worst corner ss 671-778 MHz (core copy: tt 1074, ss 673) | max tuning: tt 1073, ss 673, ff 1707, sf 1110, fs 1029 MHz | confirm 400 MHz |
-| R2 | 20-phase DNL <= 1.8 deg over Monte Carlo | <= 2.2 deg | sigma 0.48 deg per falling gap; worst over 5 seeds 1.30 deg (median), over 50 seeds 1.63 deg (median; 16 % chance above 1.8) | falling: mc1-5 worst 1.21 deg; 50 seeds (`make mc`) worst 1.823 deg (seed 23), mean of the per-seed worst 1.02, sigma of all 1000 gaps 0.476; rising 3.67 worst | revise to 2.2 deg |
-| R3 | quadrature error <= 2 deg | <= 2.5 deg | sigma 0.61 deg; worst over 5 seeds 1.65 deg (median, 10 % miss), over 50 seeds 2.07 deg | falling: mc1-5 worst 1.41 deg; 50 seeds worst 2.13 deg, mean 1.29, sigma of all 1000 pairs 0.631; rising 4.10 worst | revise to 2.5 deg |
-| R4 | <= 200 uA at 433 MHz | <= 250 uA | tt: core 147-186 + bias 4.7 + reserve 10 = 162-201 uA (core copy 160.5: 175 uA); ff about 1.06-1.10 x; extracted about 220-240 uA | core + bias branches + 10 uA reserve at 433 MHz: tt 175.9, ss 165.5, ff 189.0, sf 170.4, fs 181.2 uA | revise to 250 uA |
+| R2 | 20-phase DNL <= 1.8 deg over Monte Carlo | <= 1.8 deg | sigma 0.48 deg per falling gap; worst over 5 seeds 1.30 deg (median), over 50 seeds 1.63 deg (median; 16 % chance above 1.8) | falling: mc1-5 worst 1.21 deg; 50 seeds (`make mc`) worst 1.823 deg (seed 23), mean of the per-seed worst 1.02, sigma of all 1000 gaps 0.476; rising 3.67 worst | confirm 1.8 deg (the brief's; the proposed revision to 2.2 withdrawn): misses at 50 seeds |
+| R3 | quadrature error <= 2 deg | <= 2 deg | sigma 0.61 deg; worst over 5 seeds 1.65 deg (median, 10 % miss), over 50 seeds 2.07 deg | falling: mc1-5 worst 1.41 deg; 50 seeds worst 2.13 deg, mean 1.29, sigma of all 1000 pairs 0.631; rising 4.10 worst | confirm 2 deg (the brief's; the proposed revision to 2.5 withdrawn): misses at 50 seeds |
+| R4 | <= 200 uA at 433 MHz | <= 200 uA | tt: core 147-186 + bias 4.7 + reserve 10 = 162-201 uA (core copy 160.5: 175 uA); ff about 1.06-1.10 x; extracted about 220-240 uA | core + bias branches + 10 uA reserve at 433 MHz: tt 175.9, ss 165.5, ff 189.0, sf 170.4, fs 181.2 uA (extracted, after the layout: pex-tt 298.0, pex-ff 319.9) | confirm 200 uA (the brief's; the proposed revision to 250 withdrawn): misses after extraction |
 | R5 | start within 20 cycles from any power-up state | <= 20 cycles | 3-5 cycles (bias valid from t = 0) | 22 states (16 random over all 60 nodes, all-low, all-high, reverse, 54 deg, 90 deg, rings in phase): 1.4-4.0 periods, worst 4.03 | confirm 20 cycles |
 | R6 | <= 3000 um^2 | <= 3000 um^2 | about 1200 um^2 | layout not drawn yet (the core layout issue) | confirm 3000 um^2 |
 | C1 | (derived from R2) | <= 0.3 deg | 0.000 deg on the symmetric schematic; 1.3 deg per fF of extra C on one node | 0.0003-0.0006 deg at the five corners; planted faults 1.19 (minimum coupler), 1.78 (gate k+3), 4.67 deg (MNS 1/1) | confirm 0.3 deg |
 
 The simulated figures are those of `make datasheet` (CI's datasheet test) and `make mc`
-(`cells/core/mc-report.md`), schematic, 2026-12-16.
+(`cells/core/mc-report.md`), schematic, 2026-12-16; the extracted R4 figures those of `make core`
+on the layout, 2026-12-17 (`cells/core/README.md`).
 
-Decisions (the owner's; the limits are frozen in `tests/test_milestone.tcl` from here on):
-- **R2, revised to 2.2 deg (1.22 x).** The row is the worst |DNL| of 20 gaps over every Monte
+**The specification keeps the brief's limits as written; no row is eased.** This milestone
+first proposed three revisions (below, kept as the analysis that led to them): R2 to 2.2 deg, R3
+to 2.5 deg, R4 to 250 uA. They were withdrawn: `spec/spec.tcl` holds R2 <= 1.8 deg, R3 <= 2 deg,
+R4 <= 200 uA, the brief's figures, and `tests/test_milestone.tcl` freezes them (a row whose brief
+holds a figure has that figure as its limit and carries no reason). With the brief's limits these
+rows miss, and stand on the unmet list (`spec/unmet.txt`) with their measured figures:
+- **R2** at its full form mc50 (`make mc`, 50 tt_mm seeds, schematic, `cells/core/mc-report.md`):
+  worst falling DNL 1.823 deg (seed 23) > 1.8 deg. CI's 5 seeds (mc1-5: 1.21 deg) and the
+  extracted 5 seeds (pex-mc1-5: 1.29 deg) meet it.
+- **R3** at mc50: worst falling quadrature error 2.134 deg (seed 10) > 2 deg. mc1-5 (1.41 deg) and
+  pex-mc1-5 (1.52 deg) meet it.
+- **R4** after extraction: 298.0 uA at pex-tt and 319.9 uA at pex-ff > 200 uA; at pex-ss no bias
+  reaches 433 MHz. The schematic meets it at every corner (165.5-189.0 uA): the layout's wiring
+  (about 13.6 fF a phase, `cells/core/README.md`, "What the wiring costs") is what misses, not
+  the budget below, which assumed 3-4 fF.
+
+The proposed revisions (withdrawn), and the analysis behind them - what meeting the brief's
+limits costs:
+- **R2, proposed 2.2 deg (1.22 x).** The row is the worst |DNL| of 20 gaps over every Monte
   Carlo sample: about 3.8 sigma at 50 samples. The falling-gap sigma is 0.48 deg, set mostly by
   the stage's minimum-length switch MNI (1/0.15, 23 mV sigma(Vt)); at a fixed topology sigma^2 x I
   is constant, so holding 1.8 deg over 50 samples costs about 25 % more current, which R4 cannot
   pay. Measured: 1.82 deg worst over 50 samples (one seed above 1.8), mean of the per-sample worst
-  1.0 deg — better than the reference's one measured chip (-1.30 .. +1.50 deg). 2.2 deg leaves 17 %
-  for the systematic part extraction adds (C1 holds that part under 0.3 deg). A longer MNI (the
-  stage is ring5's too) would also slow ring5, whose G1 keeps only 9.6 % margin at pex-ss; not tried.
-- **R3, revised to 2.5 deg (1.25 x).** An I/Q pair spans five gaps, so its error is the difference
+  1.0 deg — better than the reference's one measured chip (-1.30 .. +1.50 deg). A longer MNI
+  (the stage is ring5's too) would also slow ring5, whose G1 keeps only 9.6 % margin at pex-ss;
+  not tried.
+- **R3, proposed 2.5 deg (1.25 x).** An I/Q pair spans five gaps, so its error is the difference
   of two phases: the pair sigma is 0.61 deg at the switch sizes above, and 2 deg is 3.3 sigma: the
   5-seed CI misses about 1 run in 10, and 50 seeds about 2 in 3. L = 0.25 switches would add about
   2 fF of gate per node, about 30 uA. Measured: 2.13 deg worst over 50 samples.
-- **R4, revised to 250 uA (1.25 x).** 200 uA is 12.8 fF switched per node at 1.8 V and 433 MHz
+- **R4, proposed 250 uA (1.25 x).** 200 uA is 12.8 fF switched per node at 1.8 V and 433 MHz
   (with the bias branches and the 10 uA reserved for the on-chip reference). The stage cell and the
   coupler area R2/R3 need take 10.3 fF on the schematic (core 160 uA at tt, 175 uA at ff), and
   extraction adds 17-26 % of a starved ring's current (measured on ring5): the extracted core would
-  land at 220-240 uA. 250 uA leaves the layout about 3 fF of wiring per node; the reference's own
-  180-nm core drew 920 uW at 581 MHz, 381 uA at 433 MHz-equivalent.
+  land at 220-240 uA (the layout measured 298 uA at pex-tt). The reference's own 180-nm core drew
+  920 uW at 581 MHz, 381 uA at 433 MHz-equivalent.
 - R1, R5, R6, C1 confirmed; S1 (jitter, stretch) is not estimated here.
 
 ## 1. Kit numbers

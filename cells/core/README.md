@@ -76,9 +76,9 @@ input's locked falling edge); rising figures are printed beside them.
 | row | what | brief | limit | worst measured (condition) |
 |---|---|---|---|---|
 | R1 | f at maximum tuning | >= 400 MHz at typical | >= 400 MHz | schematic 673 MHz (ss), tt 1073; extracted tt 572, ff 878, **ss 371: misses** (unmet list) |
-| R2 | worst 20-phase DNL, falling, over Monte Carlo | <= 1.8 deg | <= 2.2 deg (milestone 1) | 1.21 deg (mc1-5); extracted 1.29 (pex-mc1-5); 1.82 over 50 seeds (schematic) |
-| R3 | worst quadrature error (pairs k, k+5), falling | <= 2 deg | <= 2.5 deg (milestone 1) | 1.41 deg (mc1-5); extracted 1.52 (pex-mc1-5); 2.13 over 50 seeds |
-| R4 | supply current at 433 MHz (core + bias branches + 10 uA reserve) | <= 200 uA | <= 250 uA (milestone 1) | schematic 189.0 uA (ff), tt 175.9; **extracted tt 298, ff 320, ss no 433 MHz: misses** (unmet list) |
+| R2 | worst 20-phase DNL, falling, over Monte Carlo | <= 1.8 deg | <= 1.8 deg | 1.21 deg (mc1-5); extracted 1.29 (pex-mc1-5); **mc50 (50 seeds, `make mc`, schematic): 1.823: misses** (unmet list) |
+| R3 | worst quadrature error (pairs k, k+5), falling | <= 2 deg | <= 2 deg | 1.41 deg (mc1-5); extracted 1.52 (pex-mc1-5); **mc50: 2.134: misses** (unmet list) |
+| R4 | supply current at 433 MHz (core + bias branches + 10 uA reserve) | <= 200 uA | <= 200 uA | schematic 189.0 uA (ff), tt 175.9; **extracted tt 298, ff 320, ss no 433 MHz: misses** (unmet list) |
 | R5 | periods from t=0 to lock | start within 20 cycles | <= 20 cycles | schematic 4.13 (ss, all-high), tt 3.03 (22 states), ff 3.66; extracted tt 4.19 (all-low, 4 states), ff 3.05; **pex-ss: no 433 MHz bias, no run** (unmet list) |
 | R6 | layout area (bounding box) | <= 3000 um^2 | <= 3000 um^2 | 1546 um^2 (35.86 x 43.10 um) |
 | C1 | systematic DNL, falling, no mismatch | (derived from R2) | <= 0.3 deg | schematic 0.0006 deg (ff); extracted 0.182 (tt), 0.217 (ff); pex-ss: no 433 MHz (unmet list) |
@@ -273,7 +273,7 @@ tracks beside it for eleven columns and the U-turn, 0.26 um apart; 60 %), 1.3 fF
 fF each to the phases 7, 8, 12 and 13 away (the stage taps), 0.5 fF to the stage's own sp/sn, the
 rest spread. The schematic node switches ~10.3 fF of devices, so at 433 MHz the extracted core
 draws 1.7x the schematic's core current (275 against 161 uA at tt, from 3.4x its bias current) and
-at maximum tuning it reaches 0.53x the frequency: R4 = 298 uA at pex-tt (250 allowed) and R1 =
+at maximum tuning it reaches 0.53x the frequency: R4 = 298 uA at pex-tt (200 allowed) and R1 =
 371 MHz at pex-ss (400 needed). The milestone's R4 budget
 assumed 3 fF a node for the layout. A plan with less wire was looked for and measured against
 this one: a wider bus pitch (0.56 um) saved only 0.15-0.2 fF (the U-turn grows with the band),
