@@ -5,7 +5,7 @@
 #
 #   source lib/layout.tcl
 #   layout::blocks                           -> blocks that have a cells/<b>/layout.tcl (sorted)
-#   layout::build  BLOCK RUNDIR ?CASEFILE?   -> dict width_um height_um area_um2 (top cell)
+#   layout::build  BLOCK RUNDIR              -> dict width_um height_um area_um2 (top cell)
 #                                               cells {CELL {width_um W height_um H} ...} (pex cells)
 #   layout::drc    BLOCK RUNDIR              -> dict count N why {{rule n} ...}
 #   layout::lvs    BLOCK RUNDIR              -> dict pass 0|1 reason TEXT report F json F
@@ -46,10 +46,9 @@
 #                                only nets that nothing names yet: a port keeps its port name, and
 #                                a net that carries a subcell's port label (flatten copies it as
 #                                <instance>.<port>) keeps that name.
-# Variables a fault case may override are set at the top of the generator only
-# `if {![info exists ::VAR]}`.  A fault case file (tests/cases/fault_*layout*.tcl) may set
-# fault_params {VAR value ...} (each set as ::VAR before the generator is sourced) and define
-# proc fault_post {} (Magic Tcl, run after <block>lay::build, before <block>lay::save_all).
+# A generator draws the block and nothing else: it has no switch for a planted fault.  A test
+# plants one in a COPY of the block's folders (tests/faultcase.tcl: a text patch of the copied
+# generator or schematic, layout::cells pointed at the copy, or an edit of the built cells).
 # The schematic is cells/<block>/<block>.spice with a .subckt <block>; its .include lines are
 # expanded (sim::expand) into RUNDIR/<block>_sch.spice, the only schematic Netgen reads.
 #
@@ -225,23 +224,15 @@ proc layout::clean {rundir} {
 
 # ---- (a) build
 
-# Build block in rundir (cleaned first), optionally with a fault case file applied to this
-# scratch copy: it may set fault_params {VAR value ...} (overrides of the variables at the top
-# of the generator) and define proc fault_post (Magic Tcl run after build, before save_all).
-# Checks the contract: namespace, build, save_all, pex_cells; nothing drawn at source time;
-# the top cell and every pex cell drawn and not empty.
-proc layout::build {block rundir {casefile ""}} {
+# Build block in rundir (cleaned first) from the generator cells/<block>/layout.tcl (under
+# layout::cells).  Checks the contract: namespace, build, save_all, pex_cells; nothing drawn at
+# source time; the top cell and every pex cell drawn and not empty.
+proc layout::build {block rundir} {
     set script [block_file $block]
     set rundir [file normalize $rundir]
     set ns ${block}lay
     clean $rundir
-    set body ""
-    if {$casefile ne ""} {
-        if {![file readable $casefile]} { return -code error "build: cannot read case $casefile" }
-        append body "source [list [file normalize $casefile]]\n"
-        append body "if {\[info exists ::fault_params\]} { foreach {k v} \$::fault_params { set ::\$k \$v } }\n"
-    }
-    append body [string map [list @B@ $block @NS@ $ns @SCRIPT@ [list $script] \
+    set body [string map [list @B@ $block @NS@ $ns @SCRIPT@ [list $script] \
                                  @NAME@ [list [shown $block layout.tcl]] @QUIET@ [list $::layout::quiet_default]] {
 set udon_name @NAME@
 set udon_cells0 [lsort [cellname list allcells]]
@@ -257,7 +248,6 @@ if {[lsort [cellname list allcells]] ne $udon_cells0} {
     error "$udon_name drew when sourced (cells [lsort [cellname list allcells]]); it may only define things"
 }
 @NS@::build
-if {[info procs ::fault_post] ne ""} { ::fault_post }
 set udon_want [lsort -unique [concat @B@ $::@NS@::pex_cells]]
 foreach udon_c $udon_want {
     if {[lsearch -exact [cellname list allcells] $udon_c] < 0} { error "@NS@::build drew no cell $udon_c" }

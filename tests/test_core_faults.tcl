@@ -10,8 +10,8 @@
 # with a failed measurement; the reference must meet C1, R4 and C3 at the same key.
 # And one LAYOUT fault judged on its extracted netlist:
 #   layout_a  the layout fault tests/cases/fault_core_a_layout_mincoupler.tcl (coupler XCU0 drawn
-#             0.42/0.15; tests/test_layout_faults.tcl: LVS catches it by its properties) built,
-#             extracted (R+C, layout::pex) and run at pex-tt: bias search for 433 MHz, final run
+#             0.42/0.15; tests/test_layout_faults.tcl: LVS catches it by its properties) applied
+#             to a copy (tests/faultcase.tcl), built, extracted (R+C, layout::pex) and run at pex-tt: bias search for 433 MHz, final run
 #             (the search/final deck only: C1 needs no maximum-tuning deck). It must fail C1 at
 #             pex-tt/f433 with a measured number at 433 MHz. And for the right reason: the
 #             layout's own systematic DNL is in that figure too (the clean layout's C1 at pex-tt
@@ -23,6 +23,7 @@
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [file join $root cells core bench core.tcl]
 source [file join $root lib layout.tcl]
+source [file join $root tests faultcase.tcl]
 # run folder: the argument, else build/test_core_faults (deleted first)
 set run [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build test_core_faults]}]]
 # never delete the repository, a folder holding it, or one of its source folders
@@ -82,23 +83,21 @@ dict set nets c $c
 # ---- the layout fault: built, checked to hold the fault (and nothing else changed in the
 # devices), extracted
 set lcase [file join $root tests cases fault_core_a_layout_mincoupler.tcl]
-# its coupler, from the case's CORE_CPL_OVERRIDE: {half column} with device 1 (w1) = XCU_k,
-# k = column (top row) or column + 10 (bottom row)
+# its coupler, from the case's fault_coupler {half t|b column c device 1 ...}: device 1 of column
+# c's coupler pair is XCU_k, k = column (top row) or column + 10 (bottom row)
 set lcol -1
 if {[catch {
-    set ip [interp create]
-    $ip eval [list source $lcase]
-    set ov [dict get [$ip eval {set fault_params}] CORE_CPL_OVERRIDE]
-    interp delete $ip
-    if {[dict size $ov] != 1 || ![dict exists [lindex $ov 1] w1]} { error "not one coupler with w1: $ov" }
-    lassign [lindex $ov 0] h c
-    set lcol [expr {$h eq "t" ? $c : $c + 10}]
+    set fc [dict get [faultcase::read $lcase] fault_coupler]
+    if {[dict get $fc device] != 1 || [dict get $fc half] ni {t b}} { error "not device 1 of a column: $fc" }
+    set c [dict get $fc column]
+    set lcol [expr {[dict get $fc half] eq "t" ? $c : $c + 10}]
 } err]} { result "layout fault a: its coupler read from [file tail $lcase]" 0 $err }
 set ldir [file join $run layout_a]
 set lnet ""
 if {[catch {
-    layout::build core $ldir $lcase
-    set lnet [dict get [layout::pex core $ldir] netlist]
+    # applied to a copy (tests/faultcase.tcl): the built cells edited, then extracted
+    set a [faultcase::apply $lcase $ldir]
+    faultcase::using [dict get $a cells] { set lnet [dict get [layout::pex core $ldir] netlist] }
 } err]} {
     result "layout fault a: built and extracted" 0 [lindex [split $err \n] 0]
 }

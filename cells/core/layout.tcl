@@ -39,28 +39,20 @@
 
 source [file join [file dirname [file normalize [info script]]] .. ring5 layout.tcl]
 
-# Variables a fault case may override (tests/cases/fault_core_*layout*.tcl). Defaults = the
-# netlist. CORE_CPL_OVERRIDE: a dict {half column} -> {key value ...} that draws one coupler cell
-# differently (keys w1 l1 w2 l2 in um for device 1 (gate p_(c+4)) and 2 (gate p_(c+5)), open1
-# open2 = 1 to cut that gate's poly between its contact and its channel); half is t or b.
-# CORE_TRIM {column length_um ...}: the metal4 trim stub on column c's output (p_c and p_(c+10)).
-# The defaults were found on the extracted layout (2026-12-17, README "Layout": trims): the
+# Coupler size W_CPL / L_CPL (um, equal to the netlist) and CORE_TRIM {column length_um ...}: the
+# metal4 trim stub on column c's output (p_c and p_(c+10)); namespace variables of corelay.
+# The trims were found on the extracted layout (2026-12-17, README "Layout": trims): the
 # extracted falling DNL at pex-tt, ss, ff, a linear model of the DNL's response to +1 fF on one
 # phase (measured on the extracted core at pex-tt, +1 fF on p7, applied by the ring's rotation),
 # its least-squares non-negative solution damped by half, and stub lengths that give each phase
 # that extracted capacitance (Magic C-only extraction, matched to 0.003 fF); worst DNL went from
 # 0.92 deg (no trims) to 0.18 / 0.20 / 0.22 deg.
-foreach {var val} {
-    W_CPL 0.84    L_CPL 0.35
-    CORE_CPL_OVERRIDE {}
-    CORE_TRIM {0 5.88 1 8.83 2 9.11 3 4.48 4 2.39 5 1.90 6 9.54 7 13.92 8 4.78 9 3.71}
-} {
-    if {![info exists ::$var]} { set ::$var $val }
-}
-
 namespace eval corelay {
     variable pex_cells {core}
     variable quiet_ports {vbn vbp vdd vss}
+    variable W_CPL 0.84
+    variable L_CPL 0.35
+    variable CORE_TRIM {0 5.88 1 8.83 2 9.11 3 4.48 4 2.39 5 1.90 6 9.54 7 13.92 8 4.78 9 3.71}
     variable G
     # bus and floor-plan constants (internal units)
     array set G {
@@ -138,24 +130,19 @@ proc corelay::place {half x y} {
 # middle (p_(c+1)) rises to via1 on track 1; the gate contacts sit under the strip with via1 on
 # track 4 (g1, p_(c+4)) and track 5 (g2, p_(c+5)). Every tap of column c lands on loop column
 # c's segment of its track (see the bus below), so the tap geometry is the same in every column.
-# g1 is XCU_c (p_c - p_(c+1)), g2 is XCD_(c+1) (p_(c+1) - p_c). opts: w1 l1 w2 l2 (um), open1
-# open2 (fault cases: a gate's poly cut between its contact and its channel).
-proc corelay::build_cpl {name opts} {
+# g1 is XCU_c (p_c - p_(c+1)), g2 is XCD_(c+1) (p_(c+1) - p_c).
+proc corelay::build_cpl {name} {
     variable G
-    set o [dict merge [dict create w1 $::W_CPL l1 $::L_CPL w2 $::W_CPL l2 $::L_CPL open1 0 open2 0] $opts]
-    set W [u $::W_CPL]
+    variable W_CPL
+    variable L_CPL
+    set W [u $W_CPL]
+    set L [u $L_CPL]
     load $name
-    # diffusion: contact regions 58 wide, gates in 70-wide slots; a device drawn narrower or
-    # shorter (fault cases) keeps its slot, its channel W_i tall and L_i long, centred
+    # diffusion: contact regions 58 wide, gates (L long, centred) in 70-wide slots
     rect ndiffusion 0 0 314 $W
-    foreach i {1 2} gx1 {58 186} {
-        set wi [u [dict get $o w$i]]; set li [u [dict get $o l$i]]
+    foreach gx1 {58 186} {
         set gc [expr {$gx1 + 35}]
-        set a [expr {$gc - $li/2}]; set b [expr {$a + $li}]
-        if {$wi < $W} {
-            box values $gx1 $wi [expr {$gx1 + 70}] $W
-            erase ndiffusion
-        }
+        set a [expr {$gc - $L/2}]; set b [expr {$a + $L}]
         rect poly $a -22 $b [expr {$W + 26}]
     }
     # contacts on the diffusion: e1, mid, e2 bars (li encloses licon by 0.08 at both ends)
@@ -165,20 +152,14 @@ proc corelay::build_cpl {name opts} {
         rect viali $x [expr {$W - 46}] [expr {$x + 34}] [expr {$W - 12}]
     }
     # gate contacts under the strip: polycont at x 98..132 (g1) and 215..249 (g2)
-    foreach i {1 2} cx {98 215} gx1 {58 186} {
-        set li_ [u [dict get $o l$i]]
+    foreach cx {98 215} gx1 {58 186} {
         set gc [expr {$gx1 + 35}]
-        set a [expr {$gc - $li_/2}]; set b [expr {$a + $li_}]
+        set a [expr {$gc - $L/2}]; set b [expr {$a + $L}]
         rect poly [expr {min($a, $cx - 10)}] -88 [expr {max($b, $cx + 44)}] -22
         rect polycont $cx -72 [expr {$cx + 34}] -38
         rect li [expr {$cx - 16}] -72 [expr {$cx + 50}] -38
         rect viali $cx -72 [expr {$cx + 34}] -38
         rect m1 [expr {$cx - 12}] -78 [expr {$cx + 46}] -32
-        if {[dict get $o open$i]} {
-            # fault: cut the gate poly between its contact and its channel
-            box values [expr {$a - 20}] -21 [expr {$b + 20}] -6
-            erase poly
-        }
     }
     set yt0 [expr {[ytrack 0] - $G(YD)}]
     set yt1 [expr {[ytrack 1] - $G(YD)}]
@@ -201,8 +182,9 @@ proc corelay::build_cpl {name opts} {
 }
 
 # ---- half: one stage row, its couplers, its bus, the right-hand U-turn and straps -------------
-proc corelay::build_half {name cplcells} {
+proc corelay::build_half {name} {
     variable G
+    variable CORE_TRIM
     set P $G(P)
     load $name
     # stages and couplers
@@ -212,7 +194,7 @@ proc corelay::build_half {name cplcells} {
         identify XST$c
         select clear
         set cx [expr {$c*$P + $G(OFF)}]
-        getcell [lindex $cplcells $c] child 0 0 parent $cx $G(YD)
+        getcell cpl child 0 0 parent $cx $G(YD)
         identify XCP$c
         select clear
     }
@@ -250,12 +232,12 @@ proc corelay::build_half {name cplcells} {
     # 0) grows from it up over the stage's pmos half (at most to TRIM_TOP), the rest down over
     # the output's own metal3. The lengths equalise the phases' loads (README, "Layout").
     for {set c 0} {$c < 10} {incr c} {
-        set L [expr {[dict exists $::CORE_TRIM $c] ? [u [dict get $::CORE_TRIM $c]] : 0}]
+        set L [expr {[dict exists $CORE_TRIM $c] ? [u [dict get $CORE_TRIM $c]] : 0}]
         set xo [expr {$c*$P + $G(XOUT)}]
         set yt $G(YTRIM)
         set up [expr {min($L, $G(TRIM_TOP) - $yt - 70)}]
         set dn [expr {$L - $up}]
-        if {$yt - 70 - $dn < $G(TRIM_BOT)} { error "core layout: trim of column $c too long ([dict get $::CORE_TRIM $c] um)" }
+        if {$yt - 70 - $dn < $G(TRIM_BOT)} { error "core layout: trim of column $c too long ([dict get $CORE_TRIM $c] um)" }
         rect m3 [expr {$xo-30}] 1170 [expr {$xo+30}] $yt
         v3 $xo $yt
         # the pad: 0.35 x 0.7 um (metal4's minimum area)
@@ -318,19 +300,8 @@ proc corelay::build {} {
     snap internal
     ring5lay::build_stage
     if {$ring5lay::G(SW) != $G(P)} { error "core layout: stage pitch $ring5lay::G(SW) != $G(P)" }
-    build_cpl cpl {}
-    # per half, the coupler cell of each column (fault cases may override one)
-    foreach h {t b} {
-        set cells {}
-        for {set c 0} {$c < 10} {incr c} {
-            if {[dict exists $::CORE_CPL_OVERRIDE [list $h $c]]} {
-                set nm cpl_${h}$c
-                build_cpl $nm [dict get $::CORE_CPL_OVERRIDE [list $h $c]]
-                lappend cells $nm
-            } else { lappend cells cpl }
-        }
-        build_half half_$h $cells
-    }
+    build_cpl cpl
+    foreach h {t b} { build_half half_$h }
     lassign [centre] xc yc
     load core
     box values 0 0 0 0
@@ -375,8 +346,7 @@ proc corelay::build {} {
 }
 
 proc corelay::save_all {} {
-    foreach c [concat stage cpl [lsearch -all -inline [cellname list allcells] cpl_*] half_t half_b core] {
-        if {[lsearch -exact [cellname list allcells] $c] < 0} continue
+    foreach c {stage cpl half_t half_b core} {
         load $c
         save $c
     }

@@ -12,16 +12,8 @@
 # quiet ports (vdd vss vbn vbp).  lib/layout.tcl drives it inside a run folder:
 #   tclsh lib/signoff.tcl ring5 build/signoff/ring5
 #
-# Device sizes (um) are variables so that a fault case can override them
-# before this file is sourced.  Defaults equal cells/ring5/ring5.spice.
-foreach {var val} {
-    W_PS 4    L_PS 1
-    W_PI 2    L_PI 0.15
-    W_NI 1    L_NI 0.15
-    W_NS 2    L_NS 1
-} {
-    if {![info exists ::$var]} { set ::$var $val }
-}
+# Device sizes (um): ring5lay::size, equal to cells/ring5/ring5.spice.  ring5lay::plan computes
+# the stage's floor plan from them (no drawing), build_stage draws it.
 
 # ---------------------------------------------------------------------------
 # Floor plan of one stage (x to the right, y up), all in internal units
@@ -52,6 +44,14 @@ namespace eval ring5lay {
     variable G
     # subckts of the extracted netlist, in order (lib/layout.tcl layout::pex)
     variable pex_cells {ring5 stage}
+    # device sizes (um), equal to cells/ring5/ring5.spice
+    variable size
+    array set size {
+        W_PS 4    L_PS 1
+        W_PI 2    L_PI 0.15
+        W_NI 1    L_NI 0.15
+        W_NS 2    L_NS 1
+    }
 }
 
 proc ring5lay::u {um} {
@@ -115,18 +115,13 @@ proc ring5lay::place {parent dev x y inst} {
     select clear
 }
 
-proc ring5lay::build_stage {} {
+# The stage's floor plan from the sizes, in internal units, into ring5lay::G (the sizes
+# themselves too, keys W_PS .. L_NS): pure computation, nothing drawn, so that a session that
+# did not run build (an edit of built cells, pex_labels) can find the stage's geometry.
+proc ring5lay::plan {} {
     variable G
-    foreach v {W_PS L_PS W_PI L_PI W_NI L_NI W_NS L_NS} { set $v [u [set ::$v]] }
-
-    # device cells: A (starving) FETs with li+m1 on both S/D stripes; B (switch)
-    # FETs with m1 on the left (sp/sn) stripe only, the out stripe is bare li
-    set dPS [device p $::W_PS $::L_PS 100 100]
-    set dPI [device p $::W_PI $::L_PI 0 100]
-    set dNI [device n $::W_NI $::L_NI 0 100]
-    set dNS [device n $::W_NS $::L_NS 100 100]
-    set G(devcells) [list MPS [lindex $dPS 0] MPI [lindex $dPI 0] \
-                          MNI [lindex $dNI 0] MNS [lindex $dNS 0]]
+    variable size
+    foreach v {W_PS L_PS W_PI L_PI W_NI L_NI W_NS L_NS} { set $v [u $size($v)] }
 
     # ---- x plan: one column.  Diffusion 0.29 um beyond the gate; S/D li
     # stripes 12..46 units outside the gate edge.  The left stripes of A and
@@ -156,7 +151,26 @@ proc ring5lay::build_stage {} {
     set xinl [expr {$xb - $sB - 30}]            ;# in licon left edge
     set xo [expr {$xb + $sB}]                   ;# out li line left edge
     array set G [list SW $SW SH $SH xa $xa xb $xb ynt $ynt ypb $ypb ypt $ypt \
-                     yin $yin yret $yret ybn $ybn ybp $ybp yt $yt xo $xo xinl $xinl]
+                     yin $yin yret $yret ybn $ybn ybp $ybp yt $yt xo $xo xinl $xinl \
+                     yns $yns yps $yps sB $sB \
+                     W_PS $W_PS L_PS $L_PS W_PI $W_PI L_PI $L_PI W_NI $W_NI L_NI $L_NI W_NS $W_NS L_NS $L_NS]
+}
+
+proc ring5lay::build_stage {} {
+    variable G
+    variable size
+    plan
+    foreach v {SW SH xa xb ynt ypb ypt yin yret ybn ybp yt xo xinl yns yps sB
+               W_PS L_PS W_PI L_PI W_NI L_NI W_NS L_NS} { set $v $G($v) }
+
+    # device cells: A (starving) FETs with li+m1 on both S/D stripes; B (switch)
+    # FETs with m1 on the left (sp/sn) stripe only, the out stripe is bare li
+    set dPS [device p $size(W_PS) $size(L_PS) 100 100]
+    set dPI [device p $size(W_PI) $size(L_PI) 0 100]
+    set dNI [device n $size(W_NI) $size(L_NI) 0 100]
+    set dNS [device n $size(W_NS) $size(L_NS) 100 100]
+    set G(devcells) [list MPS [lindex $dPS 0] MPI [lindex $dPI 0] \
+                          MNI [lindex $dNI 0] MNS [lindex $dNS 0]]
 
     load stage
     select top cell

@@ -1,8 +1,10 @@
 # tests/cases/core_pex_standin.tcl - a stand-in for the core's extracted netlist (test input we
-# write), until the core layout's PEX step writes the real core_pex.spice into its run folder.
+# write). The layout's PEX step writes the real core_pex.spice (lib/signoff.tcl core, layout::pex;
+# the datasheet runs it); tests/test_conditions.tcl renders the extracted decks on this stand-in
+# instead, a netlist of the same form that needs no layout run.
 #   source tests/cases/core_pex_standin.tcl; standin::write out.spice ?ladder?  -> {nFET nR nC}
 #   tclsh tests/cases/core_pex_standin.tcl out.spice ?ladder?
-# What it holds (the form the real one will have, see cells/core/bench/core.tcl, "extracted"):
+# What it holds (the form the real one has, see cells/core/bench/core.tcl, "extracted"):
 #   ONE flat subckt `core` with the schematic's ports in order (read from cells/core/core.spice),
 #   device lines with the kit's model names (the schematic's W/L/ad/as), R and C elements, no
 #   .include. The schematic is flattened (core -> XR<r> ring5 -> XS<s> stage) and every stage

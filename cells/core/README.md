@@ -66,9 +66,13 @@ this table against `core.spice`):
 ## Specification rows (spec/spec.tcl) and measured figures
 
 Measured by `make datasheet` / `make core` (CI's datasheet test), 2026-12-17: the schematic and
-the extracted layout (keys pex-tt/ss/ff, pex-mc; limits unchanged; C1 there is the layout's
-systematic DNL; C5/C6/R6 on the layout); the 50-seed Monte Carlo by `make mc` (`mc-report.md`,
-schematic). A row on `spec/unmet.txt` is listed for the conditions its reason names; its other
+the extracted layout (keys pex-tt/ss/ff, pex-mc; the same limits; C1 there is the layout's
+systematic DNL; C5/C6/R6 on the layout); R2/R3's full form mc50 (spec condition of kind report:
+the 50 seeds of `make mc`, schematic) read by the datasheet from the committed `mc-report.md`,
+whose stamp it checks against the inputs (a stale, garbled or missing report fails CI; CI never
+runs the 50 seeds). The limits are the specification's: the brief's figures, as written (the
+milestone's proposed revisions of R2, R3, R4 were withdrawn: `docs/milestone-1.md`). A row on
+`spec/unmet.txt` is listed for the conditions its reason names; its other
 keys still gate (`corebench::listed_misses`). Falling edges bind R2/R3 (the nMOS couplers conduct
 only around a node's falling edge: rising edges are each an unlocked pull-up delay after their
 input's locked falling edge); rising figures are printed beside them.
@@ -119,9 +123,16 @@ starts inside the curve's bracket at tt and ss):
 | mc5 | 438.6 | 162.6 | -1.212 | -2.589 | -1.385 | -2.772 |
 | worst / mean / sigma of abs | | | 1.212 / 0.978 / 0.210 | 2.626 / 2.429 / 0.240 | 1.408 / 1.236 / 0.232 | 3.598 / 2.365 / 0.812 |
 
-Over 50 seeds (`mc-report.md`): falling DNL worst 1.823, mean of the per-seed worst 1.015, sigma
-of all 1000 gaps 0.476 (the hand analysis: 0.44-0.48); falling IQ worst 2.134, sigma of all
-pairs 0.631 (hand: 0.61); rising DNL worst 3.666.
+Beside CI's 5 seeds, the full Monte Carlo (spec key mc50; `mc-report.md`, run at commit 2b6d25e
+by `taskset -c 0-3 env UDON_JOBS=4 make mc`, 4 workers, 4.5 min, 2026-12-17 07:35 UTC):
+
+| over | DNL fall worst / mean / sigma of abs | IQ fall worst / mean / sigma of abs | R2 (<= 1.8 deg) | R3 (<= 2 deg) |
+|---|---|---|---|---|
+| CI: mc1-5 | 1.212 / 0.978 / 0.210 | 1.408 / 1.236 / 0.232 | met | met |
+| `make mc`: seeds 1-50 (mc50) | 1.823 (seed 23) / 1.015 / 0.241 | 2.134 (seed 10) / 1.286 / 0.272 | **misses** (unmet list) | **misses** (unmet list) |
+
+Sigma of all 1000 falling gaps 0.476 deg (the hand analysis: 0.44-0.48), of all pairs 0.631
+(hand: 0.61); rising DNL worst 3.666.
 
 ![worst falling DNL over 50 seeds](plots/dnl_mc50_hist.svg)
 
@@ -286,13 +297,21 @@ the cell's edge (the bus beside the channel, short taps, a short U-turn), or sma
 
 ### Layout faults (tests/test_layout_faults.tcl, tests/test_core_faults.tcl)
 
+Every planted layout fault is a patch the TEST applies to a COPY (tests/faultcase.tcl): the
+generators and schematics of cells/ are copied into the case's run folder, the case's text
+patches applied to the copy, the copy built, then the case's Magic edit run on the built cells
+there. `cells/core/layout.tcl` has no fault switch: it draws the netlist's core and nothing else.
+
 | planted fault (tests/cases/fault_core_*_layout_*.tcl) | caught by |
 |---|---|
-| a: coupler XCU0 drawn at minimum width 0.42/0.15 | LVS property error (netgen's last line still says "match uniquely"); and the extracted DNL: C1 fails at pex-tt, the fault's share (DNL(k) - DNL(k+10): the fault is in one half) peaks at gap p3-p4 as in the schematic fault |
+| a: coupler XCU0 drawn at minimum size 0.42/0.15 (an edit: column 0 of half_t gets its own copy of the coupler pair cell, device 1 reshaped) | LVS property error (netgen's last line still says "match uniquely"); and the extracted DNL: C1 fails at pex-tt, the fault's share (DNL(k) - DNL(k+10): the fault is in one half) peaks at gap p3-p4 as in the schematic fault |
 | b: one coupler's gate poly cut (XCD15) | LVS (25 vs 24 nets) |
-| c: a metal2 tab 0.135 um from the next bus track | DRC met2.2 (0.14 um is not caught: the test shows it) |
+| c: a metal2 tab 0.135 um from the next bus track | Magic DRC met2.2 |
 | d: a metal2 bridge between two bus tracks (p10-p11) | LVS (23 vs 24 nets) |
 | e: a bus track cut between two taps of p9 | LVS (25 vs 24 nets) |
+
+Cases a and b give the same cells (.mag files, timestamps aside) and the same LVS netlist as the
+generator's former fault switch did (compared 2026-12-17 against commit 6784763's run).
 
 ## Every figure by two methods
 
@@ -343,7 +362,10 @@ the cell's edge (the bus beside the channel, short taps, a short U-turn), or sma
   datasheet test on 2 cores (`taskset -c 2,3`, clean clone, 2026-12-17, a machine ~1.6-2x slower
   than on 2026-12-16, when the schematic part alone took 5.2-5.9 min), the planted faults
   3.2 min more (the extracted layout fault's search starts at 8 uA: 1 run); `make mc` runs the
-  50 seeds (2.6-2.8 min on 6 workers, 2026-12-16).
+  50 seeds (2.6-2.8 min on 6 workers, 2026-12-16; 4.5 min on 4, 2026-12-17) - not CI: the
+  datasheet reads its committed report (`mc_report.tcl`: the block, the stamp's sha1 of
+  `core.spice`, `ring5.spice`, `bench/core.tcl`, `bench/core_bench.spice.in`, `bench/mc.tcl`,
+  `lib/sim.tcl` and spec/'s conditions tt, mc1, mc50 and R4's target and tolerance).
 
 ## Faults the benches catch (tests/test_core_faults.tcl)
 

@@ -104,9 +104,11 @@ Notes:
 Source: `cells/ring5/layout.tcl` (Magic Tcl, sky130A). It draws cell `stage`
 (4 FETs from the kit generators `sky130_fd_pr__pfet_01v8` / `nfet_01v8`,
 nf=1, no guard ring, no generator gate contacts) and cell `ring5` (5 stages
-side by side, abutted, pitch 1.850 um). Device W/L are variables at the top
-of the script (`W_PS L_PS W_PI L_PI W_NI L_NI W_NS L_NS`). Their defaults
-match `ring5.spice`.
+side by side, abutted, pitch 1.850 um). Device W/L are the table
+`ring5lay::size` at the top of the script (`W_PS L_PS W_PI L_PI W_NI L_NI
+W_NS L_NS`), equal to `ring5.spice`; `ring5lay::plan` computes the stage's
+floor plan from them without drawing (a session that edits built cells uses
+it). The generator has no fault switch.
 
 The stage is one column. Bottom to top:
 
@@ -188,11 +190,14 @@ lines) raised tt from 1.418 to 1.542 GHz; adding the m1 lines brought the
 R+C ring from 1.418 to 1.469 GHz.
 
 Fault tests: `tclsh tests/test_layout_faults.tcl` checks that the clean
-layout passes. It then builds each `tests/cases/fault_*_layout*.tcl` fault in
-a scratch run folder and checks that the named check catches it (5 passed,
-0 failed, 11 s):
+layout passes. Each `tests/cases/fault_*_layout*.tcl` is then applied to a
+COPY (tests/faultcase.tcl: cells/ copied into the case's run folder, the
+case's text patch applied to the copy, the copy built, the case's Magic edit
+run on the built cells) and the named check must catch it:
 
-- W_NS 2->1: LVS property error, even though netgen's last line says "match uniquely";
-- poly cut between the MNI gate and the in poly contact: LVS fail;
-- li short between ring nodes p1 and p2 (in pad to out line of XS1): LVS fail;
-- metal1 0.10 um from the rail: DRC met1.2.
+- W_NS 2->1 (a patch of the copied generator's size table): LVS property
+  error, even though netgen's last line says "match uniquely";
+- poly cut between the MNI gate and the in poly contact (an edit): LVS fail;
+- li short between ring nodes p1 and p2 (in pad to out line of XS1; an edit):
+  LVS fail;
+- metal1 0.10 um from the rail (an edit): DRC met1.2.
