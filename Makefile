@@ -37,9 +37,10 @@ $(SIGNOFFS): signoff-%:
 	$(TCL) lib/signoff.tcl $* build/signoff/$* -klayout -png build/signoff/$*/$*.png
 
 # planted faults, each applied by the test to a copy (tests/faultcase.tcl): layout
-# (tests/cases/fault_*layout*.tcl: ring5 a-d, core a-e) caught by LVS/DRC; the core's netlist
-# faults and its layout fault a (extracted, pex-tt) by row C1; netlist (e, the grader's) by the
-# spec check
+# (tests/cases/fault_*layout*.tcl: ring5 a-d, core a-e) caught by LVS/DRC; LVS damages
+# (tests/cases/lvs_*.tcl: W/L just past and inside netgen's tolerance, swapped ports, swapped port
+# labels); the core's netlist faults and its layout fault a (extracted, pex-tt) by row C1; netlist
+# (e, the grader's) by the spec check
 faults:
 	$(TCL) tests/test_layout_faults.tcl
 	$(TCL) tests/test_core_faults.tcl

@@ -9,6 +9,8 @@
 #                                               cells {CELL {width_um W height_um H} ...} (pex cells)
 #   layout::drc    BLOCK RUNDIR              -> dict count N why {{rule n} ...}
 #   layout::lvs    BLOCK RUNDIR              -> dict pass 0|1 reason TEXT report F json F
+#   layout::lvs_extract BLOCK RUNDIR         -> RUNDIR/BLOCK_lvs.spice (the layout netlist LVS reads)
+#   layout::netgen BLOCK RUNDIR LAY SCH      -> as lvs, on the given layout and schematic netlists
 #   layout::pex    BLOCK RUNDIR              -> dict netlist F netlist_c F cells {CELL {nR nC nX
 #                                               nC_conly ports node_C_fF labels} ...}
 #                                               (BLOCK_pex.spice holds every pex cell's subckt)
@@ -326,13 +328,23 @@ proc layout::json2dict {text} {
 
 # LVS of the block's layout vs cells/<block>/<block>.spice (subckt <block>, .include lines
 # expanded into the run folder).  PASS only on a unique match, no property errors, no bad
-# nets/elements, equal pins; both the report and the JSON are read because netgen exits 0 on
-# a failed comparison.
+# nets/elements, equal pins, and the top cell's ports in the same ORDER in the layout's
+# extraction and the schematic's .subckt line (netgen pairs top-level pins by name); both the
+# report and the JSON are read because netgen exits 0 on a failed comparison.  A report or a
+# JSON netgen did not write, or one that cannot be read, fails (pass 0, the reason says so).
 proc layout::lvs {block rundir} {
     set rundir [file normalize $rundir]
     built $block $rundir lvs
     set sch [schematic_copy $block $rundir]
-    set setup [kitfile {libs.tech netgen} _setup.tcl]
+    set lay [lvs_extract $block $rundir]
+    return [netgen $block $rundir $lay [dict get $sch file]]
+}
+
+# Magic's hierarchical extraction of the block's top cell for LVS: RUNDIR/<block>_lvs.spice.
+proc layout::lvs_extract {block rundir} {
+    set rundir [file normalize $rundir]
+    built $block $rundir lvs
+    file delete -force [file join $rundir ${block}_lvs.spice]
     magic $rundir lvs_extract [string map [list @B@ $block] {
 load @B@
 select top cell
@@ -343,23 +355,60 @@ puts "RESULT done 1"
 }]
     set lay [file join $rundir ${block}_lvs.spice]
     if {![file exists $lay]} { return -code error "lvs: extraction wrote no ${block}_lvs.spice" }
-    set rep [file join $rundir lvs_report.txt]
-    set js  [file join $rundir lvs_report.json]
-    # netgen evaluates its arguments as one Tcl command: each {file cell} pair is a list;
-    # the run's files are named relative to the run folder
-    catch {tool $rundir [file join $rundir netgen.log] netgen -batch lvs \
-               [list ${block}_lvs.spice $block] [list [file tail [dict get $sch file]] $block] \
-               $setup lvs_report.txt -json} nerr
-    if {![file exists $rep]} { return -code error "lvs: netgen wrote no report ($rundir/netgen.log)" }
-    if {![file exists $js]}  { return -code error "lvs: netgen wrote no JSON report" }
-    return [lvs_verdict $block [sim::slurp $rep] [sim::slurp $js] $rep $js]
+    return $lay
 }
 
-# Verdict on top cell top from report text and JSON text (separate so it can be unit-tested).
-proc layout::lvs_verdict {top rtext jtext {rep ""} {js ""}} {
+# Netgen's comparison of the layout netlist lay with the schematic netlist sch (files in or
+# under rundir; subckt <block> in both), the kit's setup file, and the verdict: dict pass reason
+# report json.  layout::lvs runs it on the block's own files; a test may run it on copies.
+proc layout::netgen {block rundir lay sch} {
+    set rundir [file normalize $rundir]
+    set setup [kitfile {libs.tech netgen} _setup.tcl]
+    set rep [file join $rundir lvs_report.txt]
+    set js  [file join $rundir lvs_report.json]
+    file delete -force $rep $js
+    # netgen evaluates its arguments as one Tcl command: each {file cell} pair is a list;
+    # the run's files are named relative to the run folder
+    set rel [lmap f [list $lay $sch] {
+        set f [file normalize $f]
+        expr {[string first $rundir/ $f] == 0 ? [string range $f [string length $rundir/] end] : $f}
+    }]
+    catch {tool $rundir [file join $rundir netgen.log] netgen -batch lvs \
+               [list [lindex $rel 0] $block] [list [lindex $rel 1] $block] \
+               $setup lvs_report.txt -json} nerr
+    set rtext [expr {[file exists $rep] ? [sim::slurp $rep] : ""}]
+    set jtext [expr {[file exists $js] ? [sim::slurp $js] : ""}]
+    set lports [subckt_ports [expr {[file exists $lay] ? [sim::slurp $lay] : ""}] $block]
+    set sports [subckt_ports [expr {[file exists $sch] ? [sim::slurp $sch] : ""}] $block]
+    return [lvs_verdict $block $rtext $jtext $lports $sports $rep $js]
+}
+
+# The port list of .subckt cell in a netlist text (continuation "+" lines joined), or {} when
+# the text has no such .subckt.
+proc layout::subckt_ports {text cell} {
+    foreach l [split [regsub -all {\n\+} $text " "] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} $l -> nm ports] && $nm eq $cell} {
+            return [regexp -all -inline {\S+} $ports]
+        }
+    }
+    return {}
+}
+
+# Verdict on top cell top from report text, JSON text and the top cell's port lists of the
+# layout's extraction (lports) and of the schematic (sports), in order (separate so it can be
+# unit-tested).  An empty report or JSON text is one that netgen did not write: a failure.
+proc layout::lvs_verdict {top rtext jtext lports sports {rep ""} {js ""}} {
     set problems {}
+    # --- the top cell's ports in order (netgen pairs them by name)
+    if {![llength $lports] || ![llength $sports]} {
+        lappend problems "no port list of $top in the [expr {![llength $lports] ? "layout's extraction" : "schematic"}]"
+    } elseif {$lports ne $sports} {
+        lappend problems "top cell $top ports differ in order: layout ([join $lports { }]) vs schematic ([join $sports { }])"
+    }
     # --- report text
-    if {![regexp {Final result:\s*Circuits match uniquely\.} $rtext]} {
+    if {[string trim $rtext] eq ""} {
+        lappend problems "no report from netgen"
+    } elseif {![regexp {Final result:\s*Circuits match uniquely\.} $rtext]} {
         if {[regexp {Final result:\s*([^\n]*\n?[^\n]*)} $rtext -> fr]} {
             lappend problems "netgen final result: [string trim [regsub -all {\s+} $fr { }]]"
         } else {
@@ -379,7 +428,10 @@ proc layout::lvs_verdict {top rtext jtext {rep ""} {js ""}} {
         if {[string match -nocase *$pat* $rtext]} { lappend problems "report: $pat" }
     }
     # --- JSON
-    if {[catch {json2dict $jtext} jd]} {
+    if {[string trim $jtext] eq ""} {
+        lappend problems "no JSON from netgen"
+        set jd {}
+    } elseif {[catch {json2dict $jtext} jd]} {
         lappend problems "unreadable JSON: $jd"
         set jd {}
     }
@@ -415,7 +467,7 @@ proc layout::lvs_verdict {top rtext jtext {rep ""} {js ""}} {
     }
     if {!$seen_top} { lappend problems "JSON has no entry for $top" }
     if {[llength $problems] == 0} {
-        return [dict create pass 1 reason "unique match, no property errors, pins equal ($npins)" report $rep json $js]
+        return [dict create pass 1 reason "unique match, no property errors, pins equal ($npins), ports in the same order" report $rep json $js]
     }
     return [dict create pass 0 reason [join $problems {; }] report $rep json $js]
 }

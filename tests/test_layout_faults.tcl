@@ -1,4 +1,4 @@
-# tests/test_layout_faults.tcl -- planted layout faults of any block (tclsh).
+# tests/test_layout_faults.tcl -- planted layout faults of any block, LVS damages (tclsh).
 #
 #   tclsh tests/test_layout_faults.tcl ?rundir? ?-cases DIR? ?-cells DIR?
 #       rundir  default build/layout/faults
@@ -12,8 +12,13 @@
 #    is a patch of a COPY of the blocks' generators and schematics and/or an edit of the cells
 #    built from that copy, in its own run folder; the check it names must catch it (LVS: pass 0;
 #    DRC: Magic's drc(full) count > 0), with the reason matching fault_pattern.  A case of a
-#    block without a layout.tcl FAILS with one line (not skipped).
-#    A patch whose old text is not in the copy exactly once fails its case.
+#    block without a layout.tcl FAILS with one line (not skipped).  A patch whose old text is
+#    not in the copy exactly once fails its case.
+# 3. LVS damages, DIR/lvs_*.tcl: damaged copies of the clean reference's LVS netlists (a device's
+#    W or L just past / just inside netgen's tolerance, read from the kit's netgen setup file;
+#    two ports swapped in the schematic's .subckt line; two port labels swapped in the layout),
+#    each judged by layout::netgen alone against the same clean extraction.
+# 4. the LVS verdict on netgen output that is missing or garbled fails (not passes).
 # Prints one line per case and "N passed, M failed"; exit 1 on any failure.
 
 set here [file dirname [file normalize [info script]]]
@@ -58,9 +63,24 @@ foreach case $cases {
         report 0 "$name error: [oneline $err]"
     }
 }
+set lvsdecl [dict create]
+foreach case [lsort [glob -nocomplain -directory $casedir lvs_*.tcl]] {
+    set name [file rootname [file tail $case]]
+    if {[catch {
+        set ip [interp create]
+        $ip eval [list source $case]
+        set b [$ip eval {set lvs_block}]
+        set cs [$ip eval {set lvs_cases}]
+        interp delete $ip
+        dict set lvsdecl $name [dict create block $b cases $cs]
+    } err]} {
+        report 0 "$name error: [oneline $err]"
+    }
+}
 
 # ---- clean reference of every block that has a case
-set blocks [lsort -unique [lmap {n d} $decl {dict get $d fault_block}]]
+set blocks [lsort -unique [concat [lmap {n d} $decl {dict get $d fault_block}] [lmap {n d} $lvsdecl {dict get $d block}]]]
+set cleanok [dict create]
 foreach block $blocks {
     if {[catch {
         set dir [file join $root clean_$block]
@@ -69,6 +89,7 @@ foreach block $blocks {
         set l [layout::lvs $block $dir]
         set ok [expr {[dict get $d count] == 0 && [dict get $l pass]}]
         report $ok "clean_reference $block DRC=[dict get $d count], LVS [expr {[dict get $l pass] ? "pass" : "FAIL"}]: [oneline [dict get $l reason]]"
+        dict set cleanok $block $ok
     } err]} {
         report 0 "clean_reference $block error: [oneline $err]"
     }
@@ -131,6 +152,149 @@ if {[file exists $pa]} {
         report [expr {$rc && [regexp {old text occurs (0|[2-9]|\d\d+) times \(must be once\)} $err]}] \
             "a patch whose old text is $what in the copy fails its case: [oneline $err]"
     }
+}
+
+# ---- LVS damages on copies of a clean reference's netlists
+# netgen's tolerance of each parameter for model in the kit's setup file: dict w 0.01 l 0.01
+proc netgen_tolerance {model} {
+    set text [sim::slurp [layout::kitfile {libs.tech netgen} _setup.tcl]]
+    # the file lists device models, then sets their properties: one section per "set devices {}"
+    foreach sec [lrange [split [regsub -all {\nset devices \{\}} $text "\x01"] "\x01"] 1 end] {
+        set models [regexp -all -inline -line {^\s*lappend devices\s+(\S+)} $sec]
+        if {[lsearch -exact $models $model] < 0} continue
+        if {![regexp -line {property\s+"-circuit1 \$dev"\s+tolerance\s+(.*)$} $sec -> tl]} {
+            error "no tolerance for $model in the kit's netgen setup file"
+        }
+        set tol [dict create]
+        foreach pv $tl { dict set tol [string tolower [lindex $pv 0]] [lindex $pv 1] }
+        return $tol
+    }
+    error "model $model is not in the kit's netgen setup file"
+}
+# replace the one line of text matching re (anchored per line) by what cmd makes of it
+proc one_line {text re what} {
+    set idx [lsearch -all -regexp [split $text \n] $re]
+    if {[llength $idx] != 1} { error "$what: [llength $idx] lines match '$re' (must be one)" }
+    return [lindex $idx 0]
+}
+dict for {file ld} $lvsdecl {
+    set block [dict get $ld block]
+    set clean [file join $root clean_$block]
+    dict for {cname c} [dict get $ld cases] {
+        set name "${file}_$cname"
+        set expect [lindex $c end]
+        set pattern ""
+        if {$expect ni {fail pass}} { set pattern $expect; set expect [lindex $c end-1] }
+        if {[catch {
+            if {![dict exists $cleanok $block] || ![dict get $cleanok $block]} { error "no clean reference of $block to damage" }
+            set dir [file join $root $name]
+            file delete -force $dir
+            file mkdir $dir
+            set sch [sim::slurp [file join $clean ${block}_sch.spice]]
+            set lay [file join $dir ${block}_lvs.spice]
+            file copy [file join $clean ${block}_lvs.spice] $lay
+            set kind [lindex $c 0]
+            switch -- $kind {
+                prop {
+                    lassign $c - dev par f
+                    set lines [split $sch \n]
+                    set i [one_line $sch "^$dev\\s" "device $dev"]
+                    set line [lindex $lines $i]
+                    if {![regexp {\m(sky130_fd_pr__\S+)} $line -> model]} { error "no model on the line of $dev" }
+                    set tol [dict get [netgen_tolerance $model] [string tolower $par]]
+                    if {![regexp -nocase "\\m$par=(\\S+)" $line -> v0]} { error "$dev has no $par=" }
+                    set v1 [format %.6g [expr {$v0 * (1 + $f * $tol)}]]
+                    regsub -nocase "\\m$par=\\S+" $line "$par=$v1" line
+                    set sch [join [lreplace $lines $i $i $line] \n]
+                    set what "$dev $par $v0 -> $v1 (tolerance $tol, x(1 + $f tol))"
+                }
+                ports {
+                    lassign $c - pa pb
+                    set lines [split $sch \n]
+                    set i [one_line $sch "^\\.subckt\\s+$block\\s" ".subckt $block"]
+                    set ws [regexp -all -inline {\S+} [lindex $lines $i]]
+                    set ia [lsearch -exact $ws $pa]; set ib [lsearch -exact $ws $pb]
+                    if {$ia < 2 || $ib < 2} { error "ports $pa, $pb not on the .subckt $block line" }
+                    lset ws $ia $pb; lset ws $ib $pa
+                    set sch [join [lreplace $lines $i $i [join $ws { }]] \n]
+                    set what "schematic .subckt $block ports $pa and $pb swapped"
+                }
+                labels {
+                    lassign $c - pa pb
+                    foreach f [glob -directory $clean *.mag] { file copy $f $dir }
+                    file copy [file join $clean layout_block.txt] $dir
+                    set mag [file join $dir $block.mag]
+                    set text [sim::slurp $mag]
+                    set lines [split $text \n]
+                    set ia [one_line $text "^\[fr\]label .* $pa$" "label $pa in $block.mag"]
+                    set ib [one_line $text "^\[fr\]label .* $pb$" "label $pb in $block.mag"]
+                    lset lines $ia [regsub " $pa$" [lindex $lines $ia] " $pb"]
+                    lset lines $ib [regsub " $pb$" [lindex $lines $ib] " $pa"]
+                    layout::writefile $mag [join $lines \n]
+                    file delete $lay
+                    set lay [layout::lvs_extract $block $dir]
+                    set what "layout port labels $pa and $pb swapped in $block.mag"
+                }
+                default { error "unknown kind '$kind'" }
+            }
+            set schf [file join $dir ${block}_sch.spice]
+            layout::writefile $schf $sch
+            set l [layout::netgen $block $dir $lay $schf]
+            set reason [dict get $l reason]
+            set ok [expr {$expect eq "pass" ? [dict get $l pass] == 1 : [dict get $l pass] == 0}]
+            set hit ""
+            if {$ok && $expect eq "fail" && $pattern ne "" && ![regexp -- $pattern $reason hit]} {
+                report 0 "$name ($block): $what: LVS fails but the reason lacks '$pattern': [oneline $reason]"
+            } else {
+                report $ok "$name ($block): $what: LVS [expr {[dict get $l pass] ? "passes" : "fails"}] (must $expect): [oneline $reason]"
+            }
+        } err]} {
+            report 0 "$name ($block) error: [oneline $err]"
+        }
+    }
+}
+
+# ---- missing or garbled input: the LVS verdict fails, it never passes
+# (on ring5's clean reference: run whenever ring5 has a case in the case folder)
+if {"ring5" ni $blocks} {
+    puts "# missing/garbled input checks not run: no case of ring5 in $casedir"
+} elseif {[dict exists $cleanok ring5] && [dict get $cleanok ring5]} {
+    set clean [file join $root clean_ring5]
+    set rt [sim::slurp [file join $clean lvs_report.txt]]
+    set jt [sim::slurp [file join $clean lvs_report.json]]
+    set lp [layout::subckt_ports [sim::slurp [file join $clean ring5_lvs.spice]] ring5]
+    set sp [layout::subckt_ports [sim::slurp [file join $clean ring5_sch.spice]] ring5]
+    set v [layout::lvs_verdict ring5 $rt $jt $lp $sp]
+    report [dict get $v pass] "verdict control: the clean reference's report, JSON and port lists pass: [dict get $v reason]"
+    foreach {what args pat} [list \
+        "no report"            [list {} $jt $lp $sp]                          {no report from netgen} \
+        "report cut short"     [list [string range $rt 0 399] $jt $lp $sp]    {no 'Circuits match uniquely'} \
+        "no JSON"              [list $rt {} $lp $sp]                          {no JSON from netgen} \
+        "garbled JSON"         [list $rt "\[\{\"name\": \[" $lp $sp]          {unreadable JSON} \
+        "JSON without ring5"   [list $rt {[]} $lp $sp]                        {JSON has no entry for ring5} \
+        "no layout port list"  [list $rt $jt {} $sp]                          {no port list of ring5 in the layout's extraction} \
+        "no schematic port list" [list $rt $jt $lp {}]                        {no port list of ring5 in the schematic}] {
+        set v [layout::lvs_verdict ring5 {*}$args]
+        report [expr {![dict get $v pass] && [regexp -- $pat [dict get $v reason]]}] "verdict on $what fails: [oneline [dict get $v reason]]"
+    }
+    # a netgen that writes nothing: a stand-in first on PATH (exit 1, no output)
+    set stub [file join $root stub_netgen]
+    file delete -force $stub
+    file mkdir $stub
+    layout::writefile [file join $stub netgen] "#!/bin/sh\nexit 1\n"
+    file attributes [file join $stub netgen] -permissions 0755
+    set path0 $::env(PATH)
+    set ::env(PATH) "$stub:$path0"
+    set nd [file join $root noreport]
+    file delete -force $nd
+    file mkdir $nd
+    foreach f {ring5_lvs.spice ring5_sch.spice} { file copy [file join $clean $f] $nd }
+    set v [layout::netgen ring5 $nd [file join $nd ring5_lvs.spice] [file join $nd ring5_sch.spice]]
+    set ::env(PATH) $path0
+    report [expr {![dict get $v pass] && [regexp {no report from netgen} [dict get $v reason]]}] \
+        "netgen that writes no report: LVS fails: [oneline [dict get $v reason]]"
+} else {
+    report 0 "missing or garbled input: no clean reference of ring5 to start from"
 }
 
 puts "# run time [format %.1f [expr {([clock milliseconds] - $t0)/1000.0}]] s, run folders under $root"

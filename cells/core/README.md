@@ -313,6 +313,15 @@ there. `cells/core/layout.tcl` has no fault switch: it draws the netlist's core 
 Cases a and b give the same cells (.mag files, timestamps aside) and the same LVS netlist as the
 generator's former fault switch did (compared 2026-12-17 against commit 6784763's run).
 
+LVS damages (tests/cases/lvs_core.tcl, on copies of the clean reference's LVS netlists; netgen's
+tolerance 0.01 for W and L read from the kit's netgen setup file): XCU0's W 0.84 -> 0.84882 (just
+past) and L 0.35 -> 0.353675 fail - netgen reports them NOT as property errors but as "Top level
+cell failed pin matching" (8 bad nets: it resolves the core's symmetry by property value and
+pairs the odd coupler elsewhere); 0.84798 and 0.353325 (just inside) pass; the ports p0/p1
+swapped in the schematic's `.subckt core` line fail by the port order alone (netgen pairs pins
+by name and matches); the port labels p0/p1 swapped in the layout fail (port order, and netgen:
+"Netlists do not match").
+
 ## Every figure by two methods
 
 | figure | method 1 | method 2 | worst disagreement |

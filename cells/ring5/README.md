@@ -201,3 +201,12 @@ run on the built cells) and the named check must catch it:
 - li short between ring nodes p1 and p2 (in pad to out line of XS1; an edit):
   LVS fail;
 - metal1 0.10 um from the rail (an edit): DRC met1.2.
+
+LVS damages (`tests/cases/lvs_ring5.tcl`, on copies of the clean reference's
+LVS netlists, netgen alone; tolerance 0.01 read from the kit's netgen setup
+file): XMNS W 2 -> 2.021 and XMPS L 1 -> 1.0105 (just past) fail with
+netgen's property errors ("delta=1.04%, cutoff=1%"); 2.019 and 1.0095 (just
+inside) pass; p0/p1 swapped in the schematic's `.subckt ring5` line fail by
+the port order alone (netgen pairs pins by name and matches); the port labels
+p0/p1 swapped in the layout fail (port order, and netgen: "Netlists do not
+match").
