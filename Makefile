@@ -37,7 +37,8 @@ $(SIGNOFFS): signoff-%:
 	$(TCL) lib/signoff.tcl $* build/signoff/$* -klayout -png build/signoff/$*/$*.png
 
 # planted faults, each applied by the test to a copy (tests/faultcase.tcl): layout
-# (tests/cases/fault_*layout*.tcl: ring5 a-d, core a-e) caught by LVS/DRC; LVS damages
+# (tests/cases/fault_*layout*.tcl: ring5 a-d, core a-e) caught by LVS/DRC, core f by KLayout's deck
+# alone, core g (at metal2's spacing rule) passing both decks; LVS damages
 # (tests/cases/lvs_*.tcl: W/L just past and inside netgen's tolerance, swapped ports, swapped port
 # labels); the core's netlist faults and its layout fault a (extracted, pex-tt) by row C1; netlist
 # (e, the grader's) by the spec check

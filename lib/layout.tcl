@@ -15,7 +15,9 @@
 #                                               nC_conly ports node_C_fF labels} ...}
 #                                               (BLOCK_pex.spice holds every pex cell's subckt)
 #   layout::klayout_drc BLOCK RUNDIR         -> items in the report of KLayout's <kit>_mr.drc
-#                                               (second opinion), or "no deck" / "no report"
+#                                               (second opinion), or "no deck" / "no report": not
+#                                               a count, so every caller fails it (a spec row
+#                                               judges it "not a number"; signoff.tcl exits 1)
 #   layout::gds    BLOCK RUNDIR              -> RUNDIR/BLOCK.gds (Magic's GDS of the top cell)
 #   layout::png    BLOCK RUNDIR PNGFILE ?W H? -> dict png F width W height H pixels N
 #                                               (KLayout picture of the top cell, kit layer colours)

@@ -15,9 +15,11 @@
 #           the schematic, the extracted C and the extracted R+C netlists); the report says
 #           when a block has none.
 # -klayout  also run KLayout's <kit>_mr.drc of the kit ($PDK_ROOT/$PDK) as a second opinion
-#           (report only; the datasheet judges it by spec row G6)
+#           (the datasheets judge it by spec rows G6 / C5); items other than 0, or no count at
+#           all (no deck, no report: layout::klayout_drc), fail the run (exit 1)
 # -png F    also write a picture of the top cell to F (layout::png, 800 x 600)
-# Exit status: 0 only if DRC count is 0 and LVS passes (and the picture asked for is drawn); 1 with a one-line "nokit: ..." when
+# Exit status: 0 only if DRC count is 0 and LVS passes (and, when asked for, KLayout's count
+# is 0 and the picture is drawn); 1 with a one-line "nokit: ..." when
 # the kit is absent (checked first), with one line naming the blocks that have a layout.tcl
 # for an unknown block, with one line for any other error.  Sourced (not run), it only
 # defines main and usage.
@@ -138,11 +140,21 @@ proc main {argv} {
     }
     puts "  node C fF  [join $nodec {; }]"
     foreach line $simlines { puts $line }
-    if {$kl} { puts "  KLayout    [dict get $res klayout_drc_items] items (second opinion, report only)" }
+    set klbad 0
+    if {$kl} {
+        set k [dict get $res klayout_drc_items]
+        if {![string is integer -strict $k]} {
+            set klbad 1
+            puts "  KLayout    FAILED: $k (no count)"
+        } else {
+            set klbad [expr {$k != 0}]
+            puts "  KLayout    $k items (second opinion)"
+        }
+    }
     if {[dict exists $res png]} { puts "  picture    [dict get $res png] ([dict get $res png_pixels] pixels drawn of 800 x 600)" }
     if {[dict exists $res png_error]} { puts "  picture    FAILED: [dict get $res png_error]" }
     puts "  time       [dict get $res runtime_s] s; dict in [file join $rundir signoff.txt]"
-    if {[dict get $res drc_count] != 0 || ![dict get $res lvs_pass] || [dict exists $res png_error]} { exit 1 }
+    if {[dict get $res drc_count] != 0 || ![dict get $res lvs_pass] || [dict exists $res png_error] || $klbad} { exit 1 }
     exit 0
 }
 

@@ -5,7 +5,8 @@
 # A case file (tests/cases/fault_*_layout*.tcl) is read in a scratch interpreter; it declares
 #   fault_block    the block (cells/<block>/)
 #   fault_desc     one line
-#   fault_expect   LVS | DRC (the check that must catch it)
+#   fault_expect   LVS | DRC | KLAYOUT (the check that must catch it; KLAYOUT: KLayout's deck run
+#                  alone) | CLEAN (a case just inside a rule: Magic drc(full) 0 and KLayout 0)
 #   fault_pattern  a regexp the reason must match (empty: any)
 #   fault_patch    (optional) {{FILE OLD NEW} ...}: FILE is relative to the copied cells folder
 #                  (e.g. ring5/layout.tcl); OLD must occur in it exactly once, else the case fails
@@ -41,8 +42,8 @@ proc faultcase::read {file} {
         if {![dict exists $d $v]} { dict set d $v "" }
     }
     if {[dict get $d fault_block] eq ""} { return -code error "declares no fault_block (the block it plants its fault in)" }
-    if {[dict get $d fault_expect] ni {LVS DRC}} {
-        return -code error "fault_expect must be LVS or DRC, got '[dict get $d fault_expect]'"
+    if {[dict get $d fault_expect] ni {LVS DRC KLAYOUT CLEAN}} {
+        return -code error "fault_expect must be LVS, DRC, KLAYOUT or CLEAN, got '[dict get $d fault_expect]'"
     }
     if {[dict get $d fault_patch] eq "" && [dict get $d fault_edit] eq ""} {
         return -code error "declares neither fault_patch nor fault_edit (it plants nothing)"

@@ -1,4 +1,4 @@
-# tests/test_layout_faults.tcl -- planted layout faults of any block, LVS damages (tclsh).
+# tests/test_layout_faults.tcl -- planted layout faults of any block, LVS damages, KLayout (tclsh).
 #
 #   tclsh tests/test_layout_faults.tcl ?rundir? ?-cases DIR? ?-cells DIR?
 #       rundir  default build/layout/faults
@@ -11,14 +11,15 @@
 # 2. planted faults, DIR/fault_*_layout*.tcl (tests/faultcase.tcl reads and applies them): each
 #    is a patch of a COPY of the blocks' generators and schematics and/or an edit of the cells
 #    built from that copy, in its own run folder; the check it names must catch it (LVS: pass 0;
-#    DRC: Magic's drc(full) count > 0), with the reason matching fault_pattern.  A case of a
-#    block without a layout.tcl FAILS with one line (not skipped).  A patch whose old text is
-#    not in the copy exactly once fails its case.
+#    DRC: Magic's drc(full) count > 0; KLAYOUT: KLayout's deck alone, items > 0), with the reason
+#    matching fault_pattern; a CLEAN case (just inside a rule) must give Magic 0 AND KLayout 0.
+#    A case of a block without a layout.tcl FAILS with one line (not skipped).
 # 3. LVS damages, DIR/lvs_*.tcl: damaged copies of the clean reference's LVS netlists (a device's
 #    W or L just past / just inside netgen's tolerance, read from the kit's netgen setup file;
 #    two ports swapped in the schematic's .subckt line; two port labels swapped in the layout),
 #    each judged by layout::netgen alone against the same clean extraction.
-# 4. the LVS verdict on netgen output that is missing or garbled fails (not passes).
+# 4. the LVS verdict on netgen output that is missing or garbled fails (not passes); KLayout's
+#    "no report" / "no deck" is a failure for every caller (spec rows G6, C5; signoff.tcl).
 # Prints one line per case and "N passed, M failed"; exit 1 on any failure.
 
 set here [file dirname [file normalize [info script]]]
@@ -95,6 +96,15 @@ foreach block $blocks {
     }
 }
 
+# the item categories of KLayout's report (rundir/klayout_drc.xml): "rule (n); ..."
+proc klayout_why {dir} {
+    set f [file join $dir klayout_drc.xml]
+    if {![file exists $f]} { return "" }
+    set n [dict create]
+    foreach {- c} [regexp -all -inline {<item>\s*<tags\s*/?>(?:[^<]*</tags>)?\s*<category>'?([^<']*)'?</category>} [sim::slurp $f]] { dict incr n $c }
+    return [join [lmap {c k} $n {expr {"$c ($k)"}}] {; }]
+}
+
 # ---- planted faults
 dict for {name d} $decl {
     set fault_block [dict get $d fault_block]
@@ -123,11 +133,28 @@ dict for {name d} $decl {
                     set reason [join [lmap w [dict get $dr why] {lindex $w 0}] {; }]
                     set detail "count [dict get $dr count]: $reason"
                 }
+                KLAYOUT {
+                    # KLayout's deck alone: a count, or the case fails ("no report" is no count)
+                    set k [layout::klayout_drc $fault_block $dir]
+                    if {![string is integer -strict $k]} { error "KLayout gave no count: $k" }
+                    set caught [expr {$k > 0}]
+                    set reason [klayout_why $dir]
+                    set detail "$k items: $reason"
+                }
+                CLEAN {
+                    # just inside a rule: both decks must give 0 (a count each, no "no report")
+                    set dr [layout::drc $fault_block $dir]
+                    set k [layout::klayout_drc $fault_block $dir]
+                    set caught [expr {[dict get $dr count] != 0 || $k ne "0"}]
+                    set detail "Magic drc(full) [dict get $dr count] [join [lmap w [dict get $dr why] {lindex $w 0}] {; }], KLayout $k [klayout_why $dir]"
+                }
             }
         }
         # the part of the reason the pattern matched is printed first (a long reason is cut)
         set hit ""
-        if {$caught && $fault_pattern ne "" && ![regexp -nocase -- $fault_pattern $reason hit]} {
+        if {$fault_expect eq "CLEAN"} {
+            report [expr {!$caught}] "$name ($fault_block) [expr {$caught ? "FLAGGED" : "passes"}] Magic drc(full) and KLayout, as it must ($fault_desc): [oneline $detail]"
+        } elseif {$caught && $fault_pattern ne "" && ![regexp -nocase -- $fault_pattern $reason hit]} {
             report 0 "$name ($fault_block) caught by $fault_expect but reason lacks '$fault_pattern': [oneline $detail]"
         } elseif {$caught} {
             report 1 "$name ($fault_block) caught by $fault_expect[expr {$hit ne "" ? " ([oneline $hit])" : ""}]: [oneline $detail]"
@@ -254,7 +281,7 @@ dict for {file ld} $lvsdecl {
     }
 }
 
-# ---- missing or garbled input: the LVS verdict fails, it never passes
+# ---- missing or garbled input: the LVS verdict and KLayout's count fail, they never pass
 # (on ring5's clean reference: run whenever ring5 has a case in the case folder)
 if {"ring5" ni $blocks} {
     puts "# missing/garbled input checks not run: no case of ring5 in $casedir"
@@ -277,22 +304,54 @@ if {"ring5" ni $blocks} {
         set v [layout::lvs_verdict ring5 {*}$args]
         report [expr {![dict get $v pass] && [regexp -- $pat [dict get $v reason]]}] "verdict on $what fails: [oneline [dict get $v reason]]"
     }
-    # a netgen that writes nothing: a stand-in first on PATH (exit 1, no output)
-    set stub [file join $root stub_netgen]
-    file delete -force $stub
-    file mkdir $stub
-    layout::writefile [file join $stub netgen] "#!/bin/sh\nexit 1\n"
-    file attributes [file join $stub netgen] -permissions 0755
+    # tools that write nothing: stand-ins for netgen and klayout first on PATH (exit 1, no output)
+    foreach t {netgen klayout} {
+        set stub($t) [file join $root stub_$t]
+        file delete -force $stub($t)
+        file mkdir $stub($t)
+        layout::writefile [file join $stub($t) $t] "#!/bin/sh\nexit 1\n"
+        file attributes [file join $stub($t) $t] -permissions 0755
+    }
     set path0 $::env(PATH)
-    set ::env(PATH) "$stub:$path0"
+    set ::env(PATH) "$stub(netgen):$path0"
     set nd [file join $root noreport]
     file delete -force $nd
     file mkdir $nd
     foreach f {ring5_lvs.spice ring5_sch.spice} { file copy [file join $clean $f] $nd }
     set v [layout::netgen ring5 $nd [file join $nd ring5_lvs.spice] [file join $nd ring5_sch.spice]]
-    set ::env(PATH) $path0
     report [expr {![dict get $v pass] && [regexp {no report from netgen} [dict get $v reason]]}] \
         "netgen that writes no report: LVS fails: [oneline [dict get $v reason]]"
+    set ::env(PATH) "$stub(klayout):$path0"
+    set k [layout::klayout_drc ring5 $clean]
+    set ::env(PATH) $path0
+    report [expr {$k eq "no report"}] "klayout that writes no report: layout::klayout_drc gives '$k' (no count)"
+    # a kit without KLayout's deck: the same kit, its libs.tech/klayout/drc folder left out
+    set kit0 [layout::pdk]
+    set fk [file join $root kit_nodeck [file tail $kit0]]
+    file delete -force [file join $root kit_nodeck]
+    file mkdir [file join $fk libs.tech klayout]
+    foreach e [glob -directory $kit0 *] { if {[file tail $e] ne "libs.tech"} { file link -symbolic [file join $fk [file tail $e]] $e } }
+    foreach e [glob -directory [file join $kit0 libs.tech] *] { if {[file tail $e] ne "klayout"} { file link -symbolic [file join $fk libs.tech [file tail $e]] $e } }
+    foreach e [glob -directory [file join $kit0 libs.tech klayout] *] { if {[file tail $e] ne "drc"} { file link -symbolic [file join $fk libs.tech klayout [file tail $e]] $e } }
+    set pr0 $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join $root kit_nodeck]
+    set kd [layout::klayout_drc ring5 $clean]
+    set ::env(PDK_ROOT) $pr0
+    report [expr {$kd eq "no deck"}] "a kit without KLayout's deck: layout::klayout_drc gives '$kd' (no count)"
+    # every caller fails them: the datasheets judge the value by rows G6 (ring5) and C5 (core)
+    source [file join $repo lib spec.tcl]
+    foreach v [list $k $kd] {
+        foreach {id key} {G6 klayout C5 klayout} {
+            set j [spec::judge $id $key $v]
+            report [expr {$j ne ""}] "row $id at $key fails on KLayout's '$v': $j"
+        }
+    }
+    # ... and lib/signoff.tcl -klayout exits 1 naming it (ring5, no transients)
+    set ::env(PATH) "$stub(klayout):$path0"
+    set rc [catch {exec tclsh [file join $repo lib signoff.tcl] ring5 [file join $root signoff_noreport] -nosim -klayout 2>@1} out]
+    set ::env(PATH) $path0
+    report [expr {$rc && [regexp -line {^  KLayout    FAILED: no report} $out] && [regexp -line {^  LVS        PASS} $out]}] \
+        "signoff.tcl ring5 -klayout with a klayout that writes no report: exit 1, 'KLayout FAILED: no report' (DRC and LVS as clean): [oneline [lsearch -all -inline -regexp [split $out \n] {KLayout|LVS|DRC}]]"
 } else {
     report 0 "missing or garbled input: no clean reference of ring5 to start from"
 }

@@ -6,6 +6,8 @@
 # Must be caught by Magic's drc(full), rule met2.2 (metal2 spacing) and no other rule.
 # Placed mid-way where both tracks run straight in the column, 0.4 um or more from any jog or
 # via, from the generator's own geometry procs (corelay::segment, corelay::ytrack).
+# The same tab at 0.135 um is case f (KLayout's deck alone must catch it); at 0.14 um, case g
+# (must pass Magic and KLayout).
 set fault_block   core
 set fault_desc    "metal2 tab on bus track 6 (p10, half_t column 4) 0.135 um from track 7 (p11), rule 0.14"
 set fault_expect  DRC

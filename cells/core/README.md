@@ -309,6 +309,8 @@ there. `cells/core/layout.tcl` has no fault switch: it draws the netlist's core 
 | c: a metal2 tab 0.135 um from the next bus track | Magic DRC met2.2 |
 | d: a metal2 bridge between two bus tracks (p10-p11) | LVS (23 vs 24 nets) |
 | e: a bus track cut between two taps of p9 | LVS (25 vs 24 nets) |
+| f: the tab of c, 0.135 um from the track | KLayout's `sky130A_mr.drc` run alone: 1 item, m2.2 |
+| g: the tab of c, 0.14 um from the track (the rule itself; not a bug) | must pass: Magic drc(full) 0 and KLayout 0 (both pass) |
 
 Cases a and b give the same cells (.mag files, timestamps aside) and the same LVS netlist as the
 generator's former fault switch did (compared 2026-12-17 against commit 6784763's run).
