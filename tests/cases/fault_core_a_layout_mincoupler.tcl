@@ -10,7 +10,9 @@
 # their distance from the faulted coupler).
 # Why column 0: netgen resolves the core's 20-fold symmetry "by property value" and pairs the
 # odd device with the schematic's XCU0 wherever it sits; in another column that pairing turns
-# the whole core (layout p7 = schematic p0 for XCU7) and pin matching fails besides.
+# the whole core (layout p7 = schematic p0 for XCU7) and pin matching fails besides (re-checked
+# 2026-12-17 with this case moved to column 7: "Top level cell failed pin matching" beside the
+# property errors, netgen's last line no unique match).
 # How: an edit of the built cells: column 0 of half_t gets its own copy of the coupler pair
 # cell (cell cpl flattened into cpl_t0, put in place of half_t's instance XCP0; half_b keeps
 # cpl), and device 1 of cpl_t0 is reshaped as the generator draws a coupler, at W 0.42 L 0.15:
