@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 #   tclsh tests/test_core_faults.tcl ?rundir?
-# test_core_faults: the netlist faults of the core that CI must catch, each planted in a copy of
+# test_core_faults: the netlist faults of the core that CI must catch (deliberate test bugs, each
+# copy's first lines say so), each planted in a copy of
 # cells/core/core.spice (includes expanded) and run through the core's tt bench (bias search
 # for 433 MHz, final run, mismatch off). The reference runs beside them and must pass.
 #   a  one coupler (XCU7, p7 - p8) at minimum width 0.42/0.15
@@ -38,11 +39,13 @@ file delete -force $run
 file mkdir $run
 set ref [sim::expand [file join $root cells core core.spice]]
 
-# one edit of the reference text; a fault that does not change it is a failed test, not a pass
+# one edit of the reference text; a fault that does not change it is a failed test, not a pass.
+# The copy's first line says it is a deliberate test bug and what must catch it.
 proc plant {name text from to} {
     global run
     set n [regsub -all -line -- $from $text $to out]
     result "fault $name planted (one edit)" [expr {$n == 1}] "$n matches of '$from'"
+    set out "* DELIBERATE TEST BUG (planted by tests/test_core_faults.tcl in this copy of cells/core/core.spice):\n* fault $name, must be caught by row C1 (systematic DNL, the specification's limit) at tt/f433\n$out"
     set f [open [file join $run $name.spice] w]; puts -nonewline $f $out; close $f
     return [file join $run $name.spice]
 }
@@ -57,7 +60,7 @@ dict set nets b [plant b $ref {^XCU7 p7 p11 p8 } {XCU7 p7 p10 p8 }]
 set c [plant c $ref {^XR2 (.*) ring5$} {XR2 \1 ring5_c}]
 set f [open $c a]
 puts $f {
-* planted fault c: ring XR2's stage XS2 with MNS W=1 (the reference stage has W=2)
+* DELIBERATE TEST BUG (fault c, planted by tests/test_core_faults.tcl): ring XR2's stage XS2 with MNS W=1 (the reference stage has W=2)
 .subckt stage_c in out vbn vbp vdd vss
 XMPS sp  vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1    W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPI out in  sp  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
