@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # The second methods and their comparison, on waveforms whose answers are known.
-# The test writes a bench run folder by hand: wave.txt (a0/b0 rings at known frequencies,
+# The test writes a bench run folder itself (no simulation): wave.txt (a0/b0 rings at known frequencies,
 # chain nodes with known rise and fall delays, supply currents with known averages) and an
 # ngspice.out with the RESULT and EDGECOUNT lines a correct run prints. Then:
 #   - lib/wave.tcl reads back the known frequency, delays (rise and fall apart) and charge;

@@ -2,7 +2,7 @@
 # netlists, after its clean reference): damages that LVS ALONE (layout::netgen's verdict: netgen
 # and the top cell's port order) must catch, and damages just inside netgen's tolerance that it
 # must pass. The KINDs and the tolerance are those of tests/cases/lvs_ring5.tcl (read there).
-# The couplers: XCU0 (p0 - p1, gate p4), 0.84 / 0.35 in the schematic. Earlier (by hand) a
+# The couplers: XCU0 (p0 - p1, gate p4), 0.84 / 0.35 in the schematic. In an earlier one-off run (the toolchain notes) a
 # coupler pair drawn 1.2 % narrow was reported by netgen as a pin-matching failure after
 # "Resolving symmetries by property value", not as a property error: no PATTERN is asked of
 # the property cases here, the test prints what netgen says.

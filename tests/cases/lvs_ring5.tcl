@@ -13,7 +13,7 @@
 #   labels A B       the built top cell's port labels A and B swapped (the two texts exchanged in
 #                    the copy's <block>.mag, each label keeping its place and port index), then
 #                    extracted again; the schematic is the clean copy
-# Earlier measurement (2026-12-17, by hand): W 2 -> 2.03 fails, 2.02 passes; L 1 -> 1.02 fails,
+# An earlier measurement (the toolchain notes, ../shared/notes/toolchain.md, damaged copies run through netgen once, not a test): W 2 -> 2.03 fails, 2.02 passes; L 1 -> 1.02 fails,
 # 1.01 passes (tolerance 0.01).
 set lvs_block ring5
 set lvs_cases {
