@@ -71,8 +71,11 @@ systematic DNL; C5/C6/R6 on the layout); R2/R3's full form mc50 (spec condition 
 the 50 seeds of `make mc`, schematic) read by the datasheet from the committed `mc-report.md`,
 whose stamp it checks against the inputs (a stale, garbled or missing report fails CI; CI never
 runs the 50 seeds). The limits are the specification's: the brief's figures, as written (the
-milestone's proposed revisions of R2, R3, R4 were withdrawn: `docs/milestone-1.md`). A row on
-`spec/unmet.txt` is listed for the conditions its reason names; its other
+milestone's proposed revisions of R2, R3, R4 were withdrawn: `docs/milestone-1.md`). R5's start-up
+figures are those of `make core` at commit 20f2ff7 (a clean clone, `taskset -c 0-3 env UDON_JOBS=4
+make core`, 10.2 min, 2026-12-17), with R2's limit of 1.8 deg as the lock criterion (tt's all-high
+state: 4.03 periods; 3.03 at the withdrawn 2.2 deg). A row on `spec/unmet.txt` is listed for the
+conditions its reason names; its other
 keys still gate (`corebench::listed_misses`). Falling edges bind R2/R3 (the nMOS couplers conduct
 only around a node's falling edge: rising edges are each an unlocked pull-up delay after their
 input's locked falling edge); rising figures are printed beside them.
@@ -83,7 +86,7 @@ input's locked falling edge); rising figures are printed beside them.
 | R2 | worst 20-phase DNL, falling, over Monte Carlo | <= 1.8 deg | <= 1.8 deg | 1.21 deg (mc1-5); extracted 1.29 (pex-mc1-5); **mc50 (50 seeds, `make mc`, schematic): 1.823: misses** (unmet list) |
 | R3 | worst quadrature error (pairs k, k+5), falling | <= 2 deg | <= 2 deg | 1.41 deg (mc1-5); extracted 1.52 (pex-mc1-5); **mc50: 2.134: misses** (unmet list) |
 | R4 | supply current at 433 MHz (core + bias branches + 10 uA reserve) | <= 200 uA | <= 200 uA | schematic 189.0 uA (ff), tt 175.9; **extracted tt 298, ff 320, ss no 433 MHz: misses** (unmet list) |
-| R5 | periods from t=0 to lock | start within 20 cycles | <= 20 cycles | schematic 4.13 (ss, all-high), tt 3.03 (22 states), ff 3.66; extracted tt 4.19 (all-low, 4 states), ff 3.05; **pex-ss: no 433 MHz bias, no run** (unmet list) |
+| R5 | periods from t=0 to lock | start within 20 cycles | <= 20 cycles | schematic 4.13 (ss, all-high), tt 4.03 (22 states; all-high), ff 3.66; extracted tt 4.19 (all-low, 4 states), ff 3.05; **pex-ss: no 433 MHz bias, no run** (unmet list) |
 | R6 | layout area (bounding box) | <= 3000 um^2 | <= 3000 um^2 | 1546 um^2 (35.86 x 43.10 um) |
 | C1 | systematic DNL, falling, no mismatch | (derived from R2) | <= 0.3 deg | schematic 0.0006 deg (ff); extracted 0.182 (tt), 0.217 (ff); pex-ss: no 433 MHz (unmet list) |
 | C2 | XSPICE counter vs meas, f at max tuning | (lab tooling) | <= 0.5 % | 0.055 % (sf); extracted 0.016 % (pex-ss) |
@@ -142,7 +145,7 @@ From t = 0 with the bias valid (tt, bias of tt/f433), periods of p0 until every 
 within R2's limit and in order, to the end of the run (24 periods): 16 random states over all 60
 nodes (20 phases, each stage's sp and sn; a 31-bit LCG from seed 1), all-low, all-high, and the
 wrong-order states reverse (p_k leading by 18k), 54 and 90 degrees a phase, the four rings in
-phase. All lock: 1.42 (rings in phase) to 3.03 periods (all-high); random states 1.64-2.92. The
+phase. All lock: 1.42 (rings in phase) to 4.03 periods (all-high); random states 1.64-2.92. The
 same figure from ngspice's crossings and from Tcl's agrees within 1e-5 periods.
 
 At ss and ff (each at its own bias for 433 MHz) four states run (`corebench::su_states`: all-low,
@@ -156,7 +159,7 @@ were dropped to keep CI within 60 minutes:
 | random1 | 2.37 | (2.36) | (2.35) | (2.35) | (2.34) |
 | random2 | 2.92 | (2.93) | (2.84) | (1.97) | (1.96) |
 | all-low | 2.84 | 3.34 | 3.66 | 4.19 | 3.05 |
-| all-high | 3.03 | 4.13 | 3.56 | 3.11 | 3.02 |
+| all-high | 4.03 | 4.13 | 3.56 | 3.11 | 3.02 |
 | reverse | 1.55 | 1.56 | 1.54 | 1.57 | 1.57 |
 | step90 | 2.82 | 3.14 | 3.02 | 2.20 | 2.17 |
 
