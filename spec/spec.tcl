@@ -71,7 +71,7 @@ spec::condition pex-mc5 section tt_mm vdd 1.80 temp 27 netlist extracted seed 5
 spec::condition mc     group {mc1 mc2 mc3 mc4 mc5} netlist schematic
 spec::condition pex-mc group {pex-mc1 pex-mc2 pex-mc3 pex-mc4 pex-mc5} netlist extracted
 # the full Monte Carlo of the core (R2/R3's full form): make mc runs tt_mm seeds 1-50 at tt's bias
-# for 433 MHz (2.6-4 min on 4-6 workers, too long for CI) into its committed report; the core's
+# for 433 MHz (2.6 min on 6 workers, 4.5 on 4: too long for CI) into its committed report; the core's
 # datasheet reads the figures from the report and fails when its stamp is stale
 spec::condition mc50   report mc file cells/core/mc-report.md seeds 1..50 bias tt mismatch mc1 netlist schematic
 # physical sign-off

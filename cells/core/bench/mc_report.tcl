@@ -57,6 +57,14 @@ proc mcrep::spec_text {cond} {
     return $t
 }
 
+# sha1 of a file, kept for this process while its path, size and mtime stay (the hash is pure Tcl:
+# ~0.2 s for the inputs; the tests read reports many times)
+proc mcrep::sha1_of {f} {
+    variable cache
+    set k [list [file normalize $f] [file size $f] [file mtime $f]]
+    if {![info exists cache] || ![dict exists $cache $k]} { dict set cache $k [sha1::sha1 -hex -file $f] }
+    return [dict get $cache $k]
+}
 # sha1 of every input file (under root; "missing" when absent), then of spec_text as "spec/".
 proc mcrep::hashes {cond {dir {}}} {
     variable root
@@ -64,7 +72,7 @@ proc mcrep::hashes {cond {dir {}}} {
     set h {}
     foreach p [inputs] {
         set f [file join $dir $p]
-        dict set h $p [expr {[file isfile $f] ? [sha1::sha1 -hex -file $f] : "missing"}]
+        dict set h $p [expr {[file isfile $f] ? [sha1_of $f] : "missing"}]
     }
     dict set h spec/ [sha1::sha1 -hex [encoding convertto utf-8 [spec_text $cond]]]
     return $h
