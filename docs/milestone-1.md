@@ -1,7 +1,7 @@
 # Milestone 1 — hand analysis of the 4 x 5 TGPC core
 
 What the brief's rows should come out at for the core in `cells/core/core.spice` (4 rings of the
-ring5 stage, 40 nMOS couplers 0.84/0.35 on shared diffusion), worked out by hand from kit
+ring5 stage, 40 nMOS couplers 0.84/0.35 on shared diffusion), worked out from formulas (no simulation of the core) and kit
 numbers. The kit numbers come from small ngspice runs (sky130A, `combined/sky130.lib.spice`,
 tt 27 C, schematic). Their key lines are in the appendix. The "check" figures are either the
 owner's pre-measurements or runs of a bench copy of the core: they test the hand figures and
