@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # The test command (README, .ci/run): every test in order; the last line counts them.
 #   tclsh tests/run.tcl ?--only name,name?
-# Tests: nokit, spec (the checker on written figures), milestone (frozen limits, brief figures,
+# Tests: nokit, spec (the checker on written figures), milestone (the brief's limits as written,
 # docs/milestone-1.md), refs (docs/references is make refs' copy; no citation by file name or number), reader (student netlists, hostile cases), crosscheck (second methods on
 # known waveforms), core_math (the core's phase readers on known crossings), plot (SVG charts),
 # conditions (decks and documents against spec/), paths (tool runs in an odd folder), datasheet
