@@ -12,15 +12,5 @@ set fault_block   core
 set fault_desc    "metal2 tab on bus track 6 (p10, half_t column 4) 0.135 um from track 7 (p11), rule 0.14"
 set fault_expect  DRC
 set fault_pattern {^[^;]*\(met2\.2\)$}
-set fault_edit {
-    set c 4; set t 6
-    # the x range where tracks t and t+1 both run straight in column c
-    lassign [corelay::segment $c $t] a1 b1
-    lassign [corelay::segment $c [expr {$t + 1}]] a2 b2
-    set xm [expr {(max($a1, $a2) + min($b1, $b2)) / 2}]
-    set hw [corelay::u 0.07]
-    set ylo [expr {[corelay::ytrack [expr {$t + 1}]] + $hw + [corelay::u 0.135]}]
-    load half_t
-    box values [expr {$xm - [corelay::u 0.15]}] $ylo [expr {$xm + [corelay::u 0.15]}] [corelay::ytrack $t]
-    paint m2
-}
+source [file join [file dirname [info script]] core_m2_tab.tcl]
+set fault_edit [core_m2_tab 0.135]

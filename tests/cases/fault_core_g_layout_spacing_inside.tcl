@@ -8,14 +8,5 @@ set fault_desc    "metal2 tab on bus track 6 (p10, half_t column 4) 0.14 um from
 set fault_expect  CLEAN
 set fault_pattern {}
 set fault_gap     0.14
-set fault_edit [string map [list @GAP@ $fault_gap] {
-    set c 4; set t 6
-    lassign [corelay::segment $c $t] a1 b1
-    lassign [corelay::segment $c [expr {$t + 1}]] a2 b2
-    set xm [expr {(max($a1, $a2) + min($b1, $b2)) / 2}]
-    set hw [corelay::u 0.07]
-    set ylo [expr {[corelay::ytrack [expr {$t + 1}]] + $hw + [corelay::u @GAP@]}]
-    load half_t
-    box values [expr {$xm - [corelay::u 0.15]}] $ylo [expr {$xm + [corelay::u 0.15]}] [corelay::ytrack $t]
-    paint m2
-}]
+source [file join [file dirname [info script]] core_m2_tab.tcl]
+set fault_edit [core_m2_tab $fault_gap]
