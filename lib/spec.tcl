@@ -336,7 +336,7 @@ proc spec::report {measured {unmetfile {}} {released {}} {partsdir {}}} {
     variable parts
     set nrows [llength [lmap id [dict keys $unmet] {expr {[dict exists $rows $id] ? $id : [continue]}}]]
     puts $out ""
-    puts $out "UNMET LIST (spec/unmet.txt), [dict size $unmet] entries: $nrows row(s) of the table, [expr {[dict size $unmet] - $nrows}] part(s) of the brief not built:"
+    puts $out "UNMET LIST (spec/unmet.txt), [dict size $unmet] entries: $nrows row(s) of the table (binding rows not met, stretch rows not measured), [expr {[dict size $unmet] - $nrows}] part(s) of the brief not built:"
     dict for {id why} $unmet { puts $out "  $id  $why" }
     if {$released && [dict size $unmet]} { lappend fails "a release tag v* exists while the unmet list holds entries" }
     return $fails
