@@ -4,7 +4,8 @@
 #      there and no other, each listed file exists, and its title (as INDEX.md states it) is a
 #      line of the file;
 #   2. no tracked file outside docs/references/ cites a document by file name or number (the
-#      brief: cite by title and section): no name of a document file, no numbered copy name
+#      brief: cite by title and section; this test itself is not scanned: it holds the doctored
+#      lines of 3.): no name of a document file, no numbered copy name
 #      (000_<hash>.txt), no "docs/references/<file>", no "reference 000" / "reference no. 2";
 #   3. the same scanner on doctored texts: each way of citing by name or number is caught, a
 #      citation by title and section passes.
@@ -68,7 +69,8 @@ if {[catch {exec git -C $root ls-files} tracked]} {
     set tracked ""
 }
 foreach f [split $tracked \n] {
-    if {$f eq "" || [string match docs/references/* $f]} continue
+    # this test holds the patterns and its doctored lines itself: it is the one file not scanned
+    if {$f eq "" || [string match docs/references/* $f] || $f eq "tests/test_refs.tcl"} continue
     set p [file join $root $f]
     if {![file isfile $p] || ![regexp {\.(md|tcl|spice|in|v|py|txt)$|Makefile$|^\.ci/run$} $f]} continue
     incr scanned
