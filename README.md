@@ -39,17 +39,17 @@ with `HOME` an empty folder of their run folder, ngspice with `-n` (no `.spicein
     make grade     # main job: grade the reference labs, print the datasheet and spec table
     make test      # the tests (what CI runs)
 
-`make test` took 61.5 (the whole .ci/run 61.6; over the 60-minute budget) min on 2 cores (`taskset -c 2,3 bash .ci/run` on a fresh clone with an
-empty HOME, 2026-12-17, commit 25a0d2b): the datasheet step 36.0 min (ring5 sign-off and benches
-10.5, the core's sign-off and its schematic and extracted benches 25.4), the core's planted
-faults 3.2 min, the lab 1 grader test (three full grades, 72 refused hand-ins) 19.2 min. The
-machine ran ~1.6-2x slower that day than on 2026-12-16 and than `../shared/notes/toolchain.md`
-says (the kit's `.lib` loads in 8.2 s, ~5 s there; a ring5 bench deck ~70 s alone on a core): the
-same clone of the commit before (f51d00f: ring5's decks not longest first, core_faults' extracted
-search from 2.2 uA, six start states away from tt) took 65.7 min, its grader test 19.4 min while
-other runs shared the machine. 2026-12-16, before the core's layout: 20.1 and 23.5 min.
+`make test` took 36.4 min on 2 cores, the whole `.ci/run` 36.5 min (`taskset -c 0,1 bash .ci/run` on a
+fresh clone of commit 09c5cdd with an empty HOME, 2026-12-17, rc 0, 16 tests passed): the datasheet
+step 20.3 min (ring5 5.3, the core 14.9), the lab 1 grader test (three full grades, 72 refused
+hand-ins) 12.0 min, the core's planted faults 1.7 min, the layout faults and LVS damage cases
+0.9 min, the rest ~1.5 min. The same machine ran the commit before this issue's work (6784763)
+in 42.9 min that morning (`taskset -c 6,7`, beside other runs); on 2026-12-17 before (25a0d2b)
+it took 61.5 min on a day the machine ran ~1.6-2x slower (the kit's `.lib` loaded in 8.2 s, ~5 s
+in `../shared/notes/toolchain.md`).
 One lab 1 grade of the reference (2026-12-16): 2.8 min on 2 cores
-(`taskset -c 2,3`, 10 conditions), 1.1 min on 6. `make mc` (50 seeds): 2.6 min on 6 workers.
+(`taskset -c 2,3`, 10 conditions), 1.1 min on 6. `make mc` (50 seeds): 2.6 min on 6 workers
+(2026-12-16), 4.5 min on 4 (`taskset -c 0-3 env UDON_JOBS=4 make mc`, commit 2b6d25e, 2026-12-17).
 
 Other steps: `make sim` (every block's benches and sign-off, the spec table), `make core` (the
 core alone: its sign-off, five corners, seeds 1-5, start states at tt ss ff; extracted pex-tt pex-ss pex-ff and pex-mc1-5), `make mc` (the core's 50-seed Monte Carlo,
