@@ -4,9 +4,9 @@
 #      there and no other, each listed file exists, and its title (as INDEX.md states it) is a
 #      line of the file;
 #   2. no tracked file outside docs/references/ cites a document by file name or number (the
-#      brief: cite by title and section; this test itself is not scanned: it holds the doctored
-#      lines of 3.): no name of a document file, no numbered copy name
-#      (000_<hash>.txt), no "docs/references/<file>", no "reference 000" / "reference no. 2";
+#      brief: cite by title and section), this test included: no name of a document file, no
+#      numbered copy name (three digits, "_", a hex hash), no path to a file in that folder, no
+#      "reference" followed by a number;
 #   3. the same scanner on doctored texts: each way of citing by name or number is caught, a
 #      citation by title and section passes.
 # An unreadable INDEX.md or an empty folder fails (it is never a pass).
@@ -45,6 +45,9 @@ dict for {f title} $listed {
 # ---- 2. citations by file name or number
 # the patterns: names of the present documents, numbered copy names, paths into the folder
 # other than the folder itself and its index, and "reference <number>"
+# a path to a file of the references folder other than its index (the folder's name is joined
+# here, so that this file, which is scanned too, holds no such path)
+set pathpat "[file join docs references]/(?!INDEX\\.md)\[^\\s`'\")|\]+"
 proc refs_scan {text names} {
     set hits {}
     set n 0
@@ -55,7 +58,7 @@ proc refs_scan {text names} {
             if {[string first $nm $line] >= 0 || [string first [file rootname $nm] $line] >= 0} { set why "file name $nm" }
         }
         if {$why eq "" && [regexp {\m[0-9]{3}_[0-9a-f]{8,}(\.txt)?} $line m]} { set why "numbered copy name $m" }
-        if {$why eq "" && [regexp {docs/references/(?!INDEX\.md)[^\s`'")|]+} $line m]} { set why "path $m" }
+        if {$why eq "" && [regexp $::pathpat $line m]} { set why "path $m" }
         if {$why eq "" && [regexp -nocase {\mreferences?\s+(no\.?\s*|#)?[0-9]{1,3}\M(?![.,][0-9]| *(um|ns|ps|mhz|ua|deg|%))} $line m]} { set why "number: '$m'" }
         if {$why ne ""} { lappend hits "$n: $why" }
     }
@@ -69,8 +72,7 @@ if {[catch {exec git -C $root ls-files} tracked]} {
     set tracked ""
 }
 foreach f [split $tracked \n] {
-    # this test holds the patterns and its doctored lines itself: it is the one file not scanned
-    if {$f eq "" || [string match docs/references/* $f] || $f eq "tests/test_refs.tcl"} continue
+    if {$f eq "" || [string match [file join docs references]/* $f]} continue
     set p [file join $root $f]
     if {![file isfile $p] || ![regexp {\.(md|tcl|spice|in|v|py|txt)$|Makefile$|^\.ci/run$} $f]} continue
     incr scanned
@@ -79,17 +81,21 @@ foreach f [split $tracked \n] {
 result "tracked files scanned" [expr {$scanned > 20}] "$scanned files"
 result "no tracked file cites a reference document by file name or number" [expr {![llength $bad]}] [join $bad {; }]
 
-# ---- 3. the scanner on doctored texts
-set good {the transfer-gate coupler paper (Sect. 2.3, Fig. 7); reference 2 um wide is a size, not a citation}
-result "scanner: a citation by title and section passes" [expr {![llength [refs_scan "as in the transfer-gate coupler paper, Sect. 2.3, Fig. 7" $names]]}] \
-    [refs_scan "as in the transfer-gate coupler paper, Sect. 2.3, Fig. 7" $names]
+# ---- 3. the scanner on doctored texts (built here, so that this file cites nothing itself)
+foreach {what text} {
+        "a citation by title and section" "as in the transfer-gate coupler paper, Sect. 2.3, Fig. 7"
+        "a size after the word reference" "the reference stage is 2 um wide"} {
+    result "scanner: $what passes" [expr {![llength [refs_scan $text $names]]}] [refs_scan $text $names]
+}
+set ref reference
+set num [format %03d 0]
 foreach {what text} [list \
         "a document's file name" "see [lindex $names 0] for the figure" \
         "a document's file name without .txt" "see [file rootname [lindex $names 0]]" \
-        "a numbered copy name" "as in 000_72a3ba4d2fb5e6a3.txt, Fig. 4" \
-        "a path into docs/references" "of `docs/references/000_*.txt`" \
-        "reference by number" "(reference 000, Fig. 4 and 6)" \
-        "reference no." "see reference no. 2" ] {
+        "a numbered copy name" "as in ${num}_72a3ba4d2fb5e6a3.txt, Fig. 4" \
+        "a path into the references folder" "of `docs/${ref}s/${num}_*.txt`" \
+        "$ref by number" "($ref $num, Fig. 4 and 6)" \
+        "$ref no." "see $ref no. [expr {1 + 1}]" ] {
     result "scanner catches $what" [expr {[llength [refs_scan $text $names]] == 1}] "got [list [refs_scan $text $names]]"
 }
 finish
