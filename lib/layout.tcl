@@ -385,15 +385,11 @@ proc layout::netgen {block rundir lay sch} {
     return [lvs_verdict $block $rtext $jtext $lports $sports $rep $js]
 }
 
-# The port list of .subckt cell in a netlist text (continuation "+" lines joined), or {} when
-# the text has no such .subckt.
+# The port list of .subckt cell in a netlist text (layout::schematic_ports), or {} when the
+# text has no such .subckt.
 proc layout::subckt_ports {text cell} {
-    foreach l [split [regsub -all {\n\+} $text " "] \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} $l -> nm ports] && $nm eq $cell} {
-            return [regexp -all -inline {\S+} $ports]
-        }
-    }
-    return {}
+    set d [schematic_ports $text]
+    return [expr {[dict exists $d $cell] ? [dict get $d $cell] : {}}]
 }
 
 # Verdict on top cell top from report text, JSON text and the top cell's port lists of the
@@ -515,10 +511,10 @@ proc layout::pex {block rundir} {
     return [dict create netlist $f netlist_c $fco cells $cells]
 }
 
-# .subckt port lists of a schematic text: dict name -> ports
+# .subckt port lists of a netlist text (continuation "+" lines joined): dict name -> ports
 proc layout::schematic_ports {text} {
     set d [dict create]
-    foreach l [split $text \n] {
+    foreach l [split [regsub -all {\n\+} $text " "] \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $l -> nm ports]} {
             dict set d $nm [regexp -all -inline {\S+} $ports]
         }

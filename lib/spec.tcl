@@ -112,6 +112,10 @@ proc spec::num {x lim} {
     return $s
 }
 
+# 1 when x is written as a finite decimal number (optional sign and exponent), else 0; x is only
+# matched, never evaluated.
+proc spec::decimal {x} { regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $x }
+
 # The value alone against the row: "" or a one-line reason. Never a Tcl error: the value is
 # only matched against a decimal pattern and scanned, never evaluated.
 proc spec::judge_value {id value} {
@@ -120,9 +124,7 @@ proc spec::judge_value {id value} {
     set r [dict get $rows $id]
     set v [show $value]
     if {[regexp -nocase {^[-+]?(inf|infinity)$} $value]} { return "not finite: $v" }
-    if {![regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-        return "not a number: $v"
-    }
+    if {![decimal $value]} { return "not a number: $v" }
     if {[scan $value %g x] != 1} { return "not a number: $v" }
     if {$x != $x || abs($x) > 1.7976931348623157e308} { return "not finite: $v" }
     if {$x < 0} { return "negative: $v" }
@@ -333,7 +335,6 @@ proc spec::report {measured {unmetfile {}} {released {}} {partsdir {}}} {
         }
     }
     lappend fails {*}[parts_check $unmet $measured $partsdir]
-    variable parts
     set nrows [llength [lmap id [dict keys $unmet] {expr {[dict exists $rows $id] ? $id : [continue]}}]]
     puts $out ""
     puts $out "UNMET LIST (spec/unmet.txt), [dict size $unmet] entries: $nrows row(s) of the table (binding rows not met, stretch rows not measured), [expr {[dict size $unmet] - $nrows}] part(s) of the brief not built:"

@@ -111,9 +111,6 @@ proc mcrep::block {cond seeds figs stamp} {
     return [join $l \n]
 }
 
-# A finite decimal number (never evaluated).
-proc mcrep::isnum {x} { regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $x }
-
 # Read and check the block of the report of condition cond (default: its file field, under root).
 proc mcrep::read {cond {file {}} {dir {}}} {
     variable root; variable fields; variable required
@@ -154,10 +151,10 @@ proc mcrep::read {cond {file {}} {dir {}}} {
     }
     foreach {w k} {worst_dnl_f_deg dnl_f_deg worst_quad_f_deg quad_f_deg} {
         set v [dict get $d $w]
-        if {![isnum $v] || $v < 0} { return [{*}$fail "$name: block field $w '[spec::show $v]' is not a number >= 0; $fix"] }
+        if {![spec::decimal $v] || $v < 0} { return [{*}$fail "$name: block field $w '[spec::show $v]' is not a number >= 0; $fix"] }
         set l [split [dict get $d $k] " "]
         if {[llength $l] != $n} { return [{*}$fail "$name: block field $k holds [llength $l] values, n = $n; $fix"] }
-        foreach x $l { if {![isnum $x]} { return [{*}$fail "$name: block field $k holds '[spec::show $x]', not a number; $fix"] } }
+        foreach x $l { if {![spec::decimal $x]} { return [{*}$fail "$name: block field $k holds '[spec::show $x]', not a number; $fix"] } }
         if {abs([worst $l] - $v) > 1e-6} {
             return [{*}$fail "$name: block field $w $v is not the worst |x| of its $n seeds ([format %.6f [worst $l]]); $fix"]
         }
