@@ -83,18 +83,18 @@ foreach su [spec::keys R5] {
     set r [corebench::rows {} {} [dict create $su [dict create s1 [dict create why {} cycles 3.0 cycles_w 3.0] bad [dict create why {{never locked in 24.0 periods (period 24: p3 has 2 falling edges in the period)}}]]]]
     result "R5 at $su with a state that never locks fails, naming it" [expr {![spec::ok R5 [dict get $r rows R5 $su] $su] && [string match "*bad: never locked*" [dict get $r rows R5 $su]]}] [dict get $r rows R5 $su]
 }
-# the start states each of R5's conditions runs: every state of corebench::states at tt (22:
-# 16 seeded random, all-low, all-high, 4 wrong-order), the four of su_few elsewhere, each a state
-# corebench::states knows (the deck writer skips a name it does not know)
+# the start states each of R5's conditions runs: every state of corebench::states at tt (24:
+# 16 seeded random, all-low, all-high, 4 wrong-order, 2 alternating-index), the six of su_few
+# elsewhere, each a state corebench::states knows (the deck writer skips a name it does not know)
 set allst [dict keys [corebench::states 1.8 schematic]]
-result "corebench::states: 22 start states" [expr {[llength $allst] == 22}] [llength $allst]
+result "corebench::states: 24 start states" [expr {[llength $allst] == 24}] [llength $allst]
 foreach su [lmap k [spec::keys R5] {spec::base $k}] {
     set only [corebench::su_states $su]
     if {$su eq "tt"} {
         result "R5 at tt runs every start state" [expr {$only eq {}}] $only
     } else {
-        result "R5 at $su runs the four farthest-from-mode states (all-low, all-high, reverse, 90-degree steps), each known" \
-            [expr {[lsort $only] eq {all-high all-low reverse step90} && [llength [lmap s $only {expr {$s in $allst ? $s : [continue]}}]] == 4}] $only
+        result "R5 at $su runs the four farthest-from-mode states (all-low, all-high, reverse, 90-degree steps) and the two alternating-index ones, each known" \
+            [expr {[lsort $only] eq {all-high all-low alt-even alt-odd reverse step90} && [llength [lmap s $only {expr {$s in $allst ? $s : [continue]}}]] == 6}] $only
     }
 }
 # both kinds at once: each key judged on its own states (a late state at pex-tt misses pex-tt only)

@@ -3,7 +3,9 @@
 # and the spec rows R1-R5, C1-C4, on the schematic and on the extracted netlist.
 #   source cells/core/bench/core.tcl
 #   corebench::measure dut rundir                -> every key the core rows list for each netlist
-#                                                   kind dut holds: dut {schematic F1 ?extracted F2?}
+#                                                   kind dut holds: dut {schematic F1 ?extracted F2?
+#                                                   ?bench F3?} (bench: bench-only SPICE lines every
+#                                                   deck of the dut holds after the netlist)
 #   corebench::plan kind                         -> what spec/ asks of a kind: corners, group,
 #                                                   seeds, nominal corner, start-up conditions
 #   corebench::corner_decks dut rundir conds ?sweep? ?guess?
@@ -11,10 +13,13 @@
 #                                                   deck), tuning curve (tt ss, unless sweep is 0),
 #                                                   bias search for 433 MHz from guess (cond ->
 #                                                   first Ibias; default ib0), final run
-#   corebench::fixed_decks dut rundir name cond ibias seeds -> {name deck}  one session, one pass
-#                                                   per mismatch seed (none: one pass, no mismatch)
-#   corebench::startup_decks dut rundir ibias ?only? ?cond? -> {state deck ...}  R5: one deck per
-#                                                   start state at cond (default R5's schematic key)
+#   corebench::fixed_decks net rundir name cond ibias seeds ?bench? -> {name deck}  one session,
+#                                                   one pass per mismatch seed (none: one pass, no
+#                                                   mismatch); net a netlist file, bench as dut's
+#   corebench::startup_decks net rundir ibias ?only? ?cond? ?bench? -> {state deck ...}  R5: one
+#                                                   deck per start state at cond (default R5's
+#                                                   schematic key)
+#   corebench::bench_lines bench                 -> the deck's bench-only part (@BENCH@)
 #   corebench::inode kind r s n                  -> the name of stage XR<r>.XS<s>'s internal node n
 #                                                   (sp, sn) in a deck, per netlist kind (ONE place)
 #   corebench::corner_figures run runmax cond / pass_figures run tag vdd / startup_figures run ?cond?
@@ -22,6 +27,7 @@
 #   corebench::rows corners mcs startups         -> {rows {id {key value}} xcheck {...} errors {...}}
 #   corebench::signoff_rows so                   -> C5 C6 R6 from a sign-off dict (lib/signoff.tcl)
 #   corebench::listed_misses measured ?unmet?    -> schematic keys of listed core rows that miss
+#   corebench::phase_map netlist / phase_map_md  -> the 20 phases' rings, nodes, drivers, couplers
 # Conditions (section, VDD, temperature, seeds) come from spec/spec.tcl only; limits too.
 #
 # The extracted netlist (the core sign-off's PEX step, core_pex.spice): ONE flat subckt `core`
@@ -59,15 +65,16 @@ namespace eval corebench {
     # start-up: states drawn from this seed; R5's limit + 4 periods at 433 MHz simulated
     variable su_seed 1
     variable su_random 16
-    # the start states: R5's conditions in su_every run all of corebench::states (22 at tt), the
+    # the start states: R5's conditions in su_every run all of corebench::states (24 at tt), the
     # others (the ss and ff corners, every extracted corner) su_few: the four that sit farthest
-    # from the mode (all nodes low or high, reverse order, 90-degree steps). A start-up deck
-    # costs ~25-40 s on the schematic, ~56-70 s extracted (one thread): 22 states at every corner
+    # from the mode (all nodes low or high, reverse order, 90-degree steps) and the two
+    # alternating-index states (issue 14: p_k high for even k, or for odd k). A start-up deck
+    # costs ~25-40 s on the schematic, ~56-70 s extracted (one thread): 24 states at every corner
     # would add ~15 min to CI on 2 cores. Seeded random states 1-2 ran there too in a development
     # run (1.96-2.93 periods, never a corner's worst: all-low or all-high is, everywhere) and
     # were dropped for CI's 60 minutes
     variable su_every {tt}
-    variable su_few {all-low all-high reverse step90}
+    variable su_few {all-low all-high reverse step90 alt-even alt-odd}
     # bounded work: time points per analysis (the final run needs ~9,000)
     variable maxpts 40000
     # ngspice's linear solver per netlist kind: the extracted netlist (~1000-2000 R, 700-3000 C,
@@ -126,7 +133,22 @@ proc corebench::mode_state {vdd {step 18} {at 200}} {
     return $st
 }
 
-proc corebench::subst_for {cname c what ibias ic control {counter 0}} {
+# The bench-only part of a deck (@BENCH@, after the core's instance): the SPICE lines of file
+# bench (a dut's entry bench, e.g. a lumped wiring allowance on the phase nets p0..p19, the deck's
+# top-level names), its .include lines expanded, under a comment naming the file; without a
+# bench file one comment line. A bench file that does not exist is a one-line error.
+proc corebench::bench_lines {bench} {
+    if {$bench eq ""} { return "* (no bench-only elements)" }
+    if {![file isfile $bench]} { error "corebench: no bench file $bench" }
+    set f [file normalize $bench]
+    set root [file normalize $sim::root]/
+    set name [expr {[string first $root $f] == 0 ? [string range $f [string length $root] end] : $f}]
+    return "* ---- bench-only elements from $name (not part of the netlist under test)\n[string trimright [sim::expand $bench]]\n* ---- end of $name"
+}
+# A dut's bench file ("" when it has none).
+proc corebench::bench_of {dut} { expr {[dict exists $dut bench] ? [dict get $dut bench] : ""} }
+
+proc corebench::subst_for {cname c what ibias ic control {counter 0} {bench {}}} {
     variable trel; variable maxpts; variable solver
     set vdd [dict get $c vdd]
     set sol [dict get $solver [dict get $c netlist]]
@@ -136,7 +158,8 @@ proc corebench::subst_for {cname c what ibias ic control {counter 0}} {
         SEED [expr {[dict exists $c seed] ? ".option seed=[dict get $c seed]" : "* no .option seed (mismatch draws, if any, by setseed in the control script)"}] \
         TREL $trel TREL2 [format %.6gn [expr {[sim::seconds $trel] * 1e9 + 0.01}]] \
         OPTIONS [expr {$sol ne "" ? ".options $sol" : "* (ngspice's default linear solver)"}] \
-        MAXPTS $maxpts IC $ic CONTROL $control COUNTER [expr {$counter ? [counter_lines $vmid] : "* (no XSPICE counter in this deck)"}]]
+        MAXPTS $maxpts IC $ic CONTROL $control COUNTER [expr {$counter ? [counter_lines $vmid] : "* (no XSPICE counter in this deck)"}] \
+        BENCH [bench_lines $bench]]
 }
 # The XSPICE edge counter on p0 (hdl/edgecount.v, compiled for the max-tuning window): only in
 # a deck of ONE analysis. A d_cosim model runs once a session; analyses after it (an op
@@ -360,7 +383,7 @@ proc corebench::max_deck {dut rundir cname} {
     file copy -force $vvp [file join $dir edgecount.vvp]
     sim::render $template [file join $dir deck.spice] \
         [subst_for $cname $c "corner: maximum tuning" $ib0 [ic_lines [mode_state $vdd]] \
-            "[ctl_prologue]\n[ctl_max $vdd]" 1]
+            "[ctl_prologue]\n[ctl_max $vdd]" 1 [bench_of $dut]]
     return [list $cname-max [file join $dir deck.spice]]
 }
 # <cond>: the tuning curve (sweepconds, when sweep), the bias search from the first guess, the
@@ -381,19 +404,20 @@ proc corebench::search_deck {dut rundir cname {sweep 1} {guess {}}} {
     if {$sweep && $cname in $sweepconds} { append ctl "\n[ctl_sweep $vdd]" }
     append ctl "\n[ctl_search $vdd]\n* ---- final run at the bias found\n[ctl_long fin $vdd]"
     sim::render $template [file join $dir deck.spice] \
-        [subst_for $cname $c "corner: bias search for 433 MHz from [format %.5g [sim::seconds $ib]] A, final run" $ib [ic_lines [mode_state $vdd]] $ctl]
+        [subst_for $cname $c "corner: bias search for 433 MHz from [format %.5g [sim::seconds $ib]] A, final run" $ib [ic_lines [mode_state $vdd]] $ctl 0 [bench_of $dut]]
     return [list $cname [file join $dir deck.spice]]
 }
 
 # One session of final runs at a fixed bias: one pass per seed (setseed N + mc_source: the
 # same draw as .option seed=N), or one pass without mismatch when seeds is empty.
-# cond: the condition whose section/VDD/temperature the session runs at (tt_mm for seeds).
-proc corebench::fixed_decks {dut rundir name cond ibias seeds} {
+# net: the netlist file; cond: the condition whose section/VDD/temperature the session runs at
+# (tt_mm for seeds); bench: the dut's bench file (corebench::bench_lines), "" for none.
+proc corebench::fixed_decks {net rundir name cond ibias seeds {bench {}}} {
     variable template
     set c [spec::condition_of $cond]
     dict unset c seed
     set dir [file join $rundir $name]
-    _folder $dut $dir
+    _folder $net $dir
     set vdd [dict get $c vdd]
     set ctl "[ctl_prologue]\nlet ibv = $ibias\nalter ibias dc = ibv"
     if {![llength $seeds]} {
@@ -405,7 +429,7 @@ proc corebench::fixed_decks {dut rundir name cond ibias seeds} {
     }
     sim::render $template [file join $dir deck.spice] \
         [subst_for [expr {[llength $seeds] ? "$cond section, seeds $seeds" : $cond}] $c "fixed bias [format %.5g $ibias] A, [expr {[llength $seeds] ? "mismatch seeds $seeds" : "no mismatch"}]" \
-            $ibias [ic_lines [mode_state $vdd]] $ctl]
+            $ibias [ic_lines [mode_state $vdd]] $ctl 0 $bench]
     return [list $name [file join $dir deck.spice]]
 }
 
@@ -635,7 +659,7 @@ proc corebench::corner_figures {run runmax cname} {
 # The start states, in order: dict name -> {node volts ...} over all 60 nodes (20 phases, each
 # stage's sp and sn, named for the netlist kind: corebench::inode). Random states from a fixed
 # seed (a 31-bit LCG, reproducible anywhere; the same values node for node on either kind);
-# then all-low, all-high and states in wrong modes.
+# then all-low, all-high, states in wrong modes and the two alternating-index states.
 proc corebench::states {vdd {kind schematic}} {
     variable su_seed; variable su_random
     set nodes [concat [names] [internal $kind]]
@@ -669,6 +693,13 @@ proc corebench::states {vdd {kind schematic}} {
         dict set inph p$k [expr {$j % 2 ? $vdd : 0.0}]
     }
     dict set st rings-in-phase [dict merge $inph $quiet]
+    # alternating index (issue 14): alt-even has p_k high for even k and low for odd k, alt-odd
+    # the inverse; the internal nodes at rest
+    foreach {name hi} {alt-even 0 alt-odd 1} {
+        set alt {}
+        for {set k 0} {$k < 20} {incr k} { dict set alt p$k [expr {$k % 2 == $hi ? $vdd : 0.0}] }
+        dict set st $name [dict merge $alt $quiet]
+    }
     return $st
 }
 proc corebench::tstop_su {} {
@@ -676,8 +707,9 @@ proc corebench::tstop_su {} {
     return [format %.4gn [expr {([spec::field R5 limit] + 4) / $target * 1e9}]]
 }
 # R5's start states at condition cname (default: R5's schematic key), one deck each, at a fixed
-# bias; dut: the netlist file of cname's kind. Folders <cname>-su-<state>.
-proc corebench::startup_decks {dut rundir ibias {only {}} {cname {}}} {
+# bias; net: the netlist file of cname's kind, bench: the dut's bench file ("" for none).
+# Folders <cname>-su-<state>.
+proc corebench::startup_decks {net rundir ibias {only {}} {cname {}} {bench {}}} {
     variable template
     if {$cname eq ""} { set cname [spec::base [lindex [spec::keys R5 schematic] 0]] }
     set c [spec::condition_of $cname]
@@ -689,7 +721,7 @@ proc corebench::startup_decks {dut rundir ibias {only {}} {cname {}}} {
     dict for {name st} [states $vdd $kind] {
         if {[llength $only] && $name ni $only} continue
         set dir [file join $rundir $cname-su-$name]
-        _folder $dut $dir
+        _folder $net $dir
         set ctl "[ctl_prologue]\nlet ibv = $ibias\nalter ibias dc = ibv\n* ---- start-up from state $name\n[ctl_run su [tstop_su]]"
         for {set k 0} {$k < 20} {incr k} {
             for {set j 1} {$j <= $nmax} {incr j} {
@@ -698,7 +730,7 @@ proc corebench::startup_decks {dut rundir ibias {only {}} {cname {}}} {
         }
         append ctl "\nwrdata wave_su.txt [join [lmap n [names] {expr {"v($n)"}}]]"
         sim::render $template [file join $dir deck.spice] \
-            [subst_for $cname $c "start-up from state $name, fixed bias [format %.5g $ibias] A" $ibias [ic_lines $st] $ctl]
+            [subst_for $cname $c "start-up from state $name, fixed bias [format %.5g $ibias] A" $ibias [ic_lines $st] $ctl 0 $bench]
         lappend decks $name [file join $dir deck.spice]
     }
     return $decks
@@ -964,7 +996,7 @@ proc corebench::kind_decks {dut rundir kind plan corners} {
         if {$ib eq ""} {
             foreach m [dict get $plan members] { dict set mcs $m [dict create why [list "no $nom bias for 433 MHz"]] }
         } else {
-            lappend decks {*}[fixed_decks $net $rundir [dict get $plan group] [lindex [dict get $plan members] 0] $ib [dict get $plan seeds]]
+            lappend decks {*}[fixed_decks $net $rundir [dict get $plan group] [lindex [dict get $plan members] 0] $ib [dict get $plan seeds] [bench_of $dut]]
         }
     }
     foreach su [dict get $plan startup] {
@@ -973,7 +1005,7 @@ proc corebench::kind_decks {dut rundir kind plan corners} {
             dict set sus $su none [dict create why [list "no $su bias for 433 MHz"]]
             continue
         }
-        foreach {name d} [startup_decks $net $rundir $ib [su_states $su] $su] { lappend decks su:$su:$name $d }
+        foreach {name d} [startup_decks $net $rundir $ib [su_states $su] $su [bench_of $dut]] { lappend decks su:$su:$name $d }
     }
     return [dict create decks $decks mcs $mcs startups $sus]
 }
@@ -1126,30 +1158,73 @@ proc corebench::listed_misses {measured {unmetfile {}}} {
 }
 
 # ---- the phase map, read from the netlist (the datasheet's table is checked against it) -----
-# Rows {phase ring node driver couplers} per phase p0..p19: ring r and node j of the core's
-# ring5 instance XR<r>, the stage that drives the node (XR<r>.XS<j-1>), and every coupler
-# touching the node as "name (pa-pb, gate pg)".
+# Rows {phase ring node driver couplers} per phase p0..p19: ring r and node j of the core's ring
+# instance XR<r> (the ring cell the four XR lines instantiate, read from them: ring5 in
+# cells/core/core.spice, core2_ring in cells/core2/core2.spice), the stage that drives the node
+# (the ring cell's instance whose port `out` is on node j, read from the ring cell: XR<r>.XS<j-1>),
+# and every coupler touching the node as "name (pa-pb, gate pg)".
 proc corebench::phase_map {netlist} {
-    set text [sim::expand $netlist]
+    set text [regsub -all {\n\+} [sim::expand $netlist] " "]
     set body [lindex [regexp -inline {\.subckt core .*?\.ends core} $text] 0]
     if {$body eq ""} { error "phase map: no subckt core in $netlist" }
-    set at {}; set cpl {}
+    set at {}; set cpl {}; set cells {}
     foreach line [split $body \n] {
-        if {[regexp {^XR(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+.*ring5\s*$} $line -> r a b c d e]} {
+        if {[regexp {^XR(\d+)\s+(.*)$} $line -> r rest]} {
+            # five ring nodes, vbn vbp vdd vss, the ring cell
+            set tok [regexp -all -inline {\S+} $rest]
+            if {[llength $tok] != 10} { error "phase map: XR$r has [llength $tok] fields after its name, 10 expected (5 ring nodes, vbn vbp vdd vss, the ring cell)" }
+            dict lappend cells [lindex $tok end] XR$r
             set j 0
-            foreach n [list $a $b $c $d $e] { dict set at $n [list $r $j]; incr j }
+            foreach n [lrange $tok 0 4] { dict set at $n [list $r $j]; incr j }
         } elseif {[regexp {^(XC\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__nfet_01v8} $line -> name d g s]} {
             foreach n [list $d $s] { dict lappend cpl $n "$name ($d-$s, gate $g)" }
         }
     }
+    if {[dict size $cells] != 1} {
+        error "phase map: the XR lines instantiate [dict size $cells] ring cells ([join [lmap {c i} $cells {string cat $c " (" [join $i { }] ")"}] {, }]), one expected"
+    }
+    set drv [ring_drivers $text [lindex [dict keys $cells] 0]]
     set rows {}
     for {set k 0} {$k < 20} {incr k} {
         if {![dict exists $at p$k]} { error "phase map: p$k is on no ring" }
         lassign [dict get $at p$k] r j
-        set drv "XR$r.XS[expr {($j + 4) % 5}]"
-        lappend rows [list p$k $r $j $drv [expr {[dict exists $cpl p$k] ? [dict get $cpl p$k] : {}}]]
+        lappend rows [list p$k $r $j "XR$r.[dict get $drv $j]" [expr {[dict exists $cpl p$k] ? [dict get $cpl p$k] : {}}]]
     }
     return $rows
+}
+# The ports of subckt cell in a netlist's text (continuation lines joined), "" when undefined.
+proc corebench::subckt_ports {text cell} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> c ports] && $c eq $cell} {
+            return [regexp -all -inline {\S+} $ports]
+        }
+    }
+    return ""
+}
+# The driver of each node of ring cell ring: dict j -> the instance (of the ring cell's body)
+# whose port `out` is on the ring's port j (j = 0..4), exactly one a node.
+proc corebench::ring_drivers {text ring} {
+    set ports [subckt_ports $text $ring]
+    if {[llength $ports] < 5} { error "phase map: no subckt $ring with 5 ring nodes (the ring cell of the XR lines)" }
+    set drv {}
+    set in 0
+    foreach line [split $text \n] {
+        set tok [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $tok 0] .subckt]} { set in [expr {[lindex $tok 1] eq $ring}]; continue }
+        if {[string equal -nocase [lindex $tok 0] .ends]} { set in 0; continue }
+        if {!$in || ![string match -nocase X* [lindex $tok 0]]} continue
+        set cp [subckt_ports $text [lindex $tok end]]
+        set o [lsearch -exact $cp out]
+        if {$o < 0} continue
+        set j [lsearch -exact [lrange $ports 0 4] [lindex $tok [expr {$o + 1}]]]
+        if {$j < 0} continue
+        if {[dict exists $drv $j]} { error "phase map: ring cell $ring: node [lindex $ports $j] driven by [dict get $drv $j] and [lindex $tok 0]" }
+        dict set drv $j [lindex $tok 0]
+    }
+    for {set j 0} {$j < 5} {incr j} {
+        if {![dict exists $drv $j]} { error "phase map: ring cell $ring: node [lindex $ports $j] is no stage's output (port out)" }
+    }
+    return $drv
 }
 # The map as the Markdown table of the datasheet.
 proc corebench::phase_map_md {netlist} {

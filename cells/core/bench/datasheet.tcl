@@ -60,10 +60,11 @@ proc core_sheet::change {a b} {
     return [format %+.1f%% [expr {($b - $a) / abs($a) * 100}]]
 }
 
-# Print the figures; returns nothing.
-proc core_sheet::print {m} {
+# Print the figures (name: the block's name in the headings: core, or core2 from core v2's datasheet);
+# returns nothing.
+proc core_sheet::print {m {name core}} {
     set corners [dict get $m corners]
-    puts "\n== core figures per corner (f433 = biased for 433 MHz by the bench search; pex-* = extracted R+C)"
+    puts "\n== $name figures per corner (f433 = biased for 433 MHz by the bench search; pex-* = extracted R+C)"
     puts [format "%-6s %9s %9s %9s | %5s %9s %8s %8s %8s %8s | %8s %8s %8s %8s" \
         cond "fmax" "fmax cnt" "fmax Tcl" runs "Ibias uA" "f MHz" "Icore" "Ibias br" "R4 uA" \
         "DNL fall" "DNL rise" "IQ fall" "IQ rise"]
@@ -86,10 +87,10 @@ proc core_sheet::print {m} {
             puts "  bias search $c: [join [lmap p $st {format "%.4g uA -> %.2f MHz" [expr {[lindex $p 1] * 1e6}] [expr {[lindex $p 2] * 1e-6}]}] {, }]"
         }
     }
-    print_side $m
-    print_mc $m
-    print_startup $m
-    puts "\n== core cross-checks (second method against the first; error in the row's unit)"
+    print_side $m $name
+    print_mc $m $name
+    print_startup $m $name
+    puts "\n== $name cross-checks (second method against the first; error in the row's unit)"
     foreach x [dict get $m rows xcheck] {
         lassign $x id key what m1 v1 m2 v2 e
         puts [format "  %-3s %-22s %-22s %-15s %-12s %-22s %-12s %s" $id $key $what $m1 [f $v1 %.6g] $m2 [f $v2 %.6g] [f $e %.3g]]
@@ -98,16 +99,16 @@ proc core_sheet::print {m} {
 
 # Schematic beside extracted, per extracted corner (pex-tt beside tt ...): every figure of the
 # per-corner table, with the change in %.
-proc core_sheet::print_side {m} {
+proc core_sheet::print_side {m {name core}} {
     set corners [dict get $m corners]
     set pairs {}
     dict for {c fg} $corners {
         if {[dict get [spec::condition_of $c] netlist] ne "extracted"} continue
         lappend pairs [corebench::twin $c] $c
     }
-    puts "\n== core schematic beside extracted"
+    puts "\n== $name schematic beside extracted"
     if {![llength $pairs]} {
-        puts "  no extracted netlist (the core sign-off is not plugged in): extracted keys not measured"
+        puts "  no extracted netlist (the $name sign-off is not plugged in): extracted keys not measured"
         return
     }
     puts [format "%-6s %-34s %12s %12s %11s" corner figure schematic extracted change]
@@ -132,7 +133,7 @@ proc core_sheet::print_side {m} {
             puts [format "%-6s %-34s %12s %12s %11s" $a $what [f $va $fmt] [f $vb $fmt] $ch]
         }
         # R5 where both kinds ran start-up states (a failed key prints -; the states each ran are
-        # corebench::su_states': 22 at tt, 6 elsewhere)
+        # corebench::su_states': 24 at tt, 6 elsewhere)
         set r5 [dict get $m rows rows R5]
         set va [expr {[dict exists $r5 $a] && [string is double -strict [dict get $r5 $a]] ? [dict get $r5 $a] : ""}]
         set vb [expr {[dict exists $r5 $b] && [string is double -strict [dict get $r5 $b]] ? [dict get $r5 $b] : ""}]
@@ -149,12 +150,12 @@ proc core_sheet::print_side {m} {
 }
 
 # The seeds of each group (mc, pex-mc): a table each, then the pex-mc seeds beside the mc seeds.
-proc core_sheet::print_mc {m} {
+proc core_sheet::print_mc {m {name core}} {
     set cols {worst_dnl_f_meas worst_dnl_r_meas worst_quad_f_meas worst_quad_r_meas}
     set mcs [dict get $m mcs]
     dict for {kind p} [dict get $m plans] {
         if {[dict get $p group] eq ""} continue
-        puts "\n== core over local mismatch, $kind: group [dict get $p group] ([dict get [spec::condition_of [lindex [dict get $p members] 0]] section], bias of [dict get $p nominal]/f433; deg, meas crossings)"
+        puts "\n== $name over local mismatch, $kind: group [dict get $p group] ([dict get [spec::condition_of [lindex [dict get $p members] 0]] section], bias of [dict get $p nominal]/f433; deg, meas crossings)"
         puts [format "%-8s %8s %8s | %9s %9s %9s %9s" seed "f MHz" "Icore" "DNL fall" "DNL rise" "IQ fall" "IQ rise"]
         set acc {}
         foreach c [dict get $p members] {
@@ -171,7 +172,7 @@ proc core_sheet::print_mc {m} {
         }
     }
     if {![dict exists $m plans extracted]} return
-    puts "\n== core seeds, schematic beside extracted (same seed; f MHz, I core uA, worst falling DNL / IQ deg)"
+    puts "\n== $name seeds, schematic beside extracted (same seed; f MHz, I core uA, worst falling DNL / IQ deg)"
     puts [format "%-8s %-8s | %9s %9s %8s | %9s %9s %8s | %8s %8s | %8s %8s" seed seed "f sch" "f pex" change "I sch" "I pex" change "DNL sch" "DNL pex" "IQ sch" "IQ pex"]
     foreach c [dict get $m plans extracted members] {
         set t [corebench::twin $c]
@@ -186,12 +187,12 @@ proc core_sheet::print_mc {m} {
 }
 
 # R5's start-up states per condition (its keys: tt ss ff pex-tt pex-ss pex-ff), side by side.
-proc core_sheet::print_startup {m} {
+proc core_sheet::print_startup {m {name core}} {
     set sus [dict get $m startups]
     # in R5's key order (a condition without a run was entered first)
     set conds [lmap k [spec::keys R5] { expr {[dict exists $sus [spec::base $k]] ? [spec::base $k] : [continue]} }]
     foreach c [dict keys $sus] { if {$c ni $conds} { lappend conds $c } }
-    puts "\n== core start-up from t=0 at [join $conds {, }] (each at its own bias for 433 MHz): periods until every falling gap is within [spec::field R2 limit] deg, in order (meas; Tcl in brackets)"
+    puts "\n== $name start-up from t=0 at [join $conds {, }] (each at its own bias for 433 MHz): periods until every falling gap is within [spec::field R2 limit] deg, in order (meas; Tcl in brackets)"
     set states {}
     dict for {c sts} $sus { foreach s [dict keys $sts] { if {$s ni $states} { lappend states $s } } }
     puts [format "  %-15s %s" state [join [lmap c $conds {format %-15s $c}] ""]]
@@ -214,8 +215,8 @@ proc core_sheet::print_startup {m} {
 }
 
 # Plots for people (SVG): the 20 phases over two periods, DNL per gap per edge (tt), the
-# tuning curves, the worst falling DNL over the seeds.
-proc core_sheet::plots {m run dir} {
+# tuning curves, the worst falling DNL over the seeds (name: the block's, in the titles).
+proc core_sheet::plots {m run dir {name core}} {
     set out {}
     set corners [dict get $m corners]
     set wf [file join $run tt wave_fin.txt]
@@ -228,7 +229,7 @@ proc core_sheet::plots {m run dir} {
         for {set k 0} {$k < 20} {incr k} {
             lappend ser [list p$k [lrange $t $i0 end] [lrange [dict get $w v(p$k)] $i0 end]]
         }
-        lappend out [plot::lines [file join $dir phases_tt.svg] "core tt, 433 MHz: the 20 phases over two periods" \
+        lappend out [plot::lines [file join $dir phases_tt.svg] "$name tt, 433 MHz: the 20 phases over two periods" \
             "time (ns)" "V" $ser {xscale 1e9 markers 0}]
     }
     set lim [spec::field R2 limit]
@@ -238,7 +239,7 @@ proc core_sheet::plots {m run dir} {
         # the typical corner of each kind (tt, pex-tt): DNL per gap (pex-tt: the layout's)
         if {[dict get [spec::condition_of $c] section] ne "tt"} continue
         if {[dict exists $corners $c dnl_f_meas] && [dict exists $corners $c dnl_r_meas]} {
-            lappend out [plot::bars [file join $dir dnl_$c.svg] "core $c, 433 MHz, no mismatch: DNL per gap" \
+            lappend out [plot::bars [file join $dir dnl_$c.svg] "$name $c, 433 MHz, no mismatch: DNL per gap" \
                 "gap" "DNL (deg)" $labels \
                 [list [list falling [dict get $corners $c dnl_f_meas]] [list rising [dict get $corners $c dnl_r_meas]]] \
                 [list hlines [list [list $lim "R2 +$lim"] [list -$lim "R2 -$lim"]]]]
@@ -259,7 +260,7 @@ proc core_sheet::plots {m run dir} {
     set pts [lsort -real -index 0 $pts]
     if {[llength $pts]} { lappend ser [list "bias found for 433 MHz ([llength $pts] corners)" [lmap p $pts {lindex $p 0}] [lmap p $pts {lindex $p 1}]] }
     if {[llength $ser]} {
-        lappend out [plot::lines [file join $dir tuning.svg] "core tuning curve: f(Ibias), schematic" \
+        lappend out [plot::lines [file join $dir tuning.svg] "$name tuning curve: f(Ibias), schematic" \
             "Ibias (uA)" "f (MHz)" $ser {xscale 1e6 yscale 1e-6 markers 1 hlines {{433e6 "433 MHz"}}}]
     }
     dict for {kind p} [dict get $m plans] {
@@ -267,7 +268,7 @@ proc core_sheet::plots {m run dir} {
         foreach c [dict get $p members] { if {[dict exists $m mcs $c worst_dnl_f_meas]} { lappend ws [expr {abs([dict get $m mcs $c worst_dnl_f_meas])}] } }
         if {[llength $ws]} {
             set name [expr {$kind eq "schematic" ? "dnl_mc_hist.svg" : "dnl_[dict get $p group]_hist.svg"}]
-            lappend out [plot::hist [file join $dir $name] "core: worst falling DNL per mismatch seed, $kind ([llength $ws] seeds)" \
+            lappend out [plot::hist [file join $dir $name] "$name: worst falling DNL per mismatch seed, $kind ([llength $ws] seeds)" \
                 "worst |DNL| (deg)" $ws [list vlines [list [list [spec::field R2 limit] "R2 limit"]]]]
         }
     }
