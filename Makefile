@@ -5,7 +5,7 @@ TCL ?= tclsh
 LAYOUT_BLOCKS := $(patsubst cells/%/layout.tcl,%,$(wildcard cells/*/layout.tcl))
 SIGNOFFS := $(addprefix signoff-,$(LAYOUT_BLOCKS))
 
-.PHONY: all refs sim core mc drc lvs pex signoff faults grade datasheet test clean $(SIGNOFFS)
+.PHONY: all refs sim core core2 mc mc-core2 drc lvs pex signoff faults grade datasheet test clean $(SIGNOFFS)
 
 all: grade
 
@@ -25,9 +25,19 @@ sim datasheet:
 core:
 	$(TCL) lib/datasheet.tcl build/core --only core
 
+# core v2 alone (cells/core2, a candidate block): its figures beside today's core's (the core's
+# simulated ones print "-" here: it does not run), its phase map, the unmet list's v2 misses
+core2:
+	$(TCL) lib/datasheet.tcl build/core2 --only core2
+
 # the core's full Monte Carlo: 50 seeds, report cells/core/mc-report.md (committed)
 mc:
 	$(TCL) cells/core/bench/mc.tcl 50 build/mc
+
+# the same 50 seeds at the same bias condition on core v2 (cells/core2/core2.spice with the
+# bench-only wiring allowance cells/core2/bench/wiring.spice): report cells/core2/mc-report.md
+mc-core2:
+	$(TCL) cells/core/bench/mc.tcl -block core2 50 build/mc-core2
 
 # layout sign-off of every block in LAYOUT_BLOCKS: build, full DRC, LVS (Netgen, report +
 # JSON parsed), extraction, KLayout's DRC deck, a picture (build/signoff/<block>/<block>.png);

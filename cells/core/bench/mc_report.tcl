@@ -1,17 +1,29 @@
-# cells/core/bench/mc_report.tcl - the machine-readable block of the core's full Monte Carlo report
-# (spec condition of kind "report", mc50: `make mc` = cells/core/bench/mc.tcl writes the committed
-# cells/core/mc-report.md) and its reader. CI never runs the 50 seeds: the core's datasheet reads
-# R2's and R3's figures at that key from the block and checks its stamp against the inputs.
-#   mcrep::inputs                 the files whose content determines the figures (repository paths)
+# cells/core/bench/mc_report.tcl - the machine-readable block of a full Monte Carlo report (spec
+# condition of kind "report", mc50: cells/core/bench/mc.tcl writes the committed report of a
+# Monte Carlo block, below) and its reader. CI never runs the 50 seeds: a datasheet reads R2's
+# and R3's figures at that key from the block and checks its stamp against the inputs.
+# Monte Carlo blocks (mcrep::blocks; mb, default core): what ran the condition's seeds at its
+# bias - the netlist, a bench-only file (corebench::bench_lines) or none, the report and its make
+# target, the inputs it is stamped with, and the spec rows' block it gives figures for:
+#   core   `make mc`: cells/core/core.spice, the report named by the condition (field file),
+#          judged by the core's datasheet
+#   core2  `make mc-core2`: cells/core2/core2.spice with the wiring allowance
+#          cells/core2/bench/wiring.spice, report cells/core2/mc-report.md; the core rows' figures
+#          of core v2, printed beside the core's by core2's datasheet (never the spec table's)
+#   mcrep::inputs ?mb?            the files whose content determines the figures (repository paths)
+#   mcrep::def mb                the block's dict: netlist bench report target rows inputs title
+#   mcrep::report_file mb cond    the report's repository path (the block's, else the condition's)
+#   mcrep::target mb cond         the make target that writes it (the block's, else the condition's)
 #   mcrep::spec_text cond         the part of spec/ that does (as text): the report condition, its
 #                                 bias and mismatch conditions, R4's target and tolerance (the bias)
-#   mcrep::hashes cond ?root?     dict name -> sha1 (tcllib) of every input file, then "spec/"
+#   mcrep::hashes cond ?root? ?mb?  dict name -> sha1 (tcllib) of every input file, then "spec/"
 #   mcrep::seeds cond             the seeds the condition asks for (field seeds <first>..<last>)
 #   mcrep::worst values           the worst over the seeds: the largest |x| (signed values in)
 #   mcrep::block cond figs stamp  the block's text (figs: dnl_f_deg / quad_f_deg per seed, signed)
-#   mcrep::stamp cond argv        commit, tree/inputs dirty, command, date, hashes of this run
-#   mcrep::read cond ?file? ?root?  dict: why "" and figures {R2 v R3 v}, n, seeds, stamp; or
+#   mcrep::stamp cond argv ?mb?   commit, tree/inputs dirty, command, date, hashes of this run
+#   mcrep::read cond ?file? ?root? ?mb?  dict: why "" and figures {R2 v R3 v}, n, seeds, stamp; or
 #                                 why "<one line: missing, garbled or stale; run make mc>"
+#   mcrep::rows mb ?file? ?root?  the figures at the report keys of the block's rows, failures, lines
 # The block (a fenced text block of the report, one "key value" a line):
 #   mc-block 1 / report_condition mc50 / n 50 / seeds 1..50 / worst_dnl_f_deg x / worst_quad_f_deg x
 #   / dnl_f_deg <n signed values> / quad_f_deg <n signed values> / commit <40 hex> / tree_dirty 0|1
@@ -20,12 +32,23 @@
 package require sha1
 namespace eval mcrep {
     variable root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
-    # what determines the figures: the netlists (core.spice includes ring5.spice), the bench that
-    # writes and reads the decks, its deck template, the Monte Carlo script, lib/sim.tcl (renders the
-    # template, expands the netlist's .include, parses the RESULT lines)
-    variable inputs {
-        cells/core/core.spice cells/ring5/ring5.spice cells/core/bench/core.tcl
-        cells/core/bench/core_bench.spice.in cells/core/bench/mc.tcl lib/sim.tcl
+    # what determines the figures (inputs): the netlists (core.spice includes ring5.spice), the
+    # bench-only file, the bench that writes and reads the decks, its deck template, the Monte Carlo
+    # script, lib/sim.tcl (renders the template, expands the netlist's .include, parses the RESULT
+    # lines). report/target "": the condition's file / report fields. rows: the block of the spec
+    # rows whose report keys the figures are of.
+    variable blocks {
+        core {
+            title core netlist cells/core/core.spice bench {} report {} target {} rows core
+            inputs {cells/core/core.spice cells/ring5/ring5.spice cells/core/bench/core.tcl
+                cells/core/bench/core_bench.spice.in cells/core/bench/mc.tcl lib/sim.tcl}
+        }
+        core2 {
+            title core2 netlist cells/core2/core2.spice bench cells/core2/bench/wiring.spice
+            report cells/core2/mc-report.md target mc-core2 rows core
+            inputs {cells/core2/core2.spice cells/core2/bench/wiring.spice cells/core/bench/core.tcl
+                cells/core/bench/core_bench.spice.in cells/core/bench/mc.tcl lib/sim.tcl}
+        }
     }
     # the row each figure of the block is judged by
     variable fields {R2 worst_dnl_f_deg R3 worst_quad_f_deg}
@@ -33,7 +56,20 @@ namespace eval mcrep {
         commit tree_dirty inputs_dirty command date}
 }
 
-proc mcrep::inputs {} { variable inputs; return $inputs }
+proc mcrep::def {mb} {
+    variable blocks
+    if {![dict exists $blocks $mb]} { error "mcrep: no Monte Carlo block '$mb' (blocks: [dict keys $blocks])" }
+    return [dict get $blocks $mb]
+}
+proc mcrep::inputs {{mb core}} { return [dict get [def $mb] inputs] }
+proc mcrep::report_file {mb cond} {
+    set p [dict get [def $mb] report]
+    return [expr {$p ne "" ? $p : [dict get [spec::condition_of $cond] file]}]
+}
+proc mcrep::target {mb cond} {
+    set t [dict get [def $mb] target]
+    return [expr {$t ne "" ? $t : [dict get [spec::condition_of $cond] report]}]
+}
 
 # The seeds of a report condition: "<first>..<last>" -> {first ... last}.
 proc mcrep::seeds {cond} {
@@ -65,12 +101,13 @@ proc mcrep::sha1_of {f} {
     if {![info exists cache] || ![dict exists $cache $k]} { dict set cache $k [sha1::sha1 -hex -file $f] }
     return [dict get $cache $k]
 }
-# sha1 of every input file (under root; "missing" when absent), then of spec_text as "spec/".
-proc mcrep::hashes {cond {dir {}}} {
+# sha1 of every input file of block mb (under root; "missing" when absent), then of spec_text as
+# "spec/".
+proc mcrep::hashes {cond {dir {}} {mb core}} {
     variable root
     if {$dir eq ""} { set dir $root }
     set h {}
-    foreach p [inputs] {
+    foreach p [inputs $mb] {
         set f [file join $dir $p]
         dict set h $p [expr {[file isfile $f] ? [sha1_of $f] : "missing"}]
     }
@@ -88,14 +125,14 @@ proc mcrep::worst {values} {
 
 # The stamp of a run made now: commit (git rev-parse HEAD), whether the tree and the input
 # files differ from it, the command, the date (UTC), the inputs' hashes.
-proc mcrep::stamp {cond command} {
+proc mcrep::stamp {cond command {mb core}} {
     variable root
     set commit unknown; set tree 1; set ins 1
     if {![catch {exec git -C $root rev-parse HEAD} c]} { set commit [string trim $c] }
     if {![catch {exec git -C $root status --porcelain --untracked-files=no} s]} { set tree [expr {[string trim $s] ne ""}] }
-    if {![catch {exec git -C $root status --porcelain -- {*}[inputs]} s]} { set ins [expr {[string trim $s] ne ""}] }
+    if {![catch {exec git -C $root status --porcelain -- {*}[inputs $mb]} s]} { set ins [expr {[string trim $s] ne ""}] }
     return [dict create commit $commit tree_dirty $tree inputs_dirty $ins command $command \
-        date [clock format [clock seconds] -format "%Y-%m-%d %H:%M:%S UTC" -gmt 1] sha1 [hashes $cond]]
+        date [clock format [clock seconds] -format "%Y-%m-%d %H:%M:%S UTC" -gmt 1] sha1 [hashes $cond {} $mb]]
 }
 
 # The block's text. figs: dict dnl_f_deg {per seed} quad_f_deg {per seed} (signed, deg).
@@ -111,16 +148,19 @@ proc mcrep::block {cond seeds figs stamp} {
     return [join $l \n]
 }
 
-# Read and check the block of the report of condition cond (default: its file field, under root).
-proc mcrep::read {cond {file {}} {dir {}}} {
+# Read and check the block of the report of condition cond written for Monte Carlo block mb
+# (default file: mcrep::report_file, under root).
+proc mcrep::read {cond {file {}} {dir {}} {mb core}} {
     variable root; variable fields; variable required
     if {$dir eq ""} { set dir $root }
     set c [spec::condition_of $cond]
-    if {$file eq ""} { set file [file join $dir [dict get $c file]] }
+    set path [report_file $mb $cond]
+    if {$file eq ""} { set file [file join $dir $path] }
     set name [file tail $file]
-    set fix "run make [dict get $c report]"
+    set make "make [target $mb $cond]"
+    set fix "run $make"
     set fail [list apply {{why} { return [dict create why $why] }}]
-    if {![file isfile $file]} { return [{*}$fail "$name is missing ([dict get $c file]); $fix"] }
+    if {![file isfile $file]} { return [{*}$fail "$name is missing ($path); $fix"] }
     if {[catch {set fh [open $file]; set text [::read $fh]; close $fh} err]} { return [{*}$fail "$name cannot be read: $err; $fix"] }
     set lines [split $text \n]
     set a [lsearch -all -exact $lines "mc-block 1"]
@@ -173,7 +213,7 @@ proc mcrep::read {cond {file {}} {dir {}}} {
     if {$s0 != [lindex $want 0] || $s1 != [lindex $want end]} {
         return [{*}$fail "$name is stale: it ran seeds $s0..$s1, spec/'s $cond asks [lindex $want 0]..[lindex $want end]; $fix"]
     }
-    set now [hashes $cond $dir]
+    set now [hashes $cond $dir $mb]
     set lacks [lmap k [dict keys $now] {expr {[dict exists $h $k] ? [continue] : $k}}]
     if {[llength $lacks]} { return [{*}$fail "$name is stale: its stamp has no hash of [join $lacks {, }]; $fix"] }
     set extra [lmap k [dict keys $h] {expr {[dict exists $now $k] ? [continue] : $k}}]
@@ -185,19 +225,21 @@ proc mcrep::read {cond {file {}} {dir {}}} {
             lappend changed "spec/ ([join [lmap {x -} [spec_text $cond] {set x}] {, }])"
         } else { lappend changed [file tail $k] }
     }
-    if {[llength $changed]} { return [{*}$fail "$name is stale: [join $changed {, }] changed since make [dict get $c report]; $fix"] }
+    if {[llength $changed]} { return [{*}$fail "$name is stale: [join $changed {, }] changed since $make; $fix"] }
     set figs {}
     dict for {id w} $fields { dict set figs $id [dict get $d $w] }
     return [dict create why "" figures $figs n $n seeds "$s0..$s1" \
         stamp [dict filter $d script {k v} {expr {$k in {commit tree_dirty inputs_dirty command date}}}]]
 }
 
-# The figures of a block's binding rows at its report keys, for the spec table: dict measured
-# {id {cond value}} (a report that cannot be read gives "failed: <why>" at each of its keys),
-# fails (one line each: a missing, garbled or stale report fails the datasheet whatever the unmet
-# list says, never a pass or a skip) and lines (what the datasheet prints). file/dir: the report
-# and the folder the inputs are hashed in (tests; default the condition's file, the repository).
-proc mcrep::rows {block {file {}} {dir {}}} {
+# The figures of Monte Carlo block mb at the report keys of the binding rows of its spec block
+# (mcrep::def's rows: core for both): dict measured {id {cond value}} (a report that cannot be
+# read gives "failed: <why>" at each of its keys), fails (one line each: a missing, garbled or
+# stale report fails the datasheet whatever the unmet list says, never a pass or a skip) and
+# lines (what the datasheet prints). file/dir: the report and the folder the inputs are hashed in
+# (tests; default mcrep::report_file, the repository).
+proc mcrep::rows {mb {file {}} {dir {}}} {
+    set block [dict get [def $mb] rows]
     set conds {}
     dict for {id r} $spec::rows {
         if {[dict get $r block] ne $block || [dict get $r kind] ne "binding"} continue
@@ -207,12 +249,12 @@ proc mcrep::rows {block {file {}} {dir {}}} {
     }
     set m {}; set fails {}; set lines {}
     dict for {c ids} $conds {
-        set r [read $c $file $dir]
+        set r [read $c $file $dir $mb]
         set why [dict get $r why]
         if {$why eq ""} {
             set st [dict get $r stamp]
-            lappend lines "$c ([dict get [spec::condition_of $c] file], [dict get $r n] seeds [dict get $r seeds]): [join [lmap id $ids {expr {[dict exists $r figures $id] ? "$id [dict get $r figures $id]" : "$id -"}}] {, }] deg" \
-                "  run: commit [string range [dict get $st commit] 0 6] (inputs [expr {[dict get $st inputs_dirty] ? "CHANGED from the commit" : "as committed"}]), `[dict get $st command]`, [dict get $st date]; stamp checked: sha1 of [llength [inputs]] files and spec/'s conditions equal"
+            lappend lines "$c ([report_file $mb $c], [dict get $r n] seeds [dict get $r seeds]): [join [lmap id $ids {expr {[dict exists $r figures $id] ? "$id [dict get $r figures $id]" : "$id -"}}] {, }] deg" \
+                "  run: commit [string range [dict get $st commit] 0 6] (inputs [expr {[dict get $st inputs_dirty] ? "CHANGED from the commit" : "as committed"}]), `[dict get $st command]`, [dict get $st date]; stamp checked: sha1 of [llength [inputs $mb]] files and spec/'s conditions equal"
         } else {
             lappend lines "$c: $why"
         }
@@ -220,7 +262,7 @@ proc mcrep::rows {block {file {}} {dir {}}} {
             if {$why ne ""} {
                 dict set m $id $c "failed: $why"
             } elseif {![dict exists $r figures $id]} {
-                set w "[file tail [dict get [spec::condition_of $c] file]]: no figure for $id in its block"
+                set w "[file tail [report_file $mb $c]]: no figure for $id in its block"
                 dict set m $id $c "failed: $w"
                 lappend fails $w
             } else { dict set m $id $c [dict get $r figures $id] }
