@@ -94,3 +94,19 @@ results.json, byte for byte.
 ## Reference
 `REFERENCE` points at the reference netlist (`cells/ring5/ring5.spice`); its datasheet is
 `cells/ring5/README.md`.
+
+## The ring and the core
+Your stage is the cell the core is tiled from, and the reference ring keeps today's core's stage:
+MPS pfet 4/1, MPI pfet 2/0.15, MNI nfet 1/0.15, MNS nfet 2/1 (`cells/ring5/ring5.spice`).
+
+The core v2 design (`cells/core2/core2.spice`, docs/core-v2.md) uses the same stage with the same
+four FETs in the same places, at other sizes: MPS 6/1, MPI 1.5/0.15, MNI 1/0.25, MNS 3/1.
+
+The reasons for the new sizes are lab 2's matter:
+- In a starved ring, a switch's threshold offset shifts its edge by about offset / slew, and the
+  slew at 433 MHz is fixed. So the core's phase errors come mostly from the switches, MNI first.
+  The kit's short, narrow nFETs match worst per unit of gate area.
+- Every femtofarad on a phase net costs ~17 uA at ff across the 20 phases.
+
+Equation (1) holds for either stage. Lab 1 grades your ring against this lab's rows (G1-G9), not
+against the core's.
