@@ -117,7 +117,7 @@ spec::row R4 brief "<= 200 uA at 433 MHz" cmp <= limit 200 unit uA valid nonneg 
     what "supply current at 433 MHz: core + bench bias branches + reserve (uA) for the on-chip reference" reserve 10 \
     target_MHz 433 tol_pct 0.5
 spec::row R5 brief "start within 20 cycles from any power-up state" cmp <= limit 20 unit cycles valid nonneg kind binding \
-    cond "each corner at its own bias for 433 MHz (valid from t=0): tt 16 seeded random states of all 60 nodes, all-low, all-high, wrong-order states; ss ff and extracted pex-tt pex-ss pex-ff: all-low, all-high, reverse order, 90-degree steps" \
+    cond "each corner at its own bias for 433 MHz (valid from t=0): tt 16 seeded random states of all 60 nodes, all-low, all-high, wrong-order states, alternating index (even or odd phases high); ss ff and extracted pex-tt pex-ss pex-ff: all-low, all-high, reverse order, 90-degree steps, alternating index" \
     conds [spec::at {tt ss ff pex-tt pex-ss pex-ff}] block core \
     what "worst over the states: periods of p0 from t=0 until every falling gap is within R2's limit, in order, to the end of the run"
 spec::row R6 brief "<= 3000 um^2" cmp <= limit 3000 unit um^2 valid nonneg kind binding \
@@ -215,6 +215,15 @@ spec::part ring5 what "block ring5: one chain of 5 starved stages (the core's st
     built {cells/ring5/ring5.spice cells/ring5/layout.tcl cells/ring5/bench/datasheet.tcl cells/ring5/README.md}
 spec::part core what "block core: 4 rings x 5 starved stages, 40 nMOS transfer-gate couplers, 20 phases" \
     built {cells/core/core.spice cells/core/layout.tcl cells/core/bench/datasheet.tcl cells/core/README.md}
+# core v2 (issue 14): a candidate block with the core's topology and pins and new sizes
+# (cells/core2: netlist, bench-only wiring allowance, benches at the core rows' schematic keys and
+# mc50, printed beside today's core); the part counts as built once its layout generator
+# cells/core2/layout.tcl exists (the sign-off runs from it).
+# Its unmet-list entry's reason names, after "v2 misses:", every core row it misses at those keys
+# (row ids separated by blanks or commas, up to the next ";" or the end), or "none"; core2's
+# datasheet checks the list both ways (cells/core2/bench/core2.tcl, core2::v2_check).
+spec::part core-v2 what "the core v2 design (cells/core2) signed off: layout, DRC, LVS, extraction, every core row judged on it" \
+    built {cells/core2/layout.tcl}
 spec::part bias what "block: the current reference and bias distribution that starves the core (no ideal source)" \
     built {cells/bias*/*.spice cells/bias*/layout.tcl cells/bias*/bench/datasheet.tcl cells/bias*/README.md}
 spec::part interp what "block: phase interpolator on the core's phases" \

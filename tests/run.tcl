@@ -3,7 +3,9 @@
 #   tclsh tests/run.tcl ?--only name,name?
 # Tests: nokit, spec (the checker on written figures), milestone (the brief's limits as written,
 # docs/milestone-1.md), refs (docs/references is make refs' copy; no citation by file name or number), reader (student netlists, hostile cases), crosscheck (second methods on
-# known waveforms), core_math (the core's phase readers on known crossings), plot (SVG charts),
+# known waveforms), core_math (the core's phase readers on known crossings), core2 (core v2: bench-only
+# lines in its decks, the alternating-index start states, its phase map, the unmet list's v2 misses,
+# its Monte Carlo report), plot (SVG charts),
 # conditions (decks and documents against spec/), paths (tool runs in an odd folder), datasheet
 # (every block's benches, spec table + unmet list), edgecount, layout faults (every block with a
 # case), layout_block (the block contract's errors, a second block end to end, the PNG writer),
@@ -19,6 +21,7 @@ set tests [list \
     reader     [list tclsh [file join $root tests test_reader.tcl]] \
     crosscheck [list tclsh [file join $root tests test_crosscheck.tcl]] \
     core_math  [list tclsh [file join $root tests test_core_math.tcl]] \
+    core2      [list tclsh [file join $root tests test_core2.tcl]] \
     plot       [list tclsh [file join $root tests test_plot.tcl]] \
     conditions [list tclsh [file join $root tests test_conditions.tcl]] \
     paths      [list tclsh [file join $root tests test_paths.tcl]] \

@@ -1,0 +1,77 @@
+# cells/core2/bench/datasheet.tcl - core v2's part of the datasheet (lib/datasheet.tcl sources every
+# cells/*/bench/datasheet.tcl; `make core2` runs it alone). Core v2 (issue 14) is a candidate block:
+# cells/core2/core2.spice measured by the core's benches (corebench::measure) with the bench-only
+# wiring allowance cells/core2/bench/wiring.spice in every deck, at the core rows' keys on the
+# schematic (corners tt ss ff sf fs at max and f433, seeds mc1-5, R5's start states at tt ss ff);
+# mc50 read from its committed report cells/core2/mc-report.md (`make mc-core2`). It prints core
+# v2's figures beside today's core's (the core block's <run>/../core/measure.tcl when the core ran
+# in this datasheet, else "-"; the core's mc50 from cells/core/mc-report.md) with the
+# specification's limits, the phase map, its own figure tables, plots (<run>/plots/*.svg).
+# It returns measured {} (the spec table judges the core rows on today's core only) and fails:
+# core v2's cross-checks (C2-C4 beyond the specification's limits, the others of
+# corebench::xcheck_misses), a missing, garbled or stale core v2 report, and the unmet list's
+# entry core-v2 against the rows core v2 misses (core2::v2_check).
+source [file join [file dirname [file normalize [info script]]] core2.tcl]
+# the core's printing and plots (core_sheet::print, core_sheet::plots), when lib/datasheet.tcl has
+# not sourced the core's part yet
+if {[info commands ::core_sheet::print] eq ""} {
+    source [file join $sim::root cells core bench datasheet.tcl]
+}
+namespace eval core2_sheet {}
+datasheet::block core2 core2_sheet::run
+
+# Today's core figures at core v2's keys from the core block's run folder (its measure.tcl), {}
+# when the core did not run in this datasheet; its mc50 from its committed report.
+proc core2_sheet::core_figures {run} {
+    set d {}
+    set f [file join [file dirname $run] core measure.tcl]
+    if {[file isfile $f] && ![catch {dict get [sim::slurp $f] rows rows} rows]} { set d $rows }
+    set rep [mcrep::rows core]
+    dict for {id kv} [dict get $rep measured] { dict for {k v} $kv { dict set d $id $k $v } }
+    return [dict create measured $d ran [file isfile $f] lines [dict get $rep lines]]
+}
+
+proc core2_sheet::print_beside {core core2 coreran} {
+    puts "\n== core v2 (core2) beside today's core at the core rows' schematic keys and mc50: figure, verdict at the specification's limit"
+    if {!$coreran} { puts "  (the core block did not run in this datasheet: today's simulated figures print -; its mc50 is its committed report's)" }
+    puts [format "  %-3s %-10s %-16s | %10s %-5s | %10s %-5s" row key limit "core" "" "core2" ""]
+    foreach r [core2::beside $core $core2] {
+        lassign $r id k lim a va b vb
+        puts [format "  %-3s %-10s %-16s | %10s %-5s | %10s %-5s" $id $k $lim $a $va $b $vb]
+    }
+}
+
+# Run into folder run; returns {measured {} fails {...}}.
+proc core2_sheet::run {run} {
+    file mkdir [file join $run plots]
+    set dut [core2::dut]
+    puts "== core2 (core v2 candidate, issue 14): the core's benches on [dict get $dut schematic], bench-only [dict get $dut bench]"
+    puts "\n== core2 phase map (read from the netlist)"
+    puts [corebench::phase_map_md [dict get $dut schematic]]
+    set m [corebench::measure $dut $run]
+    set f [open [file join $run measure.tcl] w]; puts $f $m; close $f
+    core_sheet::print $m core2
+    dict for {c why} [dict get $m rows errors] { puts "  $c: ERROR $why" }
+    if {[catch {core_sheet::plots $m $run [file join $run plots] core2} p]} {
+        puts "  plots: $p"
+    } else { puts "  plots: [join $p {, }]" }
+    set mine [dict get $m rows rows]
+    # mc50: core v2's report (make mc-core2); a missing, garbled or stale one fails on its line
+    set rep [mcrep::rows core2]
+    puts "\n== core2 figures read from its committed report (make mc-core2; CI simulates none of them)"
+    foreach l [dict get $rep lines] { puts "  $l" }
+    dict for {id kv} [dict get $rep measured] { dict for {k v} $kv { dict set mine $id $k $v } }
+    set undecided {}
+    if {[llength [dict get $rep fails]]} {
+        dict for {id kv} [dict get $rep measured] { lappend undecided {*}[dict keys $kv] }
+        set undecided [lsort -unique $undecided]
+    }
+    set core [core_figures $run]
+    puts "\n== today's core figures read from the core's committed report"
+    foreach l [dict get $core lines] { puts "  $l" }
+    print_beside [dict get $core measured] $mine [dict get $core ran]
+    set miss [core2::misses $mine $undecided]
+    puts "\n== core2 misses (the unmet list's [set core2::part] entry names them after '$core2::marker'): [expr {[dict size $miss] ? [join [dict keys $miss] { }] : "none"}][expr {[llength $undecided] ? " (not decided at [join $undecided { }]: no readable report)" : ""}]"
+    set fails [concat [core2::xcheck_fails [dict get $m rows]] [dict get $rep fails] [core2::v2_check $mine [spec::unmet] $undecided]]
+    return [dict create measured {} fails $fails]
+}
