@@ -1,5 +1,5 @@
 * core (v2, cells/core2): the 4 x 5 TGPC multi-phase oscillator, core v2 design (docs/core-v2.md,
-* attempt 4, the chosen one). Same topology, pins and phase map as cells/core/core.spice: m = 4 rings of
+* attempt 5, the chosen one). Same topology, pins and phase map as cells/core/core.spice: m = 4 rings of
 * n = 5 per-stage starved inverters and 40 nMOS transfer-gate couplers (the transfer-gate coupler paper,
 * Sect. 2.3, Fig. 4 and 6); 20 phases p0..p19, p_k lags p0 by 18k degrees on the falling edge.
 * Devices: sky130_fd_pr__nfet_01v8 / pfet_01v8 only. No ideal element; the benches' wiring allowance
@@ -9,8 +9,9 @@
 * falling-edge DNL (the kit's mismatch per gate area is worst for short narrow nFETs), the phase net's
 * capacitance carries the current:
 *   MPS pfet 6/1 (today 4/1)      starving, gate vbp: wider for the headroom of R1 at ss
-*   MPI pfet 1.5/0.15 (today 2/0.15) switch: -25 % gate and drain on the phase net
-*   MNI nfet 1/0.25 (today 1/0.15)   switch: sigma(Vt) 20.3 -> 12.2 mV for +67 % gate area
+*   MPI pfet 1.8/0.15 (today 2/0.15) switch: -10 % gate and drain on the phase net (attempt 4's
+*                                  1.5 missed R3 over 50 seeds)
+*   MNI nfet 1/0.25 (today 1/0.15)   switch: sigma(Vt) 20.3 -> 12.7 mV for +67 % gate area
 *   MNS nfet 3/1 (today 2/1)       starving, gate vbn
 *   couplers nfet 0.7/0.35 (today 0.84/0.35)
 * Shapes the layout can draw: MPI and MNI as two fingers each with the drain (the phase net) shared
@@ -20,7 +21,7 @@
 * coupler of the same gate phase (as today): ad/as = W x 0.145, pd/ps = W + 0.29.
 .subckt core2_stage in out vbn vbp vdd vss
 XMPS sp  vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1    W=6   nf=1 ad=1.74   as=1.74   pd=12.58 ps=12.58
-XMPI out in  sp  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.2175 as=0.435  pd=2.08  ps=4.16
+XMPI out in  sp  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.8 nf=1 ad=0.261  as=0.522  pd=2.38  ps=4.76
 XMNI out in  sn  vss sky130_fd_pr__nfet_01v8 L=0.25 W=1   nf=1 ad=0.145  as=0.29   pd=1.58  ps=3.16
 XMNS sn  vbn vss vss sky130_fd_pr__nfet_01v8 L=1    W=3   nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58
 .ends core2_stage
