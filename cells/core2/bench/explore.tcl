@@ -39,6 +39,10 @@ foreach line [split [sim::slurp $vfile] \n] {
 if {![dict size $variants]} { usage "no variant to run" }
 file mkdir $run
 set t0 [clock seconds]
+# the run's commit and tree state, read when the run starts
+proc git {args} { if {[catch {exec git -C $sim::root {*}$args} r]} { return "" }; return $r }
+set commit [git rev-parse --short HEAD]
+set dirty [expr {[git status --porcelain --untracked-files=no] ne ""}]
 set par [dict get $o -par]
 set jobs [expr {max(1, [sim::jobs] / $par)}]
 
@@ -178,6 +182,5 @@ if {[dict get $o -sens] eq ""} {
         }
     }
 }
-proc git {args} { if {[catch {exec git -C $sim::root {*}$args} r]} { return "" }; return $r }
-lappend out "" "Run: commit [git rev-parse --short HEAD][expr {[git status --porcelain --untracked-files=no] ne "" ? " (tracked files changed)" : ""}], `tclsh cells/core2/bench/explore.tcl [join $argv { }]` ([sim::jobs] workers), [clock format $t0 -format {%Y-%m-%d %H:%M UTC} -gmt 1], [format %.1f [expr {([clock seconds] - $t0) / 60.0}]] min; variants file sha1 [sha1::sha1 -hex -file $vfile], allowance [expr {$bench eq "" ? "none" : "[file tail $bench] sha1 [sha1::sha1 -hex -file $bench]"}]."
+lappend out "" "Run: commit $commit[expr {$dirty ? " (tracked files changed)" : ""}], `tclsh cells/core2/bench/explore.tcl [join $argv { }]` ([sim::jobs] workers), [clock format $t0 -format {%Y-%m-%d %H:%M UTC} -gmt 1], [format %.1f [expr {([clock seconds] - $t0) / 60.0}]] min; variants file sha1 [sha1::sha1 -hex -file $vfile], allowance [expr {$bench eq "" ? "none" : "[file tail $bench] sha1 [sha1::sha1 -hex -file $bench]"}]."
 puts [join $out \n]

@@ -26,6 +26,10 @@ set bench [dict get $o -bench]
 if {$bench eq "none"} { set bench "" } else { set bench [file normalize $bench] }
 file delete -force $run; file mkdir $run
 set t0 [clock seconds]
+proc git {args} { if {[catch {exec git -C $sim::root {*}$args} r]} { return "" }; return $r }
+# the run's commit and tree state, read when the run starts
+set commit [git rev-parse --short HEAD]
+set dirty [expr {[git status --porcelain --untracked-files=no] ne ""}]
 set dut [dict create schematic $net]
 if {$bench ne ""} { dict set dut bench $bench }
 set res [sim::run [corebench::search_deck $dut $run tt 0]]
@@ -69,7 +73,6 @@ foreach name {nom seed} {
     set a [dict get $figs $name 5p]; set b [dict get $figs $name fine]
     lappend out "| difference ($name) | | [format %+.2f%% [expr {([dict get $b f_MHz] / [dict get $a f_MHz] - 1) * 100}]] | [format %+.2f%% [expr {([dict get $b i_core_uA] / [dict get $a i_core_uA] - 1) * 100}]] | [format %+.3f [expr {[dict get $b worst_dnl_f_meas] - [dict get $a worst_dnl_f_meas]}]] | [format %+.3f [expr {[dict get $b worst_quad_f_meas] - [dict get $a worst_quad_f_meas]}]] |"
 }
-proc git {args} { if {[catch {exec git -C $sim::root {*}$args} r]} { return "" }; return $r }
-lappend out "" "Run: commit [git rev-parse --short HEAD][expr {[git status --porcelain --untracked-files=no] ne "" ? " (tracked files changed)" : ""}], `tclsh cells/core2/bench/numerics.tcl [join $argv { }]` ([sim::jobs] workers), [clock format $t0 -format {%Y-%m-%d %H:%M UTC} -gmt 1]; netlist [file tail $net] sha1 [sha1::sha1 -hex -file $net]; tt bias [format %.5g $ib] A; [format %.1f [expr {([clock seconds] - $t0) / 60.0}]] min."
+lappend out "" "Run: commit $commit[expr {$dirty ? " (tracked files changed)" : ""}], `tclsh cells/core2/bench/numerics.tcl [join $argv { }]` ([sim::jobs] workers), [clock format $t0 -format {%Y-%m-%d %H:%M UTC} -gmt 1]; netlist [file tail $net] sha1 [sha1::sha1 -hex -file $net]; tt bias [format %.5g $ib] A; [format %.1f [expr {([clock seconds] - $t0) / 60.0}]] min."
 puts [join $out \n]
 exit [expr {$bad ? 1 : 0}]

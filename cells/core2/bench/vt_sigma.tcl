@@ -19,6 +19,10 @@ if {$n eq ""} { set n 200 }
 if {![string is integer -strict $n] || $n < 10} { puts "vt_sigma: N must be a whole number >= 10"; exit 1 }
 file mkdir $run
 set t0 [clock seconds]
+proc git {args} { if {[catch {exec git -C $sim::root {*}$args} r]} { return "" }; return $r }
+# the run's commit and tree state, read when the run starts
+set commit [git rev-parse --short HEAD]
+set dirty [expr {[git status --porcelain --untracked-files=no] ne ""}]
 set L [list "* vt_sigma: one diode-connected FET a geometry, local mismatch (tt_mm)" \
     ".lib [sim::kit]/libs.tech/combined/sky130.lib.spice tt_mm" "Vdd vdd 0 1.8"]
 set i 0; set names {}
@@ -49,6 +53,5 @@ foreach {t w l} $geoms {
     puts [format "| %s | %s | %s | %.3f | %.2f | %.2f | %.1f |" [dict get {n nfet p pfet} $t] $w $l [expr {$w * $l}] $s [expr {$s * sqrt($w * $l)}] [expr {$s * $s * $w * $l}]]
     incr i
 }
-proc git {args} { if {[catch {exec git -C $sim::root {*}$args} r]} { return "" }; return $r }
-puts "\nRun: commit [git rev-parse --short HEAD][expr {[git status --porcelain --untracked-files=no] ne "" ? " (tracked files changed)" : ""}], `tclsh cells/core2/bench/vt_sigma.tcl [join $argv { }]`, [clock format $t0 -format {%Y-%m-%d %H:%M UTC} -gmt 1], $n seeds, [format %.1f [expr {([clock seconds] - $t0) / 60.0}]] min."
+puts "\nRun: commit $commit[expr {$dirty ? " (tracked files changed)" : ""}], `tclsh cells/core2/bench/vt_sigma.tcl [join $argv { }]`, [clock format $t0 -format {%Y-%m-%d %H:%M UTC} -gmt 1], $n seeds, [format %.1f [expr {([clock seconds] - $t0) / 60.0}]] min."
 exit [expr {$bad ? 1 : 0}]
