@@ -53,25 +53,50 @@ One lab 1 grade of the reference (2026-12-16): 2.8 min on 2 cores
 
 Other steps: `make sim` (every block's benches and sign-off, the spec table), `make core` (the
 core alone: its sign-off, five corners, seeds 1-5, start states at tt ss ff; extracted pex-tt pex-ss pex-ff and pex-mc1-5), `make mc` (the core's 50-seed Monte Carlo,
-report `cells/core/mc-report.md`), `make drc lvs pex` (layout sign-off of every block with a
+report `cells/core/mc-report.md`), `make core2` and `make mc-core2` (core v2, below), `make drc lvs pex` (layout sign-off of every block with a
 `cells/<block>/layout.tcl`, into `build/signoff/<block>/`, with KLayout's DRC and a picture
 `<block>.png`; `make signoff-<block>` for one), `make faults` (planted faults), `make refs` (copy
 the reference documents again), `make clean`. All output goes to `build/`; set `UDON_JOBS=N` to cap parallel ngspice runs
 (default: `nproc`). Without the kit (`PDK=nokit`, an empty or unset `PDK_ROOT`) every command
 prints one line with `nokit` and fails before it simulates or writes anything.
 
+Core v2 (issue 14, "Core v2 design") is a candidate block in `cells/core2/`: the core's topology
+and pins (subckt `core`: four rings of five per-stage starved inverters, 40 nMOS couplers, pins
+p0..p19 vbn vbp vdd vss) with new device sizes, `core2.spice`, measured by the core's benches with
+a bench-only lumped wiring allowance, `bench/wiring.spice` (C to ground and to the neighbouring
+phases on each phase net, in every deck after the core's instance, never part of the netlist).
+Today's core stays the signed-off block: the spec table judges the core rows on it alone.
+`make core2` (`lib/datasheet.tcl --only core2`) runs core v2 at the core rows' schematic keys
+(tt ss ff sf fs at maximum tuning and at 433 MHz, seeds mc1-5, R5's start states at tt ss ff),
+prints its phase map, its tables and plots, and its figures beside today's core's with the
+specification's limits and a met/miss each (today's simulated figures print "-" unless the core
+runs in the same datasheet, as in `make sim` and CI; both mc50 figures come from the committed
+reports); `make mc-core2` runs mc50's 50 seeds at its tt bias into `cells/core2/mc-report.md`
+(committed; missing, garbled or stale, it fails the datasheet, as the core's does). What core v2
+lacks is the unmet list's entry `core-v2`: no layout (`cells/core2/layout.tcl`), so no DRC, LVS or
+extraction, and R6, C5, C6 and the extracted keys not measured on it; after "v2 misses:" the entry
+names every core row core v2 misses at its keys, and core2's datasheet fails when a miss is not
+named there or a named row is met. Its block took 10.8 min on 2 cores (`taskset -c 6,7 env
+UDON_JOBS=2 tclsh lib/datasheet.tcl build/helper-core2/ds --only core2`, commit c174da0,
+2026-12-17); the alternating-index start states (alt-even, alt-odd: issue 14) that every R5
+condition now runs took the core's block from 15.7 to 18.4 min (`--only core` at 2f8de01 and
+`--only core,core2` at b0f2b5b, same cores, same day). The datasheet test thus grows by ~13.5 min
+over the 20.3 measured above: `make test` ~50 min on 2 cores (an estimate from these block times,
+not a measured CI run).
+
 ## Layout of the repository
 
 | path | what |
 |---|---|
 | `cells/core/` | block core, the 4 x 5 TGPC oscillator: netlist `core.spice` (four ring5, 40 couplers; phase map in its header), Magic layout generator `layout.tcl` (whole core, 35.9 x 43.1 um: four chains, the coupler bus, metal4 phase taps, per-phase trim stubs), benches `bench/` (`core.tcl`: corner decks with the bias search for 433 MHz, a session of mismatch passes, start-up decks, figures by two methods, spec rows; `datasheet.tcl`; `mc.tcl` for `make mc`), datasheet `README.md`, `mc-report.md`, `plots/` |
+| `cells/core2/` | core v2 (issue 14), a candidate block (above): netlist `core2.spice` (the core's topology and pins, new sizes), `attempts/` (earlier design attempts), benches `bench/` (`wiring.spice`: the bench-only wiring allowance; `core2.tcl`: the rows and keys core v2 is measured at, its figures beside the core's, the unmet list's v2 misses; `datasheet.tcl`; the design's exploration tools), `mc-report.md` (`make mc-core2`); hand analysis `docs/core-v2.md` |
 | `cells/ring5/` | block ring5: netlist `ring5.spice`, Magic layout generator `layout.tcl` (the block contract of `lib/layout.tcl`), benches `bench/` (deck template `ring5_tran.spice.in`, `ring5.tcl`: decks per spec condition, figures by two methods each, cross-checks, spec rows; `signoff_sim.tcl`: the post-layout transients `lib/signoff.tcl` runs without `-nosim`), datasheet `README.md` |
 | `labs/lab1-ring/` | lab 1: handout `README.md`, `skeleton/`, `REFERENCE` pointer, `bench` (the ring5 benches), `config.tcl` (rows, points, reader rules), `grade.tcl` |
 | `lib/` | block-generic Tcl: `sim.tcl` (run ngspice in parallel from argument lists, bounded runs, parse), `spec.tcl` (conditions, keys, judge, spec check), `netlist.tcl` (the hardened reader of student netlists: whitelist check and a regenerated copy, the only thing ngspice sees), `grade.tcl` (the grader: run folder, reader, benches, partial credit, results.json / report.md), `wave.tcl` (waveforms read in Tcl: crossings, charge), `edgecount.tcl` (XSPICE counter), `layout.tcl` (physical sign-off of any block: the contract a `cells/<block>/layout.tcl` follows, build, Magic DRC, Netgen LVS, R+C extraction, KLayout's DRC deck, a PNG by `layout_png.py`), `signoff.tcl` (`tclsh lib/signoff.tcl <block> <rundir> [-nosim] [-klayout] [-png F]`), `plot.tcl` (SVG line, bar and histogram charts), `datasheet.tcl` (runs every `cells/<block>/bench/datasheet.tcl`, prints the spec table) |
 | `hdl/` | Verilog for XSPICE `d_cosim` (edge counter, several channels, window after T0) |
 | `spec/` | `spec.tcl` the one specification table (conditions, rows, the brief's parts), `unmet.txt` the one unmet list (rows not met, stretch rows not measured, parts not built) |
 | `docs/milestone-1.md` | hand analysis of the brief's rows for the core and the decisions that fixed the table (frozen in `tests/test_milestone.tcl`) |
-| `tests/` | `run.tcl` (the test command): nokit, spec (every row just past/inside its limit; the unmet list's rules for rows, stretch rows and the brief's parts), milestone (every limit the brief gives is the row's limit, as written, no row carries a reason; the document agrees), refs (the reference documents and how they are cited), reader (hostile hand-ins), crosscheck (second methods on known waveforms; doctored figures fail), core_math (the core's phase, lock and charge readers on known inputs, the phase map), plot, conditions (rendered decks read back against spec/; documents' limits), paths (tools in a run folder named like shell code), datasheet (every block: sign-off + benches + spec table), edgecount, layout (planted layout faults of every block with a case, `fault_block`, each applied to a copy by `tests/faultcase.tcl`: ring5 a-d; core a-e, a coupler at minimum size, a gate open, a metal2 spacing, a phase short, a phase open; core f-g, the spacing just past (KLayout alone) and at the rule; LVS damages `cases/lvs_*.tcl` of ring5 and the core: W/L just past and inside netgen's tolerance on both sides (larger and smaller), swapped ports, swapped port labels; netgen or KLayout output missing or garbled fails), layout_block (the block contract's errors, a second block end to end, the PNG writer), core_faults (netlist faults of the core; the core's layout fault a extracted and run at pex-tt, row C1, its share of the DNL read apart from the layout's own), grader (lab 1 end to end); `cases/` (inputs we wrote: `hostile/` hand-ins, planted faults, `layout_blocks/` test blocks) |
+| `tests/` | `run.tcl` (the test command): nokit, spec (every row just past/inside its limit; the unmet list's rules for rows, stretch rows and the brief's parts), milestone (every limit the brief gives is the row's limit, as written, no row carries a reason; the document agrees), refs (the reference documents and how they are cited), reader (hostile hand-ins), crosscheck (second methods on known waveforms; doctored figures fail), core_math (the core's phase, lock and charge readers on known inputs, the phase map), core2 (core v2: a dut's bench-only lines in every deck, the alternating-index start states, the phase map of its netlist, the unmet list's v2 misses both ways, its Monte Carlo report missing, garbled or stale), plot, conditions (rendered decks read back against spec/; documents' limits), paths (tools in a run folder named like shell code), datasheet (every block: sign-off + benches + spec table), edgecount, layout (planted layout faults of every block with a case, `fault_block`, each applied to a copy by `tests/faultcase.tcl`: ring5 a-d; core a-e, a coupler at minimum size, a gate open, a metal2 spacing, a phase short, a phase open; core f-g, the spacing just past (KLayout alone) and at the rule; LVS damages `cases/lvs_*.tcl` of ring5 and the core: W/L just past and inside netgen's tolerance on both sides (larger and smaller), swapped ports, swapped port labels; netgen or KLayout output missing or garbled fails), layout_block (the block contract's errors, a second block end to end, the PNG writer), core_faults (netlist faults of the core; the core's layout fault a extracted and run at pex-tt, row C1, its share of the DNL read apart from the layout's own), grader (lab 1 end to end); `cases/` (inputs we wrote: `hostile/` hand-ins, planted faults, `layout_blocks/` test blocks) |
 | `docs/references/` | reference documents, copied by `make refs` (the folder emptied, then `../shared/references/` copied; cite a document by title and section, never by file name: `tests/test_refs.tcl`) |
 
 ## Labs
