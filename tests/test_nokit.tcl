@@ -5,7 +5,7 @@
 # Entry points: lib/datasheet.tcl, lib/signoff.tcl (a block, and an unknown block: the kit is
 # checked before the block), labs/lab1-ring/grade.tcl, cells/core/bench/mc.tcl, tests/run.tcl,
 # every tests/test_*.tcl (found by glob, so a new test is covered: each calls sim::need_kit
-# first) and the make targets sim, core, mc, signoff, grade, test.
+# first) and the make targets sim, core, core2, mc, mc-core2, signoff, grade, test.
 # Ways: PDK=nokit (PDK_ROOT as given), PDK_ROOT=<an empty folder>, PDK_ROOT unset.
 # Each runs from a copy of the repository in build/tests/nokit/repo, with HOME, TMPDIR and the
 # working folder in build/tests/nokit too, and nothing under build/tests/nokit may change
@@ -107,7 +107,7 @@ set entries [list \
 set tests [lsort [glob -nocomplain -directory [file join $repo tests] test_*.tcl]]
 check "tests/test_*.tcl found" {[llength $tests] > 0} " ([llength $tests])"
 foreach t $tests { lappend entries tests/[file tail $t] [list tclsh $t] }
-foreach target {sim core mc signoff grade test} { lappend entries "make $target" [list make -s -C $repo $target] }
+foreach target {sim core core2 mc mc-core2 signoff grade test} { lappend entries "make $target" [list make -s -C $repo $target] }
 
 set ways [list \
     PDK=nokit       [list PDK=nokit] \
