@@ -154,6 +154,11 @@ all-high, reverse, 90-degree steps - the four farthest from the mode; a start-up
 there too in a development run (2026-12-17, rows in brackets below): never a corner's worst, they
 were dropped to keep CI within 60 minutes:
 
+(Since the issue "Core v2 design" every R5 condition also runs two alternating-index states,
+alt-even and alt-odd: p_k high for even / odd k, the internal nodes at rest. tt now runs 24 states,
+and ss, ff and the extracted corners run 6. The figures in this section come from the earlier run
+with 22 and 4 states. The datasheet prints the present set's.)
+
 | state | tt | ss | ff | pex-tt | pex-ff |
 |---|---|---|---|---|---|
 | random1 | 2.37 | (2.36) | (2.35) | (2.35) | (2.34) |
