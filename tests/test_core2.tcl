@@ -16,6 +16,8 @@
 #  5. core v2's Monte Carlo report (mc_report.tcl, block core2): a good block reads; missing,
 #     garbled and stale (wiring.spice or core2.spice edited, the core's report in its place) fail
 #     with one line naming make mc-core2; the datasheet's rows turn each into one failure.
+#  6. the statistics the design tools report (cells/core2/bench/figures.tcl): worst, largest
+#     magnitude, sample sigma on unequal inputs in both orders.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [file join $root cells core2 bench core2.tcl]
 set tmp [file join $root build test_core2]
@@ -266,5 +268,32 @@ set f [open [file join $cp cells core2 core2.spice] a]; puts $f "* one comment m
 set r [mcrep::read $rc [file join $mcdir copy.md] $cp core2]
 result "core2.spice edited too: stale, naming both" [string match "*stale: core2.spice, wiring.spice changed*" [dict get $r why]] [dict get $r why]
 result "an unknown Monte Carlo block is an error" [catch {mcrep::inputs core3}] ""
+
+# ---- 6. the statistics the design tools report (cells/core2/bench/figures.tcl, used by attempt.tcl
+# and explore.tcl for docs/core-v2.md): unequal inputs in both orders; the worst keeps its sign and
+# its seed, and is the largest magnitude, not the largest or smallest value
+source [file join $root cells core2 bench figures.tcl]
+foreach {name d want} {
+    "negative worst in the first seed" {1 {0.5 -1.2} 2 {0.9 0.1}} {-1.2 1}
+    "negative worst, seeds in the other order" {2 {0.9 0.1} 1 {0.5 -1.2}} {-1.2 1}
+    "positive worst, values reversed" {1 {-1.2 0.5} 2 {0.1 1.3}} {1.3 2}
+    "positive worst, seeds in the other order" {2 {0.1 1.3} 1 {-1.2 0.5}} {1.3 2}
+} {
+    set got [core2fig::worst_of $d]
+    result "worst_of, $name: $want" [expr {[llength $got] == 2 && [lindex $got 0] == [lindex $want 0] && [lindex $got 1] == [lindex $want 1]}] $got
+}
+result "worst_of of nothing is empty" [expr {[core2fig::worst_of {}] eq {}}] [core2fig::worst_of {}]
+# a worst of plain max (0.9) or min (-1.2 read as 1.2 unsigned) must not pass: the signed largest magnitude
+result "worst_of is not max (0.9) nor |min| unsigned" [expr {[lindex [core2fig::worst_of {1 {0.9 -1.2}}] 0] == -1.2}] [core2fig::worst_of {1 {0.9 -1.2}}]
+foreach l {{-3 2 1} {1 2 -3}} { result "maxabs {$l} = 3" [expr {[core2fig::maxabs $l] == 3}] [core2fig::maxabs $l] }
+foreach l {{3 -2 1} {1 -2 3}} { result "maxabs {$l} = 3 (not 2, not -2)" [expr {[core2fig::maxabs $l] == 3}] [core2fig::maxabs $l] }
+result "maxabs of nothing is empty" [expr {[core2fig::maxabs {}] eq ""}] ""
+# sample sigma (n - 1): {1 2 3 4} -> sqrt(5/3); order does not matter; population sigma (sqrt(1.25)) fails
+foreach l {{1 2 3 4} {4 3 2 1} {2 4 1 3}} {
+    set s [core2fig::sigma $l]
+    result "sigma {$l} = sqrt(5/3)" [expr {abs($s - sqrt(5.0 / 3)) < 1e-12}] $s
+}
+result "sigma of one value is empty" [expr {[core2fig::sigma {1.0}] eq ""}] ""
+result "pool keeps every value in order" [expr {[core2fig::pool {1 {0.5 -1.2} 2 {0.9}}] eq {0.5 -1.2 0.9}}] [core2fig::pool {1 {0.5 -1.2} 2 {0.9}}]
 
 finish

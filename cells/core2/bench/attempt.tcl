@@ -13,6 +13,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname [file dirname $here]] core bench core.tcl]
 source [file join [file dirname [file dirname $here]] core bench mc_report.tcl]
+source [file join $here figures.tcl]
 package require sha1
 sim::need_kit
 
@@ -100,29 +101,16 @@ proc cell {id key {f %.1f}} {
     set s [format $f $v]
     return [expr {[spec::judge $id $key $v] eq "" ? $s : "**$s** (miss)"}]
 }
-# every gap / pair value of the seeds, by edge and figure; the worst |x| and the sample sigma
+# every gap / pair value of the seeds, by edge and figure (core2fig: the worst |x| and its seed, the
+# sample sigma)
 proc pool {what} {
     global seedfig
-    set l {}
-    dict for {s fg} $seedfig { lappend l {*}[dict get $fg $what] }
-    return $l
+    set d {}
+    dict for {s fg} $seedfig { dict set d $s [dict get $fg $what] }
+    return $d
 }
-proc sd {l} {
-    set n [llength $l]
-    if {$n < 2} { return "" }
-    set mu [expr {[tcl::mathop::+ {*}$l] / double($n)}]
-    set q 0.0
-    foreach x $l { set q [expr {$q + ($x - $mu) ** 2}] }
-    return [expr {sqrt($q / ($n - 1))}]
-}
-proc worst_seed {what} {
-    global seedfig
-    set w ""; set ws ""
-    dict for {s fg} $seedfig {
-        foreach x [dict get $fg $what] { if {$w eq "" || abs($x) > abs($w)} { set w $x; set ws $s } }
-    }
-    return [list $w $ws]
-}
+proc sd {what} { core2fig::sigma [core2fig::pool [pool $what]] }
+proc worst_seed {what} { set w [core2fig::worst_of [pool $what]]; expr {[llength $w] ? $w : {{} {}}} }
 set out {}
 lappend out "| figure | tt | ss | ff | sf | fs | limit |" "|---|---|---|---|---|---|---|"
 lappend out "| R1 f at maximum tuning (MHz) | [join [lmap c {tt ss ff sf fs} {cell R1 $c/max %.0f}] { | }] | [spec::field R1 cmp] [spec::field R1 limit] |"
@@ -139,7 +127,7 @@ foreach {what lab id} {dnl "DNL, worst gap (deg)" R2 quad "quadrature error, wor
     set vf [lindex $wf 0]
     set jf [expr {[string is double -strict $vf] && [spec::judge $id mc50 [expr {abs($vf)}]] ne "" ? " (miss)" : ""}]
     lappend out "| $lab | [fmt $vf %+.3f] (seed [lindex $wf 1])$jf | [fmt [lindex $wr 0] %+.3f] (seed [lindex $wr 1]) | [spec::field $id cmp] [spec::field $id limit] |"
-    lappend out "| $lab: sigma over gaps x seeds | [fmt [sd [pool ${what}_f_meas]] %.3f] | [fmt [sd [pool ${what}_r_meas]] %.3f] | |"
+    lappend out "| $lab: sigma over gaps x seeds | [fmt [sd ${what}_f_meas] %.3f] | [fmt [sd ${what}_r_meas] %.3f] | |"
 }
 lappend out "" "Run: commit [dict get $stamp commit][expr {[dict get $stamp tree_dirty] ? " (tracked files changed)" : ""}], `[dict get $stamp command]`, [dict get $stamp date]; netlist [dict get $stamp netlist] (sha1 [dict get $stamp sha1_netlist]), allowance [dict get $stamp bench] (sha1 [dict get $stamp sha1_bench]); [format %.1f [expr {([clock seconds] - $t0) / 60.0}]] min."
 dict for {c fg} $corners { if {[llength [dict get $fg why]]} { lappend errors "$c: [join [dict get $fg why] {; }]" } }

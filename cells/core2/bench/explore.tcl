@@ -13,6 +13,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname [file dirname $here]] core bench core.tcl]
 source [file join $here variant.tcl]
+source [file join $here figures.tcl]
 package require sha1
 sim::need_kit
 proc usage {m} { puts "explore: $m"; exit 1 }
@@ -87,10 +88,8 @@ if {[info exists ::env(EXPLORE_CHILD)]} {
             }
             dict set r nseeds $nok
             dict for {k l} $pool {
-                set m [expr {[tcl::mathop::+ {*}$l] / double([llength $l])}]
-                set q 0.0; foreach x $l { set q [expr {$q + ($x - $m) ** 2}] }
-                dict set r sd_$k [expr {sqrt($q / ([llength $l] - 1))}]
-                dict set r max_$k [tcl::mathfunc::max {*}[lmap x $l {expr {abs($x)}}]]
+                dict set r sd_$k [core2fig::sigma $l]
+                dict set r max_$k [core2fig::maxabs $l]
             }
         }
     } else {
