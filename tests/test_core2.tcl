@@ -18,6 +18,7 @@
 #     with one line naming make mc-core2; the datasheet's rows turn each into one failure.
 #  6. the statistics the design tools report (cells/core2/bench/figures.tcl): worst, largest
 #     magnitude, sample sigma on unequal inputs in both orders.
+#  7. corebench::seed_sessions: the seeds dealt to the sessions, each deck running exactly its own.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [file join $root cells core2 bench core2.tcl]
 set tmp [file join $root build test_core2]
@@ -295,5 +296,22 @@ foreach l {{1 2 3 4} {4 3 2 1} {2 4 1 3}} {
 }
 result "sigma of one value is empty" [expr {[core2fig::sigma {1.0}] eq ""}] ""
 result "pool keeps every value in order" [expr {[core2fig::pool {1 {0.5 -1.2} 2 {0.9}}] eq {0.5 -1.2 0.9}}] [core2fig::pool {1 {0.5 -1.2} 2 {0.9}}]
+
+# ---- 7. the Monte Carlo sessions (corebench::seed_sessions: make mc, make mc-core2, attempt.tcl and
+# explore.tcl deal their seeds with it): round-robin, only sessions that hold a seed, each deck runs
+# exactly its seeds
+set ssdir [file join $tmp sessions]
+set ms [corebench::seed_sessions $core2 $ssdir mc mc1 2e-6 {1 2 3 4 5} 2 $wiring]
+result "5 seeds over 2 jobs: mc0 {1 3 5}, mc1 {2 4}" [expr {[dict get $ms sessions] eq {mc0 {1 3 5} mc1 {2 4}}}] [dict get $ms sessions]
+set ok 1
+dict for {sess grp} [dict get $ms sessions] {
+    set t [sim::slurp [dict get [dict get $ms decks] $sess]]
+    set got [lmap {- n} [regexp -all -inline -line {^setseed (\d+)$} $t] {set n}]
+    if {$got ne $grp} { set ok 0; set why "$sess runs seeds $got, not $grp" }
+}
+result "each session's deck runs exactly its seeds" $ok [expr {$ok ? "" : $why}]
+set ms [corebench::seed_sessions $core2 $ssdir mc mc1 2e-6 {7} 4 $wiring]
+result "1 seed over 4 jobs: one session mc0 {7}" [expr {[dict get $ms sessions] eq {mc0 7}}] [dict get $ms sessions]
+result "0 jobs is an error" [catch {corebench::seed_sessions $core2 $ssdir mc mc1 2e-6 {1} 0}] ""
 
 finish

@@ -16,6 +16,8 @@
 #   corebench::fixed_decks net rundir name cond ibias seeds ?bench? -> {name deck}  one session,
 #                                                   one pass per mismatch seed (none: one pass, no
 #                                                   mismatch); net a netlist file, bench as dut's
+#   corebench::seed_sessions net rundir name cond ibias seeds jobs ?bench? -> {decks .. sessions ..}
+#                                                   the seeds dealt to jobs sessions (fixed_decks each)
 #   corebench::startup_decks net rundir ibias ?only? ?cond? ?bench? -> {state deck ...}  R5: one
 #                                                   deck per start state at cond (default R5's
 #                                                   schematic key)
@@ -431,6 +433,26 @@ proc corebench::fixed_decks {net rundir name cond ibias seeds {bench {}}} {
         [subst_for [expr {[llength $seeds] ? "$cond section, seeds $seeds" : $cond}] $c "fixed bias [format %.5g $ibias] A, [expr {[llength $seeds] ? "mismatch seeds $seeds" : "no mismatch"}]" \
             $ibias [ic_lines [mode_state $vdd]] $ctl 0 $bench]
     return [list $name [file join $dir deck.spice]]
+}
+
+# The sessions of a Monte Carlo: the seeds dealt round-robin to jobs sessions (one model load a
+# session, one session a worker), each a fixed_decks deck <name><i> (i = 0, 1, .. over the sessions
+# that hold a seed) at cond's section, VDD and temperature, at bias ibias, with the dut's bench file.
+# Returns {decks {<name><i> deck ...} sessions {<name><i> {seed ...} ...}}.
+proc corebench::seed_sessions {net rundir name cond ibias seeds jobs {bench {}}} {
+    if {![string is integer -strict $jobs] || $jobs < 1} { error "corebench: jobs '$jobs' is not a whole number >= 1" }
+    set groups [lrepeat $jobs {}]
+    set i 0
+    foreach s $seeds { lset groups [expr {$i % $jobs}] end+1 $s; incr i }
+    set decks {}; set sessions {}
+    set g 0
+    foreach grp $groups {
+        if {![llength $grp]} continue
+        lappend decks {*}[fixed_decks $net $rundir $name$g $cond $ibias $grp $bench]
+        dict set sessions $name$g $grp
+        incr g
+    }
+    return [dict create decks $decks sessions $sessions]
 }
 
 # ---- reading a run -------------------------------------------------------------------------

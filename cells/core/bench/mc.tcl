@@ -81,29 +81,18 @@ if {![dict exists $tt ibias] || [llength [dict get $tt why]]} {
 }
 set ib [dict get $tt ibias]
 # ---- seeds 1..N over the workers, one session each
-set jobs [sim::jobs]
 set seeds {}
 set s0 [lindex [mcrep::seeds $cond] 0]
 for {set s $s0} {$s < $s0 + $n} {incr s} { lappend seeds $s }
-set groups [lrepeat $jobs {}]
-set i 0
-foreach s $seeds { lset groups [expr {$i % $jobs}] end+1 $s; incr i }
-set decks {}
-set g 0
-foreach grp $groups {
-    if {![llength $grp]} continue
-    lappend decks {*}[corebench::fixed_decks $sch $run mc$g $mcond $ib $grp $bench]
-    incr g
-}
+set ms [corebench::seed_sessions $sch $run mc $mcond $ib $seeds [sim::jobs] $bench]
+set decks [dict get $ms decks]
+set g [dict size [dict get $ms sessions]]
 puts "== [dict get $def title] Monte Carlo ($cond): $n seeds in $g sessions at $bcond's bias [format %.5g $ib] A"
 set res [run_or_reuse $decks]
 set vdd [dict get [spec::condition_of $mcond] vdd]
 set figs {}
-set i 0
-foreach grp $groups {
-    if {![llength $grp]} continue
-    foreach s $grp { dict set figs $s [corebench::pass_figures [dict get $res mc$i] s$s $vdd] }
-    incr i
+dict for {sess grp} [dict get $ms sessions] {
+    foreach s $grp { dict set figs $s [corebench::pass_figures [dict get $res $sess] s$s $vdd] }
 }
 # ---- report
 set cols {worst_dnl_f_meas worst_dnl_r_meas worst_quad_f_meas worst_quad_r_meas}

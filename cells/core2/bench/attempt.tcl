@@ -68,39 +68,19 @@ if {$ib eq ""} {
     lappend errors "no [dict get $cc bias] bias for 433 MHz: no seeds run"
 } else {
     set seeds [lrange $allseeds 0 [expr {$n - 1}]]
-    set jobs [sim::jobs]
-    set groups [lrepeat $jobs {}]
-    set i 0
-    foreach s $seeds { lset groups [expr {$i % $jobs}] end+1 $s; incr i }
-    set decks {}
-    set g 0
-    foreach grp $groups {
-        if {[llength $grp]} { lappend decks {*}[corebench::fixed_decks $net [file join $run seeds] mc$g [dict get $cc mismatch] $ib $grp $bench] }
-        incr g
-    }
+    set ms [corebench::seed_sessions $net [file join $run seeds] mc [dict get $cc mismatch] $ib $seeds [sim::jobs] $bench]
+    set decks [dict get $ms decks]
     set res [corebench::_run "$n seeds at the [dict get $cc bias] bias" $decks]
     set vdd [dict get [spec::condition_of [dict get $cc mismatch]] vdd]
-    set g 0
-    foreach grp $groups {
+    dict for {sess grp} [dict get $ms sessions] {
         foreach s $grp {
-            set fg [corebench::pass_figures [dict get $res mc$g] s$s $vdd]
+            set fg [corebench::pass_figures [dict get $res $sess] s$s $vdd]
             if {[llength [dict get $fg why]]} { lappend errors "seed $s: [join [dict get $fg why] {; }]"; continue }
             dict set seedfig $s $fg
         }
-        incr g
     }
 }
 
-# ---- figures
-proc fmt {v {f %.1f}} { expr {[string is double -strict $v] ? [format $f $v] : "-"} }
-proc cell {id key {f %.1f}} {
-    global rows
-    if {![dict exists $rows $id $key]} { return "-" }
-    set v [dict get $rows $id $key]
-    if {![string is double -strict $v]} { return "failed" }
-    set s [format $f $v]
-    return [expr {[spec::judge $id $key $v] eq "" ? $s : "**$s** (miss)"}]
-}
 # every gap / pair value of the seeds, by edge and figure (core2fig: the worst |x| and its seed, the
 # sample sigma)
 proc pool {what} {

@@ -70,21 +70,18 @@ if {[info exists ::env(EXPLORE_CHILD)]} {
         set ib [dict get $r ib_tt]
         set n [dict get $o -seeds]
         if {[string is double -strict $ib] && $n > 0} {
-            set groups [lrepeat $jobs {}]
-            for {set s 1} {$s <= $n} {incr s} { lset groups [expr {($s - 1) % $jobs}] end+1 $s }
-            set decks {}; set g 0
-            foreach grp $groups { if {[llength $grp]} { lappend decks {*}[corebench::fixed_decks $net $dir mc$g mc1 $ib $grp $bench] }; incr g }
-            set res [sim::run $decks]
+            set seeds {}
+            for {set s 1} {$s <= $n} {incr s} { lappend seeds $s }
+            set ms [corebench::seed_sessions $net $dir mc mc1 $ib $seeds $jobs $bench]
+            set res [sim::run [dict get $ms decks]]
             set pool {}; set nok 0
-            set g 0
-            foreach grp $groups {
+            dict for {sess grp} [dict get $ms sessions] {
                 foreach s $grp {
-                    set fg [corebench::pass_figures [dict get $res mc$g] s$s 1.8]
+                    set fg [corebench::pass_figures [dict get $res $sess] s$s 1.8]
                     if {[llength [dict get $fg why]]} { dict lappend r why "seed $s: [lindex [dict get $fg why] 0]"; continue }
                     incr nok
                     foreach k {dnl_f_meas dnl_r_meas quad_f_meas quad_r_meas} { dict lappend pool $k {*}[dict get $fg $k] }
                 }
-                incr g
             }
             dict set r nseeds $nok
             dict for {k l} $pool {
