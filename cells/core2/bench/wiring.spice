@@ -1,11 +1,13 @@
 * cells/core2/bench/wiring.spice - BENCH ONLY: the lumped wiring allowance of core v2, included by the
 * core v2 benches after the core's instance (corebench: the dut's bench entry); never part of the
 * signed-off netlist. Derived in docs/core-v2.md ("The wiring allowance") from the floor plan the layout
-* issue draws (rings as columns, ring nodes as rows): a phase net runs to its driver's drain, the next
-* stage's gates, four coupler diffusions in its own and the two neighbouring columns and two coupler
-* gates two rows away, ~22 um of li/m1/m2 at ~0.11 fF/um plus contacts: per phase net 2.5 fF to
-* ground and 0.75 fF to each neighbouring phase (p_(k-1), p_(k+1), the couplers' columns), 4 fF a phase
-* (the layout issue's aim). Bench node names: the phase nets p0..p19 and ground 0.
+* issue draws (rings as columns, ring nodes as rows, cells of about 6 x 8 um): a phase net runs to
+* its driver's drain, the next stage's gates, four coupler diffusions in its own and the two
+* neighbouring columns and two coupler gates two rows away, ~28 um of li/m1/m2 at ~0.11 fF/um (a
+* typical figure, not measured here) plus contacts, ~3.7 fF: per phase net 2.5 fF to ground and
+* 0.75 fF to each neighbouring phase (p_(k-1), p_(k+1), the couplers' columns), 4 fF a phase (the
+* layout issue's aim). The C lines are those every attempt of docs/core-v2.md ran with. Bench node
+* names: the phase nets p0..p19 and ground 0.
 Cwg0 p0 0 2.5f
 Cwg1 p1 0 2.5f
 Cwg2 p2 0 2.5f

@@ -13,6 +13,10 @@ The runs were made in the shared working tree while other files were being edite
 says "(tracked files changed)". The files it names as inputs were committed as run, and their sha1
 is in the stamp.
 
+One exception: the wiring allowance's comment lines were rewritten with this document, after every
+run above. The stamps' sha1 (316c9d1...) is the file as run, at commit 1e6e82f. The 40 C lines never
+changed.
+
 ## 1. What misses, and what the design can move
 
 Today's core (`cells/core/core.spice`) as landed, using the project's figures (`cells/core/README.md`,
@@ -71,11 +75,15 @@ phase k sits at column k mod 4 and row 2(k div 4) mod 5. A phase net then reache
 - four coupler diffusions: its own two couplers and one coupler in each neighbouring column;
 - two coupler gates, two rows away in its own column.
 
-With cells of about 5 x 6 um, that is about two cell widths plus two cell heights, ~22 um of
-li/m1/m2. In SKY130, li/m1 costs ~0.08-0.09 fF/um to ground (area plus fringe) when alone, and ~0.11
-fF/um in all at minimum pitch next to other nets. Contacts, vias and poly stubs come on top:
+A cell holds the chosen stage's four FETs, two couplers, taps and the well edge: about 6 x 8 um
+(today's layout spends ~77 um^2 a cell). That makes about two cell widths plus two cell heights,
+~28 um of li/m1/m2.
 
-    ~22 um x 0.11 fF/um + contacts ~0.6 fF  =  ~3-3.5 fF, rounded up to 4 fF.
+The capacitance per length is a typical value for the kit's li/m1, not measured here: ~0.08-0.09
+fF/um to ground (area plus fringe) when alone, and ~0.11 fF/um in all at minimum pitch next to other
+nets. Contacts, vias and poly stubs come on top:
+
+    ~28 um x 0.11 fF/um + contacts ~0.6 fF  =  ~3.7 fF, rounded up to 4 fF.
 
 This is the layout issue's aim (<= 4 fF a phase). The part to the neighbouring phases (the couplers'
 columns) is ~0.75 fF each. The allowance is an estimate, not an extraction: the layout issue
@@ -83,8 +91,7 @@ measures the real figure and judges the rows after extraction.
 
 With 4 fF a phase, today's sizes need ~240 uA at ff (exploration e01 below): +50 uA, or ~3 fF
 at 17.1 uA/fF. About 0.75 of the allowance counts, because the neighbours switch in the same
-direction 18 deg apart. The devices must give
-up ~2.3 fF a phase to meet R4 at ff.
+direction 18 deg apart. The devices must give up ~2.3 fF a phase to meet R4 at ff.
 
 ## 3. The mismatch budget
 
@@ -175,7 +182,8 @@ where n_class = 1 for each stage FET and 2 for the couplers.
 
 Run: commit 2d35c9f (tracked files changed), `tclsh cells/core2/bench/explore.tcl cells/core2/bench/variants-sens.tcl /tmp/lead/sens -sens 10 -par 2` (2 workers), 2026-12-17 12:01 UTC, 2.3 min; variants file sha1 2807e642720aa75d006d00401213112e1d009879, allowance wiring.spice sha1 316c9d1eb63a3de760d736f26e3b588e71ad1e09.
 
-Contributions, computed by hand from the table above and the sigma(Vt) table. MPI 1.8/0.15 was not
+Contributions, computed from the table above and the sigma(Vt) table (products and rss; no
+committed script does this arithmetic). MPI 1.8/0.15 was not
 in the sigma(Vt) run; it is taken as 9.7 mV, between 1.5/0.15 (10.16) and 2/0.15 (9.43).
 
 | variant | class | sigma(Vt) (mV) | n | contribution to the falling DNL sigma (deg) | to the falling quadrature sigma (deg) |
@@ -198,7 +206,7 @@ The model against the seeds:
 | variant | model DNL | measured DNL | model quadrature | measured quadrature | measured over |
 |---|---|---|---|---|---|
 | s01, today's sizes with the allowance | 0.422 | 0.436 | 0.553 | 0.576 | attempt 2, 50 seeds |
-| s05, the chosen sizing | 0.419 | 0.413 | 0.530 | 0.530 | r1, 50 seeds (section 6) |
+| s05, the chosen sizing | 0.419 | 0.416 | 0.530 | 0.534 | attempt 5, 50 seeds |
 
 
 For today's sizes with the allowance, the model gives a falling-DNL sigma of 0.42 deg against
@@ -212,7 +220,7 @@ its sigma is small.
 
 ## 4. Topologies and sizes explored
 
-`tclsh cells/core2/bench/explore.tcl cells/core2/bench/variants.tcl <run> -seeds 10 -par 3` runs
+`tclsh cells/core2/bench/explore.tcl cells/core2/bench/variants.tcl <run> -seeds 10 -par 2` runs
 each variant with the allowance and gives:
 - R4 at tt and at ff (each biased for 433 MHz by the core bench's search);
 - f at maximum tuning at ss;
@@ -327,7 +335,9 @@ Not measured: seed 7: rising edges (meas): phase order wrong in period 1: p19's 
 
 The current meets R4 at every corner with the allowance (126-137 uA, and ff is no longer the
 worst: the rail regulates the swing). The DNL is 3-4 x over: the inverters' thresholds set the delay
-at ~0.4 V of overdrive, and no coupler strength this budget affords pulls 1.7 deg of sigma back to
+at a low overdrive (p0 swings 0 to 1.13 V at tt and at ff in this attempt's final runs, so the
+inverters see ~1.1 V of gate drive against thresholds of ~0.4-0.5 V), and no coupler strength this
+budget affords pulls 1.7 deg of sigma back to
 0.47. Seed 7 came out of order on its rising edges (so its figures are not counted); the start-up
 states locked. Dropped: fixing the mismatch needs ~10-15 x the switches' gate area (sigma from
 1.7 to 0.45 deg, sigma^2 x WL fixed), which gives the capacitance back and more.
@@ -386,7 +396,7 @@ R5's states run: tt 24, ss 6, ff 6. Seeds mc1-5 (CI's form): R2 1.218 deg, R3 1.
 
 Run: commit 3b45e4e2e711706c0b247db48b6f62204462f981 (tracked files changed), `tclsh cells/core2/bench/attempt.tcl cells/core2/attempts/a3-lowc.spice /tmp/lead/att/run_a3 -md /tmp/lead/att/a3.md (6 workers)`, 2026-12-17 11:11:47 UTC; netlist a3-lowc.spice (sha1 28ddb8b5179c214954b48df078cd4a67a14c1e84), allowance wiring.spice (sha1 316c9d1eb63a3de760d736f26e3b588e71ad1e09); 7.0 min.
 
-R4 comes to 201 uA at ff (184-192 elsewhere), 1 uA over the limit, and the falling sigma rises to
+R4 comes to 201 uA at ff (176-192 elsewhere), 1 uA over the limit, and the falling sigma rises to
 0.486 / 0.613 deg: R2 (1.815) and R3 (2.294) miss over 50 seeds. Dropped: it buys the current
 with the mismatch budget.
 
