@@ -519,10 +519,11 @@ With the 4 fF wiring allowance on every phase net:
 | 5 | 220.9 uA | 1.946 deg |
 | 2 | 239.6 uA | 1.867 deg |
 
-Along it, the quadrature sigma squared times the capacitance a phase stays roughly constant
-(sections 2 and 3). R3 within 2 deg over 50 seeds needs a quadrature sigma of ~0.53-0.55 deg.
+Along it, the quadrature sigma squared times the capacitance switched a phase stays roughly
+constant (sections 2 and 3): 4.1, 3.6, 3.4 and 4.4 deg^2 fF for attempts 3, 4, 5 and 2. Here C is
+(R4 at ff - 15 uA) / 17.1 uA/fF. R3 within 2 deg over 50 seeds needs a quadrature sigma of ~0.53-0.55 deg.
 R4 <= 200 uA at ff needs ~11 fF switched a phase, wiring included, which is attempt 3's devices.
-At 1.8 V full swing no per-stage sizing found here gives both.
+At full swing no per-stage sizing found here gives both.
 
 The topologies that break the trade (attempt 1, and e02-e05 in section 4) buy the current with
 3-6 x the DNL.
@@ -532,8 +533,8 @@ The best figure with R2 and R3 met is 220.9 uA at ff (attempt 5). The best figur
 
 **What would close R4.** Less wiring. Attempt 5 misses by 20.9 uA at ff. At 17.1 uA/fF and ~0.75
 of the allowance effective, the layout would have to stay within ~2.4 fF a phase instead of 4. The
-layout issue's aim is <= 4 fF; it measures the real figure. R4 also misses at tt (205.5) and sf
-(200.7) by less.
+layout issue's aim is <= 4 fF; it measures the real figure. R4 also misses, by less, at fs (209.7),
+tt (205.5) and sf (200.7).
 
 **The unmet list.** It names what core v2 lacks, in the entry core-v2 of spec/unmet.txt:
 - its layout, with R6, C5, C6 and the extracted keys;
@@ -543,7 +544,8 @@ The core2 datasheet part fails CI when that list and core v2's figures disagree.
 are still judged on today's signed-off core.
 
 **Its 50-seed report and CI.** `make mc-core2` writes `cells/core2/mc-report.md`, the 50 seeds
-with a stamp, which the datasheet reads. CI runs the 5-seed form (`make core2` alone).
+with a stamp, which the datasheet reads. CI runs the 5-seed form in its datasheet test; `make core2`
+runs it alone.
 
 
 ## 7. Numerical settings
@@ -576,5 +578,5 @@ The two settings agree to 0.01 % in f and current and 0.001 deg in DNL, without 
 
 Lab 1's reference ring (`cells/ring5/ring5.spice`) keeps today's stage: MPS 4/1, MPI 2/0.15,
 MNI 1/0.15, MNS 2/1. Core v2's stage (`core2_stage`) has the same four FETs in the same places, at
-different sizes: MPS 6/1, MPI 1.5/0.15, MNI 1/0.25, MNS 3/1. Lab 1's handout says so
+different sizes: MPS 6/1, MPI 1.8/0.15, MNI 1/0.25, MNS 3/1. Lab 1's handout says so
 (labs/lab1-ring/README.md, "The ring and the core").

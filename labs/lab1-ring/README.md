@@ -100,7 +100,7 @@ Your stage is the cell the core is tiled from, and the reference ring keeps toda
 MPS pfet 4/1, MPI pfet 2/0.15, MNI nfet 1/0.15, MNS nfet 2/1 (`cells/ring5/ring5.spice`).
 
 The core v2 design (`cells/core2/core2.spice`, docs/core-v2.md) uses the same stage with the same
-four FETs in the same places, at other sizes: MPS 6/1, MPI 1.5/0.15, MNI 1/0.25, MNS 3/1.
+four FETs in the same places, at other sizes: MPS 6/1, MPI 1.8/0.15, MNI 1/0.25, MNS 3/1.
 
 The reasons for the new sizes are lab 2's matter:
 - In a starved ring, a switch's threshold offset shifts its edge by about offset / slew, and the
