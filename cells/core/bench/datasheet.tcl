@@ -267,8 +267,8 @@ proc core_sheet::plots {m run dir {name core}} {
         set ws {}
         foreach c [dict get $p members] { if {[dict exists $m mcs $c worst_dnl_f_meas]} { lappend ws [expr {abs([dict get $m mcs $c worst_dnl_f_meas])}] } }
         if {[llength $ws]} {
-            set name [expr {$kind eq "schematic" ? "dnl_mc_hist.svg" : "dnl_[dict get $p group]_hist.svg"}]
-            lappend out [plot::hist [file join $dir $name] "$name: worst falling DNL per mismatch seed, $kind ([llength $ws] seeds)" \
+            set svg [expr {$kind eq "schematic" ? "dnl_mc_hist.svg" : "dnl_[dict get $p group]_hist.svg"}]
+            lappend out [plot::hist [file join $dir $svg] "$name: worst falling DNL per mismatch seed, $kind ([llength $ws] seeds)" \
                 "worst |DNL| (deg)" $ws [list vlines [list [list [spec::field R2 limit] "R2 limit"]]]]
         }
     }
