@@ -17,7 +17,8 @@
 #     garbled and stale (wiring.spice or core2.spice edited, the core's report in its place) fail
 #     with one line naming make mc-core2; the datasheet's rows turn each into one failure.
 #  6. the statistics the design tools report (cells/core2/bench/figures.tcl): worst, largest
-#     magnitude, sample sigma on unequal inputs in both orders.
+#     magnitude, sample sigma on unequal inputs in both orders; attempt.tcl's table cells just
+#     past and inside a limit, failed and missing figures.
 #  7. corebench::seed_sessions: the seeds dealt to the sessions, each deck running exactly its own.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [file join $root cells core2 bench core2.tcl]
@@ -283,6 +284,7 @@ foreach {name d want} {
     set got [core2fig::worst_of $d]
     result "worst_of, $name: $want" [expr {[llength $got] == 2 && [lindex $got 0] == [lindex $want 0] && [lindex $got 1] == [lindex $want 1]}] $got
 }
+result "worst_of on a tie keeps the first seed in d's order" [expr {[core2fig::worst_of {1 {1.0} 2 {-1.0}}] eq {1.0 1} && [core2fig::worst_of {2 {-1.0} 1 {1.0}}] eq {-1.0 2}}] ""
 result "worst_of of nothing is empty" [expr {[core2fig::worst_of {}] eq {}}] [core2fig::worst_of {}]
 # a worst of plain max (0.9) or min (-1.2 read as 1.2 unsigned) must not pass: the signed largest magnitude
 result "worst_of is not max (0.9) nor |min| unsigned" [expr {[lindex [core2fig::worst_of {1 {0.9 -1.2}}] 0] == -1.2}] [core2fig::worst_of {1 {0.9 -1.2}}]
@@ -295,6 +297,17 @@ foreach l {{1 2 3 4} {4 3 2 1} {2 4 1 3}} {
     result "sigma {$l} = sqrt(5/3)" [expr {abs($s - sqrt(5.0 / 3)) < 1e-12}] $s
 }
 result "sigma of one value is empty" [expr {[core2fig::sigma {1.0}] eq ""}] ""
+# a table cell of attempt.tcl: just past R4's limit bold with (miss), just inside plain, a failed
+# figure "failed", none "-"; fmt: a number or "-"; get: a key path or ""
+set lim4 [spec::field R4 limit]
+set crow [dict create R4 [dict create tt/f433 [expr {$lim4 + 0.2}] ss/f433 [expr {$lim4 - 0.2}] ff/f433 "failed: no run at 433 MHz"]]
+result "cell: R4 just past its limit is bold with (miss)" [expr {[core2fig::cell $crow R4 tt/f433] eq "**[format %.1f [expr {$lim4 + 0.2}]]** (miss)"}] [core2fig::cell $crow R4 tt/f433]
+result "cell: R4 just inside its limit is plain" [expr {[core2fig::cell $crow R4 ss/f433] eq [format %.1f [expr {$lim4 - 0.2}]]}] [core2fig::cell $crow R4 ss/f433]
+result "cell: a failed figure reads failed, a missing key -" [expr {[core2fig::cell $crow R4 ff/f433] eq "failed" && [core2fig::cell $crow R4 sf/f433] eq "-" && [core2fig::cell $crow R1 tt/max] eq "-"}] ""
+result "cell: the format as written (C1 0.0004 at %.3f reads 0.000)" [expr {[core2fig::cell {C1 {tt/f433 0.0004}} C1 tt/f433 %.3f] eq "0.000"}] [core2fig::cell {C1 {tt/f433 0.0004}} C1 tt/f433 %.3f]
+result "fmt: a number formatted, anything else -" [expr {[core2fig::fmt 1.23456 %.3f] eq "1.235" && [core2fig::fmt "" %.3f] eq "-" && [core2fig::fmt failed] eq "-"}] ""
+result "fmt: the format as written (a + sign, trailing zeros)" [expr {[core2fig::fmt 0.915 %+.3f] eq "+0.915" && [core2fig::fmt 0.53 %.3f] eq "0.530" && [core2fig::fmt 0.0004 %.3f] eq "0.000"}] "[core2fig::fmt 0.915 %+.3f] [core2fig::fmt 0.53 %.3f]"
+result "get: a key path's value, else empty" [expr {[core2fig::get {a {b 2}} a b] == 2 && [core2fig::get {a {b 2}} a c] eq "" && [core2fig::get {} a] eq ""}] ""
 result "pool keeps every value in order" [expr {[core2fig::pool {1 {0.5 -1.2} 2 {0.9}}] eq {0.5 -1.2 0.9}}] [core2fig::pool {1 {0.5 -1.2} 2 {0.9}}]
 
 # ---- 7. the Monte Carlo sessions (corebench::seed_sessions: make mc, make mc-core2, attempt.tcl and

@@ -45,8 +45,7 @@ file mkdir $run
 set t0 [clock seconds]
 
 # ---- the stamp: what was run, on which inputs
-proc git {args} { if {[catch {exec git -C $sim::root {*}$args} r]} { return "" }; return $r }
-set stamp [dict create commit [git rev-parse HEAD] tree_dirty [expr {[git status --porcelain --untracked-files=no] ne ""}] \
+set stamp [dict create commit [core2fig::git rev-parse HEAD] tree_dirty [expr {[core2fig::git status --porcelain --untracked-files=no] ne ""}] \
     command "tclsh cells/core2/bench/attempt.tcl [join $argv { }] ([sim::jobs] workers)" \
     date [clock format $t0 -format "%Y-%m-%d %H:%M:%S UTC" -gmt 1] \
     netlist [file tail $net] sha1_netlist [sha1::sha1 -hex -file $net] \
@@ -81,6 +80,9 @@ if {$ib eq ""} {
     }
 }
 
+# ---- figures (core2fig: a number or "-"; a row's figure at a key, bold when it misses)
+proc fmt {v {f %.1f}} { core2fig::fmt $v $f }
+proc cell {id key {f %.1f}} { global rows; core2fig::cell $rows $id $key $f }
 # every gap / pair value of the seeds, by edge and figure (core2fig: the worst |x| and its seed, the
 # sample sigma)
 proc pool {what} {
@@ -95,7 +97,7 @@ set out {}
 lappend out "| figure | tt | ss | ff | sf | fs | limit |" "|---|---|---|---|---|---|---|"
 lappend out "| R1 f at maximum tuning (MHz) | [join [lmap c {tt ss ff sf fs} {cell R1 $c/max %.0f}] { | }] | [spec::field R1 cmp] [spec::field R1 limit] |"
 lappend out "| R4 current at 433 MHz (uA, core + bias branches + [spec::field R4 reserve] reserve) | [join [lmap c {tt ss ff sf fs} {cell R4 $c/f433}] { | }] | [spec::field R4 cmp] [spec::field R4 limit] |"
-lappend out "| core current alone at 433 MHz (uA) | [join [lmap c {tt ss ff sf fs} {fmt [expr {[dict exists $corners $c i_core_uA] ? [dict get $corners $c i_core_uA] : {}}]}] { | }] | |"
+lappend out "| core current alone at 433 MHz (uA) | [join [lmap c {tt ss ff sf fs} {fmt [core2fig::get $corners $c i_core_uA]}] { | }] | |"
 lappend out "| C1 systematic DNL, falling (deg) | [join [lmap c {tt ss ff sf fs} {cell C1 $c/f433 %.3f}] { | }] | [spec::field C1 cmp] [spec::field C1 limit] |"
 lappend out "| R5 start-up, worst state (periods) | [join [lmap c {tt ss ff sf fs} {cell R5 $c %.2f}] { | }] | [spec::field R5 cmp] [spec::field R5 limit] |"
 set nsu [lmap c {tt ss ff} {expr {[dict exists $m startups $c] ? "$c [dict size [dict get $m startups $c]]" : "$c 0"}}]

@@ -41,9 +41,8 @@ if {![dict size $variants]} { usage "no variant to run" }
 file mkdir $run
 set t0 [clock seconds]
 # the run's commit and tree state, read when the run starts
-proc git {args} { if {[catch {exec git -C $sim::root {*}$args} r]} { return "" }; return $r }
-set commit [git rev-parse --short HEAD]
-set dirty [expr {[git status --porcelain --untracked-files=no] ne ""}]
+set commit [core2fig::git rev-parse --short HEAD]
+set dirty [expr {[core2fig::git status --porcelain --untracked-files=no] ne ""}]
 set par [dict get $o -par]
 set jobs [expr {max(1, [sim::jobs] / $par)}]
 
@@ -157,7 +156,7 @@ while {[llength $queue] || [dict size $running]} {
     while {[llength $queue] && [dict size $running] < $par} { launch [lindex $queue 0]; set queue [lrange $queue 1 end] }
     vwait ::tick
 }
-proc f {d k {fmt %.3f}} { expr {[dict exists $d $k] && [string is double -strict [dict get $d $k]] ? [format $fmt [dict get $d $k]] : "-"} }
+proc f {d k {fmt %.3f}} { core2fig::fmt [core2fig::get $d $k] $fmt }
 set out {}
 if {[dict get $o -sens] eq ""} {
     lappend out "| variant | what | R4 tt (uA) | R4 ff (uA) | fmax ss (MHz) | seeds | sigma DNL fall | sigma IQ fall | worst DNL fall | worst IQ fall | sigma DNL rise | sigma IQ rise |" \

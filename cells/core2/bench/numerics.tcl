@@ -10,6 +10,7 @@
 # default 10.
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname [file dirname $here]] core bench core.tcl]
+source [file join $here figures.tcl]
 package require sha1
 sim::need_kit
 set o [dict create -bench [file join $here wiring.spice] -seed 10]
@@ -26,10 +27,9 @@ set bench [dict get $o -bench]
 if {$bench eq "none"} { set bench "" } else { set bench [file normalize $bench] }
 file delete -force $run; file mkdir $run
 set t0 [clock seconds]
-proc git {args} { if {[catch {exec git -C $sim::root {*}$args} r]} { return "" }; return $r }
 # the run's commit and tree state, read when the run starts
-set commit [git rev-parse --short HEAD]
-set dirty [expr {[git status --porcelain --untracked-files=no] ne ""}]
+set commit [core2fig::git rev-parse --short HEAD]
+set dirty [expr {[core2fig::git status --porcelain --untracked-files=no] ne ""}]
 set dut [dict create schematic $net]
 if {$bench ne ""} { dict set dut bench $bench }
 set res [sim::run [corebench::search_deck $dut $run tt 0]]
@@ -56,7 +56,7 @@ foreach {name seeds} [list nom {} seed $s] {
     lappend decks $name-fine [file join $dir deck.spice]
 }
 set res [sim::run $decks]
-proc v {fg k {fmt %.3f}} { expr {[dict exists $fg $k] && [string is double -strict [dict get $fg $k]] ? [format $fmt [dict get $fg $k]] : "-"} }
+proc v {fg k {fmt %.3f}} { core2fig::fmt [core2fig::get $fg $k] $fmt }
 set out [list "| run | step, reltol | f (MHz) | I core (uA) | worst DNL fall (deg) | worst IQ fall (deg) |" "|---|---|---|---|---|---|"]
 set figs {}
 set bad 0

@@ -6,7 +6,7 @@
 #   tclsh cells/core2/bench/vt_sigma.tcl <rundir> ?N?
 # Geometries: the list below (type W L, um). Prints a Markdown table and the run's stamp.
 set here [file dirname [file normalize [info script]]]
-source [file join [file dirname [file dirname $here]] .. lib sim.tcl]
+source [file join $here figures.tcl]
 sim::need_kit
 set geoms {
     n 1 0.15  n 0.7 0.2  n 0.5 0.3  n 1 0.25  n 0.7 0.25  n 1.2 0.25  n 0.84 0.35  n 0.7 0.35  n 0.6 0.35
@@ -19,10 +19,9 @@ if {$n eq ""} { set n 200 }
 if {![string is integer -strict $n] || $n < 10} { puts "vt_sigma: N must be a whole number >= 10"; exit 1 }
 file mkdir $run
 set t0 [clock seconds]
-proc git {args} { if {[catch {exec git -C $sim::root {*}$args} r]} { return "" }; return $r }
 # the run's commit and tree state, read when the run starts
-set commit [git rev-parse --short HEAD]
-set dirty [expr {[git status --porcelain --untracked-files=no] ne ""}]
+set commit [core2fig::git rev-parse --short HEAD]
+set dirty [expr {[core2fig::git status --porcelain --untracked-files=no] ne ""}]
 set L [list "* vt_sigma: one diode-connected FET a geometry, local mismatch (tt_mm)" \
     ".lib [sim::kit]/libs.tech/combined/sky130.lib.spice tt_mm" "Vdd vdd 0 1.8"]
 set i 0; set names {}
@@ -46,10 +45,7 @@ puts "| type | W (um) | L (um) | WL (um^2) | sigma (mV) | A (mV um) | sigma^2 WL
 set i 0; set bad 0
 foreach {t w l} $geoms {
     if {![dict exists $vals $i] || [llength [dict get $vals $i]] != $n} { puts "| $t | $w | $l | - | not measured | | |"; incr bad; incr i; continue }
-    set l2 [dict get $vals $i]
-    set m [expr {[tcl::mathop::+ {*}$l2] / double($n)}]
-    set q 0.0; foreach x $l2 { set q [expr {$q + ($x - $m) ** 2}] }
-    set s [expr {sqrt($q / ($n - 1)) * 1000}]
+    set s [expr {[core2fig::sigma [dict get $vals $i]] * 1000}]
     puts [format "| %s | %s | %s | %.3f | %.2f | %.2f | %.1f |" [dict get {n nfet p pfet} $t] $w $l [expr {$w * $l}] $s [expr {$s * sqrt($w * $l)}] [expr {$s * $s * $w * $l}]]
     incr i
 }

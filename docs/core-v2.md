@@ -305,6 +305,18 @@ It also has 50 seeds (spec's mc50 seeds, 1..50) at tt's bias, falling and rising
 `tclsh cells/core2/bench/attempt.tcl <netlist> <run> -md <file>`. A figure in bold misses the
 specification's limit.
 
+The tables in this document were printed before the tools' number formatting was fixed
+(cells/core2/bench/figures.tcl, after commit 5d078e9). In them:
+- a positive signed figure has no "+";
+- trailing zeros are dropped, so C1's 0.000 reads 0.0 and a sigma of 0.530 reads 0.53.
+
+The values are the same.
+
+From commit e95efba to 5d078e9, attempt.tcl lacked its two table procedures: a change dropped
+them, and the script stopped with an error after its runs. The tables here come from runs before
+that. With the procedures restored, attempt.tcl ran again on `core2.spice` (2026-12-17, tree at
+5d078e9 plus the fix, 4 seeds). It printed attempt 5's corner table below, figure for figure.
+
 ### Attempt 1: the chains starved (kept out)
 
 `cells/core2/attempts/a1-chains-top.spice`: one pFET 40/0.5 (gate vbp) from vdd to a virtual VDD vp
