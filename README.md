@@ -39,14 +39,17 @@ with `HOME` an empty folder of their run folder, ngspice with `-n` (no `.spicein
     make grade     # main job: grade the reference labs, print the datasheet and spec table
     make test      # the tests (what CI runs)
 
-`make test` took 36.4 min on 2 cores, the whole `.ci/run` 36.5 min (`taskset -c 0,1 bash .ci/run` on a
-fresh clone of commit 09c5cdd with an empty HOME, 2026-12-17, rc 0, 16 tests passed): the datasheet
-step 20.3 min (ring5 5.3, the core 14.9), the lab 1 grader test (three full grades, 72 refused
-hand-ins) 12.0 min, the core's planted faults 1.7 min, the layout faults and LVS damage cases
-0.9 min, the rest ~1.5 min. The same machine ran the commit before this issue's work (6784763)
-in 42.9 min that morning (`taskset -c 6,7`, beside other runs); on 2026-12-17 before (25a0d2b)
-it took 61.5 min on a day the machine ran ~1.6-2x slower (the kit's `.lib` loaded in 8.2 s, ~5 s
-in `../shared/notes/toolchain.md`).
+`make test` took 57.2 min on 2 cores, the whole `.ci/run` 57.3 min (`taskset -c 0,1 bash .ci/run` on a
+fresh clone of commit 5d078e9 with an empty HOME, 2026-12-17 12:50-13:47 UTC, no other run on the
+machine, rc 0, 17 tests passed): the datasheet step 38.0 min (ring5 6.6, the core 20.5, core v2 10.9),
+the lab 1 grader test 13.8 min, the core's planted faults 2.3 min, the layout faults and LVS damage
+cases 1.0 min, the rest ~2 min. That leaves under 3 minutes of CI's 60. Before issue 14 (commit
+09c5cdd, same command, same day) it took 36.4 min: the datasheet step 20.3 min (ring5 5.3, the core
+14.9), the grader test 12.0. Issue 14 added core v2's block and two start states at every R5
+condition. Ring5's block and the grader test, which it did not change, also took longer: 6.6 and 13.8
+min against 5.3 and 12.0. The machine's speed varies between runs, and the 3 minutes left are within
+that variation. The same machine ran 25a0d2b in 61.5 min on a day it ran ~1.6-2x slower (the kit's `.lib`
+loaded in 8.2 s, ~5 s in `../shared/notes/toolchain.md`).
 One lab 1 grade of the reference (2026-12-16): 2.8 min on 2 cores
 (`taskset -c 2,3`, 10 conditions), 1.1 min on 6. `make mc` (50 seeds): 2.6 min on 6 workers
 (2026-12-16), 4.5 min on 4 (`taskset -c 0-3 env UDON_JOBS=4 make mc`, commit 2b6d25e, 2026-12-17).
@@ -80,9 +83,7 @@ named there or a named row is met. Its block took 10.8 min on 2 cores (`taskset 
 UDON_JOBS=2 tclsh lib/datasheet.tcl build/helper-core2/ds --only core2`, commit c174da0,
 2026-12-17); the alternating-index start states (alt-even, alt-odd: issue 14) that every R5
 condition now runs took the core's block from 15.7 to 18.4 min (`--only core` at 2f8de01 and
-`--only core,core2` at b0f2b5b, same cores, same day). The datasheet test thus grows by ~13.5 min
-over the 20.3 measured above: `make test` ~50 min on 2 cores (an estimate from these block times,
-not a measured CI run).
+`--only core,core2` at b0f2b5b, same cores, same day). The measured CI run above (commit 5d078e9) took 57.3 min on 2 cores.
 
 ## Layout of the repository
 
