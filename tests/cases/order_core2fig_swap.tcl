@@ -1,0 +1,7 @@
+# DELIBERATE TEST BUG - not product code; never applied to the repository. tests/test_order.tcl
+# applies it to a COPY of cells/core2/bench/figures.tcl (build/test_order/bug/order_core2fig_swap/) and asserts that
+# target core2fig's checks fail on that copy.
+file cells/core2/bench/figures.tcl
+what {core2fig::worst_of keeps the seed of the smallest |worst|}
+from {abs($w) > abs([lindex $best 0])}
+to {abs($w) < abs([lindex $best 0])}
