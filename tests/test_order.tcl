@@ -16,6 +16,8 @@
 #             the largest |worst| over the seeds (the row names no seed: value only)
 #   r5        cells/core/bench/core.tcl: corebench::rows - R5 at each of its keys: the latest-locking
 #             start state (the row names no state: value only)
+#   lock      cells/core/bench/core.tcl: corebench::lock - R5's periods to lock: the start of the
+#             last (lasting) good run, and a gap off by -3 deg (the only one) is out of lock
 #   c1        cells/core/bench/core.tcl: corebench::rows - C1: |worst falling DNL| of a corner
 #   c3        cells/core/bench/core.tcl: corebench::pass_figures - C3's xdiff_deg: the largest
 #             |meas - Tcl| over the gaps and pairs of both edges (a fake run: printed crossings and
@@ -158,14 +160,14 @@ dict set targets r2r3 {files {cells/core/bench/core.tcl} check {
         set mem [dict get [spec::condition_of $g] group]
         set d2 {0.3 -0.9 0.5 0.2 -0.1 0.4 0.6}; set d3 {-0.4 1.2 -0.7 0.1 0.6 -0.3 0.2}
         set d2 [lrange $d2 0 [expr {[llength $mem] - 1}]]; set d3 [lrange $d3 0 [expr {[llength $mem] - 1}]]
-        foreach {what a b order} [list "as listed" $d2 $d3 $mem "seeds reversed" [lreverse $d2] [lreverse $d3] [lreverse $mem] \
+        foreach {what a b order} [list "seeds as listed" $d2 $d3 $mem "seeds reversed" [lreverse $d2] [lreverse $d3] [lreverse $mem] \
                 "signs flipped" [lmap x $d2 {expr {-$x}}] [lmap x $d3 {expr {-$x}}] $mem] {
             set mcs {}
             foreach m $order { dict set mcs $m [dict create why {}] }
             foreach m $mem x $a y $b { dict set mcs $m worst_dnl_f_meas $x; dict set mcs $m worst_quad_f_meas $y }
             set r [dict get [corebench::rows {} $mcs {}] rows]
-            chk "R2 at $g, seeds $what ($a): 0.9" [expr {[dict exists $r R2 $g] && [num= [dict get $r R2 $g] 0.9]}] [dict get $r R2]
-            chk "R3 at $g, seeds $what ($b): 1.2" [expr {[dict exists $r R3 $g] && [num= [dict get $r R3 $g] 1.2]}] [dict get $r R3]
+            chk "R2 at $g, $what ($a): 0.9" [expr {[dict exists $r R2 $g] && [num= [dict get $r R2 $g] 0.9]}] [dict get $r R2]
+            chk "R3 at $g, $what ($b): 1.2" [expr {[dict exists $r R3 $g] && [num= [dict get $r R3 $g] 1.2]}] [dict get $r R3]
         }
     }
 }}
@@ -177,6 +179,31 @@ dict set targets r5 {files {cells/core/bench/core.tcl} check {
             foreach {s v} $sts { dict set d $s [dict create why {} cycles $v cycles_w $v] }
             set r [dict get [corebench::rows {} {} [dict create $su $d]] rows]
             chk "R5 at $su, $what ($sts): 7.5 periods" [expr {[dict exists $r R5 $su] && [num= [dict get $r R5 $su] 7.5]}] [dict get $r R5]
+        }
+    }
+}}
+dict set targets lock {files {cells/core/bench/core.tcl} check {
+    # R5's lock time: the end of the first period of the locked run that lasts to the end (the
+    # latest start of a good run, not the first good period). Falling edges of 28 periods, p0's at
+    # (j + 0.3) T; in the bad periods p9 is 3 deg late (gaps +3 and -3) or p1..p19 run late by a
+    # ramp of 3k/19 deg (only the gap p19-p0 is off: -3 deg, the others +0.16)
+    proc su_xs {bad shape} {
+        set T 2.3e-9; set xs {}
+        for {set k 0} {$k < 20} {incr k} {
+            set l {}
+            for {set j 0} {$j < 28} {incr j} {
+                set d [expr {$j ni $bad ? 0.0 : $shape eq "p9" ? ($k == 9 ? 3.0 : 0.0) : 3.0 * $k / 19.0}]
+                lappend l [expr {($j + 0.3 + ($k + $d / 18.0) / 20.0) * $T}]
+            }
+            dict set xs $k $l
+        }
+        return $xs
+    }
+    set lim [spec::field R2 limit]
+    foreach shape {p9 ramp} {
+        foreach {what bad want} {"bad at the start" {0 1 2 3 4} 6.3 "bad in the middle" {9 10} 12.3 "bad twice" {2 3 15} 17.3} {
+            set m [corebench::lock [su_xs $bad $shape] $lim]
+            chk "lock, $shape $what ($bad): [format %.1f $want] periods" [expr {[dict exists $m cycles] && [num= [dict get $m cycles] $want 1e-6]}] $m
         }
     }
 }}
