@@ -13,11 +13,16 @@
 #   layout::netgen BLOCK RUNDIR LAY SCH      -> as lvs, on the given layout and schematic netlists
 #   layout::pex    BLOCK RUNDIR              -> dict netlist F netlist_c F cells {CELL {nR nC nX
 #                                               nC_conly ports node_C_fF labels} ...}
-#                                               (BLOCK_pex.spice holds every pex cell's subckt)
+#                                               (BLOCK_pex.spice holds every pex cell's subckt;
+#                                               a line of Magic's netlists it does not understand
+#                                               is an error: layout::parse_spice)
 #   layout::klayout_drc BLOCK RUNDIR         -> items in the report of KLayout's <kit>_mr.drc
-#                                               (second opinion), or "no deck" / "no report": not
-#                                               a count, so every caller fails it (a spec row
-#                                               judges it "not a number"; signoff.tcl exits 1)
+#                                               (second opinion), or a one-line reason: "no deck",
+#                                               "klayout is not on PATH", "klayout killed by ...",
+#                                               "no report", "klayout exited N", "unreadable
+#                                               report": not a count, so every caller fails it (a
+#                                               spec row judges it "not a number"; signoff.tcl
+#                                               exits 1)
 #   layout::gds    BLOCK RUNDIR              -> RUNDIR/BLOCK.gds (Magic's GDS of the top cell)
 #   layout::png    BLOCK RUNDIR PNGFILE ?W H? -> dict png F width W height H pixels N
 #                                               (KLayout picture of the top cell, kit layer colours)
@@ -62,7 +67,14 @@
 # the files of a run are named to the tools relative to RUNDIR.  The kit is sim::kit
 # ($PDK_ROOT/$PDK); its set-up files are named after the kit's folder (<kit>.magicrc,
 # <kit>_setup.tcl, <kit>_mr.drc, <kit>.lyp).  Every proc raises a one-line error message when
-# a tool cannot be run or a block breaks the contract.
+# a tool cannot be run or a block breaks the contract (klayout_drc returns its reason instead).
+# The tools fail closed, their exit status is read (layout::toolrun), never only their output:
+# a tool not on PATH is an error ("magic is not on PATH"); every Magic run (layout::magic)
+# fails on a non-zero exit, a crash (killed by a signal), an error in its script, or a log
+# without the end marker its wrapper prints after the script ran through; Netgen exits 0 on a
+# failed comparison (its report and JSON give the verdict), so its non-zero exit or crash is a
+# failed LVS (pass 0, the reason says how it ended); KLayout's exit, crash, missing or
+# unfinished report give klayout_drc's reasons above.
 
 source [file join [file dirname [file normalize [info script]]] sim.tcl]
 
@@ -155,9 +167,28 @@ proc layout::built {block rundir what} {
 
 # ---- tools
 
+# The file a program name starts: prog itself when it holds a "/" (relative to dir), else the
+# first executable file of that name in a folder of $PATH; "" when there is none.  (Not Tcl's
+# auto_execok: it caches its answers, and a test may change PATH.)
+proc layout::onpath {prog {dir .}} {
+    if {[string first / $prog] >= 0} {
+        set f [file join $dir $prog]
+        return [expr {[file isfile $f] && [file executable $f] ? $f : ""}]
+    }
+    if {![info exists ::env(PATH)]} { return "" }
+    foreach d [split $::env(PATH) :] {
+        if {$d eq ""} { set d $dir }
+        set f [file join $d $prog]
+        if {[file isfile $f] && [file executable $f]} { return $f }
+    }
+    return ""
+}
+
 # Start a tool in dir with the argument list args, no shell: stdin /dev/null, stdout and
 # stderr to log, HOME an empty folder of the run (no dot-file of the user's is read or
-# written).  Returns the tool's output as exec does; raises exec's error on a non-zero exit.
+# written).  Returns the tool's output as exec does; raises exec's error on a non-zero exit
+# or a crash, and "PROG is not on PATH" (errorcode LAYOUT NOTOOL PROG) when there is no
+# such program (checked before anything runs; the log is then not written).
 proc layout::tool {dir log args} {
     set dir [file normalize $dir]
     set log [file normalize $log]
@@ -165,9 +196,28 @@ proc layout::tool {dir log args} {
     foreach a $args {
         if {[regexp {^([<>|]|2>)} $a] || $a eq "&"} { return -code error "tool: unsafe argument '$a'" }
     }
+    set prog [lindex $args 0]
+    if {[onpath $prog $dir] eq ""} {
+        return -code error -errorcode [list LAYOUT NOTOOL $prog] \
+            "[expr {[string first / $prog] >= 0 ? "$prog is not an executable file" : "$prog is not on PATH"}]"
+    }
     set home [file join $dir .home]
     file mkdir $home
     return [exec env -C $dir HOME=$home {*}$args < /dev/null >& $log]
+}
+
+# Run a tool as layout::tool does and say how it ended: "" when it exited 0, else one line:
+# "PROG is not on PATH", "PROG exited N", "PROG killed by SIGNAME (what)" or exec's message.
+proc layout::toolrun {dir log args} {
+    if {![catch {tool $dir $log {*}$args} err opts]} { return "" }
+    set prog [file tail [lindex $args 0]]
+    set ec [dict get $opts -errorcode]
+    switch -- [lindex $ec 0] {
+        LAYOUT      { return $err }
+        CHILDSTATUS { return "$prog exited [lindex $ec 2]" }
+        CHILDKILLED { return "$prog killed by [lindex $ec 2] ([lindex $ec 3])" }
+        default     { return "$prog did not run: [lindex [split $err \n] 0]" }
+    }
 }
 
 proc layout::writefile {f text} {
@@ -179,20 +229,25 @@ proc layout::writefile {f text} {
 # Run a magic batch job in rundir.  body is Magic Tcl; it reports results with
 # lines "RESULT key value".  Returns a dict of those results (repeated keys are
 # collected into a list under that key).  An error in body is one line.
+# Magic fails closed: the wrapper prints the end marker "RESULT udon_end 1" only after body
+# ran through without an error, and a run fails (one line) when magic is not on PATH, exits
+# non-zero (measured on magic 8.3 here: a clean batch run ending in `quit -noprompt` exits 0),
+# is killed (a crash), or its log lacks the end marker (it stopped or quit before the end).
 proc layout::magic {rundir tag body} {
     set rc [kitfile {libs.tech magic} .magicrc]
     writefile [file join $rundir $tag.body.tcl] $body
     writefile [file join $rundir $tag.tcl] [string map [list @BODY@ $tag.body.tcl] {
 if {[catch {source @BODY@} udon_err]} {
     puts "RESULT error [list [lindex [split $udon_err \n] 0]]"
+} else {
+    puts "RESULT udon_end 1"
 }
 quit -noprompt
 }]
     set log [file join $rundir $tag.log]
-    if {[catch {tool $rundir $log magic -dnull -noconsole -rcfile $rc $tag.tcl} err]} {
-        # magic may exit non-zero after quit; only a missing log is fatal
-        if {![file exists $log]} { return -code error "magic ($tag) did not run: [lindex [split $err \n] 0]" }
-    }
+    file delete -force $log
+    set how [toolrun $rundir $log magic -dnull -noconsole -rcfile $rc $tag.tcl]
+    if {![file exists $log]} { return -code error "magic ($tag) did not run: $how" }
     set res [dict create]
     foreach line [split [sim::slurp $log] \n] {
         if {[regexp {^RESULT (\S+) ?(.*)$} $line -> k v]} {
@@ -205,7 +260,19 @@ quit -noprompt
         if {[string is list $e] && [llength $e] == 1} { set e [lindex $e 0] }
         return -code error "magic ($tag): $e (see $log)"
     }
+    if {$how ne ""} { return -code error "magic ($tag): $how (see $log)" }
+    if {![dict exists $res udon_end]} {
+        return -code error "magic ($tag): no end marker 'RESULT udon_end' in its log: it stopped before the end of its script (see $log)"
+    }
+    dict unset res udon_end
     return $res
+}
+
+# The value of RESULT key of a magic run (layout::magic's dict): an error naming the run when
+# the run printed none.
+proc layout::result {r key tag} {
+    if {![dict exists $r $key]} { return -code error "magic ($tag) printed no 'RESULT $key' (see $tag.log)" }
+    return [dict get $r $key]
 }
 
 # A run folder is ours: never the repository's top folder or one of its source folders
@@ -276,6 +343,7 @@ puts "RESULT quiet [expr {[info exists ::@NS@::quiet_ports] ? $::@NS@::quiet_por
 puts "RESULT labels [expr {[info procs ::@NS@::pex_labels] ne {}}]"
 }]
     set r [magic $rundir build $body]
+    foreach k {bbox pex_cells quiet labels} { result $r $k build }
     foreach c [concat $block [lindex [dict get $r pex_cells] 0]] {
         if {![file exists [file join $rundir $c.mag]]} { return -code error "build: ${ns}::save_all wrote no $c.mag in $rundir" }
     }
@@ -311,8 +379,8 @@ foreach {why boxes} [drc listall why] {
     puts "RESULT why [list [list $why [llength $boxes]]]"
 }
 }]]
-    set n [lindex [dict get $r count] 0]
-    if {![string is integer -strict $n]} { return -code error "drc: unreadable count '$n'" }
+    set n [lindex [result $r count drc] 0]
+    if {![string is integer -strict $n] || $n < 0} { return -code error "drc: unreadable count '$n' (see drc.log)" }
     set why {}
     if {[dict exists $r why]} {
         foreach w [dict get $r why] { lappend why [lindex $w 0] }
@@ -375,14 +443,24 @@ proc layout::netgen {block rundir lay sch} {
         set f [file normalize $f]
         expr {[string first $rundir/ $f] == 0 ? [string range $f [string length $rundir/] end] : $f}
     }]
-    catch {tool $rundir [file join $rundir netgen.log] netgen -batch lvs \
-               [list [lindex $rel 0] $block] [list [lindex $rel 1] $block] \
-               $setup lvs_report.txt -json} nerr
+    # netgen exits 0 on a failed comparison (the verdict reads the report and the JSON); a
+    # non-zero exit or a crash fails whatever they say, no netgen on PATH is an error
+    set how [toolrun $rundir [file join $rundir netgen.log] netgen -batch lvs \
+                 [list [lindex $rel 0] $block] [list [lindex $rel 1] $block] \
+                 $setup lvs_report.txt -json]
+    if {[string match "* is not on PATH" $how]} { return -code error "lvs: $how" }
     set rtext [expr {[file exists $rep] ? [sim::slurp $rep] : ""}]
     set jtext [expr {[file exists $js] ? [sim::slurp $js] : ""}]
     set lports [subckt_ports [expr {[file exists $lay] ? [sim::slurp $lay] : ""}] $block]
     set sports [subckt_ports [expr {[file exists $sch] ? [sim::slurp $sch] : ""}] $block]
-    return [lvs_verdict $block $rtext $jtext $lports $sports $rep $js]
+    set v [lvs_verdict $block $rtext $jtext $lports $sports $rep $js]
+    if {$how ne ""} {
+        set why "$how (see netgen.log)"
+        if {![dict get $v pass]} { append why "; [dict get $v reason]" }
+        dict set v pass 0
+        dict set v reason $why
+    }
+    return $v
 }
 
 # The port list of .subckt cell in a netlist text (layout::schematic_ports), or {} when the
@@ -410,7 +488,7 @@ proc layout::lvs_verdict {top rtext jtext lports sports {rep ""} {js ""}} {
         if {[regexp {Final result:\s*([^\n]*\n?[^\n]*)} $rtext -> fr]} {
             lappend problems "netgen final result: [string trim [regsub -all {\s+} $fr { }]]"
         } else {
-            lappend problems "no 'Circuits match uniquely' in report"
+            lappend problems "no 'Circuits match uniquely' in report: it has no 'Final result:' line (cut short?)"
         }
     }
     if {[regexp -nocase {property errors} $rtext]} {
@@ -435,33 +513,47 @@ proc layout::lvs_verdict {top rtext jtext lports sports {rep ""} {js ""}} {
     }
     set seen_top 0
     set npins 0
+    if {[catch {llength $jd}]} {
+        lappend problems "unreadable JSON: not a list of cells"
+        set jd {}
+    }
     foreach cell $jd {
-        if {![dict exists $cell name]} { continue }
-        set nm [dict get $cell name]
-        set cname [lindex $nm 0]
-        if {$cname eq $top} { set seen_top 1 }
-        foreach key {badnets badelements} {
-            if {[dict exists $cell $key] && [llength [dict get $cell $key]] > 0} {
-                lappend problems "JSON $cname: [llength [dict get $cell $key]] $key"
+        # netgen writes a list of objects; anything else (a number, a string) names no cell
+        if {[catch {dict exists $cell name} has] || !$has} { continue }
+        # an entry of the wrong shape (a field not a list) is unreadable, never skipped
+        if {[catch {
+            set nm [dict get $cell name]
+            set cname [lindex $nm 0]
+            if {$cname eq $top} {
+                set seen_top 1
+                # the top cell's entry says what was compared: without these it proves nothing
+                foreach key {pins devices nets} {
+                    if {![dict exists $cell $key]} { lappend problems "JSON entry $top has no '$key'" }
+                }
             }
-        }
-        if {[dict exists $cell properties] && [llength [dict get $cell properties]] > 0} {
-            lappend problems "JSON $cname: property mismatches"
-        }
-        if {[dict exists $cell pins]} {
-            lassign [dict get $cell pins] p1 p2
-            if {[lsort $p1] ne [lsort $p2]} {
-                lappend problems "JSON $cname: pins differ ([join $p1 ,] vs [join $p2 ,])"
-            } elseif {$cname eq $top} { set npins [llength $p1] }
-        }
-        if {[dict exists $cell devices]} {
-            lassign [dict get $cell devices] d1 d2
-            if {[lsort $d1] ne [lsort $d2]} { lappend problems "JSON $cname: device counts differ ($d1 vs $d2)" }
-        }
-        if {[dict exists $cell nets]} {
-            lassign [dict get $cell nets] n1 n2
-            if {$n1 != $n2} { lappend problems "JSON $cname: net counts differ ($n1 vs $n2)" }
-        }
+            foreach key {badnets badelements} {
+                if {[dict exists $cell $key] && [llength [dict get $cell $key]] > 0} {
+                    lappend problems "JSON $cname: [llength [dict get $cell $key]] $key"
+                }
+            }
+            if {[dict exists $cell properties] && [llength [dict get $cell properties]] > 0} {
+                lappend problems "JSON $cname: property mismatches"
+            }
+            if {[dict exists $cell pins]} {
+                lassign [dict get $cell pins] p1 p2
+                if {[lsort $p1] ne [lsort $p2]} {
+                    lappend problems "JSON $cname: pins differ ([join $p1 ,] vs [join $p2 ,])"
+                } elseif {$cname eq $top} { set npins [llength $p1] }
+            }
+            if {[dict exists $cell devices]} {
+                lassign [dict get $cell devices] d1 d2
+                if {[lsort $d1] ne [lsort $d2]} { lappend problems "JSON $cname: device counts differ ($d1 vs $d2)" }
+            }
+            if {[dict exists $cell nets]} {
+                lassign [dict get $cell nets] n1 n2
+                if {$n1 != $n2} { lappend problems "JSON $cname: net counts differ ($n1 vs $n2)" }
+            }
+        } e]} { lappend problems "unreadable JSON entry [expr {[catch {lindex [dict get $cell name] 0} c] ? {?} : $c}]: [lindex [split $e \n] 0]" }
     }
     if {!$seen_top} { lappend problems "JSON has no entry for $top" }
     if {[llength $problems] == 0} {
@@ -580,8 +672,8 @@ puts "RESULT done 1"
     foreach f [list $fc $frc] {
         if {![file exists $f]} { return -code error "pex: magic wrote no [file tail $f]" }
     }
-    set c  [parse_spice [sim::slurp $fc]]
-    set rc [parse_spice [sim::slurp $frc]]
+    set c  [parse_spice [sim::slurp $fc] [file tail $fc]]
+    set rc [parse_spice [sim::slurp $frc] [file tail $frc]]
     set ports [dict get $rc ports]
     if {[dict get $c ports] ne $ports} {
         return -code error "pex: $cell port lists differ between C and RC extraction"
@@ -652,28 +744,46 @@ proc layout::node_caps {clines} {
     return [dict create {*}[lsort -stride 2 -dictionary $tot]]
 }
 
-# parse the single flat subckt of an ext2spice file: ports and X/R/C lines
-proc layout::parse_spice {text} {
+# parse the single flat subckt of an ext2spice file (name: the file, for the messages): ports
+# and X/R/C lines.  Every line must be understood: a comment (*), a blank, .subckt (its port
+# list possibly continued on "+" lines), .ends, .end, or an X (name, a node, a model at least),
+# R or C (name, two nodes, value) line; anything else (another element, a control line, a "+"
+# with no element or .subckt line before it) is an error naming the file, line number and line.
+# What Magic's ext2spice writes here (ring5 and core built by lib/signoff.tcl, read): the
+# "* NGSPICE file created from" comment, blanks, .subckt with "+" continuations, X, R and C
+# lines, .ends.
+proc layout::parse_spice {text {name "extracted netlist"}} {
     set lines {}
+    set n 0
     foreach l [split $text \n] {
-        if {[string match +* $l] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $l 1 end]"
+        incr n
+        if {[string match +* $l]} {
+            if {![llength $lines] || [regexp {^\s*(\*|$)} [lindex $lines end 1]]} { return -code error "pex: $name line $n: a continuation with no line before it: '[string range $l 0 79]'" }
+            lset lines end 1 "[lindex $lines end 1] [string range $l 1 end]"
         } else {
-            lappend lines $l
+            lappend lines [list $n $l]
         }
     }
     set d [dict create ports {} X {} R {} C {}]
-    foreach l $lines {
+    foreach nl $lines {
+        lassign $nl n l
         set l [string trim $l]
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $l -> nm ports]} {
+        set nw [llength [regexp -all -inline {\S+} $l]]
+        if {$l eq "" || [string match {\**} $l]} {
+            continue
+        } elseif {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $l -> nm ports]} {
             # a port list continued on "+" lines: one blank between ports, whatever the wrap
             dict set d ports [join [regexp -all -inline {\S+} $ports] " "]
-        } elseif {[regexp {^[Xx]} $l]} {
+        } elseif {[regexp -nocase {^\.ends?(\s|$)} $l]} {
+            continue
+        } elseif {[regexp {^[Xx]} $l] && $nw >= 3} {
             dict lappend d X $l
-        } elseif {[regexp {^[Rr]} $l]} {
+        } elseif {[regexp {^[Rr]} $l] && $nw >= 4} {
             dict lappend d R $l
-        } elseif {[regexp {^[Cc]} $l]} {
+        } elseif {[regexp {^[Cc]} $l] && $nw >= 4} {
             dict lappend d C $l
+        } else {
+            return -code error "pex: $name line $n not understood: '[string range $l 0 79]'"
         }
     }
     return $d
@@ -708,20 +818,31 @@ puts "RESULT done 1"
 }
 
 # KLayout's DRC deck of the kit (<kit>_mr.drc) on the block's GDS: number of items in its
-# report, or "no deck" / "no report".  A second opinion beside Magic's drc(full).
+# report, else a one-line reason that is not a count (every caller fails it): "no deck",
+# "klayout is not on PATH", "klayout killed by SIG... (...)", "no report" (none written,
+# whatever the exit), "klayout exited N" (a report written but KLayout failed: the deck
+# exits 0 with items, measured here), "unreadable report" (no closing
+# </report-database>, or no <items> list).  A second opinion beside Magic's drc(full).
 proc layout::klayout_drc {block rundir} {
     set rundir [file normalize $rundir]
     if {[catch {kitfile {libs.tech klayout drc} _mr.drc} deck]} { return "no deck" }
+    # not on PATH: said before Magic writes the GDS
+    if {[onpath klayout $rundir] eq ""} { return "klayout is not on PATH" }
     set gds [gds $block $rundir]
     set rep [file join $rundir klayout_drc.xml]
     file delete -force $rep
     # report= must be an absolute path (else KLayout silently writes none)
-    catch {tool $rundir [file join $rundir klayout.log] klayout -b -r $deck \
-               -rd input=$gds -rd top_cell=$block -rd report=$rep \
-               -rd feol=1 -rd beol=1 -rd offgrid=1}
+    set how [toolrun $rundir [file join $rundir klayout.log] klayout -b -r $deck \
+                 -rd input=$gds -rd top_cell=$block -rd report=$rep \
+                 -rd feol=1 -rd beol=1 -rd offgrid=1]
+    if {[string match "* is not on PATH" $how] || [string match "* killed by *" $how]} { return $how }
     if {![file exists $rep]} { return "no report" }
-    set n [regexp -all {<item>} [sim::slurp $rep]]
-    return $n
+    if {$how ne ""} { return $how }
+    set text [sim::slurp $rep]
+    if {![regexp {</report-database>\s*$} $text] || ![regexp {<items>.*</items>|<items/>} $text]} {
+        return "unreadable report"
+    }
+    return [regexp -all {<item>} $text]
 }
 
 # The Python that runs lib/layout_png.py (command prefix): layout::python, else $PYTHON_EXE,

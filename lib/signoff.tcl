@@ -21,7 +21,9 @@
 # Exit status: 0 only if DRC count is 0 and LVS passes (and, when asked for, KLayout's count
 # is 0 and the picture is drawn); 1 with a one-line "nokit: ..." when
 # the kit is absent (checked first), with one line naming the blocks that have a layout.tcl
-# for an unknown block, with one line for any other error.  Sourced (not run), it only
+# for an unknown block, with one line "signoff: TOOL is not on PATH ..." when magic, netgen
+# (or with -klayout, klayout) is not on PATH (checked before anything is written), with one
+# line for any other error (a tool that crashes or exits non-zero: lib/layout.tcl).  Sourced (not run), it only
 # defines main and usage.
 
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
@@ -50,6 +52,13 @@ proc main {argv} {
     if {[llength $pos] != 2} { usage }
     lassign $pos block rundir
     layout::block_file $block
+    # the tools the run needs, before anything is written: one line naming a missing one
+    foreach {t need} [list magic 1 netgen 1 klayout $kl] {
+        if {$need && [layout::onpath $t] eq ""} {
+            puts stderr "signoff: $t is not on PATH (needed for [dict get {magic {build, DRC and extraction} netgen LVS klayout -klayout} $t])"
+            exit 1
+        }
+    }
     set rundir [file normalize $rundir]
     file mkdir $rundir
     file delete -force [file join $rundir signoff.txt]
