@@ -16,7 +16,8 @@
 #           when a block has none.
 # -klayout  also run KLayout's <kit>_mr.drc of the kit ($PDK_ROOT/$PDK) as a second opinion
 #           (the datasheets judge it by spec rows G6 / C5); items other than 0, or no count at
-#           all (no deck, no report: layout::klayout_drc), fail the run (exit 1)
+#           all (no deck, no report, klayout crashed or exited non-zero, a report cut short:
+#           layout::klayout_drc's reasons), fail the run (exit 1)
 # -png F    also write a picture of the top cell to F (layout::png, 800 x 600)
 # Exit status: 0 only if DRC count is 0 and LVS passes (and, when asked for, KLayout's count
 # is 0 and the picture is drawn); 1 with a one-line "nokit: ..." when
