@@ -173,7 +173,8 @@ proc layout::built {block rundir what} {
 proc layout::onpath {prog {dir .}} {
     if {[string first / $prog] >= 0} {
         set f [file join $dir $prog]
-        return [expr {[file isfile $f] && [file executable $f] ? $f : ""}]
+        if {[file isfile $f] && [file executable $f]} { return $f }
+        return ""
     }
     if {![info exists ::env(PATH)]} { return "" }
     foreach d [split $::env(PATH) :] {
