@@ -44,12 +44,14 @@ foreach b $order {
     lappend fails {*}[dict get $r fails]
 }
 puts ""
-set rep [spec::report $measured]
-if {[llength $only]} {
+set f [open [file join $run measured.tcl] w]; puts $f $measured; close $f
+# the table judged; a checker that cannot run (git cannot tell whether a release exists) fails
+if {[catch {spec::report $measured} rep]} {
+    set rep [list "spec table not judged: [lindex [split $rep \n] 0]"]
+} elseif {[llength $only]} {
     set rep [lmap m $rep {expr {[dict exists $spec::rows [lindex $m 0]] && [spec::field [lindex $m 0] block] ni $only ? [continue] : $m}}]
 }
 set fails [concat $rep $fails]
-set f [open [file join $run measured.tcl] w]; puts $f $measured; close $f
 if {[llength $fails]} {
     puts "\nSPEC CHECK FAILED:"
     foreach m $fails { puts "  $m" }

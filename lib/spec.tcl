@@ -14,6 +14,7 @@
 #   spec::part_status id ?dir?     a part of the brief (spec::part): dict built 0|1 missing {patterns
 #                                  that match no file under dir, default the repository}
 #   spec::parts_check unmet measured ?dir?   the list's rules for parts and stretch rows: failures
+#   spec::released ?dir?          1/0: a v* tag exists; an error (one line) when git cannot tell
 #   spec::report measured ?unmetfile? ?released?   print the table on spec::out, return the failures
 namespace eval spec {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -171,10 +172,16 @@ proc spec::ok {id value {key {}}} {
     return [expr {[judge $id $key $value] eq ""}]
 }
 
-# Has a release been cut (git tag v*)? From then on any miss fails.
-proc spec::released {} {
+# Has a release been cut (git tag v*) in the repository at dir (default the project's)? From then
+# on any miss fails. Git that cannot answer (not on PATH, dir not a repository, any error) is a
+# one-line error naming dir, never "not released": the after-release gate is never turned off.
+proc spec::released {{dir {}}} {
     variable root
-    if {[catch {exec git -C $root tag -l v*} tags]} { return 0 }
+    if {$dir eq ""} { set dir $root }
+    if {[auto_execok git] eq ""} { error "spec: git not on PATH: cannot read the release tags (git tag v*) of $dir" }
+    if {[catch {exec git -C $dir tag -l v*} tags]} {
+        error "spec: git cannot read the release tags (git -C $dir tag -l v*): [lindex [split [string trim $tags] \n] 0]"
+    }
     return [expr {[string trim $tags] ne ""}]
 }
 

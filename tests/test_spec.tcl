@@ -8,7 +8,10 @@
 #   measured fails; a key that is no condition of the row fails; the unmet-list rules (listed
 #   row that passes, unknown or stretch id, release); the keys of the rows (the core's against
 #   lists built from the condition table, per netlist kind: schematic and extracted) and the
-#   condition table hold together; ring5's rows hold no key of the extracted seeds (pex-mc*).
+#   condition table hold together; ring5's rows hold no key of the extracted seeds (pex-mc*);
+#   spec::released: 0 without a v* tag (and with only x1), 1 with v1, and a one-line error (never
+#   0) for a folder that is no repository, git absent from PATH and a git that crashes
+#   (tests/cases/failclosed_h2_git_crash.sh); spec::report stops on that error.
 # The checker is judged against unmet lists this test writes (none listed, or one row), so the
 # cases hold whatever the real spec/unmet.txt lists today; the real list is checked on its own.
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -564,6 +567,61 @@ foreach {g kind} {mc schematic pex-mc extracted} {
         [expr {[lsort [dict get [spec::condition_of $g] group]] eq [lsort [lmap {n c} $spec::conditions {
             expr {[dict exists $c seed] && [dict get $c netlist] eq $kind ? $n : [continue]}}]]}] "$g = [dict get [spec::condition_of $g] group]"
 }
+
+# ---- spec::released: git that cannot answer is an error (one line), never "not released"
+# Each case in a child tclsh (its own PATH and environment): the result printed as "OK <0|1>" or
+# "ERROR <message>". GIT_CEILING_DIRECTORIES keeps git from finding the project's repository
+# above the folders made here.
+set gdir [file join $rundir git]
+file mkdir $gdir
+proc released_in {dir {path {}}} {
+    set script "source [list [file join $::root lib spec.tcl]]\n"
+    append script "if {\[catch {spec::released [list $dir]} r\]} { puts \"ERROR \$r\" } else { puts \"OK \$r\" }\n"
+    set env [list GIT_CEILING_DIRECTORIES $::gdir]
+    if {$path ne ""} { lappend env PATH $path }
+    return [string trimright [exec env {*}[lmap {k v} $env {string cat $k = $v}] [info nameofexecutable] << $script 2>@1] \n]
+}
+# a repository without a v* tag, then with tag x1 (outside the pattern), then with v1
+set repo [file join $gdir repo]
+file mkdir $repo
+exec git -C $repo init -q 2>@1
+exec git -C $repo -c user.name=test_spec -c user.email=test_spec@invalid commit -q --allow-empty -m "test_spec: an empty commit" 2>@1
+set r [released_in $repo]
+result "released: a repository with no tag is not released" [expr {$r eq "OK 0"}] $r
+exec git -C $repo tag x1 2>@1
+set r [released_in $repo]
+result "released: a tag x1 (not v*) is no release" [expr {$r eq "OK 0"}] $r
+exec git -C $repo tag v1 2>@1
+set r [released_in $repo]
+result "released: a tag v1 is a release" [expr {$r eq "OK 1"}] $r
+# the project's own repository answers (whatever its tags)
+set r [released_in $root]
+result "released: the project's repository answers 0 or 1" [expr {$r in {"OK 0" "OK 1"}}] $r
+# a folder that is no repository
+set norepo [file join $gdir norepo]
+file mkdir $norepo
+set r [released_in $norepo]
+result "released: a folder that is no repository is an error naming it, not 0" \
+    [expr {[string match "ERROR spec: git cannot read the release tags (git -C $norepo tag -l v*): *" $r] && [llength [split $r \n]] == 1}] $r
+# git absent from PATH (PATH holds only an empty folder)
+set nogit [file join $gdir nogit]
+file mkdir $nogit
+set r [released_in $repo $nogit]
+result "released: git not on PATH is an error naming what is missing, not 0" \
+    [expr {[string match "ERROR spec: git not on PATH: *$repo" $r] && [llength [split $r \n]] == 1}] $r
+# a git that crashes (tests/cases/failclosed_h2_git_crash.sh as `git`, first on PATH)
+set crash [file join $gdir crash]
+file mkdir $crash
+file copy -force [file join $root tests cases failclosed_h2_git_crash.sh] [file join $crash git]
+file attributes [file join $crash git] -permissions 0755
+set r [released_in $repo $crash:$env(PATH)]
+result "released: a git that crashes is an error with its first line, not 0" \
+    [expr {[string match "ERROR spec: git cannot read the release tags *: fatal: stand-in git crashed *" $r] && [llength [split $r \n]] == 1}] $r
+# spec::report asked to find out itself (released "") meets the same error: no table judged
+set script "source [list [file join $root lib spec.tcl]]\nset spec::out \[open /dev/null w\]\n"
+append script "if {\[catch {spec::report {} {} {}} r\]} { puts \"ERROR \$r\" } else { puts \"OK \$r\" }\n"
+set r [string trimright [exec env PATH=$nogit [info nameofexecutable] << $script 2>@1] \n]
+result "report: without git it stops with the error, no verdict" [string match "ERROR spec: git not on PATH: *" $r] [string range $r 0 120]
 
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]
