@@ -5,14 +5,96 @@
 # docs/milestone-1.md), refs (docs/references is make refs' copy; no citation by file name or number), reader (student netlists, hostile cases), crosscheck (second methods on
 # known waveforms), core_math (the core's phase readers on known crossings), core2 (core v2: bench-only
 # lines in its decks, the alternating-index start states, its phase map, the unmet list's v2 misses,
-# its Monte Carlo report), plot (SVG charts),
+# its Monte Carlo report), plot (SVG charts), failclosed (this runner's verdict on fake tests; plots
+# that cannot be drawn; ring5's and the core's missing or garbled sign-off and waveform files),
 # conditions (decks and documents against spec/), paths (tool runs in an odd folder), datasheet
 # (every block's benches, spec table + unmet list), edgecount, layout faults (every block with a
 # case), layout_block (the block contract's errors, a second block end to end, the PNG writer),
-# core_faults (netlist faults of the core; its layout fault a extracted, at pex-tt), grader (lab 1 end to end). Each prints its own PASS/FAIL lines; a test passes when it exits 0.
+# core_faults (netlist faults of the core; its layout fault a extracted, at pex-tt), grader (lab 1 end to end).
+# Each prints its own check lines. A check line is a line that starts with "PASS " or "FAIL "
+# followed by the check's name (tests/testlib.tcl's result and every test's own check/ok/result
+# print these), or the datasheet's verdict line "SPEC CHECK PASSED" / "SPEC CHECK FAILED"
+# (lib/datasheet.tcl). A test passes only when it exits 0, prints at least one check line, no FAIL
+# line, no "SPEC CHECK FAILED" and no count line "N passed, M failed" with M > 0
+# (runtests::verdict): a test that checks nothing, or prints a failure and exits 0, fails.
+# Sourced (tests/test_failclosed.tcl), it defines runtests::verdict, runtests::run_one and
+# runtests::main and runs nothing.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib sim.tcl]
 sim::need_kit
+namespace eval runtests {
+    variable echo stdout   ;# where tests' output and the verdicts are printed
+}
+
+# A test's verdict from its exit code and its whole output: "" when it passes, else one line.
+proc runtests::verdict {rc output} {
+    set checks 0; set fails {}; set counted ""
+    foreach line [split $output \n] {
+        set line [string trimright $line \r]
+        if {[regexp {^(PASS|FAIL) +\S} $line -> w] || [regexp {^SPEC CHECK (PASSED|FAILED)} $line -> w]} {
+            incr checks
+            if {$w in {FAIL FAILED}} { lappend fails $line }
+        } elseif {[regexp {^([0-9]+) passed, ([0-9]+) failed$} $line -> np nf] && $nf > 0} {
+            set counted $line
+        }
+    }
+    set why {}
+    if {$rc != 0} { lappend why "exit $rc" }
+    if {!$checks} { lappend why "no check line (PASS/FAIL name, SPEC CHECK PASSED/FAILED) in its output" }
+    if {[llength $fails]} {
+        set first [lindex $fails 0]
+        if {[string length $first] > 120} { set first "[string range $first 0 116]..." }
+        lappend why "[llength $fails] failing check line(s), first: $first"
+    }
+    if {$counted ne "" && ![llength $fails]} { lappend why "its count line says '$counted'" }
+    return [join $why "; "]
+}
+
+# Run one test command, its output copied to runtests::echo line by line; returns the verdict.
+proc runtests::run_one {cmd} {
+    variable echo
+    set chan [open |[concat $cmd [list 2>@1]] r]
+    set output ""
+    while {[gets $chan line] >= 0} { puts $echo $line; flush $echo; append output $line \n }
+    set rc 0
+    if {[catch {close $chan} err opts]} {
+        set rc [lindex [dict get $opts -errorcode] end]
+        if {![string is integer -strict $rc] || $rc == 0} { set rc 1 }
+    }
+    return [verdict $rc $output]
+}
+
+# Run the tests {name cmd ...} (only those named in only, when it is not empty; a name of only
+# that is no test fails); prints each test's output and verdict, then the summary. Returns
+# {pass n fail n failed {names}}.
+proc runtests::main {tests only} {
+    variable echo
+    set pass 0; set fail 0; set failed {}
+    set t0 [clock milliseconds]
+    # a name in only that is no test: failed, not skipped (a typo would otherwise run nothing)
+    foreach name $only {
+        if {![dict exists $tests $name]} {
+            incr fail; lappend failed $name
+            puts $echo "######## $name: FAIL: no test named '$name' (tests: [join [dict keys $tests] {, }])"
+        }
+    }
+    foreach {name cmd} $tests {
+        if {[llength $only] && $name ni $only} continue
+        puts $echo "\n######## $name: [join [lrange $cmd 1 end]]"
+        set t [clock milliseconds]
+        set why [run_one $cmd]
+        set dt [expr {([clock milliseconds]-$t)/1000.0}]
+        if {$why eq ""} { incr pass; puts $echo "######## $name: PASS ([format %.0f $dt] s)" } \
+        else            { incr fail; lappend failed $name; puts $echo "######## $name: FAIL ([format %.0f $dt] s): $why" }
+    }
+    puts $echo "\ntests: [format %.1f [expr {([clock milliseconds]-$t0)/60000.0}]] min[expr {[llength $failed] ? ", failed: [join $failed {, }]" : ""}]"
+    puts $echo "$pass passed, $fail failed"
+    return [dict create pass $pass fail $fail failed $failed]
+}
+
+# sourced: the procedures only
+if {[file normalize [info script]] ne [file normalize $argv0]} return
+
 set tests [list \
     nokit      [list tclsh [file join $root tests test_nokit.tcl]] \
     spec       [list tclsh [file join $root tests test_spec.tcl]] \
@@ -23,6 +105,7 @@ set tests [list \
     core_math  [list tclsh [file join $root tests test_core_math.tcl]] \
     core2      [list tclsh [file join $root tests test_core2.tcl]] \
     plot       [list tclsh [file join $root tests test_plot.tcl]] \
+    failclosed [list tclsh [file join $root tests test_failclosed.tcl]] \
     conditions [list tclsh [file join $root tests test_conditions.tcl]] \
     paths      [list tclsh [file join $root tests test_paths.tcl]] \
     datasheet  [list tclsh [file join $root lib datasheet.tcl]] \
@@ -33,19 +116,5 @@ set tests [list \
     grader     [list tclsh [file join $root tests test_grader.tcl]]]
 set only {}
 if {[lindex $argv 0] eq "--only"} { set only [split [lindex $argv 1] ,] }
-set pass 0; set fail 0; set failed {}
-set t0 [clock milliseconds]
-foreach {name cmd} $tests {
-    if {[llength $only] && $name ni $only} continue
-    puts "\n######## $name: [join [lrange $cmd 1 end]]"
-    set t [clock milliseconds]
-    set chan [open |[concat $cmd [list 2>@1]] r]
-    while {[gets $chan line] >= 0} { puts $line; flush stdout }
-    set ok [expr {![catch {close $chan}]}]
-    set dt [expr {([clock milliseconds]-$t)/1000.0}]
-    if {$ok} { incr pass; puts "######## $name: PASS ([format %.0f $dt] s)" } \
-    else     { incr fail; lappend failed $name; puts "######## $name: FAIL ([format %.0f $dt] s)" }
-}
-puts "\ntests: [format %.1f [expr {([clock milliseconds]-$t0)/60000.0}]] min[expr {[llength $failed] ? ", failed: [join $failed {, }]" : ""}]"
-puts "$pass passed, $fail failed"
-exit [expr {$fail ? 1 : 0}]
+set r [runtests::main $tests $only]
+exit [expr {[dict get $r fail] ? 1 : 0}]
