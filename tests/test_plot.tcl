@@ -2,6 +2,8 @@
 # test_plot.tcl - lib/plot.tcl: well-formed SVG from each chart, 20 phases in 20 colours,
 # decimation keeping each series' min and max, reference lines at the right pixel, histogram
 # counts and statistics against the test's own count, XML escaping, one-line errors, file size.
+# Every file is read by the test's tag checker and by xmllint --noout (Debian libxml2-utils,
+# installed by .ci/run): without xmllint the test fails, it does not skip.
 # Values are read back from the SVG through the axis transform the plot area carries
 # (plot:x0 x1 px0 px1 y0 y1 py0 py1 xscale yscale).  Limits in the charts come from spec/.
 # Run from anywhere: tclsh tests/test_plot.tcl
@@ -160,12 +162,17 @@ proc onelinerr {script prefix} {
 }
 
 # ---- 0. the checker itself: accepts a good file, rejects broken ones ----------------------
+# xmllint (Debian libxml2-utils, which .ci/run installs) reads every file too: without it the
+# test fails here and every file checked fails (a check that cannot run is no pass and no skip)
 set xl [auto_execok xmllint]
-puts "well-formedness checked by: regexp tag checker[expr {$xl ne "" ? " and xmllint --noout" : " (xmllint not found)"}]"
+puts "well-formedness checked by: regexp tag checker and xmllint --noout[expr {$xl ne "" ? " ($xl)" : " (NOT FOUND)"}]"
+ok {$xl ne ""} "xmllint on PATH (Debian libxml2-utils; .ci/run installs it)" "- not found: install libxml2-utils"
 proc checkfile {file} {
     global xl
     set r [wellformed [sim::slurp $file]]
-    if {$r eq "" && $xl ne "" && [catch {exec {*}$xl --noout $file} e]} { set r "xmllint: [lindex [split $e \n] 0]" }
+    if {$r ne ""} { return $r }
+    if {$xl eq ""} { return "xmllint not on PATH (Debian libxml2-utils): $file not checked by it" }
+    if {[catch {exec {*}$xl --noout $file} e]} { set r "xmllint: [lindex [split $e \n] 0]" }
     return $r
 }
 set good {<?xml version="1.0"?><svg a="1"><g><text>x &amp; y</text></g><!-- c --></svg>}
@@ -181,6 +188,19 @@ foreach {bad why} {
     {<?xml version="1.0"?><svg><!-- a -- b --></svg>}    "-- in a comment"
     {<svg/>}                                             "no declaration"
 } { ok {[wellformed $bad] ne ""} "checker rejects: $why" }
+# checkfile: a good file passes; a character reference to U+0000 passes the tag checker and
+# xmllint rejects it; with xmllint gone (xl "") a good file fails, naming what is missing
+file mkdir $bdir
+set fgood [file join $bdir checker_good.svg]
+set fnul [file join $bdir checker_charref0.svg]
+set h [open $fgood w]; puts -nonewline $h $good; close $h
+set h [open $fnul w]; puts -nonewline $h {<?xml version="1.0"?><svg><text>&#0;</text></svg>}; close $h
+ok {[checkfile $fgood] eq ""} "checkfile accepts a well-formed file" [checkfile $fgood]
+ok {[wellformed [sim::slurp $fnul]] eq "" && [string match "xmllint: *" [checkfile $fnul]]} \
+    "checkfile: xmllint rejects &#0;, which the tag checker lets through" "checkfile: '[checkfile $fnul]'"
+set xl0 $xl; set xl ""
+ok {[string match "xmllint not on PATH *" [checkfile $fgood]]} "checkfile without xmllint fails a good file (no skip)" "checkfile: '[checkfile $fgood]'"
+set xl $xl0
 
 section "1. 20 phases x 2000 points over two periods, each with a one-sample spike and dip" {
     # t = 0 .. 2 ns (1 ps steps), a 1 GHz square-ish wave per phase, 18 deg apart; the spike
