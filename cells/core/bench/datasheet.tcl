@@ -17,10 +17,12 @@ datasheet::block core core_sheet::run
 # core_sheet::signoff run: the core's physical sign-off (lib/signoff.tcl core <run>/layout
 # -nosim -klayout -png <run>/plots/layout.png: build, Magic drc(full), KLayout's deck, Netgen LVS,
 # R+C extraction, a picture) and its dict (signoff.txt: drc_count, klayout_drc_items, lvs_pass,
-# cell_area_um2, pex_netlist = core_pex.spice, pex_node_C_fF, ...), {} when it wrote none.
+# cell_area_um2, pex_netlist = core_pex.spice, pex_node_C_fF, ...), {} when it wrote none or no
+# key-value list.
 # core_sheet::signoff_part so: from that dict, the measured figures of C5, C6 and R6
-# (corebench::signoff_rows) and the printout of the 20 phases' extracted C; returns
-# {id {key value}}.
+# (corebench::signoff_rows: "failed: no ... in the sign-off" for each one missing, every one when
+# there is no report or it is no key-value list) and the printout of the 20 phases' extracted C;
+# returns {id {key value}}.
 proc core_sheet::signoff {run} {
     set so [file join $run layout]
     file mkdir [file join $run plots]
@@ -30,11 +32,14 @@ proc core_sheet::signoff {run} {
                -png [file join $run plots layout.png] 2>@1} out
     puts $out
     set f [file join $so signoff.txt]
-    if {![file exists $f]} { return {} }
-    return [sim::slurp $f]
+    if {![file exists $f]} { puts "  no sign-off report $f"; return {} }
+    set d [sim::slurp $f]
+    if {[catch {dict size $d}]} { puts "  sign-off report $f is not a key-value list"; return {} }
+    return $d
 }
 proc core_sheet::signoff_part {so} {
-    if {![dict size $so]} { return {} }
+    # no report, or one that is no key-value list: every figure "failed: no ... in the sign-off"
+    if {[catch {dict size $so}]} { set so {} }
     set m [corebench::signoff_rows $so]
     if {[dict exists $so pex_node_C_fF]} {
         puts "   extracted C per phase (fF): [dict get $so pex_node_C_fF]"
@@ -214,44 +219,85 @@ proc core_sheet::print_startup {m {name core}} {
     }
 }
 
-# Plots for people (SVG): the 20 phases over two periods, DNL per gap per edge (tt), the
-# tuning curves, the worst falling DNL over the seeds (name: the block's, in the titles).
+# Plots for people (SVG): the 20 phases over two periods (tt), DNL per gap per edge (the typical
+# corner of each netlist kind: tt, pex-tt), the tuning curves, the worst falling DNL over the
+# seeds of each Monte Carlo group (name: the block's, in the titles). Every one of these that
+# the figures call for and that cannot be drawn (its figures or waveform file missing or
+# garbled, a seed of the group not measured, the plot writer's error) is a failure.
+# Returns dict files {the SVGs written} fails {one line each: "<file>: <reason>"}.
 proc core_sheet::plots {m run dir {name core}} {
-    set out {}
+    set out {}; set fails {}
     set corners [dict get $m corners]
+    # ---- the 20 phases at tt, from the tt final run's waveform file
+    set why ""
     set wf [file join $run tt wave_fin.txt]
-    if {[file exists $wf] && [dict exists $corners tt f_MHz] && ![catch {wave::read $wf} w]} {
-        set T [expr {1e-6 / [dict get $corners tt f_MHz]}]
-        set t [dict get $w time]
-        set t1 [lindex $t end]; set t0 [expr {$t1 - 2 * $T}]
-        set i0 [lsearch -sorted -real -bisect $t $t0]
-        set ser {}
-        for {set k 0} {$k < 20} {incr k} {
-            lappend ser [list p$k [lrange $t $i0 end] [lrange [dict get $w v(p$k)] $i0 end]]
+    if {![dict exists $corners tt]} {
+        set why "no tt corner in the figures"
+    } elseif {![dict exists $corners tt f_MHz] || ![string is double -strict [dict get $corners tt f_MHz]] || [dict get $corners tt f_MHz] <= 0} {
+        set why "no tt frequency at 433 MHz ([join [dict get $corners tt why] {; }])"
+    } elseif {![file isfile $wf]} {
+        set why "no waveform file $wf"
+    } elseif {[catch {wave::read $wf} w]} {
+        set why [lindex [split $w \n] 0]
+    } else {
+        set need time
+        for {set k 0} {$k < 20} {incr k} { lappend need v(p$k) }
+        set lack [lmap k $need {expr {[dict exists $w $k] ? [continue] : $k}}]
+        set num {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+        if {[llength $lack]} {
+            set why "$wf has no column [join $lack {, }]"
+        } else {
+            # the last two periods, every value a number
+            set t [dict get $w time]
+            set T [expr {1e-6 / [dict get $corners tt f_MHz]}]
+            set t1 [lindex $t end]
+            set bad [lsearch -not -regexp $t $num]
+            if {$bad >= 0} {
+                set why "$wf: time value [expr {$bad + 1}], [spec::show [lindex $t $bad]], is not a number"
+            } elseif {[llength $t] < 2 || $t1 - [lindex $t 0] < 2 * $T} {
+                set why "$wf covers [llength $t] time points, [format %.4g [expr {[llength $t] ? ($t1 - [lindex $t 0]) * 1e9 : 0}]] ns: two periods ([format %.4g [expr {2e9 * $T}]] ns) needed"
+            } else {
+                set i0 [lsearch -sorted -real -bisect $t [expr {$t1 - 2 * $T}]]
+                set ser {}
+                for {set k 0} {$k < 20 && $why eq ""} {incr k} {
+                    set v [lrange [dict get $w v(p$k)] $i0 end]
+                    set bad [lsearch -not -regexp $v $num]
+                    if {$bad >= 0} { set why "$wf: v(p$k) [spec::show [lindex $v $bad]] at [lindex $t [expr {$i0 + $bad}]] s is not a number" }
+                    lappend ser [list p$k [lrange $t $i0 end] $v]
+                }
+                if {$why eq ""} {
+                    if {[catch {plot::lines [file join $dir phases_tt.svg] "$name tt, 433 MHz: the 20 phases over two periods" \
+                            "time (ns)" "V" $ser {xscale 1e9 markers 0}} f]} { set why [lindex [split $f \n] 0] } else { lappend out $f }
+                }
+            }
         }
-        lappend out [plot::lines [file join $dir phases_tt.svg] "$name tt, 433 MHz: the 20 phases over two periods" \
-            "time (ns)" "V" $ser {xscale 1e9 markers 0}]
     }
+    if {$why ne ""} { lappend fails "phases_tt.svg: $why" }
+    # ---- DNL per gap at the typical corner of each kind
     set lim [spec::field R2 limit]
     set labels {}
     for {set k 0} {$k < 20} {incr k} { lappend labels "$k-[expr {($k + 1) % 20}]" }
     foreach c [dict keys $corners] {
-        # the typical corner of each kind (tt, pex-tt): DNL per gap (pex-tt: the layout's)
         if {[dict get [spec::condition_of $c] section] ne "tt"} continue
-        if {[dict exists $corners $c dnl_f_meas] && [dict exists $corners $c dnl_r_meas]} {
-            lappend out [plot::bars [file join $dir dnl_$c.svg] "$name $c, 433 MHz, no mismatch: DNL per gap" \
+        set svg dnl_$c.svg
+        if {![dict exists $corners $c dnl_f_meas] || ![dict exists $corners $c dnl_r_meas]} {
+            lappend fails "$svg: no DNL per gap at $c ([join [dict get $corners $c why] {; }])"
+            continue
+        }
+        if {[catch {plot::bars [file join $dir $svg] "$name $c, 433 MHz, no mismatch: DNL per gap" \
                 "gap" "DNL (deg)" $labels \
                 [list [list falling [dict get $corners $c dnl_f_meas]] [list rising [dict get $corners $c dnl_r_meas]]] \
-                [list hlines [list [list $lim "R2 +$lim"] [list -$lim "R2 -$lim"]]]]
-        }
+                [list hlines [list [list $lim "R2 +$lim"] [list -$lim "R2 -$lim"]]]} f]} {
+            lappend fails "$svg: [lindex [split $f \n] 0]"
+        } else { lappend out $f }
     }
+    # ---- the tuning curves and the bias each schematic corner's search found for 433 MHz
     set ser {}
     dict for {c fg} $corners {
         if {[llength [dict get $fg tune]]} {
             lappend ser [list $c [lmap p [dict get $fg tune] {lindex $p 0}] [lmap p [dict get $fg tune] {lindex $p 1}]]
         }
     }
-    # the bias each schematic corner's search found for 433 MHz
     set pts {}
     dict for {c fg} $corners {
         if {[dict get [spec::condition_of $c] netlist] ne "schematic"} continue
@@ -259,20 +305,46 @@ proc core_sheet::plots {m run dir {name core}} {
     }
     set pts [lsort -real -index 0 $pts]
     if {[llength $pts]} { lappend ser [list "bias found for 433 MHz ([llength $pts] corners)" [lmap p $pts {lindex $p 0}] [lmap p $pts {lindex $p 1}]] }
-    if {[llength $ser]} {
-        lappend out [plot::lines [file join $dir tuning.svg] "$name tuning curve: f(Ibias), schematic" \
-            "Ibias (uA)" "f (MHz)" $ser {xscale 1e6 yscale 1e-6 markers 1 hlines {{433e6 "433 MHz"}}}]
-    }
+    if {![llength $ser]} {
+        lappend fails "tuning.svg: no tuning curve and no bias found for 433 MHz at any corner"
+    } elseif {[catch {plot::lines [file join $dir tuning.svg] "$name tuning curve: f(Ibias), schematic" \
+            "Ibias (uA)" "f (MHz)" $ser {xscale 1e6 yscale 1e-6 markers 1 hlines {{433e6 "433 MHz"}}}} f]} {
+        lappend fails "tuning.svg: [lindex [split $f \n] 0]"
+    } else { lappend out $f }
+    # ---- the worst falling DNL over the seeds of each Monte Carlo group (every seed)
     dict for {kind p} [dict get $m plans] {
-        set ws {}
-        foreach c [dict get $p members] { if {[dict exists $m mcs $c worst_dnl_f_meas]} { lappend ws [expr {abs([dict get $m mcs $c worst_dnl_f_meas])}] } }
-        if {[llength $ws]} {
-            set svg [expr {$kind eq "schematic" ? "dnl_mc_hist.svg" : "dnl_[dict get $p group]_hist.svg"}]
-            lappend out [plot::hist [file join $dir $svg] "$name: worst falling DNL per mismatch seed, $kind ([llength $ws] seeds)" \
-                "worst |DNL| (deg)" $ws [list vlines [list [list [spec::field R2 limit] "R2 limit"]]]]
+        if {[dict get $p group] eq ""} continue
+        set svg [expr {$kind eq "schematic" ? "dnl_mc_hist.svg" : "dnl_[dict get $p group]_hist.svg"}]
+        set ws {}; set lack {}
+        foreach c [dict get $p members] {
+            if {[dict exists $m mcs $c worst_dnl_f_meas] && [string is double -strict [dict get $m mcs $c worst_dnl_f_meas]]} {
+                lappend ws [expr {abs([dict get $m mcs $c worst_dnl_f_meas])}]
+            } else { lappend lack $c }
         }
+        if {[llength $lack]} { lappend fails "$svg: no worst falling DNL at [join $lack {, }] of group [dict get $p group]" }
+        if {![llength $ws]} continue
+        if {[catch {plot::hist [file join $dir $svg] "$name: worst falling DNL per mismatch seed, $kind ([llength $ws] seeds)" \
+                "worst |DNL| (deg)" $ws [list vlines [list [list [spec::field R2 limit] "R2 limit"]]]} f]} {
+            lappend fails "$svg: [lindex [split $f \n] 0]"
+        } else { lappend out $f }
     }
-    return $out
+    return [dict create files $out fails $fails]
+}
+
+# The plots step of a block's datasheet part (core, core2): draws them (core_sheet::plots) into
+# <run>/plots, prints what it wrote and what it could not draw; returns the failures, each
+# "<name> plots: ..." on one line (a Tcl error inside the plots is one of them).
+proc core_sheet::plot_part {m run {name core}} {
+    if {[catch {plots $m $run [file join $run plots] $name} p]} {
+        set p [dict create files {} fails [list "not drawn: [lindex [split $p \n] 0]"]]
+    }
+    puts "  plots: [expr {[llength [dict get $p files]] ? [join [dict get $p files] {, }] : "none"}]"
+    set fails {}
+    foreach f [dict get $p fails] {
+        puts "  plots: FAILED $f"
+        lappend fails "$name plots: $f"
+    }
+    return $fails
 }
 
 # Run into folder run; returns {measured {id {key value}} fails {cross-check failures}}.
@@ -290,9 +362,7 @@ proc core_sheet::run {run} {
     set f [open [file join $run measure.tcl] w]; puts $f $m; close $f
     print $m
     dict for {c why} [dict get $m rows errors] { puts "  $c: ERROR $why" }
-    if {[catch {plots $m $run [file join $run plots]} p]} {
-        puts "  plots: $p"
-    } else { puts "  plots: [join $p {, }]" }
+    set plotfails [plot_part $m $run core]
     dict for {id kv} [dict get $m rows rows] { dict for {k v} $kv { dict set measured $id $k $v } }
     # ---- 3. the report keys (spec condition kind report: mc50, make mc's 50 seeds): read from the
     # committed report, never simulated here; a missing, garbled or stale report fails the sheet
@@ -301,7 +371,8 @@ proc core_sheet::run {run} {
     foreach l [dict get $rep lines] { puts "  $l" }
     dict for {id kv} [dict get $rep measured] { dict for {k v} $kv { dict set measured $id $k $v } }
     # cross-checks no row judges, the schematic keys of rows listed for their extracted keys, and
-    # a report that cannot be read (whatever the unmet list says)
-    set fails [concat [corebench::xcheck_misses [dict get $m rows xcheck]] [corebench::listed_misses $measured] [dict get $rep fails]]
+    # a report that cannot be read (whatever the unmet list says),
+    # and the plots that could not be drawn
+    set fails [concat [corebench::xcheck_misses [dict get $m rows xcheck]] [corebench::listed_misses $measured] [dict get $rep fails] $plotfails]
     return [dict create measured $measured fails $fails]
 }

@@ -10,7 +10,8 @@
 # It returns measured {} (the spec table judges the core rows on today's core only) and fails:
 # core v2's cross-checks (C2-C4 beyond the specification's limits, the others of
 # corebench::xcheck_misses), a missing, garbled or stale core v2 report, and the unmet list's
-# entry core-v2 against the rows core v2 misses (core2::v2_check).
+# entry core-v2 against the rows core v2 misses (core2::v2_check), and a plot that cannot be drawn
+# (core_sheet::plot_part).
 source [file join [file dirname [file normalize [info script]]] core2.tcl]
 # the core's printing and plots (core_sheet::print, core_sheet::plots), when lib/datasheet.tcl has
 # not sourced the core's part yet
@@ -52,9 +53,7 @@ proc core2_sheet::run {run} {
     set f [open [file join $run measure.tcl] w]; puts $f $m; close $f
     core_sheet::print $m core2
     dict for {c why} [dict get $m rows errors] { puts "  $c: ERROR $why" }
-    if {[catch {core_sheet::plots $m $run [file join $run plots] core2} p]} {
-        puts "  plots: $p"
-    } else { puts "  plots: [join $p {, }]" }
+    set plotfails [core_sheet::plot_part $m $run core2]
     set mine [dict get $m rows rows]
     # mc50: core v2's report (make mc-core2); a missing, garbled or stale one fails on its line
     set rep [mcrep::rows core2]
@@ -72,6 +71,6 @@ proc core2_sheet::run {run} {
     print_beside [dict get $core measured] $mine [dict get $core ran]
     set miss [core2::misses $mine $undecided]
     puts "\n== core2 misses (the unmet list's [set core2::part] entry names them after '$core2::marker'): [expr {[dict size $miss] ? [join [dict keys $miss] { }] : "none"}][expr {[llength $undecided] ? " (not decided at [join $undecided { }]: no readable report)" : ""}]"
-    set fails [concat [core2::xcheck_fails [dict get $m rows]] [dict get $rep fails] [core2::v2_check $mine [spec::unmet] $undecided]]
+    set fails [concat [core2::xcheck_fails [dict get $m rows]] [dict get $rep fails] [core2::v2_check $mine [spec::unmet] $undecided] $plotfails]
     return [dict create measured {} fails $fails]
 }
