@@ -566,9 +566,14 @@ proc corebench::pass_figures {run tag vdd} {
     set wf [file join [file dirname [dict get $run out]] wave_$tag.txt]
     set w ""
     if {![file exists $wf]} {
-        dict lappend fg why "no waveform file wave_$tag.txt"
+        dict lappend fg why "no waveform file $wf"
     } elseif {[catch {wave::read $wf} w]} {
         dict lappend fg why $w; set w ""
+    } elseif {[llength [set bad [lmap k [concat time [lmap n [names] {string cat v( $n )}] i(vdd) i(vbia)] {expr {[dict exists $w $k] && [llength [dict get $w $k]] > 1 && [lsearch -not -regexp [dict get $w $k] {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}] < 0 ? [continue] : $k}}]]]} {
+        # every column read here, two or more values, each a number (a garbled file is no input)
+        dict lappend fg why "waveform file $wf: column [join $bad {, }] missing, short or not numbers"; set w ""
+    } elseif {[lindex [dict get $w time] end] < [sim::seconds $tstop_l] * (1 - 1e-9)} {
+        dict lappend fg why "waveform file $wf ends at [lindex [dict get $w time] end] s, before the run's end $tstop_l"; set w ""
     }
     set diffs {}
     foreach e {f r} {

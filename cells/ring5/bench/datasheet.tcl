@@ -1,34 +1,75 @@
 # cells/ring5/bench/datasheet.tcl - ring5's part of the datasheet (lib/datasheet.tcl sources
 # every cells/*/bench/datasheet.tcl): layout sign-off (DRC, LVS, extraction), the ring5 benches
-# at every simulation condition of spec/ (schematic and extracted), figures and cross-checks.
+# at every simulation condition of spec/ (schematic and extracted), figures and cross-checks; a
+# sign-off report that cannot be read and a bench plot not drawn fail the part.
 source [file join [file dirname [file normalize [info script]]] ring5.tcl]
 namespace eval ring5_sheet {}
 datasheet::block ring5 ring5_sheet::run
 
-# Run into folder run; returns {measured {id {key value}} fails {cross-check failures}}.
+# The sign-off's figures of G6 (drc(full), klayout) and G7 (netgen: 0 = LVS passes, 1 = fails)
+# from <so>/signoff.txt (lib/signoff.tcl's dict). Returns dict measured {id {key value}} fails
+# {one line each} signoff {the report's dict, {} when unreadable}: a report missing, not a key-value list, without a figure or with an LVS verdict
+# other than 0/1 gives the key "failed: <why>" (the spec table misses it) and a failure of the
+# datasheet part (whatever the unmet list says).
+proc ring5_sheet::signoff_rows {so} {
+    set f [file join $so signoff.txt]
+    set d {}; set why ""
+    if {![file isfile $f]} {
+        set why "no sign-off report $f"
+    } elseif {[catch {sim::slurp $f} d] || [catch {dict size $d}]} {
+        set why "sign-off report $f is not a key-value list"
+    }
+    set measured {}; set fails {}
+    foreach {id key k what} {G6 drc(full) drc_count "Magic DRC count" G6 klayout klayout_drc_items "KLayout DRC count" G7 netgen lvs_pass "LVS verdict"} {
+        if {$why ne ""} {
+            set v "failed: $why"
+        } elseif {![dict exists $d $k]} {
+            set v "failed: no $what ($k) in $f"
+        } elseif {$k eq "lvs_pass"} {
+            set p [dict get $d $k]
+            set v [expr {$p in {0 1} ? ($p ? 0 : 1) : "failed: $what $k = [spec::show $p] in $f, not 0 or 1"}]
+        } else { set v [dict get $d $k] }
+        dict set measured $id $key $v
+        if {$why eq "" && [string match "failed: *" $v]} { lappend fails "ring5 sign-off $id $key: [string range $v 8 end]" }
+    }
+    if {$why ne ""} { set fails [list "ring5 sign-off: $why"]; set d {} }
+    return [dict create measured $measured fails $fails signoff $d]
+}
+
+# The bench's plots (ngspice hardcopy: ring_nominal.svg, ring_max.svg in every condition's run
+# folder under benchdir): a failure, one line, for each one missing, empty or cut short (no
+# XML declaration, no <svg, no closing </svg>).
+proc ring5_sheet::plot_fails {benchdir conds} {
+    set fails {}
+    foreach c $conds {
+        foreach n {ring_nominal.svg ring_max.svg} {
+            set f [file join $benchdir $c $n]
+            if {![file isfile $f]} { lappend fails "ring5 plots: $c: no $f (ngspice hardcopy)"; continue }
+            if {[catch {sim::slurp $f} t]} { lappend fails "ring5 plots: $c: $f unreadable: [lindex [split $t \n] 0]"; continue }
+            if {![string match "<?xml*" $t] || [string first "<svg" $t] < 0 || ![string match "*</svg>" [string trimright $t]]} {
+                lappend fails "ring5 plots: $c: $f is not a whole SVG ([file size $f] bytes)"
+            }
+        }
+    }
+    return $fails
+}
+
+# Run into folder run; returns {measured {id {key value}} fails {cross-check failures, a sign-off
+# report that cannot be read, a bench plot not drawn}}.
 proc ring5_sheet::run {run} {
     set sch [file join $sim::root cells ring5 ring5.spice]
-    set measured {}
     # ---- 1. layout sign-off: DRC, LVS, extraction
     puts "== ring5 layout: build, DRC, LVS, extraction ([file join $run layout])"
     set so [file join $run layout]
     # -nosim: the extracted netlist is simulated below by the same benches as the schematic
-    if {[catch {exec tclsh [file join $sim::root lib signoff.tcl] ring5 $so -nosim -klayout 2>@1} out]} { }
+    # (signoff exits 1 when DRC or LVS fails: its figures are still in signoff.txt and judged)
+    catch {exec tclsh [file join $sim::root lib signoff.tcl] ring5 $so -nosim -klayout 2>@1} out
     puts $out
-    set signoff {}
-    if {[file exists $so/signoff.txt]} {
-        set f [open $so/signoff.txt]; set signoff [read $f]; close $f
-    }
-    if {[dict exists $signoff drc_count]} {
-        dict set measured G6 drc(full) [dict get $signoff drc_count]
-    } else { dict set measured G6 drc(full) "no result" }
-    # KLayout's sky130A_mr.drc as a second opinion, judged by the same row
-    if {[dict exists $signoff klayout_drc_items]} {
-        dict set measured G6 klayout [dict get $signoff klayout_drc_items]
-    } else { dict set measured G6 klayout "no result" }
-    if {[dict exists $signoff lvs_pass]} {
-        dict set measured G7 netgen [expr {[dict get $signoff lvs_pass] ? 0 : 1}]
-    } else { dict set measured G7 netgen "no result" }
+    set sr [signoff_rows $so]
+    set measured [dict get $sr measured]
+    set sofails [dict get $sr fails]
+    foreach m $sofails { puts "  $m" }
+    set signoff [dict get $sr signoff]
     set pex ""
     if {[dict exists $signoff pex_netlist] && [file exists [dict get $signoff pex_netlist]]} {
         set pex [dict get $signoff pex_netlist]
@@ -87,5 +128,8 @@ proc ring5_sheet::run {run} {
     }
     set f [open [file join $run figures.tcl] w]; puts $f $figs; close $f
     set f [open [file join $run xcheck.tcl] w]; puts $f [dict get $x xcheck]; close $f
-    return [dict create measured $measured fails [bench::xcheck_misses [dict get $x xcheck]]]
+    set pfails [plot_fails [file join $run bench] $conds]
+    puts "\n== ring5 plots (ngspice hardcopy, every condition's folder under [file join $run bench]): [expr {[llength $pfails] ? "[llength $pfails] not drawn" : "[expr {2 * [llength $conds]}] drawn"}]"
+    foreach m $pfails { puts "  $m" }
+    return [dict create measured $measured fails [concat [bench::xcheck_misses [dict get $x xcheck]] $sofails $pfails]]
 }
