@@ -128,8 +128,9 @@ proc ring5_sheet::run {run} {
     }
     set f [open [file join $run figures.tcl] w]; puts $f $figs; close $f
     set f [open [file join $run xcheck.tcl] w]; puts $f [dict get $x xcheck]; close $f
-    set pfails [plot_fails [file join $run bench] $conds]
-    puts "\n== ring5 plots (ngspice hardcopy, every condition's folder under [file join $run bench]): [expr {[llength $pfails] ? "[llength $pfails] not drawn" : "[expr {2 * [llength $conds]}] drawn"}]"
+    # (order: the conditions run, in spec/'s order)
+    set pfails [plot_fails [file join $run bench] $order]
+    puts "\n== ring5 plots (ngspice hardcopy, every condition's folder under [file join $run bench]): [expr {[llength $pfails] ? "[llength $pfails] not drawn" : "[expr {2 * [llength $order]}] drawn"}]"
     foreach m $pfails { puts "  $m" }
     return [dict create measured $measured fails [concat [bench::xcheck_misses [dict get $x xcheck]] $sofails $pfails]]
 }
