@@ -7,9 +7,13 @@
 # lines in its decks, the alternating-index start states, its phase map, the unmet list's v2 misses,
 # its Monte Carlo report), plot (SVG charts), failclosed (this runner's verdict on fake tests; plots
 # that cannot be drawn; ring5's and the core's missing or garbled sign-off and waveform files),
+# order (every worst / least / greatest value on unequal inputs in both orders, and deliberate-bug
+# copies that swap min and max or drop a sign),
 # conditions (decks and documents against spec/), paths (tool runs in an odd folder), datasheet
 # (every block's benches, spec table + unmet list), edgecount, layout faults (every block with a
 # case), layout_block (the block contract's errors, a second block end to end, the PNG writer),
+# failclosed_layout (the sign-off's tools crashed, exiting non-zero or off PATH; netgen's and
+# KLayout's reports missing or garbled; extracted-netlist lines it does not understand),
 # core_faults (netlist faults of the core; its layout fault a extracted, at pex-tt), grader (lab 1 end to end).
 # Each prints its own check lines. A check line is a line that starts with "PASS " or "FAIL "
 # followed by the check's name (tests/testlib.tcl's result and every test's own check/ok/result
@@ -106,12 +110,14 @@ set tests [list \
     core2      [list tclsh [file join $root tests test_core2.tcl]] \
     plot       [list tclsh [file join $root tests test_plot.tcl]] \
     failclosed [list tclsh [file join $root tests test_failclosed.tcl]] \
+    order      [list tclsh [file join $root tests test_order.tcl]] \
     conditions [list tclsh [file join $root tests test_conditions.tcl]] \
     paths      [list tclsh [file join $root tests test_paths.tcl]] \
     datasheet  [list tclsh [file join $root lib datasheet.tcl]] \
     edgecount  [list tclsh [file join $root tests test_edgecount.tcl]] \
     layout     [list tclsh [file join $root tests test_layout_faults.tcl]] \
     layout_block [list tclsh [file join $root tests test_layout_block.tcl]] \
+    failclosed_layout [list tclsh [file join $root tests test_failclosed_layout.tcl]] \
     core_faults [list tclsh [file join $root tests test_core_faults.tcl]] \
     grader     [list tclsh [file join $root tests test_grader.tcl]]]
 set only {}
