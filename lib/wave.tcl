@@ -1,7 +1,10 @@
 # lib/wave.tcl - read ngspice waveforms in Tcl: the second, independent method behind the
 # benches' figures (ngspice meas is the first).
 #   wave::read file              -> dict  name -> list of values ("time" is the scale)
-#                                   file: ngspice `wrdata` with wr_singlescale and wr_vecnames set
+#                                   file: ngspice `wrdata` with wr_singlescale and wr_vecnames set;
+#                                   a line with another count of values, a value that is not a
+#                                   finite number, a time before the one above, or no values at
+#                                   all is an error naming the file and line
 #   wave::crossings t v level dir ?from? -> times where v crosses level (dir rise|fall), linear
 #                                   interpolation between samples, only at or after time `from`
 #   wave::first_after xs t       -> first element of the sorted list xs at or after t ("" if none)
@@ -21,12 +24,32 @@ proc wave::read {file} {
     set cols [lrepeat $n {}]
     set data [split [::read $f] \n]
     close $f
+    # every line after the header: blank, or n numbers with the time not going back; anything
+    # else (a line cut or run together, a word where a number belongs) is a garbled file, an
+    # error naming the line - never a line left out
+    set ln 1
+    set tp ""
     foreach line $data {
+        incr ln
         set xs [regexp -all -inline {\S+} $line]
-        if {[llength $xs] != $n} continue
+        if {![llength $xs]} continue
+        if {[llength $xs] != $n} {
+            return -code error "wave: $file line $ln has [llength $xs] values, the header names $n"
+        }
+        foreach x $xs {
+            if {![string is double -strict $x] || [string match -nocase *nan* $x] || [string match -nocase *inf* $x]} {
+                return -code error "wave: $file line $ln: '[string range $x 0 40]' is not a number"
+            }
+        }
+        set ti [lindex $xs 0]
+        if {$tp ne "" && $ti < $tp} {
+            return -code error "wave: $file line $ln: time $ti before the line above's $tp"
+        }
+        set tp $ti
         set i 0
         foreach x $xs { lset cols $i end+1 $x; incr i }
     }
+    if {$tp eq ""} { return -code error "wave: $file has a header and no values" }
     set d [dict create]
     foreach nm $names col $cols { dict set d [string tolower $nm] $col }
     return $d

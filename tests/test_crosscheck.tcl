@@ -105,6 +105,31 @@ check "wave: charge over $N whole periods / time = the average current" {abs($iq
 set q1 [wave::integral {0 1 2} {1 1 1} 0.25 1.75]
 check "wave: integral of a constant over a part of a segment" {abs($q1 - 1.5) < 1e-12} $q1
 check "wave: an interval outside the waveform is an error" {[catch {wave::integral {0 1} {1 1} 0.5 2}]}
+# wave::read on garbled copies of wave.txt (written here, in the test's folder): each is an error
+# naming its line, never a waveform with the line left out; the clean copy reads as before
+set wlines [split [string trimright [sim::slurp [file join $dir wave.txt]] \n] \n]
+set nmid [expr {[llength $wlines] / 2}]
+set mid [lindex $wlines $nmid]
+set midx [regexp -all -inline {\S+} $mid]
+foreach {case text why} [list \
+    clean      [join $wlines \n]                                                            "" \
+    cut_mid    [join [lreplace $wlines $nmid $nmid [join [lrange $midx 0 end-1] " "]] \n]    "line [expr {$nmid + 1}] has [expr {[llength $midx] - 1}] values" \
+    extra_mid  [join [lreplace $wlines $nmid $nmid "$mid 0.5"] \n]                           "line [expr {$nmid + 1}] has [expr {[llength $midx] + 1}] values" \
+    word_mid   [join [lreplace $wlines $nmid $nmid [join [lreplace $midx 2 2 abc] " "]] \n] "line [expr {$nmid + 1}]: 'abc' is not a number" \
+    nan_mid    [join [lreplace $wlines $nmid $nmid [join [lreplace $midx 2 2 nan] " "]] \n] "line [expr {$nmid + 1}]: 'nan' is not a number" \
+    time_back  [join [lreplace $wlines $nmid $nmid [join [lreplace $midx 0 0 0.0] " "]] \n] "line [expr {$nmid + 1}]: time 0.0 before" \
+    cut_last   [join [lreplace $wlines end end [join [lrange [regexp -all -inline {\S+} [lindex $wlines end]] 0 2] " "]] \n] "line [llength $wlines] has 3 values" \
+    header_only [lindex $wlines 0]                                                           "has a header and no values"] {
+    set gf [file join $dir wave_$case.txt]
+    set h [open $gf w]; puts $h $text; close $h
+    set rc [catch {wave::read $gf} gw]
+    if {$why eq ""} {
+        check "wave::read: the clean copy reads every line ([expr {[llength $wlines] - 1}])" \
+            {!$rc && [llength [dict get $gw time]] == [llength $wlines] - 1 && [dict get $gw v(b0)] eq [dict get $w v(b0)]} $gw
+    } else {
+        check "wave::read: $case is an error naming it ($why)" {$rc && [string first $why $gw] >= 0 && [string first $gf $gw] >= 0} $gw
+    }
+}
 
 # ---- a consistent run: what a correct ngspice prints
 set ta1 [lindex [wave::crossings $t [dict get $w v(a0)] 0.9 rise $T0] 0]

@@ -143,6 +143,11 @@ proc edit_line {file n body} {
     set l [apply [list l $body] $l]
     set f [open $file w]; puts $f [join [lreplace $lines $n $n $l] \n]; close $f
 }
+# the file ending after line n - 1 (0 = header), at a line's end (a run stopped between lines)
+proc cut_lines {file n} {
+    set lines [split [sim::slurp $file] \n]
+    set f [open $file w]; puts $f [join [lrange $lines 0 [expr {$n - 1}]] \n]; close $f
+}
 # the file cut inside line n (as a run stopped while writing it)
 proc cut_at {file n} {
     set lines [split [sim::slurp $file] \n]
@@ -158,11 +163,11 @@ set nwave [llength [split [string trim [sim::slurp [file join $cdir good wave_fi
 set damages [list \
     removed   {file delete $wf}                                            "no waveform file $cdir/removed/wave_fin.txt" \
     header    {edit_line $wf 0 {string map {time tijd} $l}}               "*has no 'time ...' header*" \
-    column    {edit_line $wf 0 {string map {{ v(p19)} {}} $l}}            "*v(p19)*" \
-    value     {edit_line $wf 2000 {lreplace $l 4 4 [lindex $l 4]x}}     "*v(p3)*not*number*" \
-    time      {edit_line $wf 2100 {lreplace $l 0 0 [lindex $l 0]x}}     "*time*not*number*" \
-    cut       {cut_at $wf 2200}                                          "*" \
-    cutlate   {cut_at $wf 4200}                                          "*ends at * s, before the run's end $corebench::tstop_l" \
+    column    {edit_line $wf 0 {string map {{ v(p19)} {}} $l}}            "wave: $cdir/column/wave_fin.txt line 2 has 23 values, the header names 22" \
+    value     {edit_line $wf 2000 {lreplace $l 4 4 [lindex $l 4]x}}     "wave: $cdir/value/wave_fin.txt line 2001: '*x' is not a number" \
+    time      {edit_line $wf 2100 {lreplace $l 0 0 [lindex $l 0]x}}     "wave: $cdir/time/wave_fin.txt line 2101: '*x' is not a number" \
+    cut       {cut_at $wf 2200}                                          "wave: $cdir/cut/wave_fin.txt line 2201 has * values, the header names 23" \
+    cutlate   {cut_lines $wf 4200}                                       "*ends at * s, before the run's end $corebench::tstop_l" \
 ]
 foreach {name damage why} $damages {
     set d [file join $cdir $name]
@@ -211,10 +216,11 @@ result "core plots from whole figures: phases_tt, dnl_tt, tuning, dnl_mc_hist dr
 set cases [list \
     wave_removed  {}  {file delete $wf}                                   "phases_tt.svg: no waveform file $pr/wave_removed/tt/wave_fin.txt" \
     wave_header   {}  {edit_line $wf 0 {string map {time tijd} $l}}      "phases_tt.svg: wave: *has no 'time ...' header*" \
-    wave_column   {}  {edit_line $wf 0 {string map {{ v(p19)} {}} $l}}   "phases_tt.svg: * has no column v(p19)" \
-    wave_value    {}  {edit_line $wf [expr {$n - 20}] {lreplace $l 4 4 [lindex $l 4]x}} "phases_tt.svg: *: v(p3) * is not a number" \
-    wave_time     {}  {edit_line $wf 30 {lreplace $l 0 0 [lindex $l 0]x}} "phases_tt.svg: *: time value 30, *, is not a number" \
-    wave_cut      {}  {cut_at $wf 3}                                      "phases_tt.svg: * covers 2 time points, 0.01 ns: two periods (* ns) needed" \
+    wave_column   {}  {edit_line $wf 0 {string map {{ v(p19)} {}} $l}}   "phases_tt.svg: wave: $pr/wave_column/tt/wave_fin.txt line 2 has 23 values, the header names 22" \
+    wave_value    {}  {edit_line $wf [expr {$n - 20}] {lreplace $l 4 4 [lindex $l 4]x}} "phases_tt.svg: wave: $pr/wave_value/tt/wave_fin.txt line *: '*x' is not a number" \
+    wave_time     {}  {edit_line $wf 30 {lreplace $l 0 0 [lindex $l 0]x}} "phases_tt.svg: wave: $pr/wave_time/tt/wave_fin.txt line 31: '*x' is not a number" \
+    wave_cut      {}  {cut_at $wf 3}                                      "phases_tt.svg: wave: $pr/wave_cut/tt/wave_fin.txt line 4 has 3 values, the header names 23" \
+    wave_short    {}  {cut_lines $wf 3}                                   "phases_tt.svg: * covers 2 time points, 0.01 ns: two periods (* ns) needed" \
     no_f          {dict unset m corners tt f_MHz}  {}                     "phases_tt.svg: no tt frequency at 433 MHz*" \
     no_dnl_r      {dict unset m corners tt dnl_r_meas}  {}                "dnl_tt.svg: no DNL per gap at tt*" \
     dnl_failed    {dict set m corners tt dnl_f_meas [lreplace $dnl 7 7 failed]}  {}  "dnl_tt.svg: plot: *" \
@@ -349,11 +355,12 @@ set nwave [llength [split [string trim [sim::slurp [file join $rdir bench good w
 set damages [list \
     removed {file delete $wf}                                        "*no waveform file $rdir/bench/removed/wave.txt*" \
     header  {edit_line $wf 0 {string map {time tijd} $l}}           "*has no 'time ...' header*" \
-    column  {edit_line $wf 0 {string map {{ i(Vddb)} {}} $l}}       "*column * missing*" \
-    value   {edit_line $wf 12000 {lreplace $l 5 5 [lindex $l 5]x}}  "*column v(cb1) missing, short or not numbers*" \
-    time    {edit_line $wf 13000 {lreplace $l 0 0 [lindex $l 0]x}}  "*column time missing, short or not numbers*" \
-    cut     {cut_at $wf 11000}                                       "*ends at * s, before the run's end $bench::tstop" \
-    headeronly {cut_at $wf 1}                                        "*column time*" \
+    column  {edit_line $wf 0 {string map {{ i(Vddb)} {}} $l}}       "*wave: $rdir/bench/column/wave.txt line 2 has 9 values, the header names 8*" \
+    value   {edit_line $wf 12000 {lreplace $l 5 5 [lindex $l 5]x}}  "*wave: $rdir/bench/value/wave.txt line 12001: '*x' is not a number*" \
+    time    {edit_line $wf 13000 {lreplace $l 0 0 [lindex $l 0]x}}  "*wave: $rdir/bench/time/wave.txt line 13001: '*x' is not a number*" \
+    cut     {cut_lines $wf 11000}                                    "*ends at * s, before the run's end $bench::tstop" \
+    cutmid  {cut_at $wf 11000}                                       "*wave: $rdir/bench/cutmid/wave.txt line 11001 has 3 values, the header names 9*" \
+    headeronly {cut_lines $wf 1}                                     "*wave: $rdir/bench/headeronly/wave.txt has a header and no values*" \
 ]
 foreach {name damage why} $damages {
     set d [file join $rdir bench $name]
