@@ -13,6 +13,10 @@
 #               a run too long for CI (the full Monte Carlo): the make target writes the report,
 #               CI reads the figures from it and checks its stamp; CI never simulates it (no
 #               section: spec::sims and spec::sims_of leave it out)
+# Every deck and script takes its section, VDD, temperature and seed from a condition here, by
+# name: the benches (cells/*/bench), ring5's post-layout transients (cells/ring5/bench/
+# signoff_sim.tcl: tt and ss), lab 1's parse check (labs/lab1-ring/config.tcl: tt) and the edge
+# counter's test (tests/test_edgecount.tcl: tt); tests/test_conditions.tcl reads them back.
 # Modes (the part after "/" in a key): the bias a figure is taken at, see spec::modes.
 # A row's key is a condition ("tt", "mc", "netgen") or a condition/mode ("tt/max", "mc/nom").
 #
@@ -31,6 +35,30 @@
 #   what    what is measured
 #   (no row carries a reason field: a limit equal to the brief's needs none, and no other is
 #   allowed - tests/test_milestone.tcl)
+#
+# More fields of a row (read by the benches with spec::field, never copied into a bench):
+#   R4 reserve, target_MHz, tol_pct   the reserve for the on-chip reference; the bias search's
+#               target and tolerance (mode f433)
+# and the gating limits a bench applies outside the row's own figure, each a field of the row it
+# serves, read when the bench judges; tests/test_conditions.tcl (section 6) holds every bench
+# against them (a value just past each side; a bench that keeps a number of its own):
+#   R5 xcheck_periods 0.01   R5's start-up periods by meas's printed crossings and by Tcl's
+#               waveform crossings must agree within this many periods (corebench::xcheck_misses).
+#               Both methods read the same falling crossings of p0, so they find the same locking
+#               period; a different one is >= 1 period apart, two orders of magnitude above 0.01.
+#   C2 window_periods 0.1    the core's XSPICE counter window (maximum tuning) must start within
+#               this many periods of meas's first edge (corebench::corner_figures), else C2 fails
+#               for that key. The digital stamp lags its crossing by the bridge delay and a time
+#               step (a few ps); a window one edge early or late is a whole period off: 0.1 lies an
+#               order of magnitude from the second and far above the first.
+#   G4 xcheck_pct 10         G4's sigma/mean by the XSPICE counter's frequencies must lie within
+#               this many percent of the one by meas (bench::xcheck_misses, no row of its own):
+#               the two were recorded 1.7 % apart at maximum tuning and 0.16 % at nominal bias
+#               (as cells/ring5/bench/ring5.tcl recorded them when it held the number): under a fifth of it.
+#   G5 window_periods 0.1    ring5's counter window as C2's: its first stamp within this many
+#               periods of meas's first edge (bench::xcheck; lib/edgecount.tcl also its last
+#               stamp), and an edge at most this many periods before T0 (which meas skips, the
+#               counter may stamp just after T0) may open it (bench::window_first); same reason.
 
 namespace eval spec {
     variable rows {}
@@ -119,7 +147,8 @@ spec::row R4 brief "<= 200 uA at 433 MHz" cmp <= limit 200 unit uA valid nonneg 
 spec::row R5 brief "start within 20 cycles from any power-up state" cmp <= limit 20 unit cycles valid nonneg kind binding \
     cond "each corner at its own bias for 433 MHz (valid from t=0): tt 16 seeded random states of all 60 nodes, all-low, all-high, wrong-order states, alternating index (even or odd phases high); ss ff and extracted pex-tt pex-ss pex-ff: all-low, all-high, reverse order, 90-degree steps, alternating index" \
     conds [spec::at {tt ss ff pex-tt pex-ss pex-ff}] block core \
-    what "worst over the states: periods of p0 from t=0 until every falling gap is within R2's limit, in order, to the end of the run"
+    what "worst over the states: periods of p0 from t=0 until every falling gap is within R2's limit, in order, to the end of the run" \
+    xcheck_periods 0.01
 spec::row R6 brief "<= 3000 um^2" cmp <= limit 3000 unit um^2 valid nonneg kind binding \
     cond "layout" conds [spec::at layout] block core what "core layout area"
 spec::row S1 brief "rms period jitter (stretch)" cmp <= limit 2 unit ps valid nonneg kind stretch \
@@ -139,7 +168,7 @@ spec::row C1 brief "(derived from R2)" cmp <= limit 0.3 unit deg valid nonneg ki
 spec::row C2 brief "(lab tooling)" cmp <= limit 0.5 unit % valid nonneg kind binding \
     cond "tt ss ff sf fs; extracted pex-tt pex-ss pex-ff; maximum tuning" \
     conds [spec::at {tt ss ff sf fs pex-tt pex-ss pex-ff} max] \
-    block core what "|f(XSPICE edge counter on p0) - f(meas)| / f(meas)"
+    block core what "|f(XSPICE edge counter on p0) - f(meas)| / f(meas)" window_periods 0.1
 spec::row C3 brief "(lab tooling)" cmp <= limit 0.05 unit deg valid nonneg kind binding \
     cond "tt ss ff sf fs, pex-tt pex-ss pex-ff at f433; mc1-5 at the tt bias, pex-mc1-5 at the pex-tt bias" \
     conds [concat [spec::at {tt ss ff sf fs pex-tt pex-ss pex-ff} f433] [spec::at {mc1 mc2 mc3 mc4 mc5 pex-mc1 pex-mc2 pex-mc3 pex-mc4 pex-mc5} nom]] \
@@ -176,12 +205,13 @@ spec::row G3 brief "(derived from R4: 200 uA / 4 rings)" cmp <= limit 50 unit uA
 #     local mismatch must be small next to the couplers' pull-in range.
 spec::row G4 brief "(derived from R2)" cmp <= limit 2 unit % valid nonneg kind binding \
     cond "mc1-5 (tt_mm), max tuning and nominal bias" conds [spec::at mc {max nom}] \
-    block ring5 what "frequency sigma / mean over mismatch"
+    block ring5 what "frequency sigma / mean over mismatch" xcheck_pct 10
 # G5: the XSPICE digital edge counter must agree with the analog measurement, at every
 #     condition, on both rings.
 spec::row G5 brief "(lab tooling)" cmp <= limit 0.5 unit % valid nonneg kind binding \
     cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff; max tuning and nominal bias" \
-    conds [spec::at $spec::ring5_sims {max nom}] block ring5 what "|f(edge counter) - f(meas)| / f(meas)"
+    conds [spec::at $spec::ring5_sims {max nom}] block ring5 what "|f(edge counter) - f(meas)| / f(meas)" \
+    window_periods 0.1
 # G6/G7: physical sign-off of ring5.
 spec::row G6 brief "(sign-off)" cmp <= limit 0 unit errors valid count kind binding \
     cond "drc(full); klayout sky130A_mr.drc" conds [spec::at {drc(full) klayout}] \

@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
-# test_edgecount.tcl - XSPICE/Icarus edge counter vs ngspice meas on ring5 (tt, 1.8 V, 27 C).
+# test_edgecount.tcl - XSPICE/Icarus edge counter vs ngspice meas on ring5 at spec/'s condition
+# tt (its section, VDD and temperature read from spec/spec.tcl; tests/test_conditions.tcl holds
+# this script's runs against the table).
 # Run from anywhere: tclsh tests/test_edgecount.tcl
 # Output under build/edgecount/test/.  Last line: "N passed, M failed"; exit 1 on failure.
 
@@ -14,11 +16,13 @@ proc ok {cond name {detail ""}} {
 }
 
 set netlist [file join $root cells ring5 ring5.spice]
+set cond [spec::condition_of tt]
+set at [list [dict get $cond section] [dict get $cond vdd] [dict get $cond temp]]
 set bdir [file join $root build edgecount test]
 file delete -force $bdir
 
 # 1. the real run
-if {[catch {edgecount::run $netlist tt 1.8 27 [file join $bdir tt]} r]} {
+if {[catch {edgecount::run $netlist {*}$at [file join $bdir tt]} r]} {
     ok 0 "run tt" $r
     puts "$npass passed, $nfail failed"
     exit 1
@@ -53,11 +57,11 @@ set c2 [edgecount::check $w]
 ok {![llength [lsearch -all -inline -glob $c2 f_digital*]]} "check accepts f_meas [expr {$lim * 0.999}] % off the counter" $c2
 
 # 3. error paths: one-line messages, no traceback
-set rc [catch {edgecount::run $netlist tt 1.8 27 [file join $bdir short] 4 40 5n} msg]
+set rc [catch {edgecount::run $netlist {*}$at [file join $bdir short] 4 40 5n} msg]
 ok {$rc == 1 && [string match "edgecount:*" $msg] && [llength [split $msg \n]] == 1} \
     "window not reached in 5 ns -> one-line error" $msg
 puts "  ($msg)"
-set rc [catch {edgecount::run [file join $bdir nonexistent.spice] tt 1.8 27 [file join $bdir bad]} msg]
+set rc [catch {edgecount::run [file join $bdir nonexistent.spice] {*}$at [file join $bdir bad]} msg]
 ok {$rc == 1 && [string match "edgecount:*" $msg] && [llength [split $msg \n]] == 1} \
     "missing netlist -> one-line error" $msg
 

@@ -652,13 +652,14 @@ proc corebench::corner_figures {run runmax cname} {
             dict set fg imax_q_uA [expr {abs([wave::integral [dict get $w time] [dict get $w i(vdd)] $a $b]) / ($b - $a) * 1e6}]
         }
     }
-    # C2: the counter against meas, and the counter's window is meas's (its first edge)
+    # C2: the counter against meas, and the counter's window is meas's (its first stamp within C2's
+    # window_periods of meas's first edge, spec/)
     if {![dict exists $fg fmax_MHz]} {
         dict set fg cnt_pct "failed: no frequency by meas"
     } elseif {![dict exists $fg fmax_cnt_MHz]} {
         dict set fg cnt_pct "failed: the counter printed no window"
-    } elseif {![dict exists $resm max_t1] || abs([dict get $fg cnt_first] - [dict get $resm max_t1]) > 0.1e-6 / [dict get $fg fmax_MHz]} {
-        dict set fg cnt_pct "failed: the counter's window does not start at meas's first edge"
+    } elseif {![dict exists $resm max_t1] || abs([dict get $fg cnt_first] - [dict get $resm max_t1]) > [spec::field C2 window_periods] * 1e-6 / [dict get $fg fmax_MHz]} {
+        dict set fg cnt_pct "failed: the counter's window does not start at meas's first edge (within C2's window_periods [spec::field C2 window_periods])"
     } else {
         dict set fg cnt_pct [expr {abs([dict get $fg fmax_cnt_MHz] - [dict get $fg fmax_MHz]) / [dict get $fg fmax_MHz] * 100}]
     }
@@ -921,8 +922,8 @@ proc corebench::pct {a b} {
     return [expr {abs($b - $a) / abs($a) * 100}]
 }
 # Cross-checks that no spec row judges (f, bias current, f max by Tcl; start-up by Tcl):
-# failures as one-line messages. Limits: f and currents as C2/C4 (from spec/); start-up 0.01
-# periods (both methods find the same period; a different one is >= 1 period apart).
+# failures as one-line messages. Limits (spec/): f and currents as C2/C4; start-up R5's field
+# xcheck_periods (both methods find the same period; a different one is >= 1 period apart).
 proc corebench::xcheck_misses {xc} {
     set bad {}
     foreach x $xc {
@@ -931,7 +932,7 @@ proc corebench::xcheck_misses {xc} {
         switch -glob -- $what {
             "f*"       { set lim [spec::field C2 limit] }
             "I*"       { set lim [spec::field C4 limit] }
-            "start-up*" { set lim 0.01 }
+            "start-up*" { set lim [spec::field R5 xcheck_periods] }
             default    { set lim 0 }
         }
         if {![string is double -strict $e] || $e > $lim} {

@@ -25,9 +25,8 @@ namespace eval bench {
     variable tstop 170n
     # bounded work: time points a deck may take (the reference needs ~34,000 at 5 ps)
     variable maxpts 100000
-    # G4's sigma/mean from the counter's frequencies must be within this many percent of the
-    # one from meas (measured: 1.7 % at max tuning, 0.16 % nominal); G5/G8/G9 judge the rest
-    variable g4_xcheck_pct 10
+    # gating limits are spec/'s, read when judged: G4's cross-check (G4 field xcheck_pct), the
+    # counter's window (G5 field window_periods); G5/G8/G9 judge the rest
 }
 unset _here
 
@@ -148,9 +147,7 @@ proc bench::figures {run vdd} {
                     if {$x < $T0} { set prev $x }
                 }
                 dict set fg n_${mode}_wave $n
-                set first $x0
-                if {$prev ne "" && $T0 - $prev < 0.1 * $per && abs($cf - $prev) < 0.1 * $per} { set first $prev }
-                dict set fg first_${mode}_wave $first
+                dict set fg first_${mode}_wave [window_first $x0 $prev $T0 $cf $per]
             }
         }
         # stage delays: the first input edge after T0 and the first output edge after it
@@ -163,6 +160,15 @@ proc bench::figures {run vdd} {
         }
     }
     return [derive $fg]
+}
+
+# The analog edge the counter's window starts on: x0 (meas's first, the first rising crossing
+# at or after T0), or prev (the last before T0) when prev lies less than G5's window_periods
+# periods before T0 and the counter's first stamp cf as close to prev.
+proc bench::window_first {x0 prev T0 cf per} {
+    set w [spec::field G5 window_periods]
+    if {$prev ne "" && $T0 - $prev < $w * $per && abs($cf - $prev) < $w * $per} { return $prev }
+    return $x0
 }
 
 # Figures in the units of the spec rows, from the raw ones.
@@ -203,8 +209,8 @@ proc bench::xcheck {cname fg} {
             set per [expr {1.0 / [dict get $fg f_$mode]}]
             if {[dict get $fg n_${mode}_wave] != $cc} {
                 set e "counter counted $cc edges, the waveform has [dict get $fg n_${mode}_wave] rising crossings in its window"
-            } elseif {abs($cf - [dict get $fg first_${mode}_wave]) > 0.1 * $per} {
-                set e "counter window starts [format %.3g [expr {($cf - [dict get $fg first_${mode}_wave]) / $per}]] periods off the meas window"
+            } elseif {abs($cf - [dict get $fg first_${mode}_wave]) > [spec::field G5 window_periods] * $per} {
+                set e "counter window starts [format %.3g [expr {($cf - [dict get $fg first_${mode}_wave]) / $per}]] periods off the meas window (G5 window_periods [spec::field G5 window_periods])"
             }
         } elseif {[string is double -strict $e]} {
             set e "no waveform crossings to check the counter's window against"
@@ -274,15 +280,16 @@ proc bench::ring5_rows {runres} {
     return [dict create rows $rows figs $figs xcheck $xc errors $errs]
 }
 
-# The cross-checks no spec row judges (G4's sigma by the counter): a list of failures.
+# The cross-checks no spec row judges (G4's sigma by the counter, within G4's xcheck_pct): a list
+# of failures.
 proc bench::xcheck_misses {xc} {
-    variable g4_xcheck_pct
+    set lim [spec::field G4 xcheck_pct]
     set bad {}
     foreach x $xc {
         lassign $x id key what m1 v1 m2 v2 e
         if {$id ne "G4"} continue
-        if {![string is double -strict $e] || [catch {expr {$e > $g4_xcheck_pct}} over] || $over} {
-            lappend bad "$id $key $what: $m2 [fmt $v2] vs $m1 [fmt $v1], [fmt $e] % apart (limit $g4_xcheck_pct %)"
+        if {![string is double -strict $e] || [catch {expr {$e > $lim}} over] || $over} {
+            lappend bad "$id $key $what: $m2 [fmt $v2] vs $m1 [fmt $v1], [fmt $e] % apart (limit $lim %, G4 field xcheck_pct)"
         }
     }
     return $bad

@@ -4,23 +4,33 @@
 #   <block>_signoff::sim RUNDIR PEX SCHEMATIC -> dict of figures (keys go into signoff.txt)
 #   <block>_signoff::report FIGURES           -> the report's lines
 # PEX is layout::pex's result (netlist, netlist_c), SCHEMATIC the block's netlist.
-# ring5: the ring at max tuning (vbn=vdd, vbp=0) at tt (1.8 V, 27 C) and ss (1.62 V, 100 C),
-# as spec row G1, from the schematic, the C-only and the R+C extracted netlists: six decks,
-# at most three ngspice at once.  The datasheet runs the full benches instead (-nosim).
-if {[info procs ::layout::pdk] eq ""} {
-    source [file join [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]] lib layout.tcl]
+# ring5: the ring at max tuning (vbn=vdd, vbp=0) at spec/'s conditions tt and ss (section, VDD
+# and temperature read from spec/spec.tcl: the extracted netlists at the same ones, as the table's
+# pex-tt and pex-ss), as spec row G1, from the schematic, the C-only and the R+C extracted
+# netlists: six decks, at most three ngspice at once.  The datasheet runs the full benches
+# instead (-nosim).
+set _root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
+if {[info procs ::layout::pdk] eq ""} { source [file join $_root lib layout.tcl] }
+if {[info procs ::spec::condition_of] eq ""} { source [file join $_root lib spec.tcl] }
+unset _root
+namespace eval ring5_signoff {
+    # the conditions of spec/spec.tcl each netlist runs at (by name; the figures' keys name them)
+    variable conds {tt ss}
 }
-namespace eval ring5_signoff {}
 
-proc ring5_signoff::sim {rundir pex schematic} {
+# The jobs of sim: {tag {netlist condition} ...}, tag <net>_<condition>.
+proc ring5_signoff::jobs {pex schematic} {
+    variable conds
     set jobs {}
     foreach {net f} [list pex_rc [dict get $pex netlist] pex_c [dict get $pex netlist_c] sch $schematic] {
-        foreach {cond corner vdd temp} {tt tt 1.8 27 ss ss 1.62 100} {
-            lappend jobs ${net}_$cond [list $f $corner $vdd $temp]
-        }
+        foreach cond $conds { lappend jobs ${net}_$cond [list $f $cond] }
     }
+    return $jobs
+}
+
+proc ring5_signoff::sim {rundir pex schematic} {
     set res [dict create]
-    dict for {tag r} [ring_freqs $rundir $jobs 3] {
+    dict for {tag r} [ring_freqs $rundir [jobs $pex $schematic] 3] {
         dict set res freq_${tag}_hz [dict get $r freq_hz]
         dict set res td_stage_${tag}_s [dict get $r td_stage_s]
     }
@@ -28,8 +38,9 @@ proc ring5_signoff::sim {rundir pex schematic} {
 }
 
 proc ring5_signoff::report {res} {
+    variable conds
     set lines {}
-    foreach cond {tt ss} {
+    foreach cond $conds {
         foreach {net lab} {sch schematic pex_c "extracted C" pex_rc "extracted RC"} {
             set f [dict get $res freq_${net}_${cond}_hz]
             set d [dict get $res td_stage_${net}_${cond}_s]
@@ -42,14 +53,17 @@ proc ring5_signoff::report {res} {
 }
 
 # Transient of a netlist holding subckts ring5 and stage, at max tuning
-# (vbn=vdd, vbp=0) for a model section, supply and temperature:
+# (vbn=vdd, vbp=0) at a condition of spec/spec.tcl (its model section, supply and temperature):
 #   ring X1 alone: frequency from 10 periods of p0 after 5 settling periods;
 #   ring X2 (own supply) drives a chain of three `stage` instances; the delay
 #   of the middle one (c1 -> c2, mean of both edges) shows that the stage
 #   subckt loads and switches.
 # ring_deck writes the deck tb_TAG/deck.spice and returns its path; ring_freqs runs
 # decks (a value is "" when its measurement failed).
-proc ring5_signoff::ring_deck {rundir netlist tag {corner tt} {vdd 1.8} {temp 27}} {
+proc ring5_signoff::ring_deck {rundir netlist tag cond} {
+    set c [spec::condition_of $cond]
+    if {![dict exists $c section]} { error "ring5_signoff: spec condition $cond is no simulation condition (no section)" }
+    set corner [dict get $c section]; set vdd [dict get $c vdd]; set temp [dict get $c temp]
     set pdk [layout::pdk]
     set lib [file join $pdk libs.tech combined sky130.lib.spice]
     set deck [file join $rundir tb_$tag deck.spice]
@@ -88,12 +102,13 @@ echo "RESULT td $&td"
     return $deck
 }
 
-# Run ring_deck jobs {tag {netlist corner vdd temp} ...} in rundir, at most
+# Run ring_deck jobs {tag {netlist condition} ...} in rundir, at most
 # maxjobs ngspice processes at once (lib/sim.tcl).  Returns dict tag -> {freq_hz td_stage_s}.
 proc ring5_signoff::ring_freqs {rundir jobs {maxjobs 3}} {
     set decks {}
     foreach {tag spec} $jobs {
-        lappend decks $tag [ring_deck $rundir [lindex $spec 0] $tag {*}[lrange $spec 1 end]]
+        lassign $spec netlist cond
+        lappend decks $tag [ring_deck $rundir $netlist $tag $cond]
     }
     set out [sim::run $decks $maxjobs]
     set res [dict create]
