@@ -168,7 +168,7 @@ proc edgecount::check {r {tol_pct ""} {min_edges 20}} {
         lappend bad "counter window starts on p0 edge [dict get $r first_index], meas on edge [expr {[dict get $r skip] + 1}]"
     }
     set per [expr {1.0 / $fm}]
-    set w [spec::field G5 window_periods]
+    set w [spec::gate G5 window_periods]
     foreach {a b} {t_first t_a t_last t_b} {
         set d [expr {abs([dict get $r $a] - [dict get $r $b])}]
         if {$d > $w * $per} { lappend bad [format "%s %.6g and %s %.6g differ by %.3g s (> %s period, G5 window_periods)" $a [dict get $r $a] $b [dict get $r $b] $d $w] }

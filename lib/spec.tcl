@@ -10,6 +10,7 @@
 #   spec::judge id key value       "" when the value at key meets the row, else a one-line reason
 #   spec::ok id value ?key?        1/0 over judge (without key: the value alone)
 #   spec::field id field           one field of a row
+#   spec::gate id field            a gating limit held in a field of a row (a number > 0, else an error)
 #   spec::unmet ?file?             the unmet list, dict id -> reason (rows and parts of the brief)
 #   spec::part_status id ?dir?     a part of the brief (spec::part): dict built 0|1 missing {patterns
 #                                  that match no file under dir, default the repository}
@@ -41,6 +42,17 @@ proc spec::unmet {{file {}}} {
 }
 
 proc spec::field {id key} { variable rows; return [dict get $rows $id $key] }
+# A gating limit held in a field of row id (spec/spec.tcl's header lists them): a finite number
+# > 0, else a one-line error naming the row and the field (a bench never judges without it).
+proc spec::gate {id key} {
+    variable rows
+    if {![dict exists $rows $id $key]} { error "spec: row $id has no gating limit '$key' in spec/spec.tcl" }
+    set v [dict get $rows $id $key]
+    if {![decimal $v] || [scan $v %g x] != 1 || !($x > 0) || $x > 1e300} {
+        error "spec: row $id's gating limit $key is [show $v] in spec/spec.tcl, not a number > 0"
+    }
+    return $v
+}
 
 # Condition names in table order; with netlist, only those of that netlist kind.
 proc spec::conditions {{netlist {}}} {

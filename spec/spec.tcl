@@ -40,8 +40,9 @@
 #   R4 reserve, target_MHz, tol_pct   the reserve for the on-chip reference; the bias search's
 #               target and tolerance (mode f433)
 # and the gating limits a bench applies outside the row's own figure, each a field of the row it
-# serves, read when the bench judges; tests/test_conditions.tcl (section 6) holds every bench
-# against them (a value just past each side; a bench that keeps a number of its own):
+# serves, read when the bench judges (spec::gate: a number > 0, else a one-line error naming it);
+# tests/test_conditions.tcl (section 6) holds every bench against them (a value just past each
+# side; a bench that keeps a number of its own; the field removed or garbled):
 #   R5 xcheck_periods 0.01   R5's start-up periods by meas's printed crossings and by Tcl's
 #               waveform crossings must agree within this many periods (corebench::xcheck_misses).
 #               Both methods read the same falling crossings of p0, so they find the same locking

@@ -25,6 +25,21 @@
 #     from the guess given and sweeps no tuning curve; KLU on extracted decks only; every .ic
 #     node exists in the netlist (both kinds, read from the netlist); the extracted state is the
 #     schematic's node for node by the layout's labels. Doctored copies are caught.
+#  6. Conditions and gating limits outside the benches' decks, each held against spec/ on a
+#     scratch copy of the file that holds it (build/tests/conditions/copies/<case>: the file
+#     copied, lib/ linked file by file, spec/ and hdl/ linked), loaded in a child interpreter:
+#     ring5's post-layout transients (cells/ring5/bench/signoff_sim.tcl: its decks read back at
+#     spec/'s tt and ss), lab 1's parse deck (labs/lab1-ring/config.tcl: spec/'s tt) and the
+#     edge counter's test (tests/test_edgecount.tcl, run with edgecount::run recording its
+#     arguments: every run at spec/'s tt); the gating limits G4 xcheck_pct (ring5.tcl
+#     bench::xcheck_misses), G5 window_periods (ring5.tcl bench::xcheck and bench::window_first,
+#     lib/edgecount.tcl edgecount::check), C2 window_periods (core.tcl corebench::corner_figures
+#     on a written maximum-tuning log), R5 xcheck_periods (core.tcl corebench::xcheck_misses):
+#     a value just inside the table's limit passes and one just past it fails, and again with the
+#     table's value moved in memory (a bench keeping a number of its own fails there); the limit
+#     removed from the table or garbled stops the bench with one line naming it. Each
+#     planted bug of tests/cases/conditions/ (a limit just past each side, the old literal, a
+#     condition of the file's own) is applied to its copy and must be caught by the check it names.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib sim.tcl]
 sim::need_kit
@@ -656,6 +671,328 @@ doctored extracted [list \
     "a pex dut.spice with its ports reordered"   {pex_dut_problems $t $standin}    $psd {(?n)^\.subckt core p0 p1 }      {.subckt core p1 p0 } \
     "the .ic of a pex state with sp and sn swapped" {map_problems $ssut $t}       $pst =map [list xc.xr0_xs0_sp xc.xr0_xs0_sn xc.xr0_xs0_sn xc.xr0_xs0_sp] \
 ] 
+
+
+# ---- 6. conditions and gating limits outside the decks: held against spec/ on scratch copies ------
+set copydir [file join $dir copies]
+file mkdir $copydir
+# A scratch copy for one case: <copydir>/<name>/ holding lib/ (each file a link to the
+# repository's), spec/ and hdl/ (links), and the file under test copied at its path (replacing its
+# link when it is in lib/); the bug {from to} applied to that copy, from exactly once (a bug that
+# does not apply is an error, never a pass). Returns the copy's path of the file.
+proc make_copy {name file {from ""} {to ""}} {
+    global root copydir
+    set cr [file join $copydir $name]
+    file delete -force $cr
+    file mkdir [file join $cr lib]
+    foreach f [glob -directory [file join $root lib] *] { file link -symbolic [file join $cr lib [file tail $f]] $f }
+    foreach d {spec hdl} { file link -symbolic [file join $cr $d] [file join $root $d] }
+    set dst [file join $cr $file]
+    file delete $dst
+    file mkdir [file dirname $dst]
+    set text [sim::slurp [file join $root $file]]
+    if {$from ne ""} {
+        set n 0; set i -1
+        while {[set i [string first $from $text [expr {$i + 1}]]] >= 0} { incr n }
+        if {$n != 1} { error "case $name: the bug's from text occurs $n times in $file (once wanted)" }
+        set i [string first $from $text]
+        set text "[string range $text 0 [expr {$i - 1}]]$to[string range $text [expr {$i + [string length $from]}] end]"
+    }
+    set f [open $dst w]; puts -nonewline $f $text; close $f
+    return $dst
+}
+# A child interpreter whose exit is an error ("exit N") and whose puts to stdout/stderr is dropped
+# (a script run in it prints nothing here); its other channels work.
+proc child_exit {{code 0}} { return -code error "exit $code" }
+proc child_puts {ip args} {
+    set a $args
+    if {[lindex $a 0] eq "-nonewline"} { set a [lrange $a 1 end] }
+    if {[llength $a] == 1 || ([llength $a] == 2 && [lindex $a 0] in {stdout stderr})} { return }
+    return [$ip invokehidden puts {*}$args]
+}
+proc child {} {
+    set ip [interp create]
+    $ip hide exit
+    $ip alias exit child_exit
+    $ip hide puts
+    $ip alias puts child_puts $ip
+    return $ip
+}
+# Load a copy of file (path cp) into a new child: source it; the edge counter's test is run, with
+# edgecount::run replaced (each time lib/edgecount.tcl is sourced) by a stand-in that records
+# {section vdd temp} of every call in ::_calls and returns a result of the right shape.
+proc load_copy {file cp} {
+    set ip [child]
+    if {$file eq "tests/test_edgecount.tcl"} {
+        $ip eval {
+            set ::_calls {}
+            rename source ::_source
+            proc source {args} {
+                set rc [catch {uplevel #0 [list ::_source {*}$args]} res opts]
+                if {[string match *edgecount.tcl [lindex $args end]]} {
+                    proc ::edgecount::run {netlist corner vdd temp rundir args} {
+                        lappend ::_calls [list $corner $vdd $temp]
+                        return [dict create f_meas 1e9 f_digital 1e9 err_pct 0.0 edges 41 skip 4 t_first 5e-9 \
+                            t_last 4.5e-8 t_a 5e-9 t_b 4.5e-8 analog_edges 41 first_index 5 analog_total 60 \
+                            runtime_s 0.0 rundir $rundir deck none]
+                    }
+                }
+                return -options $opts $res
+            }
+        }
+        if {[catch {$ip eval [list source $cp]} e] && ![string match "exit *" $e]} {
+            $ip eval [list set ::_stopped $e]
+        }
+    } else {
+        $ip eval [list source $cp]
+    }
+    return $ip
+}
+
+# ---- the conditions: readers of what each file runs, against spec/
+# a deck of ring5's post-layout transients against condition cname
+proc signoff_deck_problems {text cname} {
+    set c [spec::condition_of $cname]
+    set vdd [dict get $c vdd]
+    set bad {}
+    set libs [regexp -all -inline -line {^\.lib\s+(\S+)\s+(\S+)\s*$} $text]
+    if {[llength $libs] != 3 || [lindex $libs 2] ne [dict get $c section]} { lappend bad "sections [lmap {- - s} $libs {set s}], spec says [dict get $c section]" }
+    set temps [regexp -all -inline -line {^\.temp\s+(\S+)\s*$} $text]
+    if {[llength $temps] != 2 || [lindex $temps 1] != [dict get $c temp]} { lappend bad "temperature [lmap {- t} $temps {set t}], spec says [dict get $c temp]" }
+    foreach src {Vdd Vddc Vbn} {
+        set v [regexp -all -inline -line "^$src\\s+\\S+\\s+0\\s+(\\S+)\\s*\$" $text]
+        if {[llength $v] != 2 || ![string is double -strict [lindex $v 1]] || [lindex $v 1] != $vdd} { lappend bad "$src [lmap {- x} $v {set x}], spec says VDD $vdd" }
+    }
+    foreach {- n v} [regexp -all -inline {v\((\w+)\)=(\S+)} [join [regexp -all -inline -line {^\.ic\s.*$} $text] " "]] {
+        if {$v != 0 && $v != $vdd} { lappend bad ".ic v($n)=$v is neither 0 nor VDD $vdd"; break }
+    }
+    set nth 0
+    foreach {- v} [regexp -all -inline {(?:when v\(\w+\)=|val=)(\S+)} $text] {
+        incr nth
+        if {![string is double -strict $v] || abs($v - $vdd / 2.0) > 1e-9} { lappend bad "threshold $v is not VDD/2"; break }
+    }
+    if {$nth < 6} { lappend bad "$nth meas thresholds, 6 wanted" }
+    return $bad
+}
+# signoff_sim.tcl: its jobs (every netlist at each of its conditions), each deck rendered and read
+proc chk_signoff {ip} {
+    global copydir
+    set bad {}
+    set conds [$ip eval {set ring5_signoff::conds}]
+    set g1 [lmap k [spec::keys G1 schematic] {spec::base $k}]
+    foreach c $conds {
+        if {$c ni $g1} { lappend bad "condition $c is none of G1's schematic conditions ($g1)" }
+        # the extracted netlists run at c's section, VDD, temperature: the table's pex-<c> must be at them
+        if {[catch {spec::condition_of pex-$c} pc] || [dict remove $pc netlist] ne [dict remove [spec::condition_of $c] netlist]} {
+            lappend bad "spec/'s pex-$c is not at $c's section, VDD and temperature"
+        }
+    }
+    set jobs [$ip eval {ring5_signoff::jobs {netlist pex_rc.spice netlist_c pex_c.spice} sch.spice}]
+    set want [concat {*}[lmap n {pex_rc pex_c sch} {concat {*}[lmap c $conds {list ${n}_$c [list $n.spice $c]}]}]]
+    if {$jobs ne $want} { lappend bad "jobs {$jobs}, {$want} wanted" }
+    set out [file join $copydir signoff_decks]
+    file delete -force $out
+    foreach {tag j} $jobs {
+        lassign $j net cname
+        set deck [$ip eval [list ring5_signoff::ring_deck $out $net $tag $cname]]
+        foreach p [signoff_deck_problems [sim::slurp $deck] $cname] { lappend bad "$tag: $p" }
+    }
+    if {![llength $jobs]} { lappend bad "no jobs" }
+    return $bad
+}
+# lab 1's parse deck: spec/'s tt
+proc chk_parse {ip} {
+    set c [spec::condition_of tt]
+    set t [dict get [$ip eval {set config}] parse]
+    set bad {}
+    set libs [regexp -all -inline -line {^\.lib\s+(\S+)\s+(\S+)\s*$} $t]
+    if {[llength $libs] != 3 || [lindex $libs 1] ne "@KIT@/libs.tech/combined/sky130.lib.spice" || [lindex $libs 2] ne [dict get $c section]} {
+        lappend bad ".lib [lmap {- l s} $libs {list $l $s}], spec's tt is section [dict get $c section] of the kit's combined library"
+    }
+    set temps [regexp -all -inline -line {^\.temp\s+(\S+)\s*$} $t]
+    if {[llength $temps] != 2 || [lindex $temps 1] != [dict get $c temp]} { lappend bad "temperature [lmap {- x} $temps {set x}], spec says [dict get $c temp]" }
+    set vs [regexp -all -inline -line {^V\S*\s+\S+\s+0\s+(\S+)\s*$} $t]
+    if {[llength $vs] != 2 || ![string is double -strict [lindex $vs 1]] || [lindex $vs 1] != [dict get $c vdd]} { lappend bad "sources [lmap {- x} $vs {set x}], spec says VDD [dict get $c vdd]" }
+    return $bad
+}
+# the edge counter's test: every run at spec/'s tt (section, VDD, temperature)
+proc chk_edgecount_test {ip} {
+    set c [spec::condition_of tt]
+    set want [list [dict get $c section] [dict get $c vdd] [dict get $c temp]]
+    set bad {}
+    if {[$ip eval {info exists ::_stopped}]} { lappend bad "the script stopped: [$ip eval {set ::_stopped}]" }
+    set calls [$ip eval {set ::_calls}]
+    if {[llength $calls] != 3} { lappend bad "[llength $calls] runs recorded, the script's 3 wanted" }
+    set i 0
+    foreach call $calls {
+        incr i
+        lassign $call s v t
+        if {$s ne [lindex $want 0] || ![string is double -strict $v] || $v != [lindex $want 1] || ![string is double -strict $t] || $t != [lindex $want 2]} {
+            lappend bad "run $i at {$call}, spec's tt is {$want}"
+        }
+    }
+    return $bad
+}
+
+# ---- the gating limits: a verdict (1 pass, 0 fail) of the bench on a value v, in the limit's
+# units, run in the child; just inside passes, just past fails, at the table's value and at
+# 0.6 x it moved in the child's table (a bench that keeps a number of its own fails there)
+proc gate_problems {ip row field verdict} {
+    set L [spec::gate $row $field]
+    set bad {}
+    if {[$ip eval [list spec::gate $row $field]] != $L} { lappend bad "the copy's table holds $row $field [$ip eval [list spec::gate $row $field]], not $L" }
+    foreach scale {1 0.6} {
+        set lim [expr {$L * $scale}]
+        $ip eval [list dict set spec::rows $row $field $lim]
+        foreach {v want} [list [expr {$lim * 0.999}] 1 [expr {$lim * 1.001}] 0] {
+            if {[catch {$ip eval [list apply [list v $verdict] $v]} got]} { set got "error: $got" }
+            if {$got ne $want} {
+                lappend bad "at [format %.6g $v] with $row $field [format %.6g $lim][expr {$scale != 1 ? " (moved in the table)" : ""}]: [expr {$got eq 1 ? "passes" : $got eq 0 ? "fails" : $got}]"
+            }
+        }
+        $ip eval [list dict set spec::rows $row $field $L]
+    }
+    # the limit removed from the table or garbled: the bench stops with one line naming the row and
+    # the field, at a value that would pass (never a verdict)
+    set inside [expr {$L * 0.5}]
+    foreach {what script} [list removed [list dict unset spec::rows $row $field] "not a number" [list dict set spec::rows $row $field ${L}x] \
+            zero [list dict set spec::rows $row $field 0] negative [list dict set spec::rows $row $field -$L] empty [list dict set spec::rows $row $field ""]] {
+        $ip eval $script
+        set rc [catch {$ip eval [list apply [list v $verdict] $inside]} got]
+        if {!$rc || [llength [split $got \n]] != 1 || ![string match "*$row*$field*" $got]} {
+            lappend bad "with $row $field $what: [expr {$rc ? "error '$got'" : "verdict $got"}], a one-line error naming $row $field wanted"
+        }
+        $ip eval [list dict set spec::rows $row $field $L]
+    }
+    return $bad
+}
+proc chk_g4 {ip} {
+    return [gate_problems $ip G4 xcheck_pct {
+        expr {![llength [bench::xcheck_misses [list [list G4 mc/max "sigma/mean f max (%)" meas 1.0 "XSPICE counter" 1.0 $v]]]]}
+    }]
+}
+# ring5's counter window: its first stamp v periods after meas's first edge (f 1 GHz, 16 periods)
+proc chk_g5window {ip} {
+    return [gate_problems $ip G5 window_periods {
+        set per 1e-9; set x0 1.2e-7; set cf [expr {$x0 + $v * $per}]
+        set fg [dict create f_max 1e9 f_max_cnt 1e9 n_max_wave 17 cnt_max [list $cf [expr {$cf + 16 * $per}] 17] first_max_wave $x0]
+        set e ""
+        foreach r [bench::xcheck tt $fg] { if {[lindex $r 0] eq "G5" && [lindex $r 1] eq "tt/max"} { set e [lindex $r end] } }
+        string is double -strict $e
+    }]
+}
+# ring5's edge before T0: v periods before T0 (the counter's stamp on it), or just before T0 and
+# the counter's stamp v periods after it
+proc chk_g5first_t0 {ip} {
+    return [gate_problems $ip G5 window_periods {
+        set per 1e-9; set T0 1e-7; set prev [expr {$T0 - $v * $per}]
+        expr {[bench::window_first 1.005e-7 $prev $T0 $prev $per] eq $prev}
+    }]
+}
+proc chk_g5first_cf {ip} {
+    return [gate_problems $ip G5 window_periods {
+        set per 1e-9; set T0 1e-7; set prev [expr {$T0 - 0.001 * $per}]
+        expr {[bench::window_first 1.005e-7 $prev $T0 [expr {$prev + $v * $per}] $per] eq $prev}
+    }]
+}
+# edgecount::check: the counter's first and last stamps v periods after meas's t_a, t_b (41 edges, 1 GHz)
+proc chk_ecwindow {ip} {
+    return [gate_problems $ip G5 window_periods {
+        set per 1e-9; set ta 5e-9; set tb [expr {$ta + 40 * $per}]
+        set r [dict create edges 41 skip 4 first_index 5 analog_edges 41 f_meas 1e9 t_a $ta t_b $tb \
+            t_first [expr {$ta + $v * $per}] t_last [expr {$tb + $v * $per}]]
+        expr {![llength [edgecount::check $r]]}
+    }]
+}
+# the core's counter window: corner_figures on a maximum-tuning log (1 GHz by meas and by the
+# counter) whose counter window starts v periods after meas's first edge
+proc chk_c2window {ip} {
+    global copydir
+    $ip eval [list set ::_logdir [file join $copydir c2_logs]]
+    return [gate_problems $ip C2 window_periods {
+        file mkdir $::_logdir
+        set log [file join $::_logdir max_[incr ::_nlog].out]
+        set n $corebench::ncyc_max; set f 1e9; set t1 5.1e-9; set c1 [expr {$t1 + $v / $f}]
+        set fh [open $log w]
+        puts $fh "RESULT max_end [sim::seconds $corebench::tstop_max]\nRESULT max_span [expr {$n / $f}]\nRESULT max_t1 $t1\nRESULT max_i -0.0004"
+        puts $fh "EDGECOUNT ch=0 first=[format %.12e $c1] last=[format %.12e [expr {$c1 + $n / $f}]] count=[expr {$n + 1}] skip=0 t0=5.000000e-09"
+        close $fh
+        set fg [corebench::corner_figures "" [dict create rc 0 results [sim::parse [sim::slurp $log]] errors {} stopped 0 out $log] tt]
+        string is double -strict [dict get $fg cnt_pct]
+    }]
+}
+proc chk_r5xcheck {ip} {
+    return [gate_problems $ip R5 xcheck_periods {
+        expr {![llength [corebench::xcheck_misses [list [list - tt/all-low "start-up (periods)" "meas crossings" 5.0 "waveform (Tcl)" [expr {5.0 + $v}] $v]]]]}
+    }]
+}
+# the checks of each file
+set filechecks {
+    cells/ring5/bench/signoff_sim.tcl {signoff}
+    labs/lab1-ring/config.tcl         {parse}
+    tests/test_edgecount.tcl          {edgecount_test}
+    cells/ring5/bench/ring5.tcl       {g4 g5window g5first_t0 g5first_cf}
+    lib/edgecount.tcl                 {ecwindow}
+    cells/core/bench/core.tcl         {c2window r5xcheck}
+}
+set gates {g4 g5window g5first_t0 g5first_cf ecwindow c2window r5xcheck}
+# run a file's checks on a loaded copy: dict check -> problems
+proc run_checks {file ip} {
+    set res {}
+    foreach c [dict get $::filechecks $file] {
+        if {[catch {chk_$c $ip} p]} { set p [list "error: [lindex [split $p \n] 0]"] }
+        dict set res $c $p
+    }
+    return $res
+}
+
+# the files as they are (copies without a bug): every check passes
+dict for {file cs} $filechecks {
+    set ip [load_copy $file [make_copy pristine_[string map {/ _} $file] $file]]
+    dict for {c p} [run_checks $file $ip] {
+        check "$file holds spec/'s [expr {$c in $gates ? "gating limit" : "conditions"}] ($c)" {![llength $p]} [join $p "; "]
+    }
+    interp delete $ip
+}
+# the planted bugs: each applied to a copy of its file, caught by the check it names
+set cases [lsort [glob -nocomplain -directory [file join $root tests cases conditions] *.tcl]]
+set seen {}
+foreach cf $cases {
+    set name [file rootname [file tail $cf]]
+    set head [lindex [split [sim::slurp $cf] \n] 0]
+    set ci [interp create]
+    set rc [catch {$ci eval [list source $cf]; $ci eval {array get bug}} bug]
+    interp delete $ci
+    if {$rc || ![string match "# DELIBERATE TEST BUG*" $head]} {
+        check "case $name: read, its first line says it is a deliberate test bug" 0 [expr {$rc ? $bug : $head}]
+        continue
+    }
+    set file [dict get $bug file]
+    if {![dict exists $filechecks $file] || [llength [lmap c [dict get $bug caught] {expr {$c in [dict get $filechecks $file] ? [continue] : $c}}]]} {
+        check "case $name: names checks of its file" 0 "$file, caught by [dict get $bug caught]"
+        continue
+    }
+    if {[catch {load_copy $file [make_copy $name $file [dict get $bug from] [dict get $bug to]]} ip]} {
+        check "case $name ([dict get $bug side]) is applied to its copy" 0 $ip
+        continue
+    }
+    set res [run_checks $file $ip]
+    interp delete $ip
+    set missed [lmap c [dict get $bug caught] {expr {[llength [dict get $res $c]] ? [continue] : $c}}]
+    set got [lmap c [dict get $bug caught] {expr {[llength [dict get $res $c]] ? "$c: [lindex [dict get $res $c] 0]" : [continue]}}]
+    check "case $name ([dict get $bug side], $file) is caught by [join [dict get $bug caught] {, }]" {![llength $missed]} "not caught by $missed"
+    if {![llength $missed]} { puts "  ([join $got {; }])" }
+    foreach c [dict get $bug caught] { dict lappend seen $c [dict get $bug side] }
+}
+# every gate has a bug eased just past, tightened just inside and the old literal; every
+# condition check a case of its own
+foreach c $gates {
+    set sides [expr {[dict exists $seen $c] ? [lsort -unique [dict get $seen $c]] : {}}]
+    check "gate $c has planted bugs eased, tightened and literal" {$sides eq {eased literal tightened}} "sides: $sides"
+}
+foreach c {signoff parse edgecount_test} {
+    check "condition check $c has planted bugs" {[dict exists $seen $c]} "none"
+}
 
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]

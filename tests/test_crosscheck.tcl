@@ -171,7 +171,7 @@ set rows [rows_of [dict create tt [write_run doctored $good [cnt $ta1 $tb_half]]
 check "doctored: counter on the falling edge -> G5 fails" {[spec::judge G5 tt/nom [dict get $rows G5 tt/nom]] ne ""} [dict get $rows G5 tt/nom]
 
 # ---- G4's sigma by the counter (no row of its own; spec's G4 field xcheck_pct): just past fails, inside passes
-set lim [spec::field G4 xcheck_pct]
+set lim [spec::gate G4 xcheck_pct]
 foreach {e want} [list [expr {$lim * 1.001}] 1 [expr {$lim * 0.999}] 0 failed 1 "" 1] {
     set m [bench::xcheck_misses [list [list G4 mc/max "sigma/mean f max (%)" meas 0.7 "XSPICE counter" 0.77 $e]]]
     check "G4 cross-check at [expr {$e eq "" ? "(empty)" : $e}] % ([expr {$want ? "fails" : "passes"}])" {[llength $m] == $want} $m

@@ -658,8 +658,8 @@ proc corebench::corner_figures {run runmax cname} {
         dict set fg cnt_pct "failed: no frequency by meas"
     } elseif {![dict exists $fg fmax_cnt_MHz]} {
         dict set fg cnt_pct "failed: the counter printed no window"
-    } elseif {![dict exists $resm max_t1] || abs([dict get $fg cnt_first] - [dict get $resm max_t1]) > [spec::field C2 window_periods] * 1e-6 / [dict get $fg fmax_MHz]} {
-        dict set fg cnt_pct "failed: the counter's window does not start at meas's first edge (within C2's window_periods [spec::field C2 window_periods])"
+    } elseif {![dict exists $resm max_t1] || abs([dict get $fg cnt_first] - [dict get $resm max_t1]) > [spec::gate C2 window_periods] * 1e-6 / [dict get $fg fmax_MHz]} {
+        dict set fg cnt_pct "failed: the counter's window does not start at meas's first edge (within C2's window_periods [spec::gate C2 window_periods])"
     } else {
         dict set fg cnt_pct [expr {abs([dict get $fg fmax_cnt_MHz] - [dict get $fg fmax_MHz]) / [dict get $fg fmax_MHz] * 100}]
     }
@@ -932,7 +932,7 @@ proc corebench::xcheck_misses {xc} {
         switch -glob -- $what {
             "f*"       { set lim [spec::field C2 limit] }
             "I*"       { set lim [spec::field C4 limit] }
-            "start-up*" { set lim [spec::field R5 xcheck_periods] }
+            "start-up*" { set lim [spec::gate R5 xcheck_periods] }
             default    { set lim 0 }
         }
         if {![string is double -strict $e] || $e > $lim} {

@@ -166,7 +166,7 @@ proc bench::figures {run vdd} {
 # at or after T0), or prev (the last before T0) when prev lies less than G5's window_periods
 # periods before T0 and the counter's first stamp cf as close to prev.
 proc bench::window_first {x0 prev T0 cf per} {
-    set w [spec::field G5 window_periods]
+    set w [spec::gate G5 window_periods]
     if {$prev ne "" && $T0 - $prev < $w * $per && abs($cf - $prev) < $w * $per} { return $prev }
     return $x0
 }
@@ -209,8 +209,8 @@ proc bench::xcheck {cname fg} {
             set per [expr {1.0 / [dict get $fg f_$mode]}]
             if {[dict get $fg n_${mode}_wave] != $cc} {
                 set e "counter counted $cc edges, the waveform has [dict get $fg n_${mode}_wave] rising crossings in its window"
-            } elseif {abs($cf - [dict get $fg first_${mode}_wave]) > [spec::field G5 window_periods] * $per} {
-                set e "counter window starts [format %.3g [expr {($cf - [dict get $fg first_${mode}_wave]) / $per}]] periods off the meas window (G5 window_periods [spec::field G5 window_periods])"
+            } elseif {abs($cf - [dict get $fg first_${mode}_wave]) > [spec::gate G5 window_periods] * $per} {
+                set e "counter window starts [format %.3g [expr {($cf - [dict get $fg first_${mode}_wave]) / $per}]] periods off the meas window (G5 window_periods [spec::gate G5 window_periods])"
             }
         } elseif {[string is double -strict $e]} {
             set e "no waveform crossings to check the counter's window against"
@@ -283,7 +283,7 @@ proc bench::ring5_rows {runres} {
 # The cross-checks no spec row judges (G4's sigma by the counter, within G4's xcheck_pct): a list
 # of failures.
 proc bench::xcheck_misses {xc} {
-    set lim [spec::field G4 xcheck_pct]
+    set lim [spec::gate G4 xcheck_pct]
     set bad {}
     foreach x $xc {
         lassign $x id key what m1 v1 m2 v2 e

@@ -1,0 +1,8 @@
+# DELIBERATE TEST BUG, planted by tests/test_conditions.tcl (section 6) in a scratch copy of
+# lib/edgecount.tcl, never in the product: edgecount::check allows its stamps 0.1002 period off
+# meas's, just past G5's window_periods 0.1, eased.
+set bug(file)   lib/edgecount.tcl
+set bug(side)   eased
+set bug(caught) {ecwindow}
+set bug(from)   {set w [spec::gate G5 window_periods]}
+set bug(to)     {set w 0.1002}

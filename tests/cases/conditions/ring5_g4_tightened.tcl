@@ -1,0 +1,8 @@
+# DELIBERATE TEST BUG, planted by tests/test_conditions.tcl (section 6) in a scratch copy of
+# cells/ring5/bench/ring5.tcl, never in the product: G4's cross-check limit written in the bench
+# as 9.98 %, just inside the specification's 10 %, tightened.
+set bug(file)   cells/ring5/bench/ring5.tcl
+set bug(side)   tightened
+set bug(caught) {g4}
+set bug(from)   {set lim [spec::gate G4 xcheck_pct]}
+set bug(to)     {set lim 9.98}
