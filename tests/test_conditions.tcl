@@ -27,11 +27,12 @@
 #     schematic's node for node by the layout's labels. Doctored copies are caught.
 #  6. Conditions and gating limits outside the benches' decks, each held against spec/ on a
 #     scratch copy of the file that holds it (build/tests/conditions/copies/<case>: the file
-#     copied, lib/ linked file by file, spec/ and hdl/ linked), loaded in a child interpreter:
+#     copied, the rest of the repository linked), loaded in a child interpreter:
 #     ring5's post-layout transients (cells/ring5/bench/signoff_sim.tcl: its decks read back at
 #     spec/'s tt and ss), lab 1's parse deck (labs/lab1-ring/config.tcl: spec/'s tt) and the
 #     edge counter's test (tests/test_edgecount.tcl, run with edgecount::run recording its
-#     arguments: every run at spec/'s tt); the gating limits G4 xcheck_pct (ring5.tcl
+#     arguments: every run at spec/'s tt), the kit's mismatch per geometry (cells/core2/bench/
+#     vt_sigma.tcl, run with exec recording: its deck at mc50's mismatch condition); the gating limits G4 xcheck_pct (ring5.tcl
 #     bench::xcheck_misses), G5 window_periods (ring5.tcl bench::xcheck and bench::window_first,
 #     lib/edgecount.tcl edgecount::check), C2 window_periods (core.tcl corebench::corner_figures
 #     on a written maximum-tuning log), R5 xcheck_periods (core.tcl corebench::xcheck_misses):
@@ -676,20 +677,25 @@ doctored extracted [list \
 # ---- 6. conditions and gating limits outside the decks: held against spec/ on scratch copies ------
 set copydir [file join $dir copies]
 file mkdir $copydir
-# A scratch copy for one case: <copydir>/<name>/ holding lib/ (each file a link to the
-# repository's), spec/ and hdl/ (links), and the file under test copied at its path (replacing its
-# link when it is in lib/); the bug {from to} applied to that copy, from exactly once (a bug that
-# does not apply is an error, never a pass). Returns the copy's path of the file.
+# A scratch copy for one case: <copydir>/<name>/ shadows the repository: every entry (but build/
+# and .git) a link to the repository's, except the folders on the way to the file under test,
+# which are real folders of links, and the file itself, copied there with the bug {from to}
+# applied (from exactly once: a bug that does not apply is an error, never a pass). A file that
+# sources its neighbours by their path finds the copy's (lib/x.tcl the linked ones, cells/core2/
+# bench/figures.tcl the linked cells/core/). Returns the copy's path of the file.
 proc make_copy {name file {from ""} {to ""}} {
     global root copydir
     set cr [file join $copydir $name]
     file delete -force $cr
-    file mkdir [file join $cr lib]
-    foreach f [glob -directory [file join $root lib] *] { file link -symbolic [file join $cr lib [file tail $f]] $f }
-    foreach d {spec hdl} { file link -symbolic [file join $cr $d] [file join $root $d] }
-    set dst [file join $cr $file]
-    file delete $dst
-    file mkdir [file dirname $dst]
+    set src $root; set dst $cr
+    foreach part [file split $file] {
+        file mkdir $dst
+        foreach e [glob -nocomplain -directory $src -tails * .?*] {
+            if {$e in {. .. .git build} || $e eq $part} continue
+            file link -symbolic [file join $dst $e] [file join $src $e]
+        }
+        set src [file join $src $part]; set dst [file join $dst $part]
+    }
     set text [sim::slurp [file join $root $file]]
     if {$from ne ""} {
         set n 0; set i -1
@@ -743,11 +749,26 @@ proc load_copy {file cp} {
         if {[catch {$ip eval [list source $cp]} e] && ![string match "exit *" $e]} {
             $ip eval [list set ::_stopped $e]
         }
+    } elseif {$file eq "cells/core2/bench/vt_sigma.tcl"} {
+        # run with exec recording its commands and returning nothing (no ngspice, no git): the
+        # deck it writes is read back
+        global copydir
+        set run [file join $copydir vt_run]
+        file delete -force $run
+        $ip eval [list set ::_vtrun $run]
+        $ip eval [list set argv [list $run 10]]
+        $ip eval [list set argc 2]
+        $ip hide exec
+        $ip alias exec child_exec $ip
+        if {[catch {$ip eval [list source $cp]} e] && ![string match "exit *" $e]} {
+            $ip eval [list set ::_stopped $e]
+        }
     } else {
         $ip eval [list source $cp]
     }
     return $ip
 }
+proc child_exec {ip args} { $ip eval [list lappend ::_execs $args]; return "" }
 
 # ---- the conditions: readers of what each file runs, against spec/
 # a deck of ring5's post-layout transients against condition cname
@@ -831,6 +852,26 @@ proc chk_edgecount_test {ip} {
             lappend bad "run $i at {$call}, spec's tt is {$want}"
         }
     }
+    return $bad
+}
+
+# the kit's mismatch per geometry (cells/core2/bench/vt_sigma.tcl): its deck at spec/'s mismatch
+# condition of mc50 (mc1: section tt_mm, VDD, temperature)
+proc chk_vtsigma {ip} {
+    set c [spec::condition_of [dict get [spec::condition_of mc50] mismatch]]
+    set bad {}
+    if {[$ip eval {info exists ::_stopped}]} { lappend bad "the script stopped: [$ip eval {set ::_stopped}]" }
+    set deck [file join [$ip eval {set ::_vtrun}] vt.spice]
+    if {![file isfile $deck]} { return [concat $bad [list "no deck $deck written"]] }
+    set t [sim::slurp $deck]
+    set libs [regexp -all -inline -line {^\.lib\s+(\S+)\s+(\S+)\s*$} $t]
+    if {[llength $libs] != 3 || [lindex $libs 2] ne [dict get $c section]} { lappend bad "sections [lmap {- - x} $libs {set x}], spec says [dict get $c section]" }
+    set temps [regexp -all -inline -line {^\.temp\s+(\S+)\s*$} $t]
+    if {[llength $temps] != 2 || [lindex $temps 1] != [dict get $c temp]} { lappend bad "temperature [lmap {- x} $temps {set x}], spec says [dict get $c temp]" }
+    set vs [regexp -all -inline -line {^V\S*\s+\S+\s+0\s+(\S+)\s*$} $t]
+    if {[llength $vs] != 2 || ![string is double -strict [lindex $vs 1]] || [lindex $vs 1] != [dict get $c vdd]} { lappend bad "sources [lmap {- x} $vs {set x}], spec says VDD [dict get $c vdd]" }
+    set ng [lmap x [$ip eval {expr {[info exists ::_execs] ? $::_execs : {}}}] {expr {[lindex $x 0] eq "ngspice" ? $x : [continue]}}]
+    if {[llength $ng] != 1 || [lindex $ng 0 end-1] ne $deck} { lappend bad "ngspice runs {$ng}, one on $deck wanted" }
     return $bad
 }
 
@@ -931,6 +972,7 @@ set filechecks {
     cells/ring5/bench/signoff_sim.tcl {signoff}
     labs/lab1-ring/config.tcl         {parse}
     tests/test_edgecount.tcl          {edgecount_test}
+    cells/core2/bench/vt_sigma.tcl    {vtsigma}
     cells/ring5/bench/ring5.tcl       {g4 g5window g5first_t0 g5first_cf}
     lib/edgecount.tcl                 {ecwindow}
     cells/core/bench/core.tcl         {c2window r5xcheck}
@@ -990,7 +1032,7 @@ foreach c $gates {
     set sides [expr {[dict exists $seen $c] ? [lsort -unique [dict get $seen $c]] : {}}]
     check "gate $c has planted bugs eased, tightened and literal" {$sides eq {eased literal tightened}} "sides: $sides"
 }
-foreach c {signoff parse edgecount_test} {
+foreach c {signoff parse edgecount_test vtsigma} {
     check "condition check $c has planted bugs" {[dict exists $seen $c]} "none"
 }
 

@@ -22,8 +22,10 @@ set t0 [clock seconds]
 # the run's commit and tree state, read when the run starts
 set commit [core2fig::git rev-parse --short HEAD]
 set dirty [expr {[core2fig::git status --porcelain --untracked-files=no] ne ""}]
-set L [list "* vt_sigma: one diode-connected FET a geometry, local mismatch (tt_mm)" \
-    ".lib [sim::kit]/libs.tech/combined/sky130.lib.spice tt_mm" "Vdd vdd 0 1.8"]
+# at the section, VDD and temperature of spec/'s mismatch condition (mc50's: mc1, tt_mm)
+set mm [spec::condition_of [dict get [spec::condition_of mc50] mismatch]]
+set L [list "* vt_sigma: one diode-connected FET a geometry, local mismatch ([dict get $mm section])" \
+    ".lib [sim::kit]/libs.tech/combined/sky130.lib.spice [dict get $mm section]" ".temp [dict get $mm temp]" "Vdd vdd 0 [dict get $mm vdd]"]
 set i 0; set names {}
 foreach {t w l} $geoms {
     set I [format %.4g [expr {200e-9 * $w / $l}]]
