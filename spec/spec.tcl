@@ -55,7 +55,7 @@
 #   G4 xcheck_pct 10         G4's sigma/mean by the XSPICE counter's frequencies must lie within
 #               this many percent of the one by meas (bench::xcheck_misses, no row of its own):
 #               the two were recorded 1.7 % apart at maximum tuning and 0.16 % at nominal bias
-#               (as cells/ring5/bench/ring5.tcl recorded them when it held the number): under a fifth of it.
+#               (cells/ring5/README.md's table of second methods): under a fifth of it.
 #   G5 window_periods 0.1    ring5's counter window as C2's: its first stamp within this many
 #               periods of meas's first edge (bench::xcheck; lib/edgecount.tcl also its last
 #               stamp), and an edge at most this many periods before T0 (which meas skips, the

@@ -908,9 +908,14 @@ proc gate_problems {ip row field verdict} {
     return $bad
 }
 proc chk_g4 {ip} {
-    return [gate_problems $ip G4 xcheck_pct {
+    set bad [gate_problems $ip G4 xcheck_pct {
         expr {![llength [bench::xcheck_misses [list [list G4 mc/max "sigma/mean f max (%)" meas 1.0 "XSPICE counter" 1.0 $v]]]]}
     }]
+    # no figure from one method: a miss, never a pass
+    foreach e {"failed: cnt not measured" ""} {
+        if {[llength [$ip eval [list bench::xcheck_misses [list [list G4 mc/max "sigma/mean f max (%)" meas 1.0 "XSPICE counter" - $e]]]]] != 1} { lappend bad "a cross-check of '$e' is not a miss" }
+    }
+    return $bad
 }
 # ring5's counter window: its first stamp v periods after meas's first edge (f 1 GHz, 16 periods)
 proc chk_g5window {ip} {
@@ -963,9 +968,14 @@ proc chk_c2window {ip} {
     }]
 }
 proc chk_r5xcheck {ip} {
-    return [gate_problems $ip R5 xcheck_periods {
+    set bad [gate_problems $ip R5 xcheck_periods {
         expr {![llength [corebench::xcheck_misses [list [list - tt/all-low "start-up (periods)" "meas crossings" 5.0 "waveform (Tcl)" [expr {5.0 + $v}] $v]]]]}
     }]
+    # no start-up figure from the waveform: a miss, never a pass
+    foreach e {"failed: no waveform" ""} {
+        if {[llength [$ip eval [list corebench::xcheck_misses [list [list - tt/all-low "start-up (periods)" "meas crossings" 5.0 "waveform (Tcl)" - $e]]]]] != 1} { lappend bad "a start-up cross-check of '$e' is not a miss" }
+    }
+    return $bad
 }
 # the checks of each file
 set filechecks {
