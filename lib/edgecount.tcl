@@ -147,7 +147,7 @@ proc edgecount::run {netlist corner vdd temp rundir {skip 4} {nwin 40} {tstop 30
 #   - edges >= min_edges
 #   - the counter's count equals the rising p0 crossings in its window (analog_edges)
 #   - its first edge is analog edge skip+1, the one meas starts on (first_index)
-#   - its first/last time stamps lie within G5's window_periods (spec/) periods of meas t_a / t_b
+#   - its first/last time stamps lie within 10 % of a period of meas t_a / t_b
 proc edgecount::check {r {tol_pct ""} {min_edges 20}} {
     # the tolerance is spec row G5's limit unless given
     if {$tol_pct eq ""} { set tol_pct [spec::field G5 limit] }
@@ -168,6 +168,7 @@ proc edgecount::check {r {tol_pct ""} {min_edges 20}} {
         lappend bad "counter window starts on p0 edge [dict get $r first_index], meas on edge [expr {[dict get $r skip] + 1}]"
     }
     set per [expr {1.0 / $fm}]
+    # the window's tolerance in periods: G5's window_periods (spec/spec.tcl)
     set w [spec::gate G5 window_periods]
     foreach {a b} {t_first t_a t_last t_b} {
         set d [expr {abs([dict get $r $a] - [dict get $r $b])}]

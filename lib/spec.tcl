@@ -10,7 +10,6 @@
 #   spec::judge id key value       "" when the value at key meets the row, else a one-line reason
 #   spec::ok id value ?key?        1/0 over judge (without key: the value alone)
 #   spec::field id field           one field of a row
-#   spec::gate id field            a gating limit held in a field of a row (a number > 0, else an error)
 #   spec::unmet ?file?             the unmet list, dict id -> reason (rows and parts of the brief)
 #   spec::part_status id ?dir?     a part of the brief (spec::part): dict built 0|1 missing {patterns
 #                                  that match no file under dir, default the repository}
