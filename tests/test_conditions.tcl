@@ -735,7 +735,7 @@ proc load_copy {file cp} {
             rename source ::_source
             proc source {args} {
                 set rc [catch {uplevel #0 [list ::_source {*}$args]} res opts]
-                if {[string match *edgecount.tcl [lindex $args end]]} {
+                if {[string match */lib/edgecount.tcl [lindex $args end]]} {
                     proc ::edgecount::run {netlist corner vdd temp rundir args} {
                         lappend ::_calls [list $corner $vdd $temp]
                         return [dict create f_meas 1e9 f_digital 1e9 err_pct 0.0 edges 41 skip 4 t_first 5e-9 \
