@@ -42,6 +42,17 @@ proc spec::unmet {{file {}}} {
 }
 
 proc spec::field {id key} { variable rows; return [dict get $rows $id $key] }
+# A gating limit held in a field of row id (spec/spec.tcl's header lists them): a finite number
+# > 0, else a one-line error naming the row and the field (a bench never judges without it).
+proc spec::gate {id key} {
+    variable rows
+    if {![dict exists $rows $id $key]} { error "spec: row $id has no gating limit '$key' in spec/spec.tcl" }
+    set v [dict get $rows $id $key]
+    if {![decimal $v] || [scan $v %g x] != 1 || !($x > 0) || $x > 1e300} {
+        error "spec: row $id's gating limit $key is [show $v] in spec/spec.tcl, not a number > 0"
+    }
+    return $v
+}
 
 # Condition names in table order; with netlist, only those of that netlist kind.
 proc spec::conditions {{netlist {}}} {
