@@ -39,6 +39,12 @@ mc:
 mc-core2:
 	$(TCL) cells/core/bench/mc.tcl -block core2 50 build/mc-core2
 
+# the kit numbers of docs/milestone-1.md (sigma(Vt), stage currents, capacitances, coupler charge and
+# conductance, delay sensitivities): small decks in build/milestone-kit, the tables printed
+.PHONY: milestone-kit
+milestone-kit:
+	$(TCL) docs/milestone-1/kit.tcl build/milestone-kit
+
 # layout sign-off of every block in LAYOUT_BLOCKS: build, full DRC, LVS (Netgen, report +
 # JSON parsed), extraction, KLayout's DRC deck, a picture (build/signoff/<block>/<block>.png);
 # one block alone: make signoff-<block>
