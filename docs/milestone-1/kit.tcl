@@ -113,8 +113,8 @@ proc kit::get {res deck key} {
 
 # ---- sigma(Vt) ------------------------------------------------------------------------------
 set kit::geoms {
-    MNI {n 1 0.15} MNS {n 2 1} coupler {n 0.84 0.35} MPI {p 2 0.15} MPS {p 4 1} {bias n} {n 1 5}
-    {bias p} {p 2 5} {} {n 1 0.25} {} {p 2 0.25} {} {n 0.84 0.25} {} {n 0.84 0.15} {} {n 1.2 0.25}
+    MNI {n 1 0.15} MNS {n 2 1} coupler {n 0.84 0.35} MPI {p 2 0.15} MPS {p 4 1} bias {n 1 5}
+    bias {p 2 5} {} {n 1 0.25} {} {p 2 0.25} {} {n 0.84 0.25} {} {n 0.84 0.15} {} {n 1.2 0.25}
     {} {n 0.6 0.35}
 }
 # the kit's formula: nfet_01v8 sw_mm_vth0 x mismatch_factor / sqrt(WL) x its (L, W, WL) factors;
