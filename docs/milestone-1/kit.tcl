@@ -20,6 +20,8 @@
 #           433 MHz pulse, +-20 mV on a switch gate, +-10 mV on a starving gate; loaded like a
 #           core node (2 coupler gates + 4 coupler S/D) on a 60 uA 1:1 mirror, and unloaded on
 #           ring5's 18.77 uA
+#   extreme the largest |N(0,1)| of N samples (mean, median, 95 %) and R2/R3's chance of a miss
+#           at the hand analysis's sigmas (arithmetic: tcllib's math::special::erfc, no deck)
 # Devices are ring5.spice's stage (cells/ring5/ring5.spice) and core.spice's coupler geometry;
 # the model sections, VDD and temperatures are spec/'s conditions tt ss ff sf fs and mc1's
 # section (tt_mm). Prints Markdown tables and the run's line (commit, command, date, minutes).
@@ -450,8 +452,45 @@ proc kit::part_sens {run} {
     }
 }
 
+# ---- extreme values (arithmetic, no simulation) ---------------------------------------------
+# The largest |X| of N independent N(0,1) samples: P(max_N |X| < x) = (1 - 2Q(x))^N, Q(x) =
+# erfc(x / sqrt 2) / 2 (tcllib's math::special::erfc); median and 95 % by bisection, the mean as
+# the integral of 1 - P over 0..10 (Simpson, 4000 steps). P(miss): 1 - P at limit / sigma.
+proc kit::pmax {n x} { return [expr {(1.0 - [::math::special::erfc [expr {$x / sqrt(2.0)}]]) ** $n}] }
+proc kit::qmax {n p} {
+    set lo 0.0; set hi 10.0
+    for {set i 0} {$i < 80} {incr i} {
+        set m [expr {($lo + $hi) / 2}]
+        if {[pmax $n $m] < $p} { set lo $m } else { set hi $m }
+    }
+    return [expr {($lo + $hi) / 2}]
+}
+proc kit::meanmax {n} {
+    set k 4000; set h [expr {10.0 / $k}]; set sum 0.0
+    for {set i 0} {$i <= $k} {incr i} {
+        set w [expr {$i == 0 || $i == $k ? 1 : ($i % 2 ? 4 : 2)}]
+        set sum [expr {$sum + $w * (1.0 - [pmax $n [expr {$i * $h}]])}]
+    }
+    return [expr {$sum * $h / 3}]
+}
+proc kit::part_extreme {run} {
+    package require math::special
+    puts "\n### Extreme values: the largest |N(0,1)| of N samples\n"
+    puts "| N | mean | median | 95 % |\n|---|---|---|---|"
+    foreach n {20 100 1000} {
+        puts "| $n | [format %.2f [meanmax $n]] | [format %.2f [qmax $n 0.5]] | [format %.2f [qmax $n 0.95]] |"
+    }
+    puts "\n| row | sigma (deg) | limit (deg) | limit / sigma | P(miss), N = 100 (5 seeds) | P(miss), N = 1000 (50 seeds) |\n|---|---|---|---|---|---|"
+    # the hand analysis's sigmas (section 2: falling gap 0.48, pair 0.61 deg); the limits spec/'s
+    foreach {row sg} {R2 0.48 R3 0.61} {
+        set lim [spec::field $row limit]
+        set x [expr {$lim / $sg}]
+        puts "| $row | $sg | $lim | [format %.2f $x] | [format %.1f [expr {100 * (1 - [pmax 100 $x])}]] % | [format %.0f [expr {100 * (1 - [pmax 1000 $x])}]] % |"
+    }
+}
+
 # ---- main -----------------------------------------------------------------------------------
-set all {sigma imax cap charge gds sens}
+set all {sigma imax cap charge gds sens extreme}
 set run [lindex $argv 0]
 set parts [lrange $argv 1 end]
 if {$run eq "" || [string match -* $run]} { puts "usage: tclsh docs/milestone-1/kit.tcl <rundir> ?part ...? (parts: $all)"; exit 1 }
