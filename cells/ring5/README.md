@@ -16,12 +16,18 @@ Models: `libs.tech/combined/sky130.lib.spice` (continuous models).
 
 ## Devices (per stage, all nf = 1, ad/as/pd/ps given)
 
-| name | device | W/L (um) | role |
-|---|---|---|---|
-| MPS | pfet_01v8 | 4 / 1 | starving, gate vbp (sigma Vt ~3-4 mV) |
-| MPI | pfet_01v8 | 2 / 0.15 | switch |
-| MNI | nfet_01v8 | 1 / 0.15 | switch |
-| MNS | nfet_01v8 | 2 / 1 | starving, gate vbn (sigma Vt ~3.7 mV) |
+| name | device | W/L (um) | role | sigma(Vt), tt_mm: kit formula / 50 seeds (mV) |
+|---|---|---|---|---|
+| MPS | pfet_01v8 | 4 / 1 | starving, gate vbp | 2.93 / 3.04 |
+| MPI | pfet_01v8 | 2 / 0.15 | switch | 10.7 / 10.5 |
+| MNI | nfet_01v8 | 1 / 0.15 | switch | 20.4 / 22.6 |
+| MNS | nfet_01v8 | 2 / 1 | starving, gate vbn | 2.80 / 2.62 |
+
+sigma(Vt): `make milestone-kit` (`tclsh docs/milestone-1/kit.tcl build/milestone-kit`, its part
+sigma: the kit's mismatch formula, and op `[vth]` over tt_mm seeds 1-50 at |Vgs| = |Vds| = 0.9 V)
+at commit b81add6, 2026-12-17 15:28 UTC; docs/milestone-1.md prints its whole table. (This table
+said ~3-4 mV for MPS and ~3.7 mV for MNS until then, from no run that can be named; the kit gives
+2.6-3.0 mV for both.)
 
 ## Specification rows (spec/spec.tcl) and measured figures
 
@@ -30,8 +36,10 @@ Conditions (from `spec/spec.tcl`): tt 1.80 V 27 C; ss 1.62 V 100 C; ff 1.98 V -4
 ff. Nominal bias: 18.77 uA into the bench mirror (433.2 MHz at tt on the schematic). Every
 figure is read after T0 = 100 ns, when the mirror has settled: the nominal frequency of the
 window's second half differs from its first half by 0.012 % at most (`drift_nom_pct`; a
-window starting at 9 ns, as before, read 0.7 % high). Measured by `make datasheet`
-(`tclsh lib/datasheet.tcl`, 2026-12-16).
+window starting at 9 ns, as before, read 0.7 % high). Every figure of this section (the tables,
+the notes and the two-method table below) as printed by `env UDON_JOBS=1 tclsh lib/datasheet.tcl
+build/ds --only ring5` at commit b63e5a1, 2026-12-17 15:18 UTC (1 worker, 10.9 min; the ring5
+block of `make datasheet`): the same figures as `make datasheet` had printed on 2026-12-16.
 
 | row | what | limit | worst measured (condition) |
 |---|---|---|---|
@@ -74,7 +82,7 @@ condition and both biases (26 keys each):
 | frequency, max and nominal | ngspice `meas` (trig/targ over 16 periods after T0) | XSPICE `adc_bridge` + `d_cosim`/Icarus edge counter (`hdl/edgecount.v`, the same 16 periods), its window checked against the waveform's crossings | 0.037 % (G5, 0.5 %) |
 | supply current | `meas avg` over the window | charge: `lib/wave.tcl` integrates the saved supply current over the same whole periods, / time | 0.011 % (G8, 1 %) |
 | stage delay, rise and fall apart | `meas` trig/targ | `lib/wave.tcl`: the first input edge after T0 and the first output edge after it, from the saved waveforms | 0.0003 % (G9, 2 %) |
-| G4 sigma/mean | from the meas frequencies | from the counter frequencies | 1.7 % (max), 0.16 % (nom) of sigma |
+| G4 sigma/mean | from the meas frequencies | from the counter frequencies | 1.7 % (max: 0.699 against 0.711 %), 0.16 % (nom: 0.8547 against 0.8561 %) of sigma (the datasheet's cross-check lines `G4 mc/max`, `G4 mc/nom`) |
 
 `tests/test_crosscheck.tcl` feeds the same readers waveforms whose answers are known and
 checks that each pair FAILS when a figure is off by 2x, off by just over the row's limit, rise
@@ -88,11 +96,14 @@ Plots (tt, from the bench; every condition's run folder has its own):
 ![ring5 at tt, nominal bias](plots/ring_nominal_tt.svg)
 
 Notes:
-- Equation (1) holds within 3.5 % at max tuning when the stage delay is measured with the
-  stage driven by a ring of the same cell (ring-like edges at the ring's rate). Measured
-  with a slow full-swing pulse input instead (4 ns half period; a first bench version,
-  20 uA bias from a 2/1 mirror), the nominal-bias delay over-predicted T by 32 % (2037 ps
-  against 1546 ps): in a starved ring the nodes never settle between edges.
+- Equation (1) holds within 3.5 % at max tuning at the five schematic corners (3.1-3.5 %; the
+  mismatch seeds reach 7.5 %, mc3, and the extracted corners 3.9 %) when the stage delay is
+  measured with the stage driven by a ring of the same cell (ring-like edges at the ring's
+  rate). A first bench version, never committed (before 14489ee, 2026-12-16), measured it with a
+  slow full-swing pulse input instead (4 ns half period) and found the nominal-bias delay
+  over-predicting T by far: in a starved ring the nodes never settle between edges. Its
+  figures named no run that can be repeated and are withdrawn here; no committed bench drives
+  the stage from a slow pulse (lab 1's handout asks the student to try it).
 - Extraction costs 24-28 % of f max and 17-22 % of f nom; wiring between stages (li hops,
   p0 return) is not in the stage-alone extraction used by the delay chains, which is why
   the extracted nominal eq. (1) error rises to 6.4-8.0 %.
@@ -135,10 +146,11 @@ in poly and li only:
 Ports: stage `in out vbn vbp vdd vss`; ring5 `p0 p1 p2 p3 p4 vbn vbp vdd vss`
 (set with `port make <index>`). The extracted subckts use these same orders.
 
-Measured with `tclsh lib/signoff.tcl ring5 build/layout/signoff -klayout`
-(Magic 8.3.629, Netgen 1.5.321, ngspice, combined sky130 lib, max tuning
-vbn=vdd, vbp=0; tt = 1.8 V 27 C, ss = 1.62 V 100 C). Run time 91 s (six
-transients, three at a time):
+Measured with `env UDON_JOBS=1 tclsh lib/signoff.tcl ring5 build/so5 -klayout`
+at commit b63e5a1, 2026-12-17 15:18 UTC (Magic 8.3.629, Netgen 1.5.321, ngspice 45,
+combined sky130 lib, max tuning vbn=vdd, vbp=0; tt = 1.8 V 27 C, ss = 1.62 V 100 C).
+Run time 89.7 s (six transients, one at a time); every figure of the table as the
+first run of this layout printed them (cfe8194, 2026-12-16, 91 s with three at a time):
 
 | item | value |
 |---|---|
@@ -155,8 +167,10 @@ transients, three at a time):
 
 The benches' own deck (`bench/ring5_tran.spice.in`, which also instantiates
 `stage` in its delay chains) loads this `ring5_pex.spice` and gave f_max =
-1465.6 MHz (tt), 948.9 MHz (ss), 2199.8 MHz (ff), 1481.7 MHz (sf),
-1423.5 MHz (fs).
+1466 MHz (pex-tt), 948.9 MHz (pex-ss), 2200 MHz (pex-ff) in the datasheet run
+above (b63e5a1, `--only ring5`). (Figures for the extracted netlist at sf and fs,
+1481.7 and 1423.5 MHz, stood here from a run that no committed command repeats -
+the benches run the extracted netlist at tt, ss and ff only - and are withdrawn.)
 
 Before this layout (first version: two-column stage 3.510 x 9.660 um,
 ring5 169.53 um^2, m2 out lines, m1 on every S/D stripe, a 15 um m3 p0
@@ -175,19 +189,22 @@ from `extresist`. The capacitors come from the plain C extraction
 network. The netlist is put together this way because Magic's extresist
 output counts coupling capacitance twice (Magic issue #550). It adds each
 coupling capacitor to the substrate capacitance of both nodes and still
-writes the coupling capacitor. Used directly, that netlist runs at
-1.318 GHz at tt instead of 1.466 GHz (previous layout: 0.898 instead of
-1.122 GHz). Device lines keep the kit model names, so
+writes the coupling capacitor. Used directly, that netlist ran slower at tt
+than the one built here (a run on 2026-12-16 whose deck was not committed;
+its figures, which stood here, are withdrawn: no committed command simulates
+extresist's netlist as it comes). Device lines keep the kit model names, so
 `.lib .../combined/sky130.lib.spice tt` simulates the netlist directly. The sign-off checks that both subckts have
 the port order of `ring5.spice`; its transients instantiate `ring5` and a
 chain of three `stage` cells from the same file.
 
 The extracted ring is still 26 % slower than the schematic at tt (24 % at
-ss). C-only loses 21 %; the resistors lose another 6 %, mostly in the
-starved series path (sp/sn lines). Setting the sp/sn resistors to zero in
-the R+C netlist of an earlier version of this layout (no m1 on the sp/sn
-lines) raised tt from 1.418 to 1.542 GHz; adding the m1 lines brought the
-R+C ring from 1.418 to 1.469 GHz.
+ss). C-only loses 21 %; the resistors lose another 6 % (the sign-off run
+above: 1.983, 1.562 and 1.466 GHz at tt; 1.252, 0.989, 0.949 at ss). That
+the resistors' share sits mostly in the starved series path (sp/sn lines),
+and that the m1 on the sp/sn lines won part of it back, was measured on an
+uncommitted intermediate version of this layout (2026-12-16; the sp/sn
+resistors set to zero in its R+C netlist); those figures named no run that
+can be repeated and are withdrawn.
 
 Fault tests: `tclsh tests/test_layout_faults.tcl` checks that the clean
 layout passes. Each `tests/cases/fault_*_layout*.tcl` is then applied to a
