@@ -2,8 +2,9 @@
 
 What the brief's rows should come out at for the core in `cells/core/core.spice` (4 rings of the
 ring5 stage, 40 nMOS couplers 0.84/0.35 on shared diffusion), worked out from formulas (no simulation of the core) and kit
-numbers. The kit numbers come from small ngspice runs (sky130A, `combined/sky130.lib.spice`,
-tt 27 C, schematic). Their key lines are in the appendix. The "check" figures are either the
+numbers. The kit numbers come from small ngspice decks (sky130A, `combined/sky130.lib.spice`,
+tt 27 C, schematic), committed as `docs/milestone-1/kit.tcl` and run by `make milestone-kit`
+(section 1 prints their figures with the run; the appendix says what each deck does). The "check" figures are either the
 owner's pre-measurements or runs of a bench copy of the core: they test the hand figures and
 do not replace them. The "simulated" column is from the benches (`make datasheet`, `make mc`). The
 "decision" column is the owner's call on the recommendations of the hand analysis.
@@ -62,15 +63,29 @@ limits costs:
 
 ## 1. Kit numbers
 
+Every figure of this section is printed by one run: `make milestone-kit` (`tclsh
+docs/milestone-1/kit.tcl build/milestone-kit`, `UDON_JOBS=1`: one deck at a time, one thread a
+deck) at commit b81add6, 2026-12-17 15:28 UTC, 2.0 min. The tables below are its output. The
+decks of the first version of this section were never committed; where this run disagrees with
+the figures they gave by more than rounding, the old figure is named beside the new one.
+
 **sigma(Vt), tt_mm.** The model draws `delvto` with sigma = 3.356 mV / sqrt(WL) x
 (0.064/L + 0.992)(0.245/W + 0.965)(0.056/WL + 0.999) for the nfet and 5.856 mV / sqrt(WL) for the
-pfet (`continuous/models_fet.spice`, `models_global.spice`). For the 50-seed runs the 90 %
-interval of sigma is +-17 %.
+pfet (`continuous/models_fet.spice`, `models_global.spice`; the script reads these coefficients
+from the kit's files). For the 50-seed runs the 90 % interval of sigma is +-17 %.
 
 | device (W/L um) | MNI n 1/0.15 | MNS n 2/1 | coupler n 0.84/0.35 | MPI p 2/0.15 | MPS p 4/1 | bias n 1/5 | bias p 2/5 | n 1/0.25 | p 2/0.25 | n 0.84/0.25 | n 0.84/0.15 | n 1.2/0.25 | n 0.6/0.35 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | model formula (mV) | 20.4 | 2.80 | 10.9 | 10.7 | 2.93 | 1.84 | 1.85 | 12.4 | 8.28 | 14.5 | 24.3 | 10.6 | 15.0 |
-| 50 seeds, op `[vth]` (mV) | 22.6 | 2.62 | 10.8 | 10.8 | 3.26 | 1.82 | 2.20 | 12.8 | 7.84 | 14.0 | 22.8 | 12.6 | 18.8 |
+| 50 seeds, op `[vth]` (mV) | 22.6 | 2.62 | 10.8 | 10.5 | 3.04 | 1.78 | 1.74 | 14.7 | 10.4 | 14.7 | 27.0 | 12.5 | 14.1 |
+
+The 50-seed row **disagrees with the first version's** from the fourth device on (it read 10.8,
+3.26, 1.82, 2.20, 12.8, 7.84, 14.0, 22.8, 12.6, 18.8): the first three devices, the same in
+both decks' first places, give the same figures, and a seed's draw for a device depends on its
+place in the deck, which the uncommitted deck's order does not tell. Both rows are 50-sample
+estimates of the formula's sigma; two of the new ones lie outside its 90 % interval (p 2/0.25
++26 %, n 1/0.25 +19 %), as did one old one (n 0.6/0.35 +25 %). The hand analysis below uses the
+formula row.
 
 **Switched C per ring node** (op capacitances along the swing, Simpson over V = 0..1.8 V; the
 gate-drain overlap counts twice between nodes that switch in opposite directions):
@@ -78,15 +93,29 @@ gate-drain overlap counts twice between nodes that switch in opposite directions
 | part | fF | from |
 |---|---|---|
 | fanout MNI gate | 1.46 | cgg 0.67 + intrinsic Miller 0.05 + cgso 0.25 + 2 cgdo 0.49 |
-| fanout MPI gate | 2.33 | cgg 1.75 + intrinsic Miller 0.15 + cgso 0.15 + 2 cgdo 0.29 |
+| fanout MPI gate | 2.32 | cgg 1.75 + intrinsic Miller 0.14 + cgso 0.15 + 2 cgdo 0.29 |
 | driver MNI drain | 0.99 | junction (capbd) 0.49 + 2 cgdo 0.49 |
-| driver MPI drain | 1.15 | junction 0.86 + 2 cgdo 0.29 |
-| **stage devices** | **5.92** | check: four bare rings 0.211 uA/MHz = 5.86 fF |
-| 4 coupler S/D terminals | 1.85 | 4 x (junction 0.256 + cgdo 0.207) |
-| 2 coupler gates | 4.16 | 2 x 3.75 fC / 1.8 V: qg(gate up, S/D high) 0.87 + channel formed while S/D fall 2.14 + overlap 0.75 fC |
-| couplers, charge method | 3.51 | one coupler driven by ideal phases with the core's edges (0 / 18 / 72 deg; fall 20-80 % 469 ps, rise 399 ps): 3.16 fC from the pull-ups a cycle, 2 couplers a node |
-| **couplers** | **3.5-6.0** | check: 160.5 uA for the core copy at 433 MHz = 10.30 fF a node, couplers 4.38 |
-| wiring (layout only) | 3-4 | in-ring 1.04 (ring5 extraction, p1-p4) + inter-ring routing 20-30 um of m2 at ~0.08-0.1 fF/um (kit: 17.5 aF/um^2, 37.8 aF/um edge) |
+| driver MPI drain | 1.14 | junction (capbd) 0.86 + 2 cgdo 0.29 |
+| **stage devices** | **5.91** | the four above; check: ring5 at maximum tuning draws 101.1 uA at 1982 MHz (tt), 5.67 fF a node (I / (5 VDD f); ring5's datasheet run, `cells/ring5/README.md`) |
+| 4 coupler S/D terminals | 1.85 | 4 x (junction 0.256 + cgdo 0.207), gate at 1.8 V |
+| 2 coupler gates | 4.16 | 2 x 3.74 fC / 1.8 V: qg(gate up, S/D high) - qg(gate 0, S/D 0) 0.86 + channel formed while S/D fall 2.13 + overlap (cgso + cgdo) x 1.8 V 0.74 fC |
+| couplers, charge method | 3.51 | one coupler driven by ideal phases with the core's edges (0 / 18 / 72 deg; 0-100 % fall 782 ps, rise 665 ps, i.e. 20-80 % 469 / 399 ps): 3.16 fC from the pull-ups a cycle (source 0.50, drain 0.46, gate 2.20 fC), 2 couplers a node |
+| **couplers** | **3.5-6.0** | check: the core bench draws 161.2 uA (I core) at 434.9 MHz at tt (`make core`, `cells/core/README.md`) = 10.30 fF a node, couplers 10.30 - 5.91 = 4.39 |
+| wiring (layout only) | 3-4 | in-ring 1.04 (ring5's sign-off, p1-p4: 1.033-1.086 fF) + inter-ring routing 20-30 um of m2 at ~0.08-0.1 fF/um (the kit's `libs.tech/magic/sky130A.tech`, metal2: 17.5 aF/um^2 area, 37.76 aF/um perimeter; read, not simulated) |
+
+Within rounding of the first version's table (2.33, 1.15, 5.92: the same parts, rounded
+before they were summed there). Its stage-devices check (four bare rings, 0.211 uA/MHz = 5.86 fF)
+and the core copy's 160.5 uA came from decks that were never committed; they are replaced by
+the committed benches' figures named in the table. The op capacitances behind these sums (Simpson
+means over the swing, fF; the driver at V is the fanout at 1.8 - V, so the two share their means):
+
+| device | cgg | abs(cgd) | cgso | cgdo | capbd |
+|---|---|---|---|---|---|
+| fanout MNI (gate V, drain 1.8 - V) | 0.668 | 0.053 | 0.246 | 0.246 | 0.493 |
+| fanout MPI | 1.746 | 0.145 | 0.148 | 0.143 | 0.856 |
+| coupler, S = D = V, gate 1.8 | 1.377 | 0.655 | 0.207 | 0.207 | 0.256 |
+| coupler, S = D = V, gate 0 | 0.673 | 0.005 | 0.207 | 0.207 | 0.256 |
+| coupler, gate V, S = D = 0 | 1.646 | 0.823 | 0.207 | 0.207 | 0.375 |
 
 The internal nodes sp/sn add no supply charge: they refill only through their own starving
 device and empty into the output node.
@@ -96,19 +125,37 @@ pull-down current over out = 0.9..0.5 VDD, Ip the mean pull-up current over out 
 
 | corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| In / Ip (uA) | 175 / 74 | 97 / 49 | 304 / 113 | 190 / 65 | 161 / 83 |
+| In / Ip (uA) | 176 / 74 | 98 / 49 | 304 / 113 | 191 / 65 | 161 / 83 |
+
+(The first version read In 175, 97 and 190 uA at tt, ss and sf: 1 uA, 0.5-1 %, below this run,
+which averages a DC sweep of 200 steps; the uncommitted deck held five output voltages. The
+figures of section 2 were worked out from the first version's; a 1 uA change of In moves R1's
+hand estimate by about 0.2 %, and they are left as they were.)
 
 **Stage delay sensitivity at 433 MHz.** A source in series with one gate of the middle stage of
 a chain shifts that device's Vt by +-10/20 mV. The chain is driven by a 433 MHz pulse and loaded
-like a core node (2 coupler gates + 4 coupler S/D, real 0.84/0.35 nfets). The bias is set so
-that the delays are about T/10 (fall 256 ps, rise 209 ps):
-`d(td_fall)/dVt`: MNI 0.285, MNS 0.655 ps/mV; `d(td_rise)/dVt`: MPI 0.278, MPS 0.157, MNI -0.06
-ps/mV. For the switches this is 1 / (input slope) (3.6 mV/ps). The same chain unloaded, at
-ring5's 433 MHz bias, gives MNI 0.205, MNS 2.12, MPI 0.475, MPS 0.227 ps/mV (there the starving
-FETs run at a lower overdrive: vbn 0.80 V against 1.03 V).
+like a core node (2 coupler gates + 4 coupler S/D, core.spice's 0.84/0.35 nfets). The bias
+(60 uA into ring5's bench mirror) is set so that the delays are about T/10 (fall 254 ps, rise
+208 ps): `d(td_fall)/dVt`: MNI 0.277, MNS 0.649 ps/mV; `d(td_rise)/dVt`: MPI 0.274, MPS 0.159,
+MNI -0.058 ps/mV. For the switches this is 1 / (input slope) (3.6 mV/ps). The same chain
+unloaded, at ring5's 433 MHz bias (18.77 uA), gives MNI 0.199, MNS 2.06, MPI 0.461, MPS 0.219
+ps/mV (there the starving FETs run at a lower overdrive: vbn 0.806 V against 1.036 V).
+
+| chain | vbn / vbp (V) | td fall / rise (ps) | d(td_fall)/dVt MNI / MNS / MPI / MPS (ps/mV) | d(td_rise)/dVt MNI / MNS / MPI / MPS (ps/mV) |
+|---|---|---|---|---|
+| loaded like a core node, 60 uA | 1.036 / 0.194 | 254.1 / 208.1 | 0.277 / 0.649 / -0.064 / -0.035 | -0.058 / -0.002 / 0.274 / 0.159 |
+| unloaded, 18.77 uA | 0.806 / 0.378 | 260.8 / 206.8 | 0.199 / 2.061 / -0.188 / -0.132 | -0.205 / -0.192 / 0.461 / 0.219 |
+
+**This run disagrees with the first version by up to 3 %**, more than rounding: it read fall
+256 / rise 209 ps, MNI 0.285, MNS 0.655, MPI 0.278, MPS 0.157, MNI (rise) -0.06; unloaded MNI
+0.205, MNS 2.12, MPI 0.475, MPS 0.227 ps/mV, vbn 0.80 / 1.03 V. Its deck was not committed, and
+what it does not say (the shift of each device, +-10 or +-20 mV; the load FETs' diffusion) may
+account for the difference. Section 2 worked with the first version's figures: with this run's,
+sigma_td,fall is 5.9 ps instead of 6.1 (-3 %), and the R2 estimates built on it move by the same
+-3 % or less; they are left as they were.
 
 **Coupler conductance** at its node's falling edge: gate 1.8 V, S = D = 0.9 V gives gds = 45 uS
-(at 0.45 V: 330 uS).
+(at 0.45 V: 329 uS; the first version read 330).
 
 ## 2. Rows
 
@@ -195,47 +242,47 @@ FETs run at a lower overdrive: vbn 0.80 V against 1.03 V).
 - Total 900 um^2, +30 % for bias lines, taps and spacing: **~1200 um^2**, 2.5 x inside
   3000. The binding layout constraint is wiring C (R4, C1), not area.
 
-## Appendix: scratch decks (/tmp/milestone, not committed)
+## Appendix: the decks (`docs/milestone-1/kit.tcl`, committed)
 
-All decks run as `ngspice -n deck.spice </dev/null` with `set num_threads=1`, at most 2 at a
-time, and `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt` (`tt_mm` for sigma).
+`make milestone-kit` (`tclsh docs/milestone-1/kit.tcl build/milestone-kit ?part ...?`) writes each
+deck into the run folder and runs it there (`lib/sim.tcl`: `ngspice -n deck.spice </dev/null`,
+`set num_threads=1`, at most `UDON_JOBS` at once), with `.lib
+$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` and spec/'s conditions (tt, ss, ff, sf, fs;
+mc1's section `tt_mm` for sigma). The stage is `cells/ring5/ring5.spice`'s, the coupler
+`cells/core/core.spice`'s line XCU0. It prints section 1's tables and its run line (commit,
+command, date, minutes) and exits 1, naming the figure, when one is not measured. Parts:
 
-- sigma(Vt), one session, seeds 1-50:
-  - devices at |Vgs| = |Vds| = 0.9 V, e.g. `XN1 d d 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
-    ad=0.29 as=0.29 pd=2.58 ps=2.58`;
-  - control loop: `setplot const` / `let sd = 1` / `dowhile sd <= 50` / `setseed $&sd` /
-    `mc_source` / `op` / `echo VT $&const.sd $&@m.xn1.msky130_fd_pr__nfet_01v8[vth] ...` /
-    `let const.sd = const.sd + 1` / `end`.
-- Capacitances: one `op` over copies of each device at node voltage V = 0, 0.45, 0.9, 1.35,
-  1.8 V.
-  - Fanout: `XFN a b 0 0` with gate a = V and drain b = 1.8 - V; driver: drain V, gate
-    1.8 - V.
-  - Coupler: S = D = V with the gate at 1.8 V or at 0, and gate = V with S = D = 0.
-  - Printed: `@m.x...[cgg] [cgso] [cgdo] [capbd] [cgd] [qg] [gds]`; Simpson weights 1 4 2 4
-    1 / 12.
-- Coupler charge: `XC s g d 0 nfet L=0.35 W=0.84 ad=0.1218 pd=1.13`, with s, d, g as `pwl`
-  trapezoids at 0 / 18 / 72 deg (T = 2309.5 ps, 0-100 % edges 782 / 665 ps).
-  `meas tran q integ i(Vs) from=<rise start> to=<next fall start>`, the same for Vd and Vg.
-- Maximum tuning current: `op` with `XNI out vdd sn 0` (1/0.15) and `XNS sn vdd 0 0` (2/1),
-  and the pfet pair with gates at 0. The output is held by `Vn out 0 {0.1..0.9 x VDD}`. Five
-  decks: tt ss ff sf fs at the spec's VDD and temperature.
-- Chain: `.subckt stagedv in out vbn vbp vdd vss dni=0 dns=0 dpi=0 dps=0` with `Vni in gni
-  {dni}`, `Vns vbn gns {dns}`, `Vpi gpi in {dpi}`, `Vps gps vbp {dps}` on the four gates.
-  - Nine chains `stage, stagedv, stage, stage` are fed by `Vsrc bf 0 pulse(0 1.8 1n 300p 300p
-    854.7p 2309.5p)`.
-  - Load per node: `XG 0 x 0 0` x2 and `XJ x 0 x 0` x2 (0.84/0.35).
-  - vbn/vbp come from a 1:1 mirror `op` (60 uA loaded; 18.77 uA unloaded); `tran 1p 22n 0 2p`.
-  - Measured with `meas tran tf trig v(n1) val=0.9 rise=5 targ v(n2) val=0.9 fall=5` (cycles
-    5-8 are identical).
-- Core bench copy: the 20 stages written out, `XS<k> p<k+8> p<k> vbn vbp vdd 0 stage`, and the
-  40 couplers as in `core.spice`.
-  - Bias: the brief's 1:10 mirror (`L=5 W=1` n diode and copy, `L=5 W=2` p diode) at Ibias =
-    2.373 uA, by `op` (vbn 0.8824 V, vbp 0.3815 V; branches 4.70 uA), applied as DC sources.
-  - Start: `.ic` in the 20-phase order; `tran 2p 40n 0 2p`.
-  - Read-out: falling/rising VDD/2 crossings of p0..p19 in 20-40 ns, phases averaged over the
-    cycles; the two halves of the window agree within 0.001 deg.
-  - Results: f = 435 MHz, I(Vdd) = 161.3 uA. Shift runs: MNI/MPI +-20 mV (the largest gaps linear within 7 %),
-    MNS/MPS +10 mV, XCU0/XCD0 +20 mV, `Cx p0 0 0.8f` (bench only). Maximum tuning: vbn = VDD,
-    vbp = 0, tt and ss.
-- Extreme values: `math::special::erfc` (tcllib); `P(max_N |X| < x) = (1 - 2Q(x))^N`, solved
-  by bisection, and the mean as the integral of `1 - (1 - 2Q(x))^N`.
+- sigma: one session, 13 devices at |Vgs| = |Vds| = 0.9 V (ad/as 0.29 W), `setseed` +
+  `mc_source` + `op` for seeds 1-50, `[vth]` of each printed a seed; the sample sigma (n - 1).
+  The formula row from the kit's coefficients (`models_global.spice`'s `sw_mm_vth0`,
+  `models_fet.spice`'s nfet_01v8 factors), read by the script.
+- imax: per corner, the stage with its input at the rail and its output held by a source,
+  `dc` over 0..VDD in 200 steps, `meas dc avg` over out = 0.5..0.9 VDD (pull-down, input high)
+  and 0.1..0.5 VDD (pull-up, input low).
+- cap: five `op` decks (V = 0, 0.45, 0.9, 1.35, 1.8 V): fanout (gate V, drain 1.8 - V), driver
+  (drain V, gate 1.8 - V), coupler with S = D = V at gate 1.8 V or 0, gate V with S = D = 0;
+  `[cgg] [cgd] [cgso] [cgdo] [capbd] [qg]`; Simpson weights 1 4 2 4 1 / 12 (cgd by its magnitude
+  at each point). The gate charge: `[qg]` at gate 1.8 V with S = D = 0 and with S = D = 1.8 V,
+  against gate 0, S = D = 0.
+- charge: the coupler between `pwl` trapezoids at 0 / 18 / 72 deg (T = 2309.5 ps, 0-100 % edges
+  rise 665 / fall 782 ps, 50 % crossings half a period apart), six periods; `meas tran integ` of
+  each source's current from its rise start to its next fall start in period 4.
+- gds: `op`, gate 1.8 V, S = D = 0.9 V and 0.45 V, `[gds]`.
+- sens: `.subckt stagedv ... dni=0 dns=0 dpi=0 dps=0`, ring5's stage with `Vni in gni {dni}`,
+  `Vns vbn gns {dns}`, `Vpi gpi in {dpi}`, `Vps gps vbp {dps}` on the four gates. Nine chains a
+  deck (nominal; MNI and MPI +-20 mV, MNS and MPS +-10 mV), `stage, stagedv, stage, stage`, fed by
+  `pulse(0 1.8 1n 300p 300p 854.7p 2309.5p)`; loaded: every chain node carries 2 coupler gates
+  and 2 x 2 coupler S/D terminals, 60 uA; unloaded: 18.77 uA; the bias from ring5's bench mirror
+  (nfet diode 20/10, copy 20/10 into a pfet diode 40/10); `tran 1p 22n 0 2p`; `meas tran trig
+  v(n1) val=0.9 rise=5 targ v(n2) val=0.9 fall=5` and the rising twin.
+
+Not committed, and so not re-run: the core bench copy of section 2 (the 20 stages written out,
+its shift runs of one device at a time - MNI/MPI +-20 mV, MNS/MPS +10 mV, XCU0/XCD0 +20 mV - the
+0.8 fF on p0, its maximum-tuning runs) and the owner's pre-measurements (8 seeds a coupler size,
+16 start states). Their figures in section 2 are the hand analysis's checks as they were
+computed; where the committed benches measure the same quantity the section names them
+(`make core`: f = 434.9 MHz, I core 161.2 uA at tt, maximum tuning tt 1073, ss 673.0 MHz;
+`make mc`: falling-gap sigma 0.476 deg; `tests/test_core_faults.tcl`: the planted faults of
+row C1). The extreme values: `math::special::erfc` (tcllib); `P(max_N |X| < x) = (1 - 2Q(x))^N`,
+solved by bisection, and the mean as the integral of `1 - (1 - 2Q(x))^N` (arithmetic, no
+simulation; not committed either).

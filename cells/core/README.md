@@ -65,16 +65,16 @@ this table against `core.spice`):
 
 ## Specification rows (spec/spec.tcl) and measured figures
 
-Measured by `make datasheet` / `make core` (CI's datasheet test), 2026-12-17: the schematic and
+Every figure of this section, and of "Layout" below unless another run is named there, as printed
+by `env UDON_JOBS=2 tclsh lib/datasheet.tcl build/dscore --only core` (the command of `make core`, in its own run folder) at commit b81add6 (the core's files as at b63e5a1), 2026-12-17 15:31-15:45 UTC, 2 workers, 14.7 min (the run named below as "the core run of b81add6"): the schematic and
 the extracted layout (keys pex-tt/ss/ff, pex-mc; the same limits; C1 there is the layout's
 systematic DNL; C5/C6/R6 on the layout); R2/R3's full form mc50 (spec condition of kind report:
 the 50 seeds of `make mc`, schematic) read by the datasheet from the committed `mc-report.md`,
 whose stamp it checks against the inputs (a stale, garbled or missing report fails CI; CI never
 runs the 50 seeds). The limits are the specification's: the brief's figures, as written (the
-milestone's proposed revisions of R2, R3, R4 were withdrawn: `docs/milestone-1.md`). R5's start-up
-figures are those of `make core` at commit 20f2ff7 (a clean clone, `taskset -c 0-3 env UDON_JOBS=4
-make core`, 10.2 min, 2026-12-17), with R2's limit of 1.8 deg as the lock criterion (tt's all-high
-state: 4.03 periods; 3.03 at the withdrawn 2.2 deg). A row on `spec/unmet.txt` is listed for the
+milestone's proposed revisions of R2, R3, R4 were withdrawn: `docs/milestone-1.md`). R5's lock
+criterion is R2's limit of 1.8 deg (tt's all-high state: 4.03 periods; `make core` at commit
+20f2ff7 read 3.03 at the withdrawn 2.2 deg). A row on `spec/unmet.txt` is listed for the
 conditions its reason names; its other
 keys still gate (`corebench::listed_misses`). Falling edges bind R2/R3 (the nMOS couplers conduct
 only around a node's falling edge: rising edges are each an unlocked pull-up delay after their
@@ -86,7 +86,7 @@ input's locked falling edge); rising figures are printed beside them.
 | R2 | worst 20-phase DNL, falling, over Monte Carlo | <= 1.8 deg | <= 1.8 deg | 1.21 deg (mc1-5); extracted 1.29 (pex-mc1-5); **mc50 (50 seeds, `make mc`, schematic): 1.823: misses** (unmet list) |
 | R3 | worst quadrature error (pairs k, k+5), falling | <= 2 deg | <= 2 deg | 1.41 deg (mc1-5); extracted 1.52 (pex-mc1-5); **mc50: 2.134: misses** (unmet list) |
 | R4 | supply current at 433 MHz (core + bias branches + 10 uA reserve) | <= 200 uA | <= 200 uA | schematic 189.0 uA (ff), tt 175.9; **extracted tt 298, ff 320, ss no 433 MHz: misses** (unmet list) |
-| R5 | periods from t=0 to lock | start within 20 cycles | <= 20 cycles | schematic 4.13 (ss, all-high), tt 4.03 (22 states; all-high), ff 3.66; extracted tt 4.19 (all-low, 4 states), ff 3.05; **pex-ss: no 433 MHz bias, no run** (unmet list) |
+| R5 | periods from t=0 to lock | start within 20 cycles | <= 20 cycles | schematic 4.13 (ss, all-high), tt 4.03 (24 states; all-high), ff 3.66; extracted tt 4.19 (all-low, 6 states), ff 3.47 (alt-odd); **pex-ss: no 433 MHz bias, no run** (unmet list) |
 | R6 | layout area (bounding box) | <= 3000 um^2 | <= 3000 um^2 | 1546 um^2 (35.86 x 43.10 um) |
 | C1 | systematic DNL, falling, no mismatch | (derived from R2) | <= 0.3 deg | schematic 0.0006 deg (ff); extracted 0.182 (tt), 0.217 (ff); pex-ss: no 433 MHz (unmet list) |
 | C2 | XSPICE counter vs meas, f at max tuning | (lab tooling) | <= 0.5 % | 0.055 % (sf); extracted 0.016 % (pex-ss) |
@@ -126,8 +126,10 @@ starts inside the curve's bracket at tt and ss):
 | mc5 | 438.6 | 162.6 | -1.212 | -2.589 | -1.385 | -2.772 |
 | worst / mean / sigma of abs | | | 1.212 / 0.978 / 0.210 | 2.626 / 2.429 / 0.240 | 1.408 / 1.236 / 0.232 | 3.598 / 2.365 / 0.812 |
 
-Beside CI's 5 seeds, the full Monte Carlo (spec key mc50; `mc-report.md`, run at commit 2b6d25e
-by `taskset -c 0-3 env UDON_JOBS=4 make mc`, 4 workers, 4.5 min, 2026-12-17 07:35 UTC):
+Beside CI's 5 seeds, the full Monte Carlo (spec key mc50; `mc-report.md` as committed: its run line
+reads commit e95efba, `make mc` (`tclsh cells/core/bench/mc.tcl 50 build/mc`, 3 workers), 2026-12-17
+12:21:14 UTC, 5.2 min; committed by 5d0a2c1, every figure as in the runs at 2b6d25e and f3ec415
+before it; the core run of b81add6 read it and checked its stamp):
 
 | over | DNL fall worst / mean / sigma of abs | IQ fall worst / mean / sigma of abs | R2 (<= 1.8 deg) | R3 (<= 2 deg) |
 |---|---|---|---|---|
@@ -135,7 +137,7 @@ by `taskset -c 0-3 env UDON_JOBS=4 make mc`, 4 workers, 4.5 min, 2026-12-17 07:3
 | `make mc`: seeds 1-50 (mc50) | 1.823 (seed 23) / 1.015 / 0.241 | 2.134 (seed 10) / 1.286 / 0.272 | **misses** (unmet list) | **misses** (unmet list) |
 
 Sigma of all 1000 falling gaps 0.476 deg (the hand analysis: 0.44-0.48), of all pairs 0.631
-(hand: 0.61); rising DNL worst 3.666.
+(hand: 0.61); rising DNL worst 3.666 (the same report's table).
 
 ![worst falling DNL over 50 seeds](plots/dnl_mc50_hist.svg)
 
@@ -145,19 +147,17 @@ From t = 0 with the bias valid (tt, bias of tt/f433), periods of p0 until every 
 within R2's limit and in order, to the end of the run (24 periods): 16 random states over all 60
 nodes (20 phases, each stage's sp and sn; a 31-bit LCG from seed 1), all-low, all-high, and the
 wrong-order states reverse (p_k leading by 18k), 54 and 90 degrees a phase, the four rings in
-phase. All lock: 1.42 (rings in phase) to 4.03 periods (all-high); random states 1.64-2.92. The
-same figure from ngspice's crossings and from Tcl's agrees within 1e-5 periods.
+phase, and the alternating-index states alt-even and alt-odd (p_k high for even / odd k, the
+internal nodes at rest): 24 states. All lock: 1.42 (rings in phase) to 4.03 periods (all-high);
+random states 1.64-2.92. The same figure from ngspice's crossings and from Tcl's agrees within
+1.1e-5 periods (tt/step90).
 
-At ss and ff (each at its own bias for 433 MHz) four states run (`corebench::su_states`: all-low,
-all-high, reverse, 90-degree steps - the four farthest from the mode; a start-up deck costs
-~25-40 s, 22 states at every corner would add ~15 min to CI on 2 cores). Random states 1-2 ran
-there too in a development run (2026-12-17, rows in brackets below): never a corner's worst, they
-were dropped to keep CI within 60 minutes:
-
-(Since the issue "Core v2 design" every R5 condition also runs two alternating-index states,
-alt-even and alt-odd: p_k high for even / odd k, the internal nodes at rest. tt now runs 24 states,
-and ss, ff and the extracted corners run 6. The figures in this section come from the earlier run
-with 22 and 4 states. The datasheet prints the present set's.)
+At ss and ff (each at its own bias for 433 MHz) and the extracted corners six states run
+(`corebench::su_states`: all-low, all-high, reverse, 90-degree steps - the four farthest from the
+mode - and the two alternating-index states; a schematic start-up deck took 13-20 s in the core
+run of b81add6, an extracted one 26-34 s). Random states 1-2 ran there too in `make core` at
+commit f51d00f (2026-12-17; the rows in brackets below, recorded by 25a0d2b, which dropped them
+to keep CI within 60 minutes: never a corner's worst); today's command no longer runs them there.
 
 | state | tt | ss | ff | pex-tt | pex-ff |
 |---|---|---|---|---|---|
@@ -167,10 +167,22 @@ with 22 and 4 states. The datasheet prints the present set's.)
 | all-high | 4.03 | 4.13 | 3.56 | 3.11 | 3.02 |
 | reverse | 1.55 | 1.56 | 1.54 | 1.57 | 1.57 |
 | step90 | 2.82 | 3.14 | 3.02 | 2.20 | 2.17 |
+| alt-even | 3.33 | 2.53 | 2.64 | 3.65 | 2.74 |
+| alt-odd | 2.52 | 2.74 | 3.17 | 3.78 | **3.47** |
 
-(periods; pex-ss has no bias for 433 MHz, so no start-up run: R5 is listed there.)
+(periods, the core run of b81add6 except the bracketed ones; tt's other 16 states - random3-16
+1.64-2.91, step54 3.31, rings in phase 1.42 - in the datasheet; pex-ss has no bias for 433 MHz,
+so no start-up run: R5 is listed there. This section used to print an earlier run's 22 / 4
+states; pex-ff's worst is now alt-odd's 3.47, not all-low's 3.05.)
 
 ### Plots
+
+The plots in `plots/` are the files the datasheet drew in the runs that committed them:
+`phases_tt.svg`, `dnl_tt.svg`, `tuning.svg` at cd9a6d8 (2026-12-16); `layout.png`, `dnl_pex-tt.svg`,
+`dnl_pex-mc_hist.svg` at 9105baa (2026-12-17); `dnl_mc50_hist.svg` by `make mc` at 2b6d25e
+(committed by 20f2ff7). The core run of b81add6 drew `phases_tt.svg` and `layout.png` byte for byte
+the same; its `tuning.svg` has the same two curves' points (and the five biases found for 433 MHz
+as a third series), its other plots differ in axes and style; they were not copied here.
 
 The 20 phases over two periods (tt, 433 MHz) and the DNL per gap (tt, no mismatch):
 
@@ -215,33 +227,39 @@ the plan is chosen for one thing: **every phase net gets the same wire**. It is 
 
 What symmetry cannot give is fixed by measurement: the U-turns' edge paths miss a neighbour, and
 the bus's skewed ends (the staircase starts and stops diagonally) leave some wire without the
-column around it. Three steps, each measured by the extracted DNL at pex-tt (worst falling gap):
+column around it. Three steps, each judged by the extracted DNL at pex-tt (worst falling gap):
 
 | step | extracted C per phase, min-max (fF) | worst falling DNL, pex-tt |
 |---|---|---|
-| first symmetric layout (inputs on metal3) | 11.93-13.05 | 0.92 deg (p9, p19 light) |
-| inputs on metal4 (less coupling to the anti-phase neighbours' taps), trim bases | 11.98-13.17 | 1.05 deg |
-| track 0 run on as a dangling U-turn path 0 (p9/p19): p10/p0's outer path gets its neighbour | 12.77-14.01 | 0.59 deg |
-| metal4 trim stubs on the outputs (lengths `CORE_TRIM`, below) | 13.14-14.30 | **0.18 deg** (ss 0.20, ff 0.22) |
+| first symmetric layout (inputs on metal3; commit 27afb05) | 11.93-13.05 (p19 11.928, p4 13.045) | withdrawn (see below) |
+| inputs on metal4 (less coupling to the anti-phase neighbours' taps), trim bases | withdrawn | withdrawn |
+| track 0 run on as a dangling U-turn path 0 (p9/p19): p10/p0's outer path gets its neighbour | withdrawn | withdrawn |
+| metal4 trim stubs on the outputs (lengths `CORE_TRIM`, below; commit 5b2c730, today's layout) | 13.14-14.30 | **0.182 deg** (pex-ff 0.217; pex-ss has no 433 MHz run) |
 
-Vss guards in place of the missing neighbours made it worse (1.49 deg): a neighbour of the next
-phase loads a node less than a static one. The trims come from a linear model of the DNL's
+The first row's capacitances: `tclsh lib/signoff.tcl core build/so-old-core -nosim` run in an
+export of commit 27afb05 (`git archive 27afb05`), 2026-12-17 15:47 UTC (35.860 x 35.690 um, DRC
+0, LVS unique match, 1087 R, 740 C); the last row's: the core run of b81add6. The two middle
+steps were generator states never committed (all three steps landed in 5b2c730), measured in
+development runs; and no committed command gave the first layout's extracted DNL (the extracted
+benches were wired later, 688e62c). Their figures - and the vss guards' (in place of the missing
+neighbours, they made the DNL worse: a neighbour of the next phase loads a node less than a static
+one) - named no run that can be repeated and are withdrawn. The trims come from a linear model of the DNL's
 response to +1 fF on one phase, measured on the extracted core at pex-tt (+1 fF on p7; the
 response of phase k is p7's turned by the ring's rotation): the least-squares non-negative
 capacitance per phase that cancels the measured DNL, half of it applied (the model is not exact),
 each stub's length found by extraction so that its phase's extracted capacitance hits the target
 (within 0.003 fF). The generator's header records the procedure; `CORE_TRIM` holds the lengths.
 
-### Sign-off (2026-12-17, `make core` / the datasheet)
+### Sign-off (the core run of b81add6: its `lib/signoff.tcl core` step, 2026-12-17 15:31 UTC)
 
 | check | result |
 |---|---|
-| bounding box (R6) | 35.860 x 43.100 um = 1546 um^2 (the trim stubs stand 3.7 um beyond each row) |
+| bounding box (R6) | 35.860 x 43.100 um = 1546 um^2 (the trim stubs stand 3.7 um beyond each row: 35.690 um tall without them, commit 27afb05, above) |
 | Magic `drc(full)`, whole hierarchy (C5) | 0 |
 | KLayout `sky130A_mr.drc` (C5, second opinion, gating) | 0 items |
 | Netgen LVS against `core.spice` (C6) | unique match, no property errors, 24 pins equal |
 | R+C extraction (`core_pex.spice`, flat, R from `extresist`, C from the C-only pass) | 120 FETs, 1088 R, 760 C |
-| time | 20 s |
+| time | 12.1 s |
 
 Extracted capacitance of each phase net (fF; C-only extraction, every capacitor on the net; the
 bottom half is the top half turned, so p_(k+10) = p_k):
@@ -250,7 +268,7 @@ bottom half is the top half turned, so p_(k+10) = p_k):
 |---|---|---|---|---|---|---|---|---|---|
 | 13.14 | 14.09 | 14.08 | 13.63 | 13.56 | 13.40 | 14.10 | 14.30 | 13.46 | 13.64 |
 
-The spread (0.9 fF) is the trims': they equalise the phases' *loads*, and a phase's load is not its
+The spread (1.16 fF, 13.14-14.30) is the trims': they equalise the phases' *loads*, and a phase's load is not its
 total capacitance (coupling to the neighbouring phase costs less than to a static node).
 
 ### Schematic beside extracted (f433: each netlist biased for 433 MHz by the bench search)
@@ -259,14 +277,14 @@ total capacitance (coupling to the neighbouring phase costs less than to a stati
 |---|---|---|---|---|
 | tt | f max: meas / counter / Tcl (MHz) | 1073 / 1073 / 1073 | 571.7 / 571.6 / 571.7 | -46.7 % |
 | tt | Ibias for 433 MHz (uA) | 2.372 | 8.053 | +239 % |
-| tt | I core / R4 (uA) | 161.2 / 175.9 | 275.3 / 298.0 | +69 % |
+| tt | I core / R4 (uA) | 161.2 / 175.9 | 275.3 / 298.0 | +71 % / +69 % |
 | tt | worst DNL fall / rise (deg) | 0.000 / 0.000 | -0.182 / -1.325 | |
 | tt | worst IQ fall / rise (deg) | -0.001 / -0.001 | +0.141 / +0.939 | |
 | ss | f max (MHz) | 673.0 | 371.0 | -44.9 % |
 | ss | Ibias for 433 MHz, I core, R4, DNL | 3.247 uA, 149.8 uA, 165.5 uA, 0.000 | - (no bias reaches 433 MHz) | |
 | ff | f max (MHz) | 1707 | 877.7 | -48.6 % |
 | ff | Ibias for 433 MHz (uA) | 2.150 | 4.613 | +115 % |
-| ff | I core / R4 (uA) | 174.7 / 189.0 | 300.8 / 319.9 | +69 % |
+| ff | I core / R4 (uA) | 174.7 / 189.0 | 300.8 / 319.9 | +72 % / +69 % |
 | ff | worst DNL fall / rise (deg) | -0.001 / -0.001 | +0.217 / -1.274 | |
 | ff | worst IQ fall / rise (deg) | +0.003 / +0.003 | +0.209 / +0.998 | |
 
@@ -279,10 +297,11 @@ falling IQ worst 1.515, rising 2.600. Schematic mc1-5: 1.212 / 2.626 / 1.408 / 3
 
 ![worst falling DNL per seed, extracted](plots/dnl_pex-mc_hist.svg)
 
-Start-up on the extracted netlist (pex-tt and pex-ff, each at its bias; the four states of ss
-and ff - all-low, all-high, reverse, 90-degree steps - where the schematic's tt runs 22: an
-extracted start-up deck costs ~56-70 s, a schematic one ~25-40 s, one thread): pex-tt 1.57
-(reverse) to 4.19 periods (all-low), pex-ff 1.57 to 3.05; the schematic's worst is 4.13 (ss).
+Start-up on the extracted netlist (pex-tt and pex-ff, each at its bias; the six states of ss
+and ff - all-low, all-high, reverse, 90-degree steps, alt-even, alt-odd - where the schematic's tt
+runs 24: an extracted start-up deck took 26-34 s, a schematic one 13-20 s, one thread, in the core
+run of b81add6): pex-tt 1.57 (reverse) to 4.19 periods (all-low), pex-ff 1.57 to 3.47 (alt-odd);
+the schematic's worst is 4.13 (ss).
 pex-ss has no bias for 433 MHz (maximum tuning 371 MHz): R5 is listed there (unmet list).
 
 ### What the wiring costs (why R1 at pex-ss and R4 miss)
@@ -290,17 +309,23 @@ pex-ss has no bias for 433 MHz (maximum tuning 371 MHz): R5 is listed there (unm
 A typical phase (p4) carries 13.6 fF of wiring: 8.1 fF to its two neighbouring phases (the bus
 tracks beside it for eleven columns and the U-turn, 0.26 um apart; 60 %), 1.3 fF to vss, 0.3-0.5
 fF each to the phases 7, 8, 12 and 13 away (the stage taps), 0.5 fF to the stage's own sp/sn, the
-rest spread. The schematic node switches ~10.3 fF of devices, so at 433 MHz the extracted core
+rest spread. (Read from the C-only netlist of the core run of b81add6, the capacitors on p4 summed
+by their other node: `awk '/^C/ {v=$4; sub(/f$/,"",v); if ($2=="p4") s[$3]+=v; else if ($3=="p4")
+s[$2]+=v} END {for (k in s) print k, s[k]}' build/dscore/core/layout/core_pex_c.spice`: p3 4.111,
+p5 3.969, vss 1.334, p17 0.537, p11 0.361, p12 0.344, p16 0.313, xr0_xs1_sp/sn 0.238 + 0.123,
+xr0_xs2_sn/sp 0.067 + 0.056; 13.562 in all.) The schematic node switches ~10.3 fF of devices, so at 433 MHz the extracted core
 draws 1.7x the schematic's core current (275 against 161 uA at tt, from 3.4x its bias current) and
 at maximum tuning it reaches 0.53x the frequency: R4 = 298 uA at pex-tt (200 allowed) and R1 =
 371 MHz at pex-ss (400 needed). The milestone's R4 budget
-assumed 3 fF a node for the layout. A plan with less wire was looked for and measured against
-this one: a wider bus pitch (0.56 um) saved only 0.15-0.2 fF (the U-turn grows with the band),
-and a loop of 20 phases cannot close without a turn or a seam; the stage cell's channel (in/out)
+assumed 3 fF a node for the layout. A plan with less wire was looked for: a wider bus pitch
+(0.56 um) saved little in a development run (the U-turn grows with the band; that generator state
+was not committed and its figure, which stood here, is withdrawn), and a loop of 20 phases cannot
+close without a turn or a seam; the stage cell's channel (in/out)
 sits 4.6 um inside the cell, so every phase also pays two ~5-9 um taps. What would meet R1/R4
 after extraction is a change of cells, not of wiring: a stage cell with its input and output at
 the cell's edge (the bus beside the channel, short taps, a short U-turn), or smaller couplers
-(their gate and diffusion are ~45 % of the schematic's node). Both are new issues; until then R1
+(their gate and diffusion are ~43 % of the schematic's node: 4.39 of 10.30 fF, docs/milestone-1.md,
+section 1). Both are new issues; until then R1
 (pex-ss) and R4 (pex-*) stand on the unmet list, with C1, C3, C4 at pex-ss (no 433 MHz run there).
 
 ### Layout faults (tests/test_layout_faults.tcl, tests/test_core_faults.tcl)
@@ -334,13 +359,17 @@ by name and matches); the port labels p0/p1 swapped in the layout fail (port ord
 
 ## Every figure by two methods
 
+The worst disagreements of the core run of b81add6 (its cross-check lines, over every key: C2 at
+sf/max, the f lines at ss/max, C3 at pex-ff/f433, C4 at mc3, the bias branches at ff/f433,
+start-up at tt/step90):
+
 | figure | method 1 | method 2 | worst disagreement |
 |---|---|---|---|
 | f at maximum tuning | meas (8 rising periods of p0) | XSPICE edge counter (hdl/edgecount.v via d_cosim) | 0.055 % (C2, limit 0.5 %) |
 | f at maximum tuning, f at 433 MHz | meas | Tcl crossings of wave files | 0.0003 % |
 | DNL, IQ (20 values each, both edges) | meas `when` crossings (printed at 13 digits) | Tcl crossings of the waveforms (lib/wave.tcl) | 0.0006 deg (C3, limit 0.05 deg) |
 | core and bias currents | meas avg over 12 whole periods | charge integral in Tcl over the same periods | 0.003 % (C4, limit 1 %) |
-| start-up periods | meas crossings | Tcl crossings | 1e-5 periods (limit 0.01) |
+| start-up periods | meas crossings | Tcl crossings | 1.1e-5 periods (limit 0.01) |
 
 ## Benches (`bench/core.tcl`, deck template `bench/core_bench.spice.in`)
 
@@ -348,11 +377,13 @@ by name and matches); the port labels p0/p1 swapped in the layout fail (port ord
   a copy 1/5 into a pfet diode 2/5 for vbp), fed by an ideal current. The bias nodes are held at
   the mirror's operating point (an `op` before each run) through bench switches for the first
   5 ns, then released: without the hold the `.ic` start kicks the high-impedance bias nodes and
-  f drifts 2.7 % over ~100 ns; with it, f is settled to 0.01 % from 15 ns.
+  f drifts for ~100 ns. (How far, with and without the hold, was measured in a development run of
+  2026-12-16 that no committed command repeats; its figures are withdrawn.)
 - **Per corner, two decks:** `<c>-max` (one analysis at vbn = VDD, vbp = 0, with the XSPICE
   counter: a d_cosim model runs once a session, and a transient after an `op` has hung in
   Icarus) and `<c>`: the tuning curve (tt, ss), the bias search for 433 MHz (secant steps, then
-  Illinois regula falsi inside a bracket; within 0.5 %, at most 8 runs; 1-3 runs measured), the
+  Illinois regula falsi inside a bracket; within 0.5 %, at most 8 runs; 1-3 runs at the schematic
+  corners and 4-6 at the extracted ones in the core run of b81add6), the
   final run at the bias found (12 periods after 10 ns).
 - **Mismatch:** one session, a pass per seed (`setseed N` + `mc_source`, the same draw as
   `.option seed=N`), models loaded once.
@@ -367,26 +398,36 @@ by name and matches); the port labels p0/p1 swapped in the layout fail (port ord
   `core`, the schematic's ports, R and C; the stages' internal nodes carry the layout's labels
   `xr<r>_xs<s>_sp/sn`, which the start states' `.ic` name (`corebench::inode`, the one map;
   `tests/test_conditions.tcl` reads the nodes back from the netlist). Extracted decks use
-  ngspice's KLU solver (2.3-2.6 x faster than Sparse 1.3 there; the schematic keeps the default).
+  ngspice's KLU solver (faster than Sparse 1.3 there in a development comparison of 2026-12-17
+  whose figures no committed command repeats; the schematic keeps the default).
   The datasheet gets the netlist from its sign-off hook (`core_sheet::signoff`: `lib/signoff.tcl
   core`); when the sign-off writes none, the schematic alone (the extracted keys then fail).
-- **Cost of the extracted runs** (one thread a deck, KLU): the final layout's `core_pex.spice`
-  (120 FETs, 1088 R, 760 C): a maximum-tuning deck ~40 s, a bias search + final run 4-6 min
-  (4-6 search runs from the schematic twin's bias), the 5-seed pex-mc session ~3.5 min, a
-  start-up deck ~1.5 min. An extracted corner whose maximum tuning stays below 433 MHz (pex-ss,
-  371 MHz) gets no search: no bias reaches the target, and R4, C1, C3, C4 say so at that key.
-  The whole core part (sign-off, schematic and extracted): 10.1 min on 6 workers, 37 CPU-min.
+- **Cost** (one thread a deck; the core run of b81add6, each deck's log from its first to its
+  last line): on the final layout's `core_pex.spice` (120 FETs, 1088 R, 760 C, KLU) a
+  maximum-tuning deck 20-23 s, a bias search + final run 89-112 s (4-6 search runs from the
+  schematic twin's bias), the 5-seed pex-mc session 106 s, a start-up deck 26-34 s; on the
+  schematic a maximum-tuning deck 11-13 s, a corner deck (tuning curve, search, final run) 22-51 s,
+  the mc1-5 session 43 s, a start-up deck 13-20 s. An extracted corner whose maximum tuning stays
+  below 433 MHz (pex-ss, 371 MHz) gets no search: no bias reaches the target, and R4, C1, C3, C4
+  say so at that key. The whole core part (sign-off, schematic and extracted): 14.7 min on 2
+  workers (steps 2.6, 6.9 and 4.1 min), about 27 CPU-min of decks.
 - CI runs all of it (`make core` alone: sign-off, five schematic corners, seeds 1-5, start states
-  at tt ss ff; pex-tt pex-ss pex-ff, pex-mc1-5, start states at pex-tt pex-ff): 25.4 min of the
-  datasheet test on 2 cores (`taskset -c 2,3`, clean clone, 2026-12-17, a machine ~1.6-2x slower
-  than on 2026-12-16, when the schematic part alone took 5.2-5.9 min), the planted faults
-  3.2 min more (the extracted layout fault's search starts at 8 uA: 1 run); `make mc` runs the
-  50 seeds (2.6-2.8 min on 6 workers, 2026-12-16; 4.5 min on 4, 2026-12-17) - not CI: the
+  at tt ss ff; pex-tt pex-ss pex-ff, pex-mc1-5, start states at pex-tt pex-ff): the core's block
+  took 20.5 min of the datasheet test on 2 cores in the CI run the top README names (`taskset -c
+  0,1 bash .ci/run` on a fresh clone of 5d078e9, 2026-12-17 12:50-13:47 UTC); the planted faults
+  (`tests/test_core_faults.tcl`; the extracted layout fault's search starts at 8 uA: 1 run) took
+  3.2 min in the clean-clone run of 25a0d2b (commit 6784763's message), 1.4 min in the run
+  below; `make mc` runs the 50 seeds (2.8 min on 6 workers, 194fa70, 2026-12-16; 4.5 min
+  on 4 at 2b6d25e, 20f2ff7; 5.2 min on 3 at e95efba, the committed report) - not CI: the
   datasheet reads its committed report (`mc_report.tcl`: the block, the stamp's sha1 of
   `core.spice`, `ring5.spice`, `bench/core.tcl`, `bench/core_bench.spice.in`, `bench/mc.tcl`,
   `lib/sim.tcl` and spec/'s conditions tt, mc1, mc50 and R4's target and tolerance).
 
 ## Faults the benches catch (tests/test_core_faults.tcl)
+
+Figures as printed by `env UDON_JOBS=2 tclsh tests/test_core_faults.tcl build/test_core_faults` at
+commit 1511569 (the core's files as at b63e5a1), 2026-12-17 15:47 UTC, 1.4 min, 19 passed (the
+layout fault a, extracted at pex-tt: 0.473 deg, its share at gap p3-p4 -0.542 deg):
 
 | planted fault | worst falling DNL at tt, 433 MHz | caught by |
 |---|---|---|
@@ -398,13 +439,19 @@ by name and matches); the port labels p0/p1 swapped in the layout fail (port ord
 ## Design notes
 
 - The nodes are small: a bare ring node switches 5.9 fF (stage devices), the couplers add
-  3.5-6 fF. At 1.8 V and 433 MHz each fF a node costs 15.6 uA over the 20 nodes. Sized for the
-  falling-gap sigma R2 needs, the core switches 10.3 fF a node (160 uA at tt): the couplers' L
-  (0.35) buys matching (10.8 mV sigma(Vt) against 23 mV at L = 0.15) more cheaply than width.
-  Pre-study of coupler sizes (8 seeds each, falling-gap sigma / core current at 433 MHz):
-  1.2/0.25 0.49 deg / 187 uA; 0.84/0.25 0.54 / 158; 0.84/0.35 0.47 / 172 (160 on shared
-  diffusion); 1.2/0.35 0.43 / 204; 0.6/0.35 0.56 / 150; 0.84/0.15 0.80 / 131.
+  3.5-6 fF (docs/milestone-1.md, section 1: `make milestone-kit` at b81add6). At 1.8 V and
+  433 MHz each fF a node costs 15.6 uA over the 20 nodes. Sized for the falling-gap sigma R2
+  needs, the core switches 10.3 fF a node (161.2 uA at tt, the core run of b81add6): the couplers'
+  L (0.35) buys matching more cheaply than width - the kit's sigma(Vt) is 10.9 mV at 0.84/0.35
+  against 24.3 mV at 0.84/0.15 (the model formula; 10.8 and 27.0 mV over 50 seeds, the same
+  run), i.e. sigma^2 x WL 35 against 74 mV^2 um^2. (A pre-study of six coupler sizes, 8 seeds
+  each, chose 0.84/0.35; its decks were never committed, and its figures, which stood here,
+  are withdrawn.)
 - The largest mismatch term is the stage's switch MNI (1/0.15); a longer one would cut the
-  falling sigma to ~0.38 deg but slow ring5 (lab 1's ring, same stage cell).
-- Extraction is not in these figures: on ring5 it cost 17-26 % of f and added ~23 % to the
-  current at 433 MHz. R4 keeps 24 % margin at ff on the schematic for it.
+  falling sigma (docs/milestone-1.md estimates it at L = 0.25 from a core copy whose decks were
+  never committed; this note's ~0.38 deg came from such a run and is withdrawn) but slow ring5
+  (lab 1's ring, same stage cell).
+- Extraction is not in the schematic's figures: on ring5 it cost 17-28 % of f and added 21-24 %
+  to the current at 433 MHz (ring5's datasheet run, `cells/ring5/README.md`). R4 keeps 5.5 %
+  margin at ff on the schematic (189.0 of 200 uA), less than that: after extraction R4 misses
+  (unmet list). (This note said 24 % until now: the margin under the withdrawn 250 uA revision.)

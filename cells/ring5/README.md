@@ -89,7 +89,8 @@ checks that each pair FAILS when a figure is off by 2x, off by just over the row
 and fall are swapped, the counter's window is one edge late or counts one edge more, or a
 falling edge is read as the rising one.
 
-Plots (tt, from the bench; every condition's run folder has its own):
+Plots (tt, from the bench; every condition's run folder has its own; the two committed files are
+byte for byte the tt plots of the datasheet run named above, first committed by e9120fb):
 `plots/ring_nominal_tt.svg` (the five ring nodes at nominal bias) and `plots/ring_max_tt.svg`
 (maximum tuning).
 
@@ -174,13 +175,19 @@ the benches run the extracted netlist at tt, ss and ff only - and are withdrawn.
 
 Before this layout (first version: two-column stage 3.510 x 9.660 um,
 ring5 169.53 um^2, m2 out lines, m1 on every S/D stripe, a 15 um m3 p0
-return), the same sign-off measured: per-node C p0 4.331, p1 2.446,
-p2 2.448, p3 2.448, p4 2.437 fF (stage alone: in 0.598, out 1.190 fF);
-extracted R+C 1.122 GHz (tt) and 0.726 GHz (ss; the bench deck gave
-725.8 MHz), below the 866 MHz of spec row G1. Most of the extra capacitance
-was the p0 return (about 1.9 fF on p0, part of it over the vbn/vbp gate
-straps), the m1 over the S/D stripes (MPI drain to source 0.34 fF), the m2
-out line and the 3.5 um stage pitch of every hop.
+return), its sign-off (`tclsh lib/signoff.tcl build/so-old-ring5 -nosim
+-klayout`, run in an export of commit 4e84b80, `git archive 4e84b80`,
+2026-12-17 15:47 UTC) measured: 17.550 x 9.660 um, DRC 0, LVS unique match,
+150 R / 98 C; per-node C p0 4.331, p1 2.446, p2 2.448, p3 2.448, p4 2.437 fF
+(stage alone: in 0.598, out 1.190 fF). Its extracted R+C ring ran at
+1.122 GHz (tt) and 0.726 GHz (ss), below the 866 MHz of spec row G1: the
+figures of that commit's sign-off with transients, as the messages of
+4bf3b56 and cfe8194 record them (2026-12-16; not re-run here: that version of
+the sign-off starts three transients at once). Most of the extra capacitance
+was the p0 return (p0 carries 1.9 fF more than p1-p4, part of it over the
+vbn/vbp gate straps), the m1 over the S/D stripes (MPI drain to source
+0.34 fF: `out` to the stage's sp node, 0.337 fF in `stage_flat_c.spice` of
+the same run), the m2 out line and the 3.5 um stage pitch of every hop.
 
 How the PEX netlist is built: each of the two cells (ring5 and stage) is
 flattened and extracted twice in Magic. The devices and the resistors come
