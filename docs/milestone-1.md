@@ -15,13 +15,20 @@ do not replace them. The "simulated" column is from the benches (`make datasheet
 | R2 | 20-phase DNL <= 1.8 deg over Monte Carlo | <= 1.8 deg | sigma 0.48 deg per falling gap; worst over 5 seeds 1.30 deg (median), over 50 seeds 1.63 deg (median; 16 % chance above 1.8) | falling: mc1-5 worst 1.21 deg; 50 seeds (`make mc`) worst 1.823 deg (seed 23), mean of the per-seed worst 1.02, sigma of all 1000 gaps 0.476; rising 3.67 worst | confirm 1.8 deg (the brief's; the proposed revision to 2.2 withdrawn): misses at 50 seeds |
 | R3 | quadrature error <= 2 deg | <= 2 deg | sigma 0.61 deg; worst over 5 seeds 1.65 deg (median, 10 % miss), over 50 seeds 2.07 deg | falling: mc1-5 worst 1.41 deg; 50 seeds worst 2.13 deg, mean 1.29, sigma of all 1000 pairs 0.631; rising 4.10 worst | confirm 2 deg (the brief's; the proposed revision to 2.5 withdrawn): misses at 50 seeds |
 | R4 | <= 200 uA at 433 MHz | <= 200 uA | tt: core 147-186 + bias 4.7 + reserve 10 = 162-201 uA (core copy 160.5: 175 uA); ff about 1.06-1.10 x; extracted about 220-240 uA | core + bias branches + 10 uA reserve at 433 MHz: tt 175.9, ss 165.5, ff 189.0, sf 170.4, fs 181.2 uA (extracted, after the layout: pex-tt 298.0, pex-ff 319.9) | confirm 200 uA (the brief's; the proposed revision to 250 withdrawn): misses after extraction |
-| R5 | start within 20 cycles from any power-up state | <= 20 cycles | 3-5 cycles (bias valid from t = 0) | 22 states (16 random over all 60 nodes, all-low, all-high, reverse, 54 deg, 90 deg, rings in phase): 1.4-4.0 periods, worst 4.03 | confirm 20 cycles |
-| R6 | <= 3000 um^2 | <= 3000 um^2 | about 1200 um^2 | layout not drawn yet (the core layout issue) | confirm 3000 um^2 |
+| R5 | start within 20 cycles from any power-up state | <= 20 cycles | 3-5 cycles (bias valid from t = 0) | 24 states at tt (16 random over all 60 nodes, all-low, all-high, reverse, 54 deg, 90 deg, rings in phase, alt-even, alt-odd): 1.4-4.0 periods, worst 4.03; ss 4.13, ff 3.66 (6 states); extracted pex-tt 4.19, pex-ff 3.47 | confirm 20 cycles |
+| R6 | <= 3000 um^2 | <= 3000 um^2 | about 1200 um^2 | the layout: 35.86 x 43.10 um = 1546 um^2 | confirm 3000 um^2 |
 | C1 | (derived from R2) | <= 0.3 deg | 0.000 deg on the symmetric schematic; 1.3 deg per fF of extra C on one node | 0.0003-0.0006 deg at the five corners; planted faults 1.19 (minimum coupler), 1.78 (gate k+3), 4.67 deg (MNS 1/1) | confirm 0.3 deg |
 
-The simulated figures are those of `make datasheet` (CI's datasheet test) and `make mc`
-(`cells/core/mc-report.md`), schematic, 2026-12-16; the extracted R4 figures those of `make core`
-on the layout, 2026-12-17 (`cells/core/README.md`).
+The simulated figures are those of `env UDON_JOBS=2 tclsh lib/datasheet.tcl build/dscore --only core`
+(the command of `make core`) at commit b81add6 (the core's files as at b63e5a1), 2026-12-17
+15:31-15:45 UTC, schematic and extracted (`cells/core/README.md` prints them); of `make mc` as its
+committed report `cells/core/mc-report.md` names its run (commit e95efba, 3 workers, 2026-12-17
+12:21 UTC); and C1's planted faults those of `tclsh tests/test_core_faults.tcl` at commit 1511569,
+2026-12-17 15:47 UTC. The first version of this table cited `make datasheet` of 2026-12-16 with no
+commit; the figures are the same, but R5 (24 states now, 22 then) and R6 (the layout since drawn).
+The "core copy" figures of the hand-estimate column come from a deck that was never committed
+(the appendix says which; not re-run): the committed core bench measures the same quantities
+beside them.
 
 **The specification keeps the brief's limits as written; no row is eased.** This milestone
 first proposed three revisions (below, kept as the analysis that led to them): R2 to 2.2 deg, R3
@@ -159,11 +166,18 @@ sigma_td,fall is 5.9 ps instead of 6.1 (-3 %), and the R2 estimates built on it 
 
 ## 2. Rows
 
-**R4 (current).** `I = 20 C V f = 15.6 uA/fF x C` at 1.8 V and 433 MHz.
+The hand estimates below are arithmetic on section 1's figures (as the first version had them:
+the changes of section 1's re-run move them by 3 % or less, said there). Their "checks" name the
+owner's pre-measurements and a core copy, decks never committed and not re-run (the appendix); where
+a committed bench measures the same quantity it is named beside them: ring5's datasheet
+(`cells/ring5/README.md`), the core run of b81add6, `make mc`'s report (the table above).
+
+**R4 (current).** `I = 20 C V f = 15.6 uA/fF x C` at 1.8 V and 433 MHz. (C = 5.92 fF is section
+1's first version; its re-run gives 5.91.)
 - Stage devices alone (C = 5.92 fF): 92 uA; the owner measured 91.
 - With the couplers (C = 9.4-11.9 fF): 147-186 uA; the core copy draws 160.5.
 - Bias branches: 2 x Ibias. The 1:10 mirror op at Ibias = 2.37 uA (433 MHz in the core copy)
-  draws 4.7 uA.
+  draws 4.7 uA (the core bench: 4.694 uA at Ibias 2.372 uA, tt).
 - Total at tt: 162-201 uA with the reserve, 175 with the copy's core. This leaves 25 uA,
   i.e. 1.6 fF per node.
 - ff: C V f scales with VDD, x1.10 at most; the owner's 1.2/0.25 data gave 1.06. Total about
@@ -174,7 +188,7 @@ sigma_td,fall is 5.9 ps instead of 6.1 (-3 %), and the R2 estimates built on it 
 - Check on ring5 (C = 5.92 fF): tt 1948 MHz against 1982 from the bench. The ratio bench/hand
   over the five corners is 0.92-1.11.
 - Core with C = 10.3-11.9 fF: tt 966-1120, ss 671-778, ff 1390-1612, sf 900-1043, fs 1018-1180
-  MHz. The core copy gives tt 1074, ss 673.
+  MHz. The core copy gives tt 1074, ss 673 (the core bench: 1073, 673.0).
 - Worst corner (ss) is 68 % above 400 MHz. The extraction cost seen on ring5 (-24 %) leaves
   about 510 MHz at ss, still above the 433 MHz that R4 biases for.
 
@@ -187,14 +201,16 @@ sigma_td,fall is 5.9 ps instead of 6.1 (-3 %), and the R2 estimates built on it 
   residual `A = tau_c / td`, with `tau_c = C / (4 g_c) = 10.3 fF / 178 uS = 58 ps` and
   `td = T/10 = 231 ps`, so A = 0.25 and the stage part is 0.38 deg.
 - The couplers' own Vt adds 0.22 deg (below), in quadrature: **0.44 deg**.
-- Check 1: the owner's 8 seeds give 0.47-0.49 deg.
+- Check 1: the owner's 8 seeds give 0.47-0.49 deg (`make mc`, 50 seeds: 0.476).
 - Check 2: the core copy, one device at a time shifted by +-10/20 mV, summed over the 20 circulant
   copies, `var(gap) = sum_type sigma_Vt^2 x sum_j (d gap_j / d Vt)^2`, gives **0.477 deg** (0.50
   with the MC sigmas): MNI 0.30, MPI 0.25, coupler XCU 0.16, XCD 0.15, MPS 0.13, MNS 0.11.
   Rising gaps come out at 1.29 deg; the owner measured ~1.2.
 - In the same runs p0's own falling edge moves 0.061 ps/mV for MNI against 0.285 open loop, so
   A = 0.21. MNI at L = 0.25 (12.4 mV, same sensitivity) gives 0.41 here; the owner measured 0.38.
-- **Worst case**, extreme values of |N(0,1)| over N independent samples:
+- **Worst case**, extreme values of |N(0,1)| over N independent samples (arithmetic, printed by
+  section 1's run, part extreme, with the P(miss) figures below; the same figures as the first
+  version, whose script was not committed):
   - N = 100 (20 gaps x 5 seeds): mean 2.75, median 2.70, 95 % 3.47.
   - N = 1000 (x 50 seeds): mean 3.44, median 3.39, 95 % 4.05.
   - This gives 1.30 deg (5 seeds) and 1.63 deg (50 seeds, 95 %: 1.94). 1.8 deg is 3.75 sigma:
@@ -213,8 +229,8 @@ sigma_td,fall is 5.9 ps instead of 6.1 (-3 %), and the R2 estimates built on it 
 - `q_k = phi(k+5) - phi(k) - 90 = sum of gaps k..k+4`. If the phase errors were independent,
   sigma_q would equal sigma_gap (0.48). They are not: MNS/MPS move a whole stretch of phases, and
   the superposition above gives **sigma_q = 0.61 deg**.
-- Check: the owner's mean over seeds of the worst of 20 pairs is ~1.3 deg, and 0.61 x 2.17 (mean
-  max over N = 20) = 1.32 deg.
+- Check: the owner's mean over seeds of the worst of 20 pairs is ~1.3 deg (`make mc`'s report:
+  1.286 over 50 seeds), and 0.61 x 2.17 (mean max over N = 20, section 1's kit run) = 1.32 deg.
 - Worst case: 5 seeds 1.65 deg (median, P(miss 2 deg) 10 %); 50 seeds 2.07 deg (P(miss) 65 %).
   This treats the 20 pairs as independent, which is slightly pessimistic: the four pairs k, k+5,
   k+10, k+15 sum to zero.
@@ -229,7 +245,8 @@ sigma_td,fall is 5.9 ps instead of 6.1 (-3 %), and the R2 estimates built on it 
   gates are high at the wrong times, so nothing sustains it.
 - Lock time: each falling edge leaves a fraction A = 0.25 of a gap error. From a 90-deg
   wrong-order error to R2's 1.8 deg takes `ln(50)/ln(4) = 2.8` cycles, plus ~1 for the rings to
-  start: **3-5 cycles**. The owner measured 1.6-3.5 over 16 states.
+  start: **3-5 cycles**. The owner measured 1.6-3.5 over 16 states (the core bench, 16 random
+  states at tt: 1.64-2.92; all 24 states 1.42-4.03).
 - Outside R5 (bias valid from t = 0): vbn carries 0.34 pF (20 MNS at 12.9 + 1.0 fF, two 1/5
   gates) and vbp carries 0.61 pF. At about 2.4 uA they charge in 125-370 ns, i.e. 50-160
   cycles. The on-chip reference must settle before the core is enabled.
@@ -283,6 +300,8 @@ its shift runs of one device at a time - MNI/MPI +-20 mV, MNS/MPS +10 mV, XCU0/X
 computed; where the committed benches measure the same quantity the section names them
 (`make core`: f = 434.9 MHz, I core 161.2 uA at tt, maximum tuning tt 1073, ss 673.0 MHz;
 `make mc`: falling-gap sigma 0.476 deg; `tests/test_core_faults.tcl`: the planted faults of
-row C1). The extreme values: `math::special::erfc` (tcllib); `P(max_N |X| < x) = (1 - 2Q(x))^N`,
-solved by bisection, and the mean as the integral of `1 - (1 - 2Q(x))^N` (arithmetic, no
-simulation; not committed either).
+row C1).
+
+- extreme (no deck): `math::special::erfc` (tcllib); `P(max_N |X| < x) = (1 - 2Q(x))^N`, median and
+  95 % by bisection, the mean as the integral of `1 - (1 - 2Q(x))^N` (Simpson); N = 20, 100, 1000;
+  R2's and R3's chance of a miss at the hand analysis's sigmas (0.48, 0.61 deg) and spec/'s limits.
