@@ -70,9 +70,10 @@ limits costs:
 
 ## 1. Kit numbers
 
-Every figure of this section is printed by one run: `make milestone-kit` (`tclsh
-docs/milestone-1/kit.tcl build/milestone-kit`, `UDON_JOBS=1`: one deck at a time, one thread a
-deck) at commit b81add6, 2026-12-17 15:28 UTC, 2.0 min. The tables below are its output. The
+Every figure of this section is printed by one run: `env UDON_JOBS=2 make milestone-kit` (`tclsh
+docs/milestone-1/kit.tcl build/milestone-kit`: at most two decks at a time, one thread a deck) at
+commit 915301f, 2026-12-17 15:50 UTC, 1.7 min (its tables of section 1 the same, digit for digit,
+as those of the run at b81add6, 15:28 UTC, one deck at a time). The tables below are its output. The
 decks of the first version of this section were never committed; where this run disagrees with
 the figures they gave by more than rounding, the old figure is named beside the new one.
 
