@@ -11,6 +11,7 @@ Hand analysis and the decisions on the brief's rows: `docs/milestone-1.md`.
 
 ## Pins
 
+<!-- provenance: none, the pins and the supply the netlist is drawn for, not measured figures -->
 | pin | what |
 |---|---|
 | p0 ... p19 | the 20 phases in order: p_k lags p0 by 18k degrees on the falling edge (the edge the couplers lock) |
@@ -359,7 +360,8 @@ by name and matches); the port labels p0/p1 swapped in the layout fail (port ord
 
 ## Every figure by two methods
 
-The worst disagreements of the core run of b81add6 (its cross-check lines, over every key: C2 at
+The worst disagreements of the core run of b81add6 (`env UDON_JOBS=2 tclsh lib/datasheet.tcl
+build/dscore --only core`, 2026-12-17; its cross-check lines, over every key: C2 at
 sf/max, the f lines at ss/max, C3 at pex-ff/f433, C4 at mc3, the bias branches at ff/f433,
 start-up at tt/step90):
 
