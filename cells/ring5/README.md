@@ -27,7 +27,7 @@ sigma(Vt): `make milestone-kit` (`tclsh docs/milestone-1/kit.tcl build/milestone
 sigma: the kit's mismatch formula, and op `[vth]` over tt_mm seeds 1-50 at |Vgs| = |Vds| = 0.9 V)
 at commit b81add6, 2026-12-17 15:28 UTC; docs/milestone-1.md prints its whole table. (This table
 said ~3-4 mV for MPS and ~3.7 mV for MNS until then, from no run that can be named; the kit gives
-2.6-3.0 mV for both.)
+2.6-3.1 mV for both.)
 
 ## Specification rows (spec/spec.tcl) and measured figures
 
@@ -150,8 +150,9 @@ Ports: stage `in out vbn vbp vdd vss`; ring5 `p0 p1 p2 p3 p4 vbn vbp vdd vss`
 Measured with `env UDON_JOBS=1 tclsh lib/signoff.tcl ring5 build/so5 -klayout`
 at commit b63e5a1, 2026-12-17 15:18 UTC (Magic 8.3.629, Netgen 1.5.321, ngspice 45,
 combined sky130 lib, max tuning vbn=vdd, vbp=0; tt = 1.8 V 27 C, ss = 1.62 V 100 C).
-Run time 89.7 s (six transients, one at a time); every figure of the table as the
-first run of this layout printed them (cfe8194, 2026-12-16, 91 s with three at a time):
+Run time 89.7 s (six transients, one at a time); every figure of the table is the
+same as this README has printed since this layout landed (6480182, 2026-12-16, when
+the run took 91 s with three transients at a time):
 
 | item | value |
 |---|---|
