@@ -91,9 +91,11 @@ The 50-seed row **disagrees with the first version's** from the fourth device on
 3.26, 1.82, 2.20, 12.8, 7.84, 14.0, 22.8, 12.6, 18.8): the first three devices, the same in
 both decks' first places, give the same figures, and a seed's draw for a device depends on its
 place in the deck, which the uncommitted deck's order does not tell. Both rows are 50-sample
-estimates of the formula's sigma; two of the new ones lie outside its 90 % interval (p 2/0.25
-+26 %, n 1/0.25 +19 %), as did one old one (n 0.6/0.35 +25 %). The hand analysis below uses the
-formula row.
+estimates of the formula's sigma; three of the new ones lie outside its 90 % interval (n 1/0.25
++19 %, p 2/0.25 +26 %, n 1.2/0.25 +18 %), and three of the old ones did (bias p 2/5 +19 %, n
+1.2/0.25 +19 %, n 0.6/0.35 +26 %) - more than the one in ten such an interval leaves out; over 200
+seeds (docs/core-v2.md's vt_sigma.tcl run, another bias point) n 1/0.25, 1.2/0.25 and 0.6/0.35 come
+within 7 % of the formula (12.74, 9.88, 15.52 mV). The hand analysis below uses the formula row.
 
 **Switched C per ring node** (op capacitances along the swing, Simpson over V = 0..1.8 V; the
 gate-drain overlap counts twice between nodes that switch in opposite directions):
@@ -136,7 +138,8 @@ pull-down current over out = 0.9..0.5 VDD, Ip the mean pull-up current over out 
 | In / Ip (uA) | 176 / 74 | 98 / 49 | 304 / 113 | 191 / 65 | 161 / 83 |
 
 (The first version read In 175, 97 and 190 uA at tt, ss and sf: 1 uA, 0.5-1 %, below this run,
-which averages a DC sweep of 200 steps; the uncommitted deck held five output voltages. The
+which averages a DC sweep of 200 steps; the uncommitted deck held the output at fixed voltages,
+0.1..0.9 VDD, by its appendix. The
 figures of section 2 were worked out from the first version's; a 1 uA change of In moves R1's
 hand estimate by about 0.2 %, and they are left as they were.)
 
