@@ -210,7 +210,9 @@ the plan is chosen for one thing: **every phase net gets the same wire**. It is 
 - **A coupler pair cell under each column**: XCU_c (p_c - p_(c+1), gate p_(c+4)) and XCD_(c+1)
   (p_(c+1) - p_c, gate p_(c+5)) on one diffusion strip p_c | g | p_(c+1) | g | p_c, the middle
   diffusion shared (the netlist's ad/as), both ends joined on metal1.
-- **A rotating phase bus**: eleven metal2 tracks under each row (0.4 um pitch). In column c track
+- **A rotating phase bus**: eleven metal2 tracks under each row (0.4 um pitch; the dimensions of
+  this list are the generator's design values, `corelay`'s BUS_P 80 and BUS_D 56 in Magic's 5 nm
+  units, not measurements). In column c track
   t carries p_(c+t); at each column boundary every net steps one track (a staircase, jogs 0.28 um
   apart). So every column is the same copy: its stage output and coupler ends land on track 0,
   the coupler middle on track 1, the gates on tracks 4 and 5, the stage input (p_(c+8), metal4
