@@ -256,8 +256,9 @@ a committed bench measures the same quantity it is named beside them: ring5's da
   cycles. The on-chip reference must settle before the core is enabled.
 
 **R6 (area).**
-- Rings: ring5 is 9.34 x 13.295 um = 124.18 um^2 (stage pitch 1.85 um, `lib/signoff.tcl
-  -nosim`), so 4 rings take 497 um^2.
+- Rings: ring5 is 9.34 x 13.295 um = 124.18 um^2 (stage pitch 1.85 um; its sign-off, `tclsh
+  lib/signoff.tcl ring5 build/so5 -klayout` at b63e5a1, 2026-12-17, `cells/ring5/README.md`), so
+  4 rings take 497 um^2. (The core's layout measures 1546 um^2: `cells/core/README.md`.)
 - Couplers: 2 strips of 20 at a pitch of L + 0.29 = 0.64 um make 12.8 um x ~2.5 um each, 64 um^2.
 - Routing channel: 20 phase tracks at 0.46 um over ~37 um, 340 um^2.
 - Total 900 um^2, +30 % for bias lines, taps and spacing: **~1200 um^2**, 2.5 x inside
