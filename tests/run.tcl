@@ -8,7 +8,8 @@
 # its Monte Carlo report), plot (SVG charts), failclosed (this runner's verdict on fake tests; plots
 # that cannot be drawn; ring5's and the core's missing or garbled sign-off and waveform files),
 # order (every worst / least / greatest value on unequal inputs in both orders, and deliberate-bug
-# copies that swap min and max or drop a sign),
+# copies that swap min and max or drop a sign), provenance (every table of figures in the ring5 and
+# core READMEs and docs/milestone-1.md names its run: commit, date, command),
 # conditions (decks and documents against spec/), paths (tool runs in an odd folder), datasheet
 # (every block's benches, spec table + unmet list), edgecount, layout faults (every block with a
 # case), layout_block (the block contract's errors, a second block end to end, the PNG writer),
@@ -111,6 +112,7 @@ set tests [list \
     plot       [list tclsh [file join $root tests test_plot.tcl]] \
     failclosed [list tclsh [file join $root tests test_failclosed.tcl]] \
     order      [list tclsh [file join $root tests test_order.tcl]] \
+    provenance [list tclsh [file join $root tests test_provenance.tcl]] \
     conditions [list tclsh [file join $root tests test_conditions.tcl]] \
     paths      [list tclsh [file join $root tests test_paths.tcl]] \
     datasheet  [list tclsh [file join $root lib datasheet.tcl]] \
