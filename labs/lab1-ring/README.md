@@ -40,8 +40,11 @@ characters a line, 64 instances a subckt or 200 FETs in `ring5`.
 ## Steps
 1. Size the starving FETs. Their gate-referred mismatch sets how far the five stages' delays
    (and later the four rings' frequencies) scatter. The kit's mismatch model gives sigma(Vt)
-   about 80 mV for a 0.42/0.15 nfet, 26 mV at 1/0.15, 3.7 mV at 2/1. Long L is cheap here:
-   the starving FETs do not load the ring nodes.
+   about 56 mV for a 0.42/0.15 nfet, 20 mV at 1/0.15, 2.9 mV at 2/1 (56.1 / 20.3 / 2.93 mV over
+   200 seeds: `tclsh cells/core2/bench/vt_sigma.tcl build/vts 200` at commit 6489b70, 2026-12-17
+   16:00 UTC; the model's formula gives 20.4 mV at 1/0.15 and 2.80 mV at 2/1:
+   `env UDON_JOBS=2 make milestone-kit` at commit 6489b70, 2026-12-17 16:01 UTC). Long L is
+   cheap here: the starving FETs do not load the ring nodes.
 2. Size the switch FETs: they and the next stage's gate load set the delay at maximum tuning.
 3. Simulate: `tclsh labs/lab1-ring/grade.tcl my_ring5.spice` runs the benches of
    `bench/ring5_tran.spice.in` — read it: ring A at maximum tuning (vbn = VDD, vbp = 0),
@@ -57,6 +60,7 @@ characters a line, 64 instances a subckt or 200 FETs in `ring5`.
    4 ns half period).
 
 ## How you are graded (100 points)
+<!-- provenance: none, the specification's limits and points; 433 MHz is G3's scaling condition, not a measurement -->
 | row | what | limit | points |
 |---|---|---|---|
 | G1 | frequency at maximum tuning | >= 866 MHz | 25 |
