@@ -45,22 +45,39 @@ At 433 MHz and 20 phases, 1 fF switched a phase costs 20 x 433 MHz x VDD:
 | corner | VDD | uA per fF a phase | C_sw for R4 = 200 uA (after ~5 uA of bias branches and the 10 uA reserve) | today, schematic (I / (20 VDD f)) |
 |---|---|---|---|---|
 | tt | 1.80 V | 15.6 | 11.9 fF | 10.3 fF |
-| ss | 1.62 V | 14.0 | 13.2 fF | 10.6 fF |
+| ss | 1.62 V | 14.0 | 13.2 fF | 10.7 fF |
 | ff | 1.98 V | 17.1 | 10.8 fF | 10.2 fF |
+
+The first three columns are arithmetic on the corner's VDD and the specification's 433 MHz and
+200 uA. The last divides I core of the core's per-corner table (`cells/core/README.md`: tt 161.2, ss
+149.8, ff 174.7 uA at 434.9, 433.2, 433.7 MHz) by 20 x VDD x f. Those currents were printed by
+`env UDON_JOBS=2 tclsh lib/datasheet.tcl build/dscore --only core` at commit b81add6, 2026-12-17
+15:31-15:45 UTC, the same figures as the datasheet held when this table was written (4ee4223). ss
+read 10.6 fF here before this correction (2026-12-17); the arithmetic gives 10.7 (149.8 / 14.04).
 
 ff is the tightest corner. Today's devices alone leave 0.6 fF a phase there for all the wiring.
 
-Where today's 10.3 fF goes, at the operating point (from the issue's measurement):
+Where today's 10.3 fF goes, at the operating point. The middle column is quoted from the issue
+"Core v2 design": its run cannot be named, because the deck that measured it was never committed
+and no committed command reproduces it. The right column
+is the committed kit script's measurement of the same loads (docs/milestone-1.md, section 1: means
+along the swing at tt, the coupler gates by the charge a full swing moves), printed by
+`env UDON_JOBS=2 make milestone-kit` at commit 6489b70, 2026-12-17 16:01 UTC (1.7 min):
 
-| load on the phase net | C |
-|---|---|
-| next stage's gates | 3.3 fF |
-| coupler gates | 1.8 fF |
-| coupler diffusions | 1.8 fF |
-| stage drains | 1.6 fF |
-| internal sp/sn nodes and crossover charge (the rest) | ~1.8 fF |
+| load on the phase net | C (the issue's figure) | C (`make milestone-kit`) |
+|---|---|---|
+| next stage's gates | 3.3 fF | 3.78 fF (MNI 1.46 + MPI 2.32) |
+| coupler gates | 1.8 fF | 4.16 fF (two couplers) |
+| coupler diffusions | 1.8 fF | 1.85 fF (four S/D terminals) |
+| stage drains | 1.6 fF | 2.13 fF (MNI 0.99 + MPI 1.14) |
+| internal sp/sn nodes and crossover charge (the rest) | ~1.8 fF | not measured |
 
-Extracted, the present layout adds 13.1-14.3 fF of C elements a net.
+The two disagree most on the coupler gates (1.8 against 4.16 fF). The kit's four loads sum to
+11.9 fF, more than the 10.3 fF the schematic's current gives; why was not investigated here. No
+figure of this table is used further on in this document: the budget rests on the 10.3 fF above.
+
+Extracted, the present layout adds 13.1-14.3 fF of C elements a net (`tclsh lib/signoff.tcl core
+build/soc -klayout -nosim` at commit 6489b70, 2026-12-17 16:03 UTC: p0-p19 13.14-14.30 fF).
 
 ## 2. The wiring allowance
 
@@ -103,6 +120,11 @@ multiples:
 |---|---|---|---|
 | R2, falling DNL | 1.8 deg | 0.47 deg | 0.37 deg |
 | R3, falling quadrature | 2 deg | 0.59 deg | 0.47 deg |
+
+This table is arithmetic: the limits are the specification's, and the multiples come from
+`cells/core/mc-report.md`. That report's run is `make mc` (`tclsh cells/core/bench/mc.tcl 50
+build/mc`, 4 workers) at commit 40634c4, 2026-12-17 15:48 UTC. It has the same worsts and sigmas as
+the report this section was written from, which was `make mc` at commit f3ec415, 2026-12-17 11:57 UTC.
 
 Why the DNL does not fall with capacitance: a stage's switch starts to conduct when its input ramp
 crosses the switch's threshold. A threshold offset dVt moves that instant by dVt / slew. The slew of
@@ -153,6 +175,7 @@ sigma^2 x WL; lower is better.
 | pfet | 8 | 1 | 8.000 | 2.07 | 5.84 | 34.1 |
 
 Run: commit 1e6e82f (tracked files changed), `tclsh cells/core2/bench/vt_sigma.tcl /tmp/lead/vts 200`, 2026-12-17 10:58 UTC, 200 seeds, 0.7 min.
+Rerun on a clean tree: commit 6489b70, `tclsh cells/core2/bench/vt_sigma.tcl build/vts 200`, 2026-12-17 16:00 UTC, 0.7 min: every figure the same.
 
 nFETs that are short and narrow are the costliest per unit of gate area. 1/0.15 costs 62, 1/0.25
 costs ~40, 1/0.5 costs 26 and 2/1 costs 17. pFETs at L = 0.15 cost ~18-27. Today's MNI (nfet
@@ -530,6 +553,12 @@ With the 4 fF wiring allowance on every phase net:
 | 4 | 212.0 uA | 2.084 deg |
 | 5 | 220.9 uA | 1.946 deg |
 | 2 | 239.6 uA | 1.867 deg |
+
+Each row is copied from its attempt's tables in section 5, whose run lines name the runs in full,
+all `tclsh cells/core2/bench/attempt.tcl <netlist> <run> -md <file>` with run folders under /tmp:
+attempt 3 at commit 3b45e4e (11:11 UTC), attempt 4 at 1e6e82f (10:58 UTC), attempt 2 at 1e6e82f
+(11:04 UTC), each with tracked files changed, and attempt 5 at f3ec415 (11:53 UTC), all on
+2026-12-17.
 
 Along it, the quadrature sigma squared times the capacitance switched a phase stays roughly
 constant (sections 2 and 3): 4.1, 3.6, 3.4 and 4.4 deg^2 fF for attempts 3, 4, 5 and 2. Here C is
