@@ -17,7 +17,7 @@
 # read the repository or a document is missing: each must be caught, never passed.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 
-set docs {cells/ring5/README.md cells/core/README.md docs/milestone-1.md}
+set docs {cells/ring5/README.md cells/core/README.md docs/milestone-1.md docs/core-v2.md labs/lab1-ring/README.md README.md}
 set after 8
 set cmdre {`(?:env |taskset |make |tclsh |ngspice |git archive )[^`]*`}
 set datere {\m20[0-9]{2}-[01][0-9]-[0-3][0-9]\M}
@@ -130,6 +130,27 @@ caught "ring5: the run's commands unquoted: caught" \
     [check_text $r5 [patched $r5 $runline [string map {` ""} $runline]]] {\| G1.*no a command in backticks}
 # the same edits leave the other tables of the section without a run too; the untouched document passes
 result "ring5: the untouched copy passes" [expr {![llength [check_text $r5 [sim::slurp [file join $root $r5]]]]}]
+
+# the documents added later: core v2's mismatch budget without its run sentence, the top README's
+# sign-off run with its commit garbled, lab 1's grading table without its exemption: each caught
+set cv2 docs/core-v2.md
+set budgetrun {This table is arithmetic: the limits are the specification's, and the multiples come from
+`cells/core/mc-report.md`. That report's run is `make mc` (`tclsh cells/core/bench/mc.tcl 50
+build/mc`, 4 workers) at commit 40634c4, 2026-12-17 15:48 UTC. It has the same worsts and sigmas as
+the report this section was written from, which was `make mc` at commit f3ec415, 2026-12-17 11:57 UTC.}
+caught "core-v2: the mismatch budget's run sentence removed: caught" \
+    [check_text $cv2 [patched $cv2 $budgetrun ""]] {a table of figures \(\| R2, falling DNL}
+set top README.md
+set sorun {`tclsh lib/signoff.tcl
+core build/soc -klayout -nosim` at commit 6489b70, 2026-12-17 16:03 UTC}
+caught "README: the sign-off run's commit garbled (6489b70 -> 6489b7z0, unknown to git): caught" \
+    [check_text $top [patched $top $sorun [string map {6489b70 6489b7z0} $sorun]]] {README.md:[0-9]+: a table of figures.*no a commit git knows}
+set l1 labs/lab1-ring/README.md
+set l1ex "<!-- provenance: none, the specification's limits and points; 433 MHz is G3's scaling condition, not a measurement -->\n"
+caught "lab 1: the grading table's exemption removed (its 433 MHz is a figure to the checker): caught" \
+    [check_text $l1 [patched $l1 $l1ex ""]] {a table of figures \(\| G1}
+caught "lab 1: the exemption's reason removed: caught" \
+    [check_text $l1 [patched $l1 $l1ex "<!-- provenance: none -->\n"]] {without a reason}
 
 # ---- 3. the window's edges: a run line 8 lines after a table counts, 9 lines after does not ---
 set base "# doc\n\n## A section\n\n| a | b |\n|---|---|\n| x | 1.25 MHz |\n"
