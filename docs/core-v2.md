@@ -204,6 +204,7 @@ where n_class = 1 for each stage FET and 2 for the couplers.
 | s05 | CU | 0.1248 | 0.1304 | 0.1676 | 0.1664 |
 
 Run: commit 2d35c9f (tracked files changed), `tclsh cells/core2/bench/explore.tcl cells/core2/bench/variants-sens.tcl /tmp/lead/sens -sens 10 -par 2` (2 workers), 2026-12-17 12:01 UTC, 2.3 min; variants file sha1 2807e642720aa75d006d00401213112e1d009879, allowance wiring.spice sha1 316c9d1eb63a3de760d736f26e3b588e71ad1e09.
+Rerun on a clean tree: commit c2a22d4, `env UDON_JOBS=2 tclsh cells/core2/bench/explore.tcl cells/core2/bench/variants-sens.tcl build/sens -sens 10 -par 2`, 2026-12-17 16:06 UTC, 2.5 min (allowance sha1 ecfcc40..., its comments rewritten, C lines the same): every figure the same (0.155 and 0.804 now printed 0.1550 and 0.8040).
 
 Contributions, computed from the table above and the sigma(Vt) table (products and rss; no
 committed script does this arithmetic). MPI 1.8/0.15 was not
@@ -611,6 +612,7 @@ it, and at reltol 1e-4 with a 2 ps step.
 | difference (seed) | | -0.00% | -0.00% | -0.001 | -0.000 |
 
 Run: commit 2d35c9f (tracked files changed), `tclsh cells/core2/bench/numerics.tcl cells/core2/core2.spice /tmp/lead/num` (2 workers), 2026-12-17 12:01 UTC; netlist core2.spice sha1 5ebeb50b8edb2c4855094dec961b9d57e2246d8f; tt bias 2.0303e-06 A; 1.6 min.
+Rerun on a clean tree: commit c2a22d4, `env UDON_JOBS=2 tclsh cells/core2/bench/numerics.tcl cells/core2/core2.spice build/num`, 2026-12-17 16:04 UTC, 1.4 min, the same netlist sha1 and bias: every figure the same, in the fixed formatting (-0.000, 190.40).
 
 The two settings agree to 0.01 % in f and current and 0.001 deg in DNL, without mismatch and at seed
 10. The benches' settings stand. This design's bias nodes are held and released as today's.
