@@ -97,7 +97,10 @@ results.json, byte for byte.
 
 ## Reference
 `REFERENCE` points at the reference netlist (`cells/ring5/ring5.spice`); its datasheet is
-`cells/ring5/README.md`.
+`cells/ring5/README.md`. The reference's figures quoted above (433.2 MHz at nominal bias, rise
+180.5 ps and fall 293.1 ps there, at tt; 34,011 time points in every deck) are from
+`env UDON_JOBS=2 tclsh labs/lab1-ring/grade.tcl cells/ring5/ring5.spice build/g1` at commit
+2cedaca, 2026-12-17 16:10 UTC (100 / 100, 4.5 min).
 
 ## The ring and the core
 Your stage is the cell the core is tiled from, and the reference ring keeps today's core's stage:
