@@ -521,6 +521,7 @@ R5's states run: tt 24, ss 6, ff 6. Seeds mc1-5 (CI's form): R2 1.038 deg, R3 1.
 | quadrature error, worst pair (deg): sigma over gaps x seeds | 0.534 | 0.926 | |
 
 Run: commit f3ec4159223ddc07233505c5153724d77604e979, `tclsh cells/core2/bench/attempt.tcl cells/core2/core2.spice /tmp/lead/att/run_a5 -md /tmp/lead/att/a5.md (2 workers)`, 2026-12-17 11:53:08 UTC; netlist core2.spice (sha1 5ebeb50b8edb2c4855094dec961b9d57e2246d8f), allowance wiring.spice (sha1 316c9d1eb63a3de760d736f26e3b588e71ad1e09); 14.4 min.
+Rerun on a clean tree with 4 seeds: commit f2c13c1, `env UDON_JOBS=2 tclsh cells/core2/bench/attempt.tcl cells/core2/core2.spice build/att5 -seeds 4 -md build/att5.md`, 2026-12-17 16:16 UTC, 10.4 min, the same netlist sha1 (allowance ecfcc40..., comments only): the corner table and mc1-5's R2 1.038 / R3 1.240 deg the same, figure for figure, in the fixed formatting; the 50-seed table was not rerun.
 
 ## 6. The chosen design and what stays unmet
 
