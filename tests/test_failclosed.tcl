@@ -184,6 +184,71 @@ foreach {name damage why} $damages {
         "xdiff [dict get $fg xdiff_deg], charge [dict get $fg charge_pct], why '$w'"
 }
 
+# ==== 2a. the core's start-up figures (R5) from a stand-in start-up run: its waveform removed or garbled
+# A stand-in start-up run (tag su) at 433 MHz, locked from t = 0: the triangles of core_fake up to
+# R5's stop time, the meas crossings printed; both methods find the same locking period, so R5's
+# cross-check (meas crossings against Tcl on wave_su.txt) is met. Each damage of wave_su.txt must
+# leave the meas figure and turn the cross-check into a failure naming the file, never a pass.
+proc su_fake {dir} {
+    file mkdir $dir
+    set T [expr {1.0 / 433e6}]; set vdd [dict get [spec::condition_of tt] vdd]
+    set tend [sim::seconds [corebench::tstop_su]]
+    set f [open [file join $dir wave_su.txt] w]
+    puts $f "time [join [lmap k [corebench::names] {string cat v( $k )}]]"
+    for {set i 0} {$i * 10e-12 <= $tend * (1 + 1e-9)} {incr i} {
+        set t [expr {$i * 10e-12}]
+        set row [list [format %.6e $t]]
+        for {set k 0} {$k < 20} {incr k} {
+            set ph [expr {fmod($t / $T - $k / 20.0 + 100.0, 1.0)}]
+            set tri [expr {$ph < 0.25 ? -4 * $ph : ($ph < 0.75 ? -1 + 4 * ($ph - 0.25) : 1 - 4 * ($ph - 0.75))}]
+            lappend row [format %.6e [expr {$vdd / 2 * (1 + $tri)}]]
+        }
+        puts $f [join $row " "]
+    }
+    close $f
+    set log [file join $dir ngspice.out]
+    set f [open $log w]
+    for {set k 0} {$k < 20} {incr k} {
+        set j 1
+        for {set n 0} {($n + $k / 20.0) * $T <= $tend} {incr n} {
+            set x [expr {($n + $k / 20.0) * $T}]
+            if {$x <= 0} continue
+            puts $f "su_cf${k}_$j = [format %.12e $x]"
+            incr j
+        }
+    }
+    puts $f "RESULT su_end $tend"
+    close $f
+    return [dict create rc 0 results [sim::parse [sim::slurp $log]] errors {} stopped 0 out $log]
+}
+set sdir [file join $run core_su]
+set fg [corebench::startup_figures [su_fake [file join $sdir good]] tt]
+set r [corebench::rows {} {} [dict create tt [dict create good $fg]]]
+set xm [corebench::xcheck_misses [dict get $r xcheck]]
+result "core stand-in start-up run: locked by both methods, R5's cross-check met" \
+    [expr {[dict exists $fg cycles] && [dict exists $fg cycles_w] && ![llength $xm] && [spec::ok R5 [dict get $r rows R5 tt] tt]}] \
+    "figures $fg; R5 [dict get $r rows R5 tt]; misses $xm"
+foreach {name damage why} [list \
+    removed {file delete $wf}                                       "no waveform file $sdir/removed/wave_su.txt" \
+    value   {edit_line $wf 3000 {lreplace $l 4 4 [lindex $l 4]x}}  "wave: $sdir/value/wave_su.txt line 3001: '*x' is not a number" \
+    cut     {cut_at $wf 2000}                                       "wave: $sdir/cut/wave_su.txt line 2001 has * values, the header names 21" \
+    header  {edit_line $wf 0 {string map {time tijd} $l}}          "wave: $sdir/header/wave_su.txt has no 'time ...' header*"] {
+    set d [file join $sdir $name]
+    set rr [su_fake $d]
+    set wf [file join $d wave_su.txt]
+    eval $damage
+    if {[catch {corebench::startup_figures $rr tt} fg]} {
+        result "core start-up figures, waveform file $name: fail with a one-line reason" 0 "Tcl error: [oneline $fg]"
+        continue
+    }
+    set r [corebench::rows {} {} [dict create tt [dict create $name $fg]]]
+    set xm [corebench::xcheck_misses [dict get $r xcheck]]
+    result "core start-up figures, waveform file $name: the meas figure kept, R5's cross-check fails naming the file" \
+        [expr {[dict exists $fg cycles] && ![dict exists $fg cycles_w] && [string match $why [dict get $fg why_w]] \
+               && [llength $xm] == 1 && [string match "*failed: $why*" [lindex $xm 0]] && [string first \n [lindex $xm 0]] < 0}] \
+        "figures $fg; misses $xm"
+}
+
 # ==== 2b. the core's plots (core_sheet::plots, core_sheet::plot_part) on stand-in figures ========
 # the figures a measured core holds for the plots: tt and ss corners (tuning curve, bias found,
 # tt's DNL per gap), the seeds of the schematic plan's Monte Carlo group (spec/'s R2 group), and

@@ -822,8 +822,14 @@ proc corebench::startup_figures {run {cname {}}} {
     set lim [spec::field R2 limit]
     set m [lock [meas_crossings [printed [sim::slurp [dict get $run out]]] su f] $lim]
     if {[dict exists $m why]} { dict lappend fg why [dict get $m why] } else { dict set fg cycles [dict get $m cycles] }
+    # the second method (Tcl on the waveform): a missing or garbled file is its reason (why_w),
+    # which R5's cross-check prints as a failure
     set wf [file join [file dirname [dict get $run out]] wave_su.txt]
-    if {[file exists $wf] && ![catch {wave::read $wf} w]} {
+    if {![file exists $wf]} {
+        dict set fg why_w "no waveform file $wf"
+    } elseif {[catch {wave::read $wf} w]} {
+        dict set fg why_w $w
+    } else {
         set m [lock [wave_crossings $w f [expr {[dict get [spec::condition_of $cname] vdd] / 2.0}] 0] $lim]
         if {[dict exists $m cycles]} { dict set fg cycles_w [dict get $m cycles] } else { dict set fg why_w [dict get $m why] }
     }
