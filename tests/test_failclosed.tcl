@@ -100,12 +100,12 @@ result "the core's and ring5's datasheet parts register (core_sheet::run, ring5_
 # crossing VDD/2 falling at (n + k/20) T and rising half a period later (exact under linear
 # interpolation), i(vdd) -160 uA, i(vbia) -4.6 uA; the meas crossings printed as `print` does.
 # Writes dir/wave_fin.txt and dir/ngspice.out; returns the run's entry (as sim::run gives it).
-proc core_fake {dir} {
-    file mkdir $dir
+# The stand-ins' waveform file: the 20 triangles from 0 to tend every 10 ps, then the columns
+# named in extra (name value ...) held at their values.
+proc fake_wave {file tend extra} {
     set T [expr {1.0 / 433e6}]; set vdd [dict get [spec::condition_of tt] vdd]
-    set t0 [sim::seconds $corebench::t0_l]; set tend [sim::seconds $corebench::tstop_l]
-    set f [open [file join $dir wave_fin.txt] w]
-    puts $f "time [join [lmap k [corebench::names] {string cat v( $k )}]] i(vdd) i(vbia)"
+    set f [open $file w]
+    puts $f [join [concat time [lmap k [corebench::names] {string cat v( $k )}] [dict keys $extra]] " "]
     for {set i 0} {$i * 10e-12 <= $tend * (1 + 1e-9)} {incr i} {
         set t [expr {$i * 10e-12}]
         set row [list [format %.6e $t]]
@@ -114,23 +114,32 @@ proc core_fake {dir} {
             set tri [expr {$ph < 0.25 ? -4 * $ph : ($ph < 0.75 ? -1 + 4 * ($ph - 0.25) : 1 - 4 * ($ph - 0.75))}]
             lappend row [format %.6e [expr {$vdd / 2 * (1 + $tri)}]]
         }
-        lappend row -1.6e-04 -4.6e-06
-        puts $f [join $row " "]
+        puts $f [join [concat $row [dict values $extra]] " "]
     }
     close $f
-    set log [file join $dir ngspice.out]
-    set f [open $log w]
-    foreach {e base} {f 0.0 r 0.5} {
-        for {set k 0} {$k < 20} {incr k} {
-            set j 1
-            for {set n 0} {($n + $base + $k / 20.0) * $T <= $tend} {incr n} {
-                set x [expr {($n + $base + $k / 20.0) * $T}]
-                if {$x < $t0} continue
-                puts $f "fin_c$e${k}_$j = [format %.12e $x]"
-                incr j
-            }
+}
+# The meas crossings as `print` writes them (<tag>_c<e><k>_<j>) into the open channel f: edge e
+# of every phase at (n + base + k/20) T, those after t0 (strictly, when after is 1) up to tend.
+proc fake_crossings {f tag e base t0 tend {after 0}} {
+    set T [expr {1.0 / 433e6}]
+    for {set k 0} {$k < 20} {incr k} {
+        set j 1
+        for {set n 0} {($n + $base + $k / 20.0) * $T <= $tend} {incr n} {
+            set x [expr {($n + $base + $k / 20.0) * $T}]
+            if {$x < $t0 || ($after && $x <= $t0)} continue
+            puts $f "${tag}_c$e${k}_$j = [format %.12e $x]"
+            incr j
         }
     }
+}
+proc core_fake {dir} {
+    file mkdir $dir
+    set T [expr {1.0 / 433e6}]
+    set t0 [sim::seconds $corebench::t0_l]; set tend [sim::seconds $corebench::tstop_l]
+    fake_wave [file join $dir wave_fin.txt] $tend {i(vdd) -1.6e-04 i(vbia) -4.6e-06}
+    set log [file join $dir ngspice.out]
+    set f [open $log w]
+    foreach {e base} {f 0.0 r 0.5} { fake_crossings $f fin $e $base $t0 $tend }
     puts $f "RESULT fin_end $tend\nRESULT fin_span [expr {$corebench::ncyc_l * $T}]"
     puts $f "RESULT fin_icore -1.6e-04\nRESULT fin_ibias_branches -4.6e-06\nRESULT fin_ib 2.3e-06"
     close $f
@@ -191,32 +200,11 @@ foreach {name damage why} $damages {
 # leave the meas figure and turn the cross-check into a failure naming the file, never a pass.
 proc su_fake {dir} {
     file mkdir $dir
-    set T [expr {1.0 / 433e6}]; set vdd [dict get [spec::condition_of tt] vdd]
     set tend [sim::seconds [corebench::tstop_su]]
-    set f [open [file join $dir wave_su.txt] w]
-    puts $f "time [join [lmap k [corebench::names] {string cat v( $k )}]]"
-    for {set i 0} {$i * 10e-12 <= $tend * (1 + 1e-9)} {incr i} {
-        set t [expr {$i * 10e-12}]
-        set row [list [format %.6e $t]]
-        for {set k 0} {$k < 20} {incr k} {
-            set ph [expr {fmod($t / $T - $k / 20.0 + 100.0, 1.0)}]
-            set tri [expr {$ph < 0.25 ? -4 * $ph : ($ph < 0.75 ? -1 + 4 * ($ph - 0.25) : 1 - 4 * ($ph - 0.75))}]
-            lappend row [format %.6e [expr {$vdd / 2 * (1 + $tri)}]]
-        }
-        puts $f [join $row " "]
-    }
-    close $f
+    fake_wave [file join $dir wave_su.txt] $tend {}
     set log [file join $dir ngspice.out]
     set f [open $log w]
-    for {set k 0} {$k < 20} {incr k} {
-        set j 1
-        for {set n 0} {($n + $k / 20.0) * $T <= $tend} {incr n} {
-            set x [expr {($n + $k / 20.0) * $T}]
-            if {$x <= 0} continue
-            puts $f "su_cf${k}_$j = [format %.12e $x]"
-            incr j
-        }
-    }
+    fake_crossings $f su f 0.0 0 $tend 1
     puts $f "RESULT su_end $tend"
     close $f
     return [dict create rc 0 results [sim::parse [sim::slurp $log]] errors {} stopped 0 out $log]
