@@ -15,6 +15,8 @@
 #                                  that match no file under dir, default the repository}
 #   spec::parts_check unmet measured ?dir?   the list's rules for parts and stretch rows: failures
 #   spec::released ?dir?          1/0: a v* tag exists; an error (one line) when git cannot tell
+#   spec::signoff_figures so fields ?where?   row figures from a sign-off dict (lib/signoff.tcl's
+#                                  signoff.txt): {id {key value}}, "failed: <why>" where it lacks one
 #   spec::report measured ?unmetfile? ?released?   print the table on spec::out, return the failures
 namespace eval spec {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -42,6 +44,27 @@ proc spec::unmet {{file {}}} {
 }
 
 proc spec::field {id key} { variable rows; return [dict get $rows $id $key] }
+# The figures of a block's sign-off rows from its sign-off dict so (lib/signoff.tcl's signoff.txt,
+# read by the caller; where: how a message names it). fields {id key field what ...}: the value of
+# field is the figure at id's key; field lvs_pass (1 = LVS passes) gives the LVS row's 0 (pass) or
+# 1 (fail). A field missing, an lvs_pass other than 0 or 1, or a dict that is no key-value list
+# (every field) gives "failed: <why>" at the key, which the row misses. Returns {id {key value}}.
+proc spec::signoff_figures {so fields {where "the sign-off"}} {
+    if {[catch {dict size $so}]} { set so {} }
+    set m {}
+    foreach {id key f what} $fields {
+        if {![dict exists $so $f]} {
+            set v "failed: no $what ($f) in $where"
+        } elseif {$f eq "lvs_pass"} {
+            set p [dict get $so $f]
+            if {$p in {0 1}} { set v [expr {$p ? 0 : 1}] } else { set v "failed: $what $f = [show $p] in $where, not 0 or 1" }
+        } else {
+            set v [dict get $so $f]
+        }
+        dict set m $id $key $v
+    }
+    return $m
+}
 # A gating limit held in a field of row id (spec/spec.tcl's header lists them): a finite number
 # > 0, else a one-line error naming the row and the field (a bench never judges without it).
 proc spec::gate {id key} {

@@ -1162,15 +1162,8 @@ proc corebench::measure {dut rundir} {
 # {id {key value}} for C5 (drc(full), klayout), C6 (netgen: 0 = LVS passes, 1 = fails) and R6
 # (layout: the top cell's area); a figure the dict lacks is "failed: no <what> in the sign-off".
 proc corebench::signoff_rows {so} {
-    set m {}
-    if {[catch {dict size $so}]} { set so {} }
-    foreach {id key f what} {C5 drc(full) drc_count "Magic DRC count" C5 klayout klayout_drc_items "KLayout DRC count" R6 layout cell_area_um2 "cell area"} {
-        dict set m $id $key [expr {[dict exists $so $f] ? [dict get $so $f] : "failed: no $what in the sign-off"}]
-    }
-    if {[dict exists $so lvs_pass] && [dict get $so lvs_pass] in {0 1}} {
-        dict set m C6 netgen [expr {[dict get $so lvs_pass] ? 0 : 1}]
-    } else { dict set m C6 netgen "failed: no LVS verdict in the sign-off" }
-    return $m
+    return [spec::signoff_figures $so {C5 drc(full) drc_count "Magic DRC count" C5 klayout klayout_drc_items "KLayout DRC count"
+                                       C6 netgen lvs_pass "LVS verdict" R6 layout cell_area_um2 "cell area"}]
 }
 # A row on the unmet list (spec/unmet.txt or unmetfile) is listed for the conditions its reason
 # names (whole words: "pex-ss"); every other key of the row still gates: one line per measured

@@ -19,18 +19,15 @@ proc ring5_sheet::signoff_rows {so} {
     } elseif {[catch {sim::slurp $f} d] || [catch {dict size $d}]} {
         set why "sign-off report $f is not a key-value list"
     }
-    set measured {}; set fails {}
-    foreach {id key k what} {G6 drc(full) drc_count "Magic DRC count" G6 klayout klayout_drc_items "KLayout DRC count" G7 netgen lvs_pass "LVS verdict"} {
-        if {$why ne ""} {
-            set v "failed: $why"
-        } elseif {![dict exists $d $k]} {
-            set v "failed: no $what ($k) in $f"
-        } elseif {$k eq "lvs_pass"} {
-            set p [dict get $d $k]
-            set v [expr {$p in {0 1} ? ($p ? 0 : 1) : "failed: $what $k = [spec::show $p] in $f, not 0 or 1"}]
-        } else { set v [dict get $d $k] }
-        dict set measured $id $key $v
-        if {$why eq "" && [string match "failed: *" $v]} { lappend fails "ring5 sign-off $id $key: [string range $v 8 end]" }
+    set measured [spec::signoff_figures $d {G6 drc(full) drc_count "Magic DRC count" G6 klayout klayout_drc_items "KLayout DRC count"
+                                             G7 netgen lvs_pass "LVS verdict"} $f]
+    set fails {}
+    dict for {id kv} $measured {
+        dict for {key v} $kv {
+            if {$why ne ""} {
+                dict set measured $id $key "failed: $why"
+            } elseif {[string match "failed: *" $v]} { lappend fails "ring5 sign-off $id $key: [string range $v 8 end]" }
+        }
     }
     if {$why ne ""} { set fails [list "ring5 sign-off: $why"]; set d {} }
     return [dict create measured $measured fails $fails signoff $d]
