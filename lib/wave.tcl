@@ -5,6 +5,9 @@
 #                                   a line with another count of values, a value that is not a
 #                                   finite number, a time before the one above, or no values at
 #                                   all is an error naming the file and line
+#   wave::need w file names ?tend? ?tshow?  -> "" when the waveform w (read from file) has every column
+#                                   of names, two time points or more, and (tend given, seconds)
+#                                   reaches tend (tshow: tend as the deck wrote it); else one line
 #   wave::crossings t v level dir ?from? -> times where v crosses level (dir rise|fall), linear
 #                                   interpolation between samples, only at or after time `from`
 #   wave::first_after xs t       -> first element of the sorted list xs at or after t ("" if none)
@@ -53,6 +56,17 @@ proc wave::read {file} {
     set d [dict create]
     foreach nm $names col $cols { dict set d [string tolower $nm] $col }
     return $d
+}
+
+proc wave::need {w file names {tend ""} {tshow ""}} {
+    set lack [lmap k $names {expr {[dict exists $w $k] ? [continue] : $k}}]
+    if {[llength $lack]} { return "waveform file $file has no column [join $lack {, }]" }
+    set t [dict get $w time]
+    if {[llength $t] < 2} { return "waveform file $file has [llength $t] time point, two or more needed" }
+    if {$tend ne "" && [lindex $t end] < $tend * (1 - 1e-9)} {
+        return "waveform file $file ends at [lindex $t end] s, before the run's end [expr {$tshow ne "" ? $tshow : "$tend s"}]"
+    }
+    return ""
 }
 
 proc wave::crossings {t v level dir {from -1e99}} {

@@ -105,6 +105,22 @@ check "wave: charge over $N whole periods / time = the average current" {abs($iq
 set q1 [wave::integral {0 1 2} {1 1 1} 0.25 1.75]
 check "wave: integral of a constant over a part of a segment" {abs($q1 - 1.5) < 1e-12} $q1
 check "wave: an interval outside the waveform is an error" {[catch {wave::integral {0 1} {1 1} 0.5 2}]}
+# wave::need on waveforms that read: every column named, two time points or more, the run's end
+# reached (just at it passes, a step short fails); each failure one line naming the file
+set tl [lindex $t end]
+foreach {case ww names tend want} [list \
+    whole      $w                                   {time v(b0) i(vddb)} $tl                     "" \
+    no_column  [dict remove $w v(b0)]               {time v(b0) i(vddb)} $tl                     "waveform file wf.txt has no column v(b0)" \
+    one_point  [dict create time 0 v(b0) 0.9]       {time v(b0)}         ""                      "waveform file wf.txt has 1 time point, two or more needed" \
+    short      $w                                   {time v(b0)}         [expr {$tl * 1.000001}] "waveform file wf.txt ends at $tl s, before the run's end" \
+    no_tend    $w                                   {time v(b0)}         ""                      ""] {
+    set got [wave::need $ww wf.txt $names $tend]
+    if {$want eq ""} {
+        check "wave::need: $case passes" {$got eq ""} $got
+    } else {
+        check "wave::need: $case fails naming it ($want)" {[string first $want $got] == 0 && [string first \n $got] < 0} $got
+    }
+}
 # wave::read on garbled copies of wave.txt (written here, in the test's folder): each is an error
 # naming its line, never a waveform with the line left out; the clean copy reads as before
 set wlines [split [string trimright [sim::slurp [file join $dir wave.txt]] \n] \n]

@@ -569,11 +569,9 @@ proc corebench::pass_figures {run tag vdd} {
         dict lappend fg why "no waveform file $wf"
     } elseif {[catch {wave::read $wf} w]} {
         dict lappend fg why $w; set w ""
-    } elseif {[llength [set bad [lmap k [concat time [lmap n [names] {string cat v( $n )}] i(vdd) i(vbia)] {expr {[dict exists $w $k] && [llength [dict get $w $k]] > 1 && [lsearch -not -regexp [dict get $w $k] {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}] < 0 ? [continue] : $k}}]]]} {
-        # every column read here, two or more values, each a number (a garbled file is no input)
-        dict lappend fg why "waveform file $wf: column [join $bad {, }] missing, short or not numbers"; set w ""
-    } elseif {[lindex [dict get $w time] end] < [sim::seconds $tstop_l] * (1 - 1e-9)} {
-        dict lappend fg why "waveform file $wf ends at [lindex [dict get $w time] end] s, before the run's end $tstop_l"; set w ""
+    } elseif {[set why [wave::need $w $wf [concat time [lmap n [names] {string cat v( $n )}] i(vdd) i(vbia)] [sim::seconds $tstop_l] $tstop_l]] ne ""} {
+        # every column read here, to the run's end (wave::read: every value a number)
+        dict lappend fg why $why; set w ""
     }
     set diffs {}
     foreach e {f r} {

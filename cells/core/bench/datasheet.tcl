@@ -240,36 +240,19 @@ proc core_sheet::plots {m run dir {name core}} {
     } elseif {[catch {wave::read $wf} w]} {
         set why [lindex [split $w \n] 0]
     } else {
-        set need time
-        for {set k 0} {$k < 20} {incr k} { lappend need v(p$k) }
-        set lack [lmap k $need {expr {[dict exists $w $k] ? [continue] : $k}}]
-        set num {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-        if {[llength $lack]} {
-            set why "$wf has no column [join $lack {, }]"
-        } else {
-            # the last two periods, every value a number
-            set t [dict get $w time]
-            set T [expr {1e-6 / [dict get $corners tt f_MHz]}]
-            set t1 [lindex $t end]
-            set bad [lsearch -not -regexp $t $num]
-            if {$bad >= 0} {
-                set why "$wf: time value [expr {$bad + 1}], [spec::show [lindex $t $bad]], is not a number"
-            } elseif {[llength $t] < 2 || $t1 - [lindex $t 0] < 2 * $T} {
-                set why "$wf covers [llength $t] time points, [format %.4g [expr {[llength $t] ? ($t1 - [lindex $t 0]) * 1e9 : 0}]] ns: two periods ([format %.4g [expr {2e9 * $T}]] ns) needed"
-            } else {
-                set i0 [lsearch -sorted -real -bisect $t [expr {$t1 - 2 * $T}]]
-                set ser {}
-                for {set k 0} {$k < 20 && $why eq ""} {incr k} {
-                    set v [lrange [dict get $w v(p$k)] $i0 end]
-                    set bad [lsearch -not -regexp $v $num]
-                    if {$bad >= 0} { set why "$wf: v(p$k) [spec::show [lindex $v $bad]] at [lindex $t [expr {$i0 + $bad}]] s is not a number" }
-                    lappend ser [list p$k [lrange $t $i0 end] $v]
-                }
-                if {$why eq ""} {
-                    if {[catch {plot::lines [file join $dir phases_tt.svg] "$name tt, 433 MHz: the 20 phases over two periods" \
-                            "time (ns)" "V" $ser {xscale 1e9 markers 0}} f]} { set why [lindex [split $f \n] 0] } else { lappend out $f }
-                }
-            }
+        # every column (wave::read: every value a number), then the last two periods
+        set t [dict get $w time]
+        set T [expr {1e-6 / [dict get $corners tt f_MHz]}]
+        set t1 [lindex $t end]
+        set why [wave::need $w $wf [concat time [lmap k [corebench::names] {string cat v( $k )}]]]
+        if {$why eq "" && $t1 - [lindex $t 0] < 2 * $T} {
+            set why "$wf covers [llength $t] time points, [format %.4g [expr {($t1 - [lindex $t 0]) * 1e9}]] ns: two periods ([format %.4g [expr {2e9 * $T}]] ns) needed"
+        }
+        if {$why eq ""} {
+            set i0 [lsearch -sorted -real -bisect $t [expr {$t1 - 2 * $T}]]
+            set ser [lmap k [corebench::names] {list $k [lrange $t $i0 end] [lrange [dict get $w v($k)] $i0 end]}]
+            if {[catch {plot::lines [file join $dir phases_tt.svg] "$name tt, 433 MHz: the 20 phases over two periods" \
+                    "time (ns)" "V" $ser {xscale 1e9 markers 0}} f]} { set why [lindex [split $f \n] 0] } else { lappend out $f }
         }
     }
     if {$why ne ""} { lappend fails "phases_tt.svg: $why" }

@@ -118,10 +118,9 @@ proc bench::figures {run vdd} {
     set wf [file join [file dirname $log] wave.txt]
     if {![file exists $wf]} { dict lappend fg why "no waveform file $wf"; return [derive $fg] }
     if {[catch {wave::read $wf} w]} { dict lappend fg why $w; return [derive $fg] }
-    # every column read here, two or more values, each a number (a cut or garbled file is no input)
-    set bad [lmap k {time v(a0) v(b0) v(ca1) v(ca2) v(cb1) v(cb2) i(vdda) i(vddb)} {expr {[dict exists $w $k] && [llength [dict get $w $k]] > 1 && [lsearch -not -regexp [dict get $w $k] {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}] < 0 ? [continue] : $k}}]
-    if {[llength $bad]} { dict lappend fg why "waveform file $wf: column [join $bad {, }] missing, short or not numbers"; return [derive $fg] }
-    if {[lindex [dict get $w time] end] < [sim::seconds $tstop] * (1 - 1e-9)} { dict lappend fg why "waveform file $wf ends at [lindex [dict get $w time] end] s, before the run's end $tstop"; return [derive $fg] }
+    # every column read here, to the run's end (wave::read: every value a number)
+    set why [wave::need $w $wf {time v(a0) v(b0) v(ca1) v(ca2) v(cb1) v(cb2) i(vdda) i(vddb)} [sim::seconds $tstop] $tstop]
+    if {$why ne ""} { dict lappend fg why $why; return [derive $fg] }
     set t [dict get $w time]
     set T0 [sim::seconds $t0]
     foreach {mode node sup chin chout} {max v(a0) i(vdda) v(ca1) v(ca2) nom v(b0) i(vddb) v(cb1) v(cb2)} {
