@@ -123,7 +123,7 @@ multiples:
 
 This table is arithmetic: the limits are the specification's, and the multiples come from
 `cells/core/mc-report.md`. That report's run is `make mc` (`tclsh cells/core/bench/mc.tcl 50
-build/mc`, 6 workers) at commit e7e0279, 2026-12-17 16:30 UTC. It has the same worsts and sigmas as
+build/mc`, 6 workers) at commit b9562c6, 2026-12-17 17:27 UTC. It has the same worsts and sigmas as
 the report this section was written from, which was `make mc` at commit f3ec415, 2026-12-17 11:57 UTC.
 
 Why the DNL does not fall with capacitance: a stage's switch starts to conduct when its input ramp

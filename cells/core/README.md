@@ -128,9 +128,9 @@ starts inside the curve's bracket at tt and ss):
 | worst / mean / sigma of abs | | | 1.212 / 0.978 / 0.210 | 2.626 / 2.429 / 0.240 | 1.408 / 1.236 / 0.232 | 3.598 / 2.365 / 0.812 |
 
 Beside CI's 5 seeds, the full Monte Carlo (spec key mc50; `mc-report.md` as committed: its run line
-reads commit e7e0279, `make mc` (`tclsh cells/core/bench/mc.tcl 50 build/mc`, 6 workers), 2026-12-17
-16:30:21 UTC, 3.7 min; committed by e58c304 after issue 16's edits of `bench/core.tcl`, a stamp
-input; every figure as in the runs at 40634c4 (4 workers, 15:48 UTC), e95efba (committed by 5d0a2c1, which the core run of b81add6
+reads commit b9562c6, `make mc` (`tclsh cells/core/bench/mc.tcl 50 build/mc`, 6 workers), 2026-12-17
+17:27:45 UTC, 2.6 min; committed by 52f2c00 after issue 16's edits of `bench/core.tcl`, a stamp input; every
+figure as in the runs at e7e0279 (6 workers, 16:30 UTC), 40634c4 (4 workers, 15:48 UTC), e95efba (committed by 5d0a2c1, which the core run of b81add6
 read and checked), 2b6d25e and f3ec415 before it):
 
 | over | DNL fall worst / mean / sigma of abs | IQ fall worst / mean / sigma of abs | R2 (<= 1.8 deg) | R3 (<= 2 deg) |
@@ -424,7 +424,7 @@ start-up at tt/step90):
   3.2 min in the clean-clone run of 25a0d2b (commit 6784763's message), 1.4 min in the run
   below; `make mc` runs the 50 seeds (2.8 min on 6 workers, 194fa70, 2026-12-16; 4.5 min
   on 4 at 2b6d25e, 20f2ff7; 5.2 min on 3 at e95efba; 4.3 min on 4 at 40634c4; 3.7 min on 6 at
-  e7e0279, the committed report) - not CI: the
+  e7e0279; 2.6 min on 6 at b9562c6, the committed report) - not CI: the
   datasheet reads its committed report (`mc_report.tcl`: the block, the stamp's sha1 of
   `core.spice`, `ring5.spice`, `bench/core.tcl`, `bench/core_bench.spice.in`, `bench/mc.tcl`,
   `lib/sim.tcl` and spec/'s conditions tt, mc1, mc50 and R4's target and tolerance).
