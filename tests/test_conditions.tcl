@@ -50,13 +50,254 @@ set pass 0; set fail 0
 proc check {name cond detail} {
     if {[uplevel 1 [list expr $cond]]} { puts "PASS $name"; incr ::pass } else { puts "FAIL $name: $detail"; incr ::fail }
 }
+
+# ---- the supplies a deck applies (issue 24): read as ngspice applies them, not as the deck states
+# them. supply_problems text duttext vdd ?ports?: the deck's own lines (dut.spice's subckts give
+# the instances' ports) against the condition's VDD:
+#  - every independent voltage source of the deck (V lines, top level and in the deck's own
+#    subckts) applies 0 or VDD: its DC value and every level of a pwl/pulse, each value
+#    evaluated over the deck's .param lines (numbers with SPICE suffixes, + - * / and brackets),
+#    and every `alter <source> [dc] = <value>` of the control script; an alter to a vector is
+#    read only when the vector is a node's voltage (`let x = v(node)`: the bench's hold at the
+#    mirror's operating point). A source that drives only switch control inputs (through other
+#    sources) is a control signal, not a supply, and is exempt;
+#  - with ports (the default): every top-level instance of a subckt that the deck or dut.spice
+#    defines has its port vdd on the + node of a source to ground applying VDD alone, and its
+#    port vss on ground or a source applying 0 alone; at least one such instance;
+#  - what the reader cannot follow is a problem, never a pass: a source value it does not know
+#    (sin, exp, a function, an unbalanced quote), a parameter it cannot evaluate or defined twice,
+#    a controlled or behavioural source (B E F G H), an alterparam or .alter, an alter of a
+#    device that is no source of the deck or to a value it cannot read.
+# A SPICE text as lines, continuation lines (+) joined to the line before.
+proc joined {text} {
+    set out {}
+    foreach l [split $text \n] {
+        if {[regexp {^\s*\+(.*)$} $l -> rest] && [llength $out]} { lset out end "[lindex $out end] $rest" } else { lappend out $l }
+    }
+    return $out
+}
+proc spice_num {s} {
+    set s [string tolower [string trim $s]]
+    if {![regexp {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$} $s -> m u]} { error "not a number" }
+    set mult 1.0
+    foreach {p f} {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} {
+        if {[string match $p* $u]} { set mult $f; break }
+    }
+    if {$u ne "" && $mult == 1.0 && ![string match {[av]*} $u]} { error "unit '$u'" }
+    return [expr {double($m) * $mult}]
+}
+# An expression over numbers and parameters (dict name -> value, lower case): its value, or an error.
+proc spice_eval {e params} {
+    set e [string tolower [string trim $e]]
+    if {[regexp {^'(.*)'$} $e -> e] || [regexp {^\{(.*)\}$} $e -> e]} {}
+    set out ""
+    foreach tok [regexp -all -inline {(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?[a-z]*|[a-z_]\w*|[-+*/()]|\S} $e] {
+        if {[regexp {^[\d.]} $tok]} {
+            append out " " [spice_num $tok]
+        } elseif {[regexp {^[a-z_]} $tok]} {
+            if {![dict exists $params $tok]} { error "'$tok' is no parameter of the deck" }
+            append out " (" [dict get $params $tok] ")"
+        } elseif {$tok in {+ - * / ( )}} {
+            append out " " $tok
+        } else { error "'$tok' the reader does not know" }
+    }
+    if {[string trim $out] eq ""} { error "empty" }
+    if {[catch {expr $out} v] || ![string is double -strict $v]} { error "does not evaluate" }
+    return [expr {double($v)}]
+}
+# The deck's parameters (.param lines in order, each evaluated over the ones before): dict, or errors.
+proc deck_params {lines} {
+    set p {}; set bad {}
+    foreach l $lines {
+        if {![regexp -nocase {^\s*\.param\s+(.*)$} $l -> body]} continue
+        set rest [string trim $body]
+        while {$rest ne ""} {
+            if {![regexp {^(\w+)\s*=\s*('[^']*'|\{[^\}]*\}|[^\s']+)\s*(.*)$} $rest -> n v rest]} {
+                lappend bad ".param the reader does not follow: $l"; break
+            }
+            set n [string tolower $n]
+            if {[dict exists $p $n]} { lappend bad "parameter $n defined twice" }
+            if {[catch {spice_eval $v $p} x]} { lappend bad "parameter $n = $v: $x"; set x NaN }
+            dict set p $n $x
+        }
+    }
+    return [list $p $bad]
+}
+# The values a V line's value part applies: {dc levels}; an error when the reader does not know it.
+proc source_values {spec params} {
+    set s [string tolower [string trim $spec]]
+    set vals {}
+    if {$s eq ""} { return 0.0 }
+    set val {('[^']*'|\{[^\}]*\}|[-+.\w]+)}
+    if {[regexp "^dc\\s*=?\\s*${val}\\s*(.*)\$" $s -> v rest]} {
+        lappend vals [spice_eval $v $params]
+        set s $rest
+    } elseif {[regexp "^${val}\\s*(.*)\$" $s -> v rest] && ![regexp {^\(} $rest] && $v ni {ac pwl pulse sin exp sffm am}} {
+        lappend vals [spice_eval $v $params]
+        set s $rest
+    }
+    set s [string trim $s]
+    if {[regexp "^ac\\s+${val}(?:\\s+$val)?\\s*(.*)\$" $s -> - - s]} { set s [string trim $s] }
+    if {[regexp {^(\w+)\s*\(([^()]*)\)\s*(.*)$} $s -> fn args s]} {
+        set a [regexp -all -inline {'[^']*'|\{[^\}]*\}|[^\s,]+} $args]
+        switch -- $fn {
+            pwl   { if {[llength $a] < 2 || [llength $a] % 2} { error "pwl($args)" }
+                    foreach {- v} $a { lappend vals [spice_eval $v $params] } }
+            pulse { if {[llength $a] < 2} { error "pulse($args)" }
+                    foreach v [lrange $a 0 1] { lappend vals [spice_eval $v $params] } }
+            default { error "a ${fn}() source" }
+        }
+        set s [string trim $s]
+    }
+    if {$s ne ""} { error "'[string trim $spec]'" }
+    if {![llength $vals]} { error "no value in '[string trim $spec]'" }
+    return $vals
+}
+proc supply_problems {text duttext vdd {ports 1}} {
+    set bad {}
+    set deck {}; set ctl {}; set inctl 0
+    foreach l [joined $text] {
+        if {[regexp -nocase {^\s*\.control\M} $l]} { set inctl 1; continue }
+        if {[regexp -nocase {^\s*\.endc\M} $l]} { set inctl 0; continue }
+        if {$inctl} { lappend ctl $l } else { lappend deck $l }
+    }
+    lassign [deck_params $deck] params pbad
+    lappend bad {*}$pbad
+    # elements: top level (depth 0) and in the deck's own subckts
+    set top {}; set sources {}; set depth 0
+    foreach l $deck {
+        if {[regexp -nocase {^\s*\.subckt\M} $l]} { incr depth; continue }
+        if {[regexp -nocase {^\s*\.ends\M} $l]} { incr depth -1; continue }
+        if {[regexp -nocase {^\s*\.alter\M} $l]} { lappend bad "an .alter (the reader does not follow it)"; continue }
+        if {[regexp {^\s*[.*]} $l] || [string trim $l] eq ""} continue
+        set t [regexp -all -inline {\S+} $l]
+        set name [string tolower [lindex $t 0]]
+        switch -- [string index $name 0] {
+            b - e - f - g - h { lappend bad "$name: a controlled or behavioural source (the reader cannot hold it against VDD)"; continue }
+            v {
+                if {[llength $t] < 3} { lappend bad "$name: a source line the reader does not follow"; continue }
+                set vals {}
+                set spec [join [lrange $t 3 end] " "]
+                if {[catch {source_values $spec $params} vals]} { lappend bad "$name: a value the reader does not know: $vals"; continue }
+                dict set sources $name [dict create np [string tolower [lindex $t 1]] nn [string tolower [lindex $t 2]] vals $vals top [expr {$depth == 0}] holds {}]
+            }
+        }
+        if {$depth == 0} { lappend top [string tolower $t] }
+    }
+    # the control script: alters of sources; hold vectors are node voltages
+    set lets {}
+    foreach l $ctl {
+        if {[regexp -nocase {^\s*let\s+(\w+)\s*=\s*v\((\w+)\)\s*$} $l -> n node]} { dict set lets [string tolower $n] $node }
+    }
+    foreach l $ctl {
+        if {[regexp -nocase {^\s*alterparam\M} $l]} { lappend bad "an alterparam (the reader does not follow it): [string trim $l]"; continue }
+        if {![regexp -nocase {^\s*alter\M} $l]} continue
+        if {![regexp -nocase {^\s*alter\s+@?(\w+)(?:\[(\w+)\])?(?:\s+(\w+))?\s*=\s*(.+?)\s*$} $l -> dev p1 p2 rhs]} {
+            lappend bad "an alter the reader does not follow: [string trim $l]"; continue
+        }
+        set dev [string tolower $dev]; set par [string tolower "$p1$p2"]
+        if {[string index $dev 0] eq "i"} continue
+        if {![dict exists $sources $dev] || $par ni {"" dc}} { lappend bad "an alter of $dev[expr {$par ne "" ? " $par" : ""}], no voltage source's DC value of the deck: [string trim $l]"; continue }
+        set r [string tolower $rhs]
+        if {![catch {spice_num $r} x]} {
+            set so [dict get $sources $dev]; dict lappend so vals $x; dict set sources $dev $so
+        } elseif {[dict exists $lets $r]} {
+            set so [dict get $sources $dev]; dict lappend so holds "v([dict get $lets $r])"; dict set sources $dev $so
+        } else { lappend bad "an alter of $dev to '$rhs' (a number, or a vector set from a node's voltage, wanted)" }
+    }
+    # nodes -> terminal roles of the top-level elements (V sources apart)
+    set roles {}
+    foreach t $top {
+        set e [string index [lindex $t 0] 0]
+        switch -- $e {
+            v continue
+            s { foreach n [lrange $t 1 2] { dict lappend roles $n sw }; foreach n [lrange $t 3 4] { dict lappend roles $n ctrl } }
+            m { foreach n [lrange $t 1 4] { dict lappend roles $n dev } }
+            x {
+                set i [lsearch -regexp $t {=}]
+                set head [expr {$i < 0 ? $t : [lrange $t 0 [expr {$i - 1}]]}]
+                foreach n [lrange $head 1 end-1] { dict lappend roles $n dev }
+            }
+            a { foreach n [regexp -all -inline {[^\s\[\]]+} [join [lrange $t 1 end-1] " "]] { dict lappend roles $n dev } }
+            default { foreach n [lrange $t 1 2] { dict lappend roles $n dev } }
+        }
+    }
+    # a source is a control signal when every terminal its nodes reach through sources (never
+    # through ground) is a switch's control input, and there is one
+    set gnd {0 gnd}
+    dict for {name s} $sources {
+        if {![dict get $s top]} { dict set sources $name control 0; continue }
+        set seen {}; set todo [lmap n [list [dict get $s np] [dict get $s nn]] {expr {$n in $gnd ? [continue] : $n}}]
+        set rl {}
+        while {[llength $todo]} {
+            set todo [lassign $todo n]
+            if {$n in $seen} continue
+            lappend seen $n
+            if {[dict exists $roles $n]} { lappend rl {*}[dict get $roles $n] }
+            dict for {m o} $sources {
+                if {![dict get $o top]} continue
+                foreach {a b} [list [dict get $o np] [dict get $o nn] [dict get $o nn] [dict get $o np]] {
+                    if {$a eq $n && $b ni $gnd} { lappend todo $b }
+                }
+            }
+        }
+        dict set sources $name control [expr {[llength $rl] && [lsort -unique $rl] eq "ctrl"}]
+    }
+    set atvdd 0
+    dict for {name s} $sources {
+        if {[dict get $s control]} continue
+        set off [lmap v [dict get $s vals] {expr {abs($v) <= 1e-12 || abs($v - $vdd) <= 1e-9 ? [continue] : [format %.6g $v]}}]
+        if {[llength $off]} { lappend bad "$name applies [join $off {, }] V: neither 0 nor the condition's VDD $vdd V" }
+        if {[llength [lmap v [dict get $s vals] {expr {abs($v - $vdd) <= 1e-9 ? $v : [continue]}}]]} { incr atvdd }
+    }
+    if {!$atvdd} { lappend bad "no source applies the condition's VDD $vdd V" }
+    if {$ports} {
+        # the subckts defined by the deck or its netlist: name -> ports
+        set defs {}
+        foreach l [concat [joined $duttext] $deck] {
+            if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $l -> n ps]} {
+                dict set defs [string tolower $n] [string tolower [lmap p [regexp -all -inline {\S+} $ps] {expr {[string match *=* $p] || $p eq "params:" ? [break] : $p}}]]
+            }
+        }
+        set ninst 0
+        foreach t $top {
+            if {[string index [lindex $t 0] 0] ne "x"} continue
+            set i [lsearch -regexp $t {=}]
+            set head [expr {$i < 0 ? $t : [lrange $t 0 [expr {$i - 1}]]}]
+            set sub [lindex $head end]
+            if {![dict exists $defs $sub]} continue
+            set pl [dict get $defs $sub]
+            set nodes [lrange $head 1 end-1]
+            if {[llength $nodes] != [llength $pl]} { lappend bad "[lindex $t 0]: [llength $nodes] nodes for $sub's [llength $pl] ports"; continue }
+            foreach p $pl n $nodes {
+                if {$p ni {vdd vss}} continue
+                if {$p eq "vdd"} { incr ninst }
+                if {$p eq "vss" && $n in $gnd} continue
+                set drv [dict keys [dict filter $sources script {k s} {expr {![dict get $s control] && [dict get $s top] && [dict get $s np] eq $n && [dict get $s nn] in $gnd}}]]
+                set want [expr {$p eq "vdd" ? $vdd : 0.0}]
+                if {[llength $drv] != 1} {
+                    lappend bad "[lindex $t 0] ($sub): port $p on node $n, driven by [expr {[llength $drv] ? $drv : "no source to ground"}] (one source applying [expr {$p eq "vdd" ? "VDD $vdd" : 0}] V wanted)"
+                    continue
+                }
+                set s [dict get $sources [lindex $drv 0]]
+                if {[llength [dict get $s holds]] || [llength [lmap v [dict get $s vals] {expr {abs($v - $want) <= 1e-9 ? [continue] : $v}}]]} {
+                    lappend bad "[lindex $t 0] ($sub): port $p on $drv, which applies [join [concat [lmap v [dict get $s vals] {format %.6g $v}] [dict get $s holds]] {, }] ([format %.6g $want] V alone wanted)"
+                }
+            }
+        }
+        if {!$ninst} { lappend bad "no instance of a subckt with a port vdd: the supply the circuit sees is not known" }
+    }
+    return $bad
+}
 set dir [file join $root build tests conditions]
 file delete -force $dir
 file mkdir $dir
 
-# two stand-in netlists that differ, so the copy in each deck folder tells which one it got
+# two stand-in netlists that differ, so the copy in each deck folder tells which one it got:
+# ring5's netlist under a first line naming the kind (the supplies' reader finds ring5's and
+# stage's ports in it)
 foreach kind {schematic extracted} {
-    set f [open [file join $dir $kind.spice] w]; puts $f "* stand-in $kind netlist"; close $f
+    set f [open [file join $dir $kind.spice] w]; puts $f "* stand-in $kind netlist\n[sim::slurp [file join $root cells ring5 ring5.spice]]"; close $f
 }
 set dut [dict create schematic [file join $dir schematic.spice] extracted [file join $dir extracted.spice]]
 set decks [bench::ring5_decks $dut [file join $dir decks] [spec::sims]]
@@ -98,6 +339,8 @@ proc problems {deck cname} {
         set want [sim::slurp [dict get $dut [dict get $c netlist]]]
         if {$got ne $want} { lappend bad "netlist is not the [dict get $c netlist] one" }
     } else { lappend bad "does not include dut.spice" }
+    # the supplies the deck applies (its sources, as ngspice reads them) are the condition's VDD
+    lappend bad {*}[supply_problems $text [sim::slurp [file join [file dirname $deck] dut.spice]] [dict get $c vdd]]
     return $bad
 }
 
@@ -124,6 +367,7 @@ proc doctored {prefix cases} {
         set p [uplevel 1 $reader]
         check "$prefix: $name is caught" {$applied && [llength $p]} \
             [expr {$applied ? "not caught" : "the doctoring pattern did not apply"}]
+        if {$applied && [llength $p]} { puts "  ([lindex $p 0])" }
     }
 }
 
@@ -151,6 +395,41 @@ set mc [dict get $decks mc3]
 set f [open [file join $dir doctored deck.spice] w]; puts -nonewline $f [sim::slurp $mc]; close $f
 file copy -force [file join [file dirname $mc] dut.spice] [file join $dir doctored dut.spice]
 check "mc3's deck read as mc4 is caught (seed 3, not 4)" {[llength [problems [file join $dir doctored deck.spice] mc4]]} "not caught"
+
+# ---- 2b. the supplies' reader (supply_problems) on doctored ring5 decks (in memory): a source
+# just past VDD on each side, one source of several off, a supply by another route (a parameter
+# of its own, a ramp, an alter, a controlled source, a resistor, a pin on another source) and
+# lines it cannot read; each must be caught. Equivalent ways to write VDD must pass.
+set r5dut [sim::slurp [dict get $dut schematic]]
+set r5tt [sim::slurp [dict get $decks tt]]
+set r5ss [sim::slurp [dict get $decks ss]]
+set vtt [dict get [spec::condition_of tt] vdd]
+set vss [dict get [spec::condition_of ss] vdd]
+doctored "supplies" [list \
+    "ss's deck with Vdda Vddb Vddc Vbia Vbnmax at 1.8 (issue 24's bench bug)" {supply_problems $t $r5dut $vss} $r5ss =map \
+        [concat {*}[lmap s {Vdda Vddb Vddc Vbia Vbnmax} {list "$s [string tolower $s] 0 'vsup'" "$s [string tolower $s] 0 1.8"}]] \
+    "ss's deck with Vbnmax alone at 1.8"              {supply_problems $t $r5dut $vss} $r5ss =map [list "Vbnmax vbnmax 0 'vsup'" "Vbnmax vbnmax 0 1.8"] \
+    "ss's deck with Vbia (the mirror's supply) alone at 1.8" {supply_problems $t $r5dut $vss} $r5ss =map [list "Vbia vbia 0 'vsup'" "Vbia vbia 0 1.8"] \
+    "tt's deck with Vdda just above VDD ('vsup*1.001')" {supply_problems $t $r5dut $vtt} $r5tt =map [list "Vdda vdda 0 'vsup'" "Vdda vdda 0 'vsup*1.001'"] \
+    "tt's deck with Vdda just below VDD ('vsup*0.999')" {supply_problems $t $r5dut $vtt} $r5tt =map [list "Vdda vdda 0 'vsup'" "Vdda vdda 0 'vsup*0.999'"] \
+    "ss's deck with Vdda from a parameter of its own (.param vsx=1.8)" {supply_problems $t $r5dut $vss} $r5ss =map [list "Vdda vdda 0 'vsup'" ".param vsx=1.8\nVdda vdda 0 'vsx'"] \
+    "tt's deck with vsup defined twice"               {supply_problems $t $r5dut $vtt} $r5tt =map [list "Vdda vdda 0 'vsup'" ".param vsup=1.7\nVdda vdda 0 'vsup'"] \
+    "tt's deck with Vdda a ramp to 1.7 V (pwl)"       {supply_problems $t $r5dut $vtt} $r5tt =map [list "Vdda vdda 0 'vsup'" "Vdda vdda 0 pwl(0 0 1n 'vsup' 2n 1.7)"] \
+    "tt's deck with an alter of Vdda to 1.7 in its control script" {supply_problems $t $r5dut $vtt} $r5tt =map [list "stop after" "alter vdda dc = 1.7\nstop after"] \
+    "tt's deck with an alter of Vdda to a vector"     {supply_problems $t $r5dut $vtt} $r5tt =map [list "stop after" "let vx = 1.7\nalter vdda dc = vx\nstop after"] \
+    "tt's deck with an alterparam"                    {supply_problems $t $r5dut $vtt} $r5tt =map [list "stop after" "alterparam vsup = 1.7\nstop after"] \
+    "tt's deck with ring B's vdd on vbpmax (0 V)"     {supply_problems $t $r5dut $vtt} $r5tt =map [list "XRB b0 b1 b2 b3 b4 vbn vbp vddb 0 ring5" "XRB b0 b1 b2 b3 b4 vbn vbp vbpmax 0 ring5"] \
+    "tt's deck with ring B's vdd behind a resistor"   {supply_problems $t $r5dut $vtt} $r5tt =map [list "XRB b0 b1 b2 b3 b4 vbn vbp vddb 0 ring5" "Rsb vddb vddbx 100\nXRB b0 b1 b2 b3 b4 vbn vbp vddbx 0 ring5"] \
+    "tt's deck with ring A's vss on Vbnmax"           {supply_problems $t $r5dut $vtt} $r5tt =map [list "XRA a0 a1 a2 a3 a4 vbnmax vbpmax vdda 0 ring5" "XRA a0 a1 a2 a3 a4 vbnmax vbpmax vdda vbnmax ring5"] \
+    "tt's deck with Vddb a controlled source (E)"     {supply_problems $t $r5dut $vtt} $r5tt =map [list "Vddb vddb 0 'vsup'" "Eddb vddb 0 vdda 0 1"] \
+    "tt's deck with Vddb a sine"                      {supply_problems $t $r5dut $vtt} $r5tt =map [list "Vddb vddb 0 'vsup'" "Vddb vddb 0 sin('vsup' 0.1 1g)"] \
+    "tt's deck with Vddb's quote unclosed"            {supply_problems $t $r5dut $vtt} $r5tt =map [list "Vddb vddb 0 'vsup'" "Vddb vddb 0 'vsup"] \
+    "tt's deck with Vddb over a parameter it lacks"   {supply_problems $t $r5dut $vtt} $r5tt =map [list "Vddb vddb 0 'vsup'" "Vddb vddb 0 'vsup+vx'"] \
+    "tt's deck with no source at all"                 {supply_problems $t $r5dut $vtt} $r5tt {(?n)^V\S+ .*$} {} \
+]
+set t [string map [list "Vdda vdda 0 'vsup'" "Vdda vdda 0 '2*vsup/2'" "Vddb vddb 0 'vsup'" "Vddb vddb 0 dc {vsup}" "Vddc vddc 0 'vsup'" "Vddc vddc 0 dc 'vsup' ac 1" "Vbpmax vbpmax 0 0" "Vbpmax vbpmax 0 0.0v"] $r5tt]
+set p [supply_problems $t $r5dut $vtt]
+check "supplies: tt's deck with VDD written as '2*vsup/2', dc {vsup}, dc 'vsup' ac 1 and 0 as 0.0v passes" {$t ne $r5tt && ![llength $p]} $p
 
 # ---- 3. documents print spec/'s limits; the handout's points are the grader's
 source [file join $root labs lab1-ring config.tcl]
@@ -423,13 +702,6 @@ proc deck_nodes {text duttext} {
     }
     return [lsort -unique [inst_nodes $top {} $defs "" 0]]
 }
-proc joined {text} {
-    set out {}
-    foreach l [split $text \n] {
-        if {[regexp {^\s*\+(.*)$} $l -> rest] && [llength $out]} { lset out end "[lindex $out end] $rest" } else { lappend out $l }
-    }
-    return $out
-}
 proc inst_nodes {lines ports defs prefix depth} {
     if {$depth > 8} { return {} }
     set out {}
@@ -490,15 +762,15 @@ foreach c $corners {
     set c_ [spec::condition_of $c]
     set what "[dict get $c_ section], [dict get $c_ vdd] V, [dict get $c_ temp] C"
     lassign [deck_and_dut [dict get $cdecks $c-max]] t d
-    set p [concat [core_max_problems $t $c] [core_dut_problems $d]]
+    set p [concat [core_max_problems $t $c] [core_dut_problems $d] [supply_problems $t $d [dict get $c_ vdd]]]
     if {![file exists [file join [file dirname [dict get $cdecks $c-max]] edgecount.vvp]]} { lappend p "no edgecount.vvp beside the deck" }
     check "core deck $c-max: spec/'s $c ($what), the counter on p0 at VDD/2, one analysis (tran)" {![llength $p]} $p
     lassign [deck_and_dut [dict get $cdecks $c]] t d
-    set p [concat [core_corner_problems $t $c] [core_dut_problems $d]]
+    set p [concat [core_corner_problems $t $c] [core_dut_problems $d] [supply_problems $t $d [dict get $c_ vdd]]]
     check "core deck $c: spec/'s $c ($what), no counter, no seed, search for [format %g $corebench::target] Hz within $corebench::tol" {![llength $p]} $p
 }
 lassign [deck_and_dut [dict get $mdecks mc]] t d
-set p [concat [core_mc_problems $t [lindex $mcconds 0] $mcseeds] [core_dut_problems $d]]
+set p [concat [core_mc_problems $t [lindex $mcconds 0] $mcseeds] [core_dut_problems $d] [supply_problems $t $d [dict get [spec::condition_of [lindex $mcconds 0]] vdd]]]
 check "core deck mc: [dict get [spec::condition_of [lindex $mcconds 0]] section], setseed + mc_source for seeds $mcseeds in order, no .option seed" {![llength $p]} $p
 # the report condition mc50 (make mc: cells/core/bench/mc.tcl; CI never simulates it): its seeds
 # run in sessions like group mc's, at its mismatch condition, rendered here as one session
@@ -508,11 +780,11 @@ check "mc50: a report condition (make [dict get $rc report]) of seeds 1..50 at m
     {[dict get $rc seeds] eq "1..50" && [dict exists [spec::condition_of [dict get $rc mismatch]] seed] && ![dict exists $rc section] && "mc50" ni [spec::sims] && ![dict exists $decks mc50] && ![dict exists $decks mc50-max]} $rc
 set rdecks [corebench::fixed_decks $coresch $coredir mc50 [dict get $rc mismatch] $ibias $rseeds]
 lassign [deck_and_dut [dict get $rdecks mc50]] t d
-set p [concat [core_mc_problems $t [dict get $rc mismatch] $rseeds] [core_dut_problems $d]]
+set p [concat [core_mc_problems $t [dict get $rc mismatch] $rseeds] [core_dut_problems $d] [supply_problems $t $d [dict get [spec::condition_of [dict get $rc mismatch]] vdd]]]
 check "make mc's session for mc50: [dict get [spec::condition_of [dict get $rc mismatch]] section], setseed + mc_source for seeds 1..50 in order, no .option seed" {![llength $p]} $p
 foreach s $sustates {
     lassign [deck_and_dut [dict get $sdecks $s]] t d
-    set p [concat [core_su_problems $t tt $d] [core_dut_problems $d]]
+    set p [concat [core_su_problems $t tt $d] [core_dut_problems $d] [supply_problems $t $d [dict get [spec::condition_of tt] vdd]]]
     check "core start-up deck $s: tt, tran to (R5 + 4) periods at 433 MHz, .ic on all 60 nodes" {![llength $p]} $p
 }
 
@@ -552,6 +824,20 @@ doctored core [list \
     "a dut.spice with a resized coupler"  {core_dut_problems $t}         $cdut  {(XCU0 \S+ \S+ \S+ \S+ \S+ L=0.35) W=0.84} {\1 W=0.42} \
 ] 
 check "the pristine tt deck passes the reader the doctored ones fail" {![llength [core_corner_problems $ttt tt]]} [core_corner_problems $ttt tt]
+# the supplies' reader on doctored core decks (ss: 1.62 V): the hold or an alter at a supply of
+# its own, the hold to a value it cannot read, the core's pins on other sources, and a switch's
+# control source that also reaches the core (then held as a supply, not exempt as a control)
+set css [sim::slurp [dict get $cdecks ss]]
+set cssmax [sim::slurp [dict get $cdecks ss-max]]
+set vss [dict get [spec::condition_of ss] vdd]
+doctored "core supplies" [list \
+    "ss-max with the hold at 1.8 (alter vhn dc = 1.8)" {supply_problems $t $cdut $vss} $cssmax {(?n)^alter vhn dc = \S+$} {alter vhn dc = 1.8} \
+    "ss's deck with an alter of Vdd to 1.8"            {supply_problems $t $cdut $vss} $css {(?n)^(alter vhn dc = vbn0)$} "\\1\nalter vdd dc = 1.8" \
+    "ss's deck with Vbia (the mirror's supply) at 1.8" {supply_problems $t $cdut $vss} $css =map [list "Vbia vbia 0 'vsup'" "Vbia vbia 0 1.8"] \
+    "ss's deck with the hold to an expression"         {supply_problems $t $cdut $vss} $css {(?n)^alter vhn dc = vbn0$} {alter vhn dc = vbn0*1.1} \
+    "ss's deck with the core's vss on Vbia"            {supply_problems $t $cdut $vss} $css {(?n)^(XC .* vbn vbp vdd) 0 core$} {\1 vbia core} \
+    "ss's deck with the core's vdd on the hold's control node" {supply_problems $t $cdut $vss} $css {(?n)^(XC .* vbn vbp) vdd 0 core$} {\1 hctl 0 core} \
+]
 
 # ---- 5. the extracted decks: the corners, the seeds and R5's states of the extracted kind
 # (corebench::plan extracted, from spec/), rendered on a stand-in of the extracted netlist
@@ -608,21 +894,21 @@ foreach c $pcorners {
     set c_ [spec::condition_of $c]
     set what "[dict get $c_ section], [dict get $c_ vdd] V, [dict get $c_ temp] C"
     lassign [deck_and_dut [dict get $pdecks $c-max]] t d
-    set p [concat [core_max_problems $t $c] [pex_dut_problems $d $standin] [klu_problems $t 1]]
+    set p [concat [core_max_problems $t $c] [pex_dut_problems $d $standin] [klu_problems $t 1] [supply_problems $t $d [dict get $c_ vdd]]]
     check "extracted deck $c-max: spec/'s $c ($what), the counter on p0, one analysis, dut the extracted netlist" {![llength $p]} $p
     lassign [deck_and_dut [dict get $pdecks $c]] t d
-    set p [concat [core_corner_problems $t $c] [pex_dut_problems $d $standin] [klu_problems $t 1]]
+    set p [concat [core_corner_problems $t $c] [pex_dut_problems $d $standin] [klu_problems $t 1] [supply_problems $t $d [dict get $c_ vdd]]]
     set ib [regexp -all -inline -line {^let ibv = (\S+)$} $t]
     if {[llength $ib] != 2 || [lindex $ib 1] ne [dict get $guess $c]} { lappend p "the search starts from [lmap {- x} $ib {set x}], the guess given is [dict get $guess $c]" }
     if {[regexp -line {^echo TUNE } $t]} { lappend p "a tuning curve (no sweep on extracted corners)" }
     check "extracted deck $c: spec/'s $c ($what), search from the guess [dict get $guess $c] A, no tuning curve" {![llength $p]} $p
 }
 lassign [deck_and_dut [dict get $pmdecks [dict get $plan group]]] t d
-set p [concat [core_mc_problems $t [lindex $pmembers 0] $pseeds] [pex_dut_problems $d $standin] [klu_problems $t 1]]
+set p [concat [core_mc_problems $t [lindex $pmembers 0] $pseeds] [pex_dut_problems $d $standin] [klu_problems $t 1] [supply_problems $t $d [dict get [spec::condition_of [lindex $pmembers 0]] vdd]]]
 check "extracted deck [dict get $plan group]: [dict get [spec::condition_of [lindex $pmembers 0]] section], setseed + mc_source for seeds $pseeds, dut the extracted netlist" {![llength $p]} $p
 foreach s $sustates {
     lassign [deck_and_dut [dict get $psdecks $s]] t d
-    set p [concat [core_su_problems $t $psu $d] [pex_dut_problems $d $standin] [klu_problems $t 1]]
+    set p [concat [core_su_problems $t $psu $d] [pex_dut_problems $d $standin] [klu_problems $t 1] [supply_problems $t $d [dict get [spec::condition_of $psu] vdd]]]
     check "extracted start-up deck $s at $psu: tran to (R5 + 4) periods, .ic on 60 nodes that exist in the extracted netlist" {![llength $p]} $p
 }
 foreach {name deck} [list tt [dict get $cdecks tt] mc [dict get $mdecks mc] [lindex $sustates 0] [dict get $sdecks [lindex $sustates 0]]] {
