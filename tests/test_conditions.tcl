@@ -246,7 +246,7 @@ proc supply_problems {text duttext vdd {ports 1}} {
     set atvdd 0
     dict for {name s} $sources {
         if {[dict get $s control]} continue
-        set off [lmap v [dict get $s vals] {expr {abs($v) <= 1e-12 || abs($v - $vdd) <= 1e-9 ? [continue] : [format %.6g $v]}}]
+        set off [lsort -unique [lmap v [dict get $s vals] {expr {abs($v) <= 1e-12 || abs($v - $vdd) <= 1e-9 ? [continue] : [format %.6g $v]}}]]
         if {[llength $off]} { lappend bad "$name applies [join $off {, }] V: neither 0 nor the condition's VDD $vdd V" }
         if {[llength [lmap v [dict get $s vals] {expr {abs($v - $vdd) <= 1e-9 ? $v : [continue]}}]]} { incr atvdd }
     }
@@ -965,11 +965,12 @@ set copydir [file join $dir copies]
 file mkdir $copydir
 # A scratch copy for one case: <copydir>/<name>/ shadows the repository: every entry (but build/
 # and .git) a link to the repository's, except the folders on the way to the file under test,
-# which are real folders of links, and the file itself, copied there with the bug {from to}
-# applied (from exactly once: a bug that does not apply is an error, never a pass). A file that
+# which are real folders of links, and the file itself, copied there with the bug's edits
+# {from to ...} applied in order (each from exactly once: a bug that does not apply is an error,
+# never a pass). A file that
 # sources its neighbours by their path finds the copy's (lib/x.tcl the linked ones, cells/core2/
 # bench/figures.tcl the linked cells/core/). Returns the copy's path of the file.
-proc make_copy {name file {from ""} {to ""}} {
+proc make_copy {name file {edits {}}} {
     global root copydir
     set cr [file join $copydir $name]
     file delete -force $cr
@@ -983,7 +984,7 @@ proc make_copy {name file {from ""} {to ""}} {
         set src [file join $src $part]; set dst [file join $dst $part]
     }
     set text [sim::slurp [file join $root $file]]
-    if {$from ne ""} {
+    foreach {from to} $edits {
         set n 0; set i -1
         while {[set i [string first $from $text [expr {$i + 1}]]] >= 0} { incr n }
         if {$n != 1} { error "case $name: the bug's from text occurs $n times in $file (once wanted)" }
@@ -992,6 +993,43 @@ proc make_copy {name file {from ""} {to ""}} {
     }
     set f [open $dst w]; puts -nonewline $f $text; close $f
     return $dst
+}
+# A unified diff of one file (git diff's form; prose before its first "diff " or "--- " line is
+# skipped): {file {from to ...}}, each hunk's old text (context and - lines) and new text (context
+# and + lines), as many lines as its @@ header counts (a blank line is an empty context line). A
+# diff of no hunk, of more than one file, with a hunk cut short or a line it does not follow is an
+# error.
+proc diff_edits {difffile} {
+    set file ""; set edits {}; set ro 0; set rn 0; set inhunk 0
+    foreach l [split [sim::slurp $difffile] \n] {
+        if {$inhunk && ($ro > 0 || $rn > 0)} {
+            set k [string index $l 0]
+            set body [string range $l 1 end]
+            if {$k in {" " ""} && $ro > 0 && $rn > 0} {
+                append old "$body\n"; append new "$body\n"; incr ro -1; incr rn -1
+            } elseif {$k eq "-" && $ro > 0} {
+                append old "$body\n"; incr ro -1
+            } elseif {$k eq "+" && $rn > 0} {
+                append new "$body\n"; incr rn -1
+            } elseif {$k eq "\\"} {
+            } else { error "$difffile: a hunk line the reader does not follow: '$l'" }
+            if {$ro == 0 && $rn == 0} { lappend edits $old $new; set inhunk 0 }
+            continue
+        }
+        if {[regexp {^\+\+\+ (?:b/)?(\S+)} $l -> f]} {
+            if {$file ne "" && $f ne $file} { error "$difffile: a diff of more than one file" }
+            set file $f; continue
+        }
+        if {[regexp {^@@ -\d+(?:,(\d+))? \+\d+(?:,(\d+))? @@} $l -> a b]} {
+            if {$file eq ""} { error "$difffile: a hunk before its file" }
+            set ro [expr {$a eq "" ? 1 : $a}]; set rn [expr {$b eq "" ? 1 : $b}]
+            set old ""; set new ""; set inhunk 1
+            continue
+        }
+    }
+    if {$inhunk} { error "$difffile: a hunk cut short ($ro old and $rn new lines missing)" }
+    if {$file eq "" || ![llength $edits]} { error "$difffile: no file or no hunk" }
+    return [list $file $edits]
 }
 # A child interpreter whose exit is an error ("exit N") and whose puts to stdout/stderr is dropped
 # (a script run in it prints nothing here); its other channels work.
@@ -1010,26 +1048,41 @@ proc child {} {
     $ip alias puts child_puts $ip
     return $ip
 }
-# Load a copy of file (path cp) into a new child: source it; the edge counter's test is run, with
-# edgecount::run replaced (each time lib/edgecount.tcl is sourced) by a stand-in that records
-# {section vdd temp} of every call in ::_calls and returns a result of the right shape.
+# Load a copy of file (path cp) into a new child: source it (a bench template: the bench script
+# beside it in the copy, which reads it; edgecount.spice.in: lib/edgecount.tcl, its template set
+# to the copy's). With ::vscale other than 1, every condition's VDD in the child's table is
+# ::vscale x spec/'s, set again each time the child reads lib/spec.tcl: a file that renders a
+# supply of its own, not the table's, is caught even where it equals today's VDD (tt's 1.8 V). The
+# edge counter's test is run, with edgecount::run replaced (each time lib/edgecount.tcl is sourced)
+# by a stand-in that records {section vdd temp} of every call in ::_calls and returns a result of
+# the right shape.
 proc load_copy {file cp} {
+    global vscale
     set ip [child]
+    $ip eval [list set ::_vscale $vscale]
+    $ip eval {
+        rename source ::_source
+        proc source {args} {
+            set rc [catch {uplevel 1 [list ::_source {*}$args]} res opts]
+            if {[string match */lib/spec.tcl [lindex $args end]] && $::_vscale != 1} {
+                dict for {n c} $::spec::conditions {
+                    if {[dict exists $c vdd]} { dict set ::spec::conditions $n vdd [expr {[dict get $c vdd] * $::_vscale}] }
+                }
+            }
+            if {[info exists ::_calls] && [string match */lib/edgecount.tcl [lindex $args end]]} { ::_stub_edgecount }
+            return -options $opts $res
+        }
+    }
     if {$file eq "tests/test_edgecount.tcl"} {
         $ip eval {
             set ::_calls {}
-            rename source ::_source
-            proc source {args} {
-                set rc [catch {uplevel #0 [list ::_source {*}$args]} res opts]
-                if {[string match */lib/edgecount.tcl [lindex $args end]]} {
-                    proc ::edgecount::run {netlist corner vdd temp rundir args} {
-                        lappend ::_calls [list $corner $vdd $temp]
-                        return [dict create f_meas 1e9 f_digital 1e9 err_pct 0.0 edges 41 skip 4 t_first 5e-9 \
-                            t_last 4.5e-8 t_a 5e-9 t_b 4.5e-8 analog_edges 41 first_index 5 analog_total 60 \
-                            runtime_s 0.0 rundir $rundir deck none]
-                    }
+            proc ::_stub_edgecount {} {
+                proc ::edgecount::run {netlist corner vdd temp rundir args} {
+                    lappend ::_calls [list $corner $vdd $temp]
+                    return [dict create f_meas 1e9 f_digital 1e9 err_pct 0.0 edges 41 skip 4 t_first 5e-9 \
+                        t_last 4.5e-8 t_a 5e-9 t_b 4.5e-8 analog_edges 41 first_index 5 analog_total 60 \
+                        runtime_s 0.0 rundir $rundir deck none]
                 }
-                return -options $opts $res
             }
         }
         if {[catch {$ip eval [list source $cp]} e] && ![string match "exit *" $e]} {
@@ -1049,17 +1102,39 @@ proc load_copy {file cp} {
         if {[catch {$ip eval [list source $cp]} e] && ![string match "exit *" $e]} {
             $ip eval [list set ::_stopped $e]
         }
+    } elseif {$file eq "cells/ring5/bench/edgecount.spice.in"} {
+        $ip eval [list source [file join [string range $cp 0 end-[string length /$file]] lib edgecount.tcl]]
+        $ip eval [list set ::edgecount::template $cp]
+    } elseif {[string match *.spice.in $file]} {
+        $ip eval [list source [file join [file dirname $cp] [dict get {ring5_tran.spice.in ring5.tcl core_bench.spice.in core.tcl} [file tail $file]]]]
     } else {
         $ip eval [list source $cp]
     }
+    if {$vscale != 1} {
+        set c [$ip eval {spec::condition_of tt}]
+        if {[dict get $c vdd] != [dict get [want_cond tt] vdd]} { error "the child's table holds tt at [dict get $c vdd] V, not moved to [dict get [want_cond tt] vdd] V" }
+    }
     return $ip
+}
+# spec/'s condition name as the checks want it: its VDD x ::vscale (the child's table, moved).
+set vscale 1
+proc want_cond {name} {
+    set c [spec::condition_of $name]
+    if {[dict exists $c vdd]} { dict set c vdd [expr {[dict get $c vdd] * $::vscale}] }
+    return $c
+}
+# The bench script of a copy reads the copy's template (variable var in the child), not another.
+proc template_problems {ip var} {
+    set t [$ip eval [list set $var]]
+    return [expr {[string first [file join $::copydir ""] $t] == 0 ? {} : [list "the bench reads the template $t, not its copy's"]}]
 }
 proc child_exec {ip args} { $ip eval [list lappend ::_execs $args]; return "" }
 
 # ---- the conditions: readers of what each file runs, against spec/
-# a deck of ring5's post-layout transients against condition cname
-proc signoff_deck_problems {text cname} {
-    set c [spec::condition_of $cname]
+# a deck of ring5's post-layout transients against condition cname (its VDD x ::vscale);
+# duttext: the netlist its .include names
+proc signoff_deck_problems {text cname duttext} {
+    set c [want_cond $cname]
     set vdd [dict get $c vdd]
     set bad {}
     set libs [regexp -all -inline -line {^\.lib\s+(\S+)\s+(\S+)\s*$} $text]
@@ -1079,6 +1154,7 @@ proc signoff_deck_problems {text cname} {
         if {![string is double -strict $v] || abs($v - $vdd / 2.0) > 1e-9} { lappend bad "threshold $v is not VDD/2"; break }
     }
     if {$nth < 6} { lappend bad "$nth meas thresholds, 6 wanted" }
+    lappend bad {*}[supply_problems $text $duttext $vdd]
     return $bad
 }
 # signoff_sim.tcl: its jobs (every netlist at each of its conditions), each deck rendered and read
@@ -1102,14 +1178,14 @@ proc chk_signoff {ip} {
     foreach {tag j} $jobs {
         lassign $j net cname
         set deck [$ip eval [list ring5_signoff::ring_deck $out $net $tag $cname]]
-        foreach p [signoff_deck_problems [sim::slurp $deck] $cname] { lappend bad "$tag: $p" }
+        foreach p [signoff_deck_problems [sim::slurp $deck] $cname [sim::slurp [file join $::root cells ring5 ring5.spice]]] { lappend bad "$tag: $p" }
     }
     if {![llength $jobs]} { lappend bad "no jobs" }
     return $bad
 }
 # lab 1's parse deck: spec/'s tt
 proc chk_parse {ip} {
-    set c [spec::condition_of tt]
+    set c [want_cond tt]
     set t [dict get [$ip eval {set config}] parse]
     set bad {}
     set libs [regexp -all -inline -line {^\.lib\s+(\S+)\s+(\S+)\s*$} $t]
@@ -1120,11 +1196,12 @@ proc chk_parse {ip} {
     if {[llength $temps] != 2 || [lindex $temps 1] != [dict get $c temp]} { lappend bad "temperature [lmap {- x} $temps {set x}], spec says [dict get $c temp]" }
     set vs [regexp -all -inline -line {^V\S*\s+\S+\s+0\s+(\S+)\s*$} $t]
     if {[llength $vs] != 2 || ![string is double -strict [lindex $vs 1]] || [lindex $vs 1] != [dict get $c vdd]} { lappend bad "sources [lmap {- x} $vs {set x}], spec says VDD [dict get $c vdd]" }
+    lappend bad {*}[supply_problems $t [sim::slurp [file join $::root cells ring5 ring5.spice]] [dict get $c vdd]]
     return $bad
 }
 # the edge counter's test: every run at spec/'s tt (section, VDD, temperature)
 proc chk_edgecount_test {ip} {
-    set c [spec::condition_of tt]
+    set c [want_cond tt]
     set want [list [dict get $c section] [dict get $c vdd] [dict get $c temp]]
     set bad {}
     if {[$ip eval {info exists ::_stopped}]} { lappend bad "the script stopped: [$ip eval {set ::_stopped}]" }
@@ -1144,7 +1221,7 @@ proc chk_edgecount_test {ip} {
 # the kit's mismatch per geometry (cells/core2/bench/vt_sigma.tcl): its deck at spec/'s mismatch
 # condition of mc50 (mc1: section tt_mm, VDD, temperature)
 proc chk_vtsigma {ip} {
-    set c [spec::condition_of [dict get [spec::condition_of mc50] mismatch]]
+    set c [want_cond [dict get [spec::condition_of mc50] mismatch]]
     set bad {}
     if {[$ip eval {info exists ::_stopped}]} { lappend bad "the script stopped: [$ip eval {set ::_stopped}]" }
     set deck [file join [$ip eval {set ::_vtrun}] vt.spice]
@@ -1158,7 +1235,76 @@ proc chk_vtsigma {ip} {
     if {[llength $vs] != 2 || ![string is double -strict [lindex $vs 1]] || [lindex $vs 1] != [dict get $c vdd]} { lappend bad "sources [lmap {- x} $vs {set x}], spec says VDD [dict get $c vdd]" }
     set ng [lmap x [$ip eval {expr {[info exists ::_execs] ? $::_execs : {}}}] {expr {[lindex $x 0] eq "ngspice" ? $x : [continue]}}]
     if {[llength $ng] != 1 || [lindex $ng 0 end-1] ne $deck} { lappend bad "ngspice runs {$ng}, one on $deck wanted" }
+    lappend bad {*}[supply_problems $t "" [dict get $c vdd] 0]
     return $bad
+}
+# ring5's bench decks (bench::ring5_decks, the datasheet's and lab 1's grader's) at every simulation
+# condition of spec/, on the stand-ins of section 1 (ring5's netlist): the supplies they apply
+proc chk_ring5decks {ip} {
+    global copydir dut
+    set bad [template_problems $ip bench::template]
+    set out [file join $copydir ring5decks]
+    file delete -force $out
+    set decks [$ip eval [list bench::ring5_decks $dut $out [spec::sims]]]
+    if {[dict keys $decks] ne [spec::sims]} { lappend bad "decks [dict keys $decks], spec/'s simulation conditions [spec::sims] wanted" }
+    foreach {c d} $decks {
+        foreach p [supply_problems [sim::slurp $d] [sim::slurp [file join [file dirname $d] dut.spice]] [dict get [want_cond $c] vdd]] { lappend bad "$c: $p" }
+    }
+    return $bad
+}
+# the core's decks (cells/core/bench/core.tcl): the schematic corners (maximum tuning, tuning curve
+# and bias search), group mc's session, a start-up state at each of R5's conditions (schematic and
+# extracted), the extracted corners on section 5's stand-in, and core v2's corner decks at ss
+# with its bench-only wiring lines: the supplies each applies
+proc chk_coredecks {ip} {
+    global copydir coresch standin root
+    set bad [template_problems $ip corebench::template]
+    set out [file join $copydir coredecks]
+    file delete -force $out
+    set jobs {}
+    set sch [lmap k [spec::keys R1 schematic] {spec::base $k}]
+    set pex [lmap k [spec::keys R1 extracted] {spec::base $k}]
+    foreach {n d} [$ip eval [list corebench::corner_decks [dict create schematic $coresch] [file join $out sch] $sch]] { lappend jobs $n $d [regsub -- {-max$} $n ""] }
+    foreach {n d} [$ip eval [list corebench::corner_decks [dict create extracted $standin] [file join $out pex] $pex]] { lappend jobs $n $d [regsub -- {-max$} $n ""] }
+    set mcc [lindex [dict get [spec::condition_of mc] group] 0]
+    foreach {n d} [$ip eval [list corebench::fixed_decks $coresch [file join $out mc] mc $mcc 2.3e-6 {1 2}]] { lappend jobs $n $d $mcc }
+    foreach k [spec::keys R5] {
+        set c [spec::base $k]
+        set net [expr {[dict get [spec::condition_of $c] netlist] eq "extracted" ? $standin : $coresch}]
+        foreach {n d} [$ip eval [list corebench::startup_decks $net [file join $out su] 2.3e-6 {all-high} $c]] { lappend jobs "$c start-up $n" $d $c }
+    }
+    set v2 [dict create schematic [file join $root cells core2 core2.spice] bench [file join $root cells core2 bench wiring.spice]]
+    foreach {n d} [$ip eval [list corebench::corner_decks $v2 [file join $out v2] ss]] { lappend jobs "core v2 $n" $d ss }
+    foreach {n d c} $jobs {
+        foreach p [supply_problems [sim::slurp $d] [sim::slurp [file join [file dirname $d] dut.spice]] [dict get [want_cond $c] vdd]] { lappend bad "$n: $p" }
+    }
+    set want [expr {2 * ([llength $sch] + [llength $pex] + 1) + 1 + [llength [spec::keys R5]]}]
+    if {[llength $jobs] != 3 * $want} { lappend bad "[expr {[llength $jobs] / 3}] decks rendered, $want wanted" }
+    return $bad
+}
+# the edge counter's deck (lib/edgecount.tcl, cells/ring5/bench/edgecount.spice.in; the counter's
+# test runs it at spec/'s tt): edgecount::run at tt with ngspice replaced (iverilog runs), the deck
+# it writes read back
+proc chk_ecdeck {ip} {
+    global copydir dut
+    set bad [template_problems $ip edgecount::template]
+    set out [file join $copydir ecdeck]
+    file delete -force $out
+    $ip hide exec
+    $ip alias exec child_exec_nospice $ip
+    set c [want_cond tt]
+    if {![catch {$ip eval [list edgecount::run [dict get $dut schematic] [dict get $c section] [dict get $c vdd] [dict get $c temp] $out]} e]} {
+        lappend bad "edgecount::run returned a result without ngspice"
+    }
+    set deck [file join $out deck.spice]
+    if {![file isfile $deck]} { return [concat $bad [list "no deck written ($e)"]] }
+    lappend bad {*}[supply_problems [sim::slurp $deck] [sim::slurp [file join $out dut.spice]] [dict get $c vdd]]
+    return $bad
+}
+proc child_exec_nospice {ip args} {
+    if {[lindex $args 0] eq "iverilog"} { return [$ip invokehidden exec {*}$args] }
+    $ip eval [list lappend ::_execs $args]
+    error "not run here: $args"
 }
 
 # ---- the gating limits: a verdict (1 pass, 0 fail) of the bench on a value v, in the limit's
@@ -1265,32 +1411,48 @@ proc chk_r5xcheck {ip} {
 }
 # the checks of each file
 set filechecks {
-    cells/ring5/bench/signoff_sim.tcl {signoff}
-    labs/lab1-ring/config.tcl         {parse}
-    tests/test_edgecount.tcl          {edgecount_test}
-    cells/core2/bench/vt_sigma.tcl    {vtsigma}
-    cells/ring5/bench/ring5.tcl       {g4 g5window g5first_t0 g5first_cf}
-    lib/edgecount.tcl                 {ecwindow}
-    cells/core/bench/core.tcl         {c2window r5xcheck}
+    cells/ring5/bench/signoff_sim.tcl    {signoff}
+    labs/lab1-ring/config.tcl            {parse}
+    tests/test_edgecount.tcl             {edgecount_test}
+    cells/core2/bench/vt_sigma.tcl       {vtsigma}
+    cells/ring5/bench/ring5.tcl          {g4 g5window g5first_t0 g5first_cf ring5decks}
+    cells/ring5/bench/ring5_tran.spice.in {ring5decks}
+    lib/edgecount.tcl                    {ecwindow ecdeck}
+    cells/ring5/bench/edgecount.spice.in {ecdeck}
+    cells/core/bench/core.tcl            {c2window r5xcheck coredecks}
+    cells/core/bench/core_bench.spice.in {coredecks}
 }
 set gates {g4 g5window g5first_t0 g5first_cf ecwindow c2window r5xcheck}
-# run a file's checks on a loaded copy: dict check -> problems
-proc run_checks {file ip} {
+# run a file's checks on its copy cp, loaded twice: at spec/'s table, then (the condition checks)
+# with every VDD moved to vmove x spec/'s (load_copy): dict check -> problems (those of the moved
+# run marked so). A copy that does not load is a problem of every check.
+set vmove 0.95
+proc run_checks {file cp} {
     set res {}
-    foreach c [dict get $::filechecks $file] {
-        if {[catch {chk_$c $ip} p]} { set p [list "error: [lindex [split $p \n] 0]"] }
-        dict set res $c $p
+    foreach scale [list 1 $::vmove] {
+        set ::vscale $scale
+        set cs [lmap c [dict get $::filechecks $file] {expr {$scale != 1 && $c in $::gates ? [continue] : $c}}]
+        set ip ""
+        if {[llength $cs] && [catch {load_copy $file $cp} ip]} {
+            foreach c $cs { dict lappend res $c "the copy does not load: [lindex [split $ip \n] 0]" }
+            continue
+        }
+        foreach c $cs {
+            if {[catch {chk_$c $ip} p]} { set p [list "error: [lindex [split $p \n] 0]"] }
+            if {$scale != 1} { set p [lmap x $p {string cat "with VDD moved to $scale x spec/'s: " $x}] }
+            dict lappend res $c {*}$p
+        }
+        if {$ip ne ""} { interp delete $ip }
     }
+    set ::vscale 1
     return $res
 }
 
 # the files as they are (copies without a bug): every check passes
 dict for {file cs} $filechecks {
-    set ip [load_copy $file [make_copy pristine_[string map {/ _} $file] $file]]
-    dict for {c p} [run_checks $file $ip] {
-        check "$file holds spec/'s [expr {$c in $gates ? "gating limit" : "conditions"}] ($c)" {![llength $p]} [join $p "; "]
+    dict for {c p} [run_checks $file [make_copy pristine_[string map {/ _} $file] $file]] {
+        check "$file holds spec/'s [expr {$c in $gates ? "gating limit" : "conditions (at spec/'s VDD and at VDD moved)"}] ($c)" {![llength $p]} [join $p "; "]
     }
-    interp delete $ip
 }
 # the planted bugs: each applied to a copy of its file, caught by the check it names
 set cases [lsort [glob -nocomplain -directory [file join $root tests cases conditions] *.tcl]]
@@ -1305,22 +1467,50 @@ foreach cf $cases {
         check "case $name: read, its first line says it is a deliberate test bug" 0 [expr {$rc ? $bug : $head}]
         continue
     }
+    # a bug given as a diff (bug(diff), a path under the repository): its file and its hunks
+    if {[dict exists $bug diff]} {
+        if {[catch {diff_edits [file join $root [dict get $bug diff]]} fe]} {
+            check "case $name: its diff is read" 0 $fe
+            continue
+        }
+        lassign $fe f edits
+        if {[dict exists $bug file] && [dict get $bug file] ne $f} {
+            check "case $name: its diff is of its file" 0 "diff of $f, case of [dict get $bug file]"
+            continue
+        }
+        dict set bug file $f
+    } else {
+        set edits [list [dict get $bug from] [dict get $bug to]]
+    }
     set file [dict get $bug file]
     if {![dict exists $filechecks $file] || [llength [lmap c [dict get $bug caught] {expr {$c in [dict get $filechecks $file] ? [continue] : $c}}]]} {
         check "case $name: names checks of its file" 0 "$file, caught by [dict get $bug caught]"
         continue
     }
-    if {[catch {load_copy $file [make_copy $name $file [dict get $bug from] [dict get $bug to]]} ip]} {
-        check "case $name ([dict get $bug side]) is applied to its copy" 0 $ip
+    if {[catch {make_copy $name $file $edits} cp]} {
+        check "case $name ([dict get $bug side]) is applied to its copy" 0 $cp
         continue
     }
-    set res [run_checks $file $ip]
-    interp delete $ip
+    set res [run_checks $file $cp]
     set missed [lmap c [dict get $bug caught] {expr {[llength [dict get $res $c]] ? [continue] : $c}}]
     set got [lmap c [dict get $bug caught] {expr {[llength [dict get $res $c]] ? "$c: [lindex [dict get $res $c] 0]" : [continue]}}]
     check "case $name ([dict get $bug side], $file) is caught by [join [dict get $bug caught] {, }]" {![llength $missed]} "not caught by $missed"
     if {![llength $missed]} { puts "  ([join $got {; }])" }
     foreach c [dict get $bug caught] { dict lappend seen $c [dict get $bug side] }
+}
+# a bug's diff that is missing or garbled is no bug applied: diff_edits fails (and the case with it)
+set fx [sim::slurp [file join $root tests fixtures c-supply-lines hardcoded-supply.diff]]
+set fl [split $fx \n]
+foreach {what t} [list "cut mid-hunk" [join [lrange $fl 0 12] \n] \
+        "a second file's header after its hunk" "$fx+++ b/cells/core/bench/core_bench.spice.in\n" \
+        "a line of no kind in its hunk" [string map [list "\n-Vddb vddb" "\n?Vddb vddb"] $fx] \
+        "its hunk removed" [join [lrange $fl 0 7] \n] \
+        "no such file" ""] {
+    set f [file join $copydir garbled.diff]
+    file delete -force $f
+    if {$what ne "no such file"} { set h [open $f w]; puts -nonewline $h $t; close $h }
+    set rc [catch {diff_edits $f} e]
+    check "the bug-diff reader fails on issue 24's fixture with $what" {$rc} "read as [string range $e 0 80]"
 }
 # every gate has a bug eased just past, tightened just inside and the old literal; every
 # condition check a case of its own
@@ -1328,7 +1518,7 @@ foreach c $gates {
     set sides [expr {[dict exists $seen $c] ? [lsort -unique [dict get $seen $c]] : {}}]
     check "gate $c has planted bugs eased, tightened and literal" {$sides eq {eased literal tightened}} "sides: $sides"
 }
-foreach c {signoff parse edgecount_test vtsigma} {
+foreach c {signoff parse edgecount_test vtsigma ring5decks coredecks ecdeck} {
     check "condition check $c has planted bugs" {[dict exists $seen $c]} "none"
 }
 
