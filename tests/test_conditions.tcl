@@ -2,9 +2,17 @@
 # One source for bench conditions and limits: spec/spec.tcl.
 #  1. Every simulation condition's rendered deck, read back, runs what spec/ says: model
 #     section, VDD, temperature, mismatch seed (and none where there is none), and the netlist
-#     of its kind (pex-* the extracted one, every other the schematic).
+#     of its kind (pex-* the extracted one, every other the schematic). VDD is read twice: the
+#     one the deck states (.param vsup) and the one its sources apply, as ngspice reads them
+#     (supply_problems, issue 24: every V source's DC value and pwl/pulse levels over the deck's
+#     .param lines, the control script's alters, and the vdd/vss pins of every instance of a
+#     subckt the deck or its netlist defines); a source off both 0 and VDD, a pin on another
+#     source, or a line the reader cannot follow is a problem.
 #  2. The reader of (1) catches a deck rendered with another section, VDD, temperature or seed,
-#     or the wrong netlist (doctored copies must fail).
+#     or the wrong netlist (doctored copies must fail); 2b: the supplies' reader catches
+#     doctored ring5 decks (issue 24's bug, one source of several off, VDD just past on each
+#     side, a parameter of its own, a ramp, an alter, a controlled source, pins moved, values
+#     it cannot read), and passes VDD written in other equivalent ways.
 #  3. The lab 1 handout's grading table and the ring5 datasheet's spec table print spec/'s
 #     limits, and the handout's points are the grader's (labs/lab1-ring/config.tcl).
 #  4. The core decks (cells/core/bench/core.tcl: corner decks of the schematic corners, the
@@ -15,7 +23,9 @@
 #     exactly the group's seeds in order and no .option seed; dut.spice no .include, subckts
 #     stage, ring5 and core; start-up: tran to (R5 + 4) periods at 433 MHz, .ic on all 60
 #     nodes; the bias search's target and tolerance are those spec/'s R4 and f433 name.
-#     Doctored copies (in memory) are caught by the same readers.
+#     Doctored copies (in memory) are caught by the same readers. Every deck's supplies are read
+#     by supply_problems too; doctored ones (the hold or an alter off VDD, the mirror's supply,
+#     the core's pins moved, a switch's control source reaching the core) are caught.
 #     The report condition mc50 (make mc's 50 seeds): no deck of CI's is rendered for it; the
 #     session make mc renders from its fields reads back as group mc's does.
 #  5. The extracted decks (corebench::plan extracted: pex-tt/ss/ff corners, the pex-mc session,
@@ -38,9 +48,20 @@
 #     on a written maximum-tuning log), R5 xcheck_periods (core.tcl corebench::xcheck_misses):
 #     a value just inside the table's limit passes and one just past it fails, and again with the
 #     table's value moved in memory (a bench keeping a number of its own fails there); the limit
-#     removed from the table or garbled stops the bench with one line naming it. Each
+#     removed from the table or garbled stops the bench with one line naming it. The decks'
+#     supplies (issue 24), read by supply_problems on decks the copy renders: ring5's bench decks
+#     at every simulation condition (ring5.tcl, ring5_tran.spice.in: check ring5decks), the
+#     core's corner, search, mc, start-up, extracted and core v2 decks (core.tcl,
+#     core_bench.spice.in: coredecks), the edge counter's deck (lib/edgecount.tcl,
+#     edgecount.spice.in: ecdeck), and signoff, parse and vtsigma above. Every condition check
+#     runs twice: at spec/'s table, and with every condition's VDD moved to 0.95 x spec/'s in the
+#     child's table (a supply written as a number, 1.8, is caught where it equals tt's VDD). Each
 #     planted bug of tests/cases/conditions/ (a limit just past each side, the old literal, a
-#     condition of the file's own) is applied to its copy and must be caught by the check it names.
+#     condition or a supply of the file's own; given as from/to or as a diff, e.g. issue 24's
+#     tests/fixtures/c-supply-lines/hardcoded-supply.diff) is applied to its copy and must be
+#     caught by the check it names; a diff cut, garbled or missing is an error, never a pass.
+#     Not read back: the design and analysis tools docs/milestone-1/kit.tcl, cells/core2/bench/
+#     explore.tcl and numerics.tcl (not run by CI) write tt's 1.8 V as a number.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib sim.tcl]
 sim::need_kit
