@@ -314,6 +314,11 @@ set dir [file join $root build tests conditions]
 file delete -force $dir
 file mkdir $dir
 
+# supply_problems on a deck file, with the dut.spice beside it
+proc deck_supply_problems {deck vdd} {
+    return [supply_problems [sim::slurp $deck] [sim::slurp [file join [file dirname $deck] dut.spice]] $vdd]
+}
+
 # two stand-in netlists that differ, so the copy in each deck folder tells which one it got:
 # ring5's netlist under a first line naming the kind (the supplies' reader finds ring5's and
 # stage's ports in it)
@@ -361,7 +366,7 @@ proc problems {deck cname} {
         if {$got ne $want} { lappend bad "netlist is not the [dict get $c netlist] one" }
     } else { lappend bad "does not include dut.spice" }
     # the supplies the deck applies (its sources, as ngspice reads them) are the condition's VDD
-    lappend bad {*}[supply_problems $text [sim::slurp [file join [file dirname $deck] dut.spice]] [dict get $c vdd]]
+    lappend bad {*}[deck_supply_problems $deck [dict get $c vdd]]
     return $bad
 }
 
@@ -1144,6 +1149,12 @@ proc want_cond {name} {
     if {[dict exists $c vdd]} { dict set c vdd [expr {[dict get $c vdd] * $::vscale}] }
     return $c
 }
+# An empty scratch folder of the copies' folder (the decks a check renders)
+proc scratch {name} {
+    set out [file join $::copydir $name]
+    file delete -force $out
+    return $out
+}
 # The bench script of a copy reads the copy's template (variable var in the child), not another.
 proc template_problems {ip var} {
     set t [$ip eval [list set $var]]
@@ -1262,14 +1273,13 @@ proc chk_vtsigma {ip} {
 # ring5's bench decks (bench::ring5_decks, the datasheet's and lab 1's grader's) at every simulation
 # condition of spec/, on the stand-ins of section 1 (ring5's netlist): the supplies they apply
 proc chk_ring5decks {ip} {
-    global copydir dut
+    global dut
     set bad [template_problems $ip bench::template]
-    set out [file join $copydir ring5decks]
-    file delete -force $out
+    set out [scratch ring5decks]
     set decks [$ip eval [list bench::ring5_decks $dut $out [spec::sims]]]
     if {[dict keys $decks] ne [spec::sims]} { lappend bad "decks [dict keys $decks], spec/'s simulation conditions [spec::sims] wanted" }
     foreach {c d} $decks {
-        foreach p [supply_problems [sim::slurp $d] [sim::slurp [file join [file dirname $d] dut.spice]] [dict get [want_cond $c] vdd]] { lappend bad "$c: $p" }
+        foreach p [deck_supply_problems $d [dict get [want_cond $c] vdd]] { lappend bad "$c: $p" }
     }
     return $bad
 }
@@ -1278,10 +1288,9 @@ proc chk_ring5decks {ip} {
 # extracted), the extracted corners on section 5's stand-in, and core v2's corner decks at ss
 # with its bench-only wiring lines: the supplies each applies
 proc chk_coredecks {ip} {
-    global copydir coresch standin root
+    global coresch standin root
     set bad [template_problems $ip corebench::template]
-    set out [file join $copydir coredecks]
-    file delete -force $out
+    set out [scratch coredecks]
     set jobs {}
     set sch [lmap k [spec::keys R1 schematic] {spec::base $k}]
     set pex [lmap k [spec::keys R1 extracted] {spec::base $k}]
@@ -1297,7 +1306,7 @@ proc chk_coredecks {ip} {
     set v2 [dict create schematic [file join $root cells core2 core2.spice] bench [file join $root cells core2 bench wiring.spice]]
     foreach {n d} [$ip eval [list corebench::corner_decks $v2 [file join $out v2] ss]] { lappend jobs "core v2 $n" $d ss }
     foreach {n d c} $jobs {
-        foreach p [supply_problems [sim::slurp $d] [sim::slurp [file join [file dirname $d] dut.spice]] [dict get [want_cond $c] vdd]] { lappend bad "$n: $p" }
+        foreach p [deck_supply_problems $d [dict get [want_cond $c] vdd]] { lappend bad "$n: $p" }
     }
     set want [expr {2 * ([llength $sch] + [llength $pex] + 1) + 1 + [llength [spec::keys R5]]}]
     if {[llength $jobs] != 3 * $want} { lappend bad "[expr {[llength $jobs] / 3}] decks rendered, $want wanted" }
@@ -1307,10 +1316,9 @@ proc chk_coredecks {ip} {
 # test runs it at spec/'s tt): edgecount::run at tt with ngspice replaced (iverilog runs), the deck
 # it writes read back
 proc chk_ecdeck {ip} {
-    global copydir dut
+    global dut
     set bad [template_problems $ip edgecount::template]
-    set out [file join $copydir ecdeck]
-    file delete -force $out
+    set out [scratch ecdeck]
     $ip hide exec
     $ip alias exec child_exec_nospice $ip
     set c [want_cond tt]
@@ -1319,7 +1327,7 @@ proc chk_ecdeck {ip} {
     }
     set deck [file join $out deck.spice]
     if {![file isfile $deck]} { return [concat $bad [list "no deck written ($e)"]] }
-    lappend bad {*}[supply_problems [sim::slurp $deck] [sim::slurp [file join $out dut.spice]] [dict get $c vdd]]
+    lappend bad {*}[deck_supply_problems $deck [dict get $c vdd]]
     return $bad
 }
 proc child_exec_nospice {ip args} {
