@@ -97,6 +97,12 @@ proc joined {text} {
     }
     return $out
 }
+# An X line's tokens: {nodes subckt}, the subckt the last token before the first name=value.
+proc inst_head {t} {
+    set i [lsearch -regexp $t {=}]
+    set head [expr {$i < 0 ? $t : [lrange $t 0 [expr {$i - 1}]]}]
+    return [list [lrange $head 1 end-1] [lindex $head end]]
+}
 proc spice_num {s} {
     set s [string tolower [string trim $s]]
     if {![regexp {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$} $s -> m u]} { error "not a number" }
@@ -197,7 +203,6 @@ proc supply_problems {text duttext vdd {ports 1}} {
             b - e - f - g - h { lappend bad "$name: a controlled or behavioural source (the reader cannot hold it against VDD)"; continue }
             v {
                 if {[llength $t] < 3} { lappend bad "$name: a source line the reader does not follow"; continue }
-                set vals {}
                 set spec [join [lrange $t 3 end] " "]
                 if {[catch {source_values $spec $params} vals]} { lappend bad "$name: a value the reader does not know: $vals"; continue }
                 dict set sources $name [dict create np [string tolower [lindex $t 1]] nn [string tolower [lindex $t 2]] vals $vals top [expr {$depth == 0}] holds {}]
@@ -234,11 +239,7 @@ proc supply_problems {text duttext vdd {ports 1}} {
             v continue
             s { foreach n [lrange $t 1 2] { dict lappend roles $n sw }; foreach n [lrange $t 3 4] { dict lappend roles $n ctrl } }
             m { foreach n [lrange $t 1 4] { dict lappend roles $n dev } }
-            x {
-                set i [lsearch -regexp $t {=}]
-                set head [expr {$i < 0 ? $t : [lrange $t 0 [expr {$i - 1}]]}]
-                foreach n [lrange $head 1 end-1] { dict lappend roles $n dev }
-            }
+            x { foreach n [lindex [inst_head $t] 0] { dict lappend roles $n dev } }
             a { foreach n [regexp -all -inline {[^\s\[\]]+} [join [lrange $t 1 end-1] " "]] { dict lappend roles $n dev } }
             default { foreach n [lrange $t 1 2] { dict lappend roles $n dev } }
         }
@@ -283,12 +284,9 @@ proc supply_problems {text duttext vdd {ports 1}} {
         set ninst 0
         foreach t $top {
             if {[string index [lindex $t 0] 0] ne "x"} continue
-            set i [lsearch -regexp $t {=}]
-            set head [expr {$i < 0 ? $t : [lrange $t 0 [expr {$i - 1}]]}]
-            set sub [lindex $head end]
+            lassign [inst_head $t] nodes sub
             if {![dict exists $defs $sub]} continue
             set pl [dict get $defs $sub]
-            set nodes [lrange $head 1 end-1]
             if {[llength $nodes] != [llength $pl]} { lappend bad "[lindex $t 0]: [llength $nodes] nodes for $sub's [llength $pl] ports"; continue }
             foreach p $pl n $nodes {
                 if {$p ni {vdd vss}} continue
@@ -738,12 +736,7 @@ proc inst_nodes {lines ports defs prefix depth} {
         switch -- $e {
             r - c - l - v - i { set nodes [lrange $t 1 2] }
             m - s { set nodes [lrange $t 1 4] }
-            x {
-                set i [lsearch -regexp $t {=}]
-                set head [expr {$i < 0 ? $t : [lrange $t 0 [expr {$i - 1}]]}]
-                set nodes [lrange $head 1 end-1]
-                set sub [lindex $head end]
-            }
+            x { lassign [inst_head $t] nodes sub }
             default continue
         }
         foreach n $nodes { if {$n ni $ports} { lappend out $prefix$n } }
