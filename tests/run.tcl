@@ -10,6 +10,8 @@
 # order (every worst / least / greatest value on unequal inputs in both orders, and deliberate-bug
 # copies that swap min and max or drop a sign), provenance (every table of figures in the ring5 and
 # core READMEs and docs/milestone-1.md names its run: commit, date, command),
+# spacing (every statement of the phase spacing in the documents names the falling edge while the
+# Monte Carlo report's rising figures miss R2/R3, and a datasheet's gives those figures),
 # conditions (decks and documents against spec/), paths (tool runs in an odd folder), datasheet
 # (every block's benches, spec table + unmet list), edgecount, layout faults (every block with a
 # case), layout_block (the block contract's errors, a second block end to end, the PNG writer),
@@ -113,6 +115,7 @@ set tests [list \
     failclosed [list tclsh [file join $root tests test_failclosed.tcl]] \
     order      [list tclsh [file join $root tests test_order.tcl]] \
     provenance [list tclsh [file join $root tests test_provenance.tcl]] \
+    spacing    [list tclsh [file join $root tests test_spacing.tcl]] \
     conditions [list tclsh [file join $root tests test_conditions.tcl]] \
     paths      [list tclsh [file join $root tests test_paths.tcl]] \
     datasheet  [list tclsh [file join $root lib datasheet.tcl]] \

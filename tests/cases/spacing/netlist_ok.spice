@@ -1,0 +1,6 @@
+* TEST INPUT (tests/test_spacing.tcl): a netlist whose header states the spacing on the falling
+* edge; it must pass. Not a design.
+* core: 20 phases p0..p19, p_k lags p0 by 18k degrees on the falling edge.
+*
+.subckt spacing_case a b
+.ends spacing_case

@@ -108,7 +108,8 @@ measures the real figure and judges the rows after extraction.
 
 With 4 fF a phase, today's sizes need ~240 uA at ff (exploration e01 below): +50 uA, or ~3 fF
 at 17.1 uA/fF. About 0.75 of the allowance counts, because the neighbours switch in the same
-direction 18 deg apart. The devices must give up ~2.3 fF a phase to meet R4 at ff.
+direction 18 deg apart (falling edges; the rising ones are not locked: `cells/core/README.md`,
+"Rising edges"). The devices must give up ~2.3 fF a phase to meet R4 at ff.
 
 ## 3. The mismatch budget
 

@@ -247,7 +247,8 @@ a committed bench measures the same quantity it is named beside them: ring5's da
   72 deg later (two stages on, 432 deg), is high, and in the 20-phase order that window is
   exactly its node's falling edge.
 - Every 4 consecutive gaps sum to 72 deg, fixed by the rings. The couplers pull neighbours
-  together, so equal 18-deg gaps is the state they hold. In a wrong-order state the coupler
+  together, so equal 18-deg gaps between falling edges is the state they hold (the rising edges are not
+  locked: `cells/core/README.md`, "Rising edges"). In a wrong-order state the coupler
   gates are high at the wrong times, so nothing sustains it.
 - Lock time: each falling edge leaves a fraction A = 0.25 of a gap error. From a 90-deg
   wrong-order error to R2's 1.8 deg takes `ln(50)/ln(4) = 2.8` cycles, plus ~1 for the rings to

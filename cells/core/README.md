@@ -3,7 +3,11 @@
 The project's central block: m = 4 rings of n = 5 current-starved stages, coupled by 40 nMOS
 transfer-gate phase couplers (TGPC) as in the transfer-gate coupler paper ("A Low-Power Multi-Phase Oscillator with Transfer Gate Phase Coupler Enabling Even-Numbered Phase Output", Sect. 2.3,
 Fig. 4 and 6), giving
-20 phases 18 degrees apart, I/Q included. Netlist `core.spice` (sky130_fd_pr__nfet_01v8 /
+20 phases whose falling edges are 18 degrees apart, I/Q included (the edge the couplers lock; spec
+rows R2 and R3 judge it). The rising edges are not locked: their worst DNL is 3.666 deg and their
+worst quadrature error 4.104 deg over the 50 seeds of `make mc` (2.626 and 3.598 over CI's 5), past
+the specification's limits of 1.8 and 2 deg, so a user of the rising edge gets 18 degrees on average
+only ("Rising edges" below: every seed group, and why). Netlist `core.spice` (sky130_fd_pr__nfet_01v8 /
 pfet_01v8 only, ad/as/pd/ps on every FET, no ideal element); layout generator `layout.tcl`
 (Magic Tcl, below: "Layout"); benches `bench/`. Every row is judged on the schematic and on the
 layout's R+C extracted netlist.
@@ -14,7 +18,7 @@ Hand analysis and the decisions on the brief's rows: `docs/milestone-1.md`.
 <!-- provenance: none, the pins and the supply the netlist is drawn for, not measured figures -->
 | pin | what |
 |---|---|
-| p0 ... p19 | the 20 phases in order: p_k lags p0 by 18k degrees on the falling edge (the edge the couplers lock) |
+| p0 ... p19 | the 20 phases in order: p_k lags p0 by 18k degrees on the falling edge (the edge the couplers lock; the rising edges miss R2 and R3: "Rising edges" below) |
 | vbn | nfet starving gate bias (VDD = maximum tuning) |
 | vbp | pfet starving gate bias (0 V = maximum tuning) |
 | vdd, vss | 1.8 V supply, ground (coupler bulks on vss) |
@@ -142,6 +146,46 @@ Sigma of all 1000 falling gaps 0.476 deg (the hand analysis: 0.44-0.48), of all 
 (hand: 0.61); rising DNL worst 3.666 (the same report's table).
 
 ![worst falling DNL over 50 seeds](plots/dnl_mc50_hist.svg)
+
+### Rising edges
+
+The brief's rows ("20-phase DNL within 1.8 degrees over Monte Carlo; quadrature error within 2
+degrees") name no edge; spec rows R2 and R3 judge the falling edge, the one the couplers lock. Every
+statement of the phase spacing in this project names that edge and gives, or points to, the rising
+figures below (`tests/test_spacing.tcl` holds the documents against `mc-report.md`).
+Figures: no mismatch and seeds mc1-5 / pex-mc1-5 from the core run of b81add6 (`env UDON_JOBS=2
+tclsh lib/datasheet.tcl build/dscore --only core`, 2026-12-17; CI printed the same at c1ab54d);
+seeds 1-50 from `mc-report.md` (`make mc` at commit b9562c6, 2026-12-17). Worst |error| in deg;
+"met on" counts the seeds whose worst is within the specification's limit (1.8 deg for DNL, 2 deg
+for quadrature), counted from the per-seed tables.
+
+| over | DNL rise: worst / mean of the per-seed worst | IQ rise: worst / mean | rising met on (DNL, IQ) | falling, for comparison: DNL / IQ worst |
+|---|---|---|---|---|
+| tt, no mismatch (schematic) | 0.000 | 0.001 | - | 0.000 / 0.001 |
+| pex-tt, no mismatch (extracted) | 1.325 | 0.939 | - | 0.182 / 0.141 |
+| pex-ff, no mismatch (extracted) | 1.274 | 0.998 | - | 0.217 / 0.209 |
+| CI: mc1-5 (schematic) | 2.626 / 2.429 | 3.598 / 2.365 | 0 and 2 of 5 | 1.212 / 1.408 |
+| CI: pex-mc1-5 (extracted) | 3.100 / 2.179 | 2.600 / 2.187 | 1 and 2 of 5 | 1.288 / 1.515 |
+| `make mc`: seeds 1-50 (mc50) | 3.666 / 2.437 | 4.104 / 2.429 | 8 and 12 of 50 | 1.823 / 2.134 |
+
+Sigma over every gap of the 50 seeds: rising 1.165 deg, falling 0.476; over every pair: rising
+1.158, falling 0.631 (`mc-report.md`).
+
+Why: a coupler is an nMOS pass gate whose gate, the phase 72 degrees later, is high only around
+its node's falling edge, so the couplers pull the falling edges into line and nothing acts on the
+rising ones. Each rising edge is its own stage's pull-up delay (MPS, MPI) after its driver's locked
+falling edge; that delay's mismatch reaches the output uncorrected (a rising gap's sigma is 2.4
+times a falling one's). The layout adds its own systematic rising error (1.3 deg at
+pex-tt and pex-ff, falling 0.2).
+
+What a user of the rising edge gets: the 20 rising edges 18 degrees apart on average, in order
+(every error above is far below 18 degrees), with the errors above - worst DNL 3.666 deg and worst
+quadrature error 4.104 deg over the 50 seeds; R2's limit held on 8 of them, R3's on 12. A circuit that
+needs the 18-degree spacing within R2 and R3 must time by the falling edges. Not tried here: an
+inverting buffer would turn each falling edge into a rising one but adds its own mismatch (not
+designed or measured); couplers that lock the rising edge (pMOS, gated by the complementary phase)
+are not the paper's circuit and would add capacitance to every phase, where R4 already misses
+after extraction.
 
 ### Start-up (R5)
 
