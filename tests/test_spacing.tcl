@@ -59,24 +59,29 @@ proc maxabs {values} {
 # The cells of a Markdown table row, trimmed ("| a | b |" -> {a b})
 proc cells {row} { lmap c [lrange [split [string trim $row] |] 1 end-1] {string trim $c} }
 
+# A table of a report's lines: the index of its header (the first line matching re) and the
+# columns "DNL rise" and "IQ rise" in it; errors naming what (the table) when either is missing
+proc rise_table {file lines re what} {
+    set i [lsearch -regexp $lines $re]
+    if {$i < 0} { error "$file: no $what" }
+    set head [cells [lindex $lines $i]]
+    set idx {}
+    foreach col {{DNL rise} {IQ rise}} {
+        set k [lsearch -exact $head $col]
+        if {$k < 0} { error "$file: the $what has no column \"$col\" (columns: [join $head {, }])" }
+        lappend idx $k
+    }
+    return [list $i $idx]
+}
+
 # A report's rising worst figures: dict dnl <text> iq <text>, as its "worst abs" row writes them.
 # Errors (one line) on anything it cannot read or that does not agree with the per-seed table.
 proc rising_worst {file} {
     if {![file isfile $file]} { error "no report $file" }
     set lines [split [slurp $file] \n]
-    set n ""; set want {DNL rise IQ rise}
     # the summary table: header "| over N seeds | ... |", row "| worst abs | ... |"
-    for {set i 0} {$i < [llength $lines]} {incr i} {
-        if {[regexp {^\|\s*over\s+([0-9]+)\s+seeds\s*\|} [lindex $lines $i] -> n]} break
-    }
-    if {$n eq ""} { error "$file: no \"| over N seeds |\" table" }
-    set head [cells [lindex $lines $i]]
-    set idx {}
-    foreach col {{DNL rise} {IQ rise}} {
-        set k [lsearch -exact $head $col]
-        if {$k < 0} { error "$file: the \"over $n seeds\" table has no column \"$col\" (columns: [join $head {, }])" }
-        lappend idx $k
-    }
+    lassign [rise_table $file $lines {^\|\s*over\s+[0-9]+\s+seeds\s*\|} "\"| over N seeds |\" table"] i idx
+    regexp {over\s+([0-9]+)} [lindex $lines $i] -> n
     set worst ""
     for {set j [expr {$i + 2}]} {$j < [llength $lines] && [regexp {^\|} [lindex $lines $j]]} {incr j} {
         set c [cells [lindex $lines $j]]
@@ -90,18 +95,7 @@ proc rising_worst {file} {
         dict set out $key $v
     }
     # the per-seed table: header "| seed | ... |", one row a seed
-    set sh -1
-    for {set i 0} {$i < [llength $lines]} {incr i} {
-        if {[regexp {^\|\s*seed\s*\|} [lindex $lines $i]]} { set sh $i; break }
-    }
-    if {$sh < 0} { error "$file: no per-seed table (\"| seed |\")" }
-    set head [cells [lindex $lines $sh]]
-    set sidx {}
-    foreach col {{DNL rise} {IQ rise}} {
-        set k [lsearch -exact $head $col]
-        if {$k < 0} { error "$file: the per-seed table has no column \"$col\"" }
-        lappend sidx $k
-    }
+    lassign [rise_table $file $lines {^\|\s*seed\s*\|} "per-seed table (\"| seed |\")"] sh sidx
     set vals {dnl {} iq {}}; set seeds 0
     for {set j [expr {$sh + 2}]} {$j < [llength $lines] && [regexp {^\|} [lindex $lines $j]]} {incr j} {
         set c [cells [lindex $lines $j]]
@@ -310,6 +304,7 @@ foreach {label from to} {
     }
     set e [errs { rising_worst $f }]
     result "reader: report $label -> error" [expr {$e ne ""}] "read as [expr {$e eq "" ? [rising_worst $f] : ""}]"
+    if {$e ne ""} { puts "      $e" }
 }
 # unequal inputs in both orders; the worst abs row must be the largest |x|, not the least
 set orderchecks {
@@ -343,7 +338,7 @@ if {![regexp {^# DELIBERATE TEST BUG} $bug] || [catch {dict get $body from} bfro
         result "order: deliberate bug bug_maxabs_min.tcl's text is in maxabs once" 0 "found $k times (stale case)"
     } else {
         interp create child
-        foreach p {maxabs cells rising_worst fake_report slurp spit} { child eval [list proc $p [info args $p] [info body $p]] }
+        foreach p {maxabs cells rise_table rising_worst fake_report slurp spit} { child eval [list proc $p [info args $p] [info body $p]] }
         child eval [string map [list $bfrom $bto] $src]
         child eval [list set ::tmp $tmp]
         child eval [list source [file join $root lib spec.tcl]]
