@@ -118,14 +118,16 @@ proc rising_worst {file} {
 }
 
 # 1 when the rising figures fig (dict dnl iq) miss R2's or R3's limit; error when spec/ has no row
+# (both are judged before the answer: a figure that cannot be judged is an error whatever the other)
 proc rising_misses {fig} {
+    set miss 0
     foreach {row key} {R2 dnl R3 iq} {
         if {![dict exists $spec::rows $row]} { error "spec/spec.tcl has no row $row" }
         set j [spec::judge_value $row [dict get $fig $key]]
         if {[regexp {^(no row|row |not a number|not finite|negative)} $j]} { error "$row: $j" }
-        if {$j ne ""} { return 1 }
+        if {$j ne ""} { set miss 1 }
     }
-    return 0
+    return $miss
 }
 
 # The units of a text: {line text} each. Markdown: paragraphs, with list items, headings, table
@@ -409,8 +411,10 @@ foreach {label dnl iq want} [list \
     }
 }
 foreach v {garbled -1.0} {
-    set e [errs { rising_misses [dict create dnl $v iq 1.0] }]
-    result "limits: a rising figure '$v' -> error" [expr {$e ne ""}] "judged"
+    foreach {what f} [list "DNL" [dict create dnl $v iq 1.0] "IQ (the DNL past its limit)" [dict create dnl 3.0 iq $v]] {
+        set e [errs { rising_misses $f }]
+        result "limits: rising $what '$v' -> error" [expr {$e ne ""}] "judged"
+    }
 }
 
 # ======== 5. the repository
