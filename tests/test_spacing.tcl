@@ -301,8 +301,9 @@ foreach {label from to} {
 } {
     set f [file join $tmp reader report.md]
     if {$from eq "ALL"} { file delete -force $f } else {
-        if {[string first [subst -nocommands -novariables $from] $base] < 0} { result "reader: case '$label' applies to the report" 0 "its text is not in cells/core/mc-report.md"; continue }
-        spit $f [string map [list [subst -nocommands -novariables $from] [subst -nocommands -novariables $to]] $base]
+        lassign [lmap x [list $from $to] {subst -nocommands -novariables $x}] from to
+        if {[string first $from $base] < 0} { result "reader: case '$label' applies to the report" 0 "its text is not in cells/core/mc-report.md"; continue }
+        spit $f [string map [list $from $to] $base]
     }
     set e [errs { rising_worst $f }]
     result "reader: report $label -> error" [expr {$e ne ""}] "read as [expr {$e eq "" ? [rising_worst $f] : ""}]"
@@ -311,12 +312,12 @@ foreach {label from to} {
 # unequal inputs in both orders; the worst abs row must be the largest |x|, not the least
 set orderchecks {
     set r {}
-    foreach {label dnl iq worst want} {
-        "largest last"  {+1.000 -3.000} {-0.500 +2.500} {} {3.000 2.500}
-        "largest first" {-3.000 +1.000} {+2.500 -0.500} {} {3.000 2.500}
+    foreach {label dnl iq want} {
+        "largest last"  {+1.000 -3.000} {-0.500 +2.500} {3.000 2.500}
+        "largest first" {-3.000 +1.000} {+2.500 -0.500} {3.000 2.500}
     } {
         set f [file join $::tmp reader order.md]
-        spit $f [fake_report $dnl $iq $worst]
+        spit $f [fake_report $dnl $iq]
         set got [expr {[catch {rising_worst $f} v] ? "error: $v" : [list [dict get $v dnl] [dict get $v iq]]}]
         lappend r [list "order: rising DNL {$dnl}, IQ {$iq} ($label) -> $want" [expr {$got eq $want}] "got $got"]
         # the same seeds with the worst abs row at the least |x|: must not read
@@ -340,7 +341,11 @@ if {![regexp {^# DELIBERATE TEST BUG} $bug] || [catch {dict get $body from} bfro
         result "order: deliberate bug bug_maxabs_min.tcl's text is in maxabs once" 0 "found $k times (stale case)"
     } else {
         interp create child
-        foreach p {maxabs cells rise_table rising_worst fake_report slurp spit} { child eval [list proc $p [info args $p] [info body $p]] }
+        foreach p {maxabs cells rise_table rising_worst fake_report slurp spit} {
+            # the arguments with their defaults (info args alone drops them)
+            set al [lmap a [info args $p] {expr {[info default $p $a d] ? [list $a $d] : $a}}]
+            child eval [list proc $p $al [info body $p]]
+        }
         child eval [string map [list $bfrom $bto] $src]
         child eval [list set ::tmp $tmp]
         child eval [list source [file join $root lib spec.tcl]]
@@ -426,37 +431,43 @@ result "repository: every statement of the spacing names the falling edge and, i
 foreach d {README.md cells/core/README.md} {
     result "repository: $d states the spacing (the check has something to read)" [expr {[dict exists $claims $d] && [dict get $claims $d] > 0}] "no statement found"
 }
-# a copy of the documents: one claim planted in a new document and in the lab's handout; a missing
-# README, report or unreadable document
+# a copy of the documents and reports: one claim planted in a new document and in the lab's
+# handout, the datasheet's section renamed; a missing README or report, an unreadable document
 set copy [file join $tmp tree]
-foreach r [tree_docs $root] { file mkdir [file dirname [file join $copy $r]]; file copy -force [file join $root $r] [file join $copy $r] }
-foreach rep {cells/core/mc-report.md cells/core2/mc-report.md} {
-    file mkdir [file dirname [file join $copy $rep]]; file copy -force [file join $root $rep] [file join $copy $rep]
+foreach r [concat [tree_docs $root] {cells/core/mc-report.md cells/core2/mc-report.md}] {
+    file mkdir [file dirname [file join $copy $r]]; file copy -force [file join $root $r] [file join $copy $r]
 }
 result "copy of the documents: no problem" [expr {[catch {tree_problems $copy} e] == 0 && ![llength [dict get $e problems]]}] $e
-spit [file join $copy docs new.md] "# new\n\nThe 20 phases are evenly spaced.\n"
-set e [errs { set r [tree_problems $copy] }]
-result "copy: a new document docs/new.md with an unqualified claim -> caught" [expr {$e eq "" && [llength [lsearch -all -inline [dict get $r problems] docs/new.md:*]] == 1}] "$e [dict get $r problems]"
-file delete [file join $copy docs new.md]
-set lab [file join $copy labs lab1-ring README.md]
-set keep [slurp $lab]
-spit $lab "$keep\nThe ring's stages are 36 deg apart; the core's 20 phases are 18 deg apart.\n"
-set e [errs { set r [tree_problems $copy] }]
-result "copy: the lab's handout with an unqualified claim -> caught" [expr {$e eq "" && [llength [lsearch -all -inline [dict get $r problems] labs/lab1-ring/README.md:*]] == 1}] "$e [dict get $r problems]"
-spit $lab $keep
-set readme [file join $copy cells core README.md]
-set keep [slurp $readme]
-spit $readme [regsub -line {^### Rising edges$} $keep {### Rising}]
-set e [errs { set r [tree_problems $copy] }]
-result "copy: the core's datasheet with its section \"Rising edges\" renamed -> caught (the pin table points to it)" \
-    [expr {$e eq "" && [llength [lsearch -all -inline [dict get $r problems] cells/core/README.md:*]] >= 1}] "$e [dict get $r problems]"
-spit $readme $keep
-file rename [file join $copy cells core mc-report.md] [file join $copy cells core mc-report.away]
-result "copy: the core's report missing -> error" [expr {[errs { tree_problems $copy }] ne ""}] "read"
-file rename [file join $copy cells core mc-report.away] [file join $copy cells core mc-report.md]
-file rename [file join $copy README.md] [file join $copy README.away]
-result "copy: README.md missing -> error" [expr {[errs { tree_problems $copy }] ne ""}] "read"
-file rename [file join $copy README.away] [file join $copy README.md]
+# text written as the copy's file rel, the tree checked, the file put back (removed when it was
+# not there): rel must have problems, exactly want of them when given
+proc planted {copy rel text label {want {}}} {
+    set f [file join $copy $rel]
+    set had [file exists $f]
+    if {$had} { set keep [slurp $f] }
+    spit $f $text
+    set e [errs { set r [tree_problems $copy] }]
+    if {$had} { spit $f $keep } else { file delete $f }
+    if {$e ne ""} { result "copy: $label -> caught" 0 "error: $e"; return }
+    set n [llength [lsearch -all -inline [dict get $r problems] $rel:*]]
+    result "copy: $label -> caught" [expr {$want eq "" ? $n >= 1 : $n == $want}] "$n problem(s) in $rel: [dict get $r problems]"
+}
+# the copy's file rel moved away, the tree checked (it must be an error), the file put back
+proc without {copy rel label} {
+    set f [file join $copy $rel]
+    file rename $f $f.away
+    set e [errs { tree_problems $copy }]
+    file rename $f.away $f
+    result "copy: $label missing -> error" [expr {$e ne ""}] "read"
+}
+planted $copy docs/new.md "# new\n\nThe 20 phases are evenly spaced.\n" "a new document docs/new.md with an unqualified claim" 1
+set lab labs/lab1-ring/README.md
+planted $copy $lab "[slurp [file join $copy $lab]]\nThe ring's stages are 36 deg apart; the core's 20 phases are 18 deg apart.\n" \
+    "the lab's handout with an unqualified claim" 1
+set ds cells/core/README.md
+planted $copy $ds [regsub -line {^### Rising edges$} [slurp [file join $copy $ds]] {### Rising}] \
+    "the core's datasheet with its section \"Rising edges\" renamed (the pin table points to it)"
+without $copy cells/core/mc-report.md "the core's report"
+without $copy README.md "README.md"
 # a document that cannot be read: a dangling link in its place (root reads a file whatever its mode)
 exec ln -s no-such-file [file join $copy docs gone.md]
 result "copy: a document that cannot be read (docs/gone.md, a dangling link) -> error" [expr {[errs { tree_problems $copy }] ne ""}] "read"
