@@ -15,7 +15,9 @@
 #     names matching the misses, or "none" with no miss, pass; just past / inside a limit.
 #  5. core v2's Monte Carlo report (mc_report.tcl, block core2): a good block reads; missing,
 #     garbled and stale (wiring.spice or core2.spice edited, the core's report in its place) fail
-#     with one line naming make mc-core2; the datasheet's rows turn each into one failure.
+#     with one line naming make mc-core2; the datasheet's rows turn each into one failure (as the
+#     run's report, also failed figures at mc50; as the committed one, the run's figures), and a
+#     committed report with one seed other than the run's into one failure.
 #  6. the statistics the design tools report (cells/core2/bench/figures.tcl): worst, largest
 #     magnitude, sample sigma on unequal inputs in both orders; attempt.tcl's table cells just
 #     past and inside a limit, failed and missing figures.
@@ -232,10 +234,15 @@ result "make mc's stamp inputs are the core's six files, as before" \
     [expr {[lrange [mcrep::inputs] 0 end] eq {cells/core/core.spice cells/ring5/ring5.spice cells/core/bench/core.tcl cells/core/bench/core_bench.spice.in cells/core/bench/mc.tcl lib/sim.tcl}}] [mcrep::inputs]
 set mcdir [file join $tmp mc]
 file mkdir $mcdir
+# a report: a heading, the histogram link (plots/h.svg, written here) and the block
 proc mcwrite {name text} {
-    set f [open [file join $::mcdir $name] w]; puts $f "# a report written by tests/test_core2.tcl\n\n```text\n$text\n```"; close $f
+    set f [open [file join $::mcdir $name] w]; puts $f "# a report written by tests/test_core2.tcl\n\n!\[histogram\](plots/h.svg)\n\n```text\n$text\n```"; close $f
     return [file join $::mcdir $name]
 }
+file mkdir [file join $mcdir plots]
+set f [open [file join $mcdir plots h.svg] w]; puts $f "<svg xmlns='http://www.w3.org/2000/svg'/>"; close $f
+# what mcrep::remeasure returns for a run of make mc-core2's command that wrote file
+proc ran {file} { dict create mc50 [dict create why "" file $file log none] }
 set seeds [mcrep::seeds $rc]
 set figs [dict create dnl_f_deg [lreplace [lrepeat 50 0.5] 3 3 -1.2] quad_f_deg [lreplace [lrepeat 50 -0.6] 7 7 1.4]]
 set stamp2 [mcrep::stamp $rc "tests/test_core2.tcl" core2]
@@ -254,10 +261,18 @@ set bad [list \
 foreach {what file pat} $bad {
     set r [mcrep::read $rc $file {} core2]
     result "$what fails the read with one line" [expr {[regexp -- $pat [dict get $r why]] && ![string match "*\n*" [dict get $r why]] && ![dict exists $r figures]}] [dict get $r why]
-    set rw [mcrep::rows core2 $file]
-    result "$what: R2/R3 at mc50 failed figures, one failure line" \
+    # from the run: failed figures; committed (the run good): the run's figures; one failure each
+    set rw [mcrep::rows core2 [ran $file] [file join $mcdir good.md]]
+    result "$what, from the run: R2/R3 at mc50 failed figures, one failure line" \
         [expr {![spec::ok R2 [dict get $rw measured R2 mc50] mc50] && ![spec::ok R3 [dict get $rw measured R3 mc50] mc50] && [llength [dict get $rw fails]] == 1}] [dict get $rw fails]
+    set rw [mcrep::rows core2 [ran [file join $mcdir good.md]] $file]
+    result "$what, committed: R2/R3 at mc50 the run's (1.2, 1.4), one failure line naming make mc-core2" \
+        [expr {[dict get $rw measured R2 mc50] == 1.2 && [dict get $rw measured R3 mc50] == 1.4 && [llength [dict get $rw fails]] == 1 && [string match "*make mc-core2*" [lindex [dict get $rw fails] 0]]}] [dict get $rw fails]
 }
+# a core2 report whose seed 4 is not the run's: one failure, naming make mc-core2's command
+set rw [mcrep::rows core2 [ran [file join $mcdir good.md]] [mcwrite doctored.md [mcrep::block $rc $seeds [dict replace $figs dnl_f_deg [lreplace [dict get $figs dnl_f_deg] 3 3 -1.1]] $stamp2]]]
+result "a core2 report with seed 4's DNL -1.1 where the run has -1.2: the run's R2 1.2, one failure (not what make mc-core2's command writes)" \
+    [expr {[dict get $rw measured R2 mc50] == 1.2 && [llength [dict get $rw fails]] == 1 && [string match "doctored.md is not what make mc-core2's command writes now*" [lindex [dict get $rw fails] 0]]}] [dict get $rw fails]
 # an input edited on disk (a copy of core2's inputs): wiring.spice, then core2.spice
 set cp [file join $mcdir inputs]
 foreach p [mcrep::inputs core2] { file mkdir [file dirname [file join $cp $p]]; file copy -force [file join $root $p] [file join $cp $p] }

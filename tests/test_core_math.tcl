@@ -350,11 +350,15 @@ if {[file exists $sheet]} {
 } else { result "cells/core/README.md exists" 0 "no datasheet" }
 
 # ---- 8. the full Monte Carlo's report (spec condition mc50, kind report: make mc writes the
-# committed cells/core/mc-report.md; the datasheet reads R2/R3 at mc50 from its block and checks
-# its stamp). On reports this test writes (build/test_core_math/mc): a good block reads; a missing
-# file, no block, a garbled number, a missing field, a stale hash, other seeds, a worst that is
-# not its seeds' each fail with one line naming it, and the datasheet's rows turn each into a
-# failed figure AND a failure (never a pass or a skip, whatever the unmet list says).
+# committed cells/core/mc-report.md; the datasheet runs make mc's command again, takes R2/R3 at
+# mc50 from that run and holds the committed report against it: mcrep::rows). On reports this
+# test writes (build/test_core_math/mc): a good block reads; a missing file, no block, a garbled
+# number, a missing field, a stale hash, other seeds, a worst that is not its seeds' each fail
+# with one line naming it. The datasheet's rows: such a committed report is a failure while the
+# figures are the run's; such a report from the run is a failed figure AND a failure; a run that
+# failed or did not run likewise (never a pass or a skip, whatever the unmet list says); a
+# committed report whose figures are not the run's, or whose stamp names a commit that does not
+# hold its inputs, is a failure. (tests/test_mcreport.tcl holds the real reports against real runs.)
 source [file join $root cells core bench mc_report.tcl]
 set rc mc50
 result "mc50 is a report condition (no section: spec::sims and the core's simulations leave it out)" \
@@ -376,10 +380,15 @@ proc mcfigs {dnl quad {n 50}} {
     return [dict create dnl_f_deg $d quad_f_deg $q]
 }
 set stamp [mcrep::stamp $rc "tests/test_core_math.tcl"]
+# a report: a heading, the histogram link (plots/h.svg, written here) and the block
 proc mcwrite {name text} {
-    set f [open [file join $::mcdir $name] w]; puts $f "# a report written by tests/test_core_math.tcl\n\n```text\n$text\n```"; close $f
+    set f [open [file join $::mcdir $name] w]; puts $f "# a report written by tests/test_core_math.tcl\n\n!\[histogram\](plots/h.svg)\n\n```text\n$text\n```"; close $f
     return [file join $::mcdir $name]
 }
+file mkdir [file join $mcdir plots]
+set f [open [file join $mcdir plots h.svg] w]; puts $f "<svg xmlns='http://www.w3.org/2000/svg'/>"; close $f
+# what mcrep::remeasure returns for a run of make mc's command that wrote file
+proc ran {file} { dict create mc50 [dict create why "" file $file log none] }
 set good [mcrep::block $rc $seeds50 [mcfigs -1.5 1.7] $stamp]
 set r [mcrep::read $rc [mcwrite good.md $good]]
 result "a good block reads: R2 1.5, R3 1.7 (worst |x| of the signed seeds)" \
@@ -404,14 +413,54 @@ set bad [list \
     "a second block"                    [mcwrite two.md "$good\n$good"] {no machine-readable block} \
     "an unknown field"                  [mcwrite unknown.md [string map {"n 50" "n 50\nworst_dnl_r_deg 3.0"} $good]] {unknown block field} \
 ]
+set goodf [mcwrite good.md $good]
 foreach {what file pat} $bad {
     set r [mcrep::read $rc $file]
     result "$what fails the read: one line naming it" [expr {[string match "*$pat*" [dict get $r why]] && ![string match "*\n*" [dict get $r why]] && ![dict exists $r figures]}] [dict get $r why]
-    # the datasheet's rows: a failed figure at mc50 and a failure of the sheet
-    set rw [mcrep::rows core $file]
+    # the datasheet's rows, this as the committed report and a good run: the run's figures, and a
+    # failure of the sheet naming it
+    set rw [mcrep::rows core [ran $goodf] $file]
+    set fl [dict get $rw fails]
+    result "$what, committed: R2/R3 at mc50 are the run's (1.5, 1.7), the datasheet fails ([lindex $fl 0])" \
+        [expr {[dict get $rw measured R2 mc50] == 1.5 && [dict get $rw measured R3 mc50] == 1.7 && [llength $fl] == 1 && [string match "*$pat*" [lindex $fl 0]]}] $rw
+    # this as the run's report (the committed one good): failed figures and a failure
+    set rw [mcrep::rows core [ran $file] $goodf]
+    set fl [dict get $rw fails]
     set okfig [expr {![spec::ok R2 [dict get $rw measured R2 mc50] mc50] && ![spec::ok R3 [dict get $rw measured R3 mc50] mc50]}]
-    result "$what: R2/R3 fail at mc50 and the datasheet fails ([lindex [dict get $rw fails] 0])" [expr {$okfig && [llength [dict get $rw fails]] == 1}] $rw
+    result "$what, from the run: R2/R3 fail at mc50 and the datasheet fails ([lindex $fl 0])" [expr {$okfig && [llength $fl] == 1 && [string match "*$pat*" [lindex $fl 0]]}] $rw
 }
+# the run itself: failed (mcrep::remeasure's why), or not run at all: failed figures, one failure
+foreach {what fresh pat} [list \
+    "a run of make mc's command that failed" [dict create mc50 [dict create why "tclsh cells/core/bench/mc.tcl -block core failed (exit 1): mc: no tt bias" file [file join $mcdir gone.md] log none]] {mc: no tt bias} \
+    "no run of make mc's command"            {} {its command was not run}] {
+    set rw [mcrep::rows core $fresh $goodf]
+    set fl [dict get $rw fails]
+    set okfig [expr {![spec::ok R2 [dict get $rw measured R2 mc50] mc50] && ![spec::ok R3 [dict get $rw measured R3 mc50] mc50]}]
+    result "$what: R2/R3 fail at mc50, one failure naming it, the committed report not held against it" \
+        [expr {$okfig && [llength $fl] == 1 && [string match "*$pat*" [lindex $fl 0]] && [string match "*not held against a run*" [lindex [dict get $rw lines] end]]}] $rw
+}
+# the committed report and the run: equal (no failure); a seed's figure other than the run's, on
+# either side (the committed block's worst row to match), fails naming the line
+set rw [mcrep::rows core [ran $goodf] $goodf]
+result "the committed report is what the run wrote: R2 1.5, R3 1.7, no failure" \
+    [expr {[dict get $rw measured R2 mc50] == 1.5 && [dict get $rw measured R3 mc50] == 1.7 && ![llength [dict get $rw fails]]}] $rw
+foreach {what dnl} {"seed 23 lower than the run's (-1.4)" -1.4 "seed 23 higher than the run's (-1.6)" -1.6} {
+    set rw [mcrep::rows core [ran $goodf] [mcwrite doctored.md [mcrep::block $rc $seeds50 [mcfigs $dnl 1.7] $stamp]]]
+    set fl [dict get $rw fails]
+    result "$what, committed: the run's figures (R2 1.5), one failure: not what make mc's command writes" \
+        [expr {[dict get $rw measured R2 mc50] == 1.5 && [llength $fl] == 1 && [string match "doctored.md is not what make mc's command writes now*worst_dnl_f_deg*" [lindex $fl 0]]}] $rw
+}
+# the stamp's commit: none of this repository, or one whose inputs are not the files now
+set nocommit [regsub -line {^commit .*$} $good "commit [string repeat 1 40]"]
+set rw [mcrep::rows core [ran $goodf] [mcwrite nocommit2.md $nocommit]]
+result "a stamp naming no commit of the repository: one failure naming it" \
+    [expr {[llength [dict get $rw fails]] == 1 && [string match "*1111111 is no commit of this repository*" [lindex [dict get $rw fails] 0]]}] [dict get $rw fails]
+set old [exec git -C $root log -1 --format=%H -- cells/core/bench/core.tcl]
+set old [exec git -C $root rev-parse $old^]
+set oldc [regsub -line {^inputs_dirty .*$} [regsub -line {^commit .*$} $good "commit $old"] "inputs_dirty 0"]
+set rw [mcrep::rows core [ran $goodf] [mcwrite oldcommit.md $oldc]]
+result "a stamp naming a commit whose core.tcl is not the file now, inputs 'as committed': one failure naming core.tcl" \
+    [expr {[llength [dict get $rw fails]] == 1 && [string match "*as committed at [string range $old 0 6], but *core.tcl*not the file now*" [lindex [dict get $rw fails] 0]]}] [dict get $rw fails]
 # an input changed on disk (a copy of the inputs with core.spice edited): stale, naming it
 set cp [file join $mcdir inputs]
 foreach p [mcrep::inputs] { file mkdir [file dirname [file join $cp $p]]; file copy -force [file join $root $p] [file join $cp $p] }
@@ -428,7 +477,8 @@ foreach {id} {R2 R3} {
     set lim [spec::field $id limit]
     foreach {v ok} [list [expr {-$lim * 1.001}] 0 [expr {$lim * 1.001}] 0 [expr {-$lim * 0.999}] 1 [expr {$lim * 0.999}] 1] {
         set figs [expr {$id eq "R2" ? [mcfigs $v 0.7] : [mcfigs 0.7 $v]}]
-        set rw [mcrep::rows core [mcwrite lim.md [mcrep::block $rc $seeds50 $figs $stamp]]]
+        set lim [mcwrite lim.md [mcrep::block $rc $seeds50 $figs $stamp]]
+        set rw [mcrep::rows core [ran $lim] $lim]
         set got [dict get $rw measured $id mc50]
         result "$id at mc50 with one seed at [format %.6f $v]: [expr {$ok ? "met" : "missed"}] (read [spec::show $got])" \
             [expr {[spec::ok $id $got mc50] == $ok && ![llength [dict get $rw fails]]}] $rw

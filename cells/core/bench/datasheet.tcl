@@ -5,8 +5,10 @@
 # corners, the mismatch seeds of mc / pex-mc, the start-up states at R5's corners); figures per
 # condition, schematic beside extracted, cross-checks, plots (<run>/plots/*.svg), and the
 # figures as a Tcl dict (<run>/measure.tcl). The keys of spec conditions of kind report (mc50:
-# make mc's 50 seeds) are never simulated here: read from the committed report's block
-# (mc_report.tcl); a missing, garbled or stale report fails the datasheet.
+# make mc's 50 seeds): the report's own command is run again into <run>/<key> (every seed) and
+# the figures are that run's; the committed report must be what that run wrote, its run's stamp
+# aside, with a current stamp whose commit holds its inputs (mc_report.tcl: mcrep::rows), else
+# the datasheet fails.
 source [file join [file dirname [file normalize [info script]]] core.tcl]
 source [file join [file dirname [file normalize [info script]]] mc_report.tcl]
 source [file join $sim::root lib plot.tcl]
@@ -330,6 +332,24 @@ proc core_sheet::plot_part {m run {name core}} {
     return $fails
 }
 
+# The report keys of Monte Carlo block mb (core, core2; mcrep::conds): the report's own command
+# run now into <run>/<key> (mcrep::remeasure: every seed, sim::jobs workers), then mcrep::rows:
+# the figures of that run, the committed report held against it. Prints what it ran and found;
+# returns mcrep::rows' dict {measured fails lines}.
+proc core_sheet::report_part {mb run} {
+    set fresh {}
+    dict for {c ids} [mcrep::conds $mb] {
+        set t0 [clock milliseconds]
+        puts "\n== $mb: $c, the command of `make [mcrep::target $mb $c]` run now ([llength [mcrep::seeds $c]] seeds, [sim::jobs] workers, into [file join $run $c])"
+        dict set fresh $c [mcrep::remeasure $mb $c [file join $run $c]]
+        puts "   [format %.1f [expr {([clock milliseconds] - $t0) / 60000.0}]] min[expr {[dict get $fresh $c why] ne "" ? ": [dict get $fresh $c why]" : ""}]"
+    }
+    set rep [mcrep::rows $mb $fresh]
+    puts "== $mb figures at the report keys (from the run now) and the committed report held against it"
+    foreach l [dict get $rep lines] { puts "  $l" }
+    return $rep
+}
+
 # Run into folder run; returns {measured {id {key value}} fails {cross-check failures}}.
 proc core_sheet::run {run} {
     set sch [file join $sim::root cells core core.spice]
@@ -342,17 +362,15 @@ proc core_sheet::run {run} {
     if {$pex ne ""} { dict set dut extracted $pex }
     puts "== core benches on: [join [lmap {k f} $dut {string cat $k " " $f}] {; }]"
     set m [corebench::measure $dut $run]
-    set f [open [file join $run measure.tcl] w]; puts $f $m; close $f
     print $m
     dict for {c why} [dict get $m rows errors] { puts "  $c: ERROR $why" }
     set plotfails [plot_part $m $run core]
     dict for {id kv} [dict get $m rows rows] { dict for {k v} $kv { dict set measured $id $k $v } }
-    # ---- 3. the report keys (spec condition kind report: mc50, make mc's 50 seeds): read from the
-    # committed report, never simulated here; a missing, garbled or stale report fails the sheet
-    set rep [mcrep::rows core]
-    puts "\n== core figures read from committed reports (spec conditions of kind report; CI simulates none of them)"
-    foreach l [dict get $rep lines] { puts "  $l" }
-    dict for {id kv} [dict get $rep measured] { dict for {k v} $kv { dict set measured $id $k $v } }
+    # ---- 3. the report keys (spec condition kind report: mc50, make mc's 50 seeds): the report's
+    # command run now, its figures the keys'; the committed report held against that run
+    set rep [report_part core $run]
+    dict for {id kv} [dict get $rep measured] { dict for {k v} $kv { dict set measured $id $k $v; dict set m rows rows $id $k $v } }
+    set f [open [file join $run measure.tcl] w]; puts $f $m; close $f
     # cross-checks no row judges, the schematic keys of rows listed for their extracted keys, and
     # a report that cannot be read (whatever the unmet list says),
     # and the plots that could not be drawn

@@ -15,8 +15,10 @@
 # Writes the short report (default: the block's, cells/core/mc-report.md or
 # cells/core2/mc-report.md, committed) with the seed list, the figures per seed, worst/mean/sigma,
 # R2/R3 judged over all N seeds with spec/'s limits, the histogram plots/dnl_mc<N>_hist.svg beside
-# the report, and the machine-readable block the datasheet reads (mc_report.tcl: figures and
-# stamp: commit, command, date, sha1 of every input of the block).
+# the report, and the machine-readable block (mc_report.tcl: figures and stamp: commit, command,
+# date, sha1 of every input of the block). CI runs this script again into a folder of its own
+# (the block's datasheet, mcrep::remeasure) and fails when the committed report is not what that
+# run writes, its run's stamp aside (mcrep::rows).
 # Exit 1 when a seed fails to measure, a cross-check (C3, C4 limits) fails or the inputs change
 # during the run; R2/R3 misses are reported, not fatal (the datasheet judges them at mc50).
 set here [file dirname [file normalize [info script]]]
@@ -126,14 +128,14 @@ set mi [spec::condition_of $mcond]
 set f [open $report w]
 puts $f "# [dict get $def title]: Monte Carlo over local mismatch ($n seeds)\n"
 if {$mb eq "core"} {
-    puts $f "Written by `make $target` (spec/'s report condition $cond; R2/R3 judged there by the core's datasheet from the block at the end)."
+    puts $f "Written by `make $target` (spec/'s report condition $cond). CI runs the same command again (the core's datasheet, every seed), judges R2/R3 at $cond on that run's figures and fails when this report is not what that run writes (its run's stamp aside)."
 } else {
-    puts $f "Written by `make $target` (the seeds and bias of spec/'s report condition $cond, on [dict get $def title]'s netlist; its R2/R3 at $cond are printed beside the core's by [dict get $def title]'s datasheet from the block at the end, never judged in the spec table)."
+    puts $f "Written by `make $target` (the seeds and bias of spec/'s report condition $cond, on [dict get $def title]'s netlist). CI runs the same command again ([dict get $def title]'s datasheet, every seed); its R2/R3 at $cond from that run are printed beside the core's, never judged in the spec table, and CI fails when this report is not what that run writes (its run's stamp aside)."
 }
 puts $f "Run: commit [string range [dict get $stamp commit] 0 6] (tree [expr {[dict get $stamp tree_dirty] ? "with uncommitted changes" : "clean"}], the inputs [expr {[dict get $stamp inputs_dirty] ? "CHANGED from the commit" : "as committed"}]), `[dict get $stamp command]`, [dict get $stamp date]; [expr {$reuse ? "rewritten from the logs of that run" : "$minutes min"}]."
 puts $f "Schematic `[dict get $def netlist]`[expr {$bench ne "" ? " with the bench-only elements of `[dict get $def bench]` in every deck" : ""}], section `[dict get $mi section]` of `libs.tech/combined/sky130.lib.spice`, VDD $vdd V, [dict get $mi temp] C,"
 puts $f "bias of the $bcond search: Ibias = [format %.5g $ib] A ($bcond without mismatch: [format %.2f [dict get $tt f_MHz]] MHz). Seeds: `setseed N` + `mc_source`"
-puts $f "(the same draw as `.option seed=N`), N = [lindex $seeds 0] .. [lindex $seeds end]; CI simulates seeds 1-5 (spec group mc) and reads this report for $cond."
+puts $f "(the same draw as `.option seed=N`), N = [lindex $seeds 0] .. [lindex $seeds end]."
 puts $f "Worst signed errors in degrees over the 20 gaps (DNL) and the 20 pairs k, k+5 (IQ), by meas crossings;"
 puts $f "each seed also by Tcl on its waveform (C3: worst difference [format %.2g [tcl::mathfunc::max {*}[dict get $acc xdiff]]] deg).\n"
 if {[dict exists $acc worst_dnl_f_meas]} {
@@ -158,8 +160,9 @@ puts $f "| seed | f (MHz) | I core (uA) | DNL fall | DNL rise | IQ fall | IQ ris
 puts $f [join $lines \n]
 if {![llength $bad]} {
     puts $f "\n## Machine-readable block\n"
-    puts $f "Read by [expr {$mb eq "core" ? "the core's" : "[dict get $def title]'s"}] datasheet (`cells/core/bench/mc_report.tcl`): R2/R3 at $cond are its worst values; the"
-    puts $f "stamp's sha1 of every input is checked against the files (a change makes the report stale: run `make $target`).\n"
+    puts $f "Checked by [expr {$mb eq "core" ? "the core's" : "[dict get $def title]'s"}] datasheet in CI (`cells/core/bench/mc_report.tcl`): the stamp's sha1 of every input against"
+    puts $f "the files (a change makes the report stale: run `make $target`), its commit against the repository, and the whole"
+    puts $f "report and its histogram against CI's own run of this command (the stamp aside); R2/R3 at $cond are that run's worst values.\n"
     puts $f "```text\n[mcrep::block $cond $seeds $signed $stamp]\n```"
 }
 close $f

@@ -1,7 +1,10 @@
 # cells/core/bench/mc_report.tcl - the machine-readable block of a full Monte Carlo report (spec
 # condition of kind "report", mc50: cells/core/bench/mc.tcl writes the committed report of a
-# Monte Carlo block, below) and its reader. CI never runs the 50 seeds: a datasheet reads R2's
-# and R3's figures at that key from the block and checks its stamp against the inputs.
+# Monte Carlo block, below), its reader, and the check CI makes of it: the datasheet runs the
+# report's own command again (every seed, mcrep::remeasure), takes R2's and R3's figures at that
+# key from that run, and fails when the committed report is not what the run wrote
+# (mcrep::compare; the run's stamp aside) or its stamp is stale or names no commit that holds
+# its inputs (mcrep::provenance).
 # Monte Carlo blocks (mcrep::blocks; mb, default core): what ran the condition's seeds at its
 # bias - the netlist, a bench-only file (corebench::bench_lines) or none, the report and its make
 # target, the inputs it is stamped with, and the spec rows' block it gives figures for:
@@ -23,7 +26,14 @@
 #   mcrep::stamp cond argv ?mb?   commit, tree/inputs dirty, command, date, hashes of this run
 #   mcrep::read cond ?file? ?root? ?mb?  dict: why "" and figures {R2 v R3 v}, n, seeds, stamp; or
 #                                 why "<one line: missing, garbled or stale; run make mc>"
-#   mcrep::rows mb ?file? ?root?  the figures at the report keys of the block's rows, failures, lines
+#   mcrep::conds mb               the report keys of the block's binding rows: dict key -> {ids}
+#   mcrep::remeasure mb cond dir  run the report's command now into dir: {why file log}
+#   mcrep::compare a b ?max?      the lines where report a (and the histogram it links) is not
+#                                 report b, the run's stamp aside; numbers within one unit of
+#                                 their last printed digit
+#   mcrep::provenance stamp ?root? ?mb?  "" or why the stamp's commit does not hold its inputs
+#   mcrep::rows mb fresh ?file? ?root?  the figures at the report keys of the block's rows (from
+#                                 the run now, fresh), failures, lines
 # The block (a fenced text block of the report, one "key value" a line):
 #   mc-block 1 / report_condition mc50 / n 50 / seeds 1..50 / worst_dnl_f_deg x / worst_quad_f_deg x
 #   / dnl_f_deg <n signed values> / quad_f_deg <n signed values> / commit <40 hex> / tree_dirty 0|1
@@ -232,13 +242,10 @@ proc mcrep::read {cond {file {}} {dir {}} {mb core}} {
         stamp [dict filter $d script {k v} {expr {$k in {commit tree_dirty inputs_dirty command date}}}]]
 }
 
-# The figures of Monte Carlo block mb at the report keys of the binding rows of its spec block
-# (mcrep::def's rows: core for both): dict measured {id {cond value}} (a report that cannot be
-# read gives "failed: <why>" at each of its keys), fails (one line each: a missing, garbled or
-# stale report fails the datasheet whatever the unmet list says, never a pass or a skip) and
-# lines (what the datasheet prints). file/dir: the report and the folder the inputs are hashed in
-# (tests; default mcrep::report_file, the repository).
-proc mcrep::rows {mb {file {}} {dir {}}} {
+# ---- what CI does with a report --------------------------------------------------------------
+# The report keys of the binding rows of Monte Carlo block mb's spec block (mcrep::def's rows:
+# core for both): dict key -> {ids}, in spec/'s order.
+proc mcrep::conds {mb} {
     set block [dict get [def $mb] rows]
     set conds {}
     dict for {id r} $spec::rows {
@@ -247,27 +254,209 @@ proc mcrep::rows {mb {file {}} {dir {}}} {
             if {[dict exists [spec::condition_of [spec::base $k]] report]} { dict lappend conds $k $id }
         }
     }
+    return $conds
+}
+
+# Run the command that writes block mb's report of condition cond now: cells/core/bench/mc.tcl
+# -block mb <every seed of cond> dir dir/<the report's name> (mc.tcl runs condition mc50 only),
+# its output in <dir>.log. Returns {why "" file <report> log <log>}; why is one line when the
+# command cannot start, exits non-zero or writes no report.
+proc mcrep::remeasure {mb cond dir} {
+    variable root
+    set dir [file normalize $dir]
+    set file [file join $dir [file tail [report_file $mb $cond]]]
+    set log $dir.log
+    set r [dict create why "" file $file log $log]
+    set cmd "tclsh cells/core/bench/mc.tcl -block $mb"
+    if {$cond ne "mc50"} { dict set r why "no command runs report condition $cond ($cmd runs mc50)"; return $r }
+    file delete -force $file $log
+    if {[catch {exec tclsh [file join $root cells core bench mc.tcl] -block $mb [llength [seeds $cond]] $dir $file >& $log} err opts]} {
+        set ec [dict get $opts -errorcode]
+        set how [expr {[lindex $ec 0] eq "CHILDSTATUS" ? "exit [lindex $ec 2]" : [lindex [split $err \n] 0]}]
+        set last {}
+        if {![catch {set fh [open $log]; set t [::read $fh]; close $fh}]} { set last [lmap l [split $t \n] {expr {[string trim $l] eq "" ? [continue] : [string trim $l]}}] }
+        set i [lsearch -regexp $last {^MC FAILED|^mc: }]
+        set line [expr {$i >= 0 ? [join [lrange $last $i [expr {$i + 1}]] " "] : ([llength $last] ? [lindex $last end] : "no output")}]
+        dict set r why "$cmd failed ($how): $line (log [file tail $log])"
+    } elseif {![file isfile $file]} {
+        dict set r why "$cmd wrote no report $file (log [file tail $log])"
+    }
+    return $r
+}
+
+# A line as words and separators; a word that is a number as mc.tcl prints it is compared as a
+# number. The unit of a number: one unit of its last printed digit (0: a whole number, exact).
+proc mcrep::unit {x} {
+    if {![regexp {^[-+]?[0-9]+(?:\.([0-9]+))?(?:[eE]([-+]?[0-9]+))?$} $x -> frac e]} { return "" }
+    if {$frac eq "" && $e eq ""} { return 0 }
+    if {$e eq ""} { set e 0 }
+    return [expr {10.0 ** ([scan $e %d] - [string length $frac])}]
+}
+# 1 when lines a and b are the same but for numbers that differ by at most one unit of the
+# finer last printed digit of the two (a rounding of the same value), else 0.
+proc mcrep::same_line {a b} {
+    if {$a eq $b} { return 1 }
+    set re {[^\s|()\[\],;=\"<>:/]+|[\s|()\[\],;=\"<>:/]+}
+    set ta [regexp -all -inline $re $a]
+    set tb [regexp -all -inline $re $b]
+    if {[llength $ta] != [llength $tb]} { return 0 }
+    foreach x $ta y $tb {
+        if {$x eq $y} continue
+        set ux [unit $x]; set uy [unit $y]
+        if {$ux eq "" || $uy eq ""} { return 0 }
+        if {abs(double($x) - double($y)) > min($ux, $uy) * (1 + 1e-9)} { return 0 }
+    }
+    return 1
+}
+# The lines of a report with the run's stamp masked: the "Run:" line (commit, tree, command,
+# date, minutes) and, inside the block, the fields commit, tree_dirty, inputs_dirty, command and
+# date. Everything else is determined by the inputs the stamp hashes.
+proc mcrep::masked {text} {
+    set out {}; set in 0
+    foreach l [split $text \n] {
+        if {$l eq "mc-block 1"} { set in 1 } elseif {$l eq "mc-block end"} { set in 0 }
+        if {[regexp {^Run: } $l]} {
+            set l "Run: (the run's stamp)"
+        } elseif {$in && [regexp {^(commit|tree_dirty|inputs_dirty|command|date) } $l -> k]} {
+            set l "$k (the run's stamp)"
+        }
+        lappend out $l
+    }
+    return $out
+}
+# The differences between two texts, line by line (same_line): "<what> line <n>: '<a>' / '<b>'",
+# a line the one has and the other has not, at most max of them, then the count.
+proc mcrep::line_diffs {what la lb max} {
+    set d {}; set n 0
+    set len [expr {max([llength $la], [llength $lb])}]
+    for {set i 0} {$i < $len} {incr i} {
+        if {$i < [llength $la] && $i < [llength $lb] && [same_line [lindex $la $i] [lindex $lb $i]]} continue
+        incr n
+        if {[llength $d] >= $max} continue
+        set show [lmap l [list [lindex $la $i] [lindex $lb $i]] {expr {[string length $l] > 90 ? "[string range $l 0 86]..." : $l}}]
+        if {$i >= [llength $la]} {
+            lappend d "$what line [expr {$i + 1}]: none / '[lindex $show 1]'"
+        } elseif {$i >= [llength $lb]} {
+            lappend d "$what line [expr {$i + 1}]: '[lindex $show 0]' / none"
+        } else { lappend d "$what line [expr {$i + 1}]: '[lindex $show 0]' / '[lindex $show 1]'" }
+    }
+    if {$n > [llength $d]} { lappend d "$what: [expr {$n - [llength $d]}] more line(s) differ" }
+    return $d
+}
+# Where report a (the committed one) is not report b (what its command wrote now): its lines
+# (masked), then the histogram each links (![...](plots/<name>.svg), the file beside the report).
+# Returns {} or one entry a difference (line_diffs; a file that is missing or unreadable is one).
+proc mcrep::compare {a b {max 3}} {
+    set t {}
+    foreach f [list $a $b] {
+        if {[catch {set fh [open $f]; set x [::read $fh]; close $fh} err]} { return [list "[file tail $f] cannot be read: $err"] }
+        lappend t $x
+    }
+    set d [line_diffs [file tail $a] [masked [lindex $t 0]] [masked [lindex $t 1]] $max]
+    set links [lmap x $t {regexp -inline {!\[[^]]*\]\((plots/[^)]+\.svg)\)} $x}]
+    if {[llength $d] || ![llength [lindex $links 0]]} {
+        if {![llength [lindex $links 0]]} { lappend d "[file tail $a] links no histogram (plots/*.svg)" }
+        return $d
+    }
+    set rel [lindex $links 0 1]
+    set sv {}
+    foreach f [list $a $b] {
+        set p [file join [file dirname $f] $rel]
+        if {[catch {set fh [open $p]; set x [::read $fh]; close $fh} err]} { return [list "$rel beside [file tail $f] cannot be read: $err"] }
+        lappend sv [split $x \n]
+    }
+    return [line_diffs $rel {*}$sv $max]
+}
+
+# The stamp's commit (a report's block, mcrep::read's stamp) is a commit of the repository at
+# root and, when the stamp says the inputs were as committed (inputs_dirty 0), that commit's
+# input files are the files now (whose sha1 the stamp holds: mcrep::read checked them). Returns
+# "" or one line (git that cannot run is one).
+proc mcrep::provenance {stamp {dir {}} {mb core}} {
+    variable root
+    if {$dir eq ""} { set dir $root }
+    set c [dict get $stamp commit]
+    if {[catch {exec git -C $dir cat-file -e "$c^{commit}" 2>@1} err]} {
+        return "its stamp's commit [string range $c 0 6] is no commit of this repository ([lindex [split $err \n] 0])"
+    }
+    if {[dict get $stamp inputs_dirty]} { return "" }
+    set differ {}
+    foreach p [inputs $mb] {
+        if {[catch {
+            set fh [open |[list git -C $dir show $c:$p 2>@1] rb]
+            set x [::read $fh]
+            close $fh
+        } err]} {
+            return "its stamp's commit [string range $c 0 6] has no $p ([lindex [split $err \n] 0])"
+        }
+        set f [file join $dir $p]
+        if {![file isfile $f] || [sha1::sha1 -hex $x] ne [sha1_of $f]} { lappend differ [file tail $p] }
+    }
+    if {[llength $differ]} {
+        return "its stamp says the inputs were as committed at [string range $c 0 6], but [join $differ {, }] there [expr {[llength $differ] > 1 ? "are" : "is"}] not the file now"
+    }
+    return ""
+}
+
+# The figures of Monte Carlo block mb at the report keys of the binding rows of its spec block
+# (mcrep::conds), from the run of the report's command made now: fresh, dict key -> what
+# mcrep::remeasure returned (a key it lacks: not run). Returns dict measured {id {key value}}
+# (the run's worst; "failed: <why>" when the run failed or its report cannot be read), fails
+# (one line each, whatever the unmet list says: the run failed; the committed report is missing,
+# garbled or stale, its stamp's commit does not hold its inputs, or it is not what the run wrote)
+# and lines (what the datasheet prints). file/dir: the committed report and the folder the inputs
+# are hashed in (tests; default mcrep::report_file, the repository).
+proc mcrep::rows {mb fresh {file {}} {dir {}}} {
     set m {}; set fails {}; set lines {}
-    dict for {c ids} $conds {
-        set r [read $c $file $dir $mb]
-        set why [dict get $r why]
-        if {$why eq ""} {
-            set st [dict get $r stamp]
-            lappend lines "$c ([report_file $mb $c], [dict get $r n] seeds [dict get $r seeds]): [join [lmap id $ids {expr {[dict exists $r figures $id] ? "$id [dict get $r figures $id]" : "$id -"}}] {, }] deg" \
-                "  run: commit [string range [dict get $st commit] 0 6] (inputs [expr {[dict get $st inputs_dirty] ? "CHANGED from the commit" : "as committed"}]), `[dict get $st command]`, [dict get $st date]; stamp checked: sha1 of [llength [inputs $mb]] files and spec/'s conditions equal"
+    dict for {c ids} [conds $mb] {
+        set path [report_file $mb $c]
+        set committed [expr {$file ne "" ? $file : [file join [expr {$dir ne "" ? $dir : $::mcrep::root}] $path]}]
+        set fix "run make [target $mb $c]"
+        # the run now: its figures are the key's
+        set fr [expr {[dict exists $fresh $c] ? [dict get $fresh $c] : [dict create why "its command was not run"]}]
+        set fw [dict get $fr why]
+        if {$fw eq ""} {
+            set r [read $c [dict get $fr file] $dir $mb]
+            if {[dict get $r why] ne ""} { set fw "its report: [dict get $r why]" }
+        }
+        if {$fw eq ""} {
+            lappend lines "$c (run now: [dict get $r n] seeds [dict get $r seeds], [dict get $fr file]): [join [lmap id $ids {expr {[dict exists $r figures $id] ? "$id [dict get $r figures $id]" : "$id -"}}] {, }] deg"
+            foreach id $ids {
+                if {[dict exists $r figures $id]} {
+                    dict set m $id $c [dict get $r figures $id]
+                } else {
+                    dict set m $id $c "failed: the run's report has no figure for $id"
+                    lappend fails "$c: the run's report has no figure for $id"
+                }
+            }
         } else {
-            lappend lines "$c: $why"
+            set w "$c: make [target $mb $c]'s command, run now, gave no figures: $fw"
+            lappend lines $w
+            lappend fails $w
+            foreach id $ids { dict set m $id $c "failed: $w" }
         }
-        foreach id $ids {
-            if {$why ne ""} {
-                dict set m $id $c "failed: $why"
-            } elseif {![dict exists $r figures $id]} {
-                set w "[file tail [report_file $mb $c]]: no figure for $id in its block"
-                dict set m $id $c "failed: $w"
-                lappend fails $w
-            } else { dict set m $id $c [dict get $r figures $id] }
+        # the committed report: it reads, its stamp is current and names a commit that holds its
+        # inputs, and it is what the run wrote
+        set r0 [read $c $committed $dir $mb]
+        set why [dict get $r0 why]
+        if {$why eq ""} {
+            set p [provenance [dict get $r0 stamp] $dir $mb]
+            if {$p ne ""} { set why "[file tail $committed]: $p; $fix" }
         }
-        if {$why ne ""} { lappend fails $why }
+        set ran [expr {$fw eq ""}]
+        if {$why eq "" && $ran} {
+            set d [compare $committed [dict get $fr file]]
+            if {[llength $d]} { set why "[file tail $committed] is not what make [target $mb $c]'s command writes now (committed / now): [join $d {; }]; $fix" }
+        }
+        if {$why eq "" && !$ran} {
+            lappend lines "  committed $path: reads, its stamp current; not held against a run (the run gave no figures)"
+        } elseif {$why eq ""} {
+            set st [dict get $r0 stamp]
+            lappend lines "  committed $path: the run's text and histogram, the stamp aside; its run: commit [string range [dict get $st commit] 0 6] (inputs [expr {[dict get $st inputs_dirty] ? "CHANGED from the commit" : "as committed"}]), `[dict get $st command]`, [dict get $st date]; sha1 of [llength [inputs $mb]] files and spec/'s conditions equal"
+        } else {
+            lappend lines "  committed $path: $why"
+            lappend fails $why
+        }
     }
     return [dict create measured $m fails $fails lines $lines]
 }

@@ -42,8 +42,8 @@ proc core2::rowids {} {
 proc core2::keys {id} { return [spec::keys $id schematic] }
 
 # Every key of rowids that misses: dict id -> {key why key why ...} (a key without a figure misses
-# as "not measured"). undecided: keys left out (mc50 when core v2's report cannot be read: that
-# report fails the datasheet on its own line).
+# as "not measured"). undecided: keys left out (mc50 when the run of make mc-core2's command gave
+# no figure: that run fails the datasheet on its own line).
 proc core2::misses {measured {undecided {}}} {
     set miss {}
     foreach id [rowids] {

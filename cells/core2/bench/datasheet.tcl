@@ -3,15 +3,16 @@
 # cells/core2/core2.spice measured by the core's benches (corebench::measure) with the bench-only
 # wiring allowance cells/core2/bench/wiring.spice in every deck, at the core rows' keys on the
 # schematic (corners tt ss ff sf fs at max and f433, seeds mc1-5, R5's start states at tt ss ff);
-# mc50 read from its committed report cells/core2/mc-report.md (`make mc-core2`). It prints core
+# mc50 from the command of `make mc-core2` run now (every seed, into <run>/mc50), its committed
+# report cells/core2/mc-report.md held against that run (core_sheet::report_part). It prints core
 # v2's figures beside today's core's (the core block's <run>/../core/measure.tcl when the core ran
-# in this datasheet, else "-"; the core's mc50 from cells/core/mc-report.md) with the
+# in this datasheet, its mc50 that block's run of make mc's command; else "-") with the
 # specification's limits, the phase map, its own figure tables, plots (<run>/plots/*.svg).
 # It returns measured {} (the spec table judges the core rows on today's core only) and fails:
 # core v2's cross-checks (C2-C4 beyond the specification's limits, the others of
 # corebench::xcheck_misses), a missing, garbled or stale core v2 report, and the unmet list's
 # entry core-v2 against the rows core v2 misses (core2::v2_check), and a plot that cannot be drawn
-# (core_sheet::plot_part).
+# (core_sheet::plot_part). A core v2 report that is not what the run wrote fails as well.
 source [file join [file dirname [file normalize [info script]]] core2.tcl]
 # the core's printing and plots (core_sheet::print, core_sheet::plots), when lib/datasheet.tcl has
 # not sourced the core's part yet
@@ -21,20 +22,19 @@ if {[info commands ::core_sheet::print] eq ""} {
 namespace eval core2_sheet {}
 datasheet::block core2 core2_sheet::run
 
-# Today's core figures at core v2's keys from the core block's run folder (its measure.tcl), {}
-# when the core did not run in this datasheet; its mc50 from its committed report.
+# Today's core figures at core v2's keys from the core block's run folder (its measure.tcl, mc50
+# among them: that block's run of make mc's command), {} when the core did not run in this
+# datasheet.
 proc core2_sheet::core_figures {run} {
     set d {}
     set f [file join [file dirname $run] core measure.tcl]
     if {[file isfile $f] && ![catch {dict get [sim::slurp $f] rows rows} rows]} { set d $rows }
-    set rep [mcrep::rows core]
-    dict for {id kv} [dict get $rep measured] { dict for {k v} $kv { dict set d $id $k $v } }
-    return [dict create measured $d ran [file isfile $f] lines [dict get $rep lines]]
+    return [dict create measured $d ran [file isfile $f]]
 }
 
 proc core2_sheet::print_beside {core core2 coreran} {
     puts "\n== core v2 (core2) beside today's core at the core rows' schematic keys and mc50: figure, verdict at the specification's limit"
-    if {!$coreran} { puts "  (the core block did not run in this datasheet: today's simulated figures print -; its mc50 is its committed report's)" }
+    if {!$coreran} { puts "  (the core block did not run in this datasheet: today's figures print -, its mc50 among them)" }
     puts [format "  %-3s %-10s %-16s | %10s %-5s | %10s %-5s" row key limit "core" "" "core2" ""]
     foreach r [core2::beside $core $core2] {
         lassign $r id k lim a va b vb
@@ -55,22 +55,21 @@ proc core2_sheet::run {run} {
     dict for {c why} [dict get $m rows errors] { puts "  $c: ERROR $why" }
     set plotfails [core_sheet::plot_part $m $run core2]
     set mine [dict get $m rows rows]
-    # mc50: core v2's report (make mc-core2); a missing, garbled or stale one fails on its line
-    set rep [mcrep::rows core2]
-    puts "\n== core2 figures read from its committed report (make mc-core2; CI simulates none of them)"
-    foreach l [dict get $rep lines] { puts "  $l" }
+    # mc50: the command of make mc-core2 run now; its committed report held against that run (a
+    # missing, garbled or stale one, or one the run did not write, fails on its line)
+    set rep [core_sheet::report_part core2 $run]
     dict for {id kv} [dict get $rep measured] { dict for {k v} $kv { dict set mine $id $k $v } }
+    # a key the run gave no figure for is not decided (a committed report that differs from the
+    # run fails on its own line; the run's figures decide)
     set undecided {}
-    if {[llength [dict get $rep fails]]} {
-        dict for {id kv} [dict get $rep measured] { lappend undecided {*}[dict keys $kv] }
-        set undecided [lsort -unique $undecided]
+    dict for {id kv} [dict get $rep measured] {
+        dict for {k v} $kv { if {[string match "failed:*" $v]} { lappend undecided $k } }
     }
+    set undecided [lsort -unique $undecided]
     set core [core_figures $run]
-    puts "\n== today's core figures read from the core's committed report"
-    foreach l [dict get $core lines] { puts "  $l" }
     print_beside [dict get $core measured] $mine [dict get $core ran]
     set miss [core2::misses $mine $undecided]
-    puts "\n== core2 misses (the unmet list's [set core2::part] entry names them after '$core2::marker'): [expr {[dict size $miss] ? [join [dict keys $miss] { }] : "none"}][expr {[llength $undecided] ? " (not decided at [join $undecided { }]: no readable report)" : ""}]"
+    puts "\n== core2 misses (the unmet list's [set core2::part] entry names them after '$core2::marker'): [expr {[dict size $miss] ? [join [dict keys $miss] { }] : "none"}][expr {[llength $undecided] ? " (not decided at [join $undecided { }]: the run gave no figure)" : ""}]"
     set fails [concat [core2::xcheck_fails [dict get $m rows]] [dict get $rep fails] [core2::v2_check $mine [spec::unmet] $undecided] $plotfails]
     return [dict create measured {} fails $fails]
 }
