@@ -1,7 +1,8 @@
 # lib/spec.tcl - read the specification table and the unmet list, judge measurements, print.
 #   spec::conditions ?netlist?     condition names (table order), optionally of one netlist kind
 #   spec::condition_of name        the condition's dict (section vdd temp netlist ?seed? | group | tool |
-#                                  report: a committed report's figures, never simulated)
+#                                  report: a committed report, its command run again by the
+#                                  block's datasheet; never in a bench's decks)
 #   spec::keys id ?netlist?        the row's keys (field conds), optionally those whose base
 #                                  condition (the part before "/") has that netlist kind
 #   spec::sims_of block ?netlist?  the simulation conditions (table order) a block's binding rows

@@ -10,9 +10,11 @@
 #               bias <condition whose bias for 433 MHz the seeds run at>
 #               mismatch <the seeded condition whose section/VDD/temperature they run at>
 #               netlist <kind>
-#               a run too long for CI (the full Monte Carlo): the make target writes the report,
-#               CI reads the figures from it and checks its stamp; CI never simulates it (no
-#               section: spec::sims and spec::sims_of leave it out)
+#               the full Monte Carlo: the make target writes the committed report; CI runs the
+#               same command again (the block's datasheet, every seed), takes the figures from
+#               that run and fails when the committed report is not what it wrote (the run's
+#               stamp aside) or its stamp is stale. No section: spec::sims and spec::sims_of
+#               leave it out (the benches' decks never run it; its own command does)
 # Every deck and script takes its section, VDD, temperature and seed from a condition here, by
 # name: the benches (cells/*/bench), ring5's post-layout transients (cells/ring5/bench/
 # signoff_sim.tcl: tt and ss), lab 1's parse check (labs/lab1-ring/config.tcl: tt) and the edge
@@ -103,8 +105,9 @@ spec::condition pex-mc5 section tt_mm vdd 1.80 temp 27 netlist extracted seed 5
 spec::condition mc     group {mc1 mc2 mc3 mc4 mc5} netlist schematic
 spec::condition pex-mc group {pex-mc1 pex-mc2 pex-mc3 pex-mc4 pex-mc5} netlist extracted
 # the full Monte Carlo of the core (R2/R3's full form): make mc runs tt_mm seeds 1-50 at tt's bias
-# for 433 MHz (2.6 min on 6 workers, 4.5 on 4: too long for CI) into its committed report; the core's
-# datasheet reads the figures from the report and fails when its stamp is stale
+# for 433 MHz into its committed report (2.6 min on 6 workers; 4.5 min on 2 cores); the core's
+# datasheet runs the same command again in CI, judges the figures of that run and fails when the
+# committed report is not what it wrote or its stamp is stale
 spec::condition mc50   report mc file cells/core/mc-report.md seeds 1..50 bias tt mismatch mc1 netlist schematic
 # physical sign-off
 spec::condition drc(full) tool "Magic drc(full) on the generated layout" netlist layout
@@ -136,11 +139,11 @@ spec::row R1 brief ">= 400 MHz at typical" cmp >= limit 400 unit MHz valid posit
     conds [spec::at {tt ss ff sf fs pex-tt pex-ss pex-ff} max] \
     block core what "oscillation frequency at maximum tuning (vbn=VDD, vbp=0)"
 spec::row R2 brief "20-phase DNL <= 1.8 deg over Monte Carlo" cmp <= limit 1.8 unit deg valid nonneg kind binding \
-    cond "tt_mm Monte Carlo: mc1-5 at the bias of tt/f433; extracted pex-mc1-5 at the bias of pex-tt/f433; the full form mc50: seeds 1-50 at the bias of tt/f433 (make mc, read from its committed report)" \
+    cond "tt_mm Monte Carlo: mc1-5 at the bias of tt/f433; extracted pex-mc1-5 at the bias of pex-tt/f433; the full form mc50: seeds 1-50 at the bias of tt/f433 (make mc's command, run again by CI; its committed report held against that run)" \
     conds [spec::at {mc pex-mc mc50}] block core \
     what "worst |DNL| over the 20 gaps and the seeds, falling edges (the edge the nMOS couplers lock; rising printed)"
 spec::row R3 brief "quadrature error <= 2 deg" cmp <= limit 2 unit deg valid nonneg kind binding \
-    cond "tt_mm Monte Carlo: mc1-5 at the bias of tt/f433; extracted pex-mc1-5 at the bias of pex-tt/f433; the full form mc50: seeds 1-50 at the bias of tt/f433 (make mc, read from its committed report)" \
+    cond "tt_mm Monte Carlo: mc1-5 at the bias of tt/f433; extracted pex-mc1-5 at the bias of pex-tt/f433; the full form mc50: seeds 1-50 at the bias of tt/f433 (make mc's command, run again by CI; its committed report held against that run)" \
     conds [spec::at {mc pex-mc mc50}] block core \
     what "worst |phase(k+5) - phase(k) - 90| over the 20 pairs and the seeds, falling edges (rising printed)"
 spec::row R4 brief "<= 200 uA at 433 MHz" cmp <= limit 200 unit uA valid nonneg kind binding \

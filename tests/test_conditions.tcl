@@ -26,8 +26,9 @@
 #     Doctored copies (in memory) are caught by the same readers. Every deck's supplies are read
 #     by supply_problems too; doctored ones (the hold or an alter off VDD, the mirror's supply,
 #     the core's pins moved, a switch's control source reaching the core) are caught.
-#     The report condition mc50 (make mc's 50 seeds): no deck of CI's is rendered for it; the
-#     session make mc renders from its fields reads back as group mc's does.
+#     The report condition mc50 (make mc's 50 seeds): no bench deck is rendered for it (its own
+#     command, mc.tcl, runs it: make mc, and the datasheet again); the session make mc renders
+#     from its fields reads back as group mc's does.
 #  5. The extracted decks (corebench::plan extracted: pex-tt/ss/ff corners, the pex-mc session,
 #     pex-tt start-up states) on a stand-in of the extracted netlist (tests/cases/
 #     core_pex_standin.tcl) read back the same way; dut.spice is the extracted netlist itself
@@ -791,8 +792,9 @@ foreach c $corners {
 lassign [deck_and_dut [dict get $mdecks mc]] t d
 set p [concat [core_mc_problems $t [lindex $mcconds 0] $mcseeds] [core_dut_problems $d] [supply_problems $t $d [dict get [spec::condition_of [lindex $mcconds 0]] vdd]]]
 check "core deck mc: [dict get [spec::condition_of [lindex $mcconds 0]] section], setseed + mc_source for seeds $mcseeds in order, no .option seed" {![llength $p]} $p
-# the report condition mc50 (make mc: cells/core/bench/mc.tcl; CI never simulates it): its seeds
-# run in sessions like group mc's, at its mismatch condition, rendered here as one session
+# the report condition mc50 (make mc: cells/core/bench/mc.tcl; the benches render no deck of it,
+# its own command does, in make mc and again in the datasheet): its seeds run in sessions like
+# group mc's, at its mismatch condition, rendered here as one session
 set rc [spec::condition_of mc50]
 set rseeds [lmap s [lsearch -all [lrepeat 50 x] x] {expr {$s + 1}}]
 check "mc50: a report condition (make [dict get $rc report]) of seeds 1..50 at mismatch [dict get $rc mismatch], bias [dict get $rc bias]; no section" \

@@ -150,7 +150,7 @@ foreach kind {schematic extracted} {
     result "$kind plan: the corners are those of its max/f433 keys ($want)" [expr {[lsort [dict get $p corners]] eq $want}] [dict get $p corners]
     set g [lmap k [spec::keys R2 $kind] {expr {[dict exists [spec::condition_of $k] group] ? $k : [continue]}}]
     result "$kind plan: the group is R2's ($g), its seeds spec/'s" [expr {[llength $g] == 1 && [dict get $p group] eq $g && [dict get $p seeds] eq [lmap m [dict get [spec::condition_of $g] group] {dict get [spec::condition_of $m] seed}]}] $p
-    # a report key of R2 (mc50: make mc's 50 seeds) is never simulated by the datasheet
+    # a report key of R2 (mc50: make mc's 50 seeds) is never in the plan's decks (its own command runs it)
     set reps [lmap k [spec::keys R2 $kind] {expr {[dict exists [spec::condition_of $k] report] ? $k : [continue]}}]
     result "$kind plan: no seeds of R2's report keys ([expr {[llength $reps] ? $reps : "none"}]): [llength [dict get $p seeds]] seeds, none of them a report condition" \
         [expr {[llength [dict get $p seeds]] <= 5 && [lsearch -exact [concat [dict get $p members] [dict get $p corners]] mc50] < 0}] $p

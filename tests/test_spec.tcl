@@ -456,12 +456,13 @@ keys_are "R4 keys: the corners of both kinds at f433" [spec::keys R4] [at $allc 
 keys_are "C1 keys: the corners of both kinds at f433" [spec::keys C1] [at $allc f433]
 keys_are "C3 keys: the corners at f433, then the seeds of both kinds ($alls) at nom" [spec::keys C3] [concat [at $allc f433] [at $alls nom]]
 keys_are "C4 keys: the corners at f433, then the seeds of both kinds at nom" [spec::keys C4] [concat [at $allc f433] [at $alls nom]]
-# the report conditions (make mc's full Monte Carlo, read from its committed report; never simulated)
+# the report conditions (make mc's full Monte Carlo: its own command, run again by the datasheet;
+# never in the benches' decks)
 set reports [lmap n [spec::conditions] { expr {[dict exists [spec::condition_of $n] report] ? $n : [continue]} }]
 keys_are "one report condition (the full Monte Carlo, mc50)" $reports mc50
 keys_are "R2 keys: the seeds' groups ($grp(schematic) $grp(extracted)), then the full Monte Carlo ($reports)" [spec::keys R2] [concat $grp(schematic) $grp(extracted) $reports]
 keys_are "R3 keys: the seeds' groups, then the full Monte Carlo" [spec::keys R3] [concat $grp(schematic) $grp(extracted) $reports]
-keys_are "spec::sims_of core: no report condition (CI never simulates the 50 seeds)" \
+keys_are "spec::sims_of core: no report condition (the benches' decks never run the 50 seeds)" \
     [lmap c [spec::sims_of core] {expr {$c in $reports || ![dict exists [spec::condition_of $c] section] ? $c : [continue]}}] {}
 keys_are "no row but R2/R3 is judged at a report condition" \
     [lmap {id r} $spec::rows {expr {$id ni {R2 R3} && [llength [lmap k [dict get $r conds] {expr {[spec::base $k] in $reports ? $k : [continue]}}]] ? $id : [continue]}}] {}
@@ -543,7 +544,7 @@ dict for {name c} $spec::conditions {
     } elseif {[dict exists $c tool]} {
         if {![dict exists $c netlist] || [dict get $c netlist] ne "layout"} { lappend bad "tool $name: netlist must be layout" }
     } elseif {[dict exists $c report]} {
-        # a committed report of a run too long for CI: its make target, file, seeds first..last,
+        # a committed report of a make target (its command run again by the datasheet): its make target, file, seeds first..last,
         # the bias condition (a simulation condition without a seed) and the mismatch one (seeded)
         set lacks [lmap f {report file seeds bias mismatch netlist} { expr {[dict exists $c $f] ? [continue] : $f} }]
         if {[llength $lacks]} { lappend bad "report $name has no $lacks"; continue }

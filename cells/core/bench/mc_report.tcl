@@ -30,7 +30,7 @@
 #   mcrep::remeasure mb cond dir  run the report's command now into dir: {why file log}
 #   mcrep::compare a b ?max?      the lines where report a (and the histogram it links) is not
 #                                 report b, the run's stamp aside; numbers within one unit of
-#                                 their last printed digit
+#                                 their last printed digit or 1e-9 of their value
 #   mcrep::provenance stamp ?root? ?mb?  "" or why the stamp's commit does not hold its inputs
 #   mcrep::rows mb fresh ?file? ?root?  the figures at the report keys of the block's rows (from
 #                                 the run now, fresh), failures, lines
@@ -293,7 +293,8 @@ proc mcrep::unit {x} {
     return [expr {10.0 ** ([scan $e %d] - [string length $frac])}]
 }
 # 1 when lines a and b are the same but for numbers that differ by at most one unit of the
-# finer last printed digit of the two (a rounding of the same value), else 0.
+# finer last printed digit of the two (a rounding of the same value) or 1e-9 of the value (the
+# last bits of a double printed in full, as the histogram's bin edges are), else 0.
 proc mcrep::same_line {a b} {
     if {$a eq $b} { return 1 }
     set re {[^\s|()\[\],;=\"<>:/]+|[\s|()\[\],;=\"<>:/]+}
@@ -304,7 +305,7 @@ proc mcrep::same_line {a b} {
         if {$x eq $y} continue
         set ux [unit $x]; set uy [unit $y]
         if {$ux eq "" || $uy eq ""} { return 0 }
-        if {abs(double($x) - double($y)) > min($ux, $uy) * (1 + 1e-9)} { return 0 }
+        if {abs(double($x) - double($y)) > max(min($ux, $uy) * (1 + 1e-9), 1e-9 * abs(double($x)))} { return 0 }
     }
     return 1
 }
