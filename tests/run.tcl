@@ -13,7 +13,9 @@
 # spacing (every statement of the phase spacing in the documents names the falling edge while the
 # Monte Carlo report's rising figures miss R2/R3, and a datasheet's gives those figures),
 # conditions (decks and documents against spec/), paths (tool runs in an odd folder), datasheet
-# (every block's benches, spec table + unmet list), edgecount, layout faults (every block with a
+# (every block's benches, spec table + unmet list; the Monte Carlo reports' commands run again),
+# mcreport (the committed Monte Carlo reports against runs of their commands; issue 21's doctored
+# report and single edits must fail), edgecount, layout faults (every block with a
 # case), layout_block (the block contract's errors, a second block end to end, the PNG writer),
 # failclosed_layout (the sign-off's tools crashed, exiting non-zero or off PATH; netgen's and
 # KLayout's reports missing or garbled; extracted-netlist lines it does not understand),
@@ -119,6 +121,7 @@ set tests [list \
     conditions [list tclsh [file join $root tests test_conditions.tcl]] \
     paths      [list tclsh [file join $root tests test_paths.tcl]] \
     datasheet  [list tclsh [file join $root lib datasheet.tcl]] \
+    mcreport   [list tclsh [file join $root tests test_mcreport.tcl]] \
     edgecount  [list tclsh [file join $root tests test_edgecount.tcl]] \
     layout     [list tclsh [file join $root tests test_layout_faults.tcl]] \
     layout_block [list tclsh [file join $root tests test_layout_block.tcl]] \

@@ -124,8 +124,10 @@ multiples:
 
 This table is arithmetic: the limits are the specification's, and the multiples come from
 `cells/core/mc-report.md`. That report's run is `make mc` (`tclsh cells/core/bench/mc.tcl 50
-build/mc`, 6 workers) at commit b9562c6, 2026-12-17 17:27 UTC. It has the same worsts and sigmas as
-the report this section was written from, which was `make mc` at commit f3ec415, 2026-12-17 11:57 UTC.
+build/mc`, 4 workers) at commit b168d80, 2026-12-18 00:15 UTC (CI runs it again and fails unless the
+report is what it writes). It has the same worsts and sigmas as the run at b9562c6 (6 workers,
+2026-12-17 17:27 UTC) and as the report this section was written from, which was `make mc` at
+commit f3ec415, 2026-12-17 11:57 UTC.
 
 Why the DNL does not fall with capacitance: a stage's switch starts to conduct when its input ramp
 crosses the switch's threshold. A threshold offset dVt moves that instant by dVt / slew. The slew of
@@ -588,8 +590,9 @@ The core2 datasheet part fails CI when that list and core v2's figures disagree.
 are still judged on today's signed-off core.
 
 **Its 50-seed report and CI.** `make mc-core2` writes `cells/core2/mc-report.md`, the 50 seeds
-with a stamp, which the datasheet reads. CI runs the 5-seed form in its datasheet test; `make core2`
-runs it alone.
+with a stamp. Core2's datasheet runs the same command again (all 50 seeds; CI's datasheet test and
+`make core2` alike), takes core v2's mc50 figures from that run and fails unless the committed
+report is what it writes (issue 21). CI also runs the 5-seed form.
 
 
 ## 7. Numerical settings

@@ -74,9 +74,11 @@ Every figure of this section, and of "Layout" below unless another run is named 
 by `env UDON_JOBS=2 tclsh lib/datasheet.tcl build/dscore --only core` (the command of `make core`, in its own run folder) at commit b81add6 (the core's files as at b63e5a1), 2026-12-17 15:31-15:45 UTC, 2 workers, 14.7 min (the run named below as "the core run of b81add6"): the schematic and
 the extracted layout (keys pex-tt/ss/ff, pex-mc; the same limits; C1 there is the layout's
 systematic DNL; C5/C6/R6 on the layout); R2/R3's full form mc50 (spec condition of kind report:
-the 50 seeds of `make mc`, schematic) read by the datasheet from the committed `mc-report.md`,
-whose stamp it checks against the inputs (a stale, garbled or missing report fails CI; CI never
-runs the 50 seeds). The limits are the specification's: the brief's figures, as written (the
+the 50 seeds of `make mc`, schematic): the datasheet runs `make mc`'s command again (every seed,
+into its own folder), judges R2/R3 at mc50 on that run and holds the committed `mc-report.md`
+against it (a report that is missing, garbled, stale, names a commit that does not hold its inputs,
+or is not, line for line and with its histogram, what that run writes, the run's stamp aside,
+fails CI; issue 21). The figures of this section from mc50 are that report's. The limits are the specification's: the brief's figures, as written (the
 milestone's proposed revisions of R2, R3, R4 were withdrawn: `docs/milestone-1.md`). R5's lock
 criterion is R2's limit of 1.8 deg (tt's all-high state: 4.03 periods; `make core` at commit
 20f2ff7 read 3.03 at the withdrawn 2.2 deg). A row on `spec/unmet.txt` is listed for the
@@ -132,10 +134,13 @@ starts inside the curve's bracket at tt and ss):
 | worst / mean / sigma of abs | | | 1.212 / 0.978 / 0.210 | 2.626 / 2.429 / 0.240 | 1.408 / 1.236 / 0.232 | 3.598 / 2.365 / 0.812 |
 
 Beside CI's 5 seeds, the full Monte Carlo (spec key mc50; `mc-report.md` as committed: its run line
-reads commit b9562c6, `make mc` (`tclsh cells/core/bench/mc.tcl 50 build/mc`, 6 workers), 2026-12-17
-17:27:45 UTC, 2.6 min; committed by 52f2c00 after issue 16's edits of `bench/core.tcl`, a stamp input; every
-figure as in the runs at e7e0279 (6 workers, 16:30 UTC), 40634c4 (4 workers, 15:48 UTC), e95efba (committed by 5d0a2c1, which the core run of b81add6
-read and checked), 2b6d25e and f3ec415 before it):
+reads commit b168d80, `make mc` (`tclsh cells/core/bench/mc.tcl 50 build/mc`, 4 workers), 2026-12-18
+00:15:14 UTC, 2.9 min; written again after issue 21 changed the report's text in `bench/mc.tcl`, a
+stamp input; every figure as in the runs at b9562c6 (6 workers, 2026-12-17 17:27 UTC, committed by
+52f2c00 after issue 16's edits of `bench/core.tcl`), e7e0279 (6 workers, 16:30 UTC), 40634c4 (4
+workers, 15:48 UTC), e95efba (committed by 5d0a2c1, which the core run of b81add6 read and checked),
+2b6d25e and f3ec415 before it; and CI runs the same command again and fails unless the report is
+what it writes):
 
 | over | DNL fall worst / mean / sigma of abs | IQ fall worst / mean / sigma of abs | R2 (<= 1.8 deg) | R3 (<= 2 deg) |
 |---|---|---|---|---|
@@ -155,7 +160,8 @@ statement of the phase spacing in this project names that edge and gives, or poi
 figures below (`tests/test_spacing.tcl` holds the documents against `mc-report.md`).
 Figures: no mismatch and seeds mc1-5 / pex-mc1-5 from the core run of b81add6 (`env UDON_JOBS=2
 tclsh lib/datasheet.tcl build/dscore --only core`, 2026-12-17; CI printed the same at c1ab54d);
-seeds 1-50 from `mc-report.md` (`make mc` at commit b9562c6, 2026-12-17). Worst |error| in deg;
+seeds 1-50 from `mc-report.md` (`make mc` at commit b9562c6, 2026-12-17; the same at b168d80,
+2026-12-18, the report as committed). Worst |error| in deg;
 "met on" counts the seeds whose worst is within the specification's limit (1.8 deg for DNL, 2 deg
 for quadrature), counted from the per-seed tables.
 
@@ -468,10 +474,17 @@ start-up at tt/step90):
   3.2 min in the clean-clone run of 25a0d2b (commit 6784763's message), 1.4 min in the run
   below; `make mc` runs the 50 seeds (2.8 min on 6 workers, 194fa70, 2026-12-16; 4.5 min
   on 4 at 2b6d25e, 20f2ff7; 5.2 min on 3 at e95efba; 4.3 min on 4 at 40634c4; 3.7 min on 6 at
-  e7e0279; 2.6 min on 6 at b9562c6, the committed report) - not CI: the
-  datasheet reads its committed report (`mc_report.tcl`: the block, the stamp's sha1 of
+  e7e0279; 2.6 min on 6 at b9562c6; 2.9 min on 4 at b168d80, the committed report; 4.5 min on
+  2 cores, `env UDON_JOBS=2 taskset -c 0,1 tclsh cells/core/bench/mc.tcl 50 /tmp/mcr/run
+  /tmp/mcr/report.md` at a7587a2, 2026-12-18, whose report was the one then committed, b9562c6's
+  run, byte for byte but for the stamp, its histogram byte for byte). CI runs it too, in the core's datasheet
+  (`mc_report.tcl`: `mcrep::remeasure` runs the command, `mcrep::rows` takes R2/R3 at mc50 from
+  that run and fails the datasheet unless the committed report reads, its stamp's sha1 of
   `core.spice`, `ring5.spice`, `bench/core.tcl`, `bench/core_bench.spice.in`, `bench/mc.tcl`,
-  `lib/sim.tcl` and spec/'s conditions tt, mc1, mc50 and R4's target and tolerance).
+  `lib/sim.tcl` and spec/'s conditions tt, mc1, mc50 and R4's target and tolerance are the files
+  now, its stamp's commit holds those files, and every line of it and of its histogram is the
+  run's, a number within one unit of its last printed digit; the run's commit, command and date
+  are not checked).
 
 ## Faults the benches catch (tests/test_core_faults.tcl)
 
