@@ -270,13 +270,17 @@ proc mcrep::remeasure {mb cond dir} {
     set cmd "tclsh cells/core/bench/mc.tcl -block $mb"
     if {$cond ne "mc50"} { dict set r why "no command runs report condition $cond ($cmd runs mc50)"; return $r }
     file delete -force $file $log
+    file mkdir [file dirname $dir]
     if {[catch {exec tclsh [file join $root cells core bench mc.tcl] -block $mb [llength [seeds $cond]] $dir $file >& $log} err opts]} {
         set ec [dict get $opts -errorcode]
         set how [expr {[lindex $ec 0] eq "CHILDSTATUS" ? "exit [lindex $ec 2]" : [lindex [split $err \n] 0]}]
         set last {}
         if {![catch {set fh [open $log]; set t [::read $fh]; close $fh}]} { set last [lmap l [split $t \n] {expr {[string trim $l] eq "" ? [continue] : [string trim $l]}}] }
+        # mc.tcl's own reason (MC FAILED and the first failure, or "mc: ..."), else a Tcl error's
+        # message (the line before "while executing"), else the last line
         set i [lsearch -regexp $last {^MC FAILED|^mc: }]
-        set line [expr {$i >= 0 ? [join [lrange $last $i [expr {$i + 1}]] " "] : ([llength $last] ? [lindex $last end] : "no output")}]
+        set j [lsearch -exact $last "while executing"]
+        set line [expr {$i >= 0 ? [join [lrange $last $i [expr {$i + 1}]] " "] : ($j > 0 ? [lindex $last $j-1] : ([llength $last] ? [lindex $last end] : "no output"))}]
         dict set r why "$cmd failed ($how): $line (log [file tail $log])"
     } elseif {![file isfile $file]} {
         dict set r why "$cmd wrote no report $file (log [file tail $log])"
