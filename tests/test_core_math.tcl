@@ -439,6 +439,23 @@ foreach {what fresh pat} [list \
     result "$what: R2/R3 fail at mc50, one failure naming it, the committed report not held against it" \
         [expr {$okfig && [llength $fl] == 1 && [string match "*$pat*" [lindex $fl 0]] && [string match "*not held against a run*" [lindex [dict get $rw lines] end]]}] $rw
 }
+# mcrep::same_line (the committed report against the run, line by line): a number may differ by
+# one unit of its finer last printed digit, or 1e-9 of its value; a whole number not at all; the
+# other words not at all; both orders
+foreach {x y same} {
+    1.822803 1.822804 1   1.822803 1.822805 0   +1.823 -1.823 0   1.823 1.8230 1   1.823 1.8242 0
+    2.3725e-06 2.3726e-06 1   2.3725e-06 2.3727e-06 0   23 24 0   1000000000 1000000001 0
+    0.64728041502051781 0.64728041502051790 1   0.64728041502051781 0.6472804160 0   MET MISSED 0
+} {
+    foreach {a b} [list $x $y $y $x] {
+        set got [mcrep::same_line "| seed | $a | deg" "| seed | $b | deg"]
+        result "same_line: $a beside $b: [expr {$same ? "the same" : "differs"}]" [expr {$got == $same}] $got
+    }
+}
+result "same_line: a word more differs" [expr {![mcrep::same_line "| 1 | 0.5 |" "| 1 | 0.5 | x |"]}] ""
+result "masked: the Run: line and the block's commit, tree_dirty, inputs_dirty, command, date; not the same words outside the block" \
+    [expr {[mcrep::masked "Run: commit abc\ncommit x\nmc-block 1\ncommit abc\ndate 1\nn 50\nmc-block end\ndate 2"] eq [list "Run: (the run's stamp)" "commit x" "mc-block 1" "commit (the run's stamp)" "date (the run's stamp)" "n 50" "mc-block end" "date 2"]}] \
+    [mcrep::masked "Run: commit abc\ncommit x\nmc-block 1\ncommit abc\ndate 1\nn 50\nmc-block end\ndate 2"]
 # the committed report and the run: equal (no failure); a seed's figure other than the run's, on
 # either side (the committed block's worst row to match), fails naming the line
 set rw [mcrep::rows core [ran $goodf] $goodf]

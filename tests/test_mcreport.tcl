@@ -29,7 +29,6 @@ source [file join $root cells core bench mc_report.tcl]
 set tmp [file join $root build test_mcreport]
 file mkdir $tmp
 set rc mc50
-proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc spit {f t} { file mkdir [file dirname $f]; set h [open $f w]; puts -nonewline $h $t; close $h }
 
 # ---- the runs of the commands now
@@ -71,7 +70,7 @@ set rw [mcrep::rows core [dict get $fresh core] [file join $case mc-report.md]]
 result "the case's report as it is fails the datasheet ([lindex [dict get $rw fails] 0])" [expr {[llength [dict get $rw fails]] == 1}] [dict get $rw fails]
 # its edits (the diff's - and + lines of mc-report.md, pair by pair) applied to today's report
 set pairs {}; set in 0; set minus {}; set plus {}
-foreach l [split [slurp [file join $case doctored.diff]] \n] {
+foreach l [split [sim::slurp [file join $case doctored.diff]] \n] {
     if {[regexp {^diff --git a/(\S+)} $l -> p]} { set in [expr {$p eq "cells/core/mc-report.md"}]; continue }
     if {!$in || [regexp {^(---|\+\+\+) } $l]} continue
     if {[string index $l 0] eq "-"} { lappend minus [string range $l 1 end] } elseif {[string index $l 0] eq "+"} { lappend plus [string range $l 1 end] } else {
@@ -80,7 +79,7 @@ foreach l [split [slurp [file join $case doctored.diff]] \n] {
     }
 }
 foreach a $minus b $plus { lappend pairs $a $b }
-set text [slurp $committed]
+set text [sim::slurp $committed]
 set lines [split $text \n]
 set unapplied {}
 foreach {a b} $pairs {
@@ -99,7 +98,7 @@ result "the case's edits on today's report: the datasheet fails, naming the wors
     [expr {[llength $fl] == 1 && [string match "*is not what make mc's command writes now*worst abs | 1.703*worst_dnl_f_deg 1.702803*" [lindex $fl 0]]}] $fl
 foreach {id seed k} {R2 23 dnl_f_deg R3 10 quad_f_deg} {
     set got [dict get $rw measured $id mc50]
-    set want [expr {[file isfile $run] ? abs([lindex [split [lindex [regexp -inline -line "^$k (.*)$" [slurp $run]] 1] " "] [expr {$seed - 1}]]) : "no run"}]
+    set want [expr {[file isfile $run] ? abs([lindex [split [lindex [regexp -inline -line "^$k (.*)$" [sim::slurp $run]] 1] " "] [expr {$seed - 1}]]) : "no run"}]
     result "$id at mc50 stays the run's worst ([spec::show $got], seed $seed's |$k| in the run: $want), and misses" \
         [expr {[string is double -strict $got] && [string is double -strict $want] && abs($got - $want) <= 1e-6 && [spec::judge $id mc50 $got] ne ""}] $got
     result "the case's unmet list lacks $id, which the run misses: the spec table fails it" \
@@ -150,7 +149,7 @@ foreach {what where pat sub ok} $cases {
     file copy $committed [file join $dir mc-report.md]
     file copy [file join [file dirname $committed] plots] [file join $dir plots]
     set f [expr {$where eq "md" ? [file join $dir mc-report.md] : [file join $dir $svgname]}]
-    set t [slurp $f]
+    set t [sim::slurp $f]
     if {![regexp -line -- $pat $t]} { result "edit '$what': its pattern is in the report" 0 $pat; continue }
     set e [regsub -line -- $pat $t $sub]
     # the block's worst fields follow the block's seeds (an edit of a worst seed keeps read happy)
@@ -176,7 +175,7 @@ set dir [file join $tmp edits core2]
 file delete -force $dir
 file mkdir $dir
 file copy [file join [file dirname $c2] plots] [file join $dir plots]
-set t [slurp $c2]
+set t [sim::slurp $c2]
 set s4 [lindex [regexp -inline -line {^dnl_f_deg (\S+ ){3}(\S+)} $t] 2]
 set e [regsub -line "^(dnl_f_deg (\\S+ ){3})[string map {+ \\+ . \\.} $s4]" $t "\\1[nudge $s4 -100]"]
 set e [regsub -line {^worst_dnl_f_deg .*$} $e "worst_dnl_f_deg [format %.6f [mcrep::worst [split [lindex [regexp -inline -line {^dnl_f_deg (.*)$} $e] 1]]]]"]

@@ -171,7 +171,7 @@ proc mcrep::read {cond {file {}} {dir {}} {mb core}} {
     set fix "run $make"
     set fail [list apply {{why} { return [dict create why $why] }}]
     if {![file isfile $file]} { return [{*}$fail "$name is missing ($path); $fix"] }
-    if {[catch {set fh [open $file]; set text [::read $fh]; close $fh} err]} { return [{*}$fail "$name cannot be read: $err; $fix"] }
+    if {[catch {sim::slurp $file} text]} { return [{*}$fail "$name cannot be read: $text; $fix"] }
     set lines [split $text \n]
     set a [lsearch -all -exact $lines "mc-block 1"]
     set b [lsearch -all -exact $lines "mc-block end"]
@@ -275,7 +275,7 @@ proc mcrep::remeasure {mb cond dir} {
         set ec [dict get $opts -errorcode]
         set how [expr {[lindex $ec 0] eq "CHILDSTATUS" ? "exit [lindex $ec 2]" : [lindex [split $err \n] 0]}]
         set last {}
-        if {![catch {set fh [open $log]; set t [::read $fh]; close $fh}]} { set last [lmap l [split $t \n] {expr {[string trim $l] eq "" ? [continue] : [string trim $l]}}] }
+        if {![catch {sim::slurp $log} t]} { set last [lmap l [split $t \n] {expr {[string trim $l] eq "" ? [continue] : [string trim $l]}}] }
         # mc.tcl's own reason (MC FAILED and the first failure, or "mc: ..."), else a Tcl error's
         # message (the line before "while executing"), else the last line
         set i [lsearch -regexp $last {^MC FAILED|^mc: }]
@@ -298,7 +298,8 @@ proc mcrep::unit {x} {
 }
 # 1 when lines a and b are the same but for numbers that differ by at most one unit of the
 # finer last printed digit of the two (a rounding of the same value) or 1e-9 of the value (the
-# last bits of a double printed in full, as the histogram's bin edges are), else 0.
+# last bits of a double printed in full, as the histogram's bin edges are), else 0. A whole
+# number (seed, count) must be equal.
 proc mcrep::same_line {a b} {
     if {$a eq $b} { return 1 }
     set re {[^\s|()\[\],;=\"<>:/]+|[\s|()\[\],;=\"<>:/]+}
@@ -308,7 +309,7 @@ proc mcrep::same_line {a b} {
     foreach x $ta y $tb {
         if {$x eq $y} continue
         set ux [unit $x]; set uy [unit $y]
-        if {$ux eq "" || $uy eq ""} { return 0 }
+        if {$ux eq "" || $uy eq "" || $ux == 0 || $uy == 0} { return 0 }
         if {abs(double($x) - double($y)) > max(min($ux, $uy) * (1 + 1e-9), 1e-9 * abs(double($x)))} { return 0 }
     }
     return 1
@@ -354,7 +355,7 @@ proc mcrep::line_diffs {what la lb max} {
 proc mcrep::compare {a b {max 3}} {
     set t {}
     foreach f [list $a $b] {
-        if {[catch {set fh [open $f]; set x [::read $fh]; close $fh} err]} { return [list "[file tail $f] cannot be read: $err"] }
+        if {[catch {sim::slurp $f} x]} { return [list "[file tail $f] cannot be read: $x"] }
         lappend t $x
     }
     set d [line_diffs [file tail $a] [masked [lindex $t 0]] [masked [lindex $t 1]] $max]
@@ -367,7 +368,7 @@ proc mcrep::compare {a b {max 3}} {
     set sv {}
     foreach f [list $a $b] {
         set p [file join [file dirname $f] $rel]
-        if {[catch {set fh [open $p]; set x [::read $fh]; close $fh} err]} { return [list "$rel beside [file tail $f] cannot be read: $err"] }
+        if {[catch {sim::slurp $p} x]} { return [list "$rel beside [file tail $f] cannot be read: $x"] }
         lappend sv [split $x \n]
     }
     return [line_diffs $rel {*}$sv $max]
