@@ -30,6 +30,25 @@ set tmp [file join $root build test_mcreport]
 file mkdir $tmp
 set rc mc50
 proc spit {f t} { file mkdir [file dirname $f]; set h [open $f w]; puts -nonewline $h $t; close $h }
+# a scratch folder dir (emptied) holding text as mc-report.md and a copy of the plots folder beside
+# report (the histogram it links); returns the report's path there
+proc scratch {dir report text} {
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join [file dirname $report] plots] [file join $dir plots]
+    spit [file join $dir mc-report.md] $text
+    return [file join $dir mc-report.md]
+}
+# text with the block's worst fields made the worst |x| of its seeds again (an edited seed keeps
+# the block readable, so the check that fails is the comparison with the run)
+proc reworst {text} {
+    foreach {w k} {worst_dnl_f_deg dnl_f_deg worst_quad_f_deg quad_f_deg} {
+        if {[regexp -line "^$k (.*)\$" $text -> v]} {
+            set text [regsub -line "^$w .*\$" $text "$w [format %.6f [mcrep::worst [split $v]]]"]
+        }
+    }
+    return $text
+}
 
 # ---- the runs of the commands now
 set fresh {}
@@ -88,10 +107,7 @@ foreach {a b} $pairs {
     lset lines [lindex $i 0] $b
 }
 result "the case's [expr {[llength $pairs] / 2}] edited lines are today's report's, once each (the edits apply)" [expr {[llength $pairs] == 10 && ![llength $unapplied]}] $unapplied
-set doc [file join $tmp case mc-report.md]
-spit $doc [join $lines \n]
-file delete -force [file join $tmp case plots]
-file copy [file join [file dirname $committed] plots] [file join $tmp case plots]
+set doc [scratch [file join $tmp case] $committed [join $lines \n]]
 set rw [mcrep::rows core [dict get $fresh core] $doc]
 set fl [dict get $rw fails]
 result "the case's edits on today's report: the datasheet fails, naming the worst row and the block's worst fields" \
@@ -143,22 +159,12 @@ set cases [list \
 set svgname [lindex [regexp -inline {!\[[^]]*\]\((plots/[^)]+\.svg)\)} $text] 1]
 set i 0
 foreach {what where pat sub ok} $cases {
-    set dir [file join $tmp edits [incr i]]
-    file delete -force $dir
-    file mkdir $dir
-    file copy $committed [file join $dir mc-report.md]
-    file copy [file join [file dirname $committed] plots] [file join $dir plots]
-    set f [expr {$where eq "md" ? [file join $dir mc-report.md] : [file join $dir $svgname]}]
+    set md [scratch [file join $tmp edits [incr i]] $committed $text]
+    set f [expr {$where eq "md" ? $md : [file join [file dirname $md] $svgname]}]
     set t [sim::slurp $f]
     if {![regexp -line -- $pat $t]} { result "edit '$what': its pattern is in the report" 0 $pat; continue }
-    set e [regsub -line -- $pat $t $sub]
-    # the block's worst fields follow the block's seeds (an edit of a worst seed keeps read happy)
-    if {[regexp -line {^quad_f_deg (.*)$} $e -> q] && [regexp -line {^dnl_f_deg (.*)$} $e -> d]} {
-        set e [regsub -line {^worst_quad_f_deg .*$} $e "worst_quad_f_deg [format %.6f [mcrep::worst [split $q]]]"]
-        set e [regsub -line {^worst_dnl_f_deg .*$} $e "worst_dnl_f_deg [format %.6f [mcrep::worst [split $d]]]"]
-    }
-    spit $f $e
-    set rw [mcrep::rows core [dict get $fresh core] [file join $dir mc-report.md]]
+    spit $f [reworst [regsub -line -- $pat $t $sub]]
+    set rw [mcrep::rows core [dict get $fresh core] $md]
     set fl [dict get $rw fails]
     if {$ok} {
         result "edit '$what': passes" [expr {![llength $fl]}] $fl
@@ -171,16 +177,10 @@ foreach {what where pat sub ok} $cases {
 set c2 [file join $root [mcrep::report_file core2 $rc]]
 set rw [mcrep::rows core2 [dict get $fresh core2] $c2]
 result "core2: the committed report is what make mc-core2's command wrote now: no failure" [expr {[dict get $fresh core2 $rc why] eq "" && ![llength [dict get $rw fails]]}] "[dict get $fresh core2 $rc why] [dict get $rw fails]"
-set dir [file join $tmp edits core2]
-file delete -force $dir
-file mkdir $dir
-file copy [file join [file dirname $c2] plots] [file join $dir plots]
 set t [sim::slurp $c2]
 set s4 [lindex [regexp -inline -line {^dnl_f_deg (\S+ ){3}(\S+)} $t] 2]
-set e [regsub -line "^(dnl_f_deg (\\S+ ){3})[string map {+ \\+ . \\.} $s4]" $t "\\1[nudge $s4 -100]"]
-set e [regsub -line {^worst_dnl_f_deg .*$} $e "worst_dnl_f_deg [format %.6f [mcrep::worst [split [lindex [regexp -inline -line {^dnl_f_deg (.*)$} $e] 1]]]]"]
-spit [file join $dir mc-report.md] $e
-set rw [mcrep::rows core2 [dict get $fresh core2] [file join $dir mc-report.md]]
+set e [reworst [regsub -line "^(dnl_f_deg (\\S+ ){3})[string map {+ \\+ . \\.} $s4]" $t "\\1[nudge $s4 -100]"]]
+set rw [mcrep::rows core2 [dict get $fresh core2] [scratch [file join $tmp edits core2] $c2 $e]]
 result "core2: seed 4's DNL in the block $s4 -> [nudge $s4 -100]: the datasheet fails" \
     [expr {$e ne $t && [llength [dict get $rw fails]] == 1 && [string match "*not what make mc-core2's command writes now*" [lindex [dict get $rw fails] 0]]}] [dict get $rw fails]
 
