@@ -22,7 +22,8 @@
 #     other deck a d_cosim; the corner decks no setseed, the mc deck setseed + mc_source for
 #     exactly the group's seeds in order and no .option seed; dut.spice no .include, subckts
 #     stage, ring5 and core; start-up: tran to (R5 + 4) periods at 433 MHz, .ic on all 60
-#     nodes; the bias search's target and tolerance are those spec/'s R4 and f433 name.
+#     nodes (a wrong inter-ring mode's state, mode<d>_o<o>: on the 20 phases only, each 0 or
+#     VDD), falling crossings measured for three times the run's periods; the bias search's target and tolerance are those spec/'s R4 and f433 name.
 #     Doctored copies (in memory) are caught by the same readers. Every deck's supplies are read
 #     by supply_problems too; doctored ones (the hold or an alter off VDD, the mirror's supply,
 #     the core's pins moved, a switch's control source reaching the core) are caught.
@@ -516,7 +517,7 @@ set differ [lmap c $mcconds {
 check "group mc's members ($mcconds) differ in their seed only" {![llength $differ]} "differ: $differ"
 set ibias 2.3e-6
 set mdecks [corebench::fixed_decks $coresch $coredir mc [lindex $mcconds 0] $ibias $mcseeds]
-set sustates {random1 reverse}
+set sustates {random1 reverse mode108_o90}
 set sdecks [corebench::startup_decks $coresch $coredir $ibias $sustates]
 check "corner_decks gives <cond>-max and <cond> for each corner" \
     {[dict keys $cdecks] eq [concat {*}[lmap c $corners {list $c-max $c}]]} [dict keys $cdecks]
@@ -657,7 +658,8 @@ proc core_mc_problems {text cname seeds} {
 # a start-up state at condition cname (tt, pex-tt): no counter, no mismatch, tran stop = (R5's
 # limit + 4) periods at the target, .ic on 60 distinct nodes within 0..VDD: p0..p19 and 40 internal
 # nodes of the core, every one a node that exists in the deck and its dut.spice (read from the
-# netlist by deck_nodes: a missing node fails). On the schematic the 40 are every internal node of
+# netlist by deck_nodes: a missing node fails); a wrong inter-ring mode's state (named
+# mode<d>_o<o> on the deck's first line, issue 22) on p0..p19 alone, each 0 or VDD. On the schematic the 40 are every internal node of
 # the core (each stage's sp and sn, xc.xr<r>.xs<s>.sp/sn through XC core -> XR<r> ring5 -> XS<s>
 # stage); on the extracted netlist 40 distinct internal nodes of its flat core.
 proc core_su_problems {text cname duttext} {
@@ -677,7 +679,12 @@ proc core_su_problems {text cname duttext} {
     set miss [lmap n $phases {expr {[dict exists $ic $n] ? [continue] : $n}}]
     if {[llength $miss]} { lappend bad ".ic misses phases $miss" }
     set inner [lmap n [dict keys $ic] {expr {$n in $phases ? [continue] : [string tolower $n]}}]
-    if {[llength $inner] != 40} { lappend bad ".ic sets [llength $inner] internal nodes, 40 wanted (each stage's sp and sn)" }
+    set mode [regexp {^\* core bench: start-up from state mode\d+_o\d+,} $text]
+    if {$mode} {
+        if {[llength $inner]} { lappend bad ".ic sets [llength $inner] internal nodes in a wrong-mode state, none wanted (the phases only)" }
+        set odd [lmap n $phases {expr {[dict exists $ic $n] && [dict get $ic $n] != 0 && [dict get $ic $n] != $vdd ? "$n=[dict get $ic $n]" : [continue]}}]
+        if {[llength $odd]} { lappend bad "a wrong-mode state's phases are 0 or $vdd, not $odd" }
+    } elseif {[llength $inner] != 40} { lappend bad ".ic sets [llength $inner] internal nodes, 40 wanted (each stage's sp and sn)" }
     dict for {n v} $ic {
         if {![string is double -strict $v] || $v < 0 || $v > $vdd} { lappend bad ".ic v($n)=$v outside 0..$vdd" }
     }
@@ -686,14 +693,15 @@ proc core_su_problems {text cname duttext} {
     set none [lmap n [dict keys $ic] {expr {[string tolower $n] in $known ? [continue] : $n}}]
     if {[llength $none]} { lappend bad ".ic names nodes that do not exist in the deck and dut.spice: [lrange $none 0 4][expr {[llength $none] > 5 ? " ..." : ""}]" }
     set core [lsort [lmap n $known {expr {[string match xc.* $n] ? $n : [continue]}}]]
-    if {$kind eq "schematic" && [lsort $inner] ne $core} {
+    if {$kind eq "schematic" && !$mode && [lsort $inner] ne $core} {
         lappend bad "the internal .ic nodes are not the schematic core's internal nodes ([llength $core]: [lrange $core 0 3] ...)"
     }
-    # R5 needs limit + 4 periods of falling crossings on every phase
-    set need [expr {int(ceil([spec::field R5 limit] + 4))}]
+    # R5 needs limit + 4 periods of falling crossings on every phase, three times over: a state
+    # may run faster than the locked mode before it locks (issue 22)
+    set need [expr {3 * int(ceil([spec::field R5 limit] + 4))}]
     for {set k 0} {$k < 20} {incr k} {
         set n [llength [regexp -all -inline -line "^meas tran \\S+ when v\\(p$k\\)=\\S+ fall=\\d+\\s*\$" $text]]
-        if {$n < $need} { lappend bad "p$k: $n falling crossings measured, R5 needs $need"; break }
+        if {$n < $need} { lappend bad "p$k: $n falling crossings measured, R5 needs 3 x [expr {$need / 3}] = $need"; break }
     }
     return $bad
 }
@@ -806,7 +814,7 @@ check "make mc's session for mc50: [dict get [spec::condition_of [dict get $rc m
 foreach s $sustates {
     lassign [deck_and_dut [dict get $sdecks $s]] t d
     set p [concat [core_su_problems $t tt $d] [core_dut_problems $d] [supply_problems $t $d [dict get [spec::condition_of tt] vdd]]]
-    check "core start-up deck $s: tt, tran to (R5 + 4) periods at 433 MHz, .ic on all 60 nodes" {![llength $p]} $p
+    check "core start-up deck $s: tt, tran to (R5 + 4) periods at 433 MHz, .ic on [expr {[string match mode* $s] ? {the 20 phases} : {all 60 nodes}}]" {![llength $p]} $p
 }
 
 # ---- 4b. doctored core decks (in memory) are caught by the same readers
@@ -814,6 +822,7 @@ set ttt [sim::slurp [dict get $cdecks tt]]
 set ttmax [sim::slurp [dict get $cdecks tt-max]]
 set mct [sim::slurp [dict get $mdecks mc]]
 lassign [deck_and_dut [dict get $sdecks [lindex $sustates 0]]] sut sud
+set smt [sim::slurp [dict get $sdecks mode108_o90]]
 set cdut [sim::slurp [file join [file dirname [dict get $cdecks tt]] dut.spice]]
 set counter [lindex [regexp -inline {\* XSPICE edge counter[^\n]*\n(?:[^\n]*\n){4}} $ttmax] 0]
 doctored core [list \
@@ -840,6 +849,10 @@ doctored core [list \
     "a start-up deck with .ic above VDD"  {core_su_problems $t tt $sud}  $sut   {v\(p0\)=\S+}                    {v(p0)=2.5} \
     "a start-up deck with a mismatch seed" {core_su_problems $t tt $sud} $sut   {(?n)^(\.temp 27)$}              "\\1\n.option seed=3" \
     "a start-up deck whose dut.spice has no XS0 in ring5 (the .ic names do not resolve)" {core_su_problems $sut tt $t} $sud {(?n)^XS0 } {XT0 } \
+    "a start-up deck measuring 30 falling crossings of p7" {core_su_problems $t tt $sud} $sut {meas tran su_cf7_31 .*?(?=meas tran su_cf8_1 )} {} \
+    "the wrong-mode deck with an internal node set" {core_su_problems $t tt $sud} $smt {(?n)^(\.ic v\(p0\)=\S+)} {\1 v(xc.xr0.xs0.sp)=1.8} \
+    "the wrong-mode deck with p3 at VDD/2"  {core_su_problems $t tt $sud} $smt {v\(p3\)=\S+}                  {v(p3)=0.9} \
+    "the wrong-mode deck renamed all-high (60 nodes wanted)" {core_su_problems $t tt $sud} $smt {start-up from state mode108_o90,} {start-up from state all-high,} \
     "a dut.spice with an .include line"   {core_dut_problems $t}         $cdut  {(?n)^(\.subckt core )}          ".include ../ring5/ring5.spice\n\\1" \
     "a dut.spice without stage"           {core_dut_problems $t}         $cdut  {(?w)^\.subckt stage .*?^\.ends stage$} {} \
     "a dut.spice with a resized coupler"  {core_dut_problems $t}         $cdut  {(XCU0 \S+ \S+ \S+ \S+ \S+ L=0.35) W=0.84} {\1 W=0.42} \
@@ -930,7 +943,7 @@ check "extracted deck [dict get $plan group]: [dict get [spec::condition_of [lin
 foreach s $sustates {
     lassign [deck_and_dut [dict get $psdecks $s]] t d
     set p [concat [core_su_problems $t $psu $d] [pex_dut_problems $d $standin] [klu_problems $t 1] [supply_problems $t $d [dict get [spec::condition_of $psu] vdd]]]
-    check "extracted start-up deck $s at $psu: tran to (R5 + 4) periods, .ic on 60 nodes that exist in the extracted netlist" {![llength $p]} $p
+    check "extracted start-up deck $s at $psu: tran to (R5 + 4) periods, .ic on [expr {[string match mode* $s] ? {the 20 phases} : {60 nodes}}] that exist in the extracted netlist" {![llength $p]} $p
 }
 foreach {name deck} [list tt [dict get $cdecks tt] mc [dict get $mdecks mc] [lindex $sustates 0] [dict get $sdecks [lindex $sustates 0]]] {
     set p [klu_problems [sim::slurp $deck] 0]

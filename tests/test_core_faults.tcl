@@ -21,6 +21,12 @@
 #             DNL(gap k) - DNL(gap k+10) cancels the layout's own error and leaves the fault's;
 #             it must peak at the gap where the schematic fault a peaks (the same distance from
 #             the faulted coupler, the same sign) and exceed C1's limit there.
+# And issue 22's weak-coupler copy (tests/fixtures/c-r5-modes/core_weak_couplers.spice, copied
+# unchanged: a deliberate test copy, all 40 couplers at W 0.42 L 1), which stays in a wrong
+# inter-ring mode: first checked to be today's core with only the couplers' W and L changed,
+# then run at tt - bias search for 433 MHz and final run, then R5's wrong-mode start states
+# (corebench::mode_states) at the bias found. R5 at tt must fail, naming a mode state that never
+# locks (corebench::rows); the copy's C1 is printed, not judged.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [file join $root cells core bench core.tcl]
 source [file join $root lib layout.tcl]
@@ -136,6 +142,29 @@ if {$lnet ne ""} {
         [expr {[lsort -stride 2 $got] eq [lsort -stride 2 $want]}] "extracted: $got"
 }
 
+# ---- issue 22's weak-coupler copy: today's core but for the 40 couplers' W and L
+set weak [file join $root tests fixtures c-r5-modes core_weak_couplers.spice]
+set wtext [sim::slurp $weak]
+result "weak-coupler copy: its first line says it is a deliberate test copy" \
+    [string match "\\* DELIBERATE TEST COPY, NOT A DESIGN*" $wtext] [lindex [split $wtext \n] 0]
+# the couplers (XCU<k>, XCD<k>): today's, node for node (name, terminals, model), each at
+# W 0.42 L 1 in the copy
+proc couplers {text} { lsort [regexp -all -inline -line {^XC[UD]\d+ .*$} $text] }
+proc nodes_of {lines} { lmap l $lines {regsub { L=.*$} $l {}} }
+set cgot [couplers $wtext]
+set cwl [lsort -unique [lmap l $cgot {expr {[regexp { L=(\S+) W=(\S+) } $l -> cl cw] ? "W $cw L $cl" : "no W/L: $l"}}]]
+result "weak-coupler copy: its 40 couplers are today's, node for node, each at W 0.42 L 1" \
+    [expr {[llength $cgot] == 40 && [nodes_of $cgot] eq [nodes_of [couplers $ref]] && $cwl eq {{W 0.42 L 1}}}] \
+    "[llength $cgot] couplers, sizes $cwl; first differing: [lindex [lmap a [nodes_of $cgot] b [nodes_of [couplers $ref]] {expr {$a eq $b ? [continue] : "$a | $b"}}] 0]"
+set want [fet_sizes $ref core]
+dict incr want "sky130_fd_pr__nfet_01v8 0.84/0.35" -40
+dict set want "sky130_fd_pr__nfet_01v8 0.42/1" 40
+if {[dict get $want "sky130_fd_pr__nfet_01v8 0.84/0.35"] == 0} { set want [dict remove $want "sky130_fd_pr__nfet_01v8 0.84/0.35"] }
+set got [fet_sizes $wtext core]
+result "weak-coupler copy: its FETs by size are today's core's but the 40 couplers ($want)" \
+    [expr {[lsort -stride 2 $got] eq [lsort -stride 2 $want]}] "copy: $got"
+dict set nets weak $weak
+
 set decks {}
 # the extracted deck first: it is the longest, the schematic decks share the other worker
 if {$lnet ne ""} {
@@ -167,6 +196,11 @@ dict for {name r} $res {
     set gap [worst_gap $fg]
     puts "  $name ($key): worst falling DNL $w deg[expr {$gap >= 0 ? " (gap p$gap-p[expr {($gap + 1) % 20}])" : ""}], f $f433 MHz, rising [expr {[dict exists $fg worst_dnl_r_meas] ? [format %.3f [dict get $fg worst_dnl_r_meas]] : "-"}], quadrature fall [expr {[dict exists $fg worst_quad_f_meas] ? [format %.3f [dict get $fg worst_quad_f_meas]] : "-"}]"
     set found [expr {[dict exists $r results search_found] && [dict get $r results search_found] == 1}]
+    if {$name eq "weak"} {
+        # judged on R5 below; its C1 printed above
+        set figs(weak) $fg
+        continue
+    }
     if {$name eq "reference"} {
         result "reference: bias search reached 433 MHz" $found [dict get $r results]
         result "reference meets C1 ($w deg, limit $lim)" [spec::ok C1 $w $key] $w
@@ -203,5 +237,31 @@ if {[info exists figs(layout_a)] && [dict exists $figs(layout_a) dnl_f_meas] && 
     result "layout fault a (extracted): the fault's share at that gap fails C1's limit by itself ($why)" [expr {$why ne ""}] "[format %.3f [expr {abs($a)}]] deg is within C1"
 } else {
     result "layout fault a (extracted): the fault's share read (both DNL profiles measured)" 0 "missing figures"
+}
+# ---- the weak-coupler copy at tt: R5's wrong-mode start states at its own bias for 433 MHz
+set modes [dict keys [corebench::mode_states 0]]
+set ib [expr {[info exists figs(weak)] ? [corebench::bias [dict create tt $figs(weak)] tt] : ""}]
+result "weak-coupler copy: bias search reached 433 MHz at tt ([expr {$ib eq "" ? "-" : [format %.4g $ib]}] A)" [expr {$ib ne ""}] \
+    [expr {[info exists figs(weak)] ? [join [dict get $figs(weak) why] {; }] : "no run"}]
+if {$ib ne ""} {
+    set t0 [clock milliseconds]
+    set sres [sim::run [corebench::startup_decks $weak [file join $run weak] $ib $modes tt]]
+    puts "  weak-coupler copy: [llength $modes] start-up decks at tt, [sim::jobs] workers: [format %.1f [expr {([clock milliseconds] - $t0) / 60000.0}]] min"
+    set sts {}
+    foreach s $modes {
+        set fg [expr {[dict exists $sres $s] ? [corebench::startup_figures [dict get $sres $s] tt] : [dict create why [list "no run"]]}]
+        dict set sts $s $fg
+        puts "  weak tt $s: [expr {[dict exists $fg cycles] ? [format "%.2f periods" [dict get $fg cycles]] : [join [dict get $fg why] {; }]}] (Tcl: [expr {[dict exists $fg cycles_w] ? [format %.2f [dict get $fg cycles_w]] : [expr {[dict exists $fg why_w] ? [dict get $fg why_w] : "-"}]}])"
+    }
+    set r5 [dict get [corebench::rows {} {} [dict create tt $sts]] rows R5 tt]
+    set why [spec::judge R5 tt $r5]
+    # the mode states that never lock, by name, from the row's reason
+    set named [lmap s $modes {expr {[string match "*$s: never locked*" $r5] ? $s : [continue]}}]
+    result "weak-coupler copy: R5 fails at tt ($why)" [expr {$why ne ""}] "R5 tt $r5"
+    result "weak-coupler copy: R5's reason names the mode states that never lock ([join $named {, }])" \
+        [expr {[llength $named] > 0 && [string match "failed: *" $r5]}] $r5
+    # every state the row names as failing is one the Tcl waveform method also finds unlocked
+    set both [lmap s $named {expr {[dict exists $sts $s cycles_w] ? $s : [continue]}}]
+    result "weak-coupler copy: the waveform (Tcl) method finds no lock either in [join $named {, }]" [expr {[llength $named] && ![llength $both]}] "locked by Tcl: $both"
 }
 finish

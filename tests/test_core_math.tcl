@@ -83,18 +83,108 @@ foreach su [spec::keys R5] {
     set r [corebench::rows {} {} [dict create $su [dict create s1 [dict create why {} cycles 3.0 cycles_w 3.0] bad [dict create why {{never locked in 24.0 periods (period 24: p3 has 2 falling edges in the period)}}]]]]
     result "R5 at $su with a state that never locks fails, naming it" [expr {![spec::ok R5 [dict get $r rows R5 $su] $su] && [string match "*bad: never locked*" [dict get $r rows R5 $su]]}] [dict get $r rows R5 $su]
 }
-# the start states each of R5's conditions runs: every state of corebench::states at tt (24:
-# 16 seeded random, all-low, all-high, 4 wrong-order, 2 alternating-index), the six of su_few
-# elsewhere, each a state corebench::states knows (the deck writer skips a name it does not know)
+# the start states each of R5's conditions runs: every state of corebench::states at tt (30:
+# 16 seeded random, all-low, all-high, 4 wrong-order, 2 alternating-index, 6 wrong inter-ring
+# modes), elsewhere the six of su_few and the six wrong-mode states, each a state
+# corebench::states knows (the deck writer skips a name it does not know)
 set allst [dict keys [corebench::states 1.8 schematic]]
-result "corebench::states: 24 start states" [expr {[llength $allst] == 24}] [llength $allst]
+result "corebench::states: 30 start states" [expr {[llength $allst] == 30}] [llength $allst]
+set modes [dict keys [corebench::mode_states 1.8]]
+result "corebench::mode_states: 6 (d = 108, 198, 288 at offsets 90 and 45)" \
+    [expr {$modes eq {mode108_o90 mode108_o45 mode198_o90 mode198_o45 mode288_o90 mode288_o45}}] $modes
 foreach su [lmap k [spec::keys R5] {spec::base $k}] {
     set only [corebench::su_states $su]
     if {$su eq "tt"} {
         result "R5 at tt runs every start state" [expr {$only eq {}}] $only
     } else {
-        result "R5 at $su runs the four farthest-from-mode states (all-low, all-high, reverse, 90-degree steps) and the two alternating-index ones, each known" \
-            [expr {[lsort $only] eq {all-high all-low alt-even alt-odd reverse step90} && [llength [lmap s $only {expr {$s in $allst ? $s : [continue]}}]] == 6}] $only
+        result "R5 at $su runs the four farthest-from-mode states (all-low, all-high, reverse, 90-degree steps), the two alternating-index ones and the six wrong-mode ones, each known" \
+            [expr {[lsort $only] eq [lsort [concat {all-high all-low alt-even alt-odd reverse step90} $modes]] && [llength [lmap s $only {expr {$s in $allst ? $s : [continue]}}]] == 12}] $only
+    }
+}
+# issue 22's case (tests/fixtures/c-r5-modes/states.txt, copied unchanged): its states of the wrong
+# inter-ring modes (d = 108, 198, 288; p_k = VDD when (o - k d) mod 360 < 180, the internal nodes
+# not set) are states R5 runs at each of its conditions, phase for phase at that condition's VDD,
+# on either netlist kind, with no internal node set. The steps are read off each state's phases
+# here (the first d in 0..359 and offset that give the pattern), not from its name: at every
+# condition each of 108, 198 and 288 must be run from at least two different patterns.
+proc pattern {d o} {
+    set p {}
+    for {set k 0} {$k < 20} {incr k} { lappend p [expr {(($o - $k * $d) % 360 + 360) % 360 < 180 ? 1 : 0}] }
+    return $p
+}
+# the steps d of the four modes (18, 108, 198, 288) of which the 0/1 phase pattern p is a square
+# state at some integer offset
+proc steps_of {p} {
+    set ds {}
+    foreach d {18 108 198 288} {
+        for {set o 0} {$o < 360} {incr o} {
+            # phase by phase, leaving at the first that differs
+            set k 0
+            foreach b $p {
+                if {((($o - $k * $d) % 360 + 360) % 360 < 180 ? 1 : 0) != $b} break
+                incr k
+            }
+            if {$k == 20} { lappend ds $d; break }
+        }
+    }
+    return $ds
+}
+result "steps_of: a 108-degree pattern is read as 108 and no other wrong mode; all-high as none of them" \
+    [expr {108 in [steps_of [pattern 108 90]] && 198 ni [steps_of [pattern 108 90]] && 288 ni [steps_of [pattern 108 90]] && 18 ni [steps_of [pattern 108 90]] \
+           && [lmap d {18 108 198 288} {expr {$d in [steps_of [lrepeat 20 1]] ? $d : [continue]}}] eq {}}] [steps_of [pattern 108 90]]
+# the wrong modes of {108 198 288} that fewer than two different phase patterns among the states
+# run (names, of the dict st) at VDD vdd are read as
+proc too_few {st run vdd} {
+    set seen {}
+    foreach name $run {
+        set s [dict get $st $name]
+        set p {}
+        for {set k 0} {$k < 20} {incr k} {
+            if {![dict exists $s p$k]} { set p {}; break }
+            lappend p [expr {[dict get $s p$k] == $vdd ? 1 : ([dict get $s p$k] == 0 ? 0 : "x")}]
+        }
+        if {![llength $p] || "x" in $p} continue
+        foreach d [steps_of $p] { if {$d in {108 198 288}} { dict lappend seen $d $p } }
+    }
+    return [lmap d {108 198 288} {expr {[dict exists $seen $d] && [llength [lsort -unique [dict get $seen $d]]] >= 2 ? [continue] : $d}}]
+}
+set case {}
+foreach line [split [sim::slurp [file join $root tests fixtures c-r5-modes states.txt]] \n] {
+    if {[regexp {^\s*(#|$)} $line]} continue
+    set w [regexp -all -inline {\S+} $line]
+    if {![regexp {^mode(\d+)_o(\d+)$} [lindex $w 0] -> d o] || [llength $w] != 21} {
+        result "case states.txt: line '$line' read" 0 "not: name mode<d>_o<o> and 20 values"
+        continue
+    }
+    result "case [lindex $w 0]: the line is the case's formula (p_k high when ($o - $d k) mod 360 < 180)" [expr {[lrange $w 1 end] eq [pattern $d $o]}] [lrange $w 1 end]
+    dict set case [lindex $w 0] [dict create d $d p [lrange $w 1 end]]
+}
+result "case states.txt: 8 states read (d = 18, 108, 198, 288 at two offsets each)" [expr {[dict size $case] == 8}] [dict keys $case]
+foreach su [lmap k [spec::keys R5] {spec::base $k}] {
+    set c [spec::condition_of $su]
+    set vdd [dict get $c vdd]
+    set st [corebench::states $vdd [dict get $c netlist]]
+    set only [corebench::su_states $su]
+    set run [expr {$only eq {} ? [dict keys $st] : $only}]
+    set bad {}
+    dict for {name cs} $case {
+        if {[dict get $cs d] == 18} continue
+        if {$name ni $run || ![dict exists $st $name]} { lappend bad "$name not run"; continue }
+        set s [dict get $st $name]
+        set want [dict create]
+        foreach k [lsearch -all [lrepeat 20 x] x] b [dict get $cs p] { dict set want p$k [expr {$b ? $vdd : 0.0}] }
+        if {[dict size $s] != 20 || [lsort -stride 2 $s] ne [lsort -stride 2 $want]} { lappend bad "$name: [dict size $s] nodes, not the case's phases at $vdd V" }
+    }
+    result "R5 at $su ([dict get $c netlist], $vdd V) runs the case's six wrong-mode states, phase for phase, no internal node set" [expr {![llength $bad]}] $bad
+    set few [too_few $st $run $vdd]
+    result "R5 at $su runs each wrong mode (d = 108, 198, 288) from two or more different phase patterns" [expr {![llength $few]}] "too few: $few"
+    if {$su eq "ss"} {
+        # controls: one state fewer leaves its mode with one pattern; the same pattern twice counts once
+        set few [too_few $st [lsearch -all -inline -not -exact $run mode198_o45] $vdd]
+        result "control: R5's states at ss without mode198_o45 run d = 198 from one pattern only" [expr {$few eq {198}}] $few
+        dict set st twin [dict get $st mode288_o90]
+        set few [too_few $st [lreplace $run [lsearch -exact $run mode288_o45] [lsearch -exact $run mode288_o45] twin] $vdd]
+        result "control: mode288_o45 replaced by a copy of mode288_o90 leaves d = 288 one pattern" [expr {$few eq {288}}] $few
     }
 }
 # both kinds at once: each key judged on its own states (a late state at pex-tt misses pex-tt only)

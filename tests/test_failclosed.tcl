@@ -237,6 +237,33 @@ foreach {name damage why} [list \
         "figures $fg; misses $xm"
 }
 
+# a stand-in start-up run whose phases run 3.5 times faster than 433 MHz: each crosses falling as
+# often as the deck measures (corebench::su_nmax), so edges after the last measured one are
+# unknown and no figure may be judged on the lists (issue 22: 28 crossings once cut a wrong-mode
+# start's lists short of its last period); one crossing fewer on every phase is judged (locked)
+foreach {name n} [list capped [corebench::su_nmax] below [expr {[corebench::su_nmax] - 1}]] {
+    set d [file join $sdir $name]
+    set rr [su_fake $d]
+    set f [open [dict get $rr out] w]
+    set T [expr {1.0 / 433e6 / 3.5}]
+    for {set k 0} {$k < 20} {incr k} {
+        for {set j 1} {$j <= $n} {incr j} { puts $f "su_cf${k}_$j = [format %.12e [expr {($j - 0.7 + $k / 20.0) * $T}]]" }
+    }
+    puts $f "RESULT su_end [sim::seconds [corebench::tstop_su]]"
+    close $f
+    set rr [dict replace $rr results [sim::parse [sim::slurp [dict get $rr out]]]]
+    set fg [corebench::startup_figures $rr tt]
+    if {$name eq "capped"} {
+        set r [corebench::rows {} {} [dict create tt [dict create $name $fg]]]
+        result "core start-up run whose phases each cross falling su_nmax ($n) times: no figure, R5 fails naming the phases and the count" \
+            [expr {![dict exists $fg cycles] && [string match "*p0, p1, *p19 crossed falling $n times*" [join [dict get $fg why]]] \
+                   && ![spec::ok R5 [dict get $r rows R5 tt] tt] && [string match "failed: capped: *" [dict get $r rows R5 tt]]}] "figures $fg; R5 [dict get $r rows R5 tt]"
+    } else {
+        result "core start-up run whose phases each cross falling su_nmax - 1 ($n) times: judged (locked in the first period)" \
+            [expr {[dict exists $fg cycles] && ![llength [dict get $fg why]]}] "figures $fg"
+    }
+}
+
 # ==== 2b. the core's plots (core_sheet::plots, core_sheet::plot_part) on stand-in figures ========
 # the figures a measured core holds for the plots: tt and ss corners (tuning curve, bias found,
 # tt's DNL per gap), the seeds of the schematic plan's Monte Carlo group (spec/'s R2 group), and

@@ -67,16 +67,26 @@ namespace eval corebench {
     # start-up: states drawn from this seed; R5's limit + 4 periods at 433 MHz simulated
     variable su_seed 1
     variable su_random 16
-    # the start states: R5's conditions in su_every run all of corebench::states (24 at tt), the
+    # the start states: R5's conditions in su_every run all of corebench::states (30 at tt), the
     # others (the ss and ff corners, every extracted corner) su_few: the four that sit farthest
     # from the mode (all nodes low or high, reverse order, 90-degree steps) and the two
-    # alternating-index states (issue 14: p_k high for even k, or for odd k). A start-up deck
-    # costs ~25-40 s on the schematic, ~56-70 s extracted (one thread): 24 states at every corner
-    # would add ~15 min to CI on 2 cores. Seeded random states 1-2 ran there too in a development
-    # run (1.96-2.93 periods, never a corner's worst: all-low or all-high is, everywhere) and
+    # alternating-index states (issue 14: p_k high for even k, or for odd k), and the six
+    # wrong-mode states below. A start-up deck costs ~25-40 s on the schematic, ~56-70 s
+    # extracted (one thread): 30 states at every corner would add ~15 min to CI on 2 cores.
+    # Seeded random states 1-2 ran there too in a development run (1.96-2.93 periods, never a
+    # corner's worst: all-low or all-high was, everywhere, before the wrong-mode states) and
     # were dropped for CI's 60 minutes
     variable su_every {tt}
     variable su_few {all-low all-high reverse step90 alt-even alt-odd}
+    # the other inter-ring modes (issue 22), run at EVERY R5 condition: in any mode of the four
+    # coupled five-stage rings each ring's nodes are 216 deg apart and p_(k+4) follows p_k by 72
+    # deg, so the step d between neighbouring phases satisfies 4d = 72 and 12d = 216 (mod 360):
+    # 18 (the intended mode), 108, 198 or 288. Each wrong mode at each offset of su_offsets (p0's
+    # angle at t=0), states mode<d>_o<offset> (corebench::mode_states). A copy of the core whose
+    # couplers are too weak to pull it out stays in one of them and fails R5 by name (never
+    # locked: tests/test_core_faults.tcl)
+    variable su_modes {108 198 288}
+    variable su_offsets {90 45}
     # bounded work: time points per analysis (the final run needs ~9,000)
     variable maxpts 40000
     # ngspice's linear solver per netlist kind: the extracted netlist (~1000-2000 R, 700-3000 C,
@@ -131,6 +141,17 @@ proc corebench::mode_state {vdd {step 18} {at 200}} {
     for {set k 0} {$k < 20} {incr k} {
         set a [expr {fmod($at - $step * $k + 7200.0, 360.0)}]
         dict set st p$k [expr {$a < 180 ? $vdd : 0.0}]
+    }
+    return $st
+}
+# The wrong inter-ring modes as start states (su_modes at su_offsets), in that order: dict
+# mode<d>_o<offset> -> the 20 phases (mode_state); the stages' internal nodes are not set (left
+# to the operating point that ngspice finds with the phases held).
+proc corebench::mode_states {vdd} {
+    variable su_modes; variable su_offsets
+    set st {}
+    foreach d $su_modes {
+        foreach o $su_offsets { dict set st mode${d}_o$o [mode_state $vdd $d $o] }
     }
     return $st
 }
@@ -685,7 +706,8 @@ proc corebench::corner_figures {run runmax cname} {
 # The start states, in order: dict name -> {node volts ...} over all 60 nodes (20 phases, each
 # stage's sp and sn, named for the netlist kind: corebench::inode). Random states from a fixed
 # seed (a 31-bit LCG, reproducible anywhere; the same values node for node on either kind);
-# then all-low, all-high, states in wrong modes and the two alternating-index states.
+# then all-low, all-high, states in wrong orders, the two alternating-index states, and the
+# wrong inter-ring modes (corebench::mode_states: the 20 phases only).
 proc corebench::states {vdd {kind schematic}} {
     variable su_seed; variable su_random
     set nodes [concat [names] [internal $kind]]
@@ -726,11 +748,21 @@ proc corebench::states {vdd {kind schematic}} {
         for {set k 0} {$k < 20} {incr k} { dict set alt p$k [expr {$k % 2 == $hi ? $vdd : 0.0}] }
         dict set st $name [dict merge $alt $quiet]
     }
-    return $st
+    # the wrong inter-ring modes (issue 22): the phases only
+    return [dict merge $st [mode_states $vdd]]
 }
 proc corebench::tstop_su {} {
     variable target
     return [format %.4gn [expr {([spec::field R5 limit] + 4) / $target * 1e9}]]
+}
+# Falling crossings a start-up deck measures on each phase (meas ... fall=1..su_nmax): three
+# times the run's periods at 433 MHz. A state may start faster than the locked mode (a wrong
+# inter-ring mode, an early transient: the deliberately weak copy of issue 22 settles in the
+# d = 288 mode at ~680 MHz), and 28 crossings once cut off p0's list while later phases still
+# had edges in its last period. A phase that crosses su_nmax times may have more edges than
+# were measured: startup_figures fails it by name, never judges a cut list.
+proc corebench::su_nmax {} {
+    return [expr {int(ceil(3 * ([spec::field R5 limit] + 4)))}]
 }
 # R5's start states at condition cname (default: R5's schematic key), one deck each, at a fixed
 # bias; net: the netlist file of cname's kind, bench: the dut's bench file ("" for none).
@@ -742,7 +774,7 @@ proc corebench::startup_decks {net rundir ibias {only {}} {cname {}} {bench {}}}
     set vdd [dict get $c vdd]
     set kind [dict get $c netlist]
     set vm [format %.4g [expr {$vdd / 2.0}]]
-    set nmax [expr {int(ceil([spec::field R5 limit] + 4)) + 4}]
+    set nmax [su_nmax]
     set decks {}
     dict for {name st} [states $vdd $kind] {
         if {[llength $only] && $name ni $only} continue
@@ -763,10 +795,10 @@ proc corebench::startup_decks {net rundir ibias {only {}} {cname {}} {bench {}}}
 }
 
 # The start states R5's condition cname runs: {} (all of corebench::states) for one in
-# su_every, else su_few.
+# su_every, else su_few and the wrong inter-ring modes (every offset of su_offsets).
 proc corebench::su_states {cname} {
     variable su_every; variable su_few
-    return [expr {$cname in $su_every ? {} : $su_few}]
+    return [expr {$cname in $su_every ? {} : [concat $su_few [dict keys [mode_states 0]]]}]
 }
 
 # Lock from t=0 on falling crossings (dict k -> times): a period of p0 (between two of its
@@ -818,8 +850,14 @@ proc corebench::startup_figures {run {cname {}}} {
         return $fg
     }
     set lim [spec::field R2 limit]
-    set m [lock [meas_crossings [printed [sim::slurp [dict get $run out]]] su f] $lim]
-    if {[dict exists $m why]} { dict lappend fg why [dict get $m why] } else { dict set fg cycles [dict get $m cycles] }
+    set xs [meas_crossings [printed [sim::slurp [dict get $run out]]] su f]
+    set cut [lmap {k l} $xs {expr {[llength $l] >= [su_nmax] ? "p$k" : [continue]}}]
+    if {[llength $cut]} {
+        dict lappend fg why "[join $cut {, }] crossed falling [su_nmax] times, as many as the deck measures (corebench::su_nmax): edges after them not measured"
+    } else {
+        set m [lock $xs $lim]
+        if {[dict exists $m why]} { dict lappend fg why [dict get $m why] } else { dict set fg cycles [dict get $m cycles] }
+    }
     # the second method (Tcl on the waveform): a missing or garbled file is its reason (why_w),
     # which R5's cross-check prints as a failure
     set wf [file join [file dirname [dict get $run out]] wave_su.txt]
