@@ -23,7 +23,7 @@
 #     exactly the group's seeds in order and no .option seed; dut.spice no .include, subckts
 #     stage, ring5 and core; start-up: tran to (R5 + 4) periods at 433 MHz, .ic on all 60
 #     nodes (a wrong inter-ring mode's state, mode<d>_o<o>: on the 20 phases only, each 0 or
-#     VDD), falling crossings measured for three times the run's periods; the bias search's target and tolerance are those spec/'s R4 and f433 name.
+#     VDD), falling crossings measured for twice the run's periods; the bias search's target and tolerance are those spec/'s R4 and f433 name.
 #     Doctored copies (in memory) are caught by the same readers. Every deck's supplies are read
 #     by supply_problems too; doctored ones (the hold or an alter off VDD, the mirror's supply,
 #     the core's pins moved, a switch's control source reaching the core) are caught.
@@ -696,12 +696,12 @@ proc core_su_problems {text cname duttext} {
     if {$kind eq "schematic" && !$mode && [lsort $inner] ne $core} {
         lappend bad "the internal .ic nodes are not the schematic core's internal nodes ([llength $core]: [lrange $core 0 3] ...)"
     }
-    # R5 needs limit + 4 periods of falling crossings on every phase, three times over: a state
-    # may run faster than the locked mode before it locks (issue 22)
-    set need [expr {3 * int(ceil([spec::field R5 limit] + 4))}]
+    # R5 needs limit + 4 periods of falling crossings on every phase, twice over: a state may run
+    # faster than the locked mode before it locks (issue 22)
+    set need [expr {2 * int(ceil([spec::field R5 limit] + 4))}]
     for {set k 0} {$k < 20} {incr k} {
         set n [llength [regexp -all -inline -line "^meas tran \\S+ when v\\(p$k\\)=\\S+ fall=\\d+\\s*\$" $text]]
-        if {$n < $need} { lappend bad "p$k: $n falling crossings measured, R5 needs 3 x [expr {$need / 3}] = $need"; break }
+        if {$n < $need} { lappend bad "p$k: $n falling crossings measured, R5 needs 2 x [expr {$need / 2}] = $need"; break }
     }
     return $bad
 }

@@ -240,9 +240,15 @@ if {[info exists figs(layout_a)] && [dict exists $figs(layout_a) dnl_f_meas] && 
 }
 # ---- the weak-coupler copy at tt: R5's wrong-mode start states at its own bias for 433 MHz
 set modes [dict keys [corebench::mode_states 0]]
-set ib [expr {[info exists figs(weak)] ? [corebench::bias [dict create tt $figs(weak)] tt] : ""}]
-result "weak-coupler copy: bias search reached 433 MHz at tt ([expr {$ib eq "" ? "-" : [format %.4g $ib]}] A)" [expr {$ib ne ""}] \
-    [expr {[info exists figs(weak)] ? [join [dict get $figs(weak) why] {; }] : "no run"}]
+# its bias: the search's, when the search ended within tolerance and the final run is there too
+set ib ""
+if {[info exists figs(weak)] && [dict exists $res weak results search_found] && [dict get $res weak results search_found] == 1
+    && [dict exists $figs(weak) f_MHz] && [dict exists $figs(weak) ibias]
+    && abs([dict get $figs(weak) f_MHz] * 1e6 - $corebench::target) <= $corebench::tol * $corebench::target} {
+    set ib [dict get $figs(weak) ibias]
+}
+result "weak-coupler copy: bias search reached 433 MHz at tt, final run within [expr {$corebench::tol * 100}] % ([expr {$ib eq "" ? "-" : [format %.4g $ib]}] A)" [expr {$ib ne ""}] \
+    [expr {[info exists figs(weak)] ? "[dict get $res weak results] [join [dict get $figs(weak) why] {; }]" : "no run"}]
 if {$ib ne ""} {
     set t0 [clock milliseconds]
     set sres [sim::run [corebench::startup_decks $weak [file join $run weak] $ib $modes tt]]

@@ -755,14 +755,16 @@ proc corebench::tstop_su {} {
     variable target
     return [format %.4gn [expr {([spec::field R5 limit] + 4) / $target * 1e9}]]
 }
-# Falling crossings a start-up deck measures on each phase (meas ... fall=1..su_nmax): three
-# times the run's periods at 433 MHz. A state may start faster than the locked mode (a wrong
-# inter-ring mode, an early transient: the deliberately weak copy of issue 22 settles in the
-# d = 288 mode at ~680 MHz), and 28 crossings once cut off p0's list while later phases still
-# had edges in its last period. A phase that crosses su_nmax times may have more edges than
-# were measured: startup_figures fails it by name, never judges a cut list.
+# Falling crossings a start-up deck measures on each phase (meas ... fall=1..su_nmax): twice
+# the run's periods at 433 MHz. A state may start faster than the locked mode (a wrong
+# inter-ring mode, an early transient: the deliberately weak copy of issue 22 stays in the
+# d = 288 mode at ~670 MHz, 37-38 periods in the run), and 28 crossings once cut p0's list short
+# while later phases still had edges in its last period. A phase that crosses su_nmax times may
+# have more edges than were measured: startup_figures fails it by name, never judges a cut
+# list. (Every meas past a phase's last edge scans the whole run: 48 a phase cost ~0.6 s of a
+# ~15 s deck less than 72.)
 proc corebench::su_nmax {} {
-    return [expr {int(ceil(3 * ([spec::field R5 limit] + 4)))}]
+    return [expr {2 * int(ceil([spec::field R5 limit] + 4))}]
 }
 # R5's start states at condition cname (default: R5's schematic key), one deck each, at a fixed
 # bias; net: the netlist file of cname's kind, bench: the dut's bench file ("" for none).
