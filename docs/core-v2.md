@@ -326,7 +326,9 @@ Each attempt has the figures of every schematic key of the core rows, with the a
 deck:
 - 5 corners at maximum tuning and biased for 433 MHz;
 - seeds mc1-5;
-- R5's start states: 24 at tt, including alt-even / alt-odd, and 6 at ss and ff.
+- R5's start states as R5 ran them then: 24 at tt, including alt-even / alt-odd, and 6 at ss and ff.
+  Issue 22 later added the wrong inter-ring mode states, which no attempt ran, so the attempts'
+  R5 figures do not cover them (the chosen design's figures with them are given below).
 
 It also has 50 seeds (spec's mc50 seeds, 1..50) at tt's bias, falling and rising. The command is
 `tclsh cells/core2/bench/attempt.tcl <netlist> <run> -md <file>`. A figure in bold misses the
@@ -540,8 +542,11 @@ With the 4 fF wiring allowance on every phase net:
   - R2: 1.600 deg over 50 seeds;
   - R3: 1.946 deg over 50 seeds;
   - R1 at ss: 623 MHz at maximum tuning;
-  - R5: 3.7 / 3.9 / 3.6 periods worst at tt / ss / ff, over 24 / 6 / 6 states, including alt-even
-    and alt-odd;
+  - R5: 10.37 / 13.58 / 11.53 periods worst at tt / ss / ff, over 30 / 12 / 12 states, the six
+    wrong inter-ring mode states among them (mode108_o45, mode288_o90, mode108_o90). These are from
+    the core2 run of 173eb8c: `env UDON_JOBS=2 tclsh lib/datasheet.tcl build/core2ds --only core2`,
+    2 workers, 2026-12-18 03:20-03:34 UTC. Over the 24 / 6 / 6 states before issue 22 the figures
+    were 3.7 / 3.9 / 3.6;
   - C1: 0.001 deg.
 
   Rising edges (printed, not judged): DNL 3.13 and quadrature 3.37 deg over 50 seeds.

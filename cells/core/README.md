@@ -71,7 +71,7 @@ this table against `core.spice`):
 ## Specification rows (spec/spec.tcl) and measured figures
 
 Every figure of this section, and of "Layout" below unless another run is named there, as printed
-by `env UDON_JOBS=2 tclsh lib/datasheet.tcl build/dscore --only core` (the command of `make core`, in its own run folder) at commit b81add6 (the core's files as at b63e5a1), 2026-12-17 15:31-15:45 UTC, 2 workers, 14.7 min (the run named below as "the core run of b81add6"): the schematic and
+by `env UDON_JOBS=2 tclsh lib/datasheet.tcl build/dscore --only core` (the command of `make core`, in its own run folder) at commit b81add6 (the core's files as at b63e5a1), 2026-12-17 15:31-15:45 UTC, 2 workers, 14.7 min (the run named below as "the core run of b81add6"; R5's row and "Start-up (R5)" are the core run of 173eb8c, named there): the schematic and
 the extracted layout (keys pex-tt/ss/ff, pex-mc; the same limits; C1 there is the layout's
 systematic DNL; C5/C6/R6 on the layout); R2/R3's full form mc50 (spec condition of kind report:
 the 50 seeds of `make mc`, schematic): the datasheet runs `make mc`'s command again (every seed,
@@ -93,7 +93,7 @@ input's locked falling edge); rising figures are printed beside them.
 | R2 | worst 20-phase DNL, falling, over Monte Carlo | <= 1.8 deg | <= 1.8 deg | 1.21 deg (mc1-5); extracted 1.29 (pex-mc1-5); **mc50 (50 seeds, `make mc`, schematic): 1.823: misses** (unmet list) |
 | R3 | worst quadrature error (pairs k, k+5), falling | <= 2 deg | <= 2 deg | 1.41 deg (mc1-5); extracted 1.52 (pex-mc1-5); **mc50: 2.134: misses** (unmet list) |
 | R4 | supply current at 433 MHz (core + bias branches + 10 uA reserve) | <= 200 uA | <= 200 uA | schematic 189.0 uA (ff), tt 175.9; **extracted tt 298, ff 320, ss no 433 MHz: misses** (unmet list) |
-| R5 | periods from t=0 to lock | start within 20 cycles | <= 20 cycles | schematic 4.13 (ss, all-high), tt 4.03 (24 states; all-high), ff 3.66; extracted tt 4.19 (all-low, 6 states), ff 3.47 (alt-odd); **pex-ss: no 433 MHz bias, no run** (unmet list) |
+| R5 | periods from t=0 to lock | start within 20 cycles | <= 20 cycles | schematic **10.98 (ss, mode288_o45)**, tt 9.42 (30 states; mode108_o90), ff 9.54 (mode288_o45); extracted tt 4.96 (mode288_o90, 12 states), ff 4.48 (mode288_o45): the core run of 173eb8c ("Start-up (R5)" below); **pex-ss: no 433 MHz bias, no run** (unmet list) |
 | R6 | layout area (bounding box) | <= 3000 um^2 | <= 3000 um^2 | 1546 um^2 (35.86 x 43.10 um) |
 | C1 | systematic DNL, falling, no mismatch | (derived from R2) | <= 0.3 deg | schematic 0.0006 deg (ff); extracted 0.182 (tt), 0.217 (ff); pex-ss: no 433 MHz (unmet list) |
 | C2 | XSPICE counter vs meas, f at max tuning | (lab tooling) | <= 0.5 % | 0.055 % (sf); extracted 0.016 % (pex-ss) |
@@ -199,17 +199,49 @@ From t = 0 with the bias valid (tt, bias of tt/f433), periods of p0 until every 
 within R2's limit and in order, to the end of the run (24 periods): 16 random states over all 60
 nodes (20 phases, each stage's sp and sn; a 31-bit LCG from seed 1), all-low, all-high, and the
 wrong-order states reverse (p_k leading by 18k), 54 and 90 degrees a phase, the four rings in
-phase, and the alternating-index states alt-even and alt-odd (p_k high for even / odd k, the
-internal nodes at rest): 24 states. All lock: 1.42 (rings in phase) to 4.03 periods (all-high);
-random states 1.64-2.92. The same figure from ngspice's crossings and from Tcl's agrees within
-1.1e-5 periods (tt/step90).
+phase, the alternating-index states alt-even and alt-odd (p_k high for even / odd k, the
+internal nodes at rest), and the six wrong inter-ring mode states below: 30 states.
 
-At ss and ff (each at its own bias for 433 MHz) and the extracted corners six states run
-(`corebench::su_states`: all-low, all-high, reverse, 90-degree steps - the four farthest from the
-mode - and the two alternating-index states; a schematic start-up deck took 13-20 s in the core
-run of b81add6, an extracted one 26-34 s). Random states 1-2 ran there too in `make core` at
-commit f51d00f (2026-12-17; the rows in brackets below, recorded by 25a0d2b, which dropped them
-to keep CI within 60 minutes: never a corner's worst); today's command no longer runs them there.
+**The wrong inter-ring modes (issue 22).** In any mode of the four coupled five-stage rings each
+ring's nodes are 216 degrees apart and p_(k+4) follows p_k by 72 degrees on the same ring, so the
+step d between neighbouring phases satisfies 4d = 72 and 12d = 216 (mod 360): d = 18 (the
+intended mode), 108, 198 or 288 degrees. Until issue 22 R5 ran none of the other three, and its
+worst was all-high's 4.03 periods (tt). R5 now runs each of them at two offsets, at every R5
+condition, schematic and extracted: `mode<d>_o<o>`, p_k = VDD when (o - k d) mod 360 < 180, for d
+= 108, 198, 288 and o = 90, 45 (`corebench::mode_states`), with only the 20 phases set (the
+stages' internal nodes are left to the operating point ngspice finds with the phases held). These
+are the states of issue 22's case `c-r5-modes` (`tests/fixtures/c-r5-modes/`; `core_math` checks
+that R5 runs them at every condition). The d = 108 and d = 288 starts are the slowest everywhere:
+9.04-10.98 periods on the schematic, 3.44-4.96 on the extracted netlist; d = 198 leaves in 2.0-2.4.
+All lock within R5's limit. Why the extracted netlist leaves the wrong modes twice as fast was not
+investigated.
+
+A core whose couplers are too weak to pull it out of a wrong mode fails R5 by name: issue 22's
+deliberate test copy with all 40 couplers at W 0.42 L 1 (`tests/fixtures/c-r5-modes/`; not a
+design) stays in the d = 288 mode (about 670 MHz: 37-38 periods in the run) from the four mode108
+and mode288 starts, and R5 at tt fails with "mode108_o90: never locked ...". `core_faults` runs it
+in CI (its bias search at tt, then the six mode states; `tests/test_core_faults.tcl`). With the 24
+states R5 ran before, the project's bench reported that copy "R5 tt 11.62 met" (issue 22).
+
+A start-up deck measures 48 falling crossings a phase, twice the run's periods at 433 MHz
+(`corebench::su_nmax`). It measured 28 before issue 22. A wrong-mode start runs faster than 433 MHz
+before it locks (p0 fell 29 times in the run from some tt starts), and the cut lists then read as
+"never locked" while the waveform showed a lock. A phase that reaches 48 now fails by name, and
+`failclosed` holds one planted at 48 and one at 47.
+
+**What R5 does not run.** The other offsets of the three wrong modes. The square pattern changes
+every 36 degrees of offset for d = 108 and 288 and every 18 degrees for d = 198: 10, 20 and 10
+distinct patterns, of which R5 runs two each. It also runs no other internal-node settings of
+those states and no state that starts closer to a wrong mode's own waveform. R5's figure is the
+worst over the states run, not over every power-up state.
+
+At ss and ff (each at its own bias for 433 MHz) and the extracted corners 12 states run
+(`corebench::su_states`): all-low, all-high, reverse and 90-degree steps (the four farthest from
+the mode), the two alternating-index states, and the six wrong-mode states. In the core run of
+b81add6 a schematic start-up deck took 13-20 s and an extracted one 26-34 s. Random states 1-2 ran
+there too in `make core` at commit f51d00f (2026-12-17). They are the bracketed rows below,
+recorded by 25a0d2b, which dropped them to keep CI within 60 minutes; they were never a corner's
+worst. Today's command no longer runs them there.
 
 | state | tt | ss | ff | pex-tt | pex-ff |
 |---|---|---|---|---|---|
@@ -220,12 +252,21 @@ to keep CI within 60 minutes: never a corner's worst); today's command no longer
 | reverse | 1.55 | 1.56 | 1.54 | 1.57 | 1.57 |
 | step90 | 2.82 | 3.14 | 3.02 | 2.20 | 2.17 |
 | alt-even | 3.33 | 2.53 | 2.64 | 3.65 | 2.74 |
-| alt-odd | 2.52 | 2.74 | 3.17 | 3.78 | **3.47** |
+| alt-odd | 2.52 | 2.74 | 3.17 | 3.78 | 3.47 |
+| mode108_o90 | **9.42** | 9.10 | 9.27 | 4.51 | 3.44 |
+| mode108_o45 | 9.38 | 10.80 | 9.52 | 4.86 | 3.80 |
+| mode198_o90 | 2.37 | 2.37 | 2.38 | 2.43 | 2.44 |
+| mode198_o45 | 2.02 | 2.02 | 2.03 | 2.08 | 2.08 |
+| mode288_o90 | 9.08 | 10.31 | 9.04 | **4.96** | 3.78 |
+| mode288_o45 | 9.17 | **10.98** | **9.54** | 4.86 | **4.48** |
 
-(periods, the core run of b81add6 except the bracketed ones; tt's other 16 states - random3-16
-1.64-2.91, step54 3.31, rings in phase 1.42 - in the datasheet; pex-ss has no bias for 433 MHz,
-so no start-up run: R5 is listed there. This section used to print an earlier run's 22 / 4
-states; pex-ff's worst is now alt-odd's 3.47, not all-low's 3.05.)
+The figures are periods from the core run of 173eb8c, except the bracketed ones: `env UDON_JOBS=4
+tclsh lib/datasheet.tcl build/core --only core` (the command of `make core`), 4 workers,
+2026-12-18 03:20-03:33 UTC, 12.7 min. Every state the core run of b81add6 also ran gave the same
+figure in both runs. In the same run, the Tcl reading of each waveform agrees with meas's
+crossings within 3.4e-5 periods (tt/mode108_o90). tt's other 16 states are in the datasheet:
+random3-16 1.64-2.91, step54 3.31, rings in phase 1.42. pex-ss has no bias for 433 MHz, so it has
+no start-up run, and R5 is listed there.
 
 ### Plots
 
@@ -351,11 +392,11 @@ falling IQ worst 1.515, rising 2.600. Schematic mc1-5: 1.212 / 2.626 / 1.408 / 3
 
 ![worst falling DNL per seed, extracted](plots/dnl_pex-mc_hist.svg)
 
-Start-up on the extracted netlist (pex-tt and pex-ff, each at its bias; the six states of ss
-and ff - all-low, all-high, reverse, 90-degree steps, alt-even, alt-odd - where the schematic's tt
-runs 24: an extracted start-up deck took 26-34 s, a schematic one 13-20 s, one thread, in the core
-run of b81add6): pex-tt 1.57 (reverse) to 4.19 periods (all-low), pex-ff 1.57 to 3.47 (alt-odd);
-the schematic's worst is 4.13 (ss).
+Start-up on the extracted netlist (pex-tt and pex-ff, each at its bias; the 12 states of ss and
+ff - all-low, all-high, reverse, 90-degree steps, alt-even, alt-odd and the six wrong inter-ring
+mode states - where the schematic's tt runs 30; the core run of 173eb8c): pex-tt 1.57 (reverse)
+to 4.96 periods (mode288_o90), pex-ff 1.57 to 4.48 (mode288_o45); the schematic's worst is 10.98
+(ss, mode288_o45).
 pex-ss has no bias for 433 MHz (maximum tuning 371 MHz): R5 is listed there (unmet list).
 
 ### What the wiring costs (why R1 at pex-ss and R4 miss)
