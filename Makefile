@@ -56,7 +56,8 @@ $(SIGNOFFS): signoff-%:
 # (tests/cases/fault_*layout*.tcl: ring5 a-d, core a-e) caught by LVS/DRC, core f by KLayout's deck
 # alone, core g (at metal2's spacing rule) passing both decks; LVS damages
 # (tests/cases/lvs_*.tcl: W/L just past and inside netgen's tolerance, swapped ports, swapped port
-# labels); the core's netlist faults and its layout fault a (extracted, pex-tt) by row C1; netlist
+# labels); the core's netlist faults and its layout fault a (extracted, pex-tt) by row C1, and
+# issue 22's weak-coupler copy (tests/fixtures/c-r5-modes) by row R5 at tt; netlist
 # (e, the grader's) by the spec check
 faults:
 	$(TCL) tests/test_layout_faults.tcl

@@ -19,7 +19,8 @@
 # case), layout_block (the block contract's errors, a second block end to end, the PNG writer),
 # failclosed_layout (the sign-off's tools crashed, exiting non-zero or off PATH; netgen's and
 # KLayout's reports missing or garbled; extracted-netlist lines it does not understand),
-# core_faults (netlist faults of the core; its layout fault a extracted, at pex-tt), grader (lab 1 end to end).
+# core_faults (netlist faults of the core; its layout fault a extracted, at pex-tt; issue 22's weak-coupler
+# copy, which must fail R5 at tt naming a wrong-mode start state), grader (lab 1 end to end).
 # Each prints its own check lines. A check line is a line that starts with "PASS " or "FAIL "
 # followed by the check's name (tests/testlib.tcl's result and every test's own check/ok/result
 # print these), or the datasheet's verdict line "SPEC CHECK PASSED" / "SPEC CHECK FAILED"

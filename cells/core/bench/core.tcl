@@ -72,7 +72,8 @@ namespace eval corebench {
     # from the mode (all nodes low or high, reverse order, 90-degree steps) and the two
     # alternating-index states (issue 14: p_k high for even k, or for odd k), and the six
     # wrong-mode states below. A start-up deck costs ~25-40 s on the schematic, ~56-70 s
-    # extracted (one thread): 30 states at every corner would add ~15 min to CI on 2 cores.
+    # extracted (one thread): 30 states at every corner (18 more at ss, ff, pex-tt and pex-ff)
+    # would add ~28 min to CI on 2 cores.
     # Seeded random states 1-2 ran there too in a development run (1.96-2.93 periods, never a
     # corner's worst: all-low or all-high was, everywhere, before the wrong-mode states) and
     # were dropped for CI's 60 minutes
