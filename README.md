@@ -5,7 +5,7 @@ A graded lab set for a mixed-signal class on SKY130 (1.8 V, `sky130_fd_pr__nfet_
 transfer-gate phase couplers (TGPC) of the transfer-gate coupler paper, "A Low-Power Multi-Phase Oscillator with Transfer Gate Phase Coupler Enabling Even-Numbered Phase Output" (Konishi et al.; Sect. 2.3, Fig. 4 and 6) — m = 4 coupled chains of
 n = 5 current-starved inverters, 20 phases whose falling edges are 18 degrees apart, I/Q included
 (the edge the nMOS couplers lock, and the edge spec rows R2 and R3 judge). The rising edges are not
-locked: over the 50 seeds of `make mc` (`cells/core/mc-report.md`, run at commit b168d80, 2026-12-18, the same figures as at b9562c6; CI runs the 50 seeds again and fails unless the report is what that run writes)
+locked: over the 50 seeds of `make mc` (`cells/core/mc-report.md`, run at commit 7ff6a9b, 2026-12-18, the same figures as at b168d80 and b9562c6; CI runs the 50 seeds again and fails unless the report is what that run writes)
 the worst rising DNL is 3.666 deg and the worst rising quadrature error 4.104 deg, past the
 specification's limits of 1.8 and 2 deg (met on 8 and 12 of the 50 seeds). A user who times by the
 rising edge gets 18 degrees on average only; the core's datasheet (`cells/core/README.md`, "Rising
