@@ -118,13 +118,7 @@ proc steps_of {p} {
     set ds {}
     foreach d {18 108 198 288} {
         for {set o 0} {$o < 360} {incr o} {
-            # phase by phase, leaving at the first that differs
-            set k 0
-            foreach b $p {
-                if {((($o - $k * $d) % 360 + 360) % 360 < 180 ? 1 : 0) != $b} break
-                incr k
-            }
-            if {$k == 20} { lappend ds $d; break }
+            if {[pattern $d $o] eq $p} { lappend ds $d; break }
         }
     }
     return $ds
