@@ -57,6 +57,15 @@ condition. Ring5's block and the grader test, which it did not change, also took
 min against 5.3 and 12.0. The machine's speed varies between runs, and the 3 minutes left are within
 that variation. The same machine ran 25a0d2b in 61.5 min on a day it ran ~1.6-2x slower (the kit's `.lib`
 loaded in 8.2 s, ~5 s in `../shared/notes/toolchain.md`).
+Issue 22 added six wrong inter-ring mode start states at every R5 condition (the core and core v2)
+and the weak-coupler copy to the core's planted faults. The same command on a fresh clone of commit
+173eb8c (2026-12-18 03:36-04:31 UTC, rc 0, 23 tests passed) took 54.8 min: the datasheet step 38.1
+min (ring5 4.1, the core 20.9, core v2 13.0), the planted faults 2.7 min, the grader test 10.8 min.
+The run of d5c3242 just before it (02:45-03:33 UTC, the same day) took 47.9 min: the datasheet step
+34.7 min (the core 17.7, core v2 12.3), the planted faults 1.3 min, the grader test 8.7 min. Other
+runs shared the machine during the 173eb8c run: the grader test, which issue 22 did not change, took
+10.8 min against 8.7. That leaves about 5 of CI's 60 minutes; a day as slow as 25a0d2b's would take
+CI past 60.
 One lab 1 grade of the reference (2026-12-16): 2.8 min on 2 cores
 (`taskset -c 2,3`, 10 conditions), 1.1 min on 6. `make mc` (50 seeds): 2.6 min on 6 workers
 (2026-12-16), 4.5 min on 4 (`taskset -c 0-3 env UDON_JOBS=4 make mc`, commit 2b6d25e, 2026-12-17),
