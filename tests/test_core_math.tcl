@@ -105,8 +105,9 @@ foreach su [lmap k [spec::keys R5] {spec::base $k}] {
 # inter-ring modes (d = 108, 198, 288; p_k = VDD when (o - k d) mod 360 < 180, the internal nodes
 # not set) are states R5 runs at each of its conditions, phase for phase at that condition's VDD,
 # on either netlist kind, with no internal node set. The steps are read off each state's phases
-# here (the first d in 0..359 and offset that give the pattern), not from its name: at every
-# condition each of 108, 198 and 288 must be run from at least two different patterns.
+# here (which of the four modes' steps give the pattern at some integer offset), not from its
+# name: at every condition each of 108, 198 and 288 must be run from at least two different
+# patterns.
 proc pattern {d o} {
     set p {}
     for {set k 0} {$k < 20} {incr k} { lappend p [expr {(($o - $k * $d) % 360 + 360) % 360 < 180 ? 1 : 0}] }
@@ -125,7 +126,7 @@ proc steps_of {p} {
 }
 result "steps_of: a 108-degree pattern is read as 108 and no other wrong mode; all-high as none of them" \
     [expr {108 in [steps_of [pattern 108 90]] && 198 ni [steps_of [pattern 108 90]] && 288 ni [steps_of [pattern 108 90]] && 18 ni [steps_of [pattern 108 90]] \
-           && [lmap d {18 108 198 288} {expr {$d in [steps_of [lrepeat 20 1]] ? $d : [continue]}}] eq {}}] [steps_of [pattern 108 90]]
+           && [steps_of [lrepeat 20 1]] eq {}}] [steps_of [pattern 108 90]]
 # the wrong modes of {108 198 288} that fewer than two different phase patterns among the states
 # run (names, of the dict st) at VDD vdd are read as
 proc too_few {st run vdd} {
