@@ -152,7 +152,7 @@ spec::row R4 brief "<= 200 uA at 433 MHz" cmp <= limit 200 unit uA valid nonneg 
     what "supply current at 433 MHz: core + bench bias branches + reserve (uA) for the on-chip reference" reserve 10 \
     target_MHz 433 tol_pct 0.5
 spec::row R5 brief "start within 20 cycles from any power-up state" cmp <= limit 20 unit cycles valid nonneg kind binding \
-    cond "each corner at its own bias for 433 MHz (valid from t=0): tt 16 seeded random states of all 60 nodes, all-low, all-high, wrong-order states, alternating index (even or odd phases high); ss ff and extracted pex-tt pex-ss pex-ff: all-low, all-high, reverse order, 90-degree steps, alternating index; at every one of them the other inter-ring modes (steps of 108, 198 and 288 deg between neighbouring phases, each at offsets 90 and 45 deg, the phases only set)" \
+    cond "each corner at its own bias for 433 MHz (valid from t=0): tt 8 seeded random states of all 60 nodes, all-low, all-high, wrong-order states, alternating index (even or odd phases high); ss ff and extracted pex-tt pex-ss pex-ff: all-low, all-high, reverse order, 90-degree steps, alternating index; at every one of them the other inter-ring modes (steps of 108, 198 and 288 deg between neighbouring phases, each at offsets 90 and 45 deg, the phases only set)" \
     conds [spec::at {tt ss ff pex-tt pex-ss pex-ff}] block core \
     what "worst over the states: periods of p0 from t=0 until every falling gap is within R2's limit, in order, to the end of the run" \
     xcheck_periods 0.01

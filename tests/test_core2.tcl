@@ -7,7 +7,7 @@
 #     two decks differ by those lines only; a bench file that does not exist is an error.
 #  2. the alternating-index start states alt-even / alt-odd: which phases are high, the internal
 #     nodes at rest (both netlist kinds), both in su_few (12 states at ss, ff and the extracted
-#     corners with the six wrong-mode states, 30 at tt), their rendered .ic lines.
+#     corners with the six wrong-mode states, 22 at tt), their rendered .ic lines.
 #  3. phase_map on core2.spice (its ring cell core2_ring, not ring5): the core's map; a renamed
 #     ring cell still maps; two ring cells, a stage output rewired, an undefined ring cell fail.
 #  4. the unmet list's entry core-v2 against core v2's misses (core2::v2_check): a miss not named,
@@ -98,8 +98,8 @@ result "a bench file that does not exist is a one-line error naming it" \
 set vdd 1.8
 foreach kind {schematic extracted} {
     set st [corebench::states $vdd $kind]
-    result "$kind: 30 start states (16 random, all-low, all-high, 4 wrong-order, alt-even, alt-odd, 6 wrong inter-ring modes)" \
-        [expr {[dict size $st] == 30 && [dict exists $st alt-even] && [dict exists $st alt-odd]}] [dict keys $st]
+    result "$kind: 22 start states (8 random, all-low, all-high, 4 wrong-order, alt-even, alt-odd, 6 wrong inter-ring modes)" \
+        [expr {[dict size $st] == 22 && [dict exists $st alt-even] && [dict exists $st alt-odd]}] [dict keys $st]
     foreach {name hi} {alt-even 0 alt-odd 1} {
         set s [dict get $st $name]
         set bad {}
@@ -124,7 +124,7 @@ foreach kind {schematic extracted} {
 foreach su [lmap k [spec::keys R5] {spec::base $k}] {
     set only [corebench::su_states $su]
     if {$su in $corebench::su_every} {
-        result "R5 at $su runs every start state (30)" [expr {$only eq {}}] $only
+        result "R5 at $su runs every start state (22)" [expr {$only eq {}}] $only
     } else {
         result "R5 at $su runs 12 states: all-low all-high reverse step90 alt-even alt-odd and the six wrong-mode ones" \
             [expr {[lsort $only] eq [lsort [concat {all-low all-high reverse step90 alt-even alt-odd} [dict keys [corebench::mode_states $vdd]]]]}] $only

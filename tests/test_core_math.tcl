@@ -83,12 +83,12 @@ foreach su [spec::keys R5] {
     set r [corebench::rows {} {} [dict create $su [dict create s1 [dict create why {} cycles 3.0 cycles_w 3.0] bad [dict create why {{never locked in 24.0 periods (period 24: p3 has 2 falling edges in the period)}}]]]]
     result "R5 at $su with a state that never locks fails, naming it" [expr {![spec::ok R5 [dict get $r rows R5 $su] $su] && [string match "*bad: never locked*" [dict get $r rows R5 $su]]}] [dict get $r rows R5 $su]
 }
-# the start states each of R5's conditions runs: every state of corebench::states at tt (30:
-# 16 seeded random, all-low, all-high, 4 wrong-order, 2 alternating-index, 6 wrong inter-ring
+# the start states each of R5's conditions runs: every state of corebench::states at tt (22:
+# 8 seeded random, all-low, all-high, 4 wrong-order, 2 alternating-index, 6 wrong inter-ring
 # modes), elsewhere the six of su_few and the six wrong-mode states, each a state
 # corebench::states knows (the deck writer skips a name it does not know)
 set allst [dict keys [corebench::states 1.8 schematic]]
-result "corebench::states: 30 start states" [expr {[llength $allst] == 30}] [llength $allst]
+result "corebench::states: 22 start states" [expr {[llength $allst] == 22}] [llength $allst]
 set modes [dict keys [corebench::mode_states 1.8]]
 result "corebench::mode_states: 6 (d = 108, 198, 288 at offsets 90 and 45)" \
     [expr {$modes eq {mode108_o90 mode108_o45 mode198_o90 mode198_o45 mode288_o90 mode288_o45}}] $modes

@@ -64,19 +64,23 @@ namespace eval corebench {
     variable t0_l 10n
     variable ncyc_l 12
     variable tstop_l 45n
-    # start-up: states drawn from this seed; R5's limit + 4 periods at 433 MHz simulated
+    # start-up: states drawn from this seed; R5's limit + 4 periods at 433 MHz simulated. 8
+    # random states at tt: there were 16 until issue 22's wrong-mode states (at every R5
+    # condition, the core's and core v2's) took CI to 58.5 of its 60 minutes on 2 cores (the
+    # clean-clone run of 77d056e; 54.8 at 173eb8c, the same benches); the LCG draws states 1-8
+    # as before, and 9-16 (1.77-2.91 periods at tt in the core run of 173eb8c, never the worst)
+    # are no longer run
     variable su_seed 1
-    variable su_random 16
-    # the start states: R5's conditions in su_every run all of corebench::states (30 at tt), the
+    variable su_random 8
+    # the start states: R5's conditions in su_every run all of corebench::states (22 at tt), the
     # others (the ss and ff corners, every extracted corner) su_few: the four that sit farthest
     # from the mode (all nodes low or high, reverse order, 90-degree steps) and the two
     # alternating-index states (issue 14: p_k high for even k, or for odd k), and the six
     # wrong-mode states below. A start-up deck costs ~25-40 s on the schematic, ~56-70 s
-    # extracted (one thread): 30 states at every corner (18 more at ss, ff, pex-tt and pex-ff)
-    # would add ~28 min to CI on 2 cores.
-    # Seeded random states 1-2 ran there too in a development run (1.96-2.93 periods, never a
-    # corner's worst: all-low or all-high was, everywhere, before the wrong-mode states) and
-    # were dropped for CI's 60 minutes
+    # extracted (one thread): 22 states at every corner (10 more at ss, ff, pex-tt and pex-ff)
+    # would add ~16 min to CI on 2 cores. Seeded random states 1-2 ran there too in a
+    # development run (1.96-2.93 periods, never a corner's worst: all-low or all-high was,
+    # everywhere, before the wrong-mode states) and were dropped for CI's 60 minutes
     variable su_every {tt}
     variable su_few {all-low all-high reverse step90 alt-even alt-odd}
     # the other inter-ring modes (issue 22), run at EVERY R5 condition: in any mode of the four

@@ -140,7 +140,7 @@ proc core_sheet::print_side {m {name core}} {
             puts [format "%-6s %-34s %12s %12s %11s" $a $what [f $va $fmt] [f $vb $fmt] $ch]
         }
         # R5 where both kinds ran start-up states (a failed key prints -; the states each ran are
-        # corebench::su_states': 24 at tt, 6 elsewhere)
+        # corebench::su_states': 22 at tt, 12 elsewhere)
         set r5 [dict get $m rows rows R5]
         set va [expr {[dict exists $r5 $a] && [string is double -strict [dict get $r5 $a]] ? [dict get $r5 $a] : ""}]
         set vb [expr {[dict exists $r5 $b] && [string is double -strict [dict get $r5 $b]] ? [dict get $r5 $b] : ""}]

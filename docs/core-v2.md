@@ -542,8 +542,8 @@ With the 4 fF wiring allowance on every phase net:
   - R2: 1.600 deg over 50 seeds;
   - R3: 1.946 deg over 50 seeds;
   - R1 at ss: 623 MHz at maximum tuning;
-  - R5: 10.37 / 13.58 / 11.53 periods worst at tt / ss / ff, over 30 / 12 / 12 states, the six
-    wrong inter-ring mode states among them (mode108_o45, mode288_o90, mode108_o90). These are from
+  - R5: 10.37 / 13.58 / 11.53 periods worst at tt / ss / ff, over 30 / 12 / 12 states (22 at tt
+    today: random states 9-16 are no longer run), the six wrong inter-ring mode states among them (mode108_o45, mode288_o90, mode108_o90). These are from
     the core2 run of 173eb8c: `env UDON_JOBS=2 tclsh lib/datasheet.tcl build/core2ds --only core2`,
     2 workers, 2026-12-18 03:20-03:34 UTC. Over the 24 / 6 / 6 states before issue 22 the figures
     were 3.7 / 3.9 / 3.6;

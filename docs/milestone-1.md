@@ -15,7 +15,7 @@ do not replace them. The "simulated" column is from the benches (`make datasheet
 | R2 | 20-phase DNL <= 1.8 deg over Monte Carlo | <= 1.8 deg | sigma 0.48 deg per falling gap; worst over 5 seeds 1.30 deg (median), over 50 seeds 1.63 deg (median; 16 % chance above 1.8) | falling: mc1-5 worst 1.21 deg; 50 seeds (`make mc`) worst 1.823 deg (seed 23), mean of the per-seed worst 1.02, sigma of all 1000 gaps 0.476; rising 3.67 worst | confirm 1.8 deg (the brief's; the proposed revision to 2.2 withdrawn): misses at 50 seeds |
 | R3 | quadrature error <= 2 deg | <= 2 deg | sigma 0.61 deg; worst over 5 seeds 1.65 deg (median, 10 % miss), over 50 seeds 2.07 deg | falling: mc1-5 worst 1.41 deg; 50 seeds worst 2.13 deg, mean 1.29, sigma of all 1000 pairs 0.631; rising 4.10 worst | confirm 2 deg (the brief's; the proposed revision to 2.5 withdrawn): misses at 50 seeds |
 | R4 | <= 200 uA at 433 MHz | <= 200 uA | tt: core 147-186 + bias 4.7 + reserve 10 = 162-201 uA (core copy 160.5: 175 uA); ff about 1.06-1.10 x; extracted about 220-240 uA | core + bias branches + 10 uA reserve at 433 MHz: tt 175.9, ss 165.5, ff 189.0, sf 170.4, fs 181.2 uA (extracted, after the layout: pex-tt 298.0, pex-ff 319.9) | confirm 200 uA (the brief's; the proposed revision to 250 withdrawn): misses after extraction |
-| R5 | start within 20 cycles from any power-up state | <= 20 cycles | 3-5 cycles (bias valid from t = 0); the wrong inter-ring modes not estimated | 30 states at tt (16 random over all 60 nodes, all-low, all-high, reverse, 54 deg, 90 deg, rings in phase, alt-even, alt-odd, and the wrong inter-ring modes d = 108, 198, 288 at two offsets each): 1.4-9.4 periods, worst 9.42 (mode108_o90); ss 10.98, ff 9.54 (12 states); extracted pex-tt 4.96, pex-ff 4.48; the core run of 173eb8c (below) | confirm 20 cycles |
+| R5 | start within 20 cycles from any power-up state | <= 20 cycles | 3-5 cycles (bias valid from t = 0); the wrong inter-ring modes not estimated | 30 states at tt in that run (16 random over all 60 nodes, all-low, all-high, reverse, 54 deg, 90 deg, rings in phase, alt-even, alt-odd, and the wrong inter-ring modes d = 108, 198, 288 at two offsets each): 1.4-9.4 periods, worst 9.42 (mode108_o90); ss 10.98, ff 9.54 (12 states); extracted pex-tt 4.96, pex-ff 4.48; the core run of 173eb8c (below) | confirm 20 cycles |
 | R6 | <= 3000 um^2 | <= 3000 um^2 | about 1200 um^2 | the layout: 35.86 x 43.10 um = 1546 um^2 | confirm 3000 um^2 |
 | C1 | (derived from R2) | <= 0.3 deg | 0.000 deg on the symmetric schematic; 1.3 deg per fF of extra C on one node | 0.0003-0.0006 deg at the five corners; planted faults 1.19 (minimum coupler), 1.78 (gate k+3), 4.67 deg (MNS 1/1) | confirm 0.3 deg |
 
@@ -28,10 +28,11 @@ committed report `cells/core/mc-report.md` names its run (commit e95efba, 3 work
 00:15 UTC, after issue 21's edit of the report's text, and at 7ff6a9b, 3 workers, 03:38 UTC, the
 committed one, after issue 22's edit of the bench, with every figure the same; CI runs it again and fails unless the report is what it writes); and C1's planted faults those of `tclsh tests/test_core_faults.tcl` at commit 1511569,
 2026-12-17 15:47 UTC. The first version of this table cited `make datasheet` of 2026-12-16 with no
-commit; the figures are the same, but R5 (30 states now, 22 then) and R6 (the layout since drawn).
+commit; the figures are the same, but R5 (22 states at tt now, 30 in the run of 173eb8c, and a different 22 then) and R6 (the layout since drawn).
 R5's simulated figures are those of the core run of 173eb8c (`env UDON_JOBS=4 tclsh lib/datasheet.tcl
 build/core --only core`, 4 workers, 2026-12-18 03:20-03:33 UTC), which added the wrong inter-ring
-mode states (issue 22); its other states gave the figures of b81add6's run.
+mode states (issue 22); its other states gave the figures of b81add6's run. tt now runs random
+states 1-8 of those 16 (`cells/core/README.md`, "Start-up (R5)").
 The "core copy" figures of the hand-estimate column come from a deck that was never committed
 (the appendix says which; not re-run): the committed core bench measures the same quantities
 beside them.

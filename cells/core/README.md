@@ -93,7 +93,7 @@ input's locked falling edge); rising figures are printed beside them.
 | R2 | worst 20-phase DNL, falling, over Monte Carlo | <= 1.8 deg | <= 1.8 deg | 1.21 deg (mc1-5); extracted 1.29 (pex-mc1-5); **mc50 (50 seeds, `make mc`, schematic): 1.823: misses** (unmet list) |
 | R3 | worst quadrature error (pairs k, k+5), falling | <= 2 deg | <= 2 deg | 1.41 deg (mc1-5); extracted 1.52 (pex-mc1-5); **mc50: 2.134: misses** (unmet list) |
 | R4 | supply current at 433 MHz (core + bias branches + 10 uA reserve) | <= 200 uA | <= 200 uA | schematic 189.0 uA (ff), tt 175.9; **extracted tt 298, ff 320, ss no 433 MHz: misses** (unmet list) |
-| R5 | periods from t=0 to lock | start within 20 cycles | <= 20 cycles | schematic **10.98 (ss, mode288_o45)**, tt 9.42 (30 states; mode108_o90), ff 9.54 (mode288_o45); extracted tt 4.96 (mode288_o90, 12 states), ff 4.48 (mode288_o45): the core run of 173eb8c ("Start-up (R5)" below); **pex-ss: no 433 MHz bias, no run** (unmet list) |
+| R5 | periods from t=0 to lock | start within 20 cycles | <= 20 cycles | schematic **10.98 (ss, mode288_o45)**, tt 9.42 (mode108_o90; 30 states in that run, 22 today: below), ff 9.54 (mode288_o45); extracted tt 4.96 (mode288_o90, 12 states), ff 4.48 (mode288_o45): the core run of 173eb8c ("Start-up (R5)" below); **pex-ss: no 433 MHz bias, no run** (unmet list) |
 | R6 | layout area (bounding box) | <= 3000 um^2 | <= 3000 um^2 | 1546 um^2 (35.86 x 43.10 um) |
 | C1 | systematic DNL, falling, no mismatch | (derived from R2) | <= 0.3 deg | schematic 0.0006 deg (ff); extracted 0.182 (tt), 0.217 (ff); pex-ss: no 433 MHz (unmet list) |
 | C2 | XSPICE counter vs meas, f at max tuning | (lab tooling) | <= 0.5 % | 0.055 % (sf); extracted 0.016 % (pex-ss) |
@@ -197,11 +197,18 @@ after extraction.
 ### Start-up (R5)
 
 From t = 0 with the bias valid (tt, bias of tt/f433), periods of p0 until every falling gap is
-within R2's limit and in order, to the end of the run (24 periods): 16 random states over all 60
+within R2's limit and in order, to the end of the run (24 periods): 8 random states over all 60
 nodes (20 phases, each stage's sp and sn; a 31-bit LCG from seed 1), all-low, all-high, and the
 wrong-order states reverse (p_k leading by 18k), 54 and 90 degrees a phase, the four rings in
 phase, the alternating-index states alt-even and alt-odd (p_k high for even / odd k, the
-internal nodes at rest), and the six wrong inter-ring mode states below: 30 states.
+internal nodes at rest), and the six wrong inter-ring mode states below: 22 states.
+
+tt ran 16 random states until issue 22. The wrong-mode states added six start-up decks at each of
+the core's five start-up conditions and core v2's three, and that took CI to 58.5 of its 60
+minutes on 2 cores (the clean-clone run of 77d056e; 54.8 at 173eb8c, the same benches). So tt now
+runs random states 1-8. The LCG draws them as before, so their figures are unchanged. Random
+states 9-16 gave 1.77-2.91 periods in the core run of 173eb8c, never tt's worst, and are no longer
+run.
 
 **The wrong inter-ring modes (issue 22).** In any mode of the four coupled five-stage rings each
 ring's nodes are 216 degrees apart and p_(k+4) follows p_k by 72 degrees on the same ring, so the
@@ -265,8 +272,8 @@ The figures are periods from the core run of 173eb8c, except the bracketed ones:
 tclsh lib/datasheet.tcl build/core --only core` (the command of `make core`), 4 workers,
 2026-12-18 03:20-03:33 UTC, 12.7 min. Every state the core run of b81add6 also ran gave the same
 figure in both runs. In the same run, the Tcl reading of each waveform agrees with meas's
-crossings within 3.4e-5 periods (tt/mode108_o90). tt's other 16 states are in the datasheet:
-random3-16 1.64-2.91, step54 3.31, rings in phase 1.42. pex-ss has no bias for 433 MHz, so it has
+crossings within 3.4e-5 periods (tt/mode108_o90). tt's other states are in the datasheet:
+random3-8 1.64-2.89 (random9-16, in that run only, 1.77-2.91), step54 3.31, rings in phase 1.42. pex-ss has no bias for 433 MHz, so it has
 no start-up run, and R5 is listed there.
 
 ### Plots
@@ -393,11 +400,10 @@ falling IQ worst 1.515, rising 2.600. Schematic mc1-5: 1.212 / 2.626 / 1.408 / 3
 
 ![worst falling DNL per seed, extracted](plots/dnl_pex-mc_hist.svg)
 
-Start-up on the extracted netlist (pex-tt and pex-ff, each at its bias; the 12 states of ss and
-ff - all-low, all-high, reverse, 90-degree steps, alt-even, alt-odd and the six wrong inter-ring
-mode states - where the schematic's tt runs 30; the core run of 173eb8c): pex-tt 1.57 (reverse)
-to 4.96 periods (mode288_o90), pex-ff 1.57 to 4.48 (mode288_o45); the schematic's worst is 10.98
-(ss, mode288_o45).
+Start-up on the extracted netlist (pex-tt and pex-ff, each at its bias; the core run of 173eb8c,
+12 states: all-low, all-high, reverse, 90-degree steps, alt-even, alt-odd and the six wrong
+inter-ring mode states, where the schematic's tt ran 30 and runs 22 today): pex-tt 1.57 (reverse) to 4.96 periods (mode288_o90), pex-ff 1.57 to 4.48 (mode288_o45);
+the schematic's worst is 10.98 (ss, mode288_o45).
 pex-ss has no bias for 433 MHz (maximum tuning 371 MHz): R5 is listed there (unmet list).
 
 ### What the wiring costs (why R1 at pex-ss and R4 miss)
