@@ -1,7 +1,7 @@
 # core: Monte Carlo over local mismatch (50 seeds)
 
 Written by `make mc` (spec/'s report condition mc50). CI runs the same command again (the core's datasheet, every seed), judges R2/R3 at mc50 on that run's figures and fails when this report is not what that run writes (its run's stamp aside).
-Run: commit 7ff6a9b (tree clean, the inputs as committed), `make mc: tclsh cells/core/bench/mc.tcl 50 build/mc (3 workers)`, 2026-12-18 03:38:19 UTC; 3.4 min.
+Run: commit 8f2de64 (tree clean, the inputs as committed), `make mc: tclsh cells/core/bench/mc.tcl 50 build/mc (3 workers)`, 2026-12-18 05:33:07 UTC; 3.9 min.
 Schematic `cells/core/core.spice`, section `tt_mm` of `libs.tech/combined/sky130.lib.spice`, VDD 1.80 V, 27 C,
 bias of the tt search: Ibias = 2.3725e-06 A (tt without mismatch: 434.87 MHz). Seeds: `setseed N` + `mc_source`
 (the same draw as `.option seed=N`), N = 1 .. 50.
@@ -89,14 +89,14 @@ worst_dnl_f_deg 1.822803
 worst_quad_f_deg 2.134389
 dnl_f_deg -0.821657 -0.743323 +0.936975 +1.177478 -1.212143 +1.121100 -1.238480 -1.022247 +0.759325 -0.998784 -0.988926 +0.783622 +1.085783 +1.151030 +1.156958 +0.990398 +0.871564 +1.188969 -1.200213 -0.853084 +1.029466 -1.141318 +1.822803 -0.895074 +1.061321 +1.695550 +1.087211 -1.237699 -1.034568 -0.897890 +1.074498 -0.733244 -0.756824 +0.888664 -1.038815 -0.721895 -1.469494 +0.947984 +0.647280 -0.930091 +0.768279 +1.052440 -0.922455 -1.106055 -1.379790 +0.880072 +0.661545 -1.074154 +0.809367 +0.678366
 quad_f_deg -1.307586 +1.241063 +0.837411 -1.407606 -1.385008 +1.356010 +1.313756 +1.704005 -1.036985 -2.134389 -1.183277 +0.927299 -1.110444 +1.083574 +1.481299 -1.370441 +1.272017 -1.205997 +0.930324 -1.138720 -1.283393 -1.517247 +1.018578 +1.445330 -1.183083 -1.346343 +1.632664 +1.650833 -1.141242 -1.395358 -1.323429 +0.760269 +1.137708 -1.193800 +1.011928 +1.243025 -1.729438 +0.907923 +1.304781 +1.864706 -1.169667 -0.988404 -1.620129 -1.429025 +1.458060 -1.301629 +1.104119 -1.603197 -0.987467 -1.139068
-commit 7ff6a9b4a8319d0a7d79f8c557000b178c5aa54a
+commit 8f2de64db8136da8a7b0b9bed3cb5c7636dd89d7
 tree_dirty 0
 inputs_dirty 0
 command make mc: tclsh cells/core/bench/mc.tcl 50 build/mc (3 workers)
-date 2026-12-18 03:38:19 UTC
+date 2026-12-18 05:33:07 UTC
 sha1 cells/core/core.spice 57dc78743c453fdd2c84f5ea966ed3c0efc341d7
 sha1 cells/ring5/ring5.spice 4842456bda06866f2d8993e3b54daedec4af6034
-sha1 cells/core/bench/core.tcl e921f5d6c0aeda496fb8f75ee07c83449b9e5504
+sha1 cells/core/bench/core.tcl 045a546d32bc875490affb68cd2ff16bbe573b24
 sha1 cells/core/bench/core_bench.spice.in 5ec6b481982af4cfd96251def9e12a0b2e5cdf18
 sha1 cells/core/bench/mc.tcl 76bab7b90dbaafab654518d92b3a1ad699697759
 sha1 lib/sim.tcl c7a1c03bf603c0084670766eb104deeffd9a38de

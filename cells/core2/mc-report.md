@@ -1,7 +1,7 @@
 # core2: Monte Carlo over local mismatch (50 seeds)
 
 Written by `make mc-core2` (the seeds and bias of spec/'s report condition mc50, on core2's netlist). CI runs the same command again (core2's datasheet, every seed); its R2/R3 at mc50 from that run are printed beside the core's, never judged in the spec table, and CI fails when this report is not what that run writes (its run's stamp aside).
-Run: commit 7ff6a9b (tree clean, the inputs as committed), `make mc-core2: tclsh cells/core/bench/mc.tcl -block core2 50 build/mc-core2 (3 workers)`, 2026-12-18 03:38:19 UTC; 3.4 min.
+Run: commit 8f2de64 (tree clean, the inputs as committed), `make mc-core2: tclsh cells/core/bench/mc.tcl -block core2 50 build/mc-core2 (3 workers)`, 2026-12-18 05:33:07 UTC; 4.0 min.
 Schematic `cells/core2/core2.spice` with the bench-only elements of `cells/core2/bench/wiring.spice` in every deck, section `tt_mm` of `libs.tech/combined/sky130.lib.spice`, VDD 1.80 V, 27 C,
 bias of the tt search: Ibias = 2.0464e-06 A (tt without mismatch: 434.94 MHz). Seeds: `setseed N` + `mc_source`
 (the same draw as `.option seed=N`), N = 1 .. 50.
@@ -89,14 +89,14 @@ worst_dnl_f_deg 1.599794
 worst_quad_f_deg 1.946072
 dnl_f_deg -0.706209 -0.675931 +0.904816 +0.915319 -1.037927 +0.934619 -1.108988 -0.859049 +0.577967 -0.988141 -0.976873 +0.821111 +0.888568 +0.875517 +1.061802 +0.863787 +0.828442 +1.045168 -0.990660 -0.803492 +0.869420 -0.948468 +1.599794 -0.849129 +1.031976 +1.404629 -0.898849 -1.038452 -0.902400 -0.829310 +0.956616 -0.604412 -0.646514 +0.722483 -0.809655 -0.605637 -1.382511 +0.773028 +0.658027 +0.861296 +0.677440 +0.935461 -0.978483 -0.918136 -1.205693 -0.936772 +0.665603 -0.936738 -0.799998 -0.585987
 quad_f_deg -1.192551 -0.914492 -0.655078 -1.179261 -1.240127 +1.141098 +0.877054 +1.511680 -0.928446 -1.946072 -0.999323 +0.831600 -0.997965 -1.039193 +1.342232 -1.059294 +1.033538 +1.052540 -0.795705 +0.919182 -1.106090 -1.171178 +0.847461 +1.364794 -1.137376 -1.125703 +1.438737 +1.565311 +1.027977 +1.128969 -1.142974 -0.758390 -0.995785 +1.107147 +0.735062 +0.988642 -1.402904 +0.764828 +1.292754 +1.577087 -1.067865 +0.880116 -1.360104 -1.208549 +1.169020 -1.089739 +1.071482 +1.431597 -0.902308 -1.004707
-commit 7ff6a9b4a8319d0a7d79f8c557000b178c5aa54a
+commit 8f2de64db8136da8a7b0b9bed3cb5c7636dd89d7
 tree_dirty 0
 inputs_dirty 0
 command make mc-core2: tclsh cells/core/bench/mc.tcl -block core2 50 build/mc-core2 (3 workers)
-date 2026-12-18 03:38:19 UTC
+date 2026-12-18 05:33:07 UTC
 sha1 cells/core2/core2.spice 5ebeb50b8edb2c4855094dec961b9d57e2246d8f
 sha1 cells/core2/bench/wiring.spice ecfcc402a5e09f900d651c53fea9958c51ce1d2c
-sha1 cells/core/bench/core.tcl e921f5d6c0aeda496fb8f75ee07c83449b9e5504
+sha1 cells/core/bench/core.tcl 045a546d32bc875490affb68cd2ff16bbe573b24
 sha1 cells/core/bench/core_bench.spice.in 5ec6b481982af4cfd96251def9e12a0b2e5cdf18
 sha1 cells/core/bench/mc.tcl 76bab7b90dbaafab654518d92b3a1ad699697759
 sha1 lib/sim.tcl c7a1c03bf603c0084670766eb104deeffd9a38de
