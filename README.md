@@ -5,7 +5,7 @@ A graded lab set for a mixed-signal class on SKY130 (1.8 V, `sky130_fd_pr__nfet_
 transfer-gate phase couplers (TGPC) of the transfer-gate coupler paper, "A Low-Power Multi-Phase Oscillator with Transfer Gate Phase Coupler Enabling Even-Numbered Phase Output" (Konishi et al.; Sect. 2.3, Fig. 4 and 6) — m = 4 coupled chains of
 n = 5 current-starved inverters, 20 phases whose falling edges are 18 degrees apart, I/Q included
 (the edge the nMOS couplers lock, and the edge spec rows R2 and R3 judge). The rising edges are not
-locked: over the 50 seeds of `make mc` (`cells/core/mc-report.md`, run at commit 7ff6a9b, 2026-12-18, the same figures as at b168d80 and b9562c6; CI runs the 50 seeds again and fails unless the report is what that run writes)
+locked: over the 50 seeds of `make mc` (`cells/core/mc-report.md`, run at commit 8f2de64, 2026-12-18, the same figures as at 7ff6a9b, b168d80 and b9562c6; CI runs the 50 seeds again and fails unless the report is what that run writes)
 the worst rising DNL is 3.666 deg and the worst rising quadrature error 4.104 deg, past the
 specification's limits of 1.8 and 2 deg (met on 8 and 12 of the 50 seeds). A user who times by the
 rising edge gets 18 degrees on average only; the core's datasheet (`cells/core/README.md`, "Rising
@@ -64,8 +64,11 @@ min (ring5 4.1, the core 20.9, core v2 13.0), the planted faults 2.7 min, the gr
 The run of d5c3242 just before it (02:45-03:33 UTC, the same day) took 47.9 min: the datasheet step
 34.7 min (the core 17.7, core v2 12.3), the planted faults 1.3 min, the grader test 8.7 min. Other
 runs shared the machine during the 173eb8c run: the grader test, which issue 22 did not change, took
-10.8 min against 8.7. That leaves about 5 of CI's 60 minutes; a day as slow as 25a0d2b's would take
-CI past 60.
+10.8 min against 8.7. A second clean-clone run with the same benches, at 77d056e (04:33-05:31 UTC,
+nothing else on the machine, rc 0, 23 passed), took 58.5 min: the datasheet step 43.5 min (ring5
+4.2, the core 24.2, core v2 15.1), the planted faults 2.6 min, the grader test 9.2 min. To leave CI
+some margin, R5 at tt then went from 16 random start states to 8 (`cells/core/README.md`,
+"Start-up (R5)"), 16 start-up decks fewer in all.
 One lab 1 grade of the reference (2026-12-16): 2.8 min on 2 cores
 (`taskset -c 2,3`, 10 conditions), 1.1 min on 6. `make mc` (50 seeds): 2.6 min on 6 workers
 (2026-12-16), 4.5 min on 4 (`taskset -c 0-3 env UDON_JOBS=4 make mc`, commit 2b6d25e, 2026-12-17),

@@ -124,8 +124,8 @@ multiples:
 
 This table is arithmetic: the limits are the specification's, and the multiples come from
 `cells/core/mc-report.md`. That report's run is `make mc` (`tclsh cells/core/bench/mc.tcl 50
-build/mc`, 3 workers) at commit 7ff6a9b, 2026-12-18 03:38 UTC (CI runs it again and fails unless the
-report is what it writes). It has the same worsts and sigmas as the runs at b168d80 (4 workers) and b9562c6 (6 workers,
+build/mc`, 3 workers) at commit 8f2de64, 2026-12-18 05:33 UTC (CI runs it again and fails unless the
+report is what it writes). It has the same worsts and sigmas as the runs at 7ff6a9b (3 workers), b168d80 (4 workers) and b9562c6 (6 workers,
 2026-12-17 17:27 UTC) and as the report this section was written from, which was `make mc` at
 commit f3ec415, 2026-12-17 11:57 UTC.
 

@@ -25,8 +25,9 @@ The simulated figures are those of `env UDON_JOBS=2 tclsh lib/datasheet.tcl buil
 committed report `cells/core/mc-report.md` names its run (commit e95efba, 3 workers, 2026-12-17
 12:21 UTC; rerun at 40634c4, 4 workers, 2026-12-17 15:48 UTC, at e7e0279, 6 workers, 16:30 UTC, at b9562c6,
 6 workers, 17:27 UTC, after issue 16's edits of the bench, at b168d80, 4 workers, 2026-12-18
-00:15 UTC, after issue 21's edit of the report's text, and at 7ff6a9b, 3 workers, 03:38 UTC, the
-committed one, after issue 22's edit of the bench, with every figure the same; CI runs it again and fails unless the report is what it writes); and C1's planted faults those of `tclsh tests/test_core_faults.tcl` at commit 1511569,
+00:15 UTC, after issue 21's edit of the report's text, at 7ff6a9b, 3 workers, 03:38 UTC, after issue
+22's edit of the bench, and at 8f2de64, 3 workers, 05:33 UTC, the committed one, after its second
+edit, with every figure the same; CI runs it again and fails unless the report is what it writes); and C1's planted faults those of `tclsh tests/test_core_faults.tcl` at commit 1511569,
 2026-12-17 15:47 UTC. The first version of this table cited `make datasheet` of 2026-12-16 with no
 commit; the figures are the same, but R5 (22 states at tt now, 30 in the run of 173eb8c, and a different 22 then) and R6 (the layout since drawn).
 R5's simulated figures are those of the core run of 173eb8c (`env UDON_JOBS=4 tclsh lib/datasheet.tcl

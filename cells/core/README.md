@@ -134,9 +134,9 @@ starts inside the curve's bracket at tt and ss):
 | worst / mean / sigma of abs | | | 1.212 / 0.978 / 0.210 | 2.626 / 2.429 / 0.240 | 1.408 / 1.236 / 0.232 | 3.598 / 2.365 / 0.812 |
 
 Beside CI's 5 seeds, the full Monte Carlo (spec key mc50; `mc-report.md` as committed: its run line
-reads commit 7ff6a9b, `make mc` (`tclsh cells/core/bench/mc.tcl 50 build/mc`, 3 workers), 2026-12-18
-03:38:19 UTC, 3.4 min; written again after issue 22 changed `bench/core.tcl` (R5's start states), a
-stamp input; every figure as in the runs at b168d80 (4 workers, 2026-12-18 00:15 UTC, after issue
+reads commit 8f2de64, `make mc` (`tclsh cells/core/bench/mc.tcl 50 build/mc`, 3 workers), 2026-12-18
+05:33:07 UTC, 3.9 min; written again after issue 22 changed `bench/core.tcl` (R5's start states), a
+stamp input; every figure as in the runs at 7ff6a9b (3 workers, 03:38 UTC, the same issue), b168d80 (4 workers, 2026-12-18 00:15 UTC, after issue
 21 changed the report's text in `bench/mc.tcl`), b9562c6 (6 workers, 2026-12-17 17:27 UTC, committed by
 52f2c00 after issue 16's edits of `bench/core.tcl`), e7e0279 (6 workers, 16:30 UTC), 40634c4 (4
 workers, 15:48 UTC), e95efba (committed by 5d0a2c1, which the core run of b81add6 read and checked),
@@ -161,7 +161,7 @@ statement of the phase spacing in this project names that edge and gives, or poi
 figures below (`tests/test_spacing.tcl` holds the documents against `mc-report.md`).
 Figures: no mismatch and seeds mc1-5 / pex-mc1-5 from the core run of b81add6 (`env UDON_JOBS=2
 tclsh lib/datasheet.tcl build/dscore --only core`, 2026-12-17; CI printed the same at c1ab54d);
-seeds 1-50 from `mc-report.md` (`make mc` at commit b9562c6, 2026-12-17; the same at b168d80 and at 7ff6a9b,
+seeds 1-50 from `mc-report.md` (`make mc` at commit b9562c6, 2026-12-17; the same at b168d80, 7ff6a9b and 8f2de64,
 2026-12-18, the report as committed). Worst |error| in deg;
 "met on" counts the seeds whose worst is within the specification's limit (1.8 deg for DNL, 2 deg
 for quadrature), counted from the per-seed tables.
@@ -522,7 +522,7 @@ start-up at tt/step90):
   3.2 min in the clean-clone run of 25a0d2b (commit 6784763's message), 1.4 min in the run
   below; `make mc` runs the 50 seeds (2.8 min on 6 workers, 194fa70, 2026-12-16; 4.5 min
   on 4 at 2b6d25e, 20f2ff7; 5.2 min on 3 at e95efba; 4.3 min on 4 at 40634c4; 3.7 min on 6 at
-  e7e0279; 2.6 min on 6 at b9562c6; 2.9 min on 4 at b168d80; 3.4 min on 3 at 7ff6a9b, the committed report; 4.5 min on
+  e7e0279; 2.6 min on 6 at b9562c6; 2.9 min on 4 at b168d80; 3.4 min on 3 at 7ff6a9b; 3.9 min on 3 at 8f2de64, the committed report; 4.5 min on
   2 cores, `env UDON_JOBS=2 taskset -c 0,1 tclsh cells/core/bench/mc.tcl 50 /tmp/mcr/run
   /tmp/mcr/report.md` at a7587a2, 2026-12-18, whose report was the one then committed, b9562c6's
   run, byte for byte but for the stamp, its histogram byte for byte). CI runs it too, in the core's datasheet
