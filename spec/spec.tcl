@@ -18,9 +18,10 @@
 # Every deck and script takes its section, VDD, temperature and seed from a condition here, by
 # name: the benches (cells/*/bench), ring5's post-layout transients (cells/ring5/bench/
 # signoff_sim.tcl: tt and ss), lab 1's parse check (labs/lab1-ring/config.tcl: tt) and the edge
-# counter's test (tests/test_edgecount.tcl: tt); tests/test_conditions.tcl reads them back, VDD as
-# the supply every source applies (not only the one a deck states), at this table and with every
-# VDD moved in memory. Not so: the design and analysis tools docs/milestone-1/kit.tcl, cells/core2/
+# counter's test (tests/test_edgecount.tcl: tt); tests/test_conditions.tcl reads them back as
+# ngspice applies them, not only as a deck states them (VDD as the supply every source applies; the
+# temperature a control script's option or set applies over .temp; the kit's mismatch and process
+# switches, which the section alone may set), at this table and with every VDD moved in memory. Not so: the design and analysis tools docs/milestone-1/kit.tcl, cells/core2/
 # bench/explore.tcl and numerics.tcl write tt's 1.8 V as a number; CI does not run or read them.
 # Modes (the part after "/" in a key): the bias a figure is taken at, see spec::modes.
 # A row's key is a condition ("tt", "mc", "netgen") or a condition/mode ("tt/max", "mc/nom").

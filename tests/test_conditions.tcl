@@ -7,9 +7,21 @@
 #     (supply_problems, issue 24: every V source's DC value and pwl/pulse levels over the deck's
 #     .param lines, the control script's alters, and the vdd/vss pins of every instance of a
 #     subckt the deck or its netlist defines); a source off both 0 and VDD, a pin on another
-#     source, or a line the reader cannot follow is a problem.
+#     source, or a line the reader cannot follow is a problem. The temperature and the kit's
+#     condition parameters are read as ngspice applies them too (applied_problems, issue 30:
+#     every .temp value, a control script's option/set temp over it, a device's own temperature,
+#     tnom; mc_mm_switch and the section's other parameters set by no line of the deck or its
+#     netlist; one .lib line; a dot line, control command, option or set variable the reader does
+#     not know is a problem). Every reader below calls applied_problems (which calls
+#     supply_problems) on the decks it reads.
 #  2. The reader of (1) catches a deck rendered with another section, VDD, temperature or seed,
-#     or the wrong netlist (doctored copies must fail); 2b: the supplies' reader catches
+#     or the wrong netlist (doctored copies must fail); 2c: the conditions' reader catches doctored
+#     decks (a temperature just past the condition's on each side by each route, one it cannot
+#     read, a device's own, tnom, a sweep, commands and options it does not know, each of the
+#     kit's parameters set in the deck or its netlist, mismatch turned off in a mismatch deck, a
+#     second .lib, a kit file included), each by a problem that quotes the line, and passes the
+#     condition's temperature written other ways; 2d: its rules against ngspice itself (issue 30's
+#     known-answer decks tc1.sp and mmswitch.sp and variants, run); 2b: the supplies' reader catches
 #     doctored ring5 decks (issue 24's bug, one source of several off, VDD just past on each
 #     side, a parameter of its own, a ramp, an alter, a controlled source, pins moved, values
 #     it cannot read), and passes VDD written in other equivalent ways.
@@ -51,7 +63,8 @@
 #     a value just inside the table's limit passes and one just past it fails, and again with the
 #     table's value moved in memory (a bench keeping a number of its own fails there); the limit
 #     removed from the table or garbled stops the bench with one line naming it. The decks'
-#     supplies (issue 24), read by supply_problems on decks the copy renders: ring5's bench decks
+#     supplies, temperature and kit parameters (issues 24, 30), read by applied_problems on decks
+#     the copy renders: ring5's bench decks
 #     at every simulation condition (ring5.tcl, ring5_tran.spice.in: check ring5decks), the
 #     core's corner, search, mc, start-up, extracted and core v2 decks (core.tcl,
 #     core_bench.spice.in: coredecks), the edge counter's deck (lib/edgecount.tcl,
@@ -60,7 +73,8 @@
 #     child's table (a supply written as a number, 1.8, is caught where it equals tt's VDD). Each
 #     planted bug of tests/cases/conditions/ (a limit just past each side, the old literal, a
 #     condition or a supply of the file's own; given as from/to or as a diff, e.g. issue 24's
-#     tests/fixtures/c-supply-lines/hardcoded-supply.diff) is applied to its copy and must be
+#     tests/fixtures/c-supply-lines/hardcoded-supply.diff and issue 30's tests/fixtures/
+#     c-applied-conditions/temp-option.diff and mismatch-switch.diff) is applied to its copy and must be
 #     caught by the check it names; a diff cut, garbled or missing is an error, never a pass.
 #     Not read back: the design and analysis tools docs/milestone-1/kit.tcl, cells/core2/bench/
 #     explore.tcl and numerics.tcl (not run by CI) write tt's 1.8 V as a number.
@@ -93,6 +107,7 @@ proc check {name cond detail} {
 #    device that is no source of the deck or to a value it cannot read.
 # A SPICE text as lines, continuation lines (+) joined to the line before.
 proc joined {text} {
+    if {![regexp {\n\s*\+} $text]} { return [split $text \n] }
     set out {}
     foreach l [split $text \n] {
         if {[regexp {^\s*\+(.*)$} $l -> rest] && [llength $out]} { lset out end "[lindex $out end] $rest" } else { lappend out $l }
@@ -314,9 +329,139 @@ set dir [file join $root build tests conditions]
 file delete -force $dir
 file mkdir $dir
 
-# supply_problems on a deck file, with the dut.spice beside it
-proc deck_supply_problems {deck vdd} {
-    return [supply_problems [sim::slurp $deck] [sim::slurp [file join [file dirname $deck] dut.spice]] $vdd]
+# ---- the condition a deck applies (issue 30): its supplies, temperature and the kit's mismatch
+# as ngspice applies them, not as the deck states them. The case tests/fixtures/
+# c-applied-conditions: `option temp=27` in a control script runs the analysis at 27 C under
+# `.temp 100` (tc1.sp); `.param mc_mm_switch=1` after the .lib line draws local mismatch in
+# section tt (mmswitch.sp). applied_problems text duttext c ?ports?: the deck's lines and its
+# netlist's (duttext) against condition c (a dict of spec/: section, vdd, temp):
+#  - the supplies: supply_problems at c's VDD (ports as there);
+#  - the temperature: every value that sets one is c's - each value of each .temp line (ngspice
+#    runs at the last), temp of an .option(s) line, temp of a control script's option(s) or set
+#    (each overrides .temp for the analyses after it); at least one .temp line. tnom anywhere, a
+#    device's or a model's own temp= or dtemp=, and a sweep of temperature (a dc or .dc, kinds
+#    the reader does not follow) are problems;
+#  - the kit's condition parameters, the .param names c's section of the kit's combined library
+#    sets (read from the kit: mc_mm_switch, mc_pr_switch, corner_factor, process_mc_factor,
+#    mismatch_factor): any line of the deck or its netlist that assigns one is a problem, whatever
+#    the value (the section decides them: tt none, tt_mm the mismatch);
+#  - the models: exactly one .lib line (any case); an .include of a file under the kits' folder
+#    ($PDK_ROOT, or a template's @KIT@) is a problem;
+#  - what the reader cannot follow is a problem, never a pass: a dot line of a kind it does not
+#    know, a control command of a kind it does not know (reset, source, altermod, alterparam, dc,
+#    ...), an option of a kind it does not know, a set of a variable outside its list of the front
+#    end's (ngspice passes a set variable to the circuit's options: set temp=27 sets the
+#    temperature), a temperature it cannot read.
+# The kit's condition parameters of a section: their names (lower case), or an error.
+proc kit_params {section} {
+    if {[info exists ::kitparams($section)]} { return $::kitparams($section) }
+    set names {}; set in 0
+    foreach l [split [sim::slurp [file join [sim::kit] libs.tech combined sky130.lib.spice]] \n] {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $l -> s]} { set in [expr {$s eq $section}]; continue }
+        if {[regexp -nocase {^\s*\.endl\M} $l]} { set in 0; continue }
+        if {$in && [regexp -nocase {^\s*\.param\s+(.*)$} $l -> body]} {
+            foreach {- n} [regexp -all -inline {(\w+)\s*=} $body] { lappend names [string tolower $n] }
+        }
+    }
+    if {![llength $names]} { error "the kit's combined library has no section $section with .param lines" }
+    return [set ::kitparams($section) $names]
+}
+# The settings of an option/set line's body: {name value ...} (name lower case; a flag's value "").
+proc settings_of {body} {
+    set out {}
+    foreach tok [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $body =]] {
+        if {![regexp {^([^=]+)=(.*)$} $tok -> k v]} { set k $tok; set v "" }
+        lappend out [string tolower $k] $v
+    }
+    return $out
+}
+proc temp_is {v want} { return [expr {![catch {spice_num $v} x] && abs($x - $want) <= 1e-9}] }
+proc applied_problems {text duttext c {ports 1}} {
+    set bad [supply_problems $text $duttext [dict get $c vdd] $ports]
+    set temp [dict get $c temp]
+    set sec [dict get $c section]
+    if {[catch {kit_params $sec} kitp]} { return [concat $bad [list $kitp]] }
+    set kitroot [file normalize [file dirname [sim::kit]]]
+    # the lines (trimmed, comments and blank lines out): netlist lines, control-script lines
+    set net {}; set ctl {}; set inctl 0
+    regsub -all -line {^[ \t]+|[ \t\r]+$} "$text\n$duttext" "" all
+    set lines [lsearch -all -inline -not -glob [lsearch -all -inline -not -exact [joined $all] {}] {[*]*}]
+    set lower [string tolower $all]
+    set from 0
+    foreach i [lsearch -all -nocase -glob $lines {.[ce][on][nd][tc]*}] {
+        if {![regexp -nocase {^\.(control|endc)\M} [lindex $lines $i]]} continue
+        lappend [expr {$inctl ? "ctl" : "net"}] {*}[lrange $lines $from [expr {$i - 1}]]
+        set inctl [regexp -nocase {^\.control} [lindex $lines $i]]
+        set from [expr {$i + 1}]
+    }
+    lappend [expr {$inctl ? "ctl" : "net"}] {*}[lrange $lines $from end]
+    set ntemp 0; set libs {}
+    # (each search over the lines only where the whole text holds what it looks for: a deck holds
+    # tens of thousands of meas lines)
+    if {[regexp {(temp|tnom)\s*=} $lower]} {
+        foreach l [lsearch -all -inline -regexp $net {(?i)^[^.].*\m(temp|dtemp|tnom)\s*=}] { lappend bad "a device's own temperature: $l" }
+    }
+    foreach l [lsearch -all -inline -regexp $net {^\.}] {
+        set kind [string tolower [lindex [regexp -inline {^\S+} $l] 0]]
+        set body [string trim [string range $l [string length $kind] end]]
+        switch -- $kind {
+            .temp {
+                incr ntemp
+                set vs [regexp -all -inline {\S+} [regsub {^=\s*} $body ""]]
+                if {![llength $vs]} { lappend bad "a .temp line without a value: $l" }
+                foreach v $vs { if {![temp_is $v $temp]} { lappend bad "temperature $v, the condition's is $temp C: $l" } }
+            }
+            .option - .options {
+                foreach {k v} [settings_of $body] {
+                    switch -- $k {
+                        temp { if {![temp_is $v $temp]} { lappend bad "temperature '$v', the condition's is $temp C: $l" } }
+                        klu - seed {}
+                        default { lappend bad "an option the reader does not follow ($k): $l" }
+                    }
+                }
+            }
+            .lib { lappend libs $l }
+            .include - .inc {
+                set f [string trim $body {"'}]
+                if {[string match @KIT@* $f] || [string first $kitroot/ [file normalize $f]] == 0} { lappend bad "an .include of a kit's file (models beside the section's): $l" }
+            }
+            .model { if {[regexp -nocase {\m(temp|dtemp|tnom)\s*=} $l]} { lappend bad "a model's own temperature: $l" } }
+            .ic - .param - .subckt - .ends - .end {}
+            default { lappend bad "a $kind line, a kind the reader does not follow: $l" }
+        }
+    }
+    if {!$ntemp} { lappend bad "no .temp line (the condition's temperature is $temp C)" }
+    if {[llength $libs] != 1} { lappend bad "[llength $libs] .lib lines, one wanted: [join $libs { | }]" }
+    foreach l [lsearch -all -inline -not -regexp [lsearch -all -inline -not -glob $ctl {meas *}] {^(let|print|echo|wrdata|tran|if|else|end)(\s|$)}] {
+        set verb [string tolower [lindex [regexp -inline {^\S+} $l] 0]]
+        set body [string trim [string range $l [string length $verb] end]]
+        switch -- $verb {
+            option - options - set {
+                foreach {k v} [settings_of $body] {
+                    if {$k eq "temp"} {
+                        if {![temp_is $v $temp]} { lappend bad "temperature '$v' in the control script, the condition's is $temp C: $l" }
+                    } elseif {$verb ne "set"} {
+                        lappend bad "a control-script option the reader does not follow ($k): $l"
+                    } elseif {$k ni {num_threads numdgt noaskquit wr_vecnames wr_singlescale hcopydevtype color0 color1}} {
+                        lappend bad "a set of $k, no front-end variable the reader knows (a set variable reaches the circuit's options): $l"
+                    }
+                }
+            }
+            meas - let - print - echo - wrdata - hardcopy - alter - tran - op - stop - if - else - end - while - break - setseed - mc_source {}
+            default { lappend bad "a control command the reader does not follow ($verb): $l" }
+        }
+    }
+    set kre "\\m([join $kitp |])\\s*="
+    foreach l [expr {[regexp $kre $lower] ? [lsearch -all -inline -regexp [concat $net $ctl] "(?i)$kre"] : {}}] {
+        foreach n [lsort -unique [lmap {- n} [regexp -all -inline -nocase $kre $l] {string tolower $n}]] {
+            lappend bad "a line that sets the kit's $n, which section $sec decides: $l"
+        }
+    }
+    return $bad
+}
+# applied_problems on a deck file, with the dut.spice beside it
+proc deck_applied_problems {deck c} {
+    return [applied_problems [sim::slurp $deck] [sim::slurp [file join [file dirname $deck] dut.spice]] $c]
 }
 
 # two stand-in netlists that differ, so the copy in each deck folder tells which one it got:
@@ -341,9 +486,6 @@ proc problems {deck cname} {
         if {$lib ne [file join $kit libs.tech combined sky130.lib.spice]} { lappend bad "models $lib" }
         if {$sec ne [dict get $c section]} { lappend bad "section $sec, spec says [dict get $c section]" }
     }
-    if {![regexp -line {^\.temp\s+(\S+)\s*$} $text -> temp] || $temp != [dict get $c temp]} {
-        lappend bad "temperature [expr {[info exists temp] ? $temp : "none"}], spec says [dict get $c temp]"
-    }
     if {![regexp -line {^\.param\s+vsup=(\S+)} $text -> vdd] || $vdd != [dict get $c vdd]} {
         lappend bad "VDD [expr {[info exists vdd] ? $vdd : "none"}], spec says [dict get $c vdd]"
     }
@@ -366,7 +508,7 @@ proc problems {deck cname} {
         if {$got ne $want} { lappend bad "netlist is not the [dict get $c netlist] one" }
     } else { lappend bad "does not include dut.spice" }
     # the supplies the deck applies (its sources, as ngspice reads them) are the condition's VDD
-    lappend bad {*}[deck_supply_problems $deck [dict get $c vdd]]
+    lappend bad {*}[deck_applied_problems $deck $c]
     return $bad
 }
 
@@ -402,7 +544,8 @@ set tt [dict get $decks tt]
 set text [sim::slurp $tt]
 foreach {name re sub} {
     "another section"     {(?n)^(\.lib \S+) tt$}   {\1 ss}
-    "another temperature" {(?n)^\.temp 27$}          {.temp 28}
+    "a temperature above" {(?n)^\.temp 27$}          {.temp 28}
+    "a temperature below" {(?n)^\.temp 27$}          {.temp 26}
     "another VDD"         {vsup=1\.80?}              {vsup=1.62}
     "a seed added"        {\* no mismatch seed}      {.option seed=1}
     "a threshold off"     {(?n)^(meas tran ta1 when v\(a0\))=0\.9} {\1=0.8}
@@ -456,6 +599,136 @@ doctored "supplies" [list \
 set t [string map [list "Vdda vdda 0 'vsup'" "Vdda vdda 0 '2*vsup/2'" "Vddb vddb 0 'vsup'" "Vddb vddb 0 dc {vsup}" "Vddc vddc 0 'vsup'" "Vddc vddc 0 dc 'vsup' ac 1" "Vbpmax vbpmax 0 0" "Vbpmax vbpmax 0 0.0v"] $r5tt]
 set p [supply_problems $t $r5dut $vtt]
 check "supplies: tt's deck with VDD written as '2*vsup/2', dc {vsup}, dc 'vsup' ac 1 and 0 as 0.0v passes" {$t ne $r5tt && ![llength $p]} $p
+
+# ---- 2c. the conditions' reader (applied_problems, issue 30) on doctored decks (in memory): ring5's
+# ss deck (100 C, section ss) and the core's mismatch session (group mc's first member, tt_mm). Each
+# doctored copy must be caught by a problem that quotes the line doctored (mark: a text of that
+# line), not by some other problem; a pattern that did not apply is a failed check. Then copies
+# that apply the condition written another way must pass.
+set c_ss [spec::condition_of ss]
+set c_mc [spec::condition_of [lindex [dict get [spec::condition_of mc] group] 0]]
+set r5mc [sim::slurp [dict get $decks [lindex [dict get [spec::condition_of mc] group] 0]]]
+set ctl0 "\nset num_threads=1\n"
+foreach {name c which orig re sub mark} [list \
+    "ss's deck with option temp=27 in its control script (the case)" $c_ss deck $r5ss =map [list $ctl0 "${ctl0}option temp=27\n"] {option temp=27} \
+    "ss's deck with option temp just below 100 (99.9)"        $c_ss deck $r5ss =map [list $ctl0 "${ctl0}option temp=99.9\n"] {option temp=99.9} \
+    "ss's deck with option temp just above 100 (100.1)"       $c_ss deck $r5ss =map [list $ctl0 "${ctl0}option temp=100.1\n"] {option temp=100.1} \
+    "ss's deck with options temp = 27 (spaced)"               $c_ss deck $r5ss =map [list $ctl0 "${ctl0}options temp = 27\n"] {options temp = 27} \
+    "ss's deck with set temp=27 in its control script"        $c_ss deck $r5ss =map [list $ctl0 "${ctl0}set temp=27\n"] {set temp=27} \
+    "ss's deck with OPTION TEMP=27 (upper case)"              $c_ss deck $r5ss =map [list $ctl0 "${ctl0}OPTION TEMP=27\n"] {OPTION TEMP=27} \
+    "ss's deck with option temp= (no value)"                  $c_ss deck $r5ss =map [list $ctl0 "${ctl0}option temp=\n"] {option temp=} \
+    "ss's deck with set temp hot"                             $c_ss deck $r5ss =map [list $ctl0 "${ctl0}set temp hot\n"] {set temp hot} \
+    "ss's deck with .temp 99.9"                               $c_ss deck $r5ss {(?n)^\.temp 100$} {.temp 99.9} {.temp 99.9} \
+    "ss's deck with .temp 100.1"                              $c_ss deck $r5ss {(?n)^\.temp 100$} {.temp 100.1} {.temp 100.1} \
+    "ss's deck with .temp 100 27 (ngspice runs the last)"     $c_ss deck $r5ss {(?n)^\.temp 100$} {.temp 100 27} {.temp 100 27} \
+    "ss's deck with a second .temp line, 27"                  $c_ss deck $r5ss {(?n)^\.temp 100$} ".temp 100\n.temp 27" {.temp 27} \
+    "ss's deck with .temp and no value"                       $c_ss deck $r5ss {(?n)^\.temp 100$} {.temp} {.temp} \
+    "ss's deck with .temp hot"                                $c_ss deck $r5ss {(?n)^\.temp 100$} {.temp hot} {.temp hot} \
+    "ss's deck with no .temp line"                            $c_ss deck $r5ss {(?n)^\.temp 100\n} {} {no .temp line} \
+    "ss's deck with .option temp=27 beside .temp 100"         $c_ss deck $r5ss {(?n)^\.temp 100$} ".temp 100\n.option temp=27" {.option temp=27} \
+    "ss's deck with .options tnom=100"                        $c_ss deck $r5ss {(?n)^\.temp 100$} ".temp 100\n.options tnom=100" {.options tnom=100} \
+    "ss's deck with option tnom=100 in its control script"    $c_ss deck $r5ss =map [list $ctl0 "${ctl0}option tnom=100\n"] {option tnom=100} \
+    "ss's deck with a resistor of dtemp=-73"                  $c_ss deck $r5ss {(?n)^\.temp 100$} ".temp 100\nRt vddt 0 1k tc1=0.01 dtemp=-73" {dtemp=-73} \
+    "ss's deck with a model of tnom=20"                       $c_ss deck $r5ss {(?n)^\.temp 100$} ".temp 100\n.model rt r tnom=20" {.model rt r tnom=20} \
+    "ss's deck with a sweep of temperature (.dc temp)"        $c_ss deck $r5ss {(?n)^\.temp 100$} ".temp 100\n.dc temp 27 100 73" {.dc temp} \
+    "ss's deck with dc temp 27 27 1 in its control script"    $c_ss deck $r5ss =map [list $ctl0 "${ctl0}dc temp 27 27 1\n"] {dc temp 27 27 1} \
+    "ss's deck with reset in its control script"              $c_ss deck $r5ss =map [list $ctl0 "${ctl0}reset\n"] {reset} \
+    "ss's deck with source other.cir in its control script"   $c_ss deck $r5ss =map [list $ctl0 "${ctl0}source other.cir\n"] {source other.cir} \
+    "ss's deck with altermod in its control script"           $c_ss deck $r5ss =map [list $ctl0 "${ctl0}altermod nch tnom=20\n"] {altermod} \
+    "ss's deck with set gmin=1e-10"                           $c_ss deck $r5ss =map [list $ctl0 "${ctl0}set gmin=1e-10\n"] {set gmin=1e-10} \
+    "ss's deck with .options scale=0.5"                       $c_ss deck $r5ss {(?n)^\.temp 100$} ".temp 100\n.options scale=0.5" {scale} \
+    "ss's deck with .param mc_mm_switch=1 (the case)"         $c_ss deck $r5ss {(?n)^\.temp 100$} ".temp 100\n.param mc_mm_switch=1" {mc_mm_switch=1} \
+    "ss's deck with .PARAM MC_PR_SWITCH = 1"                  $c_ss deck $r5ss {(?n)^\.temp 100$} ".temp 100\n.PARAM MC_PR_SWITCH = 1" {MC_PR_SWITCH = 1} \
+    "ss's deck with mismatch_factor=2 beside another parameter" $c_ss deck $r5ss {(?n)^\.temp 100$} ".temp 100\n.param kx=1 mismatch_factor=2" {mismatch_factor=2} \
+    "ss's deck with corner_factor=0"                          $c_ss deck $r5ss {(?n)^\.temp 100$} ".temp 100\n.param corner_factor=0" {corner_factor=0} \
+    "ss's deck with alterparam mc_mm_switch=1"                $c_ss deck $r5ss =map [list $ctl0 "${ctl0}alterparam mc_mm_switch=1\nreset\n"] {alterparam mc_mm_switch=1} \
+    "ss's netlist with .param process_mc_factor=2"            $c_ss dut  $r5dut {(?n)^(\.subckt ring5 .*)$} "\\1\n.param process_mc_factor=2" {process_mc_factor=2} \
+    "ss's deck with a second .LIB line (section ff)"          $c_ss deck $r5ss {(?n)^(\.lib (\S+) ss)$} "\\1\n.LIB \\2 ff" {.LIB * ff} \
+    "ss's deck with an .include of the kit's ff parameters"   $c_ss deck $r5ss {(?n)^(\.lib (\S+)/sky130\.lib\.spice ss)$} "\\1\n.include \\2/continuous/parameters_fet_ff.spice" {parameters_fet_ff} \
+    "mc1's deck with .param mc_mm_switch=0 (mismatch off)"    $c_mc deck $r5mc {(?n)^\.temp 27$} ".temp 27\n.param mc_mm_switch=0" {mc_mm_switch=0} \
+    "ss's deck read at a section the kit lacks (nokit)"       [dict replace $c_ss section nokit] deck $r5ss ^ {} {nokit} \
+] {
+    if {$re eq "^"} {
+        set t $orig
+    } elseif {$re eq "=map"} { set t [string map $sub $orig] } else { set t ""; regsub $re $orig $sub t }
+    set applied [expr {$re eq "^" || $t ne $orig}]
+    set p [expr {$which eq "deck" ? [applied_problems $t $r5dut $c] : [applied_problems $r5ss $t $c]}]
+    set hit [lsearch -inline -nocase -glob $p *$mark*]
+    check "conditions applied: $name is caught, naming the line" {$applied && $hit ne ""} \
+        [expr {!$applied ? "the doctoring pattern did not apply" : [llength $p] ? "no problem names '$mark': $p" : "not caught"}]
+    if {$hit ne ""} { puts "  ($hit)" }
+}
+foreach {name orig sub} [list \
+    "ss's deck with option temp=100 in its control script" $r5ss [list $ctl0 "${ctl0}option temp=100\n"] \
+    "ss's deck with set temp = 100.0"                      $r5ss [list $ctl0 "${ctl0}set temp = 100.0\n"] \
+    "ss's deck with .temp 1e2 and .option temp=100"        $r5ss [list "\n.temp 100\n" "\n.temp 1e2\n.option temp=100\n"] \
+    "ss's deck with a .param of its own named like no kit parameter (mc_switch=1)" $r5ss [list "\n.temp 100\n" "\n.temp 100\n.param mc_switch=1\n"] \
+] {
+    set t [string map $sub $orig]
+    set p [applied_problems $t $r5dut $c_ss]
+    check "conditions applied: $name passes (100 C, written another way)" {$t ne $orig && ![llength $p]} [expr {$t eq $orig ? "the pattern did not apply" : $p}]
+}
+
+# ---- 2d. the rules of applied_problems against ngspice itself: issue 30's known-answer decks
+# (tests/fixtures/c-applied-conditions). tc1.sp (no kit: .temp 100, `option temp=27` in its control
+# script, a 1 kOhm resistor of tc1 0.01 across 1 V: 0.5780 mA at 100 C, 1.000 mA at 27 C) and
+# variants of it, each run by ngspice (-b -n) and read by the reader at a condition of 100 C (VDD
+# 1 V, no ports: the deck's source is the 1 V); the deck has no .lib line, so that one problem is
+# left out here. A variant that ngspice runs at another temperature must be flagged, naming its
+# line; one written another way that ngspice runs at 100 C must pass; a run that prints no
+# current fails. mmswitch.sp (the kit, section tt; KIT replaced, one thread): with its
+# `.param mc_mm_switch=1` ngspice prints 20 different vth values and the reader names the line;
+# with that line removed, one value 20 times and no kit-parameter problem.
+set kadir [file join $dir known_answers]
+file mkdir $kadir
+set fixdir [file join $root tests fixtures c-applied-conditions]
+set tc1 [sim::slurp [file join $fixdir tc1.sp]]
+set i100 [expr {1.0 / (1000 * (1 + 0.01 * 73))}]
+set c100 [dict create section tt vdd 1 temp 100]
+proc ngspice_values {deck pattern} {
+    if {[catch {exec ngspice -b -n $deck 2>@1} out] && ![string match "*$pattern*" $out]} { error "ngspice: [lindex [split $out \n] end]" }
+    return [lmap {- v} [regexp -all -inline -line "^$pattern\\s*=\\s*(\\S+)" $out] {set v}]
+}
+set n 0
+foreach {name sub runs100 mark} [list \
+    "the case as given"                       {}                                                 0 {option temp=27} \
+    "options temp = 27"                       [list "option temp=27" "options temp = 27"]        0 {options temp = 27} \
+    "set temp=27"                             [list "option temp=27" "set temp=27"]              0 {set temp=27} \
+    ".temp 100 27"                            [list "option temp=27\n" "" ".temp 100" ".temp 100 27"] 0 {.temp 100 27} \
+    "a second .temp line, 27"                 [list "option temp=27\n" "" ".temp 100" ".temp 100\n.temp 27"] 0 {.temp 27} \
+    "the resistor at temp=27"                 [list "option temp=27\n" "" "tc1=0.01" "tc1=0.01 temp=27"] 0 {temp=27} \
+    "the resistor at dtemp=-73"               [list "option temp=27\n" "" "tc1=0.01" "tc1=0.01 dtemp=-73"] 0 {dtemp=-73} \
+    "option tnom=100"                         [list "option temp=27" "option tnom=100"]          0 {tnom=100} \
+    "the control script's option removed"     [list "option temp=27\n" ""]                       1 {} \
+    "option temp=100"                         [list "option temp=27" "option temp=100"]          1 {} \
+    "set temp = 100"                          [list "option temp=27" "set temp = 100"]           1 {} \
+    ".temp 1e2, no option"                    [list "option temp=27\n" "" ".temp 100" ".temp 1e2"] 1 {} \
+] {
+    set t [string map $sub $tc1]
+    set deck [file join $kadir tc1_[incr n].sp]
+    set f [open $deck w]; puts -nonewline $f $t; close $f
+    if {[catch {ngspice_values $deck {-i\(v1\)}} iv] || [llength $iv] != 1 || ![string is double -strict [lindex $iv 0]]} {
+        check "known answer tc1 ($name): ngspice prints the current" 0 "no current read: $iv"
+        continue
+    }
+    set at100 [expr {abs([lindex $iv 0] - $i100) < 1e-7}]
+    set p [lsearch -all -inline -not -glob [applied_problems $t "" $c100 0] {0 .lib lines*}]
+    set hit [expr {$mark eq "" ? "" : [lsearch -inline -glob $p "*$mark*"]}]
+    check "known answer tc1 ($name): ngspice runs it [expr {$runs100 ? "at 100 C" : "at another temperature"}] ([lindex $iv 0] A), the reader [expr {$runs100 ? "passes it" : "names '$mark'"}]" \
+        {($t ne $tc1 || $sub eq "") && $at100 == $runs100 && ($runs100 ? ![llength $p] : $hit ne "")} \
+        [expr {$t eq $tc1 && $sub ne "" ? "the variant's pattern did not apply" : "ngspice [lindex $iv 0] A (at 100 C $i100 A), reader: $p"}]
+}
+set mm [string map [list KIT [sim::kit] "\n.control\n" "\n.control\nset num_threads=1\n"] [sim::slurp [file join $fixdir mmswitch.sp]]]
+foreach {name t flagged} [list "as given" $mm 1 "without its .param mc_mm_switch=1" [string map [list ".param mc_mm_switch=1\n" ""] $mm] 0] {
+    set deck [file join $kadir mmswitch_$flagged.sp]
+    set f [open $deck w]; puts -nonewline $f $t; close $f
+    if {[catch {ngspice_values $deck {@m\.xm\d+\.msky130_fd_pr__nfet_01v8\[vth\]}} vth]} { set vth {} }
+    set distinct [llength [lsort -unique -real [lmap v $vth {expr {[string is double -strict $v] ? $v : [continue]}}]]]
+    set p [lsearch -all -inline -glob [applied_problems $t "" [spec::condition_of tt] 0] "*the kit's*"]
+    check "known answer mmswitch ($name): ngspice prints 20 vth values, [expr {$flagged ? "20 different" : "one value"}]; the reader [expr {$flagged ? "names the line" : "finds no kit parameter set"}]" \
+        {[llength $vth] == 20 && $distinct == ($flagged ? 20 : 1) && ($flagged ? [string match "*.param mc_mm_switch=1*" $p] : ![llength $p])} \
+        "[llength $vth] values, $distinct different; reader: $p"
+}
 
 # ---- 3. documents print spec/'s limits; the handout's points are the grader's
 source [file join $root labs lab1-ring config.tcl]
@@ -554,10 +827,6 @@ proc core_common {text cname} {
     }
     set incs [lmap {- f} [regexp -all -inline -line -nocase {^\s*\.inc(?:lude)?\s+(\S+)} $text] {set f}]
     if {$incs ne {dut.spice}} { lappend bad "includes [expr {[llength $incs] ? $incs : "nothing"}], dut.spice alone wanted" }
-    set temps [regexp -all -inline -line {^\.temp\s+(\S+)\s*$} $text]
-    if {[llength $temps] != 2 || [lindex $temps 1] != [dict get $c temp]} {
-        lappend bad "temperature [lmap {- t} $temps {set t}], spec says [dict get $c temp]"
-    }
     set vs [regexp -all -inline -line {^\.param\s+vsup=(\S+)\s*$} $text]
     if {[llength $vs] != 2 || [lindex $vs 1] != $vdd} { lappend bad "VDD [lmap {- v} $vs {set v}], spec says $vdd" }
     # every meas threshold (when v(x)=.., trig/targ .. val=..) is VDD/2; avg needs none
@@ -790,15 +1059,15 @@ foreach c $corners {
     set c_ [spec::condition_of $c]
     set what "[dict get $c_ section], [dict get $c_ vdd] V, [dict get $c_ temp] C"
     lassign [deck_and_dut [dict get $cdecks $c-max]] t d
-    set p [concat [core_max_problems $t $c] [core_dut_problems $d] [supply_problems $t $d [dict get $c_ vdd]]]
+    set p [concat [core_max_problems $t $c] [core_dut_problems $d] [applied_problems $t $d $c_]]
     if {![file exists [file join [file dirname [dict get $cdecks $c-max]] edgecount.vvp]]} { lappend p "no edgecount.vvp beside the deck" }
     check "core deck $c-max: spec/'s $c ($what), the counter on p0 at VDD/2, one analysis (tran)" {![llength $p]} $p
     lassign [deck_and_dut [dict get $cdecks $c]] t d
-    set p [concat [core_corner_problems $t $c] [core_dut_problems $d] [supply_problems $t $d [dict get $c_ vdd]]]
+    set p [concat [core_corner_problems $t $c] [core_dut_problems $d] [applied_problems $t $d $c_]]
     check "core deck $c: spec/'s $c ($what), no counter, no seed, search for [format %g $corebench::target] Hz within $corebench::tol" {![llength $p]} $p
 }
 lassign [deck_and_dut [dict get $mdecks mc]] t d
-set p [concat [core_mc_problems $t [lindex $mcconds 0] $mcseeds] [core_dut_problems $d] [supply_problems $t $d [dict get [spec::condition_of [lindex $mcconds 0]] vdd]]]
+set p [concat [core_mc_problems $t [lindex $mcconds 0] $mcseeds] [core_dut_problems $d] [applied_problems $t $d [spec::condition_of [lindex $mcconds 0]]]]
 check "core deck mc: [dict get [spec::condition_of [lindex $mcconds 0]] section], setseed + mc_source for seeds $mcseeds in order, no .option seed" {![llength $p]} $p
 # the report condition mc50 (make mc: cells/core/bench/mc.tcl; the benches render no deck of it,
 # its own command does, in make mc and again in the datasheet): its seeds run in sessions like
@@ -809,11 +1078,11 @@ check "mc50: a report condition (make [dict get $rc report]) of seeds 1..50 at m
     {[dict get $rc seeds] eq "1..50" && [dict exists [spec::condition_of [dict get $rc mismatch]] seed] && ![dict exists $rc section] && "mc50" ni [spec::sims] && ![dict exists $decks mc50] && ![dict exists $decks mc50-max]} $rc
 set rdecks [corebench::fixed_decks $coresch $coredir mc50 [dict get $rc mismatch] $ibias $rseeds]
 lassign [deck_and_dut [dict get $rdecks mc50]] t d
-set p [concat [core_mc_problems $t [dict get $rc mismatch] $rseeds] [core_dut_problems $d] [supply_problems $t $d [dict get [spec::condition_of [dict get $rc mismatch]] vdd]]]
+set p [concat [core_mc_problems $t [dict get $rc mismatch] $rseeds] [core_dut_problems $d] [applied_problems $t $d [spec::condition_of [dict get $rc mismatch]]]]
 check "make mc's session for mc50: [dict get [spec::condition_of [dict get $rc mismatch]] section], setseed + mc_source for seeds 1..50 in order, no .option seed" {![llength $p]} $p
 foreach s $sustates {
     lassign [deck_and_dut [dict get $sdecks $s]] t d
-    set p [concat [core_su_problems $t tt $d] [core_dut_problems $d] [supply_problems $t $d [dict get [spec::condition_of tt] vdd]]]
+    set p [concat [core_su_problems $t tt $d] [core_dut_problems $d] [applied_problems $t $d [spec::condition_of tt]]]
     check "core start-up deck $s: tt, tran to (R5 + 4) periods at 433 MHz, .ic on [expr {[string match mode* $s] ? {the 20 phases} : {all 60 nodes}}]" {![llength $p]} $p
 }
 
@@ -928,21 +1197,21 @@ foreach c $pcorners {
     set c_ [spec::condition_of $c]
     set what "[dict get $c_ section], [dict get $c_ vdd] V, [dict get $c_ temp] C"
     lassign [deck_and_dut [dict get $pdecks $c-max]] t d
-    set p [concat [core_max_problems $t $c] [pex_dut_problems $d $standin] [klu_problems $t 1] [supply_problems $t $d [dict get $c_ vdd]]]
+    set p [concat [core_max_problems $t $c] [pex_dut_problems $d $standin] [klu_problems $t 1] [applied_problems $t $d $c_]]
     check "extracted deck $c-max: spec/'s $c ($what), the counter on p0, one analysis, dut the extracted netlist" {![llength $p]} $p
     lassign [deck_and_dut [dict get $pdecks $c]] t d
-    set p [concat [core_corner_problems $t $c] [pex_dut_problems $d $standin] [klu_problems $t 1] [supply_problems $t $d [dict get $c_ vdd]]]
+    set p [concat [core_corner_problems $t $c] [pex_dut_problems $d $standin] [klu_problems $t 1] [applied_problems $t $d $c_]]
     set ib [regexp -all -inline -line {^let ibv = (\S+)$} $t]
     if {[llength $ib] != 2 || [lindex $ib 1] ne [dict get $guess $c]} { lappend p "the search starts from [lmap {- x} $ib {set x}], the guess given is [dict get $guess $c]" }
     if {[regexp -line {^echo TUNE } $t]} { lappend p "a tuning curve (no sweep on extracted corners)" }
     check "extracted deck $c: spec/'s $c ($what), search from the guess [dict get $guess $c] A, no tuning curve" {![llength $p]} $p
 }
 lassign [deck_and_dut [dict get $pmdecks [dict get $plan group]]] t d
-set p [concat [core_mc_problems $t [lindex $pmembers 0] $pseeds] [pex_dut_problems $d $standin] [klu_problems $t 1] [supply_problems $t $d [dict get [spec::condition_of [lindex $pmembers 0]] vdd]]]
+set p [concat [core_mc_problems $t [lindex $pmembers 0] $pseeds] [pex_dut_problems $d $standin] [klu_problems $t 1] [applied_problems $t $d [spec::condition_of [lindex $pmembers 0]]]]
 check "extracted deck [dict get $plan group]: [dict get [spec::condition_of [lindex $pmembers 0]] section], setseed + mc_source for seeds $pseeds, dut the extracted netlist" {![llength $p]} $p
 foreach s $sustates {
     lassign [deck_and_dut [dict get $psdecks $s]] t d
-    set p [concat [core_su_problems $t $psu $d] [pex_dut_problems $d $standin] [klu_problems $t 1] [supply_problems $t $d [dict get [spec::condition_of $psu] vdd]]]
+    set p [concat [core_su_problems $t $psu $d] [pex_dut_problems $d $standin] [klu_problems $t 1] [applied_problems $t $d [spec::condition_of $psu]]]
     check "extracted start-up deck $s at $psu: tran to (R5 + 4) periods, .ic on [expr {[string match mode* $s] ? {the 20 phases} : {60 nodes}}] that exist in the extracted netlist" {![llength $p]} $p
 }
 foreach {name deck} [list tt [dict get $cdecks tt] mc [dict get $mdecks mc] [lindex $sustates 0] [dict get $sdecks [lindex $sustates 0]]] {
@@ -1179,8 +1448,6 @@ proc signoff_deck_problems {text cname duttext} {
     set bad {}
     set libs [regexp -all -inline -line {^\.lib\s+(\S+)\s+(\S+)\s*$} $text]
     if {[llength $libs] != 3 || [lindex $libs 2] ne [dict get $c section]} { lappend bad "sections [lmap {- - s} $libs {set s}], spec says [dict get $c section]" }
-    set temps [regexp -all -inline -line {^\.temp\s+(\S+)\s*$} $text]
-    if {[llength $temps] != 2 || [lindex $temps 1] != [dict get $c temp]} { lappend bad "temperature [lmap {- t} $temps {set t}], spec says [dict get $c temp]" }
     foreach src {Vdd Vddc Vbn} {
         set v [regexp -all -inline -line "^$src\\s+\\S+\\s+0\\s+(\\S+)\\s*\$" $text]
         if {[llength $v] != 2 || ![string is double -strict [lindex $v 1]] || [lindex $v 1] != $vdd} { lappend bad "$src [lmap {- x} $v {set x}], spec says VDD $vdd" }
@@ -1194,7 +1461,7 @@ proc signoff_deck_problems {text cname duttext} {
         if {![string is double -strict $v] || abs($v - $vdd / 2.0) > 1e-9} { lappend bad "threshold $v is not VDD/2"; break }
     }
     if {$nth < 6} { lappend bad "$nth meas thresholds, 6 wanted" }
-    lappend bad {*}[supply_problems $text $duttext $vdd]
+    lappend bad {*}[applied_problems $text $duttext $c]
     return $bad
 }
 # signoff_sim.tcl: its jobs (every netlist at each of its conditions), each deck rendered and read
@@ -1232,11 +1499,9 @@ proc chk_parse {ip} {
     if {[llength $libs] != 3 || [lindex $libs 1] ne "@KIT@/libs.tech/combined/sky130.lib.spice" || [lindex $libs 2] ne [dict get $c section]} {
         lappend bad ".lib [lmap {- l s} $libs {list $l $s}], spec's tt is section [dict get $c section] of the kit's combined library"
     }
-    set temps [regexp -all -inline -line {^\.temp\s+(\S+)\s*$} $t]
-    if {[llength $temps] != 2 || [lindex $temps 1] != [dict get $c temp]} { lappend bad "temperature [lmap {- x} $temps {set x}], spec says [dict get $c temp]" }
     set vs [regexp -all -inline -line {^V\S*\s+\S+\s+0\s+(\S+)\s*$} $t]
     if {[llength $vs] != 2 || ![string is double -strict [lindex $vs 1]] || [lindex $vs 1] != [dict get $c vdd]} { lappend bad "sources [lmap {- x} $vs {set x}], spec says VDD [dict get $c vdd]" }
-    lappend bad {*}[supply_problems $t [sim::slurp [file join $::root cells ring5 ring5.spice]] [dict get $c vdd]]
+    lappend bad {*}[applied_problems $t [sim::slurp [file join $::root cells ring5 ring5.spice]] $c]
     return $bad
 }
 # the edge counter's test: every run at spec/'s tt (section, VDD, temperature)
@@ -1269,13 +1534,11 @@ proc chk_vtsigma {ip} {
     set t [sim::slurp $deck]
     set libs [regexp -all -inline -line {^\.lib\s+(\S+)\s+(\S+)\s*$} $t]
     if {[llength $libs] != 3 || [lindex $libs 2] ne [dict get $c section]} { lappend bad "sections [lmap {- - x} $libs {set x}], spec says [dict get $c section]" }
-    set temps [regexp -all -inline -line {^\.temp\s+(\S+)\s*$} $t]
-    if {[llength $temps] != 2 || [lindex $temps 1] != [dict get $c temp]} { lappend bad "temperature [lmap {- x} $temps {set x}], spec says [dict get $c temp]" }
     set vs [regexp -all -inline -line {^V\S*\s+\S+\s+0\s+(\S+)\s*$} $t]
     if {[llength $vs] != 2 || ![string is double -strict [lindex $vs 1]] || [lindex $vs 1] != [dict get $c vdd]} { lappend bad "sources [lmap {- x} $vs {set x}], spec says VDD [dict get $c vdd]" }
     set ng [lmap x [$ip eval {expr {[info exists ::_execs] ? $::_execs : {}}}] {expr {[lindex $x 0] eq "ngspice" ? $x : [continue]}}]
     if {[llength $ng] != 1 || [lindex $ng 0 end-1] ne $deck} { lappend bad "ngspice runs {$ng}, one on $deck wanted" }
-    lappend bad {*}[supply_problems $t "" [dict get $c vdd] 0]
+    lappend bad {*}[applied_problems $t "" $c 0]
     return $bad
 }
 # ring5's bench decks (bench::ring5_decks, the datasheet's and lab 1's grader's) at every simulation
@@ -1287,7 +1550,7 @@ proc chk_ring5decks {ip} {
     set decks [$ip eval [list bench::ring5_decks $dut $out [spec::sims]]]
     if {[dict keys $decks] ne [spec::sims]} { lappend bad "decks [dict keys $decks], spec/'s simulation conditions [spec::sims] wanted" }
     foreach {c d} $decks {
-        foreach p [deck_supply_problems $d [dict get [want_cond $c] vdd]] { lappend bad "$c: $p" }
+        foreach p [deck_applied_problems $d [want_cond $c]] { lappend bad "$c: $p" }
     }
     return $bad
 }
@@ -1314,7 +1577,7 @@ proc chk_coredecks {ip} {
     set v2 [dict create schematic [file join $root cells core2 core2.spice] bench [file join $root cells core2 bench wiring.spice]]
     foreach {n d} [$ip eval [list corebench::corner_decks $v2 [file join $out v2] ss]] { lappend jobs "core v2 $n" $d ss }
     foreach {n d c} $jobs {
-        foreach p [deck_supply_problems $d [dict get [want_cond $c] vdd]] { lappend bad "$n: $p" }
+        foreach p [deck_applied_problems $d [want_cond $c]] { lappend bad "$n: $p" }
     }
     set want [expr {2 * ([llength $sch] + [llength $pex] + 1) + 1 + [llength [spec::keys R5]]}]
     if {[llength $jobs] != 3 * $want} { lappend bad "[expr {[llength $jobs] / 3}] decks rendered, $want wanted" }
@@ -1335,7 +1598,7 @@ proc chk_ecdeck {ip} {
     }
     set deck [file join $out deck.spice]
     if {![file isfile $deck]} { return [concat $bad [list "no deck written ($e)"]] }
-    lappend bad {*}[deck_supply_problems $deck [dict get $c vdd]]
+    lappend bad {*}[deck_applied_problems $deck $c]
     return $bad
 }
 proc child_exec_nospice {ip args} {
