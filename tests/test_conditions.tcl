@@ -399,7 +399,7 @@ proc applied_problems {text duttext c {ports 1}} {
     # (each search over the lines only where the whole text holds what it looks for: a deck holds
     # tens of thousands of meas lines)
     if {[regexp {(temp|tnom)\s*=} $lower]} {
-        foreach l [lsearch -all -inline -regexp $net {(?i)^[^.].*\m(temp|dtemp|tnom)\s*=}] { lappend bad "a device's own temperature: $l" }
+        foreach l [lsearch -all -inline -regexp $net {(?i)^([^.]|\.model\M).*\m(temp|dtemp|tnom)\s*=}] { lappend bad "a device's or model's own temperature: $l" }
     }
     foreach l [lsearch -all -inline -regexp $net {^\.}] {
         set kind [string tolower [lindex [regexp -inline {^\S+} $l] 0]]
@@ -425,8 +425,7 @@ proc applied_problems {text duttext c {ports 1}} {
                 set f [string trim $body {"'}]
                 if {[string match @KIT@* $f] || [string first $kitroot/ [file normalize $f]] == 0} { lappend bad "an .include of a kit's file (models beside the section's): $l" }
             }
-            .model { if {[regexp -nocase {\m(temp|dtemp|tnom)\s*=} $l]} { lappend bad "a model's own temperature: $l" } }
-            .ic - .param - .subckt - .ends - .end {}
+            .ic - .model - .param - .subckt - .ends - .end {}
             default { lappend bad "a $kind line, a kind the reader does not follow: $l" }
         }
     }
@@ -523,13 +522,15 @@ check "a deck for every simulation condition of spec/" {[llength $decks] == 2 * 
 # read as another condition; "=map": string map sub; else regsub re -> sub) into t, then the
 # reader (a script on $t, run in the caller) must report a problem; a pattern that did not
 # apply is a failed check, not a pass
+proc doctor {orig re sub} {
+    if {$re eq "^"} { return $orig }
+    if {$re eq "=map"} { return [string map $sub $orig] }
+    regsub $re $orig $sub t
+    return $t
+}
 proc doctored {prefix cases} {
     foreach {name reader orig re sub} $cases {
-        if {$re eq "^"} {
-            set t $orig
-        } elseif {$re eq "=map"} {
-            set t [string map $sub $orig]
-        } else { set t ""; regsub $re $orig $sub t }
+        set t [doctor $orig $re $sub]
         set applied [expr {$re eq "^" || $t ne $orig}]
         uplevel 1 [list set t $t]
         set p [uplevel 1 $reader]
@@ -648,9 +649,7 @@ foreach {name c which orig re sub mark} [list \
     "mc1's deck with .param mc_mm_switch=0 (mismatch off)"    $c_mc deck $r5mc {(?n)^\.temp 27$} ".temp 27\n.param mc_mm_switch=0" {mc_mm_switch=0} \
     "ss's deck read at a section the kit lacks (nokit)"       [dict replace $c_ss section nokit] deck $r5ss ^ {} {nokit} \
 ] {
-    if {$re eq "^"} {
-        set t $orig
-    } elseif {$re eq "=map"} { set t [string map $sub $orig] } else { set t ""; regsub $re $orig $sub t }
+    set t [doctor $orig $re $sub]
     set applied [expr {$re eq "^" || $t ne $orig}]
     set p [expr {$which eq "deck" ? [applied_problems $t $r5dut $c] : [applied_problems $r5ss $t $c]}]
     set hit [lsearch -inline -nocase -glob $p *$mark*]
