@@ -409,7 +409,7 @@ proc applied_problems {text duttext c {ports 1}} {
                 incr ntemp
                 set vs [regexp -all -inline {\S+} [regsub {^=\s*} $body ""]]
                 if {![llength $vs]} { lappend bad "a .temp line without a value: $l" }
-                foreach v $vs { if {![temp_is $v $temp]} { lappend bad "temperature $v, the condition's is $temp C: $l" } }
+                foreach v $vs { if {![temp_is $v $temp]} { lappend bad "temperature '$v', the condition's is $temp C: $l" } }
             }
             .option - .options {
                 foreach {k v} [settings_of $body] {
@@ -684,8 +684,9 @@ set fixdir [file join $root tests fixtures c-applied-conditions]
 set tc1 [sim::slurp [file join $fixdir tc1.sp]]
 set i100 [expr {1.0 / (1000 * (1 + 0.01 * 73))}]
 set c100 [dict create section tt vdd 1 temp 100]
+# the values ngspice prints for a vector (regexp pattern) running deck: none where it did not run
 proc ngspice_values {deck pattern} {
-    if {[catch {exec ngspice -b -n $deck 2>@1} out] && ![string match "*$pattern*" $out]} { error "ngspice: [lindex [split $out \n] end]" }
+    catch {exec ngspice -b -n $deck 2>@1} out
     return [lmap {- v} [regexp -all -inline -line "^$pattern\\s*=\\s*(\\S+)" $out] {set v}]
 }
 set n 0
@@ -706,7 +707,8 @@ foreach {name sub runs100 mark} [list \
     set t [string map $sub $tc1]
     set deck [file join $kadir tc1_[incr n].sp]
     set f [open $deck w]; puts -nonewline $f $t; close $f
-    if {[catch {ngspice_values $deck {-i\(v1\)}} iv] || [llength $iv] != 1 || ![string is double -strict [lindex $iv 0]]} {
+    set iv [ngspice_values $deck {-i\(v1\)}]
+    if {[llength $iv] != 1 || ![string is double -strict [lindex $iv 0]]} {
         check "known answer tc1 ($name): ngspice prints the current" 0 "no current read: $iv"
         continue
     }
@@ -721,7 +723,7 @@ set mm [string map [list KIT [sim::kit] "\n.control\n" "\n.control\nset num_thre
 foreach {name t flagged} [list "as given" $mm 1 "without its .param mc_mm_switch=1" [string map [list ".param mc_mm_switch=1\n" ""] $mm] 0] {
     set deck [file join $kadir mmswitch_$flagged.sp]
     set f [open $deck w]; puts -nonewline $f $t; close $f
-    if {[catch {ngspice_values $deck {@m\.xm\d+\.msky130_fd_pr__nfet_01v8\[vth\]}} vth]} { set vth {} }
+    set vth [ngspice_values $deck {@m\.xm\d+\.msky130_fd_pr__nfet_01v8\[vth\]}]
     set distinct [llength [lsort -unique -real [lmap v $vth {expr {[string is double -strict $v] ? $v : [continue]}}]]]
     set p [lsearch -all -inline -glob [applied_problems $t "" [spec::condition_of tt] 0] "*the kit's*"]
     check "known answer mmswitch ($name): ngspice prints 20 vth values, [expr {$flagged ? "20 different" : "one value"}]; the reader [expr {$flagged ? "names the line" : "finds no kit parameter set"}]" \
