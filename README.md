@@ -69,6 +69,14 @@ nothing else on the machine, rc 0, 23 passed), took 58.5 min: the datasheet step
 4.2, the core 24.2, core v2 15.1), the planted faults 2.6 min, the grader test 9.2 min. To leave CI
 some margin, R5 at tt then went from 16 random start states to 8 (`cells/core/README.md`,
 "Start-up (R5)"), 16 start-up decks fewer in all.
+Issue 30 added ~18 s to the conditions test (its known-answer ngspice runs and the applied
+conditions' reader). Two clean-clone runs of the same command on 2026-12-18 differ by the machine's
+speed alone. a60517c (11:33-12:37 UTC, rc 0, 23 passed) took 63.8 min, past CI's 60: datasheet step
+45.6 min (ring5 5.3, the core 25.8, core v2 14.5), planted faults 3.1, grader test 11.3. The kit's
+`.lib` loaded in 6.4-7.3 s that hour, against ~5. b754278, whose change from a60517c is the test's
+reading of ngspice's output, ran 12:41-13:39 UTC (rc 0, 23 passed) and took 57.5 min: datasheet step
+42.4 min (ring5 4.5, the core 24.2, core v2 13.7), planted faults 2.5, grader test 8.7. CI's margin
+under 60 minutes is within the machine's variation.
 One lab 1 grade of the reference (2026-12-16): 2.8 min on 2 cores
 (`taskset -c 2,3`, 10 conditions), 1.1 min on 6. `make mc` (50 seeds): 2.6 min on 6 workers
 (2026-12-16), 4.5 min on 4 (`taskset -c 0-3 env UDON_JOBS=4 make mc`, commit 2b6d25e, 2026-12-17),
