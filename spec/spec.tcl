@@ -229,11 +229,13 @@ spec::row G7 brief "(sign-off)" cmp <= limit 0 unit errors valid count kind bind
     block ring5 what "LVS: 0 = unique match, no property errors, pins equal"
 # G8/G9: the lab's Tcl waveform readers must agree with ngspice's own measurements (the
 #     students' figures come from the readers).
-# G8: supply charge integrated over whole periods of the supply current waveform, / time.
+# G8: supply charge integrated over whole periods of the supply current waveform, / time; at
+#     nominal bias also G3's figure: the charge of one period x 433 MHz against meas avg x 433 MHz /
+#     f(meas) (the key keeps the worse of the two).
 spec::row G8 brief "(lab tooling)" cmp <= limit 1 unit % valid nonneg kind binding \
     cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff; max tuning and nominal bias" \
     conds [spec::at $spec::ring5_sims {max nom}] \
-    block ring5 what "|I_q - I_meas| / I_meas: supply charge over whole periods (Tcl) vs meas avg"
+    block ring5 what "|I_q - I_meas| / I_meas: supply charge over whole periods (Tcl) vs meas avg; at nominal bias also G3's current at 433 MHz (charge per period x 433 MHz)"
 # G9: stage delay read from the chain waveforms in Tcl, worst of rise and fall.
 spec::row G9 brief "(lab tooling)" cmp <= limit 2 unit % valid nonneg kind binding \
     cond "tt ss ff sf fs mc1-5 pex-tt pex-ss pex-ff; max tuning and nominal bias" \

@@ -83,6 +83,7 @@ source [file join $root lib sim.tcl]
 sim::need_kit
 source [file join $root cells ring5 bench ring5.tcl]
 source [file join $root cells core bench core.tcl]
+source [file join $root tests scratch.tcl]
 set pass 0; set fail 0
 proc check {name cond detail} {
     if {[uplevel 1 [list expr $cond]]} { puts "PASS $name"; incr ::pass } else { puts "FAIL $name: $detail"; incr ::fail }
@@ -1267,74 +1268,6 @@ doctored extracted [list \
 # ---- 6. conditions and gating limits outside the decks: held against spec/ on scratch copies ------
 set copydir [file join $dir copies]
 file mkdir $copydir
-# A scratch copy for one case: <copydir>/<name>/ shadows the repository: every entry (but build/
-# and .git) a link to the repository's, except the folders on the way to the file under test,
-# which are real folders of links, and the file itself, copied there with the bug's edits
-# {from to ...} applied in order (each from exactly once: a bug that does not apply is an error,
-# never a pass). A file that
-# sources its neighbours by their path finds the copy's (lib/x.tcl the linked ones, cells/core2/
-# bench/figures.tcl the linked cells/core/). Returns the copy's path of the file.
-proc make_copy {name file {edits {}}} {
-    global root copydir
-    set cr [file join $copydir $name]
-    file delete -force $cr
-    set src $root; set dst $cr
-    foreach part [file split $file] {
-        file mkdir $dst
-        foreach e [glob -nocomplain -directory $src -tails * .?*] {
-            if {$e in {. .. .git build} || $e eq $part} continue
-            file link -symbolic [file join $dst $e] [file join $src $e]
-        }
-        set src [file join $src $part]; set dst [file join $dst $part]
-    }
-    set text [sim::slurp [file join $root $file]]
-    foreach {from to} $edits {
-        set n 0; set i -1
-        while {[set i [string first $from $text [expr {$i + 1}]]] >= 0} { incr n }
-        if {$n != 1} { error "case $name: the bug's from text occurs $n times in $file (once wanted)" }
-        set i [string first $from $text]
-        set text "[string range $text 0 [expr {$i - 1}]]$to[string range $text [expr {$i + [string length $from]}] end]"
-    }
-    set f [open $dst w]; puts -nonewline $f $text; close $f
-    return $dst
-}
-# A unified diff of one file (git diff's form; prose before its first "diff " or "--- " line is
-# skipped): {file {from to ...}}, each hunk's old text (context and - lines) and new text (context
-# and + lines), as many lines as its @@ header counts (a blank line is an empty context line). A
-# diff of no hunk, of more than one file, with a hunk cut short or a line it does not follow is an
-# error.
-proc diff_edits {difffile} {
-    set file ""; set edits {}; set ro 0; set rn 0; set inhunk 0
-    foreach l [split [sim::slurp $difffile] \n] {
-        if {$inhunk && ($ro > 0 || $rn > 0)} {
-            set k [string index $l 0]
-            set body [string range $l 1 end]
-            if {$k in {" " ""} && $ro > 0 && $rn > 0} {
-                append old "$body\n"; append new "$body\n"; incr ro -1; incr rn -1
-            } elseif {$k eq "-" && $ro > 0} {
-                append old "$body\n"; incr ro -1
-            } elseif {$k eq "+" && $rn > 0} {
-                append new "$body\n"; incr rn -1
-            } elseif {$k eq "\\"} {
-            } else { error "$difffile: a hunk line the reader does not follow: '$l'" }
-            if {$ro == 0 && $rn == 0} { lappend edits $old $new; set inhunk 0 }
-            continue
-        }
-        if {[regexp {^\+\+\+ (?:b/)?(\S+)} $l -> f]} {
-            if {$file ne "" && $f ne $file} { error "$difffile: a diff of more than one file" }
-            set file $f; continue
-        }
-        if {[regexp {^@@ -\d+(?:,(\d+))? \+\d+(?:,(\d+))? @@} $l -> a b]} {
-            if {$file eq ""} { error "$difffile: a hunk before its file" }
-            set ro [expr {$a eq "" ? 1 : $a}]; set rn [expr {$b eq "" ? 1 : $b}]
-            set old ""; set new ""; set inhunk 1
-            continue
-        }
-    }
-    if {$inhunk} { error "$difffile: a hunk cut short ($ro old and $rn new lines missing)" }
-    if {$file eq "" || ![llength $edits]} { error "$difffile: no file or no hunk" }
-    return [list $file $edits]
-}
 # A child interpreter whose exit is an error ("exit N") and whose puts to stdout/stderr is dropped
 # (a script run in it prints nothing here); its other channels work.
 proc child_exit {{code 0}} { return -code error "exit $code" }
@@ -1751,7 +1684,7 @@ proc run_checks {file cp} {
 
 # the files as they are (copies without a bug): every check passes
 dict for {file cs} $filechecks {
-    dict for {c p} [run_checks $file [make_copy pristine_[string map {/ _} $file] $file]] {
+    dict for {c p} [run_checks $file [scratch::copy $root $copydir pristine_[string map {/ _} $file] $file]] {
         check "$file holds spec/'s [expr {$c in $gates ? "gating limit" : "conditions (at spec/'s VDD and at VDD moved)"}] ($c)" {![llength $p]} [join $p "; "]
     }
 }
@@ -1770,7 +1703,7 @@ foreach cf $cases {
     }
     # a bug given as a diff (bug(diff), a path under the repository): its file and its hunks
     if {[dict exists $bug diff]} {
-        if {[catch {diff_edits [file join $root [dict get $bug diff]]} fe]} {
+        if {[catch {scratch::diff_edits [file join $root [dict get $bug diff]]} fe]} {
             check "case $name: its diff is read" 0 $fe
             continue
         }
@@ -1788,7 +1721,7 @@ foreach cf $cases {
         check "case $name: names checks of its file" 0 "$file, caught by [dict get $bug caught]"
         continue
     }
-    if {[catch {make_copy $name $file $edits} cp]} {
+    if {[catch {scratch::copy $root $copydir $name $file $edits} cp]} {
         check "case $name ([dict get $bug side]) is applied to its copy" 0 $cp
         continue
     }
@@ -1799,7 +1732,7 @@ foreach cf $cases {
     if {![llength $missed]} { puts "  ([join $got {; }])" }
     foreach c [dict get $bug caught] { dict lappend seen $c [dict get $bug side] }
 }
-# a bug's diff that is missing or garbled is no bug applied: diff_edits fails (and the case with it)
+# a bug's diff that is missing or garbled is no bug applied: scratch::diff_edits fails (and the case with it)
 set fx [sim::slurp [file join $root tests fixtures c-supply-lines hardcoded-supply.diff]]
 set fl [split $fx \n]
 foreach {what t} [list "cut mid-hunk" [join [lrange $fl 0 12] \n] \
@@ -1810,7 +1743,7 @@ foreach {what t} [list "cut mid-hunk" [join [lrange $fl 0 12] \n] \
     set f [file join $copydir garbled.diff]
     file delete -force $f
     if {$what ne "no such file"} { set h [open $f w]; puts -nonewline $h $t; close $h }
-    set rc [catch {diff_edits $f} e]
+    set rc [catch {scratch::diff_edits $f} e]
     check "the bug-diff reader fails on issue 24's fixture with $what" {$rc} "read as [string range $e 0 80]"
 }
 # every gate has a bug eased just past, tightened just inside and the old literal; every

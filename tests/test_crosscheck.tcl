@@ -16,6 +16,7 @@ source [file join $root lib sim.tcl]
 sim::need_kit
 source [file join $root cells ring5 bench ring5.tcl]
 source [file join $root lib grade.tcl]
+source [file join $root tests scratch.tcl]
 
 set pass 0; set fail 0
 proc check {name cond {detail ""}} {
@@ -63,12 +64,12 @@ proc chain_out {t f tr tf} {
     return $vdd
 }
 
-proc write_run {sub res cnt} {
+proc write_run {sub res cnt {wave wave.txt}} {
     global dir
     set d [file join $dir $sub]
     file mkdir $d
-    if {![file exists [file join $dir wave.txt]]} { error "wave.txt first" }
-    file copy -force [file join $dir wave.txt] [file join $d wave.txt]
+    if {![file exists [file join $dir $wave]]} { error "$wave first" }
+    file copy -force [file join $dir $wave] [file join $d wave.txt]
     set f [open [file join $d ngspice.out] w]
     dict for {k v} $res { puts $f "RESULT $k $v" }
     puts $f $cnt
@@ -76,18 +77,22 @@ proc write_run {sub res cnt} {
     return [dict create rc 0 results $res errors {} stopped 0 out [file join $d ngspice.out]]
 }
 
-# ---- the waveform file: 2 ps steps from 0 to TSTOP
+# ---- the waveform file: 2 ps steps from 0 to TSTOP; ring B (nominal) at fb drawing ib
 set tstop [sim::seconds $bench::tstop]
-set f [open [file join $dir wave.txt] w]
-puts $f " time v(a0) v(b0) v(ca1) v(ca2) v(cb1) v(cb2) i(vdda) i(vddb)"
-for {set k 0} {$k * 2e-12 <= $tstop + 1e-15} {incr k} {
-    set t [expr {$k * 2e-12}]
-    # input of the chains rises through vdd/2 at k p (sq shifted by its 10 ps lead)
-    puts $f [format "%.9e %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e" $t [sq $t $fa] [sq $t $fb] \
-        [sq $t $fa] [chain_out $t $fa $tra $tfa] [sq $t $fb] [chain_out $t $fb $trb $tfb] \
-        [expr {-$ia * (1 + 0.5 * sin(2 * $pi * $fa * $t))}] [expr {-$ib * (1 + 0.5 * sin(2 * $pi * $fb * $t))}]]
+proc write_wave {name fb ib} {
+    global dir tstop fa ia tra tfa trb tfb pi
+    set f [open [file join $dir $name] w]
+    puts $f " time v(a0) v(b0) v(ca1) v(ca2) v(cb1) v(cb2) i(vdda) i(vddb)"
+    for {set k 0} {$k * 2e-12 <= $tstop + 1e-15} {incr k} {
+        set t [expr {$k * 2e-12}]
+        # input of the chains rises through vdd/2 at k p (sq shifted by its 10 ps lead)
+        puts $f [format "%.9e %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e" $t [sq $t $fa] [sq $t $fb] \
+            [sq $t $fa] [chain_out $t $fa $tra $tfa] [sq $t $fb] [chain_out $t $fb $trb $tfb] \
+            [expr {-$ia * (1 + 0.5 * sin(2 * $pi * $fa * $t))}] [expr {-$ib * (1 + 0.5 * sin(2 * $pi * $fb * $t))}]]
+    }
+    close $f
 }
-close $f
+write_wave wave.txt $fb $ib
 
 # wave::read / crossings / integral against the truth
 set w [wave::read [file join $dir wave.txt]]
@@ -152,8 +157,9 @@ set ta1 [lindex [wave::crossings $t [dict get $w v(a0)] 0.9 rise $T0] 0]
 set tb1 [lindex $xs 0]
 set good [dict create tran_end $tstop tran_points 85000 f_max $fa i_max -$ia f_nom $fb i_nom -$ib \
     td_max_r $tra td_max_f $tfa td_nom_r $trb td_nom_f $tfb done 1]
-proc cnt {ta tb {na 0} {nb 0}} {
-    global fa fb N
+proc cnt {ta tb {na 0} {nb 0} {fbx ""}} {
+    global fa N
+    set fb [expr {$fbx eq "" ? $::fb : $fbx}]
     # counter stamps lag the crossing by the bridge delay, 1 ps
     set out ""
     append out [format "EDGECOUNT ch=1 first=%.9e last=%.9e count=%d skip=0 t0=1.000000e-07\n" \
@@ -211,6 +217,54 @@ set tb_half [expr {$tb1 + 0.5 / $fb}]
 set rows [rows_of [dict create tt [write_run doctored $good [cnt $ta1 $tb_half]]]]
 check "doctored: counter on the falling edge -> G5 fails" {[spec::judge G5 tt/nom [dict get $rows G5 tt/nom]] ne ""} [dict get $rows G5 tt/nom]
 
+# ---- G3 on a ring far from 433 MHz (issue 31): ring B at 916.4 MHz drawing 44.74 uA (lab 1's
+# hand-in h4 at tt). Its current at 433 MHz is the charge of one period x 433 MHz: 21.14 uA (the
+# ratio inverted would give 94.7). At 433 MHz itself a scaling of either direction gives the truth.
+set fb2 916.4e6; set ib2 44.74e-6
+write_wave wave_far.txt $fb2 $ib2
+set w2 [wave::read [file join $dir wave_far.txt]]
+set tb2 [lindex [wave::crossings [dict get $w2 time] [dict get $w2 v(b0)] 0.9 rise $T0] 0]
+set good2 [dict replace $good f_nom $fb2 i_nom -$ib2]
+set run2 [write_run far $good2 [cnt $ta1 $tb2 0 0 $fb2] wave_far.txt]
+set fg2 [bench::figures $run2 $vdd]
+set g3truth [expr {$ib2 / $fb2 * [spec::field R4 target_MHz] * 1e12}]
+foreach {k what tol} {i433_uA "meas's current x 433 MHz / meas's frequency" 1e-9 i433_q_uA "the charge of one period x 433 MHz (Tcl)" 1e-3} {
+    check "G3 at 916.4 MHz: $what is the truth ([format %.2f $g3truth] uA)" \
+        {[dict exists $fg2 $k] && abs([dict get $fg2 $k] / $g3truth - 1) < $tol} [expr {[dict exists $fg2 $k] ? [dict get $fg2 $k] : "not measured"}]
+}
+proc g8_433 {fg} {
+    foreach r [bench::xcheck tt $fg] { if {[lindex $r 0] eq "G8" && [lindex $r 2] eq "I @433 MHz (uA)"} { return [lindex $r end] } }
+    return "no G8 term for I @433 MHz"
+}
+set rows [rows_of [dict create tt $run2]]
+check "G3 at 916.4 MHz: the row is the truth, and G8 passes at tt/nom" \
+    {abs([dict get $rows G3 tt] / $g3truth - 1) < 1e-9 && [spec::judge G8 tt/nom [dict get $rows G8 tt/nom]] eq ""} \
+    "G3 [dict get $rows G3 tt], G8 tt/nom [dict get $rows G8 tt/nom]"
+# G8's term for G3: the second method just past G8's limit either side fails, just inside passes
+set lim8 [spec::field G8 limit]
+foreach {side m want} [list "over, just past" [expr {1 + 1.001 * $lim8 / 100}] 1 "under, just past" [expr {1 - 1.001 * $lim8 / 100}] 1 \
+        "over, just inside" [expr {1 + 0.999 * $lim8 / 100}] 0 "under, just inside" [expr {1 - 0.999 * $lim8 / 100}] 0] {
+    set e [g8_433 [dict replace $fg2 i433_q_uA [expr {[dict get $fg2 i433_uA] * $m}]]]
+    check "G8's I @433 MHz term, charge/period $side the limit ([format %.4f $e] %): [expr {$want ? "fails" : "passes"}]" \
+        {[string is double -strict $e] && ([spec::judge G8 tt/nom $e] ne "") == $want} $e
+}
+check "G8's I @433 MHz term without its second figure fails" {[spec::judge G8 tt/nom [g8_433 [dict remove $fg2 i433_q_uA]]] ne ""} [g8_433 [dict remove $fg2 i433_q_uA]]
+# the row G8 tt/nom keeps the worse of its two terms, whichever comes first: f_nom 0.4 % high
+# leaves the current's term ~0 and moves the scaled one; f_nom and i_nom both 0.8 % high the reverse
+foreach {case res worse} [list \
+    "the scaled current's term worse" [dict replace $good2 f_nom [expr {$fb2 * 1.004}]] 433 \
+    "the current's term worse" [dict replace $good2 f_nom [expr {$fb2 * 1.008}] i_nom [expr {-$ib2 * 1.008}]] nom] {
+    set r [write_run far_d $res [cnt $ta1 $tb2 0 0 $fb2] wave_far.txt]
+    set terms {}
+    foreach x [bench::xcheck tt [bench::figures $r $vdd]] {
+        if {[lindex $x 0] eq "G8" && [lindex $x 1] eq "tt/nom"} { dict set terms [expr {[string match "*433*" [lindex $x 2]] ? 433 : "nom"}] [lindex $x end] }
+    }
+    set v [dict get [rows_of [dict create tt $r]] G8 tt/nom]
+    set other [expr {$worse eq "nom" ? 433 : "nom"}]
+    check "G8 tt/nom keeps the worse of its terms ($case: [format %.3f [dict get $terms $worse]] against [format %.3f [dict get $terms $other]] %)" \
+        {$v == [dict get $terms $worse] && [dict get $terms $worse] > 2 * [dict get $terms $other]} "row $v, terms $terms"
+}
+
 # ---- G4's sigma by the counter (no row of its own; spec's G4 field xcheck_pct): just past fails, inside passes
 set lim [spec::gate G4 xcheck_pct]
 foreach {e want} [list [expr {$lim * 1.001}] 1 [expr {$lim * 0.999}] 0 failed 1 "" 1] {
@@ -222,6 +276,70 @@ foreach {e want} [list [expr {$lim * 1.001}] 1 [expr {$lim * 0.999}] 0 failed 1 
 check "worst of G1 (>=) is the minimum" {[grade::worst G1 {tt 1982 ss 1251 ff 3056}] eq {ss 1251}} [grade::worst G1 {tt 1982 ss 1251 ff 3056}]
 check "worst of G3 (<=) is the maximum" {[grade::worst G3 {tt 25.5 ss 21.8 ff 31.5}] eq {ff 31.5}} [grade::worst G3 {tt 25.5 ss 21.8 ff 31.5}]
 check "worst of a row with a failed figure is that figure" {[lindex [grade::worst G1 {tt 1982 ss failed}] 0] eq "ss"}
+
+# ---- lab 1's hand-in h4 at five corners against known answers (issue 31's case, copied unchanged
+# to tests/fixtures/c-g3-scaling/): the reference ring with its starving FETs larger runs at
+# 761-1094 MHz at nominal bias. The known answers are the case's table, from an independent deck
+# (its own mirror, frequency of p0's falling edges, charge-averaged current after 150 ns): f nom,
+# I nom and G3 each within 1 % (the inverted scaling is 1.8-4.5x off), G3 and G8 met.
+set g3case [file join $root tests fixtures c-g3-scaling]
+set known {}
+foreach {- c f i g} [regexp -all -inline -line {^\| (tt|ss|ff|sf|fs) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \|$} [sim::slurp [file join $g3case README.md]]] {
+    dict set known $c [dict create fnom_MHz $f inom_uA $i i433_uA $g]
+}
+check "h4's known answers read from the case's table (tt ss ff sf fs)" {[dict keys $known] eq {tt ss ff sf fs}} [dict keys $known]
+# What is wrong with ring5_rows' result x against the known answers: a list, one entry a problem.
+proc h4_problems {x known} {
+    set bad {}
+    dict for {c kv} $known {
+        dict for {k want} $kv {
+            set got [expr {[dict exists $x figs $c $k] ? [dict get $x figs $c $k] : "not measured"}]
+            if {![string is double -strict $got] || abs($got / $want - 1) > 0.01} { lappend bad "$c $k $got, known $want" }
+        }
+        foreach {id key} [list G3 $c G8 $c/nom] {
+            set v [expr {[dict exists $x rows $id $key] ? [dict get $x rows $id $key] : "missing"}]
+            set why [spec::judge $id $key $v]
+            if {$why ne ""} { lappend bad "$id $key: $why" }
+        }
+    }
+    return $bad
+}
+set h4run [file join $dir h4]
+set runres [sim::run [bench::ring5_decks [dict create schematic [file join $g3case h4_ring5.spice]] $h4run [dict keys $known]]]
+set x [bench::ring5_rows $runres]
+set bad [h4_problems $x $known]
+check "h4: f nom, I nom and G3 within 1 % of the known answers at tt ss ff sf fs; G3 and G8 met" {[dict size $known] && ![llength $bad]} $bad
+puts "  h4 G3 (uA): [join [lmap c [dict keys $known] {format "%s %.2f" $c [dict get $x rows G3 $c]}] {, }]"
+# The case's deliberate test bug (g3-inverted.diff: the scaling ratio inverted), applied to a
+# scratch copy of cells/ring5/bench/ring5.tcl; the copy reads the same h4 runs in a child tclsh.
+# An unpatched copy must give h4's figures; the patched one, at every corner, a G3 that is a number
+# more than 1 % off its known answer and a G8 at nominal bias that is a number past G8's limit.
+set rf [file join $dir h4_runs.tcl]
+set h [open $rf w]; puts $h $runres; close $h
+proc copy_rows {name edits} {
+    global root dir rf
+    set cp [scratch::copy $root [file join $dir copies] $name cells/ring5/bench/ring5.tcl $edits]
+    return [exec tclsh << "source [list $cp]; set h \[open [list $rf]\]; puts \[bench::ring5_rows \[read \$h\]\]"]
+}
+set rc [catch {copy_rows pristine {}} xa]
+check "an unpatched copy, run on h4's runs in a child: no problem" {!$rc && ![llength [h4_problems $xa $known]]} \
+    [expr {$rc ? $xa : [h4_problems $xa $known]}]
+set rc [catch {
+    lassign [scratch::diff_edits [file join $g3case g3-inverted.diff]] f edits
+    if {$f ne "cells/ring5/bench/ring5.tcl"} { error "g3-inverted.diff is a diff of $f" }
+    copy_rows g3_inverted $edits
+} xb]
+set missed {}
+foreach c [dict keys $known] {
+    if {$rc} break
+    set v3 [expr {[dict exists $xb rows G3 $c] ? [dict get $xb rows G3 $c] : "missing"}]
+    set v8 [expr {[dict exists $xb rows G8 $c/nom] ? [dict get $xb rows G8 $c/nom] : "missing"}]
+    if {![string is double -strict $v3] || abs($v3 / [dict get $known $c i433_uA] - 1) <= 0.01 ||
+        ![string is double -strict $v8] || [spec::judge G8 $c/nom $v8] eq ""} { lappend missed "$c (G3 $v3, G8 $v8)" }
+}
+check "the case's g3-inverted.diff (a copy): h4's G3 off its known answer and G8 failing at every corner" \
+    {!$rc && ![llength $missed]} [expr {$rc ? $xb : "not caught at $missed"}]
+if {!$rc} { puts "  patched copy, h4 G3 (uA): [join [lmap c [dict keys $known] {format "%s %.2f (G8 %.0f %%)" $c [dict get $xb rows G3 $c] [dict get $xb rows G8 $c/nom]}] {, }]" }
 
 # ---- the time-point bound: the reference cut off after 2,000 points
 set bench::maxpts 2000

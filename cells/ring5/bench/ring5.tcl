@@ -71,7 +71,8 @@ proc bench::ring5_decks {dut rundir conds} {
 #   meas:    f_max f_nom (Hz) i_max i_nom (A, magnitude) td_max_r td_max_f td_nom_r td_nom_f (s)
 #   counter: f_max_cnt f_nom_cnt, n_max_cnt n_nom_cnt (analog crossings inside the counter's window)
 #   wave:    i_max_q i_nom_q td_*_wave, drift_nom_pct (f of the window's
-#            second half against its first half)
+#            second half against its first half), i433_q_uA (the charge of one period at
+#            nominal bias x R4's target_MHz, 433 MHz: G3's figure by a second method)
 #   derived: fmax_MHz fnom_MHz imax_uA inom_uA i433_uA td_*_ps eq1_max_pct eq1_nom_pct
 # and "why": the reasons for the figures that are missing.
 proc bench::figures {run vdd} {
@@ -127,8 +128,12 @@ proc bench::figures {run vdd} {
         set xs [wave::crossings $t [dict get $w $node] $vmid rise $T0]
         if {[llength $xs] > $ncyc} {
             set x0 [lindex $xs 0]; set xn [lindex $xs $ncyc]
-            dict set fg i_${mode}_q [expr {abs([wave::integral $t [dict get $w $sup] $x0 $xn]) / ($xn - $x0)}]
+            set q [expr {abs([wave::integral $t [dict get $w $sup] $x0 $xn])}]
+            dict set fg i_${mode}_q [expr {$q / ($xn - $x0)}]
             if {$mode eq "nom"} {
+                # G3's second method: the charge of one period x R4's 433 MHz (spec/'s target_MHz);
+                # neither meas's current nor its frequency enters it
+                dict set fg i433_q_uA [expr {$q / $ncyc * [spec::field R4 target_MHz] * 1e12}]
                 set h [expr {$ncyc / 2}]
                 set xh [lindex $xs $h]
                 set fa [expr {$h / ($xh - $x0)}]
@@ -199,7 +204,8 @@ proc bench::derive {fg} {
 # err_pct = |value2 - value1| / value1 x 100, or a reason (a string) when a method gave nothing
 # or the counter's window is not the meas window (another count of edges, another first edge).
 # Rows: G5 frequency (meas vs XSPICE counter), G8 supply current (meas avg vs charge integral of
-# the waveform), G9 stage delay (meas vs waveform, the worse of rise and fall).
+# the waveform; at nominal bias also G3's current scaled to 433 MHz, the worse of the two), G9
+# stage delay (meas vs waveform, the worse of rise and fall).
 proc bench::xcheck {cname fg} {
     variable ncyc
     set out {}
@@ -222,6 +228,12 @@ proc bench::xcheck {cname fg} {
         # G8: supply current
         lappend out [list G8 $key "I $mode (A)" "meas avg" [val $fg i_$mode] "charge integral (Tcl)" [val $fg i_${mode}_q] \
             [pair $fg i_$mode i_${mode}_q]]
+        # G8 at nominal bias also confirms G3's figure: meas's current scaled by 433 MHz / meas's
+        # frequency against the charge of one period x 433 MHz (the row keeps the worse)
+        if {$mode eq "nom"} {
+            lappend out [list G8 $key "I @433 MHz (uA)" "meas avg x 433 MHz / f" [val $fg i433_uA] \
+                "charge/period x 433 MHz (Tcl)" [val $fg i433_q_uA] [pair $fg i433_uA i433_q_uA]]
+        }
         # G9: stage delays, rise and fall each; the row takes the worse
         foreach edge {r f} {
             lappend out [list G9 $key "td $mode [dict get {r rise f fall} $edge] (s)" meas [val $fg td_${mode}_$edge] \
@@ -258,7 +270,8 @@ proc bench::ring5_rows {runres} {
         lappend xc {*}$x
         foreach row $x {
             lassign $row id key - - - - - e
-            # G9 keeps the worse of rise and fall (a reason beats any number)
+            # G9 keeps the worse of rise and fall, G8 at nominal bias the worse of its current
+            # and G3's scaled one (a reason beats any number)
             if {[dict exists $rows $id $key]} {
                 set old [dict get $rows $id $key]
                 if {![string is double -strict $old]} continue
