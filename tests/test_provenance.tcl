@@ -118,15 +118,19 @@ set r5 cells/ring5/README.md
 set runline {window starting at 9 ns, as before, read 0.7 % high). Every figure of this section (the tables,
 the notes and the two-method table below) as printed by `env UDON_JOBS=1 tclsh lib/datasheet.tcl
 build/ds --only ring5` at commit b63e5a1, 2026-12-17 15:18 UTC (1 worker, 10.9 min; the ring5
-block of `make datasheet`): the same figures as `make datasheet` had printed on 2026-12-16.}
+block of `make datasheet`): the same figures as `make datasheet` had printed on 2026-12-16.
+G8's term for G3 (below) was added after that run; `env UDON_JOBS=2 tclsh lib/datasheet.tcl
+build/ds --only ring5` at commit 53c790b, 2026-12-18 15:07 UTC (2 workers, 3.9 min) printed
+every figure of the two tables again unchanged, G8's worst still 0.011 % (fs/max), and the new
+term's worst 0.0034 % (sf/nom).}
 set cut {window starting at 9 ns, as before, read 0.7 % high).}
-caught "ring5: the datasheet run's sentence removed: the spec rows table is caught" \
+caught "ring5: the datasheet runs' sentences removed: the spec rows table is caught" \
     [check_text $r5 [patched $r5 $runline $cut]] {a table of figures \(\| G1}
-caught "ring5: the run's commit garbled (b63e5a1 -> b63e5a0, unknown to git): caught" \
-    [check_text $r5 [patched $r5 $runline [string map {b63e5a1 b63e5a0} $runline]]] {\| G1.*no a commit git knows}
-caught "ring5: the run's dates removed: caught" \
-    [check_text $r5 [patched $r5 $runline [string map {{2026-12-17 15:18 UTC} {today} 2026-12-16 {yesterday}} $runline]]] {\| G1.*no a date}
-caught "ring5: the run's commands unquoted: caught" \
+caught "ring5: the runs' commits garbled (b63e5a1 -> b63e5a0, 53c790b -> 53c790c, unknown to git): caught" \
+    [check_text $r5 [patched $r5 $runline [string map {b63e5a1 b63e5a0 53c790b 53c790c} $runline]]] {\| G1.*no a commit git knows}
+caught "ring5: the runs' dates removed: caught" \
+    [check_text $r5 [patched $r5 $runline [string map {{2026-12-17 15:18 UTC} {today} 2026-12-16 {yesterday} {2026-12-18 15:07 UTC} {today}} $runline]]] {\| G1.*no a date}
+caught "ring5: the runs' commands unquoted: caught" \
     [check_text $r5 [patched $r5 $runline [string map {` ""} $runline]]] {\| G1.*no a command in backticks}
 # the same edits leave the other tables of the section without a run too; the untouched document passes
 result "ring5: the untouched copy passes" [expr {![llength [check_text $r5 [sim::slurp [file join $root $r5]]]]}]

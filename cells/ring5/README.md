@@ -40,6 +40,10 @@ window starting at 9 ns, as before, read 0.7 % high). Every figure of this secti
 the notes and the two-method table below) as printed by `env UDON_JOBS=1 tclsh lib/datasheet.tcl
 build/ds --only ring5` at commit b63e5a1, 2026-12-17 15:18 UTC (1 worker, 10.9 min; the ring5
 block of `make datasheet`): the same figures as `make datasheet` had printed on 2026-12-16.
+G8's term for G3 (below) was added after that run; `env UDON_JOBS=2 tclsh lib/datasheet.tcl
+build/ds --only ring5` at commit 53c790b, 2026-12-18 15:07 UTC (2 workers, 3.9 min) printed
+every figure of the two tables again unchanged, G8's worst still 0.011 % (fs/max), and the new
+term's worst 0.0034 % (sf/nom).
 
 | row | what | limit | worst measured (condition) |
 |---|---|---|---|
@@ -50,7 +54,7 @@ block of `make datasheet`): the same figures as `make datasheet` had printed on 
 | G5 | edge counter vs meas (frequency) | <= 0.5 % | 0.037 % (tt/max) |
 | G6 | DRC errors (Magic full; KLayout) | <= 0 errors | 0; 0 |
 | G7 | LVS (0 = unique match, no property errors, pins equal) | <= 0 errors | 0 (9 pins) |
-| G8 | supply current: charge integral (Tcl) vs meas avg | <= 1 % | 0.011 % (fs/max) |
+| G8 | supply current: charge integral (Tcl) vs meas avg; at nominal bias also G3's current at 433 MHz | <= 1 % | 0.011 % (fs/max) |
 | G9 | stage delay: waveform (Tcl) vs meas, worse of rise/fall | <= 2 % | 0.0003 % (mc4/nom) |
 
 Figures per condition (ngspice meas; td = one stage's delay in the chain, rise = output rising,
@@ -81,13 +85,17 @@ condition and both biases (26 keys each):
 |---|---|---|---|
 | frequency, max and nominal | ngspice `meas` (trig/targ over 16 periods after T0) | XSPICE `adc_bridge` + `d_cosim`/Icarus edge counter (`hdl/edgecount.v`, the same 16 periods), its window checked against the waveform's crossings | 0.037 % (G5, 0.5 %) |
 | supply current | `meas avg` over the window | charge: `lib/wave.tcl` integrates the saved supply current over the same whole periods, / time | 0.011 % (G8, 1 %) |
+| G3's current at 433 MHz (nominal bias) | `meas avg` x 433 MHz / the `meas` frequency | the charge of one period (the same whole periods' charge / 16) x R4's 433 MHz: no `meas` figure enters it | 0.0034 % (G8, 1 %; the key keeps the worse of its two terms) |
 | stage delay, rise and fall apart | `meas` trig/targ | `lib/wave.tcl`: the first input edge after T0 and the first output edge after it, from the saved waveforms | 0.0003 % (G9, 2 %) |
 | G4 sigma/mean | from the meas frequencies | from the counter frequencies | 1.7 % (max: 0.699 against 0.711 %), 0.16 % (nom: 0.8547 against 0.8561 %) of sigma (the datasheet's cross-check lines `G4 mc/max`, `G4 mc/nom`) |
 
 `tests/test_crosscheck.tcl` feeds the same readers waveforms whose answers are known and
 checks that each pair FAILS when a figure is off by 2x, off by just over the row's limit, rise
 and fall are swapped, the counter's window is one edge late or counts one edge more, or a
-falling edge is read as the rising one.
+falling edge is read as the rising one. It also runs G3 on rings far from 433 MHz: a known
+waveform at 916 MHz, and issue 31's lab 1 hand-in (`tests/fixtures/c-g3-scaling/`, the ring with
+starving FETs 6/1 and 3/1, 761-1094 MHz at nominal bias) at tt ss ff sf fs against the case's
+known answers; the case's scaling inverted, applied to a copy, must fail there.
 
 Plots (tt, from the bench; every condition's run folder has its own; the two committed files are
 byte for byte the tt plots of the datasheet run named above, first committed by e9120fb):

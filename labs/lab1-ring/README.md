@@ -77,8 +77,11 @@ conditions (2.5 points each), G2 over the 10 conditions x {max, nom} (1.25 each)
 
 **A figure counts only when a second method confirms it.** Every figure is measured twice: the
 frequency by ngspice `meas` and by an XSPICE edge counter (spec row G5, within 0.5 %), the supply
-current by `meas avg` and by integrating the supply's charge over whole periods (G8, 1 %), the
-stage delays by `meas` and by reading the waveforms in Tcl (G9, 2 %). A condition where a
+current by `meas avg` and by integrating the supply's charge over whole periods (G8, 1 %), G3's
+current at 433 MHz as `meas avg` x 433 MHz / f and as the charge of one period x 433 MHz (also
+G8, 1 %: neither method uses the other's figures, so a scaling that divides where it should
+multiply fails on any ring away from 433 MHz), the stage delays by `meas` and by reading the
+waveforms in Tcl (G9, 2 %). A condition where a
 cross-check fails earns none of its shares (a ring that double-toggles or glitches is not
 graded on a figure nobody can trust); for G4, all five seeds must be confirmed.
 
