@@ -8,7 +8,14 @@
 #     judged by spec/) and FAIL each doctored one: a frequency off by 2x, a current halved, rise
 #     and fall delays swapped, a counter window one edge late, a count off by one, a rising
 #     edge read as falling;
+#   - G3 on a ring far from 433 MHz (issue 31): a known waveform at 916.4 MHz gives the truth by
+#     both methods (meas x 433 MHz / f, and the charge of one period x 433 MHz), G8's term for it
+#     fails just past its limit either side and passes just inside, and the row G8 keeps the worse
+#     of its two terms in either order;
 #   - grade::worst reports the minimum of a >= row and the maximum of a <= row;
+#   - lab 1's hand-in h4 (tests/fixtures/c-g3-scaling/), run at tt ss ff sf fs: f nom, I nom and
+#     G3 within 1 % of the case's known answers; the case's g3-inverted.diff applied to a scratch
+#     copy of the bench must put every corner's G3 off its answer and fail G8 there;
 #   - a deck cut off by its time-point bound gives "did not converge / too slow" (a real
 #     ngspice run of the reference with the bound lowered), and its rows are failed.
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -309,7 +316,7 @@ set runres [sim::run [bench::ring5_decks [dict create schematic [file join $g3ca
 set x [bench::ring5_rows $runres]
 set bad [h4_problems $x $known]
 check "h4: f nom, I nom and G3 within 1 % of the known answers at tt ss ff sf fs; G3 and G8 met" {[dict size $known] && ![llength $bad]} $bad
-puts "  h4 G3 (uA): [join [lmap c [dict keys $known] {format "%s %.2f" $c [dict get $x rows G3 $c]}] {, }]"
+puts "  h4 G3 (uA): [join [lmap c [dict keys $known] {list $c [bench::fmt [dict get $x rows G3 $c]]}] {, }]"
 # The case's deliberate test bug (g3-inverted.diff: the scaling ratio inverted), applied to a
 # scratch copy of cells/ring5/bench/ring5.tcl; the copy reads the same h4 runs in a child tclsh.
 # An unpatched copy must give h4's figures; the patched one, at every corner, a G3 that is a number
@@ -339,7 +346,7 @@ foreach c [dict keys $known] {
 }
 check "the case's g3-inverted.diff (a copy): h4's G3 off its known answer and G8 failing at every corner" \
     {!$rc && ![llength $missed]} [expr {$rc ? $xb : "not caught at $missed"}]
-if {!$rc} { puts "  patched copy, h4 G3 (uA): [join [lmap c [dict keys $known] {format "%s %.2f (G8 %.0f %%)" $c [dict get $xb rows G3 $c] [dict get $xb rows G8 $c/nom]}] {, }]" }
+if {!$rc && ![llength $missed]} { puts "  patched copy, h4 G3 (uA): [join [lmap c [dict keys $known] {format "%s %s (G8 %s %%)" $c [bench::fmt [dict get $xb rows G3 $c]] [bench::fmt [dict get $xb rows G8 $c/nom]]}] {, }]" }
 
 # ---- the time-point bound: the reference cut off after 2,000 points
 set bench::maxpts 2000
