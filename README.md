@@ -77,6 +77,10 @@ speed alone. a60517c (11:33-12:37 UTC, rc 0, 23 passed) took 63.8 min, past CI's
 reading of ngspice's output, ran 12:41-13:39 UTC (rc 0, 23 passed) and took 57.5 min: datasheet step
 42.4 min (ring5 4.5, the core 24.2, core v2 13.7), planted faults 2.5, grader test 8.7. CI's margin
 under 60 minutes is within the machine's variation.
+Issue 31 added ~1.9 min to the crosscheck test (lab 1's hand-in h4 run at five corners): 2.6 min
+against 0.7. 98ee47a (2026-12-18 15:12-16:03 UTC, nothing else heavy on the machine, rc 0, 23
+passed) took 50.4 min: datasheet step 35.4 min (ring5 4.0, the core 19.5, core v2 11.9), planted
+faults 2.2, grader test 8.0.
 One lab 1 grade of the reference (2026-12-16): 2.8 min on 2 cores
 (`taskset -c 2,3`, 10 conditions), 1.1 min on 6. `make mc` (50 seeds): 2.6 min on 6 workers
 (2026-12-16), 4.5 min on 4 (`taskset -c 0-3 env UDON_JOBS=4 make mc`, commit 2b6d25e, 2026-12-17),
