@@ -239,9 +239,15 @@ foreach {k what tol} {i433_uA "meas's current x 433 MHz / meas's frequency" 1e-9
     check "G3 at 916.4 MHz: $what is the truth ([format %.2f $g3truth] uA)" \
         {[dict exists $fg2 $k] && abs([dict get $fg2 $k] / $g3truth - 1) < $tol} [expr {[dict exists $fg2 $k] ? [dict get $fg2 $k] : "not measured"}]
 }
+# G8's terms at tt/nom in bench::xcheck's rows: {figure error}, e.g. {I nom (A)} and {I @433 MHz (uA)}
+proc g8_terms {fg} {
+    set terms {}
+    foreach r [bench::xcheck tt $fg] { if {[lindex $r 0] eq "G8" && [lindex $r 1] eq "tt/nom"} { dict set terms [lindex $r 2] [lindex $r end] } }
+    return $terms
+}
 proc g8_433 {fg} {
-    foreach r [bench::xcheck tt $fg] { if {[lindex $r 0] eq "G8" && [lindex $r 2] eq "I @433 MHz (uA)"} { return [lindex $r end] } }
-    return "no G8 term for I @433 MHz"
+    set terms [g8_terms $fg]
+    return [expr {[dict exists $terms "I @433 MHz (uA)"] ? [dict get $terms "I @433 MHz (uA)"] : "no G8 term for I @433 MHz"}]
 }
 set rows [rows_of [dict create tt $run2]]
 check "G3 at 916.4 MHz: the row is the truth, and G8 passes at tt/nom" \
@@ -259,15 +265,12 @@ check "G8's I @433 MHz term without its second figure fails" {[spec::judge G8 tt
 # the row G8 tt/nom keeps the worse of its two terms, whichever comes first: f_nom 0.4 % high
 # leaves the current's term ~0 and moves the scaled one; f_nom and i_nom both 0.8 % high the reverse
 foreach {case res worse} [list \
-    "the scaled current's term worse" [dict replace $good2 f_nom [expr {$fb2 * 1.004}]] 433 \
-    "the current's term worse" [dict replace $good2 f_nom [expr {$fb2 * 1.008}] i_nom [expr {-$ib2 * 1.008}]] nom] {
+    "the scaled current's term worse" [dict replace $good2 f_nom [expr {$fb2 * 1.004}]] "I @433 MHz (uA)" \
+    "the current's term worse" [dict replace $good2 f_nom [expr {$fb2 * 1.008}] i_nom [expr {-$ib2 * 1.008}]] "I nom (A)"] {
     set r [write_run far_d $res [cnt $ta1 $tb2 0 0 $fb2] wave_far.txt]
-    set terms {}
-    foreach x [bench::xcheck tt [bench::figures $r $vdd]] {
-        if {[lindex $x 0] eq "G8" && [lindex $x 1] eq "tt/nom"} { dict set terms [expr {[string match "*433*" [lindex $x 2]] ? 433 : "nom"}] [lindex $x end] }
-    }
+    set terms [g8_terms [bench::figures $r $vdd]]
     set v [dict get [rows_of [dict create tt $r]] G8 tt/nom]
-    set other [expr {$worse eq "nom" ? 433 : "nom"}]
+    set other [lindex [lsearch -inline -all -exact -not [dict keys $terms] $worse] 0]
     check "G8 tt/nom keeps the worse of its terms ($case: [format %.3f [dict get $terms $worse]] against [format %.3f [dict get $terms $other]] %)" \
         {$v == [dict get $terms $worse] && [dict get $terms $worse] > 2 * [dict get $terms $other]} "row $v, terms $terms"
 }
