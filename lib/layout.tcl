@@ -7,7 +7,9 @@
 #   layout::blocks                           -> blocks that have a cells/<b>/layout.tcl (sorted)
 #   layout::build  BLOCK RUNDIR              -> dict width_um height_um area_um2 (top cell)
 #                                               cells {CELL {width_um W height_um H} ...} (pex cells)
-#   layout::drc    BLOCK RUNDIR              -> dict count N why {{rule n} ...}
+#   layout::drc    BLOCK RUNDIR              -> dict count N why {{rule n} ...} style drc(full)
+#                                               (the rule style read back from Magic's output;
+#                                               any other, or none, is an error)
 #   layout::lvs    BLOCK RUNDIR              -> dict pass 0|1 reason TEXT report F json F
 #   layout::lvs_extract BLOCK RUNDIR         -> RUNDIR/BLOCK_lvs.spice (the layout netlist LVS reads)
 #   layout::netgen BLOCK RUNDIR LAY SCH      -> as lvs, on the given layout and schematic netlists
@@ -367,6 +369,13 @@ puts "RESULT labels [expr {[info procs ::@NS@::pex_labels] ne {}}]"
 # ---- (b) DRC
 
 # Full DRC of the block's top cell (whole hierarchy).  count must be 0.
+# The rule style is read back from Magic, not assumed: every style Magic announced in drc.log
+# before the count ('DRC style is now "..."', printed on each change) and the style it names
+# after the count (`drc list style`) must all be drc(full), and at least one announcement must
+# be there; else an error.  It matters: the kit's tech file puts the n-well tap rule (nwell.4)
+# and the latch-up rules (LU.2, LU.3) in its (full) variant only, and Magic starts in drc(fast),
+# its first style, so a script that sets no style, or another one, checks fewer rules and still
+# counts 0; a style set back to drc(full) after `drc check` keeps the fast check's count.
 proc layout::drc {block rundir} {
     built $block $rundir drc
     set r [magic $rundir drc [string map [list @B@ $block] {
@@ -376,17 +385,24 @@ drc style drc(full)
 drc check
 drc catchup
 puts "RESULT count [drc list count total]"
+puts "RESULT style [list [drc list style]]"
 foreach {why boxes} [drc listall why] {
     puts "RESULT why [list [list $why [llength $boxes]]]"
 }
 }]]
     set n [lindex [result $r count drc] 0]
     if {![string is integer -strict $n] || $n < 0} { return -code error "drc: unreadable count '$n' (see drc.log)" }
+    set after [lindex [result $r style drc] 0 0]
+    set log "\n[sim::slurp [file join $rundir drc.log]]"
+    set said [lmap {- s} [regexp -all -inline {\nDRC style is now "([^"\n]*)"} [string range $log 0 [string first "\nRESULT count " $log]]] {set s}]
+    if {![llength $said] || [lsort -unique $said] ne "drc(full)" || $after ne "drc(full)"} {
+        return -code error "drc: Magic checked with rule style [expr {[llength $said] ? "'[join $said {' then '}]'" : "(none announced)"}], '$after' after the count, not drc(full) throughout (see drc.log)"
+    }
     set why {}
     if {[dict exists $r why]} {
         foreach w [dict get $r why] { lappend why [lindex $w 0] }
     }
-    return [dict create count $n why $why]
+    return [dict create count $n why $why style $after]
 }
 
 # ---- (c) LVS

@@ -5,7 +5,8 @@
 # <block> is any block with a layout generator cells/<block>/layout.tcl (lib/layout.tcl
 # states the contract it follows).  Prints a short report and writes <rundir>/signoff.txt as
 # a Tcl dict: block pex_cells cell_width_um cell_height_um cell_area_um2 (top cell)
-# <cell>_width_um <cell>_height_um (each other pex cell) drc_count drc_why lvs_pass lvs_reason
+# <cell>_width_um <cell>_height_um (each other pex cell) drc_count drc_why drc_style (the rule
+# style read back from Magic: drc(full), else layout::drc fails the run) lvs_pass lvs_reason
 # lvs_report pex_netlist pex_netlist_conly, for the top cell pex_ports pex_nR pex_nC pex_nFET
 # pex_node_C_fF and for each other pex cell the same as pex_<cell>_*; with -klayout
 # klayout_drc_items, with -png png png_pixels (or png_error); runtime_s.  <block>_pex.spice holds the
@@ -81,6 +82,7 @@ proc main {argv} {
     set d [layout::drc $block $rundir]
     dict set res drc_count [dict get $d count]
     dict set res drc_why   [dict get $d why]
+    dict set res drc_style [dict get $d style]
 
     set l [layout::lvs $block $rundir]
     dict set res lvs_pass   [dict get $l pass]
@@ -134,7 +136,7 @@ proc main {argv} {
     puts "$block sign-off  ($rundir)"
     puts [format "  cell       %s x %s um = %s um^2%s" [dict get $res cell_width_um] [dict get $res cell_height_um] \
               [dict get $res cell_area_um2] [expr {[llength $sizes] ? " ([join $sizes {, }])" : ""}]]
-    puts "  DRC full   [dict get $res drc_count] errors"
+    puts "  DRC        [dict get $res drc_count] errors (Magic style [dict get $res drc_style], read back)"
     foreach w [dict get $res drc_why] { puts "             [lindex $w 1] x [lindex $w 0]" }
     puts "  LVS        [expr {[dict get $res lvs_pass] ? "PASS" : "FAIL"}]: [dict get $res lvs_reason]"
     set first 1

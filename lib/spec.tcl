@@ -48,7 +48,9 @@ proc spec::field {id key} { variable rows; return [dict get $rows $id $key] }
 # The figures of a block's sign-off rows from its sign-off dict so (lib/signoff.tcl's signoff.txt,
 # read by the caller; where: how a message names it). fields {id key field what ...}: the value of
 # field is the figure at id's key; field lvs_pass (1 = LVS passes) gives the LVS row's 0 (pass) or
-# 1 (fail). A field missing, an lvs_pass other than 0 or 1, or a dict that is no key-value list
+# 1 (fail); field drc_count counts only when the dict's drc_style (the style read back from Magic)
+# is the key itself (drc(full)). A field missing, an lvs_pass other than 0 or 1, a drc_style
+# missing or another, or a dict that is no key-value list
 # (every field) gives "failed: <why>" at the key, which the row misses. Returns {id {key value}}.
 proc spec::signoff_figures {so fields {where "the sign-off"}} {
     if {[catch {dict size $so}]} { set so {} }
@@ -56,6 +58,11 @@ proc spec::signoff_figures {so fields {where "the sign-off"}} {
     foreach {id key f what} $fields {
         if {![dict exists $so $f]} {
             set v "failed: no $what ($f) in $where"
+        } elseif {$f eq "drc_count" && (![dict exists $so drc_style] || [dict get $so drc_style] ne $key)} {
+            # the count holds only under the rule style Magic read back (layout::drc), which
+            # must be the condition's own, drc(full)
+            set st [expr {[dict exists $so drc_style] ? [show [dict get $so drc_style]] : "not given (drc_style)"}]
+            set v "failed: $what under Magic's rule style $st in $where, not $key"
         } elseif {$f eq "lvs_pass"} {
             set p [dict get $so $f]
             if {$p in {0 1}} { set v [expr {$p ? 0 : 1}] } else { set v "failed: $what $f = [show $p] in $where, not 0 or 1" }

@@ -14,6 +14,9 @@
 #                  session: the copied generator sourced (its procs and variables, build NOT
 #                  run; ring5lay::plan gives ring5's stage geometry), `snap internal` set; the
 #                  body runs as a proc; <block>lay::save_all saves the cells after it
+#   fault_full_only (optional, DRC cases) 1: a rule the kit's tech file has in its (full)
+#                  variant only; the test also runs Magic's drc(fast) on the same cells, which
+#                  must count 0 (the case tells the full deck from the fast one)
 # and any other variable it likes (fault_coupler for tests/test_core_faults.tcl).
 #
 #   faultcase::read FILE            -> dict of the case's variables (missing optional ones {})
@@ -38,12 +41,15 @@ proc faultcase::read {file} {
         dict set d $v [$ip eval [list set $v]]
     }
     interp delete $ip
-    foreach v {fault_block fault_desc fault_expect fault_pattern fault_patch fault_edit} {
+    foreach v {fault_block fault_desc fault_expect fault_pattern fault_patch fault_edit fault_full_only} {
         if {![dict exists $d $v]} { dict set d $v "" }
     }
     if {[dict get $d fault_block] eq ""} { return -code error "declares no fault_block (the block it plants its fault in)" }
     if {[dict get $d fault_expect] ni {LVS DRC KLAYOUT CLEAN}} {
         return -code error "fault_expect must be LVS, DRC, KLAYOUT or CLEAN, got '[dict get $d fault_expect]'"
+    }
+    if {[dict get $d fault_full_only] ni {"" 1} || ([dict get $d fault_full_only] eq "1" && [dict get $d fault_expect] ne "DRC")} {
+        return -code error "fault_full_only is 1 on a DRC case only, got '[dict get $d fault_full_only]' on [dict get $d fault_expect]"
     }
     if {[dict get $d fault_patch] eq "" && [dict get $d fault_edit] eq ""} {
         return -code error "declares neither fault_patch nor fault_edit (it plants nothing)"

@@ -254,16 +254,16 @@ result "the twin of a seeded extracted condition is the seeded schematic one (pe
 
 # ---- the sign-off dict judged by C5, C6, R6 (the core layout's sign-off; the fields of
 # lib/signoff.tcl's signoff.txt); a DRC count of 1 or a failed LVS fails, 0 and a pass meet
-set so {drc_count 0 klayout_drc_items 0 lvs_pass 1 cell_area_um2 1279.84}
+set so {drc_count 0 drc_style drc(full) klayout_drc_items 0 lvs_pass 1 cell_area_um2 1279.84}
 set m [corebench::signoff_rows $so]
 set ok 1
 foreach {id k} {C5 drc(full) C5 klayout C6 netgen R6 layout} { if {![spec::ok $id [dict get $m $id $k] $k]} { set ok 0 } }
 result "sign-off: DRC 0, KLayout 0, LVS pass, 1280 um^2 meet C5, C6, R6" $ok $m
-foreach {f v id k} {drc_count 1 C5 drc(full) klayout_drc_items 1 C5 klayout lvs_pass 0 C6 netgen cell_area_um2 3003 R6 layout} {
+foreach {f v id k} {drc_count 1 C5 drc(full) drc_style drc(fast) C5 drc(full) klayout_drc_items 1 C5 klayout lvs_pass 0 C6 netgen cell_area_um2 3003 R6 layout} {
     set m [corebench::signoff_rows [dict replace $so $f $v]]
     result "sign-off: $f $v fails $id at $k" [expr {![spec::ok $id [dict get $m $id $k] $k]}] [dict get $m $id $k]
 }
-foreach f {drc_count klayout_drc_items lvs_pass cell_area_um2} {
+foreach f {drc_count drc_style klayout_drc_items lvs_pass cell_area_um2} {
     set m [corebench::signoff_rows [dict remove $so $f]]
     set bad [lmap {id kv} $m {expr {[lsearch -glob [dict values $kv] "failed: *"] >= 0 ? $id : [continue]}}]
     result "sign-off without $f: that figure fails with a reason" [expr {[llength $bad] == 1}] $m

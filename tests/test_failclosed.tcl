@@ -339,19 +339,21 @@ proc signoff_case {name text} {
     if {$text ne "-"} { set f [open [file join $d signoff.txt] w]; puts -nonewline $f $text; close $f }
     return [ring5_sheet::signoff_rows $d]
 }
-set sr [signoff_case good "block ring5 drc_count 0 klayout_drc_items 0 lvs_pass 1 lvs_reason ok\n"]
+set sr [signoff_case good "block ring5 drc_count 0 drc_style drc(full) klayout_drc_items 0 lvs_pass 1 lvs_reason ok\n"]
 result "ring5 sign-off report whole: G6 0 0, G7 0 (LVS passes), no failure" \
     [expr {[dict get $sr measured] eq {G6 {drc(full) 0 klayout 0} G7 {netgen 0}} && ![llength [dict get $sr fails]]}] $sr
-set sr [signoff_case lvsfails "drc_count 0 klayout_drc_items 0 lvs_pass 0\n"]
+set sr [signoff_case lvsfails "drc_count 0 drc_style drc(full) klayout_drc_items 0 lvs_pass 0\n"]
 result "ring5 sign-off report, LVS fails: G7 netgen 1 (the spec table misses it), no read failure" \
     [expr {[dict get $sr measured G7 netgen] == 1 && ![spec::ok G7 1 netgen] && ![llength [dict get $sr fails]]}] $sr
 foreach {name text want} [list \
     missing  -                                                  "ring5 sign-off: no sign-off report $rdir/signoff/missing/signoff.txt" \
     garbled  "drc_count 0 {klayout_drc_items\n"                 "ring5 sign-off: sign-off report $rdir/signoff/garbled/signoff.txt is not a key-value list" \
     empty    ""                                                 "ring5 sign-off G6 drc(full): no Magic DRC count (drc_count) in *" \
-    noklay   "drc_count 0 lvs_pass 1\n"                         "ring5 sign-off G6 klayout: no KLayout DRC count (klayout_drc_items) in *" \
-    nolvs    "drc_count 0 klayout_drc_items 0\n"                "ring5 sign-off G7 netgen: no LVS verdict (lvs_pass) in *" \
-    lvs2     "drc_count 0 klayout_drc_items 0 lvs_pass 2\n"     "ring5 sign-off G7 netgen: LVS verdict lvs_pass = 2 in *, not 0 or 1" \
+    noklay   "drc_count 0 drc_style drc(full) lvs_pass 1\n"                       "ring5 sign-off G6 klayout: no KLayout DRC count (klayout_drc_items) in *" \
+    nolvs    "drc_count 0 drc_style drc(full) klayout_drc_items 0\n"              "ring5 sign-off G7 netgen: no LVS verdict (lvs_pass) in *" \
+    lvs2     "drc_count 0 drc_style drc(full) klayout_drc_items 0 lvs_pass 2\n" "ring5 sign-off G7 netgen: LVS verdict lvs_pass = 2 in *, not 0 or 1" \
+    fast     "drc_count 0 drc_style drc(fast) klayout_drc_items 0 lvs_pass 1\n" "ring5 sign-off G6 drc(full): Magic DRC count under Magic's rule style drc(fast) in *, not drc(full)" \
+    nostyle  "drc_count 0 klayout_drc_items 0 lvs_pass 1\n"     "ring5 sign-off G6 drc(full): Magic DRC count under Magic's rule style not given (drc_style) in *, not drc(full)" \
 ] {
     set sr [signoff_case $name $text]
     set m [dict get $sr measured]

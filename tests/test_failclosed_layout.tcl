@@ -10,7 +10,9 @@
 #    JSON without the top cell, a top entry without pins/devices/nets: each fails.
 # 2. Magic DRC (layout::drc) with a stand-in magic first on PATH: a complete output passes
 #    (control, count 0); "RESULT count abc", no count line, exit 139 with no output, killed by
-#    SIGSEGV, a complete output but exit 1, a log without the end marker: each fails.  Real
+#    SIGSEGV, a complete output but exit 1, a log without the end marker; a rule style other
+#    than drc(full) announced before the count or named after it, none announced, no style
+#    line (issue 32: the style is read back from Magic's output): each fails.  Real
 #    magic: a script that quits early, one killed by SIGSEGV, one with a Tcl error before its
 #    RESULT lines: each fails; the same body run to its end passes.
 # 3. KLayout (layout::klayout_drc) with a stand-in klayout: a report with 2 items gives 2
@@ -102,7 +104,7 @@ set run [file join $base run]
 if {[catch {layout::build ring5 $run} e]} { result "ring5 built for the tool checks" 0 [oneline $e]; finish }
 result "ring5 built for the tool checks" [file isfile [file join $run ring5.mag]] ""
 set sd [file join $base standins]
-set out {echo "RESULT count 0"; echo "RESULT udon_end 1"}
+set out {echo 'DRC style is now "drc(full)"'; echo "RESULT count 0"; echo "RESULT style drc(full)"; echo "RESULT udon_end 1"}
 foreach {case what body pat} [list \
     control  "prints a complete output, exits 0"  "$out\nexit 0"   {} \
     abc      "prints an unreadable count"         {echo "RESULT count abc"; echo "RESULT udon_end 1"} {^drc: unreadable count 'abc' \(see drc.log\)$} \
@@ -110,14 +112,26 @@ foreach {case what body pat} [list \
     e139     "exits 139, prints nothing"          {exit 139}       {^magic \(drc\): magic exited 139 \(see } \
     segv     "prints a complete output, then kills itself with SIGSEGV" "$out\nkill -SEGV \$\$" {^magic \(drc\): magic killed by SIGSEGV} \
     exit1    "prints a complete output, exits 1"  "$out\nexit 1"   {^magic \(drc\): magic exited 1 \(see } \
-    nomark   "prints a count, no end marker, exits 0" {echo "RESULT count 0"} {^magic \(drc\): no end marker 'RESULT udon_end'}] {
+    nomark   "prints a count, no end marker, exits 0" {echo "RESULT count 0"} {^magic \(drc\): no end marker 'RESULT udon_end'} \
+    fast     "announces and names drc(fast)"      {echo 'DRC style is now "drc(fast)"'; echo "RESULT count 0"; echo "RESULT style drc(fast)"; echo "RESULT udon_end 1"} \
+             {^drc: Magic checked with rule style 'drc\(fast\)', 'drc\(fast\)' after the count, not drc\(full\) throughout \(see drc.log\)$} \
+    routing  "announces drc(full), names drc(routing) after the count" {echo 'DRC style is now "drc(full)"'; echo "RESULT count 0"; echo "RESULT style drc(routing)"; echo "RESULT udon_end 1"} \
+             {^drc: Magic checked with rule style 'drc\(full\)', 'drc\(routing\)' after the count} \
+    switched "announces drc(fast) then drc(full) before the count" {echo 'DRC style is now "drc(fast)"'; echo 'DRC style is now "drc(full)"'; echo "RESULT count 0"; echo "RESULT style drc(full)"; echo "RESULT udon_end 1"} \
+             {^drc: Magic checked with rule style 'drc\(fast\)' then 'drc\(full\)', 'drc\(full\)' after} \
+    unannounced "announces no style, names drc(full) after the count" {echo "RESULT count 0"; echo "RESULT style drc(full)"; echo "RESULT udon_end 1"} \
+             {^drc: Magic checked with rule style \(none announced\), 'drc\(full\)' after} \
+    late     "announces drc(fast) only after the count" {echo 'DRC style is now "drc(full)"'; echo "RESULT count 0"; echo 'DRC style is now "drc(fast)"'; echo "RESULT style drc(fast)"; echo "RESULT udon_end 1"} \
+             {^drc: Magic checked with rule style 'drc\(full\)', 'drc\(fast\)' after} \
+    nostyle  "announces drc(full), prints no RESULT style" {echo 'DRC style is now "drc(full)"'; echo "RESULT count 0"; echo "RESULT udon_end 1"} \
+             {^magic \(drc\) printed no 'RESULT style'}] {
     set dir [standin [file join $sd magic_$case] magic $what $body]
     with_path "$dir:$path0" {
         if {$case eq "control"} {
             if {[catch {layout::drc ring5 $run} d]} {
                 result "DRC control: a stand-in magic with a complete output gives count 0" 0 [oneline $d]
             } else {
-                result "DRC control: a stand-in magic with a complete output gives count 0" [expr {[dict get $d count] == 0}] $d
+                result "DRC control: a stand-in magic with a complete output gives count 0" [expr {[dict get $d count] == 0 && [dict get $d style] eq "drc(full)"}] $d
             }
         } else {
             expect_error "DRC with a magic that $what fails" {layout::drc ring5 $run} $pat

@@ -13,7 +13,15 @@
 #    built from that copy, in its own run folder; the check it names must catch it (LVS: pass 0;
 #    DRC: Magic's drc(full) count > 0; KLAYOUT: KLayout's deck alone, items > 0), with the reason
 #    matching fault_pattern; a CLEAN case (just inside a rule) must give Magic 0 AND KLayout 0.
-#    A case of a block without a layout.tcl FAILS with one line (not skipped).
+#    A case of a block without a layout.tcl FAILS with one line (not skipped).  A DRC case with
+#    fault_full_only 1 (cases h-l of each block: an n-well without a tap, nwell.4; a diffusion
+#    5 nm past a tap's latch-up reach, LU.2 and LU.3, and at the reach, CLEAN) must also count 0
+#    under Magic's drc(fast), run here: only the full style sees it.
+# 2b. Magic's rule style, read back (issue 32; tests/fixtures/c-drc-full-only): the case's
+#    nwell_no_tap.tcl run by Magic gives its README's counts and reasons per style; the case's
+#    drc-fast.diff and tests/cases/drc_style_{unset,back}.diff, each applied to a scratch copy of
+#    lib/layout.tcl run in a child tclsh on case fault_i's cells, make layout::drc fail naming
+#    the style it read back; an unpatched copy gives LU.2 under drc(full).
 # 3. LVS damages, DIR/lvs_*.tcl: damaged copies of the clean reference's LVS netlists (a device's
 #    W or L just past / just inside netgen's tolerance, read from the kit's netgen setup file;
 #    two ports swapped in the schematic's .subckt line; two port labels swapped in the layout),
@@ -28,6 +36,7 @@ source [file join $repo lib sim.tcl]
 sim::need_kit
 source [file join $repo lib layout.tcl]
 source [file join $here faultcase.tcl]
+source [file join $here scratch.tcl]
 
 set root [file join $repo build layout faults]
 set casedir [file join $here cases]
@@ -105,6 +114,25 @@ proc klayout_why {dir} {
     return [join [lmap {c k} $n {expr {"$c ($k)"}}] {; }]
 }
 
+# Magic's drc(fast) count on the built cells of block in dir (test side, for fault_full_only
+# cases), the style read back from Magic as layout::drc reads drc(full): else an error
+proc fast_count {block dir} {
+    set r [layout::magic $dir drc_fast [string map [list @B@ $block] {
+load @B@
+select top cell
+drc style drc(fast)
+drc check
+drc catchup
+puts "RESULT count [drc list count total]"
+puts "RESULT style [list [drc list style]]"
+}]]
+    set st [lindex [layout::result $r style drc_fast] 0 0]
+    if {$st ne "drc(fast)"} { error "Magic's style read back as '$st', not drc(fast) (see drc_fast.log)" }
+    set n [lindex [layout::result $r count drc_fast] 0]
+    if {![string is integer -strict $n]} { error "drc(fast): unreadable count '$n'" }
+    return $n
+}
+
 # ---- planted faults
 dict for {name d} $decl {
     set fault_block [dict get $d fault_block]
@@ -131,7 +159,13 @@ dict for {name d} $decl {
                     set dr [layout::drc $fault_block $dir]
                     set caught [expr {[dict get $dr count] > 0}]
                     set reason [join [lmap w [dict get $dr why] {lindex $w 0}] {; }]
-                    set detail "count [dict get $dr count]: $reason"
+                    set detail "[dict get $dr style] count [dict get $dr count]: $reason"
+                    if {[dict get $d fault_full_only] eq "1"} {
+                        # a case only the full deck sees: Magic's drc(fast) must count 0 on it
+                        set fc [fast_count $fault_block $dir]
+                        if {$fc != 0} { set caught 0 }
+                        append detail "; drc(fast) count $fc[expr {$fc != 0 ? " (must be 0: not a case only drc(full) flags)" : ""}]"
+                    }
                 }
                 KLAYOUT {
                     # KLayout's deck alone: a count, or the case fails ("no report" is no count)
@@ -146,7 +180,7 @@ dict for {name d} $decl {
                     set dr [layout::drc $fault_block $dir]
                     set k [layout::klayout_drc $fault_block $dir]
                     set caught [expr {[dict get $dr count] != 0 || $k ne "0"}]
-                    set detail "Magic drc(full) [dict get $dr count] [join [lmap w [dict get $dr why] {lindex $w 0}] {; }], KLayout $k [klayout_why $dir]"
+                    set detail "Magic [dict get $dr style] [dict get $dr count] [join [lmap w [dict get $dr why] {lindex $w 0}] {; }], KLayout $k [klayout_why $dir]"
                 }
             }
         }
@@ -179,6 +213,69 @@ if {[file exists $pa]} {
         report [expr {$rc && [regexp {old text occurs (0|[2-9]|\d\d+) times \(must be once\)} $err]}] \
             "a patch whose old text is $what in the copy fails its case: [oneline $err]"
     }
+}
+
+# ---- Magic's rule style is read back, not assumed (issue 32; tests/fixtures/c-drc-full-only)
+# (run whenever the case folder holds fault_i_layout_full_lu2_past, whose cells the copies check)
+set fcase [file join $here fixtures c-drc-full-only]
+set target [file join $root fault_i_layout_full_lu2_past]
+if {![dict exists $decl fault_i_layout_full_lu2_past]} {
+    puts "# Magic style checks not run: no case fault_i_layout_full_lu2_past in $casedir"
+} else {
+# The case's script, run by Magic with the kit's magicrc: the counts per style and the reasons its
+# README gives (drc(fast) 0; drc(full) 1, nwell.4 and LU.3).
+set sdir [file join $root style]
+file delete -force $sdir
+file mkdir $sdir
+if {[catch {
+    set readme [sim::slurp [file join $fcase README.md]]
+    set want {}
+    foreach st {fast full} {
+        if {![regexp "`STYLE drc\\($st\\) COUNT (\\d+)`" $readme -> n]} { error "the case's README gives no count of drc($st)" }
+        dict set want drc($st) $n
+    }
+    set wantwhy [lsort [lmap {- w} [regexp -all -inline {"([^"]+ \([A-Za-z]+\.\d+\))"} $readme] {regsub -all {\s+} $w { }}]]
+    file copy [file join $fcase nwell_no_tap.tcl] $sdir
+    set how [layout::toolrun $sdir [file join $sdir nwell_no_tap.log] magic -dnull -noconsole \
+                 -rcfile [layout::kitfile {libs.tech magic} .magicrc] nwell_no_tap.tcl]
+    set log [sim::slurp [file join $sdir nwell_no_tap.log]]
+    set got {}
+    foreach {- st n} [regexp -all -inline -line {^STYLE (\S+) COUNT (\d+)$} $log] { dict set got $st $n }
+    set gotwhy [lsort [lmap {- w} [regexp -all -inline -line {^  drc\(full\): (.*) \(\d+\)$} $log] {set w}]]
+    report [expr {$how eq "" && [llength $wantwhy] == 2 && $got eq $want && $gotwhy eq $wantwhy}] \
+        "the case's nwell_no_tap.tcl in Magic: counts $got (README: $want), drc(full)'s reasons [join $gotwhy {; }] (README: [join $wantwhy {; }])[expr {$how ne "" ? ": $how" : ""}]"
+} err]} {
+    report 0 "the case's nwell_no_tap.tcl in Magic error: [oneline $err]"
+}
+# Deliberate test bugs in scratch copies of lib/layout.tcl (tests/scratch.tcl), each copy run in a
+# child tclsh on the cells of case fault_i (ring5, an N-diffusion 5 nm past LU.2's reach): the
+# case's drc-fast.diff and tests/cases/drc_style_unset.diff and drc_style_back.diff must each
+# make layout::drc fail, naming the style it read back; an unpatched copy gives LU.2 at drc(full).
+proc copy_drc {name edits} {
+    global repo root target
+    set cp [scratch::copy $repo [file join $root copies] $name lib/layout.tcl $edits]
+    return [exec tclsh << "source [list $cp]; puts \[list \[catch {layout::drc ring5 [list $target]} r\] \$r\]"]
+}
+if {![file isfile [file join $target ring5.mag]]} {
+    report 0 "the style checks need case fault_i_layout_full_lu2_past built in $target"
+} else {
+    if {[catch {copy_drc pristine {}} x]} { set x [list 1 $x] }
+    lassign $x rc r
+    if {$rc || [catch {expr {[dict get $r count] == 1 && [dict get $r style] eq "drc(full)" && [regexp {\(LU\.2\)$} [lindex [dict get $r why] 0 0]]}} ok]} { set ok 0 }
+    report $ok "an unpatched copy of lib/layout.tcl on fault_i's cells: [oneline $r]"
+    foreach {name diff pat} [list \
+        drc_fast  [file join $fcase drc-fast.diff]                {rule style 'drc\(fast\)', 'drc\(fast\)' after the count} \
+        unset     [file join $here cases drc_style_unset.diff]   {rule style \(none announced\), 'drc\(fast\)' after the count} \
+        back      [file join $here cases drc_style_back.diff]    {rule style 'drc\(fast\)' then 'drc\(full\)', 'drc\(full\)' after the count}] {
+        if {[catch {
+            lassign [scratch::diff_edits $diff] f edits
+            if {$f ne "lib/layout.tcl"} { error "[file tail $diff] is a diff of $f" }
+            copy_drc $name $edits
+        } x]} { set x [list 2 $x] }
+        lassign $x rc r
+        report [expr {$rc == 1 && [regexp -- $pat $r]}] "[file tail $diff] on a copy of lib/layout.tcl: layout::drc fails on fault_i's cells: [oneline $r]"
+    }
+}
 }
 
 # ---- LVS damages on copies of a clean reference's netlists

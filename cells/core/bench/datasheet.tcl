@@ -18,7 +18,7 @@ datasheet::block core core_sheet::run
 # ==== the core's sign-off ======================================================================
 # core_sheet::signoff run: the core's physical sign-off (lib/signoff.tcl core <run>/layout
 # -nosim -klayout -png <run>/plots/layout.png: build, Magic drc(full), KLayout's deck, Netgen LVS,
-# R+C extraction, a picture) and its dict (signoff.txt: drc_count, klayout_drc_items, lvs_pass,
+# R+C extraction, a picture) and its dict (signoff.txt: drc_count, drc_style, klayout_drc_items, lvs_pass,
 # cell_area_um2, pex_netlist = core_pex.spice, pex_node_C_fF, ...), {} when it wrote none or no
 # key-value list.
 # core_sheet::signoff_part so: from that dict, the measured figures of C5, C6 and R6

@@ -1,0 +1,13 @@
+# DELIBERATE TEST BUG (planted by tests/test_layout_faults.tcl in a copy of the built cells):
+# a P-diffusion 5 nm past an N-tap's reach in one n-well (15.0 um from its contact's centre).
+# Drawn beside the top cell by tests/cases/full_only_island.tcl (which says where and how; the
+# reach is read from the kit's Magic tech file). It touches no net of the block.
+# Must be caught by Magic's drc(full), rule LU.3 and no other rule; Magic's drc(fast) must count
+# 0 on it (fault_full_only: the kit's tech file has the rule in its (full) variant only).
+set fault_block   ring5
+set fault_desc    "a P-diffusion 5 nm past an N-tap's reach in one n-well (15.0 um from its contact's centre)"
+set fault_expect  DRC
+set fault_pattern {^[^;]*\(LU\.3\)$}
+set fault_full_only 1
+source [file join [file dirname [info script]] full_only_island.tcl]
+set fault_edit [full_only_island ring5 lu3 0.005]
