@@ -839,7 +839,9 @@ puts "RESULT done 1"
 # "klayout is not on PATH", "klayout killed by SIG... (...)", "no report" (none written,
 # whatever the exit), "klayout exited N" (a report written but KLayout failed: the deck
 # exits 0 with items, measured here), "unreadable report" (no closing
-# </report-database>, or no <items> list).  A second opinion beside Magic's drc(full).
+# </report-database>, or no <items> list).  A second opinion beside Magic's drc(full),
+# not on every rule: it gave 0 on the n-well tap and latch-up faults that only drc(full) flags
+# (nwell.4, LU.2, LU.3; cells/core/README.md, "Layout faults").
 proc layout::klayout_drc {block rundir} {
     set rundir [file normalize $rundir]
     if {[catch {kitfile {libs.tech klayout drc} _mr.drc} deck]} { return "no deck" }

@@ -446,6 +446,31 @@ there. `cells/core/layout.tcl` has no fault switch: it draws the netlist's core 
 | e: a bus track cut between two taps of p9 | LVS (25 vs 24 nets) |
 | f: the tab of c, 0.135 um from the track | KLayout's `sky130A_mr.drc` run alone: 1 item, m2.2 |
 | g: the tab of c, 0.14 um from the track (the rule itself; not a bug) | must pass: Magic drc(full) 0 and KLayout 0 (both pass) |
+| h: an empty 3 x 3 um n-well beside the cell (no N+ tap) | Magic drc(full) nwell.4 only; drc(fast) counts 0 (checked) |
+| i: an N-diffusion beside the cell 5 nm past a P-tap's latch-up reach | Magic drc(full) LU.2 only; drc(fast) counts 0 (checked) |
+| j: the same at the reach (not a bug) | must pass: Magic drc(full) 0 and KLayout 0 (both pass) |
+| k: a P-diffusion 5 nm past an N-tap's reach in one n-well | Magic drc(full) LU.3 only; drc(fast) counts 0 (checked) |
+| l: the same at the reach (not a bug) | must pass: Magic drc(full) 0 and KLayout 0 (both pass) |
+
+Cases h-l (and ring5's h-l, the same shapes, drawn by `tests/cases/full_only_island.tcl`) are
+rules that the kit's Magic tech file puts in the (full) variant of its DRC style only. Magic
+starts in drc(fast), its first style, so a DRC run that sets no style, or the wrong one, counts
+0 on them. The latch-up reach is read from the tech file (the grows of `ptap_reach` and
+`ntap_reach` in its `drc` CIF style: 14.915 um from the edge of the tap's contact, 15.0 um from
+its centre). The step past it was measured in Magic 8.3 on 2026-12-18: 14.915 um passes and
+14.920 um fails, for both rules. `layout::drc` does not assume the style. Every style Magic
+announces in its log before the count, and the style `drc list style` names after the count,
+must be drc(full); any other is an error. The sign-off writes that style (`drc_style`), and
+rows C5 and G6 count a DRC figure only under drc(full).
+
+KLayout's `sky130A_mr.drc` is no second opinion on these rules. It gave 0 items on cases h, i
+and k of ring5 and on case i of the core (run 2026-12-18 at 86d7457 on the cells the test
+built). The case's cell (an n-well holding a P-diffusion and no tap) gave 0 as well, by the
+issue's account; that run was not repeated here. The kit's licon.16 ("All taps must be
+contacted") flagged nothing in Magic's drc(full) on a P-tap drawn without a contact (measured
+2026-12-18). In the tech file the rule's `tap_with_licon` layer is the tap itself, bloated into
+the tap types, so no case for licon.16 stands. It is a finding in the kit's file, which this
+project does not edit.
 
 Cases a and b give the same cells (.mag files, timestamps aside) and the same LVS netlist as the
 generator's former fault switch did (compared 2026-12-17 against commit 6784763's run).

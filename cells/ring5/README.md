@@ -233,7 +233,15 @@ run on the built cells) and the named check must catch it:
 - poly cut between the MNI gate and the in poly contact (an edit): LVS fail;
 - li short between ring nodes p1 and p2 (in pad to out line of XS1; an edit):
   LVS fail;
-- metal1 0.10 um from the rail (an edit): DRC met1.2.
+- metal1 0.10 um from the rail (an edit): DRC met1.2;
+- h-l, rules only Magic's drc(full) has, drawn beside the cell by
+  `tests/cases/full_only_island.tcl`:
+  - h, an empty n-well: nwell.4;
+  - i, an N-diffusion 5 nm past a P-tap's latch-up reach: LU.2;
+  - k, a P-diffusion 5 nm past an N-tap's reach in one n-well: LU.3;
+  - Magic's drc(fast) must count 0 on each of h, i and k;
+  - j and l, the same at the reach, must pass Magic drc(full) and KLayout (not bugs).
+  `cells/core/README.md` ("Layout faults") says why, and what `layout::drc` reads back.
 
 LVS damages (`tests/cases/lvs_ring5.tcl`, on copies of the clean reference's
 LVS netlists, netgen alone; tolerance 0.01 read from the kit's netgen setup
