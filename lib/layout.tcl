@@ -370,7 +370,8 @@ puts "RESULT labels [expr {[info procs ::@NS@::pex_labels] ne {}}]"
 
 # Full DRC of the block's top cell (whole hierarchy).  count must be 0.
 # The rule style is read back from Magic, not assumed: every style Magic announced in drc.log
-# before the count ('DRC style is now "..."', printed on each change) and the style it names
+# before the count ('DRC style is now "..."', printed each time a style is set, the same one
+# too: measured, Magic 8.3) and the style it names
 # after the count (`drc list style`) must all be drc(full), and at least one announcement must
 # be there; else an error.  It matters: the kit's tech file puts the n-well tap rule (nwell.4)
 # and the latch-up rules (LU.2, LU.3) in its (full) variant only, and Magic starts in drc(fast),

@@ -222,60 +222,60 @@ set target [file join $root fault_i_layout_full_lu2_past]
 if {![dict exists $decl fault_i_layout_full_lu2_past]} {
     puts "# Magic style checks not run: no case fault_i_layout_full_lu2_past in $casedir"
 } else {
-# The case's script, run by Magic with the kit's magicrc: the counts per style and the reasons its
-# README gives (drc(fast) 0; drc(full) 1, nwell.4 and LU.3).
-set sdir [file join $root style]
-file delete -force $sdir
-file mkdir $sdir
-if {[catch {
-    set readme [sim::slurp [file join $fcase README.md]]
-    set want {}
-    foreach st {fast full} {
-        if {![regexp "`STYLE drc\\($st\\) COUNT (\\d+)`" $readme -> n]} { error "the case's README gives no count of drc($st)" }
-        dict set want drc($st) $n
+    # The case's script, run by Magic with the kit's magicrc: the counts per style and the reasons its
+    # README gives (drc(fast) 0; drc(full) 1, nwell.4 and LU.3).
+    set sdir [file join $root style]
+    file delete -force $sdir
+    file mkdir $sdir
+    if {[catch {
+        set readme [sim::slurp [file join $fcase README.md]]
+        set want {}
+        foreach st {fast full} {
+            if {![regexp "`STYLE drc\\($st\\) COUNT (\\d+)`" $readme -> n]} { error "the case's README gives no count of drc($st)" }
+            dict set want drc($st) $n
+        }
+        set wantwhy [lsort [lmap {- w} [regexp -all -inline {"([^"]+ \([A-Za-z]+\.\d+\))"} $readme] {regsub -all {\s+} $w { }}]]
+        file copy [file join $fcase nwell_no_tap.tcl] $sdir
+        set how [layout::toolrun $sdir [file join $sdir nwell_no_tap.log] magic -dnull -noconsole \
+                     -rcfile [layout::kitfile {libs.tech magic} .magicrc] nwell_no_tap.tcl]
+        set log [sim::slurp [file join $sdir nwell_no_tap.log]]
+        set got {}
+        foreach {- st n} [regexp -all -inline -line {^STYLE (\S+) COUNT (\d+)$} $log] { dict set got $st $n }
+        set gotwhy [lsort [lmap {- w} [regexp -all -inline -line {^  drc\(full\): (.*) \(\d+\)$} $log] {set w}]]
+        report [expr {$how eq "" && [llength $wantwhy] == 2 && $got eq $want && $gotwhy eq $wantwhy}] \
+            "the case's nwell_no_tap.tcl in Magic: counts $got (README: $want), drc(full)'s reasons [join $gotwhy {; }] (README: [join $wantwhy {; }])[expr {$how ne "" ? ": $how" : ""}]"
+    } err]} {
+        report 0 "the case's nwell_no_tap.tcl in Magic error: [oneline $err]"
     }
-    set wantwhy [lsort [lmap {- w} [regexp -all -inline {"([^"]+ \([A-Za-z]+\.\d+\))"} $readme] {regsub -all {\s+} $w { }}]]
-    file copy [file join $fcase nwell_no_tap.tcl] $sdir
-    set how [layout::toolrun $sdir [file join $sdir nwell_no_tap.log] magic -dnull -noconsole \
-                 -rcfile [layout::kitfile {libs.tech magic} .magicrc] nwell_no_tap.tcl]
-    set log [sim::slurp [file join $sdir nwell_no_tap.log]]
-    set got {}
-    foreach {- st n} [regexp -all -inline -line {^STYLE (\S+) COUNT (\d+)$} $log] { dict set got $st $n }
-    set gotwhy [lsort [lmap {- w} [regexp -all -inline -line {^  drc\(full\): (.*) \(\d+\)$} $log] {set w}]]
-    report [expr {$how eq "" && [llength $wantwhy] == 2 && $got eq $want && $gotwhy eq $wantwhy}] \
-        "the case's nwell_no_tap.tcl in Magic: counts $got (README: $want), drc(full)'s reasons [join $gotwhy {; }] (README: [join $wantwhy {; }])[expr {$how ne "" ? ": $how" : ""}]"
-} err]} {
-    report 0 "the case's nwell_no_tap.tcl in Magic error: [oneline $err]"
-}
-# Deliberate test bugs in scratch copies of lib/layout.tcl (tests/scratch.tcl), each copy run in a
-# child tclsh on the cells of case fault_i (ring5, an N-diffusion 5 nm past LU.2's reach): the
-# case's drc-fast.diff and tests/cases/drc_style_unset.diff and drc_style_back.diff must each
-# make layout::drc fail, naming the style it read back; an unpatched copy gives LU.2 at drc(full).
-proc copy_drc {name edits} {
-    global repo root target
-    set cp [scratch::copy $repo [file join $root copies] $name lib/layout.tcl $edits]
-    return [exec tclsh << "source [list $cp]; puts \[list \[catch {layout::drc ring5 [list $target]} r\] \$r\]"]
-}
-if {![file isfile [file join $target ring5.mag]]} {
-    report 0 "the style checks need case fault_i_layout_full_lu2_past built in $target"
-} else {
-    if {[catch {copy_drc pristine {}} x]} { set x [list 1 $x] }
-    lassign $x rc r
-    if {$rc || [catch {expr {[dict get $r count] == 1 && [dict get $r style] eq "drc(full)" && [regexp {\(LU\.2\)$} [lindex [dict get $r why] 0 0]]}} ok]} { set ok 0 }
-    report $ok "an unpatched copy of lib/layout.tcl on fault_i's cells: [oneline $r]"
-    foreach {name diff pat} [list \
-        drc_fast  [file join $fcase drc-fast.diff]                {rule style 'drc\(fast\)', 'drc\(fast\)' after the count} \
-        unset     [file join $here cases drc_style_unset.diff]   {rule style \(none announced\), 'drc\(fast\)' after the count} \
-        back      [file join $here cases drc_style_back.diff]    {rule style 'drc\(fast\)' then 'drc\(full\)', 'drc\(full\)' after the count}] {
-        if {[catch {
-            lassign [scratch::diff_edits $diff] f edits
-            if {$f ne "lib/layout.tcl"} { error "[file tail $diff] is a diff of $f" }
-            copy_drc $name $edits
-        } x]} { set x [list 2 $x] }
+    # Deliberate test bugs in scratch copies of lib/layout.tcl (tests/scratch.tcl), each copy run in a
+    # child tclsh on the cells of case fault_i (ring5, an N-diffusion 5 nm past LU.2's reach): the
+    # case's drc-fast.diff and tests/cases/drc_style_unset.diff and drc_style_back.diff must each
+    # make layout::drc fail, naming the style it read back; an unpatched copy gives LU.2 at drc(full).
+    proc copy_drc {name edits} {
+        global repo root target
+        set cp [scratch::copy $repo [file join $root copies] $name lib/layout.tcl $edits]
+        return [exec tclsh << "source [list $cp]; puts \[list \[catch {layout::drc ring5 [list $target]} r\] \$r\]"]
+    }
+    if {![file isfile [file join $target ring5.mag]]} {
+        report 0 "the style checks need case fault_i_layout_full_lu2_past built in $target"
+    } else {
+        if {[catch {copy_drc pristine {}} x]} { set x [list 1 $x] }
         lassign $x rc r
-        report [expr {$rc == 1 && [regexp -- $pat $r]}] "[file tail $diff] on a copy of lib/layout.tcl: layout::drc fails on fault_i's cells: [oneline $r]"
+        if {$rc || [catch {expr {[dict get $r count] == 1 && [dict get $r style] eq "drc(full)" && [regexp {\(LU\.2\)$} [lindex [dict get $r why] 0 0]]}} ok]} { set ok 0 }
+        report $ok "an unpatched copy of lib/layout.tcl on fault_i's cells: [oneline $r]"
+        foreach {name diff pat} [list \
+            drc_fast  [file join $fcase drc-fast.diff]                {rule style 'drc\(fast\)', 'drc\(fast\)' after the count} \
+            unset     [file join $here cases drc_style_unset.diff]   {rule style \(none announced\), 'drc\(fast\)' after the count} \
+            back      [file join $here cases drc_style_back.diff]    {rule style 'drc\(fast\)' then 'drc\(full\)', 'drc\(full\)' after the count}] {
+            if {[catch {
+                lassign [scratch::diff_edits $diff] f edits
+                if {$f ne "lib/layout.tcl"} { error "[file tail $diff] is a diff of $f" }
+                copy_drc $name $edits
+            } x]} { set x [list 2 $x] }
+            lassign $x rc r
+            report [expr {$rc == 1 && [regexp -- $pat $r]}] "[file tail $diff] on a copy of lib/layout.tcl: layout::drc fails on fault_i's cells: [oneline $r]"
+        }
     }
-}
 }
 
 # ---- LVS damages on copies of a clean reference's netlists

@@ -51,11 +51,12 @@ proc full_only_island {block kind {step 0}} {
     set body [string map [list @B@ $block @KIND@ $kind @D@ [expr {$reach + $step}]] {
     load @B@
     select top cell
-    lassign [select bbox] bx0 by0 bx1 by1
+    lassign [select bbox] bx0 by0
     # internal units of one um
     box values 0 0 1um 1um
     set u [lindex [box values] 2]
-    # x: um left of the cell's left edge; y: um above its lower edge
+    # x: um left of the cell's left edge; y: um above its lower edge.  rect X0 Y0 X1 Y1: X0 < X1,
+    # so X1 is the rectangle's left side
     proc at {x y} { upvar u u bx0 bx0 by0 by0; list [expr {$bx0 - round($x * $u)}] [expr {$by0 + round($y * $u)}] }
     proc rect {x0 y0 x1 y1 layer} {
         upvar u u bx0 bx0 by0 by0
