@@ -1201,7 +1201,7 @@ proc corebench::measure {dut rundir} {
 }
 
 # ---- the core's sign-off (the layout's: lib/signoff.tcl core), judged by C5, C6 and R6 ---------
-# From the sign-off dict (signoff.txt: drc_count, drc_style, klayout_drc_items, lvs_pass, cell_area_um2):
+# From the sign-off dict (signoff.txt: drc_count, klayout_drc_items, lvs_pass, cell_area_um2):
 # {id {key value}} for C5 (drc(full), klayout), C6 (netgen: 0 = LVS passes, 1 = fails) and R6
 # (layout: the top cell's area); a figure the dict lacks is "failed: no <what> in the sign-off".
 proc corebench::signoff_rows {so} {
