@@ -589,6 +589,12 @@ proc layout::lvs_verdict {top rtext jtext lports sports {rep ""} {js ""}} {
 # flattened cell: devices and resistors from extresist, capacitors (ground and
 # coupling, each once) from the plain C extraction, attached to the root node
 # of each net's resistor network.
+# The resistances are held against a known answer by tests/test_layout_block.tcl (its section 4,
+# tests/pexres.tcl): the test block rwire's straight wires of li, poly and metal1-4, extracted by
+# this proc, read by ngspice, give the kit's sheet resistance (its Magic tech file, the extract
+# style Magic uses) times their squares, within 1 %; its section 5 holds every block's R+C
+# netlist to the resistors Magic's ext2spice wrote.  Contacts and the blocks' own nets are not
+# held against a known answer of their own (cells/core/README.md, "Extracted resistances").
 # <block>_pex.spice holds one subckt per cell of <block>lay::pex_cells, in that order (ring5:
 # ring5 and stage, the benches instantiate both), each with the port order of the schematic.
 # Returns dict netlist F netlist_c F and per cell a dict

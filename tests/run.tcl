@@ -16,7 +16,9 @@
 # (every block's benches, spec table + unmet list; the Monte Carlo reports' commands run again),
 # mcreport (the committed Monte Carlo reports against runs of their commands; issue 21's doctored
 # report and single edits must fail), edgecount, layout faults (every block with a
-# case), layout_block (the block contract's errors, a second block end to end, the PNG writer),
+# case), layout_block (the block contract's errors, a second block end to end, the PNG writer, the
+# extracted resistances of test block rwire against the kit's sheet resistances, every block's
+# R+C netlist against the resistors Magic wrote),
 # failclosed_layout (the sign-off's tools crashed, exiting non-zero or off PATH; netgen's and
 # KLayout's reports missing or garbled; extracted-netlist lines it does not understand),
 # core_faults (netlist faults of the core; its layout fault a extracted, at pex-tt; issue 22's weak-coupler

@@ -17,6 +17,23 @@
 #    to the writer's count); nothing written outside the run folder and the PNG path; the writer
 #    refuses an empty cell and a picture with nothing drawn, and a Python without klayout gives
 #    one line.
+# 4. the extracted resistances against a known answer (issue 33; tests/pexres.tcl): rwire built and
+#    extracted by layout::pex, Magic's extraction style the tech file's first (default variant),
+#    each layer's two wires measured by ngspice on the R+C netlist, their difference within 1 % of
+#    the tech file's sheet resistance times their difference of squares.  On stand-in
+#    measurements made from the known answers alone, one layer just past the 1 % (each side)
+#    fails alone and just inside every layer passes.  Each of these fails: a missing netlist, a
+#    wire's resistors removed or at 0 ohm, a port missing, no subckt rwire, a line ngspice cannot
+#    read, a missing sheet resistance, a missing wire, a tech file without an extract section.
+#    The case tests/fixtures/c-pex-resistance's r-scaled.diff on a scratch copy of lib/layout.tcl
+#    (child tclsh) fails every layer at 1/1000; an unpatched copy passes every layer.
+# 5. every block's own resistors read back (pexres::readback): the R+C netlists of rwire and of
+#    each block of cells/ with a layout hold exactly the resistors Magic's ext2spice wrote.  On
+#    copies of the core's netlist one resistor gone, one added, one moved to another node, and a
+#    value 2e-9 of itself off are shown; its nodes in the other order and a value 5e-10 off
+#    pass; a value that is no number, a resistor written twice and a missing Magic file are
+#    errors.  r-scaled.diff on a
+#    copy of lib/layout.tcl is shown on every block, at 1/1000.
 #   tclsh tests/test_layout_block.tcl        (output in build/tests/layout_block/)
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 source [file join $root lib layout.tcl]
@@ -196,6 +213,207 @@ set layout::python [list {*}[layout::python] -S]
 expect_error "png: a Python without the klayout module gives one line" \
     {layout::png chain2 $run [file join $pics nomod.png]} {^png: no klayout module in }
 set layout::python {}
+
+# ---- 4. the extracted resistances against a known answer (issue 33): rwire (tests/pexres.tcl)
+source [file join $root tests pexres.tcl]
+source [file join $root tests scratch.tcl]
+set rw [file join $base rwire]
+set rwtcl [file join $layout::cells rwire layout.tcl]
+set techf [layout::kitfile {libs.tech magic} .tech]
+# the case's deliberate test bug, as edits for scratch::copy (sections 4 and 5)
+set rsdiff [file join $root tests fixtures c-pex-resistance r-scaled.diff]
+if {[catch {scratch::diff_edits $rsdiff} rsedits]} { set rsedits [list "" $rsedits] }
+# a block's R+C netlist by a copy of lib/layout.tcl (scratch::copy, the bug's edits applied) in a
+# child tclsh: the netlist's path, or an error
+proc copy_pex {name edits run {block rwire} {cells ""}} {
+    global root base
+    if {$cells eq ""} { set cells $layout::cells }
+    set cp [scratch::copy $root [file join $base copies] $name lib/layout.tcl $edits]
+    return [exec tclsh << "source [list $cp]; set layout::cells [list $cells]; layout::build $block [list $run]; puts \[dict get \[layout::pex $block [list $run]\] netlist\]"]
+}
+# the layers of a judgement that failed, and those that passed
+proc fails_of {j} { lmap d $j {expr {[dict get $d ok] ? [continue] : [dict get $d layer]}} }
+proc passes_of {j} { lmap d $j {expr {[dict get $d ok] ? [dict get $d layer] : [continue]}} }
+if {[catch {
+    set wires [pexres::wires $rwtcl]
+    set ports [lmap {p - - -} $wires {set p}]
+    set layers [lsort -unique [lmap {- l - -} $wires {set l}]]
+    # each layer's two wire ports, in the table's order {short long}
+    set pair [dict create]
+    foreach {p l - -} $wires { dict lappend pair $l $p }
+    set sh [pexres::sheets $techf]
+    set sheets [dict get $sh sheets]
+    layout::build rwire $rw
+    set rwp [layout::pex rwire $rw]
+    set pc [dict get $rwp cells rwire]
+    result "rwire PEX: one FET per wire, resistors, the schematic's ports" \
+        [expr {[dict get $pc nX] == [llength $ports] && [dict get $pc nR] >= [llength $ports] && [lrange [dict get $pc ports] 0 [llength $ports]-1] eq $ports}] $pc
+    # Magic extracted with the style whose resistances are read: the first of the tech file, default variant
+    set ext [sim::slurp [file join $rw rwire_flat.ext]]
+    result "rwire: Magic's extraction style is the tech file's first, default variant ([dict get $sh style]())" \
+        [regexp -line "^style [dict get $sh style]\\(\\)\$" $ext] [lindex [regexp -inline -line {^style .*$} $ext] 0]
+    set ohms [pexres::measure [dict get $rwp netlist] [file join $rw pexres] $ports]
+    set j [pexres::judge $wires $ohms $sheets]
+    foreach d $j {
+        result [format "rwire %s: extracted %.2f ohm between its two wires, the known answer %.2f ohm (ratio %.5f, within 1 +- %g)" \
+                    [dict get $d layer] [dict get $d ohm] [dict get $d expected] [dict get $d ratio] $pexres::tol] [dict get $d ok] [dict get $d why]
+    }
+    result "rwire: every layer of the table judged ([join $layers {, }])" [expr {[lsort [lmap d $j {dict get $d layer}]] eq $layers && [llength $layers] == 6}] [lmap d $j {dict get $d layer}]
+
+    # the gate, on stand-in measurements made from the known answers alone (not from the
+    # extraction): every short wire 1000 ohm, every long one 1000 ohm + its layer's known answer,
+    # so every layer passes; one layer's long wire just past the tolerance (each side) fails that
+    # layer alone; just inside, every layer passes
+    set ohms0 [dict create]
+    foreach d $j {
+        lassign [dict get $pair [dict get $d layer]] short long
+        dict set ohms0 $short 1000.0
+        dict set ohms0 $long [expr {1000.0 + [dict get $d expected]}]
+    }
+    result "gate: the stand-in of the known answers passes every layer" [expr {[lsort [passes_of [pexres::judge $wires $ohms0 $sheets]]] eq $layers}] $ohms0
+    foreach {kind f want} [list past [expr {$pexres::tol + 1e-4}] fail inside [expr {$pexres::tol - 1e-4}] pass] {
+        foreach side {+1 -1} {
+            set bad {}
+            foreach d $j {
+                set lay [dict get $d layer]
+                set long [lindex [dict get $pair $lay] end]
+                set o $ohms0
+                dict set o $long [expr {1000.0 + [dict get $d expected] * (1 + $side * $f)}]
+                set jj [pexres::judge $wires $o $sheets]
+                set wantfail [expr {$want eq "fail" ? [list $lay] : {}}]
+                if {[fails_of $jj] ne $wantfail} { lappend bad "$lay: failed [fails_of $jj]" }
+            }
+            result "gate: a layer's difference at 1 [expr {$side > 0 ? "+" : "-"}] ([expr {$kind eq "past" ? "tol + 1e-4" : "tol - 1e-4"}]) of the known answer: [expr {$want eq "fail" ? "that layer alone fails" : "every layer passes"}]" \
+                [expr {![llength $bad]}] [join $bad {; }]
+        }
+    }
+    # garbled inputs: each must fail (an error, or the layer judged not ok), never pass
+    set gdir [file join $rw garbled]
+    file mkdir $gdir
+    set net [sim::slurp [dict get $rwp netlist]]
+    proc garbled {name text} {
+        global gdir
+        set f [file join $gdir $name.spice]
+        layout::writefile $f $text
+        return $f
+    }
+    expect_error "measure: no netlist file" {pexres::measure [file join $gdir none.spice] [file join $gdir m0] $ports} {^pexres: no netlist }
+    # li_b's resistors gone: its port reaches nothing
+    set t1 [join [lsearch -all -inline -not -regexp [split $net \n] {^R\S+ li_b(\.\S+)? li_b(\.\S+)? }] \n]
+    expect_error "measure: a wire whose resistors are gone (its port held by nothing) fails" \
+        {pexres::measure [garbled nor $t1] [file join $gdir m1] $ports} {^pexres: ngspice: singular matrix: +check node li_b$}
+    # m1_b's resistors at 0 ohm
+    set t2 [join [lmap l [split $net \n] {expr {[regexp {^R\S+ m1_b(\.\S+)? m1_b(\.\S+)? } $l] ? "[lrange $l 0 2] 0" : $l}}] \n]
+    set err2 [catch {pexres::judge $wires [pexres::measure [garbled zero $t2] [file join $gdir m2] $ports] $sheets} g2]
+    result "measure: a wire whose resistors are 0 ohm fails" [expr {$err2 || [fails_of $g2] eq {m1}}] [expr {$err2 ? $g2 : [fails_of $g2]}]
+    expect_error "measure: a netlist without a wire's port" {pexres::measure [garbled noport [string map {" m2_b " " m2_x "} $net]] [file join $gdir m3] $ports} \
+        {^pexres: rwire in noport.spice has no ports m2_b and s_m2_b$}
+    expect_error "measure: a netlist without the subckt rwire" {pexres::measure [garbled nosub [string map {".subckt rwire " ".subckt rwirex "} $net]] [file join $gdir m5] $ports} \
+        {^pexres: no .subckt rwire in nosub.spice$}
+    expect_error "measure: a netlist ngspice cannot read (a line of garbage)" {pexres::measure [garbled junk "[string map [list ".ends rwire" "Q? garbage\n.ends rwire"] $net]"] [file join $gdir m4] $ports} \
+        {^pexres: ngspice}
+    result "judge: a layer without its sheet resistance fails" [expr {[fails_of [pexres::judge $wires $ohms0 [dict remove $sheets (allli)/locali]]] eq {li}}] ""
+    result "judge: a wire without a resistance fails" [expr {[fails_of [pexres::judge $wires [dict remove $ohms0 poly_a] $sheets]] eq {poly}}] ""
+    result "judge: a layer with one wire fails" [expr {[fails_of [pexres::judge [lrange $wires 0 end-4] $ohms0 $sheets]] eq {m4}}] ""
+    set tf [file join $gdir notech.tech]
+    layout::writefile $tf "tech\nend\n"
+    expect_error "sheets: a tech file without an extract section" {pexres::sheets $tf} {^notech.tech: no extract section$}
+
+    # the case c-pex-resistance (tests/fixtures/): its r-scaled.diff on a scratch copy of
+    # lib/layout.tcl must fail every layer; an unpatched copy, the same way, passes every layer
+    foreach {name diff} [list pristine "" r_scaled $rsdiff] {
+        if {[catch {
+            set edits {}
+            if {$diff ne ""} {
+                lassign $rsedits f edits
+                if {$f ne "lib/layout.tcl"} { error "[file tail $diff] is no diff of lib/layout.tcl: $edits" }
+            }
+            set nl [copy_pex $name $edits [file join $base rw_$name]]
+            pexres::judge $wires [pexres::measure $nl [file join $base rw_$name pexres] $ports] $sheets
+        } jc]} {
+            result "copy $name of lib/layout.tcl: rwire measured" 0 [oneline $jc]
+            continue
+        }
+        if {$diff eq ""} {
+            result "an unpatched copy of lib/layout.tcl: every layer passes" [expr {[lsort [passes_of $jc]] eq $layers}] [fails_of $jc]
+        } else {
+            result "[file tail $diff] on a copy of lib/layout.tcl: every layer fails, at 1/1000 of the known answer" \
+                [expr {[lsort [fails_of $jc]] eq $layers && [llength [lmap d $jc {expr {abs([dict get $d ratio] - 0.001) < 1e-5 ? 1 : [continue]}}]] == 6}] \
+                [lmap d $jc {list [dict get $d layer] [dict get $d ratio]}]
+        }
+    }
+} err]} {
+    result "rwire end to end" 0 [oneline $err]
+}
+
+# ---- 5. every block's own resistors read back (tests/pexres.tcl): the R+C netlist of rwire and
+# of each block of cells/ holds exactly the resistors Magic's ext2spice wrote, nodes and values
+set repocells [file join $root cells]
+set cells0 $layout::cells
+# the repository's blocks with a layout.tcl, as section 1 listed them
+set rbblocks $real
+result "the blocks of cells/ with a layout: ring5 and core among them" [expr {"ring5" in $rbblocks && "core" in $rbblocks}] $rbblocks
+if {[catch {
+    result "rwire's R+C netlist holds Magic's resistors" [expr {![llength [set b [pexres::readback $rw rwire rwire]]]}] [join $b {; }]
+    set layout::cells $repocells
+    foreach blk $rbblocks {
+        set run [file join $base blk_$blk]
+        layout::build $blk $run
+        set rp [layout::pex $blk $run]
+        set pcells [dict keys [dict get $rp cells]]
+        set b [pexres::readback $run $blk $pcells]
+        set nr [tcl::mathop::+ {*}[lmap c $pcells {dict get $rp cells $c nR}]]
+        result "$blk's R+C netlist holds Magic's resistors ([join $pcells {, }]: $nr)" [expr {![llength $b] && $nr > 0}] [join $b {; }]
+        dict set rbruns $blk [list $run $pcells]
+    }
+    set layout::cells $cells0
+    # the read-back on damaged copies of the core's netlist, each must show: one resistor gone,
+    # one added, one moved to another node, a value 2e-9 of itself off (just past); its two
+    # nodes in the other order (the same resistor) and a value 5e-10 off pass; a value that is
+    # no number and a resistor written twice are errors
+    lassign [dict get $rbruns core] crun ccells
+    set cnet [sim::slurp [file join $crun core_pex.spice]]
+    set lines [split $cnet \n]
+    set ri [lsearch -regexp $lines {^R\S+ \S+ \S+ \S+$}]
+    lassign [lindex $lines $ri] rn ra rb rv
+    set ddir [file join $base rb_damaged]
+    foreach {what line want} [list \
+        "one resistor gone"            ""                                                     fail \
+        "one resistor added"           "[lindex $lines $ri]\nRextra $ra $rb 1"                fail \
+        "one moved to another node"    "$rn $ra ${rb}_x $rv"                                  fail \
+        "its nodes in the other order" "$rn $rb $ra $rv"                                      pass \
+        "a value 2e-9 of itself off"   "$rn $ra $rb [format %.17g [expr {$rv * (1 + 2e-9)}]]" fail \
+        "a value 5e-10 of itself off"  "$rn $ra $rb [format %.17g [expr {$rv * (1 + 5e-10)}]]" pass] {
+        file delete -force $ddir
+        file mkdir $ddir
+        foreach c $ccells { file copy [file join $crun ${c}_flat_rc.spice] $ddir }
+        layout::writefile [file join $ddir core_pex.spice] [join [lreplace $lines $ri $ri {*}[expr {$line eq "" ? {} : [list $line]}]] \n]
+        set b [pexres::readback $ddir core $ccells]
+        result "read-back of the core's netlist with $what: [expr {$want eq "fail" ? "shown" : "passes"}]" \
+            [expr {$want eq "fail" ? [llength $b] > 0 : ![llength $b]}] [join $b {; }]
+    }
+    layout::writefile [file join $ddir core_pex.spice] [join [lreplace $lines $ri $ri "$rn $ra $rb 7.5x"] \n]
+    expect_error "read-back of a resistor value that is no number" {pexres::readback $ddir core $ccells} {^pexres: resistor \S+: value '7.5x' is no SPICE number$}
+    layout::writefile [file join $ddir core_pex.spice] [join [lreplace $lines $ri $ri [lindex $lines $ri] [lindex $lines $ri]] \n]
+    expect_error "read-back of a resistor written twice (in parallel)" {pexres::readback $ddir core $ccells} "^pexres: resistor $rn twice in subckt core\$"
+    layout::writefile [file join $ddir core_pex.spice] $cnet
+    file delete [file join $ddir core_flat_rc.spice]
+    expect_error "read-back without Magic's file" {pexres::readback $ddir core $ccells} {no such file}
+    # the case's r-scaled.diff on a copy of lib/layout.tcl: each block's read-back shows it
+    lassign $rsedits f edits
+    if {$f ne "lib/layout.tcl"} { error "[file tail $rsdiff] is no diff of lib/layout.tcl: $edits" }
+    foreach blk $rbblocks {
+        set run [file join $base rbcopy_$blk]
+        copy_pex r_scaled_$blk $edits $run $blk $repocells
+        set b [pexres::readback $run $blk [lindex [dict get $rbruns $blk] 1]]
+        result "r-scaled.diff on a copy of lib/layout.tcl: $blk's read-back shows resistors at 1/1000" \
+            [expr {[llength $b] > 0 && [regexp {is \S+ \S+ (\S+) ohm, Magic's \S+ \S+ (\S+)$} [lindex $b 0] -> v2 v]
+                   && abs($v2 / $v - 0.001) < 1e-6}] [join $b {; }]
+    }
+} err]} {
+    set layout::cells $cells0
+    result "the blocks' read-back end to end" 0 [oneline $err]
+}
 
 puts "# run time [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
 finish
