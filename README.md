@@ -133,7 +133,7 @@ condition now runs took the core's block from 15.7 to 18.4 min (`--only core` at
 | `hdl/` | Verilog for XSPICE `d_cosim` (edge counter, several channels, window after T0) |
 | `spec/` | `spec.tcl` the one specification table (conditions, rows, the brief's parts), `unmet.txt` the one unmet list (rows not met, stretch rows not measured, parts not built) |
 | `docs/milestone-1.md` | hand analysis of the brief's rows for the core and the decisions that fixed the table (frozen in `tests/test_milestone.tcl`) |
-| `tests/` | `run.tcl` (the test command; a test passes only when it exits 0, prints a check line - `PASS name`, or the datasheet's `SPEC CHECK PASSED` - and no `FAIL` line, `SPEC CHECK FAILED` or failing count; a `--only` name that is no test fails): nokit, spec (every row just past/inside its limit; the unmet list's rules for rows, stretch rows and the brief's parts; git absent, crashed or outside a repository is an error, never "not released"), milestone (every limit the brief gives is the row's limit, as written, no row carries a reason; the document agrees), refs (the reference documents and how they are cited), reader (hostile hand-ins), crosscheck (second methods on known waveforms; doctored figures fail; G3's current scaled to 433 MHz on a ring at 916 MHz, and G8's term for it - the charge of one period x 433 MHz - just past and inside its limit; issue 31's lab 1 hand-in h4, `fixtures/c-g3-scaling/`, run at tt ss ff sf fs against the case's known answers, and its inverted scaling applied to a copy must fail), core_math (the core's phase, lock and charge readers on known inputs, the phase map), core2 (core v2: a dut's bench-only lines in every deck, the alternating-index start states, the phase map of its netlist, the unmet list's v2 misses both ways, its Monte Carlo report missing, garbled, stale or not the run's), plot (every SVG read back through its axis transform and by `xmllint`), failclosed (`run.tcl`'s verdict on fake tests; the core's plots with their waveform file or figures removed or garbled; ring5's sign-off report, hardcopy plots and `wave.txt`, the core's `wave_fin.txt`, each removed, garbled or cut, and a run with no RESULT line: each fails with one line), order (every worst / least / greatest value the benches and graders judge or report, on unequal inputs in both orders, with its sign and the item it names; each target's deliberate-bug copies, `cases/order_*.tcl`, a min/max swap or a dropped abs or sign, must fail the checks), provenance (every table of figures in `cells/ring5/README.md`, `cells/core/README.md`, `docs/milestone-1.md`, `docs/core-v2.md`, `labs/lab1-ring/README.md` and this README has a commit git knows, a date and a command in backticks near it; copies with the run removed, garbled or too far fail), spacing (every statement of the phase spacing, in the phrasings `test_spacing.tcl` lists, in the documents and netlist comments outside `tests/` and `build/` names the falling edge while the block's `mc-report.md` gives a rising worst DNL or quadrature error past R2's or R3's limit, and in a datasheet, this README or `cells/<block>/README.md`, also gives both rising figures or points by name to its own section on the rising edges; the report read fail-closed, its worst row held against its seeds in both orders, with a deliberate-bug copy; issue 23's two inputs, `cases/spacing/`, must fail), conditions (rendered decks read back against spec/ as ngspice applies them, not only as a deck states them: section (one `.lib` line), seed, temperature - every `.temp` value, an `.option` and a control script's `option` or `set` of temp (ngspice applies these over `.temp`); a device's or model's own temp or dtemp, tnom and a sweep of temperature are problems - the kit's condition parameters (`mc_mm_switch`, `mc_pr_switch` and the others the section sets: a line of the deck or its netlist that sets one is a problem), and VDD as its sources apply it - every voltage source's value over the deck's parameters, the control script's alters, each instance's vdd and vss pins; a dot line, control command, option or `set` variable the reader does not know is a problem; the reader's rules held against ngspice on issue 30's known-answer decks `fixtures/c-applied-conditions/` and variants of them - for ring5's bench decks, the core's corner, search, Monte Carlo, start-up, extracted and core v2 decks, lab 1's parse check, the post-layout transients, the edge counter's deck and `vt_sigma.tcl`'s, each at spec/'s table and with every VDD moved to 0.95 x it; planted supply and condition bugs, issue 24's patch `fixtures/c-supply-lines/` and issue 30's two patches `fixtures/c-applied-conditions/` among them, must be caught; the reader reads a deck and the netlist given with it (the post-layout transients' decks with ring5's schematic netlist: the test extracts no layout), not other files a deck includes; not read back: the design and analysis tools `docs/milestone-1/kit.tcl`, `cells/core2/bench/explore.tcl` and `numerics.tcl`, not run by CI, which write tt's 1.8 V as a number; documents' limits), paths (tools in a run folder named like shell code), datasheet (every block: sign-off + benches + spec table; the Monte Carlo reports' commands run again, each committed report held against its run), mcreport (the committed Monte Carlo reports against the datasheet's runs of their commands, or runs of its own: no failure; issue 21's doctored report, `fixtures/c-mc-report-doctored/`, as it is and its edits applied to today's report, must fail, with R2/R3 still the run's figures; one edit each - a seed's figure in the table or the block, a worst or mean row, C3's difference, a frequency, a sign, a row out or in, a histogram bar, the stamp's commit - must fail; a number one unit of its last digit off passes, two units fail, both ways; the run's date and command are not checked), edgecount, layout (planted layout faults of every block with a case, `fault_block`, each applied to a copy by `tests/faultcase.tcl`: ring5 a-d; core a-e, a coupler at minimum size, a gate open, a metal2 spacing, a phase short, a phase open; core f-g, the spacing just past (KLayout alone) and at the rule; h-l of ring5 and the core, rules only Magic's drc(full) has (an n-well without a tap, nwell.4; a diffusion 5 nm past a tap's latch-up reach, LU.2 and LU.3, drc(fast) counting 0 on each; and at the reach, passing both decks); Magic's rule style read back: the case `fixtures/c-drc-full-only`'s script run in Magic, its `drc-fast.diff` and `cases/drc_style_{unset,back}.diff` on scratch copies of `lib/layout.tcl` must fail; LVS damages `cases/lvs_*.tcl` of ring5 and the core: W/L just past and inside netgen's tolerance on both sides (larger and smaller), swapped ports, swapped port labels; netgen or KLayout output missing or garbled fails), layout_block (the block contract's errors, a second block end to end, the PNG writer), failclosed_layout (Magic, Netgen and KLayout crashed, exiting non-zero or off PATH - stand-in tools - and `signoff.tcl` without each of them; netgen's report and JSON missing, cut or garbled, `fixtures/lvs_ring5/`; an extracted netlist with a line the parser does not understand), core_faults (netlist faults of the core; the core's layout fault a extracted and run at pex-tt, row C1, its share of the DNL read apart from the layout's own), grader (lab 1 end to end); `cases/` (inputs we wrote: `hostile/` hand-ins, planted faults, `layout_blocks/` test blocks) |
+| `tests/` | `run.tcl` (the test command; a test passes only when it exits 0, prints a check line - `PASS name`, or the datasheet's `SPEC CHECK PASSED` - and no `FAIL` line, `SPEC CHECK FAILED` or failing count; a `--only` name that is no test fails): nokit, spec (every row just past/inside its limit; the unmet list's rules for rows, stretch rows and the brief's parts; git absent, crashed or outside a repository is an error, never "not released"), milestone (every limit the brief gives is the row's limit, as written, no row carries a reason; the document agrees), refs (the reference documents and how they are cited), reader (hostile hand-ins), crosscheck (second methods on known waveforms; doctored figures fail; G3's current scaled to 433 MHz on a ring at 916 MHz, and G8's term for it - the charge of one period x 433 MHz - just past and inside its limit; issue 31's lab 1 hand-in h4, `fixtures/c-g3-scaling/`, run at tt ss ff sf fs against the case's known answers, and its inverted scaling applied to a copy must fail), core_math (the core's phase, lock and charge readers on known inputs, the phase map), core2 (core v2: a dut's bench-only lines in every deck, the alternating-index start states, the phase map of its netlist, the unmet list's v2 misses both ways, its Monte Carlo report missing, garbled, stale or not the run's), plot (every SVG read back through its axis transform and by `xmllint`), failclosed (`run.tcl`'s verdict on fake tests; the core's plots with their waveform file or figures removed or garbled; ring5's sign-off report, hardcopy plots and `wave.txt`, the core's `wave_fin.txt`, each removed, garbled or cut, and a run with no RESULT line: each fails with one line), order (every worst / least / greatest value the benches and graders judge or report, on unequal inputs in both orders, with its sign and the item it names; each target's deliberate-bug copies, `cases/order_*.tcl`, a min/max swap or a dropped abs or sign, must fail the checks), provenance (every table of figures in `cells/ring5/README.md`, `cells/core/README.md`, `docs/milestone-1.md`, `docs/core-v2.md`, `labs/lab1-ring/README.md` and this README has a commit git knows, a date and a command in backticks near it; copies with the run removed, garbled or too far fail), spacing (every statement of the phase spacing, in the phrasings `test_spacing.tcl` lists, in the documents and netlist comments outside `tests/` and `build/` names the falling edge while the block's `mc-report.md` gives a rising worst DNL or quadrature error past R2's or R3's limit, and in a datasheet, this README or `cells/<block>/README.md`, also gives both rising figures or points by name to its own section on the rising edges; the report read fail-closed, its worst row held against its seeds in both orders, with a deliberate-bug copy; issue 23's two inputs, `cases/spacing/`, must fail), conditions (rendered decks read back against spec/ as ngspice applies them, not only as a deck states them: section (one `.lib` line), seed, temperature - every `.temp` value, an `.option` and a control script's `option` or `set` of temp (ngspice applies these over `.temp`); a device's or model's own temp or dtemp, tnom and a sweep of temperature are problems - the kit's condition parameters (`mc_mm_switch`, `mc_pr_switch` and the others the section sets: a line of the deck or its netlist that sets one is a problem), and VDD as its sources apply it - every voltage source's value over the deck's parameters, the control script's alters, each instance's vdd and vss pins; a dot line, control command, option or `set` variable the reader does not know is a problem; the reader's rules held against ngspice on issue 30's known-answer decks `fixtures/c-applied-conditions/` and variants of them - for ring5's bench decks, the core's corner, search, Monte Carlo, start-up, extracted and core v2 decks, lab 1's parse check, the post-layout transients, the edge counter's deck and `vt_sigma.tcl`'s, each at spec/'s table and with every VDD moved to 0.95 x it; planted supply and condition bugs, issue 24's patch `fixtures/c-supply-lines/` and issue 30's two patches `fixtures/c-applied-conditions/` among them, must be caught; the reader reads a deck and the netlist given with it (the post-layout transients' decks with ring5's schematic netlist: the test extracts no layout), not other files a deck includes; not read back: the design and analysis tools `docs/milestone-1/kit.tcl`, `cells/core2/bench/explore.tcl` and `numerics.tcl`, not run by CI, which write tt's 1.8 V as a number; documents' limits), paths (tools in a run folder named like shell code), datasheet (every block: sign-off + benches + spec table; the Monte Carlo reports' commands run again, each committed report held against its run), mcreport (the committed Monte Carlo reports against the datasheet's runs of their commands, or runs of its own: no failure; issue 21's doctored report, `fixtures/c-mc-report-doctored/`, as it is and its edits applied to today's report, must fail, with R2/R3 still the run's figures; one edit each - a seed's figure in the table or the block, a worst or mean row, C3's difference, a frequency, a sign, a row out or in, a histogram bar, the stamp's commit - must fail; a number one unit of its last digit off passes, two units fail, both ways; the run's date and command are not checked), edgecount, layout (planted layout faults of every block with a case, `fault_block`, each applied to a copy by `tests/faultcase.tcl`: ring5 a-d; core a-e, a coupler at minimum size, a gate open, a metal2 spacing, a phase short, a phase open; core f-g, the spacing just past (KLayout alone) and at the rule; h-l of ring5 and the core, rules only Magic's drc(full) has (an n-well without a tap, nwell.4; a diffusion 5 nm past a tap's latch-up reach, LU.2 and LU.3, drc(fast) counting 0 on each; and at the reach, passing both decks); Magic's rule style read back: the case `fixtures/c-drc-full-only`'s script run in Magic, its `drc-fast.diff` and `cases/drc_style_{unset,back}.diff` on scratch copies of `lib/layout.tcl` must fail; LVS damages `cases/lvs_*.tcl` of ring5 and the core: W/L just past and inside netgen's tolerance on both sides (larger and smaller), swapped ports, swapped port labels; netgen or KLayout output missing or garbled fails), layout_block (the block contract's errors, a second block end to end, the PNG writer; the extracted resistances against a known answer: the test block `cases/layout_blocks/rwire`'s two straight wires per layer - li, poly, metal1-4 - through `layout::pex`, read by ngspice, their difference within 1 % of the kit's sheet resistance (its Magic tech file) times their squares; the 1 % gate just past and inside on both sides, garbled netlists and tech files; issue 33's `fixtures/c-pex-resistance/r-scaled.diff` on a copy of `lib/layout.tcl` must fail every layer; every block's R+C netlist read back against the resistors Magic's `ext2spice` wrote - names, nodes, values - with a resistor gone, added, moved, written twice or 2e-9 off shown, and the same diff shown on ring5 and the core), failclosed_layout (Magic, Netgen and KLayout crashed, exiting non-zero or off PATH - stand-in tools - and `signoff.tcl` without each of them; netgen's report and JSON missing, cut or garbled, `fixtures/lvs_ring5/`; an extracted netlist with a line the parser does not understand), core_faults (netlist faults of the core; the core's layout fault a extracted and run at pex-tt, row C1, its share of the DNL read apart from the layout's own), grader (lab 1 end to end); `cases/` (inputs we wrote: `hostile/` hand-ins, planted faults, `layout_blocks/` test blocks) |
 | `docs/references/` | reference documents, copied by `make refs` (the folder emptied, then `../shared/references/` copied; cite a document by title and section, never by file name: `tests/test_refs.tcl`) |
 
 The core's size in this table (35.9 x 43.1 um) is as printed by `tclsh lib/signoff.tcl

@@ -10,7 +10,9 @@ the specification's limits of 1.8 and 2 deg, so a user of the rising edge gets 1
 only ("Rising edges" below: every seed group, and why). Netlist `core.spice` (sky130_fd_pr__nfet_01v8 /
 pfet_01v8 only, ad/as/pd/ps on every FET, no ideal element); layout generator `layout.tcl`
 (Magic Tcl, below: "Layout"); benches `bench/`. Every row is judged on the schematic and on the
-layout's R+C extracted netlist.
+layout's R+C extracted netlist. Its resistors come from the extraction CI holds against a known
+answer on straight wires of a test block; the core's own nets are not held against one
+("Extracted resistances" below).
 Hand analysis and the decisions on the brief's rows: `docs/milestone-1.md`.
 
 ## Pins
@@ -373,6 +375,57 @@ bottom half is the top half turned, so p_(k+10) = p_k):
 
 The spread (1.16 fF, 13.14-14.30) is the trims': they equalise the phases' *loads*, and a phase's load is not its
 total capacitance (coupling to the neighbouring phase costs less than to a static node).
+
+### Extracted resistances (what is held against a known answer, and what is not)
+
+The resistors of `core_pex.spice` come from Magic's `extresist`, which `layout::pex` writes into the
+netlist (`lib/layout.tcl`). Issue 33 found that nothing checked them: with every resistor written
+at 1/1000 of its value (the issue's deliberate bug, committed on a clone), the issue's CI run
+passed, and its "R+C" figures were in effect the C-only ones.
+
+Now `tests/test_layout_block.tcl` (section 4, in CI as `layout_block`) extracts the test block
+`tests/cases/layout_blocks/rwire` through the same `layout::pex`. For each layer the blocks wire on,
+the block has two straight wires of one width and two lengths, each from an nfet's drain to a
+port. ngspice reads the block's R+C netlist (`tests/pexres.tcl`): with each wire's nfet on, it
+drives 10 uA into each port. What lies between each wire and its source port (the via stack, the
+stripes, the channel) is drawn alike for the two wires of a layer, so the two ports' difference is
+the wires' alone. That difference must be within 1 % of the kit's
+sheet resistance times the difference of their squares. The sheet resistance is read from the
+kit's Magic tech file: the first extract style (the one Magic used, `ngspice()` in the extraction
+file), in its default variant.
+
+| layer | width (um) | lengths (um) | sheet (ohm/sq) | known answer (ohm) | extracted, ngspice (ohm) | ratio |
+|---|---|---|---|---|---|---|
+| li | 0.17 | 20, 60 | 12.8 | 3011.76 | 3011.77 | 1.00000 |
+| poly | 0.15 | 20, 60 | 48.2 | 12853.33 | 12853.33 | 1.00000 |
+| metal1 | 0.14 | 100, 400 | 0.125 | 267.86 | 267.86 | 1.00001 |
+| metal2 | 0.14 | 100, 400 | 0.125 | 267.86 | 267.85 | 0.99997 |
+| metal3 | 0.30 | 100, 400 | 0.047 | 47.00 | 47.00 | 1.00000 |
+| metal4 | 0.30 | 100, 400 | 0.047 | 47.00 | 47.00 | 1.00000 |
+
+Run: `tclsh tests/test_layout_block.tcl` at commit 67113e4, 2026-12-19 05:53 UTC.
+
+In the same run, the issue's `r-scaled.diff` (`tests/fixtures/c-pex-resistance/`), applied to a
+scratch copy of `lib/layout.tcl`, made every layer fail at ratio 0.001. An unpatched copy, run the
+same way, passed every layer.
+
+What this does not cover:
+- **Contact and via resistances.** They are drawn alike for both wires of a layer, so they cancel
+  in the difference. No known answer holds them.
+- **The core's own nets.** These are its bends, its junctions and its diffusion stripes. None of
+  them is held against a known answer of its own. What the same test does hold (its section 5) is
+  that the R+C netlist of every block, ring5's and the core's, carries exactly the resistors
+  Magic's `ext2spice` wrote for it: the same names, nodes and values. A resistor gone, added,
+  moved to another node, written twice or 2e-9 of its value off is shown. The issue's bug, on a copy, is shown
+  on both blocks, at 1/1000.
+- **Process corners of the parasitics.** Magic extracts with the tech file's default variant, the
+  typical resistances and capacitances, at every extracted condition. So pex-ss and pex-ff use
+  typical parasitics. The tech file's hrhc and lrlc variants are not used (its li, for example, is
+  17.0 ohm/sq in hrhc and 10.5 in lrlc).
+
+The issue names a second known answer: the core's C-only netlist at maximum tuning, against which
+the R+C figures must differ. The project does not run the C-only netlist through the core's
+benches, so that comparison is not made here.
 
 ### Schematic beside extracted (f433: each netlist biased for 433 MHz by the bench search)
 

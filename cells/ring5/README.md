@@ -211,7 +211,10 @@ its figures, which stood here, are withdrawn: no committed command simulates
 extresist's netlist as it comes). Device lines keep the kit model names, so
 `.lib .../combined/sky130.lib.spice tt` simulates the netlist directly. The sign-off checks that both subckts have
 the port order of `ring5.spice`; its transients instantiate `ring5` and a
-chain of three `stage` cells from the same file.
+chain of three `stage` cells from the same file. The extraction's resistances are held
+against a known answer in CI (the kit's sheet resistances, on straight wires of the test block
+`tests/cases/layout_blocks/rwire`); ring5's own nets are not (`cells/core/README.md`, "Extracted
+resistances").
 
 The extracted ring is still 26 % slower than the schematic at tt (24 % at
 ss). C-only loses 21 %; the resistors lose another 6 % (the sign-off run
